@@ -1,13 +1,14 @@
 # HUTCH build and test
 
 SHELL := /bin/bash
-CELLS := coil xcp tankcap vcobuf div2q qbuf div23 pfd cp lpf bias
+CELLS := coil xcp tankcap vcobuf div2q qbuf div23 pfd cp lpf bias vsense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-COSIM := build/cosim/mash11_cosim.vvp build/cosim/mmd_mash_cosim.vvp
+COSIM := build/cosim/mash11_cosim.vvp build/cosim/settle_cosim.vvp
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 IVERILOG := iverilog -g2012
+CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim loop test unit signoff
+.PHONY: all build netlists cosim loop loop-long test unit signoff
 .DELETE_ON_ERROR:
 
 all: loop
@@ -24,20 +25,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-build/cosim/mash11_cosim.vvp: benches/cosim/mash11_cosim.sv rtl/mash11.sv
+# the loop bench builds its own copies in each run folder; these catch a broken module early
+build/cosim/%_cosim.vvp: benches/cosim/%_cosim.sv rtl/mash11.sv
 	@mkdir -p build/cosim
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -s $*_cosim -o $@ $^
 
-build/cosim/mmd_mash_cosim.vvp: spice/behav/mmd_mash_cosim.sv rtl/mash11.sv
-	@mkdir -p build/cosim
-	$(IVERILOG) -o $@ $^
-
-# typical closed loop on transistors
+# typical closed loop: block runs, preset, the transistor deck and the settling run
 loop: build
 	python3 benches/loop.py
 
+# whole transistor runs outside CI, each corner in its own folder (results in doc/loop.rst)
+loop-long: build
+	for corner in $(CORNERS); do \
+	  SIGNOFF_CORNER=$$corner python3 benches/loop.py --long > build/loop_long_$$corner.txt 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	tail -n 30 build/loop_long_*.txt; exit $$status
+
 unit:
-	python3 -m pytest -q -p no:cacheprovider budget benches/blocks
+	python3 -m pytest -q -p no:cacheprovider budget benches
 	bash tests/test_mash11.sh
 
 signoff: build

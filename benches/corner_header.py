@@ -7,6 +7,16 @@ from pathlib import Path
 
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
+# Crossing corners for design runs, outside the specification's three. The first two keep the
+# process's own resistor and capacitor pairing, the last two cross it at the process's own supply
+# and temperature.
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_hot", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ss_low_rc", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ff_high_rc", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+]
+
 
 def header(corner):
     process = corner["process"]
@@ -45,13 +55,18 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def corners():
+    """Locked corners first, then the crossing corners, by name."""
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/hutch.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"] + CROSSINGS}
+
+
 def main():
-    limits = tomllib.loads(Path("signoff/hutch.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
+    known = corners()
     name = sys.argv[1]
-    if name not in corners:
-        raise SystemExit(f"no corner {name} in signoff/hutch.limits.toml")
-    sys.stdout.write(header(corners[name]))
+    if name not in known:
+        raise SystemExit(f"no corner {name} in signoff/hutch.limits.toml or the crossing corners")
+    sys.stdout.write(header(known[name]))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""HUTCH closed loop on transistors: settling from preset codes and voltages with a phase error."""
+"""HUTCH closed loop in two runs: block runs and preset, one whole transistor deck, and the settling run."""
 
 import argparse
-import os
+import dataclasses
+import json
 import re
-import resource
 import subprocess
 import sys
+import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,349 +17,929 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from budget import measure  # noqa: E402
+from benches import common, steps  # noqa: E402
+from benches.common import BenchError, log  # noqa: E402
+from budget import loop as linear  # noqa: E402
+from budget import measure as readout  # noqa: E402
 
-REFERENCE = 100e6
+REFERENCE = steps.REFERENCE
 N_INT = 24
 FRACTION = 32768 + 1234
 RATIO = N_INT + FRACTION / 65536
 TARGET = RATIO * REFERENCE
-PHASE_ERROR = 300e-12
+FRACTION_STEP = 6554
+PHASE_STEP = 300e-12
 STEP = 8e-12
-LEVELS = ["vco", "qgen", "mmd", "hutch"]
-CELLS = ["coil", "xcp", "tankcap", "vcobuf", "div2q", "qbuf", "div23", "pfd", "cp", "lpf", "bias"]
-BLOCKS = ["vco", "qgen", "mmd", "pfd", "cp", "lpf", "bias"]
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DECK_STOP = 1.0e-6
+FRACTION_AT = 0.5e-6
+SETTLE_STOP = 3e-6
+LONG_SETTLE_STOP = 2.0e-6
+LONG_STEP = 1.5e-6
+OPEN_STOP = 60e-9
+OPEN_WINDOW = 30e-9
+ALIGN_STOP = 40e-9
+LOAD_STEP = 0.02
+POWER_CYCLES = (30, 50)
+SIGN_EARLY = (1, 2)
+SIGN_LATE = (8, 10)
+
+# ngspice cuts trtol to 1 in any deck with XSPICE devices. The whole transistor decks restore the usual 7:
+# on 20 ns of the open-loop deck that takes 30% fewer Newton iterations, rejects no time point (846 at
+# trtol 1), and leaves the tank's phase 21.7 ps from a 2 ps, reltol 2e-4 reference run (17.5 ps at trtol 1).
+WHOLE_DECK_TRTOL = 7
+FIRST_BANDS = (3, 8, 13)
+TABLE_SPAN = 0.15
+P_DELAY = 2.8e-9
+EARLIEST_EDGE = -140e-12
+PORT_NETS = {"ref": "ref", "fb": "fb", "en": "en", "preset": "preset", "bias_en": "bias_en", "wide": "wide",
+             "vdd": "vdd_ip", "vss": "0", "vtok": "vtok",
+             **{f"p{bit}": f"p{bit}" for bit in range(4)}, **{f"b{bit}": f"b{bit}" for bit in range(4)},
+             **{f"ph{angle}": f"ph{angle}" for angle in (0, 90, 180, 270)}}
 
 
-class BenchError(Exception):
-    pass
+@dataclasses.dataclass
+class Preset:
+    band: int
+    vtune: float
+    table_v: list
+    table_hz: list
+    load_f: float = 0.0
+    bias_ic: dict = dataclasses.field(default_factory=dict)
+    first_fb_s: float = 0.0
+    ref_to_detector_s: float = 0.0
+    drift_v: float = 0.0
+    first_excess_s: float = 0.0
+    bands_hz: list = dataclasses.field(default_factory=list)
+    amplitude_v: float = 0.0
+
+    def gain(self):
+        fit = np.polyfit(self.table_v, self.table_hz, 2)
+        return float(np.polyval(np.polyder(fit), self.vtune))
 
 
-def log(text):
-    print(f"# {text}", flush=True)
+def write_json(path, data):
+    common.write_whole(path, json.dumps(data, indent=1) + "\n")
 
 
-# Setting up
+# Netlist text
 
-def setting():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/loop" / corner))
-    work.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        header = work / "header.spice"
-        text = subprocess.run([sys.executable, str(ROOT / "benches/corner_header.py"), corner],
-                              cwd=ROOT, check=True, capture_output=True, text=True).stdout
-        header.write_text(text)
-    header = Path(header)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or re.search(r"\.param\s+vdd\s*=\s*([\d.]+)", header.read_text())[1])
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        netlist = work / "cells.spice"
-        found = [ROOT / "build/xschem" / f"{cell}.spice" for cell in CELLS]
-        netlist.write_text("".join(f".include {path}\n" for path in found if path.exists()))
-    return corner, work, header, Path(netlist), vdd
+def subckt_text(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"no .subckt {name}")
+    return match[1]
 
 
-def included_text(path, seen=None):
-    """A file's text with its .include files read in."""
-    seen = seen if seen is not None else set()
-    path = Path(path)
-    if path in seen or not path.exists():
-        return ""
-    seen.add(path)
-    parts = []
-    for line in path.read_text(errors="replace").splitlines():
+def subckt_ports(text, name):
+    body = subckt_text(text, name)
+    lines = body.splitlines()
+    ports = lines[0].split()
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    return [port for port in ports if "=" not in port]
+
+
+def instance_name(text, parent, cell):
+    """Name of the one instance of cell inside parent."""
+    found = [line.split()[0] for line in subckt_text(text, parent).splitlines()
+             if line[:1].lower() == "x" and line.split()[-1].lower() == cell]
+    if len(found) != 1:
+        raise BenchError(f"{parent} holds {len(found)} instances of {cell}")
+    return found[0].lower()
+
+
+def element_lines(body):
+    """Element lines of a netlist body with continuations joined and quoted expressions dropped."""
+    joined = []
+    for line in body.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and line.lstrip()[0] not in "*.":
+            joined.append(line)
+    return [re.sub(r"'[^']*'|\{[^}]*\}", "", line) for line in joined]
+
+
+def inner_nodes(text, cell):
+    """Nodes of a leaf cell that are not its ports, from its element lines."""
+    ports = {port.lower() for port in subckt_ports(text, cell)}
+    count = {"r": 2, "c": 2, "l": 2, "m": 4, "d": 2}
+    nodes = set()
+    for line in element_lines(subckt_text(text, cell))[1:]:
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".include":
-            parts.append(included_text(words[1].strip("'\""), seen))
-        else:
-            parts.append(line)
-    return "\n".join(parts)
+        words = words[:next((index for index, word in enumerate(words) if "=" in word), len(words))]
+        kind = words[0][0].lower()
+        if kind == "x":
+            nodes |= set(words[1:-1])
+        elif kind in count:
+            nodes |= set(words[1:1 + count[kind]])
+    return sorted({node.lower() for node in nodes} - ports - {"0"})
 
 
-def defined_subcircuits(path, seen=None):
-    """Names of the subcircuits a file defines, following its .include lines."""
-    seen = seen if seen is not None else set()
-    names = set()
-    path = Path(path)
-    if path in seen or not path.exists():
-        return names
-    seen.add(path)
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            names.add(words[1].lower())
-        elif len(words) >= 2 and words[0].lower() == ".include":
-            names |= defined_subcircuits(words[1].strip("'\""), seen)
-    return names
+def instance_nets(text, parent, cell):
+    """Port-to-net map of the one instance of cell inside parent."""
+    name = instance_name(text, parent, cell)
+    line = next(line for line in element_lines(subckt_text(text, parent)) if line.split()[0].lower() == name)
+    nets = [word for word in line.split()[1:-1] if "=" not in word]
+    ports = [port.lower() for port in subckt_ports(text, cell)]
+    if len(nets) != len(ports):
+        raise BenchError(f"{parent} connects {len(nets)} nets to the {len(ports)} ports of {cell}")
+    return dict(zip(ports, nets))
 
 
-def kit_cells(texts, defined, work):
-    """The kit standard cells that the deck uses and the cells' netlist lacks, copied to one file."""
-    wanted = set()
-    for text in texts:
-        wanted |= {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)}
-    wanted -= defined
-    library = STDCELLS.read_text()
-    blocks = {}
-    for part in re.split(r"(?im)^(?=\.subckt\s)", library):
-        match = re.match(r"(?i)\.subckt\s+(\S+)", part)
-        if match:
-            blocks[match[1].lower()] = part.split(".ends")[0] + ".ends\n"
-    missing = wanted - set(blocks)
-    if missing:
-        raise BenchError(f"kit cells not in {STDCELLS}: {sorted(missing)}")
-    path = work / "kit_cells.spice"
-    path.write_text("".join(blocks[name] for name in sorted(wanted)))
-    return path
+def hierarchy(setting):
+    text = "\n".join(common.included_text(path) for path in
+                     [setting.netlist, ROOT / "spice/vco.spice", ROOT / "spice/hutch.spice"])
+    vco = instance_name(text, "hutch", "vco")
+    tank = instance_name(text, "vco", "tankcap")
+    lpf = instance_name(text, "hutch", "lpf")
+    pfd = instance_name(text, "hutch", "pfd")
+    return text, f"xhutch.{vco}.{tank}", f"xhutch.{lpf}", f"xhutch.{pfd}"
 
 
-def top_level(behavioural):
-    """hutch.spice with the chosen blocks replaced by their behavioural views."""
+def top_level(swaps):
+    """hutch.spice with the named blocks swapped for views of spice/behav."""
     text = (ROOT / "spice/hutch.spice").read_text()
-    for block in behavioural:
-        text, count = re.subn(rf"(?m)^(x\S+ .*) {block}$", rf"\1 {block}_behav", text)
+    for block, view in swaps.items():
+        text, count = re.subn(rf"(?m)^(x\S+ .*) {block}$", rf"\1 {view}", text)
         if count != 1:
             raise BenchError(f"hutch.spice has {count} instances of {block}")
     return text
 
 
-# Deck
+def has_vtok(text):
+    return "vtok" in (port.lower() for port in subckt_ports(text, "hutch"))
 
-def deck(setup, behavioural, band, vtune, ref_delay, pump, stop, save_from, name):
-    corner, work, header, netlist, vdd = setup
-    top = top_level(behavioural)
-    levels = [ROOT / "spice" / f"{level}.spice" for level in LEVELS[:-1] if level not in behavioural]
-    views = [ROOT / "spice/behav" / f"{block}_behav.spice" for block in behavioural]
-    bench = bench_lines(vdd, band, vtune, ref_delay, pump, behavioural)
-    texts = [top, "\n".join(bench)] + [path.read_text() for path in levels + views] + [included_text(netlist)]
-    kit = kit_cells(texts, defined_subcircuits(netlist), work)
-    (work / "hutch_top.spice").write_text(top)
-    saves = "v(ph0) v(fb) v(xhutch.vtune) v(xhutch.refd) i(vip)"
+
+def hutch_instance(text):
+    nets = []
+    for port in subckt_ports(text, "hutch"):
+        if port.lower() not in PORT_NETS:
+            raise BenchError(f"hutch port {port} has no net in the loop bench")
+        nets.append(PORT_NETS[port.lower()])
+    return f"xhutch {' '.join(nets)} hutch"
+
+
+# Logic
+
+def compile_module(folder, name, sources):
+    """An Icarus build of a co-simulated module, placed in the run folder under a lowercase name."""
+    with tempfile.TemporaryDirectory(dir=folder) as scratch:
+        build = Path(scratch) / f"{name}.vvp"
+        result = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(build), *map(str, sources)],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not build.exists():
+            raise BenchError(f"iverilog failed on {name}:\n{result.stdout}{result.stderr}")
+        return common.cosim_module(build, folder)
+
+
+def bits(value, width):
+    """Digital constant nodes of a word, most significant bit first."""
+    return ["one" if (value >> index) & 1 else "zero" for index in reversed(range(width))]
+
+
+def modulator_lines(setting, folder, fraction_step=None):
+    """mash11 in Icarus, clocked by fb, with its fraction input stepped at a time if asked.
+
+    d_cosim gives zeros at the operating point, so p3 (p = 8, ratio 24) is also asserted from the
+    operating point until 5 ns, by when the modulator's own p has come through.
+    """
+    vdd = setting.vdd
+    module = compile_module(folder, "mash11_cosim", [ROOT / "benches/cosim/mash11_cosim.sv", ROOT / "rtl/mash11.sv"])
+    words = bits(FRACTION, 16)
     lines = [
-        f"* HUTCH closed loop ({name})",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {kit}",
-        *[f".include {path}" for path in levels + views],
-        f".include {work / 'hutch_top.spice'}",
-        *bench,
-        # KLU can't place the .ic entries on nodes that only behavioural sources drive
-        ".options method=trap" + ("" if behavioural else " klu"),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        f"save {saves}",
-        f"tran {STEP} {stop} {save_from} {STEP}",
-        f"wrdata {name}.dat {saves}",
-        ".endc",
-        ".end",
+        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        ".model logic_one d_pullup",
+        ".model logic_zero d_pulldown",
+        ".model logic_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        "aone one logic_one",
+        "azero zero logic_zero",
+        f"vhold hold_source 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)",
+        f"vrst rst_source 0 pwl(0 0 10p 0 30p {vdd})",
+        "ainputs [fb hold_source rst_source] [dfb dhold drst] bridge_in",
     ]
-    path = work / f"{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    if fraction_step:
+        at, new = fraction_step
+        lines += ["* the fraction word's step, on the modulator's own inputs",
+                  f"vstep step_source 0 pwl(0 0 {at:.6e} 0 {at + 20e-12:.6e} {vdd})",
+                  "astep [step_source] [dstep] bridge_in",
+                  "astepb dstep dstepb logic_not"]
+        words = [old if old == later else ("dstep" if later == "one" else "dstepb")
+                 for old, later in zip(words, bits(new, 16))]
+    inputs = ["dfb", "drst", "one", *bits(N_INT, 5), *words]
+    lines += [
+        "* p reaches the divider 2.8 ns after fb rises, near the latest that its timing rule allows (3.0 ns)",
+        f".model modulator d_cosim simulation=\"ivlng\" sim_args=[\"{module}\"] delay={P_DELAY}",
+        f"amodulator [{' '.join(inputs)}] [dp3 dp2 dp1 dp0] modulator",
+        "ahold_p3 [dp3 dhold] dp3_held logic_or",
+        "aoutputs [dp3_held dp2 dp1 dp0] [p3 p2 p1 p0] bridge_out",
+    ]
+    return lines
 
 
-def bench_lines(vdd, band, vtune, ref_delay, pump, behavioural):
-    bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
-    cosim = ROOT / "build/cosim" / ("mmd_mash_cosim.vvp" if "mmd" in behavioural else "mash11_cosim.vvp")
-    if not cosim.exists():
-        raise BenchError(f"{cosim} is missing: run make first")
-    lines = [
+def settle_logic_lines(setting, folder, delay):
+    """The phase-domain divider and divide-by-2 around mash11, clocked by the d_osc clock."""
+    module = compile_module(folder, "settle_cosim", [ROOT / "benches/cosim/settle_cosim.sv", ROOT / "rtl/mash11.sv"])
+    vdd = setting.vdd
+    return [
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        f".model divider d_cosim simulation=\"ivlng\" sim_args=[\"{module}\" \"+n_int={N_INT}\" \"+frac={FRACTION}\"] "
+        f"delay={delay:.4e}",
+        "adivider [dclock] [dfb dph0] divider",
+        "aphase [dfb dph0] [fb ph0] bridge_out",
+    ]
+
+
+def control_lines(vdd, band, pump):
+    """Band held by the override and the controls of the running state."""
+    return [*[f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4)],
+            f"ven en 0 {vdd if pump else 0}", "vpreset preset 0 0", f"vbias bias_en 0 {vdd}"]
+
+
+# Whole transistor deck
+
+def reference_source(delay, stop, vdd):
+    """The reference as a PWL of 150 ps edges every 5 ns, whose first edge may already be under way at 0.
+
+    The divider leaves its operating point with an fb edge a few hundred picoseconds into the run,
+    so the reference edge that leads it can start before time 0.
+    """
+    points = []
+    start = delay
+    while start < stop:
+        points += [(start, 0.0), (start + 150e-12, vdd), (start + 5e-9, vdd), (start + 5.15e-9, 0.0)]
+        start += 10e-9
+    if points[0][0] < 0:
+        share = -points[0][0] / 150e-12
+        if share >= 1:
+            raise BenchError(f"reference delay {delay * 1e12:.0f} ps leaves no first edge")
+        points[0] = (0.0, share * vdd)
+    pairs = [f"{time:.6e} {value:.4f}" for time, value in points]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "vref ref_source 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+# The oscillator's block runs leave out the blocks that do not act on it with the pump off
+# (spice/behav/open_views.spice).
+OPEN_SWAPS = {"mmd": "mmd_open", "pfd": "pfd_open", "cp": "cp_open"}
+
+
+def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, fraction_step=None, swaps=None):
+    text, tank, lpf, pfd = hierarchy(setting)
+    top = top_level(swaps or {})
+    top_file = folder / ("hutch_open.spice" if swaps else "hutch_top.spice")
+    common.write_whole(top_file, top)
+    vdd = setting.vdd
+    bench = [
         "* supplies: the IP, the reference buffer and the serializer loads apart",
         f"vip vdd_ip 0 {vdd}",
         f"vbuf vdd_buf 0 {vdd}",
         f"vload vdd_load 0 {vdd}",
         "",
         "* reference through 50 ohm with 150 ps edges into a kit clock buffer",
-        f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.4e} 150p 150p 4.85n 10n)",
+        reference_source(ref_delay, stop, vdd),
         "rref ref_source ref_in 50",
         "xrefbuf ref_in 0 0 vdd_buf vdd_buf ref sky130_fd_sc_hd__clkbuf_2",
         "",
-        "* preset codes and controls",
-        *[f"vb{3 - index} b{3 - index} 0 {vdd * bit}" for index, bit in enumerate(bits)],
-        f"ven en 0 {vdd if pump else 0}",
-        "vpreset preset 0 0",
-        f"vbias bias_en 0 {vdd}",
-        "",
-        "xhutch ref fb p3 p2 p1 p0 b3 b2 b1 b0 en preset bias_en ph0 ph90 ph180 ph270 wide vdd_ip 0 hutch",
+        "* band override and running state",
+        *control_lines(vdd, preset.band, pump),
+        hutch_instance(top),
         "",
         "* serializer loads: a kit clkinv_8 driving 50 fF, plus 40 fF of wire",
     ]
     for phase in ("ph0", "ph90", "ph180", "ph270"):
-        lines += [
+        bench += [
             f"cwire_{phase} {phase} 0 40f",
             f"xload_{phase} {phase} 0 0 vdd_load vdd_load load_{phase} sky130_fd_sc_hd__clkinv_8",
             f"cload_{phase} load_{phase} 0 50f",
         ]
-    lines += [
-        "",
-        "* modulator in Icarus, reset for the first nanosecond",
-        f"vrst rst_source 0 pwl(0 0 1n 0 1.02n {vdd})",
-        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        ".model logic_one d_pullup",
-        ".model logic_zero d_pulldown",
-        "aone one logic_one",
-        "azero zero logic_zero",
-        "* p reaches the divider 2.8 ns after fb rises, near the latest that its timing rule allows (3.0 ns)",
-        f".model modulator d_cosim simulation=\"ivlng\" sim_args=[\"{cosim}\"] delay=2.8n",
+    bench += ["", "* modulator", *modulator_lines(setting, folder, fraction_step), ""]
+    bench += ["* settled state: filter at the preset, varactor bias from the oscillator runs, a kick on the tank",
+              *preset_ic(text, lpf, None if swaps and "pfd" in swaps else pfd, tank, preset, vdd)]
+    lines = [
+        f"* HUTCH closed loop, whole transistor deck ({name})",
+        *common.includes(setting, folder, top, "\n".join(bench)),
+        *[f".include {ROOT / 'spice' / level}.spice" for level in ("vco", "qgen", "mmd")],
+        *([f".include {ROOT / 'spice/behav/open_views.spice'}"] if swaps else []),
+        f".include {top_file}",
+        *bench,
+        ".options method=trap klu",
+        *common.transient_control(name, saves, f"tran {STEP} {stop:.6e} 0 {STEP}", [f"set xtrtol={WHOLE_DECK_TRTOL}"]),
     ]
-    # d_cosim takes a vector's most significant bit first
-    n_int = [("one" if (N_INT >> index) & 1 else "zero") for index in range(5)]
-    fraction = [("one" if (FRACTION >> index) & 1 else "zero") for index in range(16)]
-    if "mmd" in behavioural:
-        inputs = ["dck", "drst", *n_int, *fraction, "one"]
-        outputs = ["dfb", "dp0", "dp1", "dp2", "dp3"]
-        lines += [
-            "aclocks [xhutch.ckd rst_source] [dck drst] bridge_in",
-            f"amodulator [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] modulator",
-            "aoutputs [dfb dp0 dp1 dp2 dp3] [fb p0 p1 p2 p3] bridge_out",
-        ]
-    else:
-        inputs = [*fraction, *n_int, "one", "drst", "dfb"]
-        outputs = ["dp0", "dp1", "dp2", "dp3"]
-        lines += [
-            "aclocks [fb rst_source] [dfb drst] bridge_in",
-            f"amodulator [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] modulator",
-            "aoutputs [dp0 dp1 dp2 dp3] [p0 p1 p2 p3] bridge_out",
-        ]
-    lines += [
-        "",
-        "* filter preset and a kick to start the tank",
-        f".ic v(xhutch.vc1)={vtune:.4f} v(xhutch.vtune)={vtune:.4f} " + lpf_state(vtune, behavioural),
-        f".ic v(xhutch.outp)={vdd + 0.01:.3f} v(xhutch.outn)={vdd - 0.01:.3f}",
-    ]
-    if "pfd" not in behavioural:
-        # both detector flip-flops start reset, so the first edges are ref and then fb
-        lines.append(".ic v(xhutch.xpfd.upq)=0 v(xhutch.xpfd.dnq)=0")
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def preset_ic(text, lpf, pfd, tank, preset, vdd):
+    # every node of the filter but its clocks and ground starts at the preset voltage
+    nets = {f"xhutch.{net}" for port, net in instance_nets(text, "hutch", "lpf").items() if port not in ("smp", "smpb", "vss")}
+    nets |= {f"{lpf}.{node}" for node in inner_nodes(text, "lpf")}
+    lines = [".ic " + " ".join(f"v({net})={preset.vtune:.5f}" for net in sorted(nets))]
+    if preset.bias_ic:
+        lines.append(".ic " + " ".join(f"v({tank}.{node})={value:.5f}" for node, value in sorted(preset.bias_ic.items())))
+    lines.append(f".ic v(xhutch.outp)={vdd + 0.01:.3f} v(xhutch.outn)={vdd - 0.01:.3f}")
+    # The divider's operating point follows the level of its clock; with ckd low it starts at the
+    # top of a division, so its first cycle is a whole one. Left free, the latched buffer can park
+    # ckd near mid-rail, and the divider then gives an extra fb edge 3.3 ns after its first.
+    lines.append(".ic v(xhutch.ckd)=0")
+    if pfd is None:
+        return lines
+    detector = inner_nodes(text, "pfd")
+    missing = {"upq", "dnq"} - set(detector)
+    if missing:
+        raise BenchError(f"pfd has no nodes {sorted(missing)} to start reset")
+    # both detector flip-flops start reset, so the first edges are ref and then fb
+    lines.append(f".ic v({pfd}.upq)=0 v({pfd}.dnq)=0")
     return lines
 
 
-def lpf_state(vtune, behavioural):
-    """.ic entries for the filter's inner nodes, so every capacitor starts at the preset voltage."""
-    netlist = ROOT / ("spice/behav/lpf_behav.spice" if "lpf" in behavioural else "build/xschem/lpf.spice")
-    nodes = set()
-    for line in netlist.read_text().splitlines():
-        if line[:1].upper() in "XRCS" and not line.lower().startswith(".subckt"):
-            nodes |= set(line.split()[1:3])
-    names = sorted(node for node in nodes if node.lower() not in ("vc1", "vtune", "smp", "smpb", "vss", "0"))
-    return " ".join(f"v(xhutch.xlpf.{node})={vtune:.4f}" for node in names)
+def run_decks(paths, jobs):
+    """ngspice on each deck, side by side; returns (waves, cpu) for each."""
+    for path in paths:
+        path.with_suffix(".dat").unlink(missing_ok=True)
+    cpu = common.ngspice_all(paths, [], jobs)
+    results = []
+    for path, seconds in zip(paths, cpu):
+        data = path.with_suffix(".dat")
+        if not data.exists():
+            raise BenchError(f"{path.name} wrote no {data.name}")
+        try:
+            results.append((readout.read_wrdata(data), seconds))
+        except readout.MeasureError as error:
+            raise BenchError(str(error)) from None
+    return results
 
 
-# Running
+# Oscillator block runs
 
-def run(path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log_path = path.with_suffix(".log")
-    log_path.write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"(?im)^\s*(error|.*simulation\(s\) aborted|.*timestep too small)", result.stdout + result.stderr)
-    data = path.with_suffix(".dat")
-    if failed or not data.exists():
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {path.name} (see {log_path}):\n{tail}")
-    return measure.read_wrdata(data), cpu
-
-
-def oscillator_frequency(waves, start):
+def open_frequency(waves, stop):
     time, columns = waves
-    ph0 = measure.column(columns, "v(ph0)")
-    edges = measure.crossings(time, ph0, 0.5 * np.max(ph0), "rise")
-    edges = edges[edges > start]
-    if len(edges) < 4:
-        raise BenchError("fewer than four ph0 edges in the open-loop run")
-    return 2 / np.mean(np.diff(edges))
+    ph0 = readout.column(columns, "v(ph0)")
+    edges = readout.crossings(time, ph0, 0.5 * np.max(ph0), "rise")
+    edges = edges[edges > stop - OPEN_WINDOW]
+    if len(edges) < 20:
+        raise BenchError("fewer than 20 ph0 edges in the open-loop window")
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
 
-def open_loop(setup, behavioural, band, vtune, ref_delay, stop, name):
-    path = deck(setup, behavioural, band, vtune, ref_delay, False, stop, 0, name)
-    return run(path)
+def settled_bias(waves, tank, nodes, edges):
+    """Mean of each varactor bias node over whole ph0 periods at the end of an open-loop run."""
+    time, columns = waves
+    start, stop = edges[0], edges[-1]
+    return {node: steps.window_mean(time, readout.column(columns, f"v({tank}.{node})"), start, stop) for node in nodes}
 
 
-def preset(setup, behavioural):
-    """Band and control voltage for the target, from open-loop runs of the whole deck.
+def open_runs(setting, folder, tank, nodes, points, bias_ic):
+    """The oscillator with its loads at (band, vtune) points, pump off, three at a time."""
+    saves = ["v(ph0)", "v(xhutch.vtune)", "v(xhutch.outp)", "v(xhutch.outn)", *[f"v({tank}.{node})" for node in nodes]]
+    paths = []
+    for band, vtune in points:
+        preset = Preset(band, vtune, [], [], bias_ic=bias_ic)
+        name = f"oscillator_b{band}_{round(vtune * 1000)}mv"
+        paths.append(whole_deck(setting, folder, name, preset, 5e-9, False, OPEN_STOP, saves, swaps=OPEN_SWAPS))
+    started = time.time()
+    results = run_decks(paths, 3)
+    log(f"oscillator runs {', '.join(path.stem for path in paths)}: CPU {sum(cpu for _, cpu in results):.0f} s, "
+        f"wall {time.time() - started:.0f} s")
+    found = []
+    for (band, vtune), (waves, _) in zip(points, results):
+        frequency, edges = open_frequency(waves, OPEN_STOP)
+        found.append((band, vtune, frequency, waves, edges))
+        log(f"band {band} at {vtune:.3f} V: {frequency / 1e9:.5f} GHz")
+    return found
 
-    The varactor's gate bias settles with about 40 ns after the tank starts, so each run lasts
-    100 ns and the frequency is taken over its last 30 ns.
+
+def choose_band(measured):
+    """Band whose frequency at 0.85 V is nearest the target, from a quadratic through the bands run."""
+    codes = sorted(measured)
+    fit = np.polyfit(codes, [measured[code] for code in codes], 2)
+    predicted = {code: float(np.polyval(fit, code)) for code in range(16)}
+    if np.any(np.diff([predicted[code] for code in range(16)]) >= 0):
+        raise BenchError(f"band frequencies do not fall with the code: {measured}")
+    return min(predicted, key=lambda code: abs(predicted[code] - TARGET)), predicted
+
+
+def load_capacitance(setting, folder, band, vtune, frequency, amplitude):
+    """Capacitance that the tuning bank puts on vtune, from the charge of a small vtune step.
+
+    Two copies of tankcap see the same tank swing; one has its vtune stepped. Their supply
+    charges differ by C dV over whole periods of the swing.
     """
-    band, stop, start = 8, 100e-9, 70e-9
-    tried = {}
-    for attempt in range(6):
-        if band not in tried:
-            waves, _ = open_loop(setup, behavioural, band, 0.85, 5e-9, stop, f"open_b{band}_mid")
-            tried[band] = oscillator_frequency(waves, start)
-            log(f"band {band} at 0.85 V: {tried[band] / 1e9:.4f} GHz")
-        error = tried[band] - TARGET
-        move = int(round(error / 27e6))
-        if move == 0 or not 0 <= band + move <= 15 or band + move in tried:
+    vdd = setting.vdd
+    period = 1 / frequency
+    start = 20 * period
+    stop = 60 * period
+    lines = [
+        "* tankcap's load on vtune",
+        *common.includes(setting, folder, ""),
+        f"vtankp outp 0 sin({vdd} {amplitude:.4f} {frequency:.6e})",
+        f"vtankn outn 0 sin({vdd} {-amplitude:.4f} {frequency:.6e})",
+        f"vsupply vdd 0 {vdd}",
+        *[f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4)],
+        f"vstep tune_step 0 pwl(0 {vtune:.5f} {30 * period:.6e} {vtune:.5f} {31 * period:.6e} {vtune + LOAD_STEP:.5f})",
+        f"vhold tune_hold 0 {vtune:.5f}",
+        "xstep outp outn b3 b2 b1 b0 tune_step vdd 0 tankcap",
+        "xhold outp outn b3 b2 b1 b0 tune_hold vdd 0 tankcap",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        f"tran {period / 100:.4e} {stop:.6e} 0 {period / 100:.4e}",
+        f"meas tran charge_step integ i(vstep) from={start:.6e} to={stop:.6e}",
+        f"meas tran charge_hold integ i(vhold) from={start:.6e} to={stop:.6e}",
+        "echo \"load_charge $&charge_step $&charge_hold\"",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "vtune_load.spice"
+    path.write_text("\n".join(lines) + "\n")
+    started = time.time()
+    cpu = common.ngspice(path)
+    log(f"vtune load run: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    # a failed meas leaves its variable alone, so both results must be printed by meas itself
+    text = path.with_suffix(".log").read_text()
+    match = re.search(r"(?m)^load_charge\s+(\S+)\s+(\S+)\s*$", text)
+    measured = all(re.search(rf"(?m)^{name}\s*=\s*\S+", text) for name in ("charge_step", "charge_hold"))
+    try:
+        charge = float(match[2]) - float(match[1])
+    except (TypeError, ValueError):
+        measured = False
+    if not measured:
+        raise BenchError("vtune_load.spice gave no charges (see its log)")
+    capacitance = charge / LOAD_STEP
+    if not 1e-15 < capacitance < 5e-12:
+        raise BenchError(f"vtune load {capacitance * 1e15:.1f} fF is not plausible")
+    return capacitance
+
+
+def oscillator_runs(setting, folder):
+    """Band and vtune for the target, the band's f(vtune), the bias state there and vtune's load."""
+    text, tank, _, _ = hierarchy(setting)
+    nodes = inner_nodes(text, "tankcap")
+    measured = {}
+    settled = {}
+
+    # three bands across the range; a quadratic in the code places every band at 0.85 V
+    for band, vtune, frequency, waves, edges in open_runs(setting, folder, tank, nodes,
+                                                          [(band, 0.85) for band in FIRST_BANDS], {}):
+        measured[band] = frequency
+        settled[band] = settled_bias(waves, tank, nodes, edges)
+    band, predicted = choose_band(measured)
+    step = abs(predicted[min(band + 1, 15)] - predicted[max(band - 1, 0)]) / (min(band + 1, 15) - max(band - 1, 0))
+    log(f"band {band}: {predicted[band] / 1e9:.5f} GHz at 0.85 V from the fit, band step {step / 1e6:.1f} MHz")
+
+    # The varactor's bias does not depend on the band, the bank's switch nodes do: only the
+    # first are carried over to another band, the rest start from the operating point.
+    if band in settled:
+        seed = settled[band]
+    else:
+        shared = [node for node in nodes if np.ptp([settled[code][node] for code in settled]) < 0.02]
+        nearest = settled[min(settled, key=lambda code: abs(code - band))]
+        seed = {node: nearest[node] for node in shared}
+
+    # the band's f(vtune) around the estimated preset, once more if the preset falls outside
+    centre = 0.85 + (TARGET - predicted[band]) / 50e6
+    for _ in range(2):
+        centre = float(np.clip(centre, 0.4 + TABLE_SPAN, 1.3 - TABLE_SPAN))
+        points = [(band, centre - TABLE_SPAN), (band, centre), (band, centre + TABLE_SPAN)]
+        runs = open_runs(setting, folder, tank, nodes, points, seed)
+        table_v = [vtune for _, vtune, _, _, _ in runs]
+        table_hz = [frequency for _, _, frequency, _, _ in runs]
+        if np.any(np.diff(table_hz) <= 0):
+            raise BenchError(f"f(vtune) of band {band} does not rise: {table_hz}")
+        fit = np.polyfit(table_v, table_hz, 2)
+        roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET])) if abs(root.imag) < 1e-9]
+        roots = [root for root in roots if table_v[0] - 0.5 <= root <= table_v[-1] + 0.5]
+        if len(roots) != 1:
+            raise BenchError(f"no single vtune for the target in band {band}: {table_v}, {table_hz}")
+        vtune = float(roots[0])
+        if table_v[0] - 0.05 <= vtune <= table_v[-1] + 0.05:
             break
-        band += move
-    band = min(tried, key=lambda code: abs(tried[code] - TARGET))
+        centre = vtune
+    else:
+        raise BenchError(f"preset vtune {vtune:.3f} V of band {band} stays outside its measured table")
+    if not 0.4 <= vtune <= 1.3:
+        raise BenchError(f"preset vtune {vtune:.3f} V is outside the control window")
 
-    waves, _ = open_loop(setup, behavioural, band, 1.05, 5e-9, stop, f"open_b{band}_high")
-    high = oscillator_frequency(waves, start)
-    gain = (high - tried[band]) / 0.2
-    if gain <= 0:
-        raise BenchError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not positive")
-    vtune = float(np.clip(0.85 + (TARGET - tried[band]) / gain, 0.4, 1.3))
-    log(f"preset band {band}, vtune {vtune:.4f} V, gain {gain / 1e6:.1f} MHz/V")
-    return band, vtune, gain
+    # bias nodes at the preset, interpolated between the runs; the swing for vtune's load
+    bias = {node: float(np.interp(vtune, table_v, [settled_bias(waves, tank, nodes, edges)[node]
+                                                    for _, _, _, waves, edges in runs])) for node in nodes}
+    timeline, columns = runs[1][3]
+    outp = readout.column(columns, "v(xhutch.outp)")
+    outn = readout.column(columns, "v(xhutch.outn)")
+    late = timeline > timeline[-1] - OPEN_WINDOW
+    amplitude = 0.25 * (np.max(outp[late] - outn[late]) - np.min(outp[late] - outn[late]))
+    preset = Preset(band, vtune, table_v, table_hz, bias_ic=bias, bands_hz=[predicted[code] for code in range(16)],
+                    amplitude_v=float(amplitude))
+    preset.load_f = load_capacitance(setting, folder, band, vtune, float(np.polyval(fit, vtune)), amplitude)
+    log(f"preset band {band}, vtune {vtune:.4f} V, gain {preset.gain() / 1e6:.1f} MHz/V, "
+        f"vtune load {preset.load_f * 1e15:.0f} fF at a swing of {amplitude:.3f} V a side")
+    return preset
 
 
-def alignment(setup, behavioural, band, vtune):
-    """Reference delay that puts the reference 300 ps ahead of the feedback divider."""
-    waves, _ = open_loop(setup, behavioural, band, vtune, 5e-9, 40e-9, "open_align")
-    time, columns = waves
-    vdd = setup[4]
-    fb = measure.crossings(time, measure.column(columns, "v(fb)"), vdd / 2, "rise")
-    refd = measure.crossings(time, measure.column(columns, "v(xhutch.refd)"), vdd / 2, "rise")
-    buffer_delay = refd[0] - 5e-9
+# Alignment
+
+def alignment(setting, folder, preset):
+    """Whole deck, pump off, at the preset: first fb edge, ref's delay to the detector, vtune's drift."""
+    saves = ["v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"]
+    path = whole_deck(setting, folder, "align", preset, 5e-9, False, ALIGN_STOP, saves)
+    started = time.time()
+    (waves, cpu), = run_decks([path], 1)
+    log(f"alignment run {ALIGN_STOP * 1e9:.0f} ns: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    timeline, columns = waves
+    fb = edges_of(waves, "v(fb)", setting.vdd)
+    refd = edges_of(waves, "v(xhutch.refd)", setting.vdd)
+    if len(fb) < 2 or len(refd) < 3:
+        raise BenchError("too few fb or ref edges in the alignment run")
+    drift = steps.correction(timeline, readout.column(columns, "v(xhutch.vtune)"), refd, len(refd) - 1)
+    excess = float(fb[1] - fb[0]) - N_INT / TARGET
+    log(f"alignment: first fb edge {fb[0] * 1e9:.3f} ns, ref reaches the detector {(refd[0] - 5e-9) * 1e12:.0f} ps "
+        f"after its source, vtune drift with the pump off {drift * 1e3:+.2f} mV over {len(refd) - 1} cycles, "
+        f"the divider's first cycle from its operating point {excess * 1e12:+.0f} ps long")
+    return dataclasses.replace(preset, first_fb_s=float(fb[0]), ref_to_detector_s=float(refd[0] - 5e-9),
+                               drift_v=float(drift), first_excess_s=excess)
+
+
+def reference_delay(preset, lag):
+    """Delay of the reference source that puts ref at the detector lag ahead of the first fb edge."""
+    return preset.first_fb_s - lag - preset.ref_to_detector_s
+
+
+def fraction_target(preset):
+    """The fraction step's sign that moves vtune towards the middle of the control window."""
+    return FRACTION + FRACTION_STEP if preset.vtune < 0.85 else FRACTION - FRACTION_STEP
+
+
+def edges_of(waves, name, vdd, direction="rise"):
+    timeline, columns = waves
+    return readout.crossings(timeline, readout.column(columns, name), vdd / 2, direction)
+
+
+# Transistor deck
+
+DECK_SAVES = ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)", "v(xhutch.smp)", "i(vip)", "v(xhutch.ckd)",
+              "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(wide)"]
+
+
+def transistor_deck(setting, folder, preset, name="deck", stop=DECK_STOP, step_at=FRACTION_AT):
+    """The whole loop from the preset with ref 300 ps ahead, and the fraction step at step_at."""
+    # At a fast corner the divider's first edge can come too early for the reference to lead it by the
+    # whole step; the reference's first edge then starts as early as the source allows, and the step's
+    # size is read from the deck's own first cycles.
+    delay = max(reference_delay(preset, PHASE_STEP), EARLIEST_EDGE)
+    log(f"{name}: ref leads the first fb edge by {(preset.first_fb_s - preset.ref_to_detector_s - delay) * 1e12:.0f} ps, "
+        f"fraction {FRACTION} to {fraction_target(preset)} at {step_at * 1e9:.0f} ns")
+    step = (step_at, fraction_target(preset)) if step_at is not None and step_at < stop else None
+    return whole_deck(setting, folder, name, preset, delay, True, stop, DECK_SAVES, step)
+
+
+# Settling run
+
+def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
+    """Detector, pump, filter and bias on transistors; oscillator and dividers in the phase domain."""
+    text, _, lpf, pfd = hierarchy(setting)
+    top = top_level({"vco": "vco_settle", "qgen": "qgen_settle", "mmd": "mmd_settle"})
+    common.write_whole(folder / "hutch_settle.spice", top)
+    vdd = setting.vdd
+    table = " ".join(f"{value:.6f}" for value in preset.table_v)
+    frequencies = " ".join(f"{value:.6e}" for value in preset.table_hz)
+    bench = [
+        f"vip vdd_ip 0 {vdd}",
+        f"vbuf vdd_buf 0 {vdd}",
+        "",
+        "* reference through 50 ohm with 150 ps edges into a kit clock buffer",
+        f"vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 150p 150p 4.85n 10n)",
+        "rref ref_source ref_in 50",
+        "xrefbuf ref_in 0 0 vdd_buf vdd_buf ref sky130_fd_sc_hd__clkbuf_2",
+        "",
+        "* band override and running state",
+        *control_lines(vdd, preset.band, pump),
+        hutch_instance(top),
+        "",
+        "* oscillator: the band's f(vtune) from the oscillator runs; its load on vtune is in vco_settle",
+        f".model oscillator d_osc(cntl_array=[{table}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0"
+        " rise_delay=1e-12 fall_delay=1e-12)",
+        "aoscillator xhutch.vtune dclock oscillator",
+        "",
+        "* feedback divider with the modulator, and the divide-by-2 of ph0",
+        *settle_logic_lines(setting, folder, fb_delay),
+        "",
+        "* settled state: filter at the preset, both detector flip-flops reset",
+        *[line for line in preset_ic(text, lpf, pfd, "", dataclasses.replace(preset, bias_ic={}), vdd)
+          if "outp" not in line and "ckd" not in line],
+    ]
+    lines = [
+        f"* HUTCH settling run, phase-domain oscillator and dividers ({name})",
+        *common.includes(setting, folder, top, "\n".join(bench)),
+        f".include {ROOT / 'spice/behav/settle_views.spice'}",
+        f".include {folder / 'hutch_settle.spice'}",
+        f".param vtune_load={preset.load_f:.5e}",
+        *bench,
+        ".options method=trap",
+        *common.transient_control(name, ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"], f"tran 0.1n {stop:.6e}"),
+    ]
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def settle_alignment(setting, folder, preset, fb_delay):
+    """A short open-loop settling deck for its own first fb edge and ref's delay to the detector."""
+    path = settle_deck(setting, folder, "settle_align", preset, 5e-9, False, 40e-9, fb_delay)
+    started = time.time()
+    (waves, cpu), = run_decks([path], 1)
+    fb = edges_of(waves, "v(fb)", setting.vdd)
+    refd = edges_of(waves, "v(xhutch.refd)", setting.vdd)
     fb = fb[fb > 0.5e-9]
-    if len(fb) < 2:
-        raise BenchError("fewer than two feedback edges in the alignment run")
-    delay = fb[0] - PHASE_ERROR - buffer_delay
-    if delay < 0.02e-9:
-        raise BenchError(f"first feedback edge at {fb[0] * 1e9:.2f} ns is too early to align the reference")
-    log(f"first fb edge {fb[0] * 1e9:.3f} ns, ref to detector {buffer_delay * 1e12:.0f} ps, ref delay {delay * 1e9:.3f} ns")
+    if len(fb) < 1 or len(refd) < 1:
+        raise BenchError("no fb or ref edge in the settling run's alignment")
+    log(f"settling alignment: first fb edge {fb[0] * 1e9:.3f} ns, CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    aligned = dataclasses.replace(preset, first_fb_s=float(fb[0]), ref_to_detector_s=float(refd[0] - 5e-9))
+    delay = reference_delay(aligned, PHASE_STEP)
+    if delay < 0:
+        raise BenchError(f"first fb edge of the settling run at {fb[0] * 1e9:.2f} ns is too early to align the reference")
     return delay
+
+
+def settle_path(setting, folder, preset, fb_delay, stop=SETTLE_STOP):
+    delay = settle_alignment(setting, folder, preset, fb_delay)
+    return settle_deck(setting, folder, "settle", preset, delay, True, stop, fb_delay)
+
+
+# Figures
+
+def oscillator_period():
+    return 1 / TARGET
+
+
+def lock_point_of(params, vtune):
+    """The pump's static offset at the preset vtune, from its table."""
+    pump = params.get("pump") if isinstance(params.get("pump"), dict) else {}
+    try:
+        return float(np.interp(vtune, pump["offset_vc1_v"], pump["offset_table_s"]))
+    except (KeyError, TypeError, ValueError):
+        raise BenchError("the pump's runs gave no static offset table, which the lock point needs") from None
+
+
+def phase_error(offsets, lock_point):
+    """Detector offsets with the MASH phase removed, against the lock point; and the MASH's delay."""
+    phase, delay = steps.mash_phase_fit(offsets, N_INT, FRACTION, oscillator_period())
+    base = lock_point - steps.mash_mean_phase(N_INT, FRACTION, oscillator_period(), delay)
+    return offsets - phase[:len(offsets)] - base, delay
+
+
+def sample_window(setting, waves):
+    """Median times after ref at the detector at which the third pole's switch closes and opens."""
+    vdd = setting.vdd
+    ref = edges_of(waves, "v(xhutch.refd)", vdd)
+    closing = edges_of(waves, "v(xhutch.smp)", vdd, "rise")
+    opening = edges_of(waves, "v(xhutch.smp)", vdd, "fall")
+    starts, stops = [], []
+    for edge in ref[:-1]:
+        later = closing[closing > edge]
+        if later.size:
+            after = opening[opening > later[0]]
+            if after.size:
+                starts.append(later[0] - edge)
+                stops.append(after[0] - edge)
+    if len(starts) < 10:
+        raise BenchError("fewer than ten sample windows in the deck")
+    return float(np.median(starts)), float(np.median(stops))
+
+
+def linear_loop(setting, params, preset, waves):
+    """The linear loop of this corner's block runs at the preset."""
+    pump, fitted = params["pump"], params["filter"]
+    start, stop = sample_window(setting, waves)
+    return linear.Loop(icp=(pump["icp_up_a"] + pump["icp_dn_a"]) / 2, kvco=preset.gain(), ratio=RATIO,
+                       r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"], r3=fitted["r3_ohm"],
+                       c3=fitted["c3_f"] + preset.load_f, sample_start=start, sample_stop=stop)
+
+
+def deck_figures(setting, params, preset, waves, step_at=FRACTION_AT):
+    """Count, sign and power from the transistor deck, and the fraction step's transient."""
+    vdd = setting.vdd
+    figures = {}
+    timeline, columns = waves
+    ref = edges_of(waves, "v(xhutch.refd)", vdd)
+    fb = edges_of(waves, "v(fb)", vdd)
+    clock = edges_of(waves, "v(xhutch.ckd)", vdd)
+    ph0 = edges_of(waves, "v(ph0)", vdd)
+    ref_paired, fb_paired = steps.pair_edges(ref, fb)
+    p_bits = [readout.column(columns, f"v(p{bit})") for bit in range(4)]
+    ratios = steps.divider_ratios(timeline, p_bits, fb_paired, vdd / 2)
+
+    # The first division runs from the deck's operating point, where only the clock's level sets the
+    # divider's state (at ss it counts one period long), so the count takes the ten cycles after it.
+    figures["lock_count_errors"] = steps.count_errors(ref_paired[1:], fb[fb > fb_paired[0]], clock, ratios[1:])
+    log(f"lock_count_errors from the transistor deck's first ten cycles after the first (whole loop, schematic)")
+
+    # The sign check's cycles also start after the first division, where the tank has been swinging
+    # for 10 ns, and its expected rise comes from the linear loop with the error of that cycle.
+    loop = linear_loop(setting, params, preset, waves)
+    _, offsets = steps.detector_offsets(ref, fb)
+    error, delay = phase_error(offsets, lock_point_of(params, preset.vtune))
+    lead = float(error[1])
+    expected = linear.phase_step_rise(loop, lead, SIGN_EARLY, SIGN_LATE)
+    sign, rise = steps.lock_sign(ph0, ref_paired[1:], expected)
+    figures["lock_sign"] = sign
+    log(f"lock_sign from the transistor deck: the oscillator's mean frequency rose {rise / 1e6:+.3f} MHz from "
+        f"cycles {SIGN_EARLY[0]}-{SIGN_EARLY[1]} to {SIGN_LATE[0]}-{SIGN_LATE[1]}, against {expected / 1e6:+.3f} MHz "
+        f"that the linear loop of this corner's block runs gives for a {lead * 1e12:.0f} ps error at its first cycle "
+        f"(Icp {loop.icp * 1e6:.1f} uA, Kvco {loop.kvco / 1e6:.1f} MHz/V, sampling {loop.sample_start * 1e9:.2f} "
+        f"to {loop.sample_stop * 1e9:.2f} ns; the modulator's replica lines up {delay} cycle(s) late)")
+
+    first, last = POWER_CYCLES
+    if ref_paired.size <= last:
+        raise BenchError(f"the deck holds {ref_paired.size} reference cycles, fewer than the power window's {last}")
+    figures["power_mw"] = readout.power_mw(timeline, readout.column(columns, "i(vip)"), vdd,
+                                           ref_paired[first - 1], ref_paired[last - 1])
+    log(f"power_mw from cycles {first} to {last} of the transistor deck (whole loop, schematic)")
+
+    # fraction step: transient detector offset and the flag, for the record
+    after = ref_paired[:len(offsets)] > step_at
+    if np.any(after):
+        peak = float(np.max(np.abs(offsets[after])))
+        flagged = bool(np.max(readout.column(columns, "v(wide)")[timeline > step_at]) > vdd / 2)
+        log(f"fraction step at {step_at * 1e9:.0f} ns: largest detector offset {peak * 1e9:.2f} ns, "
+            f"wide-pulse flag {'raised' if flagged else 'stayed low'}")
+    return figures
+
+
+def settle_figures(setting, params, preset, waves):
+    """Lock figures of the settling run, its output phase taken from the oscillator's phase at each ref edge."""
+    vdd = setting.vdd
+    ref = edges_of(waves, "v(xhutch.refd)", vdd)
+    ph0 = edges_of(waves, "v(ph0)", vdd)
+    ref = ref[(ref > ph0[0]) & (ref < ph0[-1])]
+    errors = steps.output_phase_error(ph0, ref, TARGET, 2)
+    figures = {"lock_pe_ps": steps.lock_pe_from_phase(errors, steps.LOCK_CYCLES)}
+    log("lock_pe_ps from the settling run: the behavioural oscillator's phase at each reference edge, halved "
+        "for ph0 (oscillator and dividers behavioural and fitted at the corner, detector, pump, filter and bias "
+        "schematic)")
+    fb = edges_of(waves, "v(fb)", vdd)
+    _, offsets = steps.detector_offsets(edges_of(waves, "v(xhutch.refd)", vdd), fb)
+    lock_point = lock_point_of(params, preset.vtune)
+    phase, delay = steps.mash_phase_fit(offsets, N_INT, FRACTION, oscillator_period())
+    base = lock_point - steps.mash_mean_phase(N_INT, FRACTION, oscillator_period(), delay)
+    figures["lock_offset_ps"] = 1e12 * steps.lock_offset(offsets, phase[:len(offsets)], base)
+    log(f"lock_offset_ps from the settling run: mean detector offset over its last {steps.LOCK_CYCLES} cycles, "
+        f"the modulator's phase removed, against the lock point ({lock_point * 1e12:.1f} ps of static offset "
+        f"at {preset.vtune:.3f} V)")
+    error, _ = phase_error(offsets, lock_point)
+    try:
+        found = steps.step_figures(np.arange(len(error)) * steps.PERIOD, steps.smooth(error), float(error[0]))
+        log(f"settling run: {error[0] * 1e12:.0f} ps at the first edge, inside 35% after {found['settle_s'] * 1e9:.0f} ns, "
+            f"undershoot {100 * found['undershoot']:.1f}% at {found['undershoot_s'] * 1e9:.0f} ns")
+    except readout.MeasureError as failure:
+        log(f"settling run: no step figures ({failure})")
+    return figures
+
+
+# Block runs, preset and the two runs
+
+def pump_runs(setting, params):
+    from benches import pump
+    found, fitted = pump.measure(setting, params, whole_window=False, flags=False, spur=False)
+    return fitted
+
+
+def divider_delay(setting, folder):
+    from benches import divider
+    return divider.measure(setting, folder, TARGET)
+
+
+def block_runs(setting, folder, params):
+    """The oscillator, pump and filter, and divider runs side by side, each written to the run folder."""
+    with ThreadPoolExecutor(3) as pool:
+        oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
+        pump = pool.submit(timed, "pump and filter runs", pump_runs, setting, params)
+        divider = pool.submit(timed, "divider run", divider_delay, setting, folder)
+        preset = oscillator.result()
+        params.update(pump.result())
+        params["divider"] = divider.result()
+    write_json(folder / "oscillator.json", dataclasses.asdict(preset))
+    write_json(folder / "pump.json", {"pump": params["pump"], "filter": params["filter"]})
+    write_json(folder / "divider.json", params["divider"])
+    return preset
+
+
+def timed(name, function, *args):
+    started = time.time()
+    result = function(*args)
+    log(f"{name}: wall {time.time() - started:.0f} s")
+    return result
+
+
+def measure(setting, params):
+    folder = setting.folder("loop")
+    started = time.time()
+    preset = block_runs(setting, folder, params)
+    fb_delay = params["divider"]["fb_delay_s"]
+
+    # alignment of both runs, then the deck and the settling run side by side
+    with ThreadPoolExecutor(2) as pool:
+        aligned = pool.submit(alignment, setting, folder, preset)
+        settle = pool.submit(settle_path, setting, folder, preset, fb_delay)
+        preset = aligned.result()
+        settle = settle.result()
+    write_json(folder / "preset.json", dataclasses.asdict(preset))
+    deck = transistor_deck(setting, folder, preset)
+    begun = time.time()
+
+    def run(path, label):
+        (waves, cpu), = run_decks([path], 1)
+        log(f"{label}: CPU {cpu:.0f} s, wall {time.time() - begun:.0f} s")
+        return waves
+
+    with ThreadPoolExecutor(2) as pool:
+        deck_waves = pool.submit(run, deck, f"transistor deck {DECK_STOP * 1e6:.1f} us")
+        settle_waves = pool.submit(run, settle, f"settling run {SETTLE_STOP * 1e6:.1f} us")
+        deck_waves, settle_waves = deck_waves.result(), settle_waves.result()
+
+    figures = {}
+    failures = []
+    for function, waves in ((settle_figures, settle_waves), (deck_figures, deck_waves)):
+        try:
+            figures |= function(setting, params, preset, waves)
+        except (BenchError, readout.MeasureError, linear.LoopError) as error:
+            failures.append(f"{function.__name__}: {error}")
+    log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")
+    if failures:
+        failure = BenchError("; ".join(failures))
+        failure.figures = figures
+        raise failure
+    return figures
+
+
+# Whole transistor run, outside CI
+
+def long_run(setting, params):
+    """One whole transistor deck: 2.0 us of settling from the 300 ps lead, then the fraction step and 1.5 us more."""
+    folder = setting.folder("loop_long")
+    preset = alignment(setting, folder, block_runs(setting, folder, params))
+    path = transistor_deck(setting, folder, preset, "deck_long", LONG_SETTLE_STOP + LONG_STEP, LONG_SETTLE_STOP)
+    started = time.time()
+    (waves, cpu), = run_decks([path], 1)
+    log(f"whole transistor deck {(LONG_SETTLE_STOP + LONG_STEP) * 1e6:.1f} us: CPU {cpu:.0f} s, "
+        f"wall {time.time() - started:.0f} s")
+    vdd = setting.vdd
+    figures = deck_figures(setting, params, preset, waves, LONG_SETTLE_STOP)
+
+    # lock figures at 2.0 us, before the step
+    timeline, columns = waves
+    early = timeline <= LONG_SETTLE_STOP
+    figures["long_lock_pe_ps"] = readout.lock_pe_ps(timeline[early], readout.column(columns, "v(ph0)")[early],
+                                                     TARGET / 2, vdd / 2, steps.LOCK_CYCLES * steps.PERIOD)
+    ref, offsets = steps.detector_offsets(edges_of(waves, "v(xhutch.refd)", vdd), edges_of(waves, "v(fb)", vdd))
+    error, _ = phase_error(offsets, lock_point_of(params, preset.vtune))
+    before = error[ref[:len(error)] < LONG_SETTLE_STOP]
+    figures["long_lock_offset_ps"] = 1e12 * abs(float(np.mean(before[-steps.LOCK_CYCLES:])))
+
+    # both steps' responses
+    try:
+        found = steps.step_figures(ref[:len(before)], steps.smooth(before), float(np.mean(before[:steps.FIRST_CYCLES])), ref[0])
+        log(f"phase step, whole transistor deck: inside 35% after {found['settle_s'] * 1e9:.0f} ns, "
+            f"undershoot {100 * found['undershoot']:.1f}% at {found['undershoot_s'] * 1e9:.0f} ns")
+    except readout.MeasureError as failure:
+        log(f"phase step: no step figures ({failure})")
+    ph0 = edges_of(waves, "v(ph0)", vdd)
+    inner = ref[(ref > ph0[0]) & (ref < ph0[-1])]
+    frequency = steps.cycle_frequency(ph0, inner)
+    target = (N_INT + fraction_target(preset) / 65536) * REFERENCE
+    try:
+        found = steps.step_figures(inner[:-1], steps.smooth(target - frequency), target - TARGET, LONG_SETTLE_STOP)
+        log(f"fraction step, whole transistor deck: inside 35% after {found['settle_s'] * 1e9:.0f} ns, "
+            f"undershoot {100 * found['undershoot']:.1f}% at {found['undershoot_s'] * 1e9:.0f} ns")
+    except readout.MeasureError as failure:
+        log(f"fraction step: no step figures ({failure})")
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behav", default="", help="blocks run as behavioural views, comma separated")
-    parser.add_argument("--stop", type=float, default=2.0e-6, help="length of the settling run (s)")
+    parser.add_argument("--long", action="store_true",
+                        help="one whole transistor deck of 3.5 us, the fraction step at 2.0 us, outside CI")
     args = parser.parse_args()
-    behavioural = [block for block in args.behav.split(",") if block]
-    unknown = set(behavioural) - set(BLOCKS)
-    if unknown:
-        raise SystemExit(f"no behavioural view for {sorted(unknown)}")
-
-    setup = setting()
-    corner, vdd = setup[0], setup[4]
+    setting = common.setting("loop_long" if args.long else "loop")
+    params = {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp}
     started = time.time()
+    figures = {}
+    code = 0
     try:
-        band, vtune, gain = preset(setup, behavioural)
-        delay = alignment(setup, behavioural, band, vtune)
-        window = measure.LOCK_CYCLES * measure.REFERENCE_PERIOD
-        path = deck(setup, behavioural, band, vtune, delay, True, args.stop, 0, "settle")
-        waves, cpu = run(path)
-        t, columns = waves
-        error = measure.lock_pe_ps(t, measure.column(columns, "v(ph0)"), RATIO * REFERENCE / 2, vdd / 2, window)
-        power = measure.power_mw(t, measure.column(columns, "i(vip)"), vdd, t[-1] - window, t[-1])
-    except (BenchError, measure.MeasureError) as failure:
-        print(f"loop bench failed at {corner}: {failure}", file=sys.stderr)
-        return 1
-    log(f"{corner}: settling run {args.stop * 1e6:.2f} us, ngspice CPU {cpu:.0f} s, bench wall {time.time() - started:.0f} s")
-    log(f"views: {'behavioural ' + ','.join(behavioural) if behavioural else 'every block on transistors'}")
-    print(f"lock_pe_ps = {error:.2f}")
-    print(f"power_mw = {power:.3f}")
-    return 0
+        figures = long_run(setting, params) if args.long else measure(setting, params)
+    except (BenchError, readout.MeasureError, linear.LoopError) as failure:
+        figures = getattr(failure, "figures", figures)
+        print(f"loop bench failed at {setting.corner}: {failure}", file=sys.stderr)
+        code = 1
+    log(f"loop bench at {setting.corner}: wall {time.time() - started:.0f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return code
 
 
 if __name__ == "__main__":

@@ -1,29 +1,62 @@
 Blocks
 ======
 
-This page gives the first-cut design of each block and the figures of its own testbench. The
-testbenches are in ``benches/blocks/`` and were run with ``bash benches/sim.sh DECK CORNER`` on the
+This page gives the design of each leaf cell in ``xschem/`` and the figures of its own testbenches.
+The decks are in ``benches/blocks/`` and are run with ``bash benches/sim.sh DECK CORNER`` on the
 schematics (junction areas and estimated wire loads included), outside CI. They are design runs, not
-sign-off: the rows of the specification are judged by ``signoff run`` alone.
+sign-off. Unless a table says otherwise, its figures come from runs of the named decks at tt, ss and
+ff on the schematics in this tree. Inverter sizes are given as PMOS/NMOS width, and single devices
+as W/L.
+
+The blocks bench, which measures the rows of every block at each corner, is not in CI yet, and its rows
+stand on the pending list (``signoff/pending``). A few figures below come from runs of that bench, or of
+the quad bench, before they were taken out of CI. Those runs were made on commits that are not on main,
+and each such figure names its commit. The flag thresholds are the exception among the block rows,
+because ``pfdcp_flag.spice`` runs in CI as bench ``flag``.
 
 Oscillator (coil, xcp, tankcap, vcobuf)
 ---------------------------------------
 
-The tank is a 3.00 nH symmetric coil (our own coupled pi model, Q 11.0 at tt, 8.4 at ss and 13.9 at ff
-because the series resistance carries the top metal's temperature coefficient), an lvt cross-coupled
-pair of 64 um with a 2.5 mA long-channel tail mirrored from the bias cell's 100 uA, and the tuning
-cell. The bank has 75 fF MIM units with 30 um switches, 1, 2, 4 and 8 per side. An off unit's drain
-sits near vdd/2, set by a small res_high_po divider for each bit that a PMOS turns off while the bit
-is on. A drain pulled to vdd would put about 2.1 V across the off switch's gate and drain at ff. The
-varactor is three lvt sections AC-coupled through MIM capacitors, with gates biased through res_high_po
-at about 0.96, 1.41 and 1.70 V from a replica, so the three C-V steps spread over the control window
-and the gain stays near 50 MHz/V across it. One section alone gave 20, 100 and 20 MHz/V at 0.45, 0.85
-and 1.25 V. Source and drain are on vtune, so frequency rises with vtune. The buffers are AC-coupled
-self-biased inverters, then inverter chains to ck, ckb and ckd.
+The oscillator is a 3.00 nH symmetric coil, an lvt cross-coupled pair, the tuning cell and a buffer
+on each tank side. ``spice/vco.spice`` puts the four cells together.
 
-.. image:: plots/vco_tuning.png
+coil is our own coupled pi model. Each half is 0.95 nH with k 0.58, and the second half is drawn
+from the centre tap so that the halves aid for a differential current. The series resistance is the
+met5 track with its kit temperature coefficient, which gives Q 11.0 at tt, 8.4 at ss (125 C) and 13.9
+at ff (-40 C) in ``vco_coil``. Oxide and substrate loss are 70 fF, 400 ohm and 15 fF at each end.
 
-.. list-table:: Oscillator sweep (``benches/blocks/vco_sweep.py``, 10 fF on each clock output)
+xcp is a pair of 64 um (32 fingers at L 0.15 um). Its gm is 17 mS at tt and 13.5 mS at ss, about 1.8
+times the worst tank loss (ss, band 15). A 24 um pair barely oscillated there. The tail is 25 copies
+of the reference unit, 8/1 um in two fingers, each with its own 2.1 k source resistor, for 2.5 mA
+from the bias cell's 100 uA. The 0.21 V across each resistor cuts the units' flicker noise by about
+11 dB, and the small units keep the tail node's drain area small.
+
+tankcap holds the bank, the fixed capacitance and the varactor.
+
+* The bank has 75 fF MIM units (5.98 x 5.98 um) with 30 um switches, 1, 2, 4 and 8 per side. An off
+  unit's drain is held near vdd/2 through 60 k, because a drain at vdd would put about 2.1 V across
+  the off switch's gate and drain at ff. Each bit has its own divider (two 115 k res_high_po), which
+  a 1 um PMOS switches off while the bit is on, so the on units draw no bias current.
+* Four 10.52 um MIMs across the tank, with plates alternated, put band 0 at 2.68 GHz at vtune 1.3 V.
+* The varactor is three lvt sections (26, 13 and 21 um at L 0.5 um), AC-coupled through 12.8 um MIMs,
+  with source and drain on vtune, so frequency rises with vtune. Their gates are biased through
+  res_high_po at vgl, vgm and vgh from a replica, an lvt diode that sets vgm a threshold above vr so
+  the middle section centres near 0.85 V at every corner. The three C-V steps spread over the
+  control window, and the gain stays near 50 MHz/V across it. One section alone gave 20, 100 and
+  20 MHz/V at 0.45, 0.85 and 1.25 V in the first cut. Rh (30 um) drops vgh about 0.2 V below vdd so
+  that the top section's gate stays under 1.95 V at ff, with the tank still running at the vtune
+  where the sense cell turns the tail off.
+
+vcobuf takes each tank side through a 7.6 um MIM into an inverter held at its own threshold by 50 um
+of res_high_po, because the tank sits at vdd. The first inverter is 8/4 um. Its threshold offset
+moves the duty at its output, which skews ck against ckb, so it gets the area that the tank can
+spare. Then come 9/4.5 um and 12/6 um, and the last drives the eight clock gates of div2q. Cross-coupled
+inverters between the two chains pull ck and ckb towards complementary edges and 50% duty. The latch
+at ck is half the output inverter (6/3 um), weak enough to follow the clock at ss, and the one a stage
+earlier is a third of its driver (3/1.5 um). ckd drives the feedback divider, and on the other side a
+dummy of its driver with a 10 fF MIM keeps both tank sides equally loaded.
+
+.. list-table:: Oscillator (``vco_sweep.py``, ``vco_startup``, ``vco_vtune``), ideal 100 uA bias, 10 fF on each clock output
    :header-rows: 1
 
    * - Figure
@@ -31,64 +64,189 @@ self-biased inverters, then inverter chains to ck, ckb and ckd.
      - ss
      - ff
    * - covered span (GHz)
-     - 2.242 to 2.678
-     - 2.100 to 2.532
-     - 2.384 to 2.815
+     - 2.241 to 2.678
+     - 2.099 to 2.531
+     - 2.383 to 2.816
    * - least overlap of adjacent bands
-     - 40.6%
-     - 32.3%
-     - 45.4%
+     - 40.8%
+     - 32.2%
+     - 46.2%
+   * - band step (MHz)
+     - 21.3 to 32.5
+     - 20.7 to 33.1
+     - 21.0 to 32.7
    * - band and vtune for 2.4519 GHz
-     - 7, 0.947 V
-     - 2, 1.012 V
-     - 13, 0.996 V
+     - 7, 0.934 V
+     - 2, 1.005 V
+     - 13, 0.977 V
    * - Kvco at 0.45 / 0.85 / 1.25 V in that band (MHz/V)
-     - 43.5 / 51.3 / 41.6
-     - 44.0 / 56.1 / 39.8
-     - 38.9 / 46.7 / 42.1
+     - 46.9 / 53.9 / 35.1
+     - 47.9 / 57.7 / 33.3
+     - 41.6 / 49.1 / 37.4
    * - largest gate-source or gate-drain voltage (V)
-     - 1.820
-     - 1.729
-     - 1.907
+     - 1.876
+     - 1.774
+     - 1.967
    * - differential amplitude, peak (V)
-     - 0.65 to 0.94
-     - 0.40 to 0.66
-     - 0.94 to 1.21
-   * - core and buffer power (mW)
-     - 4.74 and 0.92
-     - 4.48 and 0.77
-     - 5.01 and 1.07
-   * - capacitance on vtune at 0.45 / 0.85 / 1.25 V (fF)
-     - 560 / 371 / 193
-     - within 11 fF of tt
-     - within 11 fF of tt
+     - 0.64 to 0.92
+     - 0.39 to 0.65
+     - 0.92 to 1.19
+   * - start-up after the supply ramp, band 15 at 0.4 V (ns)
+     - 10.1
+     - 21.8
+     - 6.2
+   * - core and buffer power, band 15 at 0.4 V (mW)
+     - 4.68 and 2.42
+     - 4.43 and 2.15
+     - 4.94 and 2.80
+   * - capacitance on vtune at 0.45 / 0.85 / 1.25 V, band 7 (fF)
+     - 537 / 347 / 172
+     - 546 / 348 / 187
+     - 537 / 356 / 167
 
-The band step is 21.2 to 32.2 MHz. It is 28 MHz or less from band 4 down (up to about 2.53 GHz) but
-not in the top four bands, because the step grows as the cube of frequency. A 28 MHz step everywhere
-with the 2.25 to 2.66 GHz span would need a varactor of about 80 MHz/V. The overlap row of the
-specification (25%) holds with margin at every corner. Kvco drops just under 40 MHz/V at one point at
-ss and ff. The varactor puts 0.19 to 0.56 pF on vtune, more than the 0.1 to 0.36 pF the review
-assumed, and C3 in the filter counts 0.25 pF of it.
+The overlap row of the specification (25%) holds with margin at every corner. The band step grows as
+the cube of frequency, so it is 28 MHz or less in the lower ten bands but not in the top ones. A 28 MHz
+step over the whole 2.25 to 2.66 GHz span would need a varactor of about 80 MHz/V. The varactor puts
+0.17 to 0.55 pF on vtune, and C3 in the filter counts 0.25 pF of it.
+
+Two figures need care. Kvco at 1.25 V is 33 to 37 MHz/V at every corner, where the same sweep of the
+first cut (commit 3107a81, Rh at 15 um) gave 39.8 to 42.1 MHz/V. The worst device voltage at ff is 1.967
+V, on vcobuf's ck latch in band 0 at 1.3 V, above the specification's 1.95 V. In this sweep ck drives 10
+fF in place of div2q. The blocks bench, which runs the oscillator with its real loads, gave 1.955 V at
+ff on div2q's keepers in the clean-clone CI run of commit e45c0d9 (not on main). The device_stress row
+stays open either way.
+
+The tank frequency falls with temperature. Runs of the blocks bench at commit 6dd78eb (not on main,
+schematic) took the target band at its own vtune to -40 and 125 C with the process, supply and cells
+of the corner unchanged:
+
+.. list-table:: Band drift from -40 to 125 C (blocks bench at commit 6dd78eb, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Band, vtune
+     - -40 C (MHz)
+     - 125 C (MHz)
+     - Drift (MHz)
+   * - tt
+     - 7, 0.904 V
+     - 2459.97
+     - 2433.82
+     - -26.15
+   * - ss
+     - 2, 0.975 V
+     - 2477.80
+     - 2450.30
+     - -27.50
+   * - ff
+     - 13, 0.928 V
+     - 2449.99
+     - 2427.00
+     - -22.98
+
+That is 57 to 68 ppm/K, and at about 50 MHz/V the whole drift moves vtune by about 0.5 V. After a band
+search vtune may sit up to 0.27 V from the middle of the control window (half a band step), so a loop
+that locks cold can run out of the window when hot. The mend belongs in the oscillator (less drift, a
+finer bank or more gain), and none has been tried yet.
+
+The tail's noise reaches the phase through the oscillator's pushing, so the bias cell filters the
+tail's mirror gate (section Bias). With the filter and the degenerated tail, the noise runs of the
+blocks bench (not on main, a model estimate from schematic runs) put the free-running phase noise at
+1 MHz at -115.9 dBc/Hz at tt, against -101.1 dBc/Hz before.
+
+Quadrature generator (div2q, qbuf)
+----------------------------------
+
+div2q is the four-node pseudo-NMOS divide-by-2 of "Fully Differential 3.6 GHz LC Voltage Controlled
+Oscillator" (section IV.D), sized for this kit. Each node has an always-on 7.5 um PMOS load, 7.5 um
+data NMOS and 12 um clock NMOS, three times the first cut for matching. Each node drives an output
+inverter (10/4 um), and weak cross-coupled keepers (4/1.68 um, 0.4 of the output) sit between
+opposite phases. Without the keepers the crossing of opposite phases moved from 0.46 to 0.55 of vdd
+over the corners, and no inverter sizing held the duty within 48 to 52%.
+
+Each qbuf is two inverters. The first (7.4/4.5 um) sets the duty, and its PMOS is centred between ss
+and ff. The second (19.5/7.5 um) drives the serializer's clkinv_8 and 40 fF of wire with fast edges,
+so mismatch costs little delay.
+
+.. list-table:: Quadrature chain (``quad_qgen``, kit clkinv_4 in place of vcobuf, no mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - duty over 2.40 to 2.50 GHz
+     - 49.66 to 49.76%
+     - 50.83 to 50.88%
+     - 49.78 to 49.91%
+   * - quadrature error
+     - under 0.001 deg
+     - under 0.001 deg
+     - under 0.001 deg
+   * - ck rising to ph0 rising at 2.45 GHz
+     - 191 ps
+     - 258 ps
+     - 132 ps
+   * - div2q and qbuf power at 2.45 GHz
+     - 7.93 mW
+     - 7.08 mW
+     - 9.51 mW
+
+The stand-in's ck duty is 53.4, 71.4 and 47.0% at tt, ss and ff, and the output duty moves with it,
+so the figures with vcobuf in place are the ones that count. Those come from the quad bench, which
+runs the oscillator and the chain under 30 mismatch samples a corner. In the clean-clone CI run of
+commit e45c0d9 (not on main, schematic) its 3-sigma quadrature error was 2.42, 3.43 and 1.57 degrees
+at tt, ss and ff, and the duty stayed within 48.66 to 51.18%. ss misses its 3 degrees.
+
+vcobuf's self-biased first inverter forces the average of its output to its own threshold, so a
+10 mV threshold offset moves an edge by about 2 ps, and no later latch can undo it. That is why the
+first stages grew. Stress at ff and the quadrature error at ss pull the keepers in opposite
+directions, as these runs of the quad bench and the blocks bench by hand show (schematic, not on
+main):
+
+.. list-table:: Keeper and latch sizes against stress and quadrature error
+   :header-rows: 1
+
+   * - div2q keepers, vcobuf y latch
+     - Stress at ff
+     - Quadrature error at ss
+   * - 4/1.68 um, 3/1.5 um (kept)
+     - 1.955 V
+     - 3.41 deg
+   * - 2/0.84 um, 1.5/0.75 um
+     - 1.967 V
+     - not run
+   * - 6/2.5 um, 4.5/2.25 um
+     - 1.942 V
+     - 3.67 deg
+   * - 8/3.36 um, 6/3 um
+     - 1.939 V
+     - 4.16 deg
+   * - 6/2.5 um, 4.5/2.25 um, vcobuf first stage 10/5 um
+     - 1.943 V
+     - 3.46 deg
+
+A differential first stage in vcobuf is the next step.
 
 Feedback divider (div23)
 ------------------------
 
 Four TSPC 2/3 cells in a Vaucher chain divide by 16 + 8 p3 + 4 p2 + 2 p1 + p0, with p0 on the first,
-fastest cell. Each cell has three TSPC flip-flops (36 transistors at L 0.15 um): Q1 is the output o,
-Q2 is Q1 one period later, and the next Q1 is NOR(Q1, Q2 NAND(modin, p)). modout is NOR(not modin,
-not Q2), so modin and p are read at the one clock edge where Q2 is high and modin has two input periods
-to arrive. fb is the last cell's output. It is high for 8 oscillator periods with one clean rising
-edge a cycle, and that edge follows the last read. The first cell's modout was the other candidate,
-but it is only 400 ps wide and rises one period before the first cell reads p0.
+fastest cell. Each cell has three TSPC flip-flops and its swallow gates, 36 transistors at L 0.15 um. Q1
+is the output o, Q2 is Q1 one period later, and the next Q1 is NOR(Q1, Q2 NAND(modin, p)). modout is
+NOR(not modin, not Q2), so modin and p are read at the one clock edge where Q2 is high, and modin has
+two input periods to arrive. fb is the last cell's output. It is high for 8 oscillator periods with one
+clean rising edge a cycle, and that edge follows the last read. The first cell's modout was the other
+candidate, but it is only 400 ps wide and rises one period before the first cell reads p0.
 
 The cells read p from about 5.5 ns after fb rises (2.5 GHz), and later when lower bits swallow
-periods. The last read of a ratio-23 cycle is the one that makes fb rise. So the rule is: the
-modulator updates p on the rising edge of fb, and p must be settled at the divider within 3.0 ns of
-that edge. That leaves at least 2.48 ns before the next reads at every corner. A flip-flop clocked by
-fb can never change p before the read that raised fb, so the short distance on that side does no harm.
-The loop bench holds the co-simulated modulator to this rule with p arriving 2.8 ns after fb rises.
+periods. The last read of a ratio-23 cycle is the one that makes fb rise. So the modulator updates p
+on the rising edge of fb, and p must be settled at the divider within 3.0 ns of that edge. That
+leaves at least 2.48 ns before the next reads at every corner. A flip-flop clocked by fb cannot
+change p before the read that raised fb, so the short side needs no margin. The loop bench delivers p
+2.8 ns after fb rises, near the latest the rule allows.
 
-.. list-table:: Divider testbenches (``mmd_ratio``, ``mmd_timing.py``)
+.. list-table:: Divider (``mmd_ratio``, ``mmd_timing.py``, runs of commit 6e64cec on the same cell)
    :header-rows: 1
 
    * - Figure
@@ -115,23 +273,60 @@ The loop bench holds the co-simulated modulator to this rule with p arriving 2.8
 With p changing inside the read windows (5.75 ns after fb rises) 13 of 16 cycles came out wrong, so
 the windows are real. That run is kept apart from the ones that must pass.
 
+Modulator (mash11)
+------------------
+
+``rtl/mash11.sv`` is a MASH 1-1 with 16-bit accumulators, clocked by fb. The second stage adds the
+first stage's new residue, so the first 65536 outputs after reset sum to exactly the fraction. Both
+carries come from one three-operand sum, because two 16-bit adds in series mapped to about 7.9 ns at
+the slow corner against the fb domain's 8.5 ns. The output is p = n_int + c - 16, where c runs from
+-1 to 2, so the ratio 16 + p stays within 23 to 26. Reset gives p = n_int - 16. The reset value is
+held in two flops per bit (one reset to 0, one set to 1), because an asynchronous load of
+n_int - 16 maps to no kit flip-flop.
+
+The Icarus testbench ``tb/mash11_tb.sv`` (``tests/test_mash11.sh``, in CI) checks the exact sum over
+65536 cycles for several fractions, the range of the ratio, integer mode, reset and that p moves only
+on its own clock edge. The co-simulation deck ``benches/blocks/mash_cosim.spice`` runs the same module
+in ngspice through d_cosim at N.F = 24 + 34002/65536 (24.51883) and checks that the first 296 outputs
+average 24.51689, their exact value.
+
 Detector and pump (pfd, cp)
 ---------------------------
 
-The detector is two kit dfrtp_1 flip-flops with a reset through kit clkdlybuf4s50_1 delay cells, which
-keeps up and dn on together for about 470 ps at tt, and its own output drivers for up, upb, dn and
-dnb. ref and fb pass through matched kit buffers. The wide-pulse flag is registered on ref and flags
-a cycle in both directions: up or dn still high 1.5 ns after ref (fb lags), or dn already high for
-1.3 ns or more at the ref edge (fb leads). Without the second test a loop slipping with a fast
-oscillator would be flagged in only about 160 of 1225 cycles of each slip.
+The detector is two kit dfrtp_1 flip-flops reset through a nand2 and a clkdlybuf4s25_1, about 200 ps of
+reset delay against the dead zone. ref drives the flag logic through a kit clkbuf_1, and fb carries a
+dummy of it, so both inputs see the same load. Each of up, dn and their complements has its own output
+stage of 4/2 um. The true path reaches it through one minimum inverter and the complement through two
+(0.84/0.42 and 2/1 um), sized so that both arrive together. An extra inverter load on up's flip-flop
+output delays the up pair by about 30 ps, which centres the static error, because dn steers later than
+up at equal edges.
 
-The pump sets its current with 0.47 vdd across a 34 k res_high_po, so Icp x R1 tracks vdd alone.
-Both branches steer between vc1 and an idle node that a buffer with NMOS and PMOS input pairs holds at
-vc1. A replica amplifier at vc1 matches the dn side to the up side. The current sources are four
-units at L 2 um. en low turns both sides off, and preset connects vc1 through a transmission gate to
-0.47 vdd from a res_high_po divider.
+The wide-pulse flag is registered on ref and flags a cycle in both directions. It is set when up or dn
+is still high at a copy of ref delayed by six clkdlybuf4s50_1 (fb lags), or when dn has already been
+high for the delay of a second chain at the ref edge (fb leads). Without the second test a loop
+slipping with a fast oscillator would be flagged in only about 160 of 1225 cycles of each slip. The
+chains use clkdlybuf4s50_1 because dlygate4sd3_1 holds a 0.42/0.5 um hvt PMOS whose ss model bin fails
+the kit's parameter check.
 
-.. list-table:: Detector and pump testbenches (``cp_dc``, ``cp_preset``, ``pfdcp_static``, ``pfdcp_ripple``, ``pfdcp_flag``, ``pfdcp_slip``)
+The pump sets its current with 0.47 vdd across a 34 k res_high_po_0p69 into a reference unit, so
+Icp x R1 tracks vdd alone. Each side has four source units at L 2 um (80 um lvt PMOS, 40 um NMOS), for
+about 100 uA. Both sides steer between vc1 (8 um PMOS and 4 um NMOS switches) and an idle node that a
+buffer holds at vc1. The buffer has NMOS and PMOS standard-threshold input pairs with low-threshold
+mirror loads, which keep it saturated from 0.4 to 1.3 V, and a push-pull output that can source or
+sink a whole Icp. A replica amplifier at vc1 matches the dn side to the up side. en low turns both
+sides off. The dn gate is not pulled down, because the replica amplifier turns the dn side off by
+itself and a forced gate opens a 120 uA path.
+
+Two parts serve the cold start.
+
+* Preset drives C1's node (port zero) directly through a CMOS switch (8 um NMOS, 16 um PMOS) from a
+  divider at 0.4722 vdd, 6.33 k over 5.67 k. The divider takes 150 uA only during preset, and its 3 k
+  source gives a time constant of about 0.4 us on C1.
+* A one-stage amplifier (lvt PMOS pair) compares vc1 with a 0.194 vdd tap and drives a 60 um lvt NMOS
+  follower onto vc1, with 1 pF as the dominant pole. The follower sources the whole dn current near
+  0.3 V and is cut off above it.
+
+.. list-table:: Detector and pump (``cp_dc``, ``cp_preset``, ``pfdcp_static``, ``pfdcp_ripple``, ``pfdcp_flag``, ``pfdcp_slip``, ideal 20 uA bias)
    :header-rows: 1
 
    * - Figure
@@ -144,42 +339,82 @@ units at L 2 um. en low turns both sides off, and preset connects vc1 through a 
      - 122.7 / 122.0 / 120.0
    * - up less dn with both on (uA)
      - -0.05 / -0.25 / -0.76
-     - -0.14 / -0.24 / -1.24
+     - -0.13 / -0.23 / -1.24
      - +0.05 / -0.21 / -0.65
+   * - idle node less vc1 (mV)
+     - +3.9 / -3.2 / -6.1
+     - +3.4 / -2.6 / -7.6
+     - +4.2 / -3.9 / -6.1
    * - static phase error at vc1 0.4 / 0.85 / 1.3 V (ps)
-     - -22.0 / +16.5 / +26.8
-     - -58.0 / -5.1 / +13.0
-     - -5.3 / +28.9 / +45.8
+     - +0.5 / -3.5 / +9.2
+     - -15.7 / -17.6 / +13.6
+     - +20.6 / +13.8 / +19.0
+   * - up / dn high at zero offset, vc1 0.85 V (ps)
+     - 461 / 528
+     - 623 / 698
+     - 347 / 415
    * - vc1 disturbance in lock, peak to peak (mV)
-     - 1.80
-     - 1.72
-     - 2.00
-   * - detector and pump power (mW)
-     - 0.13 and 0.57
-     - 0.12 and 0.47
-     - 0.13 and 0.72
+     - 2.03
+     - 1.76
+     - 2.59
+   * - detector / pump supply current (uA)
+     - 76 / 315
+     - 74 / 263
+     - 80 / 398
    * - flag threshold, lag / lead (ns)
-     - 1.5 / 1.3
-     - 2.0 / 1.7
-     - 1.2 / 1.0
-   * - preset level and time from 0 V to within 5 mV
-     - 0.853 V, 14.6 us
-     - 0.811 V, 19.5 us
-     - 0.895 V, 10.7 us
+     - 1.6 / 1.2
+     - 2.0 / 1.6
+     - 1.3 / 1.0
+   * - flagged cycles in a 1% slip, fb fast / fb slow
+     - 80% / 78%
+     - 73% / 71%
+     - 84% / 83%
+   * - preset level, and time from 0 V to within 5 mV
+     - 0.850 V, 2.5 us
+     - 0.809 V, 3.2 us
+     - 0.890 V, 1.8 us
 
-The static phase error misses the specification's 25 ps at the ends of the control window (58 ps at
-ss, 0.4 V). The DC match is within 1%, so the error comes from the switching edges: at low vc1 the dn
-switches are in triode and their split depends on the idle node's offset, and at high vc1 the same
-happens to the PMOS switches. The next steps are low-VT PMOS switches, a shorter reset pulse and a
-smaller idle offset at low vc1. In slow slip runs at tt (1% frequency offset over 100 cycles) 79% of
-the cycles are flagged with fb fast and 78% with fb slow. At ss the two ends of the offset sweep
-(plus and minus 9 ns) read unflagged, because the longer reset there swallows the next edge.
+The static phase error meets the specification's 25 ps over the whole window at every corner. The loop
+bench's pump module (``python3 benches/pump.py``, run by hand at each corner on the same cells) reads it
+with the bias cell in place of the ideal source and over the second reference cycle. It gives 1.2, -2.6
+and 8.8 ps at tt, -15.2, -16.9 and 12.6 ps at ss and 19.5, 15.3 and 18.0 ps at ff. The same runs put the
+vc1 clamp at 0.310, 0.279 and 0.331 V and the preset's time constant at 0.41, 0.55 and 0.30 us at tt, ss
+and ff.
+
+Before this change the pump module read 26.3, 56.4 and 46.6 ps at tt, ss and ff. upb and dnb came
+through a pass gate and one inverter and lagged up and dn, so both PMOS switches of the up pair were off
+for a moment and their source node dumped its charge into vc1. These changes were tried at tt unless
+stated, by hand with the pump module on the intermediate circuits (schematic, zero-charge offsets at vc1
+0.4, 0.85 and 1.3 V):
+
+.. list-table:: Static phase error attempts
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - pass gates widened
+     - 41.5 / 74.8 / 84.1 ps, it loads upq
+   * - shorter reset delay cells
+     - -0.5 / 26.1 / 26.9 ps
+   * - pump switches halved or doubled
+     - 4.2 / 24.3 / 23.7 and -6.8 / 10.5 / 21.7 ps (ideal idle)
+   * - cross-coupled keepers on up/upb and dn/dnb
+     - -22.4 / 13.3 / 23.4 ps at tt only
+   * - gate-built overlap
+     - overlaps of 185 to 284 ps, the current did not split evenly
+   * - buffer output stage at L 1 um
+     - ss -37.8 / -3.4 / 16.4, ff -0.6 / 40.8 / 55.4 ps
+   * - quarter-area pump sources and that buffer
+     - best overall (ff 44.9 ps), not taken for flicker and mismatch
+   * - matched inverter chains, upq load, standard-threshold buffer pairs (kept)
+     - tt 1.2 / -2.6 / 8.8, ss -15.2 / -16.9 / 12.6, ff 19.5 / 15.3 / 18.0 ps
 
 Loop filter (lpf)
 -----------------
 
 R1 and C1 form the zero, C2 the second pole, and R3 with C3 the third pole behind the sampling switch.
-All resistors are res_high_po_0p69 and all capacitors cap_mim_m3_1.
+All resistors are res_high_po_0p69 and all capacitors cap_mim_m3_1. C1's node comes out on port zero
+for the preset.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +427,10 @@ All resistors are res_high_po_0p69 and all capacitors cap_mim_m3_1.
      - L 26.5 um
    * - C1
      - 120 pF
-     - 66 units of 30 x 30 um, 0.059 mm2 of MIM
+     - 66 units of 30 x 30 um, the largest the kit generator draws (0.059 mm2 of MIM)
    * - C2
      - 6.99 pF
-     - four 29.4 um units
+     - four 29.4 um units, the same unit as C3
    * - R3
      - 5.8 k
      - plus about 2.2 k of switch at vc1 0.85 V, about 8 k in all
@@ -207,10 +442,10 @@ All resistors are res_high_po_0p69 and all capacitors cap_mim_m3_1.
      - half-size dummies on both sides
 
 The switch conducts while smp is high, which the top level derives from the reference (high while ref
-is low). The PMOS bodies sit on vc1 because the cell has no vdd port, so in layout they need an n-well
-of their own.
+is low). It is kept small because its charge lands on C3. The PMOS bodies sit on vc1 because the cell
+has no vdd port, so in layout they need an n-well of their own.
 
-.. list-table:: Filter testbenches (``lpf_ac``, ``lpf_sample``, ``lpf_pump``)
+.. list-table:: Filter (``lpf_ac``, ``lpf_sample``, ``lpf_pump``)
    :header-rows: 1
 
    * - Figure
@@ -231,19 +466,33 @@ of their own.
      - 141 / 51 / 211
 
 The worst ripple, 231 uV, is about -85 dBc as narrow-band FM at 50 MHz/V. Note that with a pump-like
-pulse of 5 fC a cycle, the switch's own charge injection sets the ripple on vtune (95 uV at tt), which
-is more than the 30 uV that the same pulse leaves through R3 and C3 with the switch held closed. Both
-are far below the 4 mV that a -60 dBc spur allows. Driving smp and smpb with aligned edges roughly
-halves the residue, so the top level should keep their skew small.
+pulse of 5 fC a cycle, the switch's own charge injection sets the ripple on vtune (95 uV at tt), more
+than the 30 uV that the same pulse leaves through R3 and C3 with the switch held closed. Both are far
+below the 4 mV that a -60 dBc spur allows. Driving smp and smpb with aligned edges roughly halves the
+residue, so the top level should keep their skew small.
 
 Bias (bias)
 -----------
 
-A beta multiplier at 10 uA a branch on a res_high_po_0p35 resistor (L 8 um), with long-channel mirrors
-(L 2 um) and a start-up branch of two 0.42/8 um PMOS in series that kicks the NMOS side. itail is ten
-PMOS units and ibuf two. With en low the gates are held at the rails and the start-up is off.
+A beta multiplier at 10 uA a branch sets the currents on a res_high_po_0p35 resistor (L 8 um), with
+long-channel mirrors (L 2 um). The start-up branch is two 0.42/8 um PMOS in series, under 1 uA while
+enabled, which kicks current from pbias into nbias until the core runs. itail is ten PMOS units
+(100 uA) and ibuf two (20 uA, the pump's buffer). With en low the gates are held at the rails and the
+start-up is off.
 
-.. list-table:: Bias testbenches (``bias_dc``, ``bias_start``)
+The tail copy of pbias is filtered before it reaches itail's gate. The core's noise reaches the tail
+only through Rf (L 8000 um, about 7.7 MOhm) and Cf (2.3 pF, with the mirror's own 1.7 pF of gate),
+a corner near 5 kHz. The resistor's own noise above the corner falls as 1/(R C^2), and Cf is kept
+small so that the core still starts quickly. While en is low a PMOS ties the filtered node to vdd.
+After en an NMOS bypass shorts Rf, so the tail is ready within microseconds, and an RC of about 7 us
+(Rd and Cd) opens the bypass about 4 us after en. Cd is emptied at once when en falls, so a restart
+gets the bypass again.
+
+tail_en comes from the vtune sense. While it is low the tail current is steered into a dump diode
+that copies the oscillator's reference diode, and the oscillator's diode is held off. The mirror's
+drain then never moves, so the step on the pump buffer's bias stays small when the tail switches.
+
+.. list-table:: Bias (``bias_dc``, ``bias_start``, ``bias_noise_settle``, ``bias_noise``), loaded by xcp
    :header-rows: 1
 
    * - Figure
@@ -251,68 +500,89 @@ PMOS units and ibuf two. With en low the gates are held at the rails and the sta
      - ss
      - ff
    * - itail / ibuf (uA)
-     - 101.4 / 20.3
-     - 108.0 / 21.6
-     - 99.4 / 19.9
-   * - power (uW)
-     - 257
-     - 260
-     - 265
-   * - settled after a 1 us supply ramp / after en (us)
-     - 0.35 / 0.53
-     - 0.36 / 0.56
-     - 0.29 / 0.46
+     - 100.9 / 20.35
+     - 106.9 / 21.74
+     - 99.0 / 19.95
+   * - oscillator tail (mA)
+     - 2.52
+     - 2.65
+     - 2.48
+   * - itail over 1.71 to 1.89 V (uA)
+     - 99.6 to 102.1
+     - 106.9 to 109.0
+     - 96.3 to 99.0
+   * - power of the cell (uW)
+     - 256
+     - 258
+     - 264
+   * - supply current with en low (nA)
+     - 0.10
+     - 4.0
+     - 0.08
+   * - itail within 5% after a 1 us supply ramp / en / tail_en (us)
+     - 1.59 / 1.94 / 0.02
+     - 1.80 / 2.21 / under 0.01
+     - 1.24 / 1.51 / under 0.01
+   * - itail 2.5 us after en, from its final value
+     - -0.11%
+     - -0.96%
+     - -0.03%
+   * - itail 5 to 19 us after en, largest deviation
+     - +0.08%
+     - -0.03%
+     - +0.12%
+   * - tail noise at 10 kHz / 100 kHz / 1 MHz (nA per root Hz)
+     - 4.45 / 0.54 / 0.17
+     - 3.53 / 0.45 / 0.15
+     - no figure
 
-At tt over 1.71 to 1.89 V, itail moves from 100.1 to 102.4 uA.
+With tail_en low the tail carries under 1 pA and ibuf does not move. The ff run of ``bias_noise``
+came up from its operating point with 0.06 mA in the tail, not the running 2.5 mA, so it gives no
+figure. In the noise runs of the blocks bench (not on main) the tail noise at 1 MHz was 1.48 nA per
+root Hz at tt before the filter and the degenerated tail.
 
-Quadrature generator (div2q, qbuf)
-----------------------------------
+Vtune sense (vsense)
+--------------------
 
-div2q is the four-node pseudo-NMOS divide-by-2 of "Fully Differential 3.6 GHz LC Voltage Controlled
-Oscillator" (section IV.D), sized for this kit: always-on PMOS 2.5 um, data NMOS 2.5 um over clock
-NMOS 4 um. We added an output inverter on each node and weak cross-coupled keepers between opposite
-phases. Without them the crossing of opposite phases moved from 0.46 to 0.55 of vdd over the corners,
-and no inverter sizing held the duty within 48 to 52%. Each qbuf is two inverters (3.1/1.5 um, then
-13/5 um); the 3.1 um PMOS trims duty by about 0.3% per 0.1 um.
+vsense keeps the oscillator's tail off while vtune is too low for the varactor to survive the swing,
+and tells the logic when vtune is near the preset. A ladder of 72 res_high_po_0p35 units of 5 k
+(360 k, 5 uA) taps vdd at 38/72 (0.95 V), 30/72 (0.75 V), 19/72 (0.475 V) and 10/72 (0.25 V). An
+NMOS switch opens the ladder while en is low.
 
-.. list-table:: Quadrature testbench (``quad_qgen``, nominal, no mismatch)
+Three small comparators, biased at about 1 uA from a 500 k resistor, read vtune against the taps. The
+tail comparator has PMOS inputs, and its reference switches between the 19/72 and 10/72 taps, so the
+tail starts once vtune rises past about 0.49 V and stops once it falls below about 0.23 V. The two
+window comparators have NMOS inputs. Their 0.5 um2 inputs keep the offset near 10 mV (one sigma)
+against a 0.1 V window. vtok is high while vtune lies within 0.1 V of the preset level (34/72 of vdd)
+and drives a flip-flop's D input. With en low both outputs are held low and the current sources off.
+
+.. list-table:: Vtune sense (``vsense_dc``, and a slow vtune ramp up then down, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - duty over 2.40 to 2.50 GHz
-     - 50.16 to 50.17%
-     - 49.50 to 49.53%
-     - 50.08 to 50.09%
-   * - quadrature error
-     - under 0.001 deg
-     - under 0.001 deg
-     - under 0.001 deg
-   * - ck rising to ph0 rising
-     - 243 ps
-     - 318 ps
-     - 190 ps
-   * - qgen power at 2.45 GHz
-     - 3.61 mW
-     - 3.13 mW
-     - 4.14 mW
+   * - tail on / off (V)
+     - 0.489 / 0.234
+     - 0.468 / 0.219
+     - 0.510 / 0.249
+   * - vtok window (V)
+     - 0.752 to 0.951
+     - 0.716 to 0.905
+     - 0.790 to 0.999
+   * - supply current, en high (uA)
+     - 9.3
+     - 7.6
+     - 11.7
+   * - supply current, en low (nA)
+     - 0.8
+     - 13.4
+     - 0.2
+   * - load on vtune from 0.25 to 1.2 V (fF)
+     - 4.0 to 7.0
+     - 4.2 to 5.9
+     - 3.9 to 6.9
 
-These runs drive ck and ckb from kit inverters in place of vcobuf. The output duty moves with the
-duty of ck (about -0.2% per % at ss), so the figures with vcobuf in place are the ones that count.
-Mismatch has not been run.
-
-Modulator (mash11)
-------------------
-
-A MASH 1-1 with 16-bit accumulators. The second stage adds the first stage's new residue, so the
-first 65536 outputs after reset sum to exactly the fraction. The output is p = n_int + c - 16, where
-c runs from -1 to 2, so the ratio 16 + p stays within 23 to 26. Reset gives p = n_int - 16. The reset
-value is held in two flops per bit (one reset to 0, one set to 1), because an asynchronous load of
-n_int - 16 maps to no kit flip-flop.
-
-The Icarus testbench ``tb/mash11_tb.sv`` checks the exact average over 65536 cycles for several
-fractions, the range of the ratio, integer mode and reset. The co-simulation deck
-``benches/blocks/mash_cosim.spice`` runs the same module in ngspice through d_cosim and checks that the
-average of the first 296 outputs is exactly 24.51689, the value for N.F = 24.5 + 1234/65536.
+The thresholds come from a slow vtune ramp, up then down, read by the start-up module of the blocks
+bench, which is not in the tree yet.

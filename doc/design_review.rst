@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the limits and
 the plan. Each finding below came with a worked failing case, calculated with the kit's parameters. A
-second round read the plan again later and raised cases 1 to 4 at the end. The table keeps, for each
-finding, what we changed and the test or run that now covers it. "Not covered yet" means exactly that:
-the part that would show it is not built, and the item is on ``signoff/pending``.
+second round read the plan again later and raised cases 1 to 4, a third round read the first loop as
+built and raised R1 to R7, and a round on CI's time raised R8 to R13. The tables keep, for each finding,
+what we changed and the test or run that now covers it. Design runs made by hand outside CI are named as
+such. "Not covered yet" means that the part that would show the finding is not in CI yet. That part is
+named in the entry and listed in ``signoff/pending``.
 
 Ordinary operation
 ------------------
@@ -25,9 +27,10 @@ Ordinary operation
        and move about 11% at the capacitor corners, so the top falls to 2.49 GHz at ss and the bottom
        rises to 2.42 GHz at ff.
      - The bank is sized for at least 2.25 to 2.66 GHz at tt with steps of 28 MHz or less.
-     - Oscillator sweep ``benches/blocks/vco_sweep.py`` (tt, ss, ff, run outside CI): 2.40 to
-       2.50 GHz covered at every corner, but the step reaches 32 MHz in the top four bands. Rows
-       cover_low, cover_high and band_overlap are not covered yet (the blocks bench is not built).
+     - Design sweep ``benches/blocks/vco_sweep.py`` (tt, ss, ff, run outside CI): 2.40 to 2.50 GHz is
+       covered at every corner, but the step reaches 32 MHz in the top four bands, which no row binds.
+       Not covered yet: rows cover_low, cover_high and band_overlap, because the blocks bench is not in
+       CI yet.
    * - O2
      - serious
      - With the centre tap at vdd, a gate varactor between the tank and vtune switches near 1.1 V, so
@@ -35,34 +38,41 @@ Ordinary operation
        bandwidth.
      - The varactor is AC-coupled through MIM capacitors and its gates are biased from a replica, so
        its C-V centres at vtune 0.85 V.
-     - Oscillator sweep (Kvco at 0.45, 0.85 and 1.25 V). Rows bandwidth_low and bandwidth_high are not
-       covered yet.
+     - Design sweep (Kvco at 0.45, 0.85 and 1.25 V, run outside CI). The loop bench measures the chosen
+       band's f(vtune) around the preset at every corner and prints the gain there. Not covered yet:
+       rows bandwidth_low and bandwidth_high and the stretch row kvco, because the blocks bench is not
+       in CI yet.
    * - O3
      - serious
      - A 3 mA tail with Q of 8 to 12 swings the tank so far at ff that the pair sees up to 2.1 V
        gate-drain and the varactor oxide more, against 1.95 V.
-     - Tail of about 2.5 mA, AC-coupled varactor.
-     - Stress figures of the oscillator sweep. Row device_stress is not covered yet.
+     - The tail is 2.5 mA (25 units) and the varactor is AC-coupled.
+     - Stress figures of the design sweep (vtune 0.4 to 1.3 V, run outside CI). Not covered yet: row
+       device_stress, because the blocks bench is not in CI yet.
    * - O4
      - serious
      - A DC-coupled inverter on a tank centred at vdd is under threshold for a fifth of each cycle at
        ss, so the clocks to the dividers are not rail to rail.
      - AC-coupled, resistively self-biased inverters, whose input capacitance is counted in the tank.
-     - Rows lock_typical and lock (the dividers count right on the buffered clocks at every corner).
-       Rows quad_error and duty are not covered yet.
+     - Row lock_count (bench ``loop``, every corner), in which the transistor divider counts the
+       modulator's ratio on the buffered clocks. Not covered yet: rows quad_error and duty, because the
+       quad bench is not in CI yet.
    * - O5
      - minor
      - Off bank units' drains float and are pulled below ground by the swing, which turns the switch
        on.
      - Off drains are pulled up through res_high_po. Case 4 below moved this pull-up from vdd to a
        mid-supply bias.
-     - Oscillator sweep (amplitude, band overlap).
+     - Design sweep (amplitude and band overlap, run outside CI). Not covered yet: row band_overlap,
+       because the blocks bench is not in CI yet.
    * - O6
      - minor
      - The varactor adds 0.1 to 0.36 pF on vtune against a 1 pF C3, which moves the sampled pole.
-     - The varactor's share is counted in C3.
-     - Rows lock_typical and lock (settling with the filter as built). Rows phase_margin and
-       model_phase_step are not covered yet.
+     - C3 is 1.75 pF, so that with 0.25 pF of varactor the pole sees 2 pF.
+     - The loop bench measures the varactor's load on vtune at the preset at every corner, places it
+       on vtune in the settling run and adds it to C3 in the linear loop of lock_sign. Rows
+       lock_typical, lock and lock_offset settle with it. Not covered yet: row phase_margin (the blocks
+       bench is not in CI yet) and row model_phase_step (the real-number models are not built yet).
 
 Limits, errors and mode changes
 -------------------------------
@@ -80,31 +90,37 @@ Limits, errors and mode changes
      - serious
      - fb is within 10% of ref, so counting fb by sampling it at ref sees only the alias.
      - An 11-bit counter in the fb domain, gated by a synchronised ref window and read back by
-       handshake.
-     - Not covered yet (the band search logic is not built).
+       handshake, is part of the band search logic.
+     - Not covered yet: the band search and the logic bench are not in CI yet, and row cold_start
+       waits for the real-number models and the blocks bench.
    * - L2
      - serious
      - An MSB-first search never counts code 0000, so cal_fail can rise for a band that locks.
-     - The final code is counted in its own window and cal_fail is judged on that count.
-     - Not covered yet (logic).
+     - The band search is to count the final code in its own window and judge cal_fail on that count.
+     - Not covered yet: the logic bench (target at a band edge) is not in CI yet.
    * - L3
      - serious
      - A count of 9.6 MHz is half a band step, so the search can leave the target 30 MHz off its
        band.
-     - The final code and its neighbour are counted over 1024 cycles and the nearer is kept.
-     - Not covered yet (logic).
+     - The band search is to count the final code and its neighbour over 1024 cycles and keep the
+       nearer.
+     - Not covered yet: the logic bench (calibration cold, then running hot) is not in CI yet.
    * - L4
      - serious
      - A fraction write during the band search makes the search judge half its trials at the wrong
        target.
-     - Integer and fraction are staged and applied by a commit, and a large commit recalibrates.
-     - Not covered yet (logic).
+     - The register block is to stage integer and fraction and apply them on a commit, and a large
+       commit recalibrates. Until it is in CI, the loop deck steps the fraction through the
+       modulator's own inputs.
+     - Not covered yet: the register block and the logic bench's commit cases are not in CI yet.
    * - L5
      - serious
      - A count-based lock detector misses a slipping loop.
-     - Lock on phase: the detector's wide-pulse flag, lock after 256 clean cycles, loss of lock at 8
-       flagged in 256.
-     - Rows flag_lag and flag_lead (bench ``flag``, every corner). The counting logic is not built.
+     - Lock on phase. The pfd cell gives a wide-pulse flag in both directions (case 1 below), and the
+       lock detection logic is to assert lock after 256 clean cycles and loss of lock at 8 flagged in
+       256.
+     - Rows flag_lag and flag_lead (bench ``flag``, every corner) for the flag. Not covered yet: the
+       lock detection logic and the logic bench's slip cases are not in CI yet.
 
 Budgets
 -------
@@ -122,27 +138,33 @@ Budgets
      - serious
      - A beta-multiplier pump current scales as 1/(uCox R^2), so at ss, 125 C the phase margin falls
        to about 43 degrees.
-     - The pump current is a fraction of vdd across res_high_po, so Icp x R1 tracks vdd alone. The
-       varactor is counted in C3 and R3 is about 8 k.
-     - Pump sweep ``benches/blocks/cp_dc.spice`` (Icp at tt, ss, ff). Row phase_margin is not covered
-       yet.
+     - The pump's reference unit takes 25 uA from 0.47 vdd across 34 k of res_high_po and every source
+       unit copies it, so Icp x R1 tracks vdd alone. The varactor is counted in C3, and R3 is about 8 k (5.8 k and the sampling switch).
+     - The loop bench's pump runs measure Icp up and down at every corner, and its linear loop uses
+       them for lock_sign. Design run ``benches/blocks/cp_dc.spice`` (run outside CI). Not covered yet:
+       row phase_margin, because the blocks bench is not in CI yet.
    * - B2
      - serious
      - The same bias spread moves the bandwidth outside 0.25 to 0.7 MHz at the extreme corners.
      - The bias change of B1, with the loop centred on the real impedance.
-     - Not covered yet (rows bandwidth_low and bandwidth_high).
+     - Not covered yet: rows bandwidth_low and bandwidth_high (the blocks bench is not in CI yet) and
+       the crossing runs outside CI (not in the tree yet).
    * - B3
      - serious
      - A -95 dBc/Hz in-band floor alone uses most of the 2 ps jitter budget.
-     - Floor of -101 dBc/Hz or lower, Icp 100 uA with R1 13 k and C1 120 pF.
-     - Not covered yet (rows jitter and jitter_stretch).
+     - Icp is 100 uA with R1 13 k and C1 120 pF (0.059 mm2 of MIM). The in-band floor must be
+       -101 dBc/Hz or lower, shown from .noise.
+     - Not covered yet: rows jitter and jitter_stretch, because the noise budget and the blocks bench
+       are not in CI yet.
    * - B4
      - serious
      - One transistor run of a phase step and a fraction step needs about 7.5 us, far beyond 30
        minutes at 8 ps steps.
-     - Two decks of at most 4.5 us each from preset states, tt timed first.
-     - Bench ``loop``: the settling deck runs 2.0 us, and its CPU time is printed in the run log and
-       recorded in ``doc/loop.rst``. The fraction-step deck is not built yet.
+     - Two runs from preset states side by side (the two-run form): a whole transistor deck of 1.0 us
+       and a settling run of 3 us with the oscillator and dividers behavioural. R8 below sets their
+       length.
+     - Bench ``loop`` at every corner, whose log gives the CPU and wall times of its runs, and the
+       clean-clone run recorded in ``doc/loop.rst``.
 
 Second review
 -------------
@@ -164,28 +186,176 @@ Second review
      - The flag also samples, at the ref edge, whether dn has been high for 1.3 ns or more, and ORs
        the two.
      - Rows flag_lag and flag_lead (bench ``flag``, ``benches/blocks/pfdcp_flag.spice``, every
-       corner), and the slip runs of ``benches/blocks/pfdcp_slip.spice`` in both directions (tt,
-       outside CI).
+       corner), and the planted fault pfd_lead_label, caught by flag_lead. Design runs
+       ``benches/blocks/pfdcp_slip.spice`` in both directions (tt, run outside CI).
    * - 2
      - serious
      - Many small commits, each under the 0.1 threshold, walk the target out of the band with no new
        calibration.
-     - The commit rule compares the new N.F with the N.F of the last band search, and the threshold is
-       set so half a band step, the move and drift fit the control window.
-     - Not built yet: the rule is written into the register block's description and the case is on
-       ``signoff/pending``.
+     - The commit rule is to compare the new N.F with the N.F of the last band search, with a
+       threshold that lets half a band step, the move and drift fit the control window (0.015, see
+       R10).
+     - Not covered yet: the register block and the logic bench's commit cases are not in CI yet.
    * - 3
      - serious
      - No timing was agreed for p between the modulator and the divider, so p can change between the
        cells' reads and make the chain divide by 16.
-     - The divider's read windows were measured. The modulator registers p on the rising edge of fb,
-       and p must be settled at the divider within 3.0 ns of that edge.
-     - Divider timing runs ``benches/blocks/mmd_timing.py`` (tt, ss, ff, outside CI), and rows
-       lock_typical and lock, whose loop runs deliver p 2.8 ns after fb rises. The output-delay
-       constraint and the routed delay in co-simulation wait for the flow (on ``signoff/pending``).
+     - The modulator registers p on the rising edge of fb, and p must be settled at the divider within
+       3.0 ns of that edge, from the divider's measured read windows.
+     - The loop bench's divider run checks ratios 23 to 26 with p changed 2.8 ns after fb at every
+       corner, and its transistor deck delivers p 2.8 ns after fb (row lock_count). Design runs
+       ``benches/blocks/mmd_timing.py`` (tt, ss, ff, run outside CI). Not covered yet: the output-delay
+       constraint and the routed delay in co-simulation, because the OpenROAD flow is not built yet.
    * - 4
      - serious
      - Off bank switches with drains pulled to vdd see about 2.06 V gate-drain at tt and 2.15 V at ff.
-     - Off drains are pulled to a mid-supply bias, and stress is measured as an absolute value with
-       off switches included.
-     - Stress figures of the oscillator sweep (outside CI). Row device_stress is not covered yet.
+     - Off drains are held near vdd/2 by a res_high_po divider for each bit, and stress is measured as
+       an absolute value with off switches included.
+     - Stress figures of the design sweep, every device included (run outside CI). Not covered yet:
+       row device_stress, because the blocks bench is not in CI yet.
+
+Third review
+------------
+
+One reviewer read the first loop as built and the work still ahead. Cases R1 to R5 were worked with
+a linear loop model and hand sums, R6 and R7 by reading the loop bench and the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - A 1.2 us step deck ends before the undershoot (its peak is at 1.18 to 1.24 us at ss and ff), so
+       model and transistors can only agree on the step itself.
+     - Superseded by R9, which compares damping on the settling run.
+     - Not covered yet: see R9.
+   * - R2
+     - serious
+     - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
+       1.5 us for three corners do not fit two hours on eight cores.
+     - Superseded by R8: one whole transistor deck a corner, beside the settling run.
+     - The clean-clone run recorded in ``doc/loop.rst``.
+   * - R3
+     - serious
+     - The band search counts while the preset is still charging from 0 V, so at N.F = 24.03 the
+       search ends one band low with cal_fail.
+     - The pump's preset drives C1's node from a 0.47 vdd divider (3 k source, about 0.4 us on C1).
+       vsense compares vtune with 0.75 and 0.95 V (vtok), so the search can wait until vtune is within
+       0.1 V of the preset.
+     - The loop bench's filter run presets the filter from 0 V at every corner and writes the level
+       and time constant to its run folder, with no row on them. Not covered yet: the sequencer and
+       band search with the logic bench's case at N.F = 24.03, and row cold_start, which waits for the
+       real-number models and the blocks bench.
+   * - R4
+     - serious
+     - A commit of 0.1 keeps the band but puts 1.4 ns of transient error on the detector for about
+       55 cycles, so eight flagged cycles raise lol with no slip.
+     - A commit that keeps the band is to drop lock and hold loss-of-lock counting off for a settling
+       time sized from the model.
+     - The loop bench's deck logs the fraction step's largest detector offset and whether the flag rose,
+       at every corner. Not covered yet: the lock detection and register logic and the logic bench's
+       commit cases on every corner's parameters are not in CI yet.
+   * - R5
+     - serious
+     - With vtune at 0 V and the tank swinging at ff, the varactor's oxide sees 2.07 to 2.18 V.
+     - vsense starts the oscillator's tail only above about 0.47 V of vtune and stops it below 0.25 V.
+       The pump clamps vc1 near 0.3 V from below, and the top varactor section's gate is biased about
+       0.2 V lower.
+     - The loop bench's filter run holds vc1 at the clamp at every corner and fails unless dn alone is
+       on. Not covered yet: row device_stress with vtune swept from 0 V to the rail and the tail gated,
+       because the blocks bench is not in CI yet.
+   * - R6
+     - serious
+     - lock_pe_ps removes the mean phase, so a free-running oscillator preset within 1 MHz passes it.
+     - An own row on the mean detector offset from the lock point over the last 20 cycles of the
+       settling run, the modulator's phase removed, within 50 ps.
+     - Row lock_offset (bench ``loop``, every corner) and the free-running and pump-off cases in
+       ``benches/steps_test.py``.
+   * - R7
+     - minor
+     - The leaf schematics hold devices and net labels only, so their topology can't be read.
+     - None yet. Each leaf cell is to be drawn with wires for its signal paths.
+     - Not covered yet: the redrawing comes with the tankcap layout, which is not built yet.
+
+CI's time
+---------
+
+The work planned after the third review never landed, because its CI ran past 120 minutes. R8 was worked
+from the ngspice rates measured on the first loop. R9 to R12 were worked with a linear loop of the plan's
+values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clone CI run on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8
+     - serious
+     - The loop bench planned after the third review costs more than CI's two hours. Two 1.5 us step
+       decks a corner at 1.5 to 1.8 s of CPU a ns are about 16,000 s for three corners, and a preset
+       search on whole decks adds 10 to 20 minutes a corner before any deck starts.
+     - One whole transistor deck a corner of 1.0 us (ref 300 ps ahead, a fraction step at 0.5 us),
+       whose first ten cycles after the first serve the two-run form. The preset comes from the
+       oscillator's own 60 ns runs from settled bias nodes, and the settling run goes beside the deck.
+     - Bench CPU and wall times of the clean-clone run recorded in ``doc/loop.rst``.
+   * - R9
+     - serious
+     - The comparison windows end before the undershoot. A transistor loop at 45 degrees differs from a
+       model at 58.5 by at most 16% over the windows, so both model rows pass while its undershoot is
+       97 ps against 56.
+     - Damping is to be compared on the 3 us settling run (own row model_undershoot, the first
+       undershoot's size and time, within 20%). The loop bench logs the settling run's undershoot
+       for the record.
+     - Not covered yet: model_undershoot waits for the real-number models. ``make loop-long`` runs one
+       whole transistor deck per corner of 3.5 us (2.0 us of settling from ref 300 ps ahead, then the
+       fraction step at 2.0 us and 1.5 us more) outside CI, recorded in ``doc/loop.rst``.
+   * - R10
+     - serious
+     - The deck's +0.1 step breaks the commit rule. Half a band step and 7 MHz of drift leave a
+       threshold of 0.015, so a +0.1 commit restarts calibration. At ss the preset sits at 1.064 V, so
+       +0.1 takes vtune to the window's edge.
+     - The deck holds its band by its sources (the override), under which a commit keeps the band, and
+       the step's sign moves vtune toward 0.85 V at every corner. The register block's commit
+       threshold is to be 0.015, re-derived from the measured band step, Kvco and drift.
+     - Bench ``loop`` at every corner for the deck. Not covered yet: the commit rule and its threshold
+       (0.015), because the register block and the logic bench's band-keeping commits are not in CI
+       yet.
+   * - R11
+     - serious
+     - The lock rows have no figure in the settling run, whose oscillator and dividers are behavioural,
+       so there is no ph0 on transistors.
+     - lock_pe_ps is the behavioural oscillator's phase at each ref edge of the settling run, halved
+       for ph0, and the bench's log names that source.
+     - Rows lock_typical and lock (bench ``loop``) and the output-phase tests in
+       ``benches/steps_test.py``.
+   * - R12
+     - medium
+     - lock_count and lock_sign pass a free-running oscillator. With the vtune net misnamed, fb still
+       divides by the commanded ratios and the 300 ps drives vc1 up.
+     - lock_sign is taken from the oscillator in the transistor deck. Its mean frequency over cycles 8
+       to 10 must exceed that over cycles 1 to 2 by at least half the rise that the linear loop of the
+       corner's block runs gives (``budget/loop.py``, phase_step_rise).
+     - Row lock_sign (bench ``loop``, every corner). ``benches/steps_test.py`` runs an oscillator 1 MHz
+       off, which passes lock_pe and fails lock_offset and lock_sign, and
+       ``budget/tests/test_loop.py`` tests phase_step_rise.
+   * - R13
+     - serious
+     - In a folder whose name has capitals, ngspice lowercases d_cosim's ``sim_args``, so the
+       modulator's module is not found. ngspice only warns and runs on with p held low, or hangs.
+     - Each co-simulated module is copied into the run folder under a lowercase name and named
+       relatively. Before every run ``benches/common.py`` checks that each module can be found, and
+       during the run it kills ngspice and fails on "Unable to open input file" or a mismatched
+       XSPICE/co-simulator count in the log.
+     - ``benches/cosim_test.py`` (a short co-simulation deck run from a folder with capitals, a missing
+       module failing before the run, a hung run stopped), and the same check and log watch on every
+       deck the loop bench runs.

@@ -8,12 +8,13 @@ second part collects the failures met in the blocks' own testbenches.
 Closing the loop
 ----------------
 
-The loop was first closed with every block behavioural (``spice/behav/``), then each block was
-swapped for its transistors in turn, with the earlier swaps kept. Each row is one 4.5 us settling run
-of ``benches/loop.py`` at tt with the named blocks still behavioural. The transistor bias cell was
-added right after the filter.
+The loop was first closed with every block behavioural, then each block was swapped for its
+transistors in turn, with the earlier swaps kept. Each row is one 4.5 us settling run of the first
+loop bench at tt with the named blocks still behavioural. That bench's ``--behav`` option and the
+behavioural views went with its rewrite into the two-run form, so the table is kept as a record. The
+transistor bias cell was added right after the filter.
 
-.. list-table:: Swap sequence at tt (``benches/loop.py --behav ...``)
+.. list-table:: Swap sequence at tt (first loop bench, ``--behav`` runs)
    :header-rows: 1
 
    * - Blocks on transistors
@@ -62,8 +63,8 @@ added right after the filter.
      - 6.47
      - 768 s
 
-The behavioural feedback divider and the modulator share one Icarus module
-(``spice/behav/mmd_mash_cosim.sv``), because ngspice crashes with two d_cosim instances in one deck.
+The behavioural feedback divider and the modulator shared one Icarus module, because ngspice crashes
+with two d_cosim instances in one deck.
 The behavioural qgen's bridges add up to one time step of jitter, which is why the runs with it read
 about 5 ps. No swap lost lock. These failures were met on the way:
 
@@ -165,3 +166,164 @@ Measurement
 
 - ngspice's ``wrdata`` prints 8 digits by default, so time steps at source breakpoints repeat in the
   file. The benches set ``numdgt=15``, and the reader refuses a time axis that does not rise.
+
+Cold start, sense and bias
+--------------------------
+
+- A plain series switch in the tail mirror's drain coupled the drain's 0.7 V fall into the pump
+  buffer's bias, and ibuf jumped 70%. The tail current is now steered into a dump diode that copies
+  the oscillator's reference diode, so the drain never moves. The step is now 10 to 14% and gone
+  within 1 ns.
+- The first window comparators of the vtune sense had lvt PMOS inputs of 0.21 um2 and 20 to 31 mV of
+  threshold spread against a 0.1 V window. NMOS inputs of 0.5 um2 give 10 to 15 mV.
+- With en low, a hold transistor of the sense fought its gain stage, whose gate floated low, and drew
+  1.2 to 2.8 uA. The gain stage's inputs are now held off too (0.2 to 13 nA).
+- With the tail taps at 18/72 and 11/72 of vdd one mismatch sample at ss turned the tail on at
+  0.3995 V. The taps are now 19/72 and 10/72 of vdd.
+- A DC operating point inside the sense's hysteresis can come up with the tail either way. Benches
+  start below the off threshold, with en low, or at the preset, where the state is defined.
+
+Oscillator, second cut
+----------------------
+
+- The top varactor section saw 1.997 V at ff with the tank running at the sense's tail-off vtune. Its
+  bias resistor Rh went from 15 to 30 um, which lowers its gate bias by about 0.1 V (1.913 V now).
+- With the tail on at vtune 0 V the same section saw 2.08 V at tt and 2.26 V at ff. The tail gating
+  by the vtune sense removes that case, so a stress run at low vtune must keep the gating in place.
+- In the blocks bench's oscillator runs, a second ``tran`` after ``alter`` without ``reset`` did not
+  start from its own operating point and read up to 50 MHz off. Each run must start with ``reset``.
+- In the same runs a start from a 10 mV ``.ic`` on the tank was still 1 MHz high 3 to 5.5 ns in, and a
+  fixed 20 mA kick left the ff tank 20% short of its swing. Those runs kicked the tank with a 45 ps
+  current pulse sized per corner from a probe run instead, and a 150 ns check run agreed within
+  0.51 MHz.
+
+Detector, pump and filter
+-------------------------
+
+- The first vc1 clamp, a two-stage amplifier driving a PMOS source, swung vc1 between 0.06 and 0.41 V
+  with dn held on. A one-stage amplifier into an NMOS follower, with 1 pF as the dominant pole,
+  holds it. A 20 um follower held only 0.283 V, so it is 60 um.
+- The strong preset first settled at 0.859 V, because the end resistance of short res_high_po
+  resistors skews the divider. The bottom resistor was trimmed to 10.68 um (0.850 V).
+- The static phase error was 26.3, 56.4 and 46.6 ps at tt, ss and ff. upb and dnb came through a pass
+  gate and one inverter, and lagged up and dn by 26 to 111 ps depending on the corner, so both PMOS
+  switches of the up pair were off for a moment and their source node dumped its charge into vc1.
+  Both complements now come from two inverters matched to the true path, and an inverter load on
+  upq re-centres the error. The idle buffer's lvt PMOS input had only 0.21 V across it at vc1 0.4 V,
+  which gave 15 to 17 mV of offset. Standard-threshold input pairs bring it to 3 to 4 mV. The error
+  is now 8.8, 16.9 and 19.5 ps. The attempts on the way are listed in the Blocks page (section
+  Detector and pump).
+- With the new detector and pump together, the filter deck's operating point at ff stopped with
+  "timestep too small". That deck steps gmin and the sources (``gminsteps=50 srcsteps=50``).
+
+Quadrature chain
+----------------
+
+- ph180 falls at the instant ph0 rises, so a window bounded by ph0's rising edges counted 39 or 40
+  falling-edge spacings. The falling edges now have their own window, and exactly 40 are required.
+- The divide-by-2 starts from its all-high state at ss and still showed 21 degrees of error 6 to 8 ns
+  after the tank started. The runs last 20 ns, and a steadiness check fails a window that still moves.
+- In the quad bench (30 mismatch samples a corner, not in the tree yet) the first cut's quadrature
+  error was 7.6, 13.5 and 5.2 degrees (3 sigma) at tt, ss and ff. vcobuf's self-biased first
+  inverter forces the average of its output to its own threshold, so a threshold offset of 10 mV
+  moves an edge by about 2 ps, and no later latch can undo it. The first stage, the ring and the
+  output inverters of div2q and the qbuf stages were enlarged, which gives 2.40, 3.41 and 1.58
+  degrees. ss still misses, and a differential first stage is the next
+  step.
+- A latch between vcobuf's first-stage outputs stopped the divider at ss in some samples, because the
+  first stage could not overturn it from a 0.3 V tank swing. The latches sit where the drivers swing
+  rail to rail.
+- Six-times output inverters in div2q loaded the ring's rising edge and raised the error. They are
+  four times the first cut.
+- The larger chain raised device stress at ff to 1.955 V on div2q's keepers. Weaker keepers make it
+  worse, because the keepers damp the kick onto q. Stronger keepers and vcobuf latches bring it to
+  1.939 to 1.943 V, but raise the ss quadrature error to 3.46 to 4.16 degrees, so the row stays open.
+
+Oscillator noise
+----------------
+
+These came up in the noise runs of the blocks bench and the phase-noise budget, which are not in the
+tree yet. The fixes are in the bias cell and xcp.
+
+- The first estimate put the jitter at 2.85 ps at tt and 6.73 ps at ff. Tail-current noise from the
+  bias cell's beta multiplier, mirrored 25 times into the tail, reached the phase through the
+  oscillator's strong pushing (up to 21 kHz per uA at ff). The tail's mirror gate is now filtered
+  (7.7 MOhm and 2.3 pF, about 5 kHz) and the tail is 25 degenerated units, which cuts the tail noise
+  at 1 MHz from 1.48 to 0.17 nA per root Hz.
+- The first filter had a PMOS bypass for start-up, which can't pass the mirror gate's 0.53 V, and a
+  20 pF capacitor that slowed the bias core, so the tail stayed off for over 8 us. The bypass is an
+  NMOS opened by a delay of about 7 us after en, and the capacitor is 2.3 pF.
+- Once the core was filtered, the filter resistor's own thermal noise was most of what remained. A
+  larger resistor (the noise above the corner falls as 1/(R C^2)) and the degenerated mirror fixed it.
+- Tail units of 16/2 um had four times the drain area on the tail node, which then had not settled
+  within the 2 ns window of the oscillator runs at ff. The units are 8/1 um in two fingers.
+- Charge kicks bunched at near-rational phase steps, and slow creeping stretches of stack-internal
+  nodes gave edge weights of thousands of ps at ss. The noise runs were changed so that the kicks walk
+  through the cycle in small steps and only driven stretches of rail-to-rail nodes count as edges.
+
+Modulator timing
+----------------
+
+- The MASH's two 16-bit adds in series cost about 7.9 ns at the slow corner against the fb domain's
+  8.5 ns. Both carries now come from one three-operand sum, which matched the old module over one
+  million random cycles.
+
+Logic and real-number models
+----------------------------
+
+The logic other than the modulator and the real-number models are not in the tree yet. These notes
+keep what they taught.
+
+- ``ref`` is a SystemVerilog keyword, so the logic's reference port had to take another name
+  (``ref_clk``).
+- Loss of lock counted in fixed 256-cycle windows missed 8 flags that straddled two windows. Keeping
+  the ages of the last 7 flags makes any 256 consecutive cycles count.
+- Writes in the first two reference cycles after reset release were lost behind the reset
+  synchroniser. The registers were changed to leave reset with rst_n itself.
+- rst_n given its low value in a declaration makes no edge at time 0, so the fb domain's
+  asynchronous reset never ran in the model bench and every p was unknown. That testbench was
+  changed to drive rst_n low at time 0.
+- With the pump against the rail, a hard clamp on vc1 alone left the overshoot's charge on C1 and
+  vtune crept 0.3 mV above vdd in the model. The model's pump was changed to lose its current at the
+  rail.
+
+Loop bench
+----------
+
+- The divider leaves its operating point with an fb edge 0.6 ns into the run, so a PULSE reference
+  could not lead it by 300 ps at a fast corner. The reference is a PWL whose first edge may start
+  before time 0.
+- d_cosim gives zeros at the operating point, which the divider would take as ratio 16. The bench
+  also asserts p3 (ratio 24) from the operating point until 5 ns, by when the modulator's own p has
+  come through.
+- A fraction commit at 100 ns in a 1.5 us deck ended before the frequency undershoot turned back. The
+  commit was moved to 50 ns and the deck to 1.7 us.
+- The MASH's pattern moves a 20-cycle mean offset by up to 20 ps. A replica of the modulator's phase,
+  with its delay fitted, is subtracted before any step or lock figure is taken.
+- The pump's static offset moves by about 40 ps over the control window, so the lock point is taken
+  at the preset vtune from the pump's table, not at 0.85 V.
+- The pump bench's filter deck, three detectors and pumps side by side, met its operating point in
+  every run by hand but failed it at tt under signoff, whose start-up file selects ngspice's
+  HSPICE-compatible mode. The deck now allows more iterations for the operating point
+  (``itl1=1000 itl6=1000``).
+- In the loop bench's first whole runs the divider gave an extra fb edge 3.3 ns after its first,
+  because the latched clock buffer parked ckd near mid-rail at the operating point. Every deck now
+  starts with ckd low. At ff the first fb edge then comes 0.37 ns into the run, so the reference's
+  first edge starts as early as its source allows and the step is read from the deck itself.
+- The step decks and the settling run, written into one folder and run side by side, overwrote each
+  other's file of kit cells. Each set of kit cells now has a file named by its contents.
+- The clean-clone run of 85db743 (not on main) missed model_phase_step at ff (69 %). The ff deck's
+  first fb edge comes from its operating point 0.37 ns into the run, before the first paired
+  reference edge, so the modulator's first ratio belongs to an unpaired edge and the replica had to
+  start one ratio in. The fit tried only delays of 0 to 2 cycles, kept the wrong one, and left
+  single-cycle errors of one oscillator period that put a false first undershoot (2.9 % at 710 ns)
+  into the transistor step. The fit now also tries starting one or two ratios in. The real-number
+  model of that run, whose first fb edge is paired, started from the same error through its own
+  alignment. Re-read from the saved waveforms of the ff run (``signoff sim`` loop at ff on 85db743):
+  transistors 390 ps, 447 ns, 21.1 % at 1380 ns; model 384 ps, 408 ns, 23.7 % at 1200 ns;
+  model_phase_err_pct 13.0, model_freq_err_pct 2.6. The decks were not run again.
+- The settling run's divider never counted. In its co-simulated divider
+  (``benches/cosim/settle_cosim.sv``) the modulator's reset input was declared low from time 0, so
+  Icarus saw no negative edge and the modulator's registers stayed unknown. The ratio read from them
+  was unknown, fb never rose, and the 40 ns alignment deck failed with no fb edge. The wrapper now
+  drives the reset high, low at 1 ps and high again at 2 ps, so the asynchronous reset sees its edge.

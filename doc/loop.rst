@@ -1,92 +1,171 @@
-Closed loop on transistors
-==========================
+Closed loop
+===========
 
-The bench ``loop`` (``benches/loop.py``) runs the whole IP on transistors: ``spice/hutch.spice`` with
-every leaf cell from its schematic, the serializer loads on the four phases, the reference through
-50 ohm with 150 ps edges into a kit clkbuf_2, and the MASH 1-1 (``rtl/mash11.sv``) acting during the
-run through ngspice's d_cosim with Icarus. The modulator is clocked by fb and updates p on fb's rising
-edge, which the divider's timing rule asks for. Bridges are set to 20 ps and the p outputs rise in
-50 ps.
+The loop bench (``benches/loop.py``, bench ``loop`` of ``signoff/hutch.toml``) shows at tt, ss and ff
+that HUTCH locks with every analog block on transistors. A whole transistor run from a 300 ps phase
+error to lock lasts over half an hour a corner at CI's rate, so the bench uses the specification's
+two-run form. A settling run with the oscillator and both dividers behavioural, fitted at the corner,
+and the detector, pump, filter and bias on transistors, gives the lock rows. The first ten reference
+cycles of one whole transistor deck show that the divider counts what the modulator sets and that
+the pump corrects the error in the right direction. That deck also carries a fraction-word step for
+the model comparison that comes with the real-number models, and gives the power.
+
+Every run of the bench is made at the corner it judges, in its own run folder, and nothing is read
+from another bench or an earlier run. ``make loop`` runs it at tt by hand.
 
 Sequence
 --------
 
-The bench targets N.F = 24.5 + 1234/65536, which is 2.4519 GHz at the oscillator, with the modulator
-busy. It works in the corner's own folder and takes the models and cells that signoff hands it.
+1. Block runs, side by side. Each writes its results into the run folder (``oscillator.json``,
+   ``pump.json``, ``divider.json``).
 
-1. Open-loop runs of the whole deck (pump off, 100 ns each) measure the oscillator at vtune 0.85 V
-   over their last 30 ns, starting in band 8 and moving by the measured error until the nearest band
-   is found. The varactor's gate bias settles with about 40 ns after the tank starts, so a shorter run
-   reads a few MHz high. A
-   second run at 1.05 V gives the gain, and the preset vtune is interpolated from the two. The preset
-   comes from the transistors at the corner, never from a hand value.
-2. One more open-loop run (40 ns) finds the first fb edge and the delay from ref to the detector, and
-   the reference is delayed so that it reaches the detector 300 ps ahead of fb.
-3. The settling run starts with the pump on, the band and vtune preset, every filter capacitor at the
-   preset voltage, both detector flip-flops reset and a small kick on the tank. It runs 2.0 us at
-   8 ps steps or finer (trap, KLU, one thread).
+   * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
+     serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
+     leaves out the feedback divider, the detector and the pump, which do not act on the oscillator
+     with the pump off). Each point is a 60 ns run whose frequency is read over its last 30 ns.
+     Bands 3, 8 and 13 at 0.85 V are run first, and a quadratic in the band code through them picks
+     the band nearest the target. Three runs of that band at the estimated vtune and 0.15 V either
+     side then give its f(vtune), from which the preset vtune is found. The varactor's gate bias
+     settles with about 40 ns after the tank starts, so the second round starts with the bank's
+     inner nodes at the mean values of the first. Two copies of tankcap driven by the measured tank
+     swing, one with vtune stepped by 20 mV, give the bank's capacitance on vtune.
+   * Pump and filter (``benches/pump.py``). The detector and pump with vc1 held at 0.4, 0.85 and
+     1.3 V give the charge a cycle at fb offsets of 20 ps either way and 300 ps, so the pump
+     currents and the zero-charge (static) offset at each vc1. An AC run of the filter gives R1, C1,
+     C2, R3 and C3 by a fit, and two transients give the preset from 0 V and the vc1 clamp.
+   * Divider (``benches/divider.py``). The MMD, clocked at the target frequency through a kit
+     inverter from a 50 ohm source, counts the ratios 23, 24, 25 and 26 with p changed 2.8 ns after
+     each fb edge, and gives fb's delay from the clock edge that ends a division.
 
-The figures are ``lock_pe_ps``, the peak output phase error over the last 20 reference cycles (rising
-ph0 crossings at vdd/2 against an ideal clock at N.F x 50 MHz, their mean removed), and ``power_mw``,
-the average power of the IP's own supply over the same window. The reference buffer and the
-serializer inverters have supplies of their own. The measurement code is ``budget/measure.py``.
+2. Alignment. A 40 ns whole deck with the pump off, at the preset band and vtune, gives the time of
+   the divider's first fb edge, the reference's delay from its source to the detector and vtune's
+   drift. A 40 ns open-loop settling deck does the same for the settling run.
+
+3. Transistor deck and settling run, side by side, one ngspice thread each.
+
+   * The transistor deck holds ``spice/hutch.spice`` with every leaf cell from its schematic, the
+     serializer loads on the four phases, and the reference through 50 ohm with 150 ps edges into a
+     kit clkbuf_2. The band is held by the bench's sources, as the band override holds it, and the
+     pump, bias and preset controls by sources at their running levels. The modulator
+     (``rtl/mash11.sv``) runs in Icarus through d_cosim, clocked by fb, its p reaching the divider
+     2.8 ns after fb rises, near the latest that the divider's read window allows. Every filter
+     node starts at the preset vtune, the bank's inner nodes at their settled values and both
+     detector flip-flops reset. The reference leads the first fb edge by 300 ps at the detector.
+     At 0.5 us the fraction word on the modulator's own inputs steps by 6554/65536 (0.1 in N.F),
+     down when the preset vtune is above 0.85 V and up when it is below, so vtune moves toward the
+     middle of the window. The deck lasts 1.0 us at 8 ps steps.
+   * The settling run keeps the detector, pump, filter, bias, vtune sense and reference buffers on
+     transistors. The oscillator is an XSPICE ``d_osc`` driven by vtune, with the chosen band's
+     f(vtune) from step 1 as its table, and vtune carries the bank's measured load
+     (``spice/behav/settle_views.spice``). ``benches/cosim/settle_cosim.sv`` counts the d_osc clock
+     for fb with the modulator in the loop, and halves it for ph0. Its outputs come out after the
+     divider run's fb delay. It starts from the same preset with the same 300 ps lead and lasts
+     3 us.
+
+The divider in the whole deck leaves its operating point with an fb edge about 0.6 ns into the run,
+and its first cycle runs about 90 ps long (tt). The reference is a PWL of 150 ps edges whose first
+edge may start before time 0, so it can lead that first fb edge. Every deck starts with the
+divider's clock ckd low, because the latched clock buffer left free can park ckd near mid-rail and
+give an extra fb edge 3.3 ns after the first. At ff the first fb edge can come too early for a full
+300 ps lead through the reference buffers. The reference's first edge then starts 140 ps before time
+0, the earliest the source allows, and the step is read from the deck's own cycles.
+
+Co-simulated modules
+~~~~~~~~~~~~~~~~~~~~
+
+ngspice lowercases d_cosim's ``sim_args``. A module named by a path with a capital letter is not
+found, and ngspice then only warns and runs on with the outputs low, or hangs. The bench therefore
+builds each module with Icarus into its run folder under a lowercase name and names it relative to
+that folder, where ngspice runs. Before every run ``benches/common.py`` checks that each d_cosim
+module of the deck exists at its lowercased name, and while a run goes it watches the log. "Unable to
+open input file" or "mismatched XSPICE/co-simulator" in a log fails the run at once, and a run that
+hangs after such a message is stopped. ``benches/cosim_test.py`` runs a short co-simulation deck
+from a folder whose name has capitals.
+
+Definitions
+-----------
+
+The detector offset of a reference cycle is the time from the reference's rising edge at the
+detector (``xhutch.refd``) to the rising edge of fb, at vdd/2, positive when fb lags. The k-th
+reference edge is always paired with the k-th fb edge, so a slip shows as a growing offset.
+
+The modulator moves every fb edge by its own pattern, up to about one oscillator period either way.
+We remove it before an offset figure is taken. The modulator's phase of cycle k is the sum over the
+earlier fb cycles of (ratio - N.F) oscillator periods, with the ratios from a replica of
+``rtl/mash11.sv`` (``benches/steps.py``). The replica is shifted by the number of cycles (two early to
+two late) that leaves the smoothest offsets, which finds out when the divider applies the modulator's
+ratio. The lock point is where the offsets settle: the pump's static offset at the preset vtune
+(from the bench's pump runs) less the long-run mean of the modulator's phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 50
+
+   * - Figure
+     - Run
+     - Definition
+   * - ``lock_pe_ps``
+     - settling run
+     - The behavioural oscillator's phase at each reference edge, counted from the edges of ph0 (its
+       clock halved) by interpolation, against an ideal clock at N.F x 100 MHz. Its mean over the
+       last 20 reference cycles is removed and the peak of what is left is taken.
+   * - ``lock_offset_ps``
+     - settling run
+     - Magnitude of the mean detector offset over the last 20 cycles, the modulator's phase removed,
+       against the lock point.
+   * - ``lock_count_errors``
+     - transistor deck
+     - Cycles of the ten after the first in which the divider did not count 16 + p oscillator
+       periods (p read 5 ns after the fb edge that starts the cycle, counted on ``xhutch.ckd``), or
+       whose reference cycle does not hold exactly one fb edge. The first division starts from the
+       deck's operating point, where only the clock's level sets the divider's state.
+   * - ``lock_sign``
+     - transistor deck
+     - 1 when the oscillator's mean frequency (from ph0's edges) over cycles 8 to 10 exceeds that over
+       cycles 1 to 2 by at least half the rise that the linear loop gives for the same cycles, else
+       0. Cycle 1 starts at the second reference edge, after the division from the operating point.
+       The linear loop (``budget/loop.py``, ``phase_step_rise``) takes this corner's pump currents,
+       fitted filter, varactor load, the band's gain at the preset and the sample window measured
+       in the deck, and starts from the deck's own error at cycle 1.
+   * - ``power_mw``
+     - transistor deck
+     - Average power of the IP's own supply over reference cycles 30 to 50, before the fraction step.
+
+A free-running oscillator within 1 MHz of its target keeps its phase ramp inside 50 ps over 20
+cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts away from it, so it fails
+``lock_offset_ps``, and its frequency does not rise, so it fails ``lock_sign``.
+``benches/steps_test.py`` holds an oscillator 1 MHz off to all three.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/hutch.toml`` on the schematics, with the settling
-run at 3.0 us (the bench now stops at 2.0 us, see below). The bench picked the band and vtune shown
-at each corner from its own open-loop runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Band, preset vtune
-     - Gain (MHz/V)
-     - lock_pe_ps
-     - power_mw
-   * - tt (1.80 V, 27 C)
-     - 7, 0.976 V
-     - 53.0
-     - 0.72
-     - 10.5
-   * - ss (1.71 V, 125 C)
-     - 2, 1.064 V
-     - 55.5
-     - 1.82
-     - 9.8
-   * - ff (1.89 V, -40 C)
-     - 13, 0.905 V
-     - 48.1
-     - 2.45
-     - 11.6
-
-The phase settles within about 1 us at tt. At ss and ff the response undershoots by about 90 ps and
-returns over the next 2 us with the filter zero's time constant (R1 C1 is 1.56 us). In the same runs,
-at 2.0 us the phase is within 6, 39 and 38 ps of its final value at tt, ss and ff, and the peak error
-over the 20 cycles before 2.0 us is 1.3, 6.6 and 4.4 ps. The thick band on vtune is the oscillator's own swing coupled through the
-varactor, at 2.45 GHz, not reference ripple.
-
-.. image:: plots/lock_tt.png
-
-The plot is made from the tt run's waveform by ``benches/plot_lock.py``.
+RESULTS
 
 Run time
 --------
 
-The IP holds 262 transistors and 180 kit resistors and capacitors, and the bench adds 86 transistors
-in the kit cells of the reference buffer and the serializer loads. A 3.0 us settling run took
-385,000 time points at tt (8 ps or less each). The bench prints its ngspice CPU time and wall time in
-its run log (``command.log`` in the corner's folder).
+RUNTIME
 
-The 3.0 us runs above took 735 s of ngspice CPU at tt, 671 s at ss and 879 s at ff, on a faster
-build of ngspice 45 than the one CI runs. With CI's build, in a clean-clone run of ``.ci/run`` with a
-2.5 us settling run, each 100 ns open-loop run took about 3 minutes, and the settling deck took 4077 s
-of CPU at tt, 3785 s at ss and 4414 s at ff (the bench 4832, 4609 and 5617 s in all), giving
-lock_pe_ps of 0.38, 3.59 and 4.00 ps and power of 10.5, 9.8 and 11.6 mW. That run ended SIGNOFF OPEN
-and passed, but it left little of CI's two hours. The settling run is therefore 2.0 us, which the figures
-above show is enough. Even so, a corner takes more than the 30 minutes beyond which the specification
-asks for the two-run form, which is not built yet and is on ``signoff/pending``, so CI runs the whole
-transistor deck at every corner. On a 30 ns open-loop deck of the same circuit (divider behavioural)
-SPARSE took 35% more CPU than KLU, which the bench therefore uses.
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+ngspice lowers trtol to 1 in any deck that holds XSPICE devices, and every loop deck does through its
+bridges and d_cosim. The whole transistor decks set the control variable ``xtrtol`` back to the usual
+7. On the first 20 ns of the open-loop deck at tt (band 8, vtune 0.85 V) that took 10081 Newton
+iterations against 14433 and rejected no time point against 846. After 20 ns the tank's zero
+crossings sat 21.7 ps from those of a reference run at 2 ps steps and reltol 2e-4, where the run at
+trtol 1 sat 17.5 ps away, because the 8 ps step limit holds most of the run either way. The settling
+run keeps trtol at 1: at 7 its detector offsets moved 11 to 15 ps from a reference run at 2 ps steps,
+where at 1 they stay within 3 ps.
+
+These were tried by hand on 40 to 100 ns of the whole decks of an earlier form of this bench, whose
+cells were the ones that land here, and are not used:
+
+* A 10 ps step limit (41 steps a cycle against 50): 20% fewer time points over 40 ns, but 8.3 Newton
+  iterations a point against 4.0, so no faster.
+* A 12 ps step limit: 26% less transient time over 40 ns, but the trapezoidal rule's frequency warp
+  grows with the step and put the preset vtune 0.07 to 0.08 V from where it is at 8 ps.
+* Two OpenMP threads a deck: alone, 35% less wall time for 30% more CPU; with nine decks on the eight
+  cores, a two-thread deck ran only 8% faster and the single-thread decks beside it 8% slower.
+* ``abstol`` 1e-10 with ``vntol`` 1e-5, ``reltol`` 2e-3, or ``chgtol`` 1e-13: 0 to 4% fewer Newton
+  iterations. Device bypass ran 2.6 times faster but lost the quadrature divider's start.

@@ -26,18 +26,20 @@ module mash11 #(
   end
 
   // Accumulators
-  logic [15:0]       acc1;
-  logic [15:0]       acc2;
-  logic              carry2_last;
-  logic [16:0]       sum1;
-  logic [16:0]       sum2;
-  logic signed [2:0] c;
+  // Stage 2 adds the new residue sum1[15:0], so the carries line up without a register on carry 1.
+  // Both stages come from one three-operand sum, whose top bits are carry 1 plus carry 2. Two 16-bit
+  // adds in series mapped to about 7.9 ns at ss_100C_1v60 (Yosys and ABC, no wire load), too close
+  // to the 8.5 ns fb period once the flop delays are added.
+  logic [15:0] acc1;
+  logic [15:0] acc2;
+  logic        carry2_last;
+  logic [16:0] sum1;
+  logic [17:0] sum3;
+  logic        carry2;
 
-  // Stage 2 adds the new residue sum1[15:0] rather than acc1, so the carries line up without a
-  // register on carry 1. The two 16-bit adds in series fit easily in the 8.5 ns fb period.
-  assign sum1 = {1'b0, acc1} + {1'b0, frac};
-  assign sum2 = {1'b0, acc2} + {1'b0, sum1[15:0]};
-  assign c    = 3'(sum1[16]) + 3'(sum2[16]) - 3'(carry2_last);
+  assign sum1   = {1'b0, acc1} + {1'b0, frac};
+  assign sum3   = {2'b0, acc1} + {2'b0, frac} + {2'b0, acc2};
+  assign carry2 = sum3[16] ^ sum1[16];
 
   always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
@@ -50,8 +52,8 @@ module mash11 #(
       carry2_last <= 1'b0;
     end else begin
       acc1        <= sum1[15:0];
-      acc2        <= sum2[15:0];
-      carry2_last <= sum2[16];
+      acc2        <= sum3[15:0];
+      carry2_last <= carry2;
     end
   end
 
@@ -65,8 +67,16 @@ module mash11 #(
   logic [3:0] p_low;
   logic [3:0] p_high;
 
+  // c = carry 1 + carry 2 - carry2_last, so p_next picks one of three sums made from registers alone
+  logic [3:0] p_base;
+
   assign reset_value = 4'(n_int - 5'd16);
-  assign p_next      = frac_en ? 4'(n_int - 5'd16 + 5'(c)) : reset_value;
+  assign p_base      = reset_value - 4'(carry2_last);
+
+  assign p_next = !frac_en ? reset_value
+                  : sum3[17] ? p_base + 4'd2
+                  : sum3[16] ? p_base + 4'd1
+                  : p_base;
 
   always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin

@@ -1,9 +1,11 @@
 * HUTCH analog top: oscillator, quadrature divider, feedback divider, detector, pump, filter, bias
 
-.subckt hutch ref fb p3 p2 p1 p0 b3 b2 b1 b0 en preset bias_en ph0 ph90 ph180 ph270 wide vdd vss
+.subckt hutch ref fb p3 p2 p1 p0 b3 b2 b1 b0 en preset bias_en ph0 ph90 ph180 ph270 wide vtok vdd vss
 
-* bias and oscillator
-xbias bias_en itail ibuf vdd vss bias
+* bias, tail gating and oscillator
+* The tail starts only once vtune is above about 0.47 V, so the varactor never sees the swing at 0 V.
+xbias bias_en tail_en itail ibuf vdd vss bias
+xsense vtune bias_en tail_en vtok vdd vss vsense
 xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune itail vdd vss vco
 
 * outputs and feedback divider
@@ -19,6 +21,6 @@ xsmpb smp vss vss vdd vdd smpb sky130_fd_sc_hd__clkinv_2
 
 * detector, pump and filter
 xpfd refd fb up upb dn dnb wide vdd vss pfd
-xcp up upb dn dnb en preset vc1 ibuf vdd vss cp
-xlpf vc1 vtune smp smpb vss lpf
+xcp up upb dn dnb en preset vc1 zero ibuf vdd vss cp
+xlpf vc1 vtune zero smp smpb vss lpf
 .ends

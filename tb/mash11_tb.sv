@@ -26,18 +26,7 @@ module mash11_tb;
   always #5 if (clock_running) clk = ~clk;
 
   // Results
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("PASS %s", what);
-    end else begin
-      failed++;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.svh"
 
   // Edge discipline
   // p must move only in the time step of its own clock edge while out of reset.

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 mkdir -p build/tb
-iverilog -g2012 -Wall -o build/tb/mash11_tb.vvp tb/mash11_tb.sv rtl/mash11.sv
+iverilog -g2012 -Wall -I tb -o build/tb/mash11_tb.vvp tb/mash11_tb.sv rtl/mash11.sv
 vvp -n build/tb/mash11_tb.vvp | tee build/tb/mash11_tb.log
 
 # vvp exits 0 if the bench stops early without its summary, so the summary is checked too

@@ -11,6 +11,7 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=dnb}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=preset}
 C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vc1}
+C {devices/iopin.sym} -400 -170 0 0 {name=p11 lab=zero}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=ibuf}
 C {devices/iopin.sym} -400 -140 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p10 lab=vss}
@@ -55,11 +56,11 @@ C {devices/lab_pin.sym} 1000 -280 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1000 -220 0 0 {name=l26 lab=vfrac}
 C {devices/lab_pin.sym} 980 -250 0 0 {name=l27 lab=vss}
 T {95 k, top of the 0.47 vdd divider} 1030 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 50 0 0 {name=R2 model=res_high_po_0p69 L=179.3 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 50 0 0 {name=R2 model=res_high_po_0p69 L=105.0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 20 0 0 {name=l28 lab=vfrac}
-C {devices/lab_pin.sym} 1000 80 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1000 80 0 0 {name=l29 lab=vcl}
 C {devices/lab_pin.sym} 980 50 0 0 {name=l30 lab=vss}
-T {85 k, bottom of the divider} 1030 0 0 0 0.2 0.2 {}
+T {50 k, middle of the divider} 1030 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 50 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 20 0 0 {name=l31 lab=vfrac}
 C {devices/lab_pin.sym} 1150 80 0 0 {name=l32 lab=vss}
@@ -266,18 +267,18 @@ C {devices/lab_pin.sym} 1430 850 0 0 {name=l163 lab=dnb}
 C {devices/lab_pin.sym} 1470 880 0 0 {name=l164 lab=sn}
 C {devices/lab_pin.sym} 1470 850 0 0 {name=l165 lab=vss}
 T {same as M28} 1490 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 900 0 0 {name=M30 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M30 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l166 lab=bn}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l167 lab=idle}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l168 lab=ntail}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l169 lab=vss}
-T {low VT pair, covers the top of the window} 1840 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 900 0 0 {name=M31 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {standard VT pair, so its tail sits lower and the vc1-side drain keeps headroom at 1.3 V} 1840 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 900 0 0 {name=M31 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2070 870 0 0 {name=l170 lab=bx}
 C {devices/lab_pin.sym} 2030 900 0 0 {name=l171 lab=vc1}
 C {devices/lab_pin.sym} 2070 930 0 0 {name=l172 lab=ntail}
 C {devices/lab_pin.sym} 2070 900 0 0 {name=l173 lab=vss}
-T {low VT pair} 2090 850 0 0 0.2 0.2 {}
+T {standard VT pair} 2090 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 650 0 0 {name=M32 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 680 0 0 {name=l174 lab=bn}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l175 lab=bn}
@@ -290,18 +291,18 @@ C {devices/lab_pin.sym} 2030 650 0 0 {name=l179 lab=bn}
 C {devices/lab_pin.sym} 2070 620 0 0 {name=l180 lab=vdd}
 C {devices/lab_pin.sym} 2070 650 0 0 {name=l181 lab=vdd}
 T {mirror load} 2090 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 650 0 0 {name=M34 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 650 0 0 {name=M34 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 680 0 0 {name=l182 lab=bp}
 C {devices/lab_pin.sym} 2280 650 0 0 {name=l183 lab=idle}
 C {devices/lab_pin.sym} 2320 620 0 0 {name=l184 lab=ptail}
 C {devices/lab_pin.sym} 2320 650 0 0 {name=l185 lab=vdd}
-T {low VT pair, covers the bottom of the window} 2340 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2550 650 0 0 {name=M35 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {standard VT pair: its tail sits higher, which keeps the vc1-side drain saturated at 0.4 V and the offset near 4 mV} 2340 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2550 650 0 0 {name=M35 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2570 680 0 0 {name=l186 lab=bx}
 C {devices/lab_pin.sym} 2530 650 0 0 {name=l187 lab=vc1}
 C {devices/lab_pin.sym} 2570 620 0 0 {name=l188 lab=ptail}
 C {devices/lab_pin.sym} 2570 650 0 0 {name=l189 lab=vdd}
-T {low VT pair} 2590 600 0 0 0.2 0.2 {}
+T {standard VT pair} 2590 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 900 0 0 {name=M36 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 870 0 0 {name=l190 lab=bp}
 C {devices/lab_pin.sym} 2280 900 0 0 {name=l191 lab=bp}
@@ -334,41 +335,41 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 900 0 0 {name=C3 model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 3200 870 0 0 {name=l208 lab=idle}
 C {devices/lab_pin.sym} 3200 930 0 0 {name=l209 lab=vss}
 T {keeps the idle node stiff while switching} 3230 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1400 0 0 {name=R4 model=res_high_po_0p69 L=49.3 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1400 0 0 {name=R4 model=res_high_po_0p69 L=12.33 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 0 {name=l210 lab=vdd}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l211 lab=vpre}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l212 lab=vss}
-T {23.75 k, top of the 0.85 V divider} 30 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1650 0 0 {name=R5 model=res_high_po_0p69 L=43.8 mult=1 spiceprefix=X}
+T {6.33 k, top of the 0.4722 vdd preset divider (3 k source, tau about 0.4 us on C1)} 30 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1650 0 0 {name=R5 model=res_high_po_0p69 L=10.68 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1620 0 0 {name=l213 lab=vpre}
 C {devices/lab_pin.sym} 0 1680 0 0 {name=l214 lab=pbot}
 C {devices/lab_pin.sym} -20 1650 0 0 {name=l215 lab=vss}
-T {21.25 k less the switch} 30 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 1700 0 0 {name=M40 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5.67 k, bottom of the preset divider} 30 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1700 0 0 {name=M40 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 1670 0 0 {name=l216 lab=pbot}
 C {devices/lab_pin.sym} 230 1700 0 0 {name=l217 lab=preset}
 C {devices/lab_pin.sym} 270 1730 0 0 {name=l218 lab=vss}
 C {devices/lab_pin.sym} 270 1700 0 0 {name=l219 lab=vss}
-T {divider draws current only during preset} 290 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M41 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l220 lab=vc1}
+T {150 uA only during preset, 60 ohm beside 5.7 k} 290 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=M41 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 0 {name=l220 lab=zero}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l221 lab=preset}
 C {devices/lab_pin.sym} 520 1530 0 0 {name=l222 lab=vpre}
 C {devices/lab_pin.sym} 520 1500 0 0 {name=l223 lab=vss}
-T {preset transmission gate} 540 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 1500 0 0 {name=M42 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 770 1530 0 0 {name=l224 lab=vc1}
+T {preset switch to C1, small against 3 k} 540 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 1500 0 0 {name=M42 W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 1530 0 0 {name=l224 lab=zero}
 C {devices/lab_pin.sym} 730 1500 0 0 {name=l225 lab=presetb}
 C {devices/lab_pin.sym} 770 1470 0 0 {name=l226 lab=vpre}
 C {devices/lab_pin.sym} 770 1500 0 0 {name=l227 lab=vdd}
-T {preset transmission gate} 790 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1450 0 0 {name=M43 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {preset switch to C1, small against 3 k} 790 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1450 0 0 {name=M43 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1480 0 0 {name=l228 lab=presetb}
 C {devices/lab_pin.sym} 980 1450 0 0 {name=l229 lab=preset}
 C {devices/lab_pin.sym} 1020 1420 0 0 {name=l230 lab=vdd}
 C {devices/lab_pin.sym} 1020 1450 0 0 {name=l231 lab=vdd}
 T {preset inverter} 1040 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1650 0 0 {name=M44 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1650 0 0 {name=M44 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1620 0 0 {name=l232 lab=presetb}
 C {devices/lab_pin.sym} 980 1650 0 0 {name=l233 lab=preset}
 C {devices/lab_pin.sym} 1020 1680 0 0 {name=l234 lab=vss}
@@ -453,3 +454,67 @@ C {devices/capa.sym} 3000 2100 0 0 {name=CW26 m=1 value=2f footprint=1206 device
 C {devices/lab_pin.sym} 3000 2070 0 0 {name=l286 lab=vc1}
 C {devices/lab_pin.sym} 3000 2130 0 0 {name=l287 lab=vss}
 T {wire load, 2 fF on every internal and output net} 0 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 300 0 0 {name=R6 model=res_high_po_0p69 L=73.2 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l901 lab=vcl}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l903 lab=vss}
+T {35 k, bottom of the divider, 0.194 vdd tap} 1030 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 300 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 270 0 0 {name=l904 lab=vcl}
+C {devices/lab_pin.sym} 1150 330 0 0 {name=l905 lab=vss}
+T {0.8 pF on the clamp level} 1180 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M57 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l906 lab=ptail3}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l907 lab=pbias}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l908 lab=vdd}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l909 lab=vdd}
+T {10 uA tail of the clamp amplifier} 40 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 2400 0 0 {name=M58 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 2430 0 0 {name=l910 lab=ca}
+C {devices/lab_pin.sym} 230 2400 0 0 {name=l911 lab=vcl}
+C {devices/lab_pin.sym} 270 2370 0 0 {name=l912 lab=ptail3}
+C {devices/lab_pin.sym} 270 2400 0 0 {name=l913 lab=vdd}
+T {input pair, PMOS for the 0.35 V input level} 290 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2400 0 0 {name=M59 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 2430 0 0 {name=l914 lab=co}
+C {devices/lab_pin.sym} 480 2400 0 0 {name=l915 lab=vc1}
+C {devices/lab_pin.sym} 520 2370 0 0 {name=l916 lab=ptail3}
+C {devices/lab_pin.sym} 520 2400 0 0 {name=l917 lab=vdd}
+T {input pair, PMOS for the 0.35 V input level} 540 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 2650 0 0 {name=M60 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 2620 0 0 {name=l918 lab=ca}
+C {devices/lab_pin.sym} 230 2650 0 0 {name=l919 lab=ca}
+C {devices/lab_pin.sym} 270 2680 0 0 {name=l920 lab=vss}
+C {devices/lab_pin.sym} 270 2650 0 0 {name=l921 lab=vss}
+T {mirror load} 290 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2650 0 0 {name=M61 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2620 0 0 {name=l922 lab=co}
+C {devices/lab_pin.sym} 480 2650 0 0 {name=l923 lab=ca}
+C {devices/lab_pin.sym} 520 2680 0 0 {name=l924 lab=vss}
+C {devices/lab_pin.sym} 520 2650 0 0 {name=l925 lab=vss}
+T {mirror load} 540 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 2650 0 0 {name=M64 W=60 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 770 2620 0 0 {name=l926 lab=vdd}
+C {devices/lab_pin.sym} 730 2650 0 0 {name=l927 lab=co}
+C {devices/lab_pin.sym} 770 2680 0 0 {name=l928 lab=vc1}
+C {devices/lab_pin.sym} 770 2650 0 0 {name=l929 lab=vss}
+T {clamp follower, sources the whole dn current near 0.3 V and is cut off above it} 790 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2650 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 2620 0 0 {name=l930 lab=co}
+C {devices/lab_pin.sym} 1000 2680 0 0 {name=l931 lab=vss}
+T {1 pF, dominant pole of the clamp loop} 1030 2600 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3240 2100 0 0 {name=CW27 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3240 2070 0 0 {name=l932 lab=vcl}
+C {devices/lab_pin.sym} 3240 2130 0 0 {name=l933 lab=vss}
+C {devices/capa.sym} 3360 2100 0 0 {name=CW28 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3360 2070 0 0 {name=l934 lab=ptail3}
+C {devices/lab_pin.sym} 3360 2130 0 0 {name=l935 lab=vss}
+C {devices/capa.sym} 3480 2100 0 0 {name=CW29 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3480 2070 0 0 {name=l936 lab=ca}
+C {devices/lab_pin.sym} 3480 2130 0 0 {name=l937 lab=vss}
+C {devices/capa.sym} 3600 2100 0 0 {name=CW30 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3600 2070 0 0 {name=l938 lab=co}
+C {devices/lab_pin.sym} 3600 2130 0 0 {name=l939 lab=vss}
+C {devices/capa.sym} 3840 2100 0 0 {name=CW32 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3840 2070 0 0 {name=l940 lab=zero}
+C {devices/lab_pin.sym} 3840 2130 0 0 {name=l941 lab=vss}

@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vc1}
 C {devices/opin.sym} -400 -380 0 0 {name=p2 lab=vtune}
+C {devices/iopin.sym} -400 -370 0 0 {name=p6 lab=zero}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=smp}
 C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=smpb}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vss}

@@ -41,13 +41,13 @@ C {sky130_stdcells/clkbuf_1.sym} 300 400 0 0 {name=x31 VGND=vss VNB=vss VPB=vdd 
 C {devices/lab_pin.sym} 260 400 0 0 {name=l16 lab=fb}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l17 lab=fbl}
 T {dummy, gives fb the same load as ref} 240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l18 lab=upi}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l19 lab=upq}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l21 lab=vdd}
-T {first inverter of the true path} 840 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first inverter of the true path, minimum size so that its delay matches two complement stages} 840 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -90 0 0 {name=l22 lab=upi}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l23 lab=upq}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l24 lab=vss}
@@ -66,36 +66,36 @@ C {devices/lab_pin.sym} 1070 -30 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1070 -60 0 0 {name=l33 lab=vss}
 T {strong for sharp edges, the steering moment moves with the switch threshold} 1090 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 90 0 0 {name=l34 lab=upt}
-C {devices/lab_pin.sym} 780 120 0 0 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l36 lab=upq}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l34 lab=upc1}
+C {devices/lab_pin.sym} 780 120 0 0 {name=l35 lab=upq}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l37 lab=vss}
-T {always-on pass gate, 0.42 on the up side and 0.5 on the dn side centre the static error over vc1} 840 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 290 0 0 {name=l38 lab=upt}
-C {devices/lab_pin.sym} 780 260 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l40 lab=upq}
+T {first of two complement inverters, minimum size} 840 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M6 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 290 0 0 {name=l38 lab=upc1}
+C {devices/lab_pin.sym} 780 260 0 0 {name=l39 lab=upq}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l41 lab=vdd}
-T {PMOS half of the pass gate} 840 210 0 0 0.2 0.2 {}
+T {first of two complement inverters, minimum size} 840 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 120 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 150 0 0 {name=l42 lab=upb}
-C {devices/lab_pin.sym} 1030 120 0 0 {name=l43 lab=upt}
+C {devices/lab_pin.sym} 1030 120 0 0 {name=l43 lab=upc2}
 C {devices/lab_pin.sym} 1070 90 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1070 120 0 0 {name=l45 lab=vdd}
 T {same as the true output stage} 1090 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 260 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 230 0 0 {name=l46 lab=upb}
-C {devices/lab_pin.sym} 1030 260 0 0 {name=l47 lab=upt}
+C {devices/lab_pin.sym} 1030 260 0 0 {name=l47 lab=upc2}
 C {devices/lab_pin.sym} 1070 290 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1070 260 0 0 {name=l49 lab=vss}
 T {same as the true output stage} 1090 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -170 0 0 {name=l50 lab=dni}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l51 lab=dnq}
 C {devices/lab_pin.sym} 1320 -230 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 1320 -200 0 0 {name=l53 lab=vdd}
-T {first inverter of the true path} 1340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first inverter of the true path, minimum size so that its delay matches two complement stages} 1340 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -90 0 0 {name=l54 lab=dni}
 C {devices/lab_pin.sym} 1280 -60 0 0 {name=l55 lab=dnq}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l56 lab=vss}
@@ -113,27 +113,27 @@ C {devices/lab_pin.sym} 1530 -60 0 0 {name=l63 lab=dni}
 C {devices/lab_pin.sym} 1570 -30 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1570 -60 0 0 {name=l65 lab=vss}
 T {strong for sharp edges, the steering moment moves with the switch threshold} 1590 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 90 0 0 {name=l66 lab=dnt}
-C {devices/lab_pin.sym} 1280 120 0 0 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1320 150 0 0 {name=l68 lab=dnq}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 90 0 0 {name=l66 lab=dnc1}
+C {devices/lab_pin.sym} 1280 120 0 0 {name=l67 lab=dnq}
+C {devices/lab_pin.sym} 1320 150 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1320 120 0 0 {name=l69 lab=vss}
-T {always-on pass gate, 0.42 on the up side and 0.5 on the dn side centre the static error over vc1} 1340 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=M14 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 290 0 0 {name=l70 lab=dnt}
-C {devices/lab_pin.sym} 1280 260 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=l72 lab=dnq}
+T {first of two complement inverters, minimum size} 1340 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=M14 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 290 0 0 {name=l70 lab=dnc1}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l71 lab=dnq}
+C {devices/lab_pin.sym} 1320 230 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 1320 260 0 0 {name=l73 lab=vdd}
-T {PMOS half of the pass gate} 1340 210 0 0 0.2 0.2 {}
+T {first of two complement inverters, minimum size} 1340 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 120 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 150 0 0 {name=l74 lab=dnb}
-C {devices/lab_pin.sym} 1530 120 0 0 {name=l75 lab=dnt}
+C {devices/lab_pin.sym} 1530 120 0 0 {name=l75 lab=dnc2}
 C {devices/lab_pin.sym} 1570 90 0 0 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 1570 120 0 0 {name=l77 lab=vdd}
 T {same as the true output stage} 1590 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 260 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 230 0 0 {name=l78 lab=dnb}
-C {devices/lab_pin.sym} 1530 260 0 0 {name=l79 lab=dnt}
+C {devices/lab_pin.sym} 1530 260 0 0 {name=l79 lab=dnc2}
 C {devices/lab_pin.sym} 1570 290 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1570 260 0 0 {name=l81 lab=vss}
 T {same as the true output stage} 1590 210 0 0 0.2 0.2 {}
@@ -209,13 +209,13 @@ C {devices/capa.sym} 280 1600 0 0 {name=CW5 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 280 1570 0 0 {name=l125 lab=upi}
 C {devices/lab_pin.sym} 280 1630 0 0 {name=l126 lab=vss}
 C {devices/capa.sym} 400 1600 0 0 {name=CW6 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l127 lab=upt}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l127 lab=upc1}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l128 lab=vss}
 C {devices/capa.sym} 520 1600 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 520 1570 0 0 {name=l129 lab=dni}
 C {devices/lab_pin.sym} 520 1630 0 0 {name=l130 lab=vss}
 C {devices/capa.sym} 640 1600 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 640 1570 0 0 {name=l131 lab=dnt}
+C {devices/lab_pin.sym} 640 1570 0 0 {name=l131 lab=dnc1}
 C {devices/lab_pin.sym} 640 1630 0 0 {name=l132 lab=vss}
 C {devices/capa.sym} 760 1600 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 760 1570 0 0 {name=l133 lab=up}
@@ -281,3 +281,48 @@ C {devices/capa.sym} 3160 1600 0 0 {name=CW29 m=1 value=2f footprint=1206 device
 C {devices/lab_pin.sym} 3160 1570 0 0 {name=l173 lab=dnd3}
 C {devices/lab_pin.sym} 3160 1630 0 0 {name=l174 lab=vss}
 T {wire load, 2 fF on every internal and output net} -200 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=M17 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l901 lab=upc2}
+C {devices/lab_pin.sym} 780 420 0 0 {name=l902 lab=upc1}
+C {devices/lab_pin.sym} 820 390 0 0 {name=l903 lab=vdd}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l904 lab=vdd}
+T {second complement inverter, drives the output stage at fan-out 2} 840 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l905 lab=upc2}
+C {devices/lab_pin.sym} 780 560 0 0 {name=l906 lab=upc1}
+C {devices/lab_pin.sym} 820 590 0 0 {name=l907 lab=vss}
+C {devices/lab_pin.sym} 820 560 0 0 {name=l908 lab=vss}
+T {half the PMOS width for a centred trip} 840 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 420 0 0 {name=M19 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 450 0 0 {name=l909 lab=dnc2}
+C {devices/lab_pin.sym} 1280 420 0 0 {name=l910 lab=dnc1}
+C {devices/lab_pin.sym} 1320 390 0 0 {name=l911 lab=vdd}
+C {devices/lab_pin.sym} 1320 420 0 0 {name=l912 lab=vdd}
+T {second complement inverter, drives the output stage at fan-out 2} 1340 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 560 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 530 0 0 {name=l913 lab=dnc2}
+C {devices/lab_pin.sym} 1280 560 0 0 {name=l914 lab=dnc1}
+C {devices/lab_pin.sym} 1320 590 0 0 {name=l915 lab=vss}
+C {devices/lab_pin.sym} 1320 560 0 0 {name=l916 lab=vss}
+T {half the PMOS width for a centred trip} 1340 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=M21 W=4.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 450 0 0 {name=l917 lab=upl}
+C {devices/lab_pin.sym} 1780 420 0 0 {name=l918 lab=upq}
+C {devices/lab_pin.sym} 1820 390 0 0 {name=l919 lab=vdd}
+C {devices/lab_pin.sym} 1820 420 0 0 {name=l920 lab=vdd}
+T {extra load on upq: delays the up pair by about 30 ps, which centres the static error, because dn steers later than up at equal edges} 1840 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M22 W=2.25 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 530 0 0 {name=l921 lab=upl}
+C {devices/lab_pin.sym} 1780 560 0 0 {name=l922 lab=upq}
+C {devices/lab_pin.sym} 1820 590 0 0 {name=l923 lab=vss}
+C {devices/lab_pin.sym} 1820 560 0 0 {name=l924 lab=vss}
+T {half the PMOS width, as in the load above} 1840 510 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 1600 0 0 {name=CW40 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3400 1570 0 0 {name=l925 lab=upc2}
+C {devices/lab_pin.sym} 3400 1630 0 0 {name=l926 lab=vss}
+C {devices/capa.sym} 3520 1600 0 0 {name=CW41 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3520 1570 0 0 {name=l927 lab=dnc2}
+C {devices/lab_pin.sym} 3520 1630 0 0 {name=l928 lab=vss}
+C {devices/capa.sym} 3640 1600 0 0 {name=CW42 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3640 1570 0 0 {name=l929 lab=upl}
+C {devices/lab_pin.sym} 3640 1630 0 0 {name=l930 lab=vss}

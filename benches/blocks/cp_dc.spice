@@ -11,7 +11,7 @@ ednb dnb 0 vdd 0 1
 een en 0 vdd 0 1
 vpreset preset 0 0
 vvc1 vc1 0 0.85
-x1 up upb dn dnb en preset vc1 ibuf vdd vss cp
+x1 up upb dn dnb en preset vc1 vc1 ibuf vdd vss cp
 
 .options method=trap
 .control

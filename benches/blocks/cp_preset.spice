@@ -10,7 +10,7 @@ edn dn 0 vdd 0 0
 ednb dnb 0 vdd 0 1
 ven en 0 0
 vpreset preset 0 pwl(0 0 100n 0 250n {vdd})
-x1 up upb dn dnb en preset vc1 ibuf vdd vss cp
+x1 up upb dn dnb en preset vc1 mid ibuf vdd vss cp
 
 * loop filter
 xr1 vc1 mid vss sky130_fd_pr__res_high_po_0p69 l=26.5 mult=1

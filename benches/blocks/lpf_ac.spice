@@ -4,7 +4,7 @@ lpf: small-signal response with the switch held closed, and switch on-resistance
 
 * filter under test, vtune loaded by the varactor share
 * The 1G hold resistor is part of the ideal model too. Anything much larger lets junction leakage pull vc1 off its bias.
-Xfilter vc1 vtune on off 0 lpf
+Xfilter vc1 vtune zero_Xfilter on off 0 lpf
 Von on 0 {vdd}
 Voff off 0 0
 Cvaractor vtune 0 0.25p
@@ -13,7 +13,7 @@ Rhold vc1 hold 1G
 Vhold hold 0 0.85
 
 * on-resistance copy, vtune pulled 10 mV below vc1
-Xprobe force probe on off 0 lpf
+Xprobe force probe zero_Xprobe on off 0 lpf
 Vforce force 0 0.85
 Vsense probe probe_tune 0
 Bpull probe_tune 0 v = v(force) - 0.01

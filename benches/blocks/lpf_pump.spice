@@ -10,14 +10,14 @@ Vdd vdd 0 {vdd}
 * sampled copy
 Xsmp clock 0 0 vdd vdd smp_sampled sky130_fd_sc_hd__inv_2
 Xsmpb smp_sampled 0 0 vdd vdd smpb_sampled sky130_fd_sc_hd__inv_2
-Xsampled vc1_sampled vtune_sampled smp_sampled smpb_sampled 0 lpf
+Xsampled vc1_sampled vtune_sampled zero_Xsampled smp_sampled smpb_sampled 0 lpf
 Cvaractor_sampled vtune_sampled 0 0.25p
 Rhold_sampled vc1_sampled hold 1meg
 Ipump_sampled 0 vc1_sampled pulse(0 100u 1.075n 10p 10p 40p 10n)
 Ileak_sampled vc1_sampled 0 0.5u
 
 * copy with the switch held closed
-Xclosed vc1_closed vtune_closed vdd 0 0 lpf
+Xclosed vc1_closed vtune_closed zero_Xclosed vdd 0 0 lpf
 Cvaractor_closed vtune_closed 0 0.25p
 Rhold_closed vc1_closed hold 1meg
 Ipump_closed 0 vc1_closed pulse(0 100u 1.075n 10p 10p 40p 10n)

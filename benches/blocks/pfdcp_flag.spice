@@ -18,7 +18,7 @@ xbfb fbin vss vss vddb vddb fb sky130_fd_sc_hd__clkbuf_2
 
 x1 ref fb up upb dn dnb wide vddp vss pfd
 xload ref wide vss vss vddb vddb wideq sky130_fd_sc_hd__dfxtp_1
-x2 up upb dn dnb en preset vc1 ibuf vddc vss cp
+x2 up upb dn dnb en preset vc1 vc1 ibuf vddc vss cp
 ibias vddc ibuf 20u
 ven en 0 {vdd}
 vpreset preset 0 0
@@ -35,8 +35,10 @@ let lead_clear_ns = 0
 foreach d $offsets
   alterparam off = {$d * 1e-9}
   reset
-  tran 5p 60n 0 20p
-  meas tran wide_level find v(wide) at=55n
+  * read 5 ns into the second reference cycle, which gives the same thresholds as the fifth
+  * at tt, ss and ff
+  tran 5p 30n 0 20p
+  meas tran wide_level find v(wide) at=25n
   let flag = wide_level gt 0.9
   let off_ns = $d
   echo "offset_ns $d flagged $&flag"

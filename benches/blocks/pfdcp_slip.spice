@@ -18,7 +18,7 @@ xbfb fbin vss vss vddb vddb fb sky130_fd_sc_hd__clkbuf_2
 
 x1 ref fb up upb dn dnb wide vddp vss pfd
 xload ref wide vss vss vddb vddb wideq sky130_fd_sc_hd__dfxtp_1
-x2 up upb dn dnb en preset vc1 ibuf vddc vss cp
+x2 up upb dn dnb en preset vc1 vc1 ibuf vddc vss cp
 ibias vddc ibuf 20u
 ven en 0 {vdd}
 vpreset preset 0 0

@@ -36,6 +36,9 @@ xload270 ph270 vsrc 0 serializer_load
 .options method=trap
 .control
 set num_threads=1
+set numdgt=15
+set wr_vecnames
+set wr_singlescale
 foreach mhz 2400 2450 2500 2200 2800
   alterparam fck={$mhz}e6
   reset

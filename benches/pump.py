@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+"""Detector, pump and filter on transistors: static phase error, reference spur and their model parameters."""
+
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import common  # noqa: E402
+
+REFERENCE = 100e6
+PERIOD = 1 / REFERENCE
+WINDOW = (0.4, 0.85, 1.3)
+CENTRE = 0.85
+NEAR = 20e-12
+FAR = 300e-12
+FLAG_RANGE = (0.5e-9, 3.0e-9)
+FLAG_STEPS = 5
+STATIC_STOP = 30e-9
+CYCLE = (19.5e-9, 29.5e-9)
+SPUR_STOP = 80e-9
+SPUR_FROM = 30e-9
+PRESET_STOP = 5e-6
+CLAMP_STOP = 150e-9
+FILTER_GUESS = {"r1_ohm": 13e3, "c1_f": 120e-12, "c2_f": 7e-12, "r3_ohm": 8e3, "c3_f": 2e-12}
+FILTER_KEYS = tuple(FILTER_GUESS)
+
+
+# Measurements
+
+def read_table(path):
+    """A wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise common.BenchError(f"no table {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise common.BenchError(f"{path}: empty, garbled or not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def cycle_charge(time, current, start, stop):
+    """Charge of the current over [start, stop]."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    if time[0] > start or time[-1] < stop or not np.all(np.isfinite(current)):
+        raise ValueError("record does not cover the cycle")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
+
+
+def zero_offset(offsets, charges):
+    """Offset of zero net charge, by a straight line through two (offset, charge) points."""
+    (first, second), (charge_first, charge_second) = offsets, charges
+    if not all(map(math.isfinite, (first, second, charge_first, charge_second))):
+        raise ValueError("charge not finite")
+    slope = (charge_second - charge_first) / (second - first)
+    if slope <= 0:
+        raise ValueError("charge does not rise with fb lag")
+    return first - charge_first / slope
+
+
+def edges(time, wave, level, rising=True):
+    """Interpolated times at which the wave crosses the level."""
+    wave = np.asarray(wave, float)
+    above = wave >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1]] if rising else index[~above[index + 1]]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+
+
+def pulse_width(time, wave, level, start, stop):
+    """Mean width of the high pulses that start and end inside [start, stop]."""
+    rises = edges(time, wave, level, True)
+    falls = edges(time, wave, level, False)
+    widths = []
+    for rise in rises[(rises >= start) & (rises <= stop)]:
+        after = falls[falls > rise]
+        if len(after) and after[0] <= stop:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise ValueError("no whole pulse in the window")
+    return float(np.mean(widths))
+
+
+def tone_amplitude(time, wave, frequency, start, cycles, points=256, harmonics=20):
+    """Peak amplitude of one tone over whole cycles from start, fitted together with a line and the harmonics."""
+    time = np.asarray(time, float)
+    wave = np.asarray(wave, float)
+    span = cycles / frequency
+    if not np.all(np.isfinite(wave)) or time[0] > start or time[-1] < start + span * (1 - 1e-9):
+        raise ValueError("record does not cover the cycles asked for")
+    grid = start + np.arange(points * cycles) * span / (points * cycles)
+    samples = np.interp(grid, time, wave)
+    phase = 2 * np.pi * frequency * (grid - start)
+    columns = [np.ones_like(grid), (grid - start) / span]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    weights = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return float(math.hypot(weights[2], weights[3]))
+
+
+def kvco_at(oscillator, vtune):
+    """Largest oscillator gain (Hz/V) over the bands at one control voltage."""
+    grid = np.asarray(oscillator["vtune_v"], float)
+    table = np.atleast_2d(np.asarray(oscillator["freq_hz"], float))
+    if table.shape[1] != len(grid) or not np.all(np.isfinite(table)) or not grid[0] <= vtune <= grid[-1]:
+        raise ValueError("oscillator table garbled or short of the control voltage")
+    return max(abs(float(np.interp(vtune, grid, np.gradient(band, grid)))) for band in table)
+
+
+def spur_dbc(kvco, amplitude, reference=REFERENCE):
+    """Narrow-band FM sideband of a tone of the given amplitude on vtune."""
+    if not (kvco > 0 and amplitude > 0 and math.isfinite(kvco * amplitude)):
+        raise ValueError("spur needs a positive gain and amplitude")
+    return 20 * math.log10(kvco * amplitude / (2 * reference))
+
+
+def least_flagged(trials):
+    """Least offset that the flag marks, from (offset, flagged) trials that must be in order."""
+    flagged = [offset for offset, mark in trials if mark]
+    clear = [offset for offset, mark in trials if not mark]
+    if not flagged or not clear:
+        raise ValueError("the trials do not bracket the flag threshold")
+    if max(clear) > min(flagged):
+        raise ValueError("the flag is out of order with the offset")
+    return min(flagged)
+
+
+def filter_response(freq, r1_ohm, c1_f, c2_f, r3_ohm, c3_f):
+    """Impedance at vc1 and the vc1-to-vtune transfer of the third-order filter."""
+    s = 2j * np.pi * np.asarray(freq, float)
+    first = 1 / (r1_ohm + 1 / (s * c1_f))
+    third = 1 / (r3_ohm + 1 / (s * c3_f))
+    return 1 / (first + s * c2_f + third), 1 / (1 + s * r3_ohm * c3_f)
+
+
+def fit_filter(freq, impedance, transfer, guess=FILTER_GUESS, tolerance=0.03):
+    """R1, C1, C2, R3 and C3 from the measured impedance and transfer, by Levenberg-Marquardt in log space."""
+    impedance = np.asarray(impedance, complex)
+    transfer = np.asarray(transfer, complex)
+    if not (np.all(np.isfinite(impedance)) and np.all(np.isfinite(transfer))) or len(freq) < 10:
+        raise ValueError("response garbled or too short")
+
+    def residual(point):
+        model_impedance, model_transfer = filter_response(freq, *np.exp(point))
+        error = np.concatenate([np.log(model_impedance / impedance), np.log(model_transfer / transfer)])
+        return np.concatenate([error.real, error.imag])
+
+    point = np.log([guess[key] for key in FILTER_KEYS])
+    damping = 1e-3
+    error = residual(point)
+    for _ in range(200):
+        jacobian = np.column_stack([(residual(point + step) - residual(point - step)) / 2e-6
+                                    for step in np.eye(len(point)) * 1e-6])
+        normal = jacobian.T @ jacobian
+        move = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+        trial = residual(point + move)
+        if trial @ trial < error @ error:
+            point, error, damping = point + move, trial, damping / 3
+            if np.max(np.abs(move)) < 1e-9:
+                break
+        else:
+            damping *= 5
+            if damping > 1e12:
+                break
+    rms = float(np.sqrt(np.mean(error**2)))
+    if not rms < tolerance:
+        raise ValueError(f"filter fit misses the response by {rms:.3f} rms")
+    return dict(zip(FILTER_KEYS, map(float, np.exp(point)))), rms
+
+
+def time_constant(time, wave, final):
+    """Time constant of an exponential approach to final, from the 50% and 25% remaining points."""
+    time = np.asarray(time, float)
+    remaining = (final - np.asarray(wave, float)) / (final - wave[0])
+    times = []
+    for share in (0.5, 0.25):
+        below = np.nonzero(remaining <= share)[0]
+        if not len(below) or below[0] == 0:
+            raise ValueError("the wave does not pass the share")
+        index = below[0]
+        times.append(np.interp(share, [remaining[index], remaining[index - 1]], [time[index], time[index - 1]]))
+    return float((times[1] - times[0]) / math.log(2))
+
+
+# Decks
+
+def ports(setting, cell):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", common.included_text(setting.netlist))
+    if not match:
+        raise common.BenchError(f"no .subckt {cell} in {setting.netlist}")
+    return match[1].split()
+
+
+def instance(setting, name, cell, nets):
+    missing = [port for port in ports(setting, cell) if port not in nets]
+    if missing:
+        raise common.BenchError(f"{cell}: no net for ports {missing}")
+    return f"{name} " + " ".join(nets[port] for port in ports(setting, cell)) + f" {cell}"
+
+
+def clock(name, node, delay, suffix=""):
+    # 50 ohm source with 150 ps edges into a kit buffer, as at the chip's pins
+    return [f"v{name}{suffix} {name}src{suffix} 0 pulse(0 {{vdd}} {delay} 150p 150p 4.85n 10n)",
+            f"r{name}{suffix} {name}src{suffix} {name}in{suffix} 50",
+            f"xb{name}{suffix} {name}in{suffix} vss vss vdd vdd {node} sky130_fd_sc_hd__clkbuf_2"]
+
+
+def core(setting, suffix, vc1, zero, en, preset="vss", ref="ref", fb="fb"):
+    """Detector, pump and bias cell; the flag output loaded by the logic's flip-flop."""
+    name = lambda net: f"{net}{suffix}"  # noqa: E731
+    nets = {"ref": ref, "fb": fb, "up": name("up"), "upb": name("upb"), "dn": name("dn"), "dnb": name("dnb"),
+            "wide": name("wide"), "vdd": "vdd", "vss": "vss"}
+    pump = {"up": name("up"), "upb": name("upb"), "dn": name("dn"), "dnb": name("dnb"), "en": en,
+            "preset": preset, "vc1": vc1, "zero": zero, "ibuf": name("ibuf"), "vdd": "vdd", "vss": "vss"}
+    bias = {"en": "vdd", "tail_en": "vdd", "itail": name("itail"), "ibuf": name("ibuf"), "vdd": "vdd", "vss": "vss"}
+    return [instance(setting, f"xpfd{suffix}", "pfd", nets),
+            f"xwide{suffix} {ref} {name('wide')} vss vss vdd vdd {name('wideq')} sky130_fd_sc_hd__dfxtp_1",
+            instance(setting, f"xcp{suffix}", "cp", pump),
+            instance(setting, f"xbias{suffix}", "bias", bias)]
+
+
+def load(setting, suffix, vtune):
+    """The varactor side of the tank on vtune: tankcap at band 8 with the tank nodes at the supply."""
+    nets = {"outp": "vdd", "outn": "vdd", "b3": "vdd", "b2": "vss", "b1": "vss", "b0": "vss", "vtune": vtune,
+            "vdd": "vdd", "vss": "vss"}
+    return [instance(setting, f"xtank{suffix}", "tankcap", nets)]
+
+
+def write_deck(setting, folder, name, title, body, control):
+    text = "\n".join(body)
+    lines = [title, *common.includes(setting, folder, text), "", text, "", ".options method=trap", ".control",
+             "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", *control,
+             ".endc", ".end", ""]
+    path = folder / f"{name}.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def static_cases():
+    cases = [(vc, offset) for vc in WINDOW for offset in (-NEAR, NEAR)]
+    return cases + [(CENTRE, -FAR), (CENTRE, FAR)]
+
+
+def static_body(setting):
+    return [".param off=0 vc=0.85", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}",
+            *clock("ref", "ref", "10n"), *clock("fb", "fb", "{10n + off}"),
+            *core(setting, "", "vc1", "vc1", "en"), "vvc1 vc1 0 {vc}"]
+
+
+def static_deck(setting, folder):
+    control = []
+    for index, (vc, offset) in enumerate(static_cases()):
+        control += [f"alterparam vc = {vc}", f"alterparam off = {offset:.6e}", "reset",
+                    f"tran 2p {STATIC_STOP:.4e} 0 10p", f"wrdata static_{index}.txt i(vvc1) v(up) v(dn)"]
+    return write_deck(setting, folder, "static", "detector and pump with vc1 held: charge a cycle",
+                      static_body(setting), control)
+
+
+def flag_deck(setting, folder, direction):
+    """The wide-pulse flag's threshold by halving, fb lagging or leading; a deck of its own for each
+    direction, so that the two searches and the static cases run side by side."""
+    # Every analysis opens a new plot, so the search keeps its vectors in the const plot.
+    sign = {"lag": 1, "lead": -1}[direction]
+    half = setting.vdd / 2
+    control = ["setplot const", f"let low = {FLAG_RANGE[0]:.4e}", f"let high = {FLAG_RANGE[1]:.4e}"]
+    for _ in range(FLAG_STEPS):
+        control += ["setplot const", "let middle = (low + high) / 2", f"let shift = {sign} * middle",
+                    "alterparam off = $&shift", "alterparam vc = 0.85", "reset", "tran 5p 35n 0 20p",
+                    "let level = -1", "meas tran level find v(wide) at=34n",
+                    f'echo "flag {direction} $&middle $&level"',
+                    f"if level > {half:.4f}", "setplot const", "let high = middle",
+                    "else", "setplot const", "let low = middle", "end"]
+    return write_deck(setting, folder, f"flag_{direction}", f"detector with vc1 held: wide-pulse flag, fb {direction}",
+                      static_body(setting), control)
+
+
+def filter_deck(setting, folder):
+    lpf = lambda suffix: instance(setting, f"xlpf{suffix}", "lpf", {  # noqa: E731
+        "vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}", "zero": f"zero{suffix}", "smp": "on", "smpb": "vss",
+        "vss": "vss"})
+    # Three detectors and pumps side by side miss the operating point with the default stepping and
+    # iteration limits (ff by hand, tt in signoff's HSPICE-compatible mode).
+    body = [".param clampfb=1", ".options gminsteps=50 srcsteps=50 itl1=1000 itl6=1000", "vdd vdd 0 {vdd}", "vss vss 0 0",
+            "von on 0 {vdd}",
+            # AC: switch held closed, vc1 held near 0.85 V through 1 Gohm
+            lpf("a"), *load(setting, "a", "vtunea"),
+            "iac 0 vc1a dc 0 ac 1", "rhold vc1a holda 1G", "vhold holda 0 0.85",
+            # preset from 0 V: pump off, sampling switch closed
+            "vpreset preset 0 pulse(0 {vdd} 10n 100p 100p 1 2)",
+            *clock("ref", "refp", "1", "p"), *clock("fb", "fbp", "1", "p"),
+            *core(setting, "p", "vc1p", "zerop", "vss", preset="preset", ref="refp", fb="fbp"),
+            lpf("p"), *load(setting, "p", "vtunep"),
+            # clamp: ref stopped, so dn stays on after the first fb edge
+            *clock("ref", "refc", "1", "c"), *clock("fb", "fbc", "{clampfb}", "c"),
+            *core(setting, "c", "vc1c", "zeroc", "vdd", ref="refc", fb="fbc"),
+            lpf("c"), *load(setting, "c", "vtunec"),
+            ".ic v(vc1p)=0 v(zerop)=0 v(vtunep)=0 v(xlpfp.sample)=0",
+            ".ic v(vc1c)=0.35 v(zeroc)=0.35 v(vtunec)=0.35 v(xlpfc.sample)=0.35"]
+    control = ["ac dec 20 1k 1g", "let zre = real(v(vc1a))", "let zim = imag(v(vc1a))",
+               "let hre = real(v(vtunea) / v(vc1a))", "let him = imag(v(vtunea) / v(vc1a))",
+               "wrdata filter_ac.txt zre zim hre him",
+               f"tran 10n {PRESET_STOP:.4e} 0 10n", "wrdata filter_preset.txt v(zerop) v(vc1p) v(vtunep)",
+               "alterparam clampfb = 10n", "reset", f"tran 20p {CLAMP_STOP:.4e} 0 50p", "wrdata filter_clamp.txt v(vc1c) v(dnc) v(upc)"]
+    return write_deck(setting, folder, "filter", "loop filter: AC fit, preset from 0 V and the vc1 clamp",
+                      body, control)
+
+
+def spur_deck(setting, folder, index, vc, offset):
+    """Detector, pump and filter in lock at one vc1 of the window: ripple on vtune. Each vc1 is a deck
+    of its own, so that the three run side by side."""
+    body = ["vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}"]
+    suffix = f"_{index}"
+    # ref goes through the top level's two buffers and its sample inverters; fb gets the same buffers
+    body += [*clock("ref", f"ref{suffix}", "10n", suffix), *clock("fb", f"fb{suffix}", f"{10e-9 + offset:.6e}", suffix),
+             f"xrb1{suffix} ref{suffix} vss vss vdd vdd refa{suffix} sky130_fd_sc_hd__clkbuf_2",
+             f"xrb2{suffix} refa{suffix} vss vss vdd vdd refd{suffix} sky130_fd_sc_hd__clkbuf_2",
+             f"xfb1{suffix} fb{suffix} vss vss vdd vdd fba{suffix} sky130_fd_sc_hd__clkbuf_2",
+             f"xfb2{suffix} fba{suffix} vss vss vdd vdd fbd{suffix} sky130_fd_sc_hd__clkbuf_2",
+             f"xfbl{suffix} fb{suffix} vss vss vdd vdd fbl{suffix} sky130_fd_sc_hd__clkinv_2",
+             f"xsmp{suffix} ref{suffix} vss vss vdd vdd smp{suffix} sky130_fd_sc_hd__clkinv_2",
+             f"xsmpb{suffix} smp{suffix} vss vss vdd vdd smpb{suffix} sky130_fd_sc_hd__clkinv_2",
+             *core(setting, suffix, f"vc1{suffix}", f"zero{suffix}", "en", ref=f"refd{suffix}", fb=f"fbd{suffix}"),
+             instance(setting, f"xlpf{suffix}", "lpf", {
+                 "vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}", "zero": f"zero{suffix}", "smp": f"smp{suffix}",
+                 "smpb": f"smpb{suffix}", "vss": "vss"}),
+             *load(setting, suffix, f"vtune{suffix}"),
+             f".ic v(vc1{suffix})={vc} v(zero{suffix})={vc} v(vtune{suffix})={vc} v(xlpf{suffix}.sample)={vc}"]
+    vectors = f"v(ref{suffix}) v(smp{suffix}) v(vtune{suffix}) v(vc1{suffix})"
+    control = [f"tran 10p {SPUR_STOP:.4e} 0 20p", f"wrdata spur{suffix}.txt {vectors}"]
+    return write_deck(setting, folder, f"spur{suffix}", f"detector, pump and filter in lock at vc1 {vc} V: ripple on vtune",
+                      body, control)
+
+
+# Figures
+
+def static_results(setting, folder, flags=True):
+    charges = []
+    for index, _ in enumerate(static_cases()):
+        table = read_table(folder / f"static_{index}.txt")
+        charges.append(cycle_charge(table["time"], table["i(vvc1)"], *CYCLE))
+    cases = static_cases()
+    charge = dict(zip(cases, charges))
+    offsets = [zero_offset((-NEAR, NEAR), (charge[vc, -NEAR], charge[vc, NEAR])) for vc in WINDOW]
+    table = read_table(folder / f"static_{cases.index((CENTRE, NEAR))}.txt")
+    reset = pulse_width(table["time"], table["v(dn)"], setting.vdd / 2, *CYCLE)
+    pump = {"icp_up_a": (charge[CENTRE, FAR] - charge[CENTRE, NEAR]) / (FAR - NEAR),
+            "icp_dn_a": (charge[CENTRE, -NEAR] - charge[CENTRE, -FAR]) / (FAR - NEAR),
+            "offset_s": offsets[WINDOW.index(CENTRE)], "reset_pulse_s": reset,
+            "offset_vc1_v": list(WINDOW), "offset_table_s": offsets}
+    for direction in ("lag", "lead") if flags else ():
+        log = (folder / f"flag_{direction}.log").read_text()
+        trials = [(float(middle), float(level)) for middle, level in
+                  re.findall(rf"(?m)^flag {direction} (\S+) (\S+)\s*$", log)]
+        if len(trials) != FLAG_STEPS or any(not 0 - 0.1 <= level <= setting.vdd + 0.1 for _, level in trials):
+            raise common.BenchError(f"flag {direction}: {len(trials)} trials, or a failed measure, in flag_{direction}.log")
+        pump[f"flag_{direction}_s"] = least_flagged([(middle, level > setting.vdd / 2) for middle, level in trials])
+    for vc, offset in zip(WINDOW, offsets):
+        common.log(f"pump: zero-charge offset {offset * 1e12:.1f} ps at vc1 {vc} V")
+    return offsets, pump
+
+
+def filter_results(setting, folder):
+    table = read_table(folder / "filter_ac.txt")
+    band = (table["frequency"] >= 1e3) & (table["frequency"] <= 300e6)
+    fitted, rms = fit_filter(table["frequency"][band], (table["zre"] + 1j * table["zim"])[band],
+                             (table["hre"] + 1j * table["him"])[band])
+    common.log(f"filter fit: {fitted}, {rms:.4f} rms")
+    preset = read_table(folder / "filter_preset.txt")
+    level = float(preset["v(zerop)"][-1])
+    tail = preset["time"] > 0.8 * PRESET_STOP
+    if np.ptp(preset["v(zerop)"][tail]) > 2e-3:
+        raise common.BenchError("preset has not settled by the end of its run")
+    start = preset["time"] > 10e-9
+    tau = time_constant(preset["time"][start], preset["v(zerop)"][start], level)
+    clamp = read_table(folder / "filter_clamp.txt")
+    held = clamp["time"] > CLAMP_STOP - 50e-9
+    if np.min(clamp["v(dnc)"][held]) < setting.vdd / 2 or np.max(clamp["v(upc)"][held]) > setting.vdd / 2:
+        raise common.BenchError("clamp run: dn is not held on alone")
+    fitted.update(preset_v=level, preset_tau_s=tau, clamp_v=float(np.mean(clamp["v(vc1c)"][held])))
+    return fitted
+
+
+def spur_results(setting, folder, params, indices):
+    """Ripple at each vc1 run (indices into WINDOW), and the sample clock's times from the centre run."""
+    found = {}
+    amplitudes = []
+    cycles = int(round((SPUR_STOP - SPUR_FROM) * REFERENCE)) - 1
+    for index in indices:
+        table = read_table(folder / f"spur_{index}.txt")
+        amplitudes.append(tone_amplitude(table["time"], table[f"v(vtune_{index})"], REFERENCE, SPUR_FROM, cycles))
+        common.log(f"spur: {amplitudes[-1] * 1e6:.2f} uV of 100 MHz on vtune at vc1 {WINDOW[index]} V")
+    centre = WINDOW.index(CENTRE)
+    if centre not in indices:
+        raise common.BenchError("spur: the centre of the window was not run, so there are no sample times")
+    table = read_table(folder / f"spur_{centre}.txt")
+    time = table["time"]
+    half = setting.vdd / 2
+    starts, stops = [], []
+    for rise in edges(time, table[f"v(ref_{centre})"], half)[1:-1]:
+        closing = edges(time, table[f"v(smp_{centre})"], half, True)
+        opening = edges(time, table[f"v(smp_{centre})"], half, False)
+        closing = closing[closing > rise]
+        if len(closing):
+            opening = opening[opening > closing[0]]
+            if len(opening):
+                starts.append(closing[0] - rise)
+                stops.append(opening[0] - rise)
+    if not starts:
+        raise common.BenchError("spur run: no sample edges after ref")
+    found["sample"] = {"sample_start_s": float(np.median(starts)), "sample_stop_s": float(np.median(stops))}
+    oscillator = params.get("oscillator")
+    if len(indices) < len(WINDOW):
+        common.log("spur: the centre of the window alone was run, for the sample times, so no reference spur figure")
+    elif oscillator:
+        found["ref_spur_dbc"] = max(spur_dbc(kvco_at(oscillator, WINDOW[index]), amplitude)
+                                    for index, amplitude in zip(indices, amplitudes))
+    else:
+        common.log("spur: no oscillator gain in params, so no reference spur figure")
+    return found
+
+
+def measure(setting, params, whole_window=True, flags=True, spur=True):
+    """Pump, filter and spur figures; whole_window=False runs the spur deck at the window's centre alone.
+
+    The loop bench asks for the static cases and the filter alone (flags and spur False)."""
+    folder = setting.folder("pump")
+    decks = [static_deck(setting, folder), filter_deck(setting, folder)]
+    outputs = [["static_0.txt"], ["filter_ac.txt", "filter_clamp.txt"]]
+    if flags:
+        decks += [flag_deck(setting, folder, "lag"), flag_deck(setting, folder, "lead")]
+        outputs += [[], []]
+    cpu = common.ngspice_all(decks, outputs, jobs=len(decks))
+    try:
+        offsets, pump = static_results(setting, folder, flags)
+        fitted = filter_results(setting, folder)
+    except ValueError as failure:
+        raise common.BenchError(f"pump: {failure}") from failure
+    if not spur:
+        common.log(f"pump: CPU {sum(cpu):.0f} s")
+        return {"static_pe_ps": max(abs(offset) for offset in offsets) * 1e12}, {"pump": pump, "filter": fitted}
+    # the loop bench needs only the sample times, from the centre of the window
+    indices = list(range(len(WINDOW))) if whole_window else [WINDOW.index(CENTRE)]
+    spurs = [spur_deck(setting, folder, index, WINDOW[index], offsets[index]) for index in indices]
+    cpu += common.ngspice_all(spurs, [[f"spur_{index}.txt"] for index in indices], jobs=len(spurs))
+    try:
+        spur = spur_results(setting, folder, params, indices)
+    except ValueError as failure:
+        raise common.BenchError(f"spur: {failure}") from failure
+    common.log(f"pump: CPU {sum(cpu):.0f} s")
+    figures = {"static_pe_ps": max(abs(offset) for offset in offsets) * 1e12}
+    if "ref_spur_dbc" in spur:
+        figures["ref_spur_dbc"] = spur["ref_spur_dbc"]
+    return figures, {"pump": pump, "filter": {**fitted, **spur["sample"]}}
+
+
+def main():
+    import json
+
+    setting = common.setting("pump")
+    params_path = setting.work / "model_params.json"
+    params = json.loads(params_path.read_text()) if params_path.exists() else {}
+    try:
+        figures, found = measure(setting, params)
+    except common.BenchError as failure:
+        print(f"pump bench failed at {setting.corner}: {failure}", file=sys.stderr)
+        return 1
+    print(json.dumps(found, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,170 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import common, pump  # noqa: E402
+
+
+# charge and zero-charge offset
+
+def test_cycle_charge_of_a_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time > 2e-9) & (time < 2.5e-9), 100e-6, 0.0)
+    assert pump.cycle_charge(time, current, 1e-9, 9e-9) == pytest.approx(50e-15, rel=2e-3)
+
+
+def test_cycle_charge_needs_the_whole_cycle():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        pump.cycle_charge(time, np.zeros_like(time), 1e-9, 12e-9)
+    with pytest.raises(ValueError):
+        pump.cycle_charge(time, np.full_like(time, np.nan), 1e-9, 9e-9)
+
+
+def test_zero_offset_by_interpolation():
+    # 100 uA pump, zero charge at fb lagging 7 ps
+    charge = lambda offset: 100e-6 * (offset - 7e-12)  # noqa: E731
+    assert pump.zero_offset((-20e-12, 20e-12), (charge(-20e-12), charge(20e-12))) == pytest.approx(7e-12)
+    assert pump.zero_offset((20e-12, -20e-12), (charge(20e-12), charge(-20e-12))) == pytest.approx(7e-12)
+    leading = lambda offset: 100e-6 * (offset + 31e-12)  # noqa: E731
+    assert pump.zero_offset((-20e-12, 20e-12), (leading(-20e-12), leading(20e-12))) == pytest.approx(-31e-12)
+
+
+def test_zero_offset_refuses_a_wrong_sign_or_garbage():
+    with pytest.raises(ValueError):
+        pump.zero_offset((-20e-12, 20e-12), (1e-15, -1e-15))
+    with pytest.raises(ValueError):
+        pump.zero_offset((-20e-12, 20e-12), (math.nan, 1e-15))
+
+
+# edges and pulses
+
+def test_pulse_width_and_edges():
+    time = np.linspace(0, 30e-9, 30001)
+    wave = np.where((time % 10e-9 > 1e-9) & (time % 10e-9 < 1.3e-9), 1.8, 0.0)
+    assert pump.pulse_width(time, wave, 0.9, 0, 30e-9) == pytest.approx(300e-12, abs=2e-12)
+    rises = pump.edges(time, wave, 0.9, True)
+    falls = pump.edges(time, wave, 0.9, False)
+    assert rises[:3] == pytest.approx([1e-9, 11e-9, 21e-9], abs=2e-12)
+    assert falls[0] > rises[0]
+
+
+def test_pulse_width_needs_a_pulse():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        pump.pulse_width(time, np.zeros_like(time), 0.9, 0, 10e-9)
+
+
+# tone on vtune and the spur
+
+def test_tone_amplitude_under_a_ramp():
+    time = np.linspace(0, 100e-9, 40001)
+    wave = 0.85 + 3e-3 * np.sin(2 * np.pi * 100e6 * time + 0.4) + 2e5 * time
+    assert pump.tone_amplitude(time, wave, 100e6, 20e-9, 8) == pytest.approx(3e-3, rel=1e-3)
+    doubled = 0.85 + 6e-3 * np.sin(2 * np.pi * 100e6 * time)
+    assert pump.tone_amplitude(time, doubled, 100e6, 20e-9, 8) == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_tone_amplitude_ignores_a_harmonic():
+    time = np.linspace(0, 100e-9, 40001)
+    wave = 1e-3 * np.sin(2 * np.pi * 100e6 * time) + 5e-3 * np.sin(2 * np.pi * 200e6 * time)
+    assert pump.tone_amplitude(time, wave, 100e6, 20e-9, 8) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_tone_amplitude_refuses_short_or_garbled_records():
+    time = np.linspace(0, 50e-9, 1001)
+    with pytest.raises(ValueError):
+        pump.tone_amplitude(time, np.zeros_like(time), 100e6, 20e-9, 8)
+    with pytest.raises(ValueError):
+        pump.tone_amplitude(time, np.full_like(time, np.nan), 100e6, 0, 4)
+
+
+def test_spur_of_a_known_tone():
+    # 50 MHz/V and 4 mV give a modulation index of 1e-3, so -60 dBc
+    assert pump.spur_dbc(50e6, 4e-3) == pytest.approx(-60.0, abs=1e-9)
+    assert pump.spur_dbc(50e6, 8e-3) == pytest.approx(-60.0 + 20 * math.log10(2), abs=1e-9)
+    with pytest.raises(ValueError):
+        pump.spur_dbc(50e6, 0.0)
+
+
+def test_kvco_takes_the_steepest_band_in_either_order():
+    grid = np.linspace(0, 1.8, 10)
+    gentle = 2.5e9 - 40e6 * grid
+    steep = 2.4e9 - 60e6 * grid
+    for table in ([gentle, steep], [steep, gentle]):
+        assert pump.kvco_at({"vtune_v": grid, "freq_hz": table}, 0.85) == pytest.approx(60e6)
+    with pytest.raises(ValueError):
+        pump.kvco_at({"vtune_v": grid, "freq_hz": [gentle[:-1]]}, 0.85)
+    with pytest.raises(ValueError):
+        pump.kvco_at({"vtune_v": grid, "freq_hz": [gentle]}, 2.0)
+
+
+# flag threshold
+
+def test_least_flagged_in_any_order():
+    trials = [(1.75e-9, True), (1.1e-9, False), (1.4e-9, False), (1.6e-9, True)]
+    assert pump.least_flagged(trials) == 1.6e-9
+    assert pump.least_flagged(trials[::-1]) == 1.6e-9
+
+
+def test_least_flagged_refuses_unbracketed_or_disordered_trials():
+    with pytest.raises(ValueError):
+        pump.least_flagged([(1e-9, False), (2e-9, False)])
+    with pytest.raises(ValueError):
+        pump.least_flagged([(1e-9, True), (2e-9, False)])
+
+
+# filter fit and preset
+
+def test_filter_fit_recovers_the_elements():
+    freq = np.logspace(3, 8.5, 120)
+    truth = {"r1_ohm": 14e3, "c1_f": 110e-12, "c2_f": 8e-12, "r3_ohm": 9e3, "c3_f": 2.3e-12}
+    impedance, transfer = pump.filter_response(freq, *truth.values())
+    fitted, rms = pump.fit_filter(freq, impedance, transfer)
+    assert rms < 1e-6
+    for key, value in truth.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-4)
+
+
+def test_filter_fit_catches_a_doubled_resistor():
+    freq = np.logspace(3, 8.5, 120)
+    impedance, transfer = pump.filter_response(freq, 26e3, 120e-12, 7e-12, 8e3, 2e-12)
+    fitted, _ = pump.fit_filter(freq, impedance, transfer)
+    assert fitted["r1_ohm"] == pytest.approx(26e3, rel=1e-4)
+
+
+def test_filter_fit_refuses_garbage():
+    freq = np.logspace(3, 8.5, 120)
+    impedance, transfer = pump.filter_response(freq, 13e3, 120e-12, 7e-12, 8e3, 2e-12)
+    with pytest.raises(ValueError):
+        pump.fit_filter(freq, impedance * np.nan, transfer)
+    noisy = impedance * (1 + 0.5 * np.sin(np.arange(len(freq))))
+    with pytest.raises(ValueError):
+        pump.fit_filter(freq, noisy, transfer)
+
+
+def test_time_constant_of_an_exponential():
+    time = np.linspace(0, 5e-6, 5001)
+    wave = 0.85 * (1 - np.exp(-time / 0.4e-6))
+    assert pump.time_constant(time, wave, 0.85) == pytest.approx(0.4e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        pump.time_constant(time, 0.2 * wave, 0.85)
+
+
+# tables
+
+def test_read_table_refuses_missing_or_garbled_files(tmp_path):
+    with pytest.raises(common.BenchError):
+        pump.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a) v(b)\n0 1\n1 2\n")
+    with pytest.raises(common.BenchError):
+        pump.read_table(garbled)
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 1\n1 2\n")
+    assert list(pump.read_table(good)["v(a)"]) == [1, 2]

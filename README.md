@@ -13,6 +13,7 @@ while the reference is low, so the pump's ripple never reaches the oscillator.
           └── mmd: 4 x div23 (16..31) <── p[3:0] ── vcobuf ──> div2q ──> 4 x qbuf ──> ph0 ph90 ph180 ph270
                   ^ MASH 1-1 (rtl/mash11.sv), clocked by fb
  bias: beta multiplier for the tail and the pump's buffer; pump current from vdd across res_high_po
+ vsense: the tail starts only once vtune is above about 0.47 V
 ```
 
 ## Results
@@ -21,26 +22,24 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-| figure | tt | ss | ff | limit | source |
-|---|---|---|---|---|---|
-| peak output phase error over the last 20 reference cycles (`lock_pe_ps`) | 0.72 ps | 1.82 ps | 2.45 ps | 50 ps | schematic |
-| supply power of the locked IP, serializer loads driven (`power_mw`) | 10.5 mW | 9.8 mW | 11.6 mW | 50 mW at tt | schematic |
-| least fb lag and lead that the wide-pulse flag marks | 1.5 / 1.3 ns | 2.0 / 1.7 ns | 1.2 / 1.0 ns | 2.5 ns (own row) | schematic |
+RESULTS
 
-The figures come from `signoff run signoff/hutch.toml` on this tree (benches `loop` and `flag`, the loop
-settling for 3.0 us), which ended SIGNOFF OPEN: the rows above are met and every other row is on the
-pending list. The bench now settles for 2.0 us to fit CI's time (`doc/loop.rst`). The loop
-settles from preset band, vtune and filter state with a 300 ps phase error at the detector, with
-N.F = 24.5 + 1234/65536 and the modulator running (`doc/loop.rst`).
+The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
+settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
+own block runs, and the detector, pump, filter and bias on transistors. The count, sign and power
+rows come from one whole transistor deck of 1.0 us. Both start from the preset band and vtune with
+ref 300 ps ahead at the detector, at N.F = 24.5 + 1234/65536 with the modulator running.
 
 The rows not met yet, and the parts of the specification not built yet, are listed in
 `signoff/pending` with their reasons. Block figures from the design runs are in `doc/blocks.rst`.
 
 ## Using it
 
-`make` netlists the schematics, builds the modulator for co-simulation and runs the typical closed
-loop, printing its figures. `make test` is what CI runs: the unit tests of the measurement code and the
-modulator, then `signoff run signoff/hutch.toml`.
+`make` netlists the schematics, builds the co-simulated modules and runs the typical closed loop,
+printing its figures. `make test` is what CI runs: the unit tests of the measurement code and the
+modulator, then `signoff run signoff/hutch.toml`. `make loop-long` runs one whole transistor deck of
+3.5 us a corner outside CI (2.0 us of settling, then the fraction step and 1.5 us more), at tt, ss
+and ff side by side.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE and d_cosim), xschem, Icarus Verilog,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this machine. `signoff` runs
@@ -52,11 +51,11 @@ list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (coil, xcp, tankcap, vcobuf, div2q, qbuf, div23, pfd, cp, lpf, bias) |
-| `spice/` | hand-written levels above the leaf cells, and behavioural views in `spice/behav/` |
-| `rtl/` | SystemVerilog logic |
-| `benches/` | the closed-loop bench, block testbenches and the co-simulation wrapper |
-| `budget/` | measurement code with its tests |
-| `tb/`, `tests/` | the modulator's testbench, test scripts |
+| `xschem/` | leaf cells (coil, xcp, tankcap, vcobuf, div2q, qbuf, div23, pfd, cp, lpf, bias, vsense) |
+| `spice/` | hand-written levels above the leaf cells, and in `spice/behav/` the views of the oscillator runs and the settling run |
+| `rtl/` | the MASH 1-1 modulator |
+| `benches/` | the loop bench with its block runs, block design decks, the co-simulation wrappers and their tests |
+| `budget/` | the linear loop and the measurement code, with their tests |
+| `tb/`, `tests/` | the modulator's testbench, test scripts and planted faults |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review, design notes, failure notes and plots |
