@@ -685,9 +685,11 @@ def lock_point_of(params, vtune):
         raise BenchError("the pump's runs gave no static offset table, which the lock point needs") from None
 
 
-def phase_error(offsets, lock_point):
-    """Detector offsets with the MASH phase removed, against the lock point; and the MASH's delay."""
-    phase, delay = steps.mash_phase_fit(offsets, N_INT, FRACTION, oscillator_period())
+def phase_error(offsets, lock_point, cycles=100):
+    """Detector offsets with the MASH phase removed, against the lock point; and the MASH's delay.
+
+    The replica's alignment is fitted on the first cycles, which must end before any fraction step."""
+    phase, delay = steps.mash_phase_fit(offsets, N_INT, FRACTION, oscillator_period(), cycles=cycles)
     base = lock_point - steps.mash_mean_phase(N_INT, FRACTION, oscillator_period(), delay)
     return offsets - phase[:len(offsets)] - base, delay
 
@@ -742,7 +744,8 @@ def deck_figures(setting, params, preset, waves, step_at=FRACTION_AT):
     # for 10 ns, and its expected rise comes from the linear loop with the error of that cycle.
     loop = linear_loop(setting, params, preset, waves)
     _, offsets = steps.detector_offsets(ref, fb)
-    error, delay = phase_error(offsets, lock_point_of(params, preset.vtune))
+    before = int(np.count_nonzero(ref_paired[:len(offsets)] < step_at))
+    error, delay = phase_error(offsets, lock_point_of(params, preset.vtune), min(before, 100) - 1)
     lead = float(error[1])
     expected = linear.phase_step_rise(loop, lead, SIGN_EARLY, SIGN_LATE)
     sign, rise = steps.lock_sign(ph0, ref_paired[1:], expected)

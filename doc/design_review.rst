@@ -164,7 +164,7 @@ Budgets
        and a settling run of 3 us with the oscillator and dividers behavioural. R8 below sets their
        length.
      - Bench ``loop`` at every corner, whose log gives the CPU and wall times of its runs, and the
-       clean-clone run recorded in ``doc/loop.rst``.
+       clean-clone run recorded in the closed-loop notes (Closed loop, Run time).
 
 Second review
 -------------
@@ -240,7 +240,7 @@ a linear loop model and hand sums, R6 and R7 by reading the loop bench and the s
      - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
        1.5 us for three corners do not fit two hours on eight cores.
      - Superseded by R8: one whole transistor deck a corner, beside the settling run.
-     - The clean-clone run recorded in ``doc/loop.rst``.
+     - The clean-clone run recorded in the closed-loop notes (Closed loop, Run time).
    * - R3
      - serious
      - The band search counts while the preset is still charging from 0 V, so at N.F = 24.03 the
@@ -307,7 +307,8 @@ values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clon
      - One whole transistor deck a corner of 1.0 us (ref 300 ps ahead, a fraction step at 0.5 us),
        whose first ten cycles after the first serve the two-run form. The preset comes from the
        oscillator's own 60 ns runs from settled bias nodes, and the settling run goes beside the deck.
-     - Bench CPU and wall times of the clean-clone run recorded in ``doc/loop.rst``.
+     - Bench CPU and wall times of the clean-clone run recorded in the closed-loop notes (Closed
+       loop, Run time).
    * - R9
      - serious
      - The comparison windows end before the undershoot. A transistor loop at 45 degrees differs from a
@@ -318,7 +319,8 @@ values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clon
        for the record.
      - Not covered yet: model_undershoot waits for the real-number models. ``make loop-long`` runs one
        whole transistor deck per corner of 3.5 us (2.0 us of settling from ref 300 ps ahead, then the
-       fraction step at 2.0 us and 1.5 us more) outside CI, recorded in ``doc/loop.rst``.
+       fraction step at 2.0 us and 1.5 us more) outside CI, recorded in the closed-loop notes
+       (Closed loop, Whole transistor runs).
    * - R10
      - serious
      - The deck's +0.1 step breaks the commit rule. Half a band step and 7 MHz of drift leave a
