@@ -327,3 +327,17 @@ Loop bench
   Icarus saw no negative edge and the modulator's registers stayed unknown. The ratio read from them
   was unknown, fb never rose, and the 40 ns alignment deck failed with no fb edge. The wrapper now
   drives the reset high, low at 1 ps and high again at 2 ps, so the asynchronous reset sees its edge.
+- The loop bench failed at ff in the first clean-clone run of its two-run form (commit c52bf58).
+  The 1.0 us deck pairs 99 reference and fb edges at ff, because the first reference edge comes
+  later against the divider's first fb edge there, and the fit of the modulator's replica asked for
+  100 offsets. The fit also ran over cycles after the fraction step, where the replica of the old
+  fraction does not hold. It now runs on the cycles before the step (commit 403c181), and gives the
+  same alignment as before at tt and ss.
+- The whole transistor deck of ``make loop-long`` stopped at tt at 1.925 us with "Timestep too
+  small" (the trouble node named was the branch of the bias enable's source), while the same deck
+  ran to 3.5 us at ss and ff. That time is a falling edge of the reference source, and vtune, the
+  supply current and the flag show nothing unusual before it. The same deck run again by hand with
+  ngspice's default sparse solver in place of KLU stopped at exactly the same time, so the solver is
+  not the cause. A reference breakpoint that falls next to an event of the co-simulated modulator
+  or its bridges is suspected and not shown. Not mended; the tt figures of that run are taken up to
+  1.925 us (Closed loop, Whole transistor runs).

@@ -139,12 +139,242 @@ cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts awa
 Results
 -------
 
-RESULTS
+The figures below come from the clean-clone ``.ci/run`` of commit 403c181 on this machine (8 cores),
+whose ``signoff run signoff/hutch.toml`` ended SIGNOFF OPEN with every row of this page met. Each
+figure's run is named beside it. The source is the schematic throughout: the transistor deck holds
+every leaf cell, and the settling run holds the detector, pump, filter and bias with the oscillator and
+dividers behavioural, fitted at the corner.
+
+.. list-table:: Block runs and preset
+   :header-rows: 1
+
+   * - Corner
+     - Band, preset vtune
+     - Gain at the preset
+     - Bank load on vtune
+     - Icp up, down
+     - Static offset at 0.4, 0.85, 1.3 V
+     - fb delay
+   * - tt (1.80 V, 27 C)
+     - 7, 0.966 V
+     - 54.1 MHz/V
+     - 271 fF
+     - 97.5, 97.3 uA
+     - 1.1, -2.5, 9.0 ps
+     - 485 ps
+   * - ss (1.71 V, 125 C)
+     - 2, 1.056 V
+     - 49.9 MHz/V
+     - 240 fF
+     - 80.7, 77.6 uA
+     - -15.7, -16.8, 13.1 ps
+     - 625 ps
+   * - ff (1.89 V, -40 C)
+     - 13, 0.902 V
+     - 50.3 MHz/V
+     - 301 fF
+     - 119.9, 121.3 uA
+     - 16.9, 11.9, 16.9 ps
+     - 387 ps
+
+.. list-table:: Loop rows
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run
+   * - ``lock_pe_ps``
+     - 1.61
+     - 1.41
+     - 1.56
+     - 50
+     - settling run
+   * - ``lock_offset_ps``
+     - 32.2
+     - 36.6
+     - 20.1
+     - 50 (own row)
+     - settling run
+   * - ``lock_count_errors``
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+     - transistor deck
+   * - ``lock_sign``
+     - 1
+     - 1
+     - 1
+     - 1 (own row)
+     - transistor deck
+   * - rise over cycles 1-2 to 8-10, measured and from the linear loop
+     - 0.68, 0.92 MHz
+     - 1.12, 1.28 MHz
+     - 0.91, 1.14 MHz
+     - at least half
+     - transistor deck
+   * - ``power_mw``
+     - 17.2
+     - 15.6
+     - 19.8
+     - 50 at tt
+     - transistor deck
+
+The deck's error at its first cycle is 393, 815 and 395 ps at tt, ss and ff. At ss the divider's
+first division from its operating point counts one oscillator period more than the modulator set
+(512 ps long), which adds to the 300 ps lead. The count check starts after that division. In the
+settling run the error falls inside 35% of the step after 394, 469 and 371 ns and undershoots by
+31.7%, 27.4% and 28.7% at 1.10, 1.27 and 1.26 us. The fraction step at 0.5 us puts at most 1.61,
+1.80 and 1.55 ns on the detector, and the wide-pulse flag rises in each deck. No logic acts in these
+decks, so nothing counts the flag yet.
 
 Run time
 --------
 
-RUNTIME
+The loop bench runs at the three corners side by side, and each corner starts its own runs side by
+side, one ngspice thread each. The table gives the CPU and wall time of every run in the clean-clone
+``.ci/run`` of commit 403c181 on this machine, which has 8 cores. The whole ``.ci/run`` took 26
+minutes: the install, build and unit tests about one minute, the spec check of ``signoff run`` 1378 s
+and its fault 126 s.
+
+.. list-table:: Loop bench, clean-clone run of 403c181
+   :header-rows: 1
+
+   * - Run
+     - tt CPU, wall
+     - ss CPU, wall
+     - ff CPU, wall
+   * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
+     - 84 s, 78 s
+     - 74 s, 66 s
+     - 87 s, 83 s
+   * - oscillator, the band's f(vtune) (three 60 ns runs)
+     - 79 s, 70 s
+     - 72 s, 66 s
+     - 84 s, 71 s
+   * - vtune load
+     - 3 s, 6 s
+     - 4 s, 9 s
+     - 3 s, 6 s
+   * - pump and filter (two decks)
+     - 139 s, 167 s
+     - 147 s, 179 s
+     - 142 s, 173 s
+   * - divider (two decks)
+     - 49 s, 141 s
+     - 51 s, 135 s
+     - 51 s, 147 s
+   * - alignment, whole deck 40 ns
+     - 74 s, 74 s
+     - 59 s, 60 s
+     - 96 s, 97 s
+   * - settling run, alignment 40 ns and 3.0 us
+     - 622 s, 625 s
+     - 569 s, 573 s
+     - 627 s, 631 s
+   * - transistor deck, 1.0 us
+     - 991 s, 995 s
+     - 940 s, 944 s
+     - 1104 s, 1107 s
+   * - whole bench
+     - about 2040 s, 1236 s
+     - about 1920 s, 1183 s
+     - about 2190 s, 1377 s
+
+The block runs overlap, and the settling run goes beside the deck, so a corner's wall time is its
+block runs (about 3 minutes), its alignment and its transistor deck. The flag deck, which signoff
+runs itself, ended about 3.5 minutes into the spec check at each corner. signoff does not print its
+CPU time, and the fault ``pfd_lead_label`` reruns it at the three corners in 126 s of wall time.
+Nine runs in the first minutes and six after them fit the 8 cores, so the machine was never loaded
+beyond its cores for long.
+
+Rates as measured:
+
+* Whole transistor deck (809 transistors, KLU, 8 ps steps, one thread): 0.94 to 1.10 s of CPU per
+  simulated ns in the clean-clone run above, six runs on the machine; 0.84 s per ns over 3.5 us at ff
+  and 0.74 s per ns at ss in ``make loop-long`` (below), three runs on the machine.
+* Settling run: 0.19 to 0.21 s of CPU per simulated ns in the clean-clone run above, whose points
+  fall mostly in the 3 ns after each reference edge, where the detector, its flag delay chain and
+  the pump switch.
+* Oscillator with its loads, detector and pump left out: 0.41 to 0.48 s per ns over 60 ns.
+
+An earlier form of this bench, with two whole transistor decks of 1.5 us a corner, a preset search
+on whole decks and the blocks and quad benches beside it, ran its decks at 2.6 to 2.7 s per ns in a
+clean-clone run at a load average of 20 to 31 on the same 8 cores, and CI took 116 minutes. Nine
+40 ns decks of that form run at once by hand took 3.1 s per ns against 1.9 s for one alone, with 37%
+more user time each. So a loaded machine runs each deck slower, not only shared, and the bench keeps
+its runs near the core count.
+
+Whole transistor runs
+~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-long`` runs, outside CI, the bench's block runs and alignment and then one whole transistor
+deck a corner of 3.5 us: 2.0 us of settling from the 300 ps lead, then the fraction step at 2.0 us and
+1.5 us more. The three corners run side by side. It takes the corner's header from
+``benches/corner_header.py`` and runs ngspice without signoff's init file, which sets
+``ngbehavior=hsa``, so its presets differ a little from the bench's in CI (ff: band 13 at 1.016 V
+against 0.902 V; tt: band 7 at 0.979 V against 0.966 V; ss: band 2 at 1.049 V against 1.056 V).
+``lock_pe_ps`` is taken here from ph0's own crossings on transistors, and the lock offset over the 20
+cycles before the step.
+
+.. list-table:: ``make loop-long``, schematic, whole transistor deck of 3.5 us
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, preset vtune
+     - 7, 0.979 V
+     - 2, 1.049 V
+     - 13, 1.016 V
+   * - error at the deck's first cycle
+     - 388 ps
+     - 813 ps
+     - 380 ps
+   * - ``lock_count_errors``, ``lock_sign``
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - ``power_mw``
+     - 17.6
+     - 15.9
+     - 20.2
+   * - phase step: inside 35% after, undershoot
+     - 464 ns, 19.4% at 1.25 us
+     - 536 ns, 23.4% at 1.41 us
+     - 460 ns, 20.3% at 1.42 us
+   * - ``lock_pe_ps`` over the 20 cycles before 2.0 us (ph0 on transistors)
+     - 3.60 (before 1.925 us)
+     - 9.11
+     - 4.78
+   * - lock offset over the same cycles
+     - 57.7 ps (before 1.925 us)
+     - 145.0 ps
+     - 62.5 ps
+   * - fraction step: inside 35% after, undershoot
+     - not reached
+     - 467 ns, 24.3% at 1.14 us
+     - 393 ns, 24.2% at 1.30 us
+   * - ngspice CPU, wall
+     - stopped at 1.925 us
+     - 2594 s, 2780 s
+     - 2927 s, 3112 s
+
+At tt the deck stopped at 1.925 us with "Timestep too small", at a falling edge of the reference
+source, and a second run of the same deck with the default sparse solver in place of KLU stopped at
+exactly the same time (2055 s of CPU, 36 minutes). Its figures above come from the waves written up
+to that time. The cause is not found, and the failure is recorded in the failure notes.
+
+The whole transistor loop settles more slowly than the settling run. Its lock offset is still 58 to
+145 ps at 2.0 us, where the settling run is at 20 to 37 ps after 3 us. At ss the divider's first
+division from the operating point counts one period long, so that deck starts 813 ps away, not 300,
+and it undershoots by 177 ps. The lock rows of CI are taken on the settling run after 3 us, as the
+specification's two-run form allows. A whole transistor run to 3 us or more would show whether the
+transistor loop reaches the same offsets, and it is the next run to make outside CI.
 
 Simulator settings
 ~~~~~~~~~~~~~~~~~~

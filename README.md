@@ -22,7 +22,21 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-RESULTS
+Every figure below comes from the clean-clone `.ci/run` of commit 403c181 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN after 26 minutes on 8 cores).
+
+| row | tt | ss | ff | limit | run | source |
+|---|---|---|---|---|---|---|
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.61 | 1.41 | 1.56 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 32.2 | 36.6 | 20.1 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
+| lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
+| power (mW) | 17.2 | 15.6 | 19.8 | at most 50 at tt | transistor deck | schematic |
+| flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
+
+The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed signal) is
+caught by flag_lead. Every other row of the specification is listed in `signoff/pending`: the blocks,
+quad and logic benches, the real-number models and the flow are not in CI yet.
 
 The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
 settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
