@@ -319,16 +319,18 @@ def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, frac
     bench += ["", "* modulator", *modulator_lines(setting, folder, fraction_step), ""]
     bench += ["* settled state: filter at the preset, varactor bias from the oscillator runs, a kick on the tank",
               *preset_ic(text, lpf, None if swaps and "pfd" in swaps else pfd, tank, preset, vdd)]
-    lines = [
-        f"* HUTCH closed loop, whole transistor deck ({name})",
-        *common.includes(setting, folder, top, "\n".join(bench)),
-        *[f".include {ROOT / 'spice' / level}.spice" for level in ("vco", "qgen", "mmd")],
-        *([f".include {ROOT / 'spice/behav/open_views.spice'}"] if swaps else []),
-        f".include {top_file}",
-        *bench,
-        ".options method=trap klu",
-        *common.transient_control(name, saves, f"tran {STEP} {stop:.6e} 0 {STEP}", [f"set xtrtol={WHOLE_DECK_TRTOL}"]),
-    ]
+    views = [*[ROOT / "spice" / f"{level}.spice" for level in ("vco", "qgen", "mmd")],
+             *([ROOT / "spice/behav/open_views.spice"] if swaps else []), top_file]
+    control = [".options method=trap klu",
+               *common.transient_control(name, saves, f"tran {STEP} {stop:.6e} 0 {STEP}",
+                                         [f"set xtrtol={WHOLE_DECK_TRTOL}"])]
+    return write_deck(setting, folder, name, "HUTCH closed loop, whole transistor deck", top, views, bench, control)
+
+
+def write_deck(setting, folder, name, title, top, views, bench, control):
+    """A deck in the run folder: the corner's includes, the views of the levels above, the bench, its control."""
+    lines = [f"* {title} ({name})", *common.includes(setting, folder, top, "\n".join(bench)),
+             *[f".include {view}" for view in views], *bench, *control]
     path = folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -632,19 +634,12 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
         *[line for line in preset_ic(text, lpf, pfd, "", dataclasses.replace(preset, bias_ic={}), vdd)
           if "outp" not in line and "ckd" not in line],
     ]
-    lines = [
-        f"* HUTCH settling run, phase-domain oscillator and dividers ({name})",
-        *common.includes(setting, folder, top, "\n".join(bench)),
-        f".include {ROOT / 'spice/behav/settle_views.spice'}",
-        f".include {folder / 'hutch_settle.spice'}",
-        f".param vtune_load={preset.load_f:.5e}",
-        *bench,
-        ".options method=trap",
-        *common.transient_control(name, ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"], f"tran 0.1n {stop:.6e}"),
-    ]
-    path = folder / f"{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    bench = [f".param vtune_load={preset.load_f:.5e}", *bench]
+    control = [".options method=trap",
+               *common.transient_control(name, ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"],
+                                         f"tran 0.1n {stop:.6e}")]
+    return write_deck(setting, folder, name, "HUTCH settling run, phase-domain oscillator and dividers", top,
+                      [ROOT / "spice/behav/settle_views.spice", folder / "hutch_settle.spice"], bench, control)
 
 
 def settle_alignment(setting, folder, preset, fb_delay):
