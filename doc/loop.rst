@@ -139,9 +139,10 @@ cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts awa
 Results
 -------
 
-The figures below come from the clean-clone ``.ci/run`` of commit 403c181 on this machine (8 cores),
-whose ``signoff run signoff/hutch.toml`` ended SIGNOFF OPEN with every row of this page met. Each
-figure's run is named beside it. The source is the schematic throughout: the transistor deck holds
+The figures below come from the clean-clone ``.ci/run`` of commit 79dfe76 on this machine (8 cores),
+whose ``signoff run signoff/hutch.toml`` ended SIGNOFF OPEN with every row of this page met. The
+clean-clone run of commit 403c181, whose decks were the same, printed the same figures. Each figure's
+run is named beside it. The source is the schematic throughout: the transistor deck holds
 every leaf cell, and the settling run holds the detector, pump, filter and bias with the oscillator and
 dividers behavioural, fitted at the corner.
 
@@ -236,11 +237,13 @@ Run time
 
 The loop bench runs at the three corners side by side, and each corner starts its own runs side by
 side, one ngspice thread each. The table gives the CPU and wall time of every run in the clean-clone
-``.ci/run`` of commit 403c181 on this machine, which has 8 cores. The whole ``.ci/run`` took 26
-minutes: the install, build and unit tests about one minute, the spec check of ``signoff run`` 1378 s
-and its fault 126 s.
+``.ci/run`` of commit 79dfe76 on this machine, which has 8 cores. The whole ``.ci/run`` took 28
+minutes: the install, build and unit tests about one minute, the spec check of ``signoff run`` 1467 s
+and its fault 136 s. The clean-clone run of commit 403c181, with the same decks, took 26 minutes
+(spec check 1378 s, its transistor decks 940 to 1104 s of CPU), and one of commit 28fc343 took 23
+minutes (spec check 1191 s), so the same runs vary by about a fifth from one run to the next.
 
-.. list-table:: Loop bench, clean-clone run of 403c181
+.. list-table:: Loop bench, clean-clone run of 79dfe76
    :header-rows: 1
 
    * - Run
@@ -248,55 +251,58 @@ and its fault 126 s.
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 84 s, 78 s
-     - 74 s, 66 s
-     - 87 s, 83 s
+     - 107 s, 92 s
+     - 100 s, 90 s
+     - 119 s, 105 s
    * - oscillator, the band's f(vtune) (three 60 ns runs)
-     - 79 s, 70 s
-     - 72 s, 66 s
-     - 84 s, 71 s
+     - 97 s, 80 s
+     - 89 s, 80 s
+     - 98 s, 77 s
    * - vtune load
-     - 3 s, 6 s
-     - 4 s, 9 s
-     - 3 s, 6 s
+     - 4 s, 7 s
+     - 4 s, 8 s
+     - 4 s, 7 s
    * - pump and filter (two decks)
-     - 139 s, 167 s
-     - 147 s, 179 s
-     - 142 s, 173 s
+     - 176 s, 205 s
+     - 183 s, 216 s
+     - 174 s, 197 s
    * - divider (two decks)
-     - 49 s, 141 s
-     - 51 s, 135 s
-     - 51 s, 147 s
+     - 58 s, 159 s
+     - 58 s, 151 s
+     - 61 s, 167 s
    * - alignment, whole deck 40 ns
-     - 74 s, 74 s
-     - 59 s, 60 s
-     - 96 s, 97 s
+     - 81 s, 82 s
+     - 73 s, 74 s
+     - 110 s, 110 s
    * - settling run, alignment 40 ns and 3.0 us
-     - 622 s, 625 s
-     - 569 s, 573 s
-     - 627 s, 631 s
+     - 638 s, 643 s
+     - 593 s, 597 s
+     - 660 s, 663 s
    * - transistor deck, 1.0 us
-     - 991 s, 995 s
-     - 940 s, 944 s
-     - 1104 s, 1107 s
+     - 1114 s, 1119 s
+     - 1173 s, 1177 s
+     - 1152 s, 1156 s
    * - whole bench
-     - about 2040 s, 1236 s
-     - about 1920 s, 1183 s
-     - about 2190 s, 1377 s
+     - about 2280 s, 1406 s
+     - about 2270 s, 1466 s
+     - about 2380 s, 1464 s
 
 The block runs overlap, and the settling run goes beside the deck, so a corner's wall time is its
 block runs (about 3 minutes), its alignment and its transistor deck. The flag deck, which signoff
-runs itself, ended about 3.5 minutes into the spec check at each corner. signoff does not print its
-CPU time, and the fault ``pfd_lead_label`` reruns it at the three corners in 126 s of wall time.
+runs itself, ended about 4 minutes into the spec check at each corner (3.5 minutes in the run of
+403c181). signoff does not print its CPU time, and the fault ``pfd_lead_label`` reruns it at the
+three corners in 136 s of wall time. The bench's bound in ``signoff/hutch.toml`` is 45 minutes a
+corner.
 Nine runs in the first minutes and six after them fit the 8 cores, so the machine was never loaded
 beyond its cores for long.
 
 Rates as measured:
 
-* Whole transistor deck (809 transistors, KLU, 8 ps steps, one thread): 0.94 to 1.10 s of CPU per
-  simulated ns in the clean-clone run above, six runs on the machine; 0.84 s per ns over 3.5 us at ff
+* Whole transistor deck (809 transistors, KLU, 8 ps steps, one thread): 1.11 to 1.17 s of CPU per
+  simulated ns in the clean-clone run above, six runs on the machine (0.94 to 1.10 s in that of
+  403c181); 0.84 s per ns over 3.5 us at ff
   and 0.74 s per ns at ss in ``make loop-long`` (below), three runs on the machine.
-* Settling run: 0.19 to 0.21 s of CPU per simulated ns in the clean-clone run above, whose points
+* Settling run: 0.20 to 0.22 s of CPU per simulated ns in the clean-clone run above, whose points
   fall mostly in the 3 ns after each reference edge, where the detector, its flag delay chain and
   the pump switch.
 * Oscillator with its loads, detector and pump left out: 0.41 to 0.48 s per ns over 60 ns.

@@ -22,8 +22,8 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 403c181 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN after 26 minutes on 8 cores).
+Every figure below comes from the clean-clone `.ci/run` of commit 79dfe76 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 28 minutes on 8 cores).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
