@@ -4,16 +4,17 @@ SHELL := /bin/bash
 CELLS := coil xcp tankcap vcobuf div2q qbuf div23 pfd cp lpf bias vsense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mash11_cosim.vvp build/cosim/settle_cosim.vvp
+MODELS := rnm/rnm_params.sv $(filter-out rnm/rnm_params.sv,$(wildcard rnm/*.sv))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 IVERILOG := iverilog -g2012
 CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim loop loop-long test unit signoff
+.PHONY: all build netlists cosim models loop loop-long plot-steps test unit signoff
 .DELETE_ON_ERROR:
 
 all: loop
 
-build: netlists cosim
+build: netlists cosim models
 
 netlists: $(NETLISTS)
 
@@ -29,6 +30,17 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 build/cosim/%_cosim.vvp: benches/cosim/%_cosim.sv rtl/mash11.sv
 	@mkdir -p build/cosim
 	$(IVERILOG) -s $*_cosim -o $@ $^
+
+# the real-number models around the modulator, as the loop bench builds them in each run folder
+models: build/rnm/model_step.vvp
+
+build/rnm/model_step.vvp: $(MODELS) rtl/mash11.sv benches/model_step.sv
+	@mkdir -p build/rnm
+	$(IVERILOG) -s model_step -o $@ $^
+
+# doc/plots/step_compare.png from the step comparison of a loop run folder (RUN=.../loop)
+plot-steps:
+	python3 benches/plot_steps.py $(or $(RUN),build/loop/tt/loop)/step_compare.json doc/plots/step_compare.png
 
 # typical closed loop: block runs, preset, the transistor deck and the settling run
 loop: build

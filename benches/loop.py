@@ -17,9 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import common, steps  # noqa: E402
+from benches import common, model, steps  # noqa: E402
 from benches.common import BenchError, log  # noqa: E402
-from budget import loop as linear  # noqa: E402
 from budget import measure as readout  # noqa: E402
 
 REFERENCE = steps.REFERENCE
@@ -71,6 +70,7 @@ class Preset:
     first_excess_s: float = 0.0
     bands_hz: list = dataclasses.field(default_factory=list)
     amplitude_v: float = 0.0
+    still_load_f: float = 0.0
 
     def gain(self):
         fit = np.polyfit(self.table_v, self.table_hz, 2)
@@ -425,11 +425,12 @@ def choose_band(measured):
     return min(predicted, key=lambda code: abs(predicted[code] - TARGET)), predicted
 
 
-def load_capacitance(setting, folder, band, vtune, frequency, amplitude):
+def load_capacitance(setting, folder, band, vtune, frequency, amplitude, name="vtune_load"):
     """Capacitance that the tuning bank puts on vtune, from the charge of a small vtune step.
 
     Two copies of tankcap see the same tank swing; one has its vtune stepped. Their supply
-    charges differ by C dV over whole periods of the swing.
+    charges differ by C dV over whole periods of the swing. With amplitude 0 the tank is still,
+    as in the filter's AC run.
     """
     vdd = setting.vdd
     period = 1 / frequency
@@ -457,11 +458,11 @@ def load_capacitance(setting, folder, band, vtune, frequency, amplitude):
         ".endc",
         ".end",
     ]
-    path = folder / "vtune_load.spice"
+    path = folder / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     started = time.time()
     cpu = common.ngspice(path)
-    log(f"vtune load run: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    log(f"{name} run: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
     # a failed meas leaves its variable alone, so both results must be printed by meas itself
     text = path.with_suffix(".log").read_text()
     match = re.search(r"(?m)^load_charge\s+(\S+)\s+(\S+)\s*$", text)
@@ -471,7 +472,7 @@ def load_capacitance(setting, folder, band, vtune, frequency, amplitude):
     except (TypeError, ValueError):
         measured = False
     if not measured:
-        raise BenchError("vtune_load.spice gave no charges (see its log)")
+        raise BenchError(f"{name}.spice gave no charges (see its log)")
     capacitance = charge / LOAD_STEP
     if not 1e-15 < capacitance < 5e-12:
         raise BenchError(f"vtune load {capacitance * 1e15:.1f} fF is not plausible")
@@ -538,9 +539,56 @@ def oscillator_runs(setting, folder):
     preset = Preset(band, vtune, table_v, table_hz, bias_ic=bias, bands_hz=[predicted[code] for code in range(16)],
                     amplitude_v=float(amplitude))
     preset.load_f = load_capacitance(setting, folder, band, vtune, float(np.polyval(fit, vtune)), amplitude)
+    # the filter's AC run holds tankcap at band 8 and 0.85 V with its tank nodes at the supply
+    preset.still_load_f = load_capacitance(setting, folder, 8, 0.85, float(np.polyval(fit, vtune)), 0.0,
+                                           "vtune_load_still")
     log(f"preset band {band}, vtune {vtune:.4f} V, gain {preset.gain() / 1e6:.1f} MHz/V, "
-        f"vtune load {preset.load_f * 1e15:.0f} fF at a swing of {amplitude:.3f} V a side")
+        f"vtune load {preset.load_f * 1e15:.0f} fF at a swing of {amplitude:.3f} V a side, "
+        f"{preset.still_load_f * 1e15:.0f} fF with the tank still at band 8 and 0.85 V")
     return preset
+
+
+# Bias start-up
+
+BIAS_EN = 0.5e-6
+BIAS_STOP = 4.5e-6
+BIAS_BAND = 0.05
+BIAS_TAIL = 200e-9
+
+
+def bias_start(setting, folder):
+    """The bias cell's start-up on an en edge, loaded by the oscillator's core and the pump buffer's
+    diode as in the blocks' bias runs: the time after en at which itail enters and stays within 5%."""
+    vdd = setting.vdd
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        f"venable enable_source 0 pwl(0 0 {BIAS_EN:.4e} 0 {BIAS_EN + 150e-12:.6e} {vdd})",
+        "xenable enable_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        "* tail_en rises with en, as it does once vtune is in the control window",
+        "xbias en en itail ibuf vdd 0 bias",
+        "vtail itail tail 0",
+        "xcore vdd vdd tail vdd 0 xcp",
+        "vbuf ibuf buffer 0",
+        "xmbuffer buffer buffer 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1",
+    ]
+    lines = ["* bias start-up on an en edge", *common.includes(setting, folder, "\n".join(body)), *body,
+             ".options method=trap xmu=0.49",
+             *common.transient_control("bias_start", ["i(vtail)"], f"tran 1n {BIAS_STOP:.4e} 0 2n")]
+    path = folder / "bias_start.spice"
+    path.write_text("\n".join(lines) + "\n")
+    (waves, cpu), = run_decks([path], 1)
+    timeline, columns = waves
+    current = readout.column(columns, "i(vtail)")
+    final = float(np.mean(current[timeline >= timeline[-1] - BIAS_TAIL]))
+    if not abs(final) > 10e-6:
+        raise BenchError(f"bias start-up: the tail carries {final * 1e6:.2f} uA at the end of the run")
+    outside = np.flatnonzero(np.abs(current - final) > BIAS_BAND * abs(final))
+    entered = timeline[min(outside[-1] + 1, timeline.size - 1)] if outside.size else timeline[0]
+    if entered >= timeline[-1] - BIAS_TAIL:
+        raise BenchError("bias start-up: itail has no settled stretch at the end of the run")
+    settle = max(float(entered) - BIAS_EN, 0.0)
+    log(f"bias start-up: itail {abs(final) * 1e6:.1f} uA, within 5% {settle * 1e6:.2f} us after en, CPU {cpu:.0f} s")
+    return {"settle_s": settle, "itail_a": abs(final)}
 
 
 # Alignment
@@ -587,12 +635,29 @@ DECK_SAVES = ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)", "v(xhutch.
               "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(wide)"]
 
 
+def deck_delay(preset):
+    """The reference source's delay in the transistor deck.
+
+    At a fast corner the divider's first edge can come too early for the reference to lead it by the
+    whole step; the reference's first edge then starts as early as the source allows, and the step's
+    size is read from the deck's own first cycles.
+    """
+    return max(reference_delay(preset, PHASE_STEP), EARLIEST_EDGE)
+
+
+def deck_start(preset, stop=DECK_STOP, step_at=FRACTION_AT):
+    """The transistor deck's stimulus and starting state, for the models' run of it."""
+    start = {"band": preset.band, "frac": FRACTION, "lpf_start_v": preset.vtune,
+             "ref_first_s": deck_delay(preset) + preset.ref_to_detector_s, "fb_first_s": preset.first_fb_s,
+             "fb_excess_s": preset.first_excess_s, "p_delay_s": P_DELAY, "stop_s": stop, "bias_settled": True}
+    if step_at is not None and step_at < stop:
+        start |= {"step_s": step_at, "step_frac": fraction_target(preset)}
+    return start
+
+
 def transistor_deck(setting, folder, preset, name="deck", stop=DECK_STOP, step_at=FRACTION_AT):
     """The whole loop from the preset with ref 300 ps ahead, and the fraction step at step_at."""
-    # At a fast corner the divider's first edge can come too early for the reference to lead it by the
-    # whole step; the reference's first edge then starts as early as the source allows, and the step's
-    # size is read from the deck's own first cycles.
-    delay = max(reference_delay(preset, PHASE_STEP), EARLIEST_EDGE)
+    delay = deck_delay(preset)
     log(f"{name}: ref leads the first fb edge by {(preset.first_fb_s - preset.ref_to_detector_s - delay) * 1e12:.0f} ps, "
         f"fraction {FRACTION} to {fraction_target(preset)} at {step_at * 1e9:.0f} ns")
     step = (step_at, fraction_target(preset)) if step_at is not None and step_at < stop else None
@@ -657,12 +722,16 @@ def settle_alignment(setting, folder, preset, fb_delay):
     delay = reference_delay(aligned, PHASE_STEP)
     if delay < 0:
         raise BenchError(f"first fb edge of the settling run at {fb[0] * 1e9:.2f} ns is too early to align the reference")
-    return delay
+    return delay, aligned
 
 
 def settle_path(setting, folder, preset, fb_delay, stop=SETTLE_STOP):
-    delay = settle_alignment(setting, folder, preset, fb_delay)
-    return settle_deck(setting, folder, "settle", preset, delay, True, stop, fb_delay)
+    """The settling run's deck, and its stimulus and starting state for the models' run of it."""
+    delay, aligned = settle_alignment(setting, folder, preset, fb_delay)
+    start = {"band": preset.band, "frac": FRACTION, "lpf_start_v": preset.vtune,
+             "ref_first_s": delay + aligned.ref_to_detector_s, "fb_first_s": aligned.first_fb_s, "fb_excess_s": 0.0,
+             "p_delay_s": P_DELAY, "stop_s": stop, "bias_settled": True}
+    return settle_deck(setting, folder, "settle", preset, delay, True, stop, fb_delay), start
 
 
 # Figures
@@ -689,36 +758,40 @@ def phase_error(offsets, lock_point, cycles=100):
     return offsets - phase[:len(offsets)] - base, delay
 
 
-def sample_window(setting, waves):
-    """Median times after ref at the detector at which the third pole's switch closes and opens."""
-    vdd = setting.vdd
-    ref = edges_of(waves, "v(xhutch.refd)", vdd)
-    closing = edges_of(waves, "v(xhutch.smp)", vdd, "rise")
-    opening = edges_of(waves, "v(xhutch.smp)", vdd, "fall")
-    starts, stops = [], []
-    for edge in ref[:-1]:
-        later = closing[closing > edge]
-        if later.size:
-            after = opening[opening > later[0]]
-            if after.size:
-                starts.append(later[0] - edge)
-                stops.append(after[0] - edge)
-    if len(starts) < 10:
-        raise BenchError("fewer than ten sample windows in the deck")
-    return float(np.median(starts)), float(np.median(stops))
+def loop_offsets(ref, fb, lock_point, step_at=None):
+    """The loop's offset of each cycle against the lock point, from ref and fb edges at the detector,
+    with the modulator's replica fitted on the cycles before step_at (the first 100 when None)."""
+    ref, offsets = steps.detector_offsets(ref, fb)
+    cycles = 100
+    if step_at is not None:
+        cycles = min(int(np.count_nonzero(ref[:len(offsets)] < step_at)), 100) - 1
+    error, delay = phase_error(offsets, lock_point, cycles)
+    return ref[:len(error)], error, delay
 
 
-def linear_loop(setting, params, preset, waves):
-    """The linear loop of this corner's block runs at the preset."""
-    pump, fitted = params["pump"], params["filter"]
-    start, stop = sample_window(setting, waves)
-    return linear.Loop(icp=(pump["icp_up_a"] + pump["icp_dn_a"]) / 2, kvco=preset.gain(), ratio=RATIO,
-                       r1=fitted["r1_ohm"], c1=fitted["c1_f"], c2=fitted["c2_f"], r3=fitted["r3_ohm"],
-                       c3=fitted["c3_f"] + preset.load_f, sample_start=start, sample_stop=stop)
+def step_of(error):
+    """Step figures of a loop offset record from its first cycle on (benches/steps.py)."""
+    return steps.step_figures(np.arange(len(error)) * steps.PERIOD, steps.smooth(error), float(error[0]))
 
 
-def deck_figures(setting, params, preset, waves, step_at=FRACTION_AT):
-    """Count, sign and power from the transistor deck, and the fraction step's transient."""
+def nearest_edge(edges, time, what):
+    """Index of the edge nearest to time, which must lie within a nanosecond."""
+    index = int(np.argmin(np.abs(np.asarray(edges) - time)))
+    if abs(edges[index] - time) > 1e-9:
+        raise BenchError(f"{what}: no reference edge of the models' run within 1 ns of {time * 1e9:.3f} ns")
+    return index
+
+
+def model_rise(run, ref_paired):
+    """The rise of the oscillator's mean frequency over lock_sign's cycles in the models' run of the deck."""
+    first = nearest_edge(run["ref_s"], ref_paired[1], "lock_sign")
+    return model.frequency_rise(run["ref_s"], run["phase"], first, SIGN_EARLY, SIGN_LATE)
+
+
+def deck_figures(setting, params, preset, waves, run, step_at=FRACTION_AT):
+    """Count, sign and power from the transistor deck, and the fraction step's transient.
+
+    run is the models' run of the same stimulus, which gives lock_sign's expected rise."""
     vdd = setting.vdd
     figures = {}
     timeline, columns = waves
@@ -736,20 +809,13 @@ def deck_figures(setting, params, preset, waves, step_at=FRACTION_AT):
     log(f"lock_count_errors from the transistor deck's first ten cycles after the first (whole loop, schematic)")
 
     # The sign check's cycles also start after the first division, where the tank has been swinging
-    # for 10 ns, and its expected rise comes from the linear loop with the error of that cycle.
-    loop = linear_loop(setting, params, preset, waves)
-    _, offsets = steps.detector_offsets(ref, fb)
-    before = int(np.count_nonzero(ref_paired[:len(offsets)] < step_at))
-    error, delay = phase_error(offsets, lock_point_of(params, preset.vtune), min(before, 100) - 1)
-    lead = float(error[1])
-    expected = linear.phase_step_rise(loop, lead, SIGN_EARLY, SIGN_LATE)
+    # for 10 ns; its expected rise is the models' over the same cycles of the same stimulus.
+    expected = model_rise(run, ref_paired)
     sign, rise = steps.lock_sign(ph0, ref_paired[1:], expected)
     figures["lock_sign"] = sign
     log(f"lock_sign from the transistor deck: the oscillator's mean frequency rose {rise / 1e6:+.3f} MHz from "
         f"cycles {SIGN_EARLY[0]}-{SIGN_EARLY[1]} to {SIGN_LATE[0]}-{SIGN_LATE[1]}, against {expected / 1e6:+.3f} MHz "
-        f"that the linear loop of this corner's block runs gives for a {lead * 1e12:.0f} ps error at its first cycle "
-        f"(Icp {loop.icp * 1e6:.1f} uA, Kvco {loop.kvco / 1e6:.1f} MHz/V, sampling {loop.sample_start * 1e9:.2f} "
-        f"to {loop.sample_stop * 1e9:.2f} ns; the modulator's replica lines up {delay} cycle(s) late)")
+        f"in the models' run of the same stimulus")
 
     first, last = POWER_CYCLES
     if ref_paired.size <= last:
@@ -759,6 +825,7 @@ def deck_figures(setting, params, preset, waves, step_at=FRACTION_AT):
     log(f"power_mw from cycles {first} to {last} of the transistor deck (whole loop, schematic)")
 
     # fraction step: transient detector offset and the flag, for the record
+    _, offsets = steps.detector_offsets(ref, fb)
     after = ref_paired[:len(offsets)] > step_at
     if np.any(after):
         peak = float(np.max(np.abs(offsets[after])))
@@ -788,21 +855,100 @@ def settle_figures(setting, params, preset, waves):
     log(f"lock_offset_ps from the settling run: mean detector offset over its last {steps.LOCK_CYCLES} cycles, "
         f"the modulator's phase removed, against the lock point ({lock_point * 1e12:.1f} ps of static offset "
         f"at {preset.vtune:.3f} V)")
-    error, _ = phase_error(offsets, lock_point)
-    try:
-        found = steps.step_figures(np.arange(len(error)) * steps.PERIOD, steps.smooth(error), float(error[0]))
-        log(f"settling run: {error[0] * 1e12:.0f} ps at the first edge, inside 35% after {found['settle_s'] * 1e9:.0f} ns, "
-            f"undershoot {100 * found['undershoot']:.1f}% at {found['undershoot_s'] * 1e9:.0f} ns")
-    except readout.MeasureError as failure:
-        log(f"settling run: no step figures ({failure})")
     return figures
+
+
+# The models against the transistors
+
+def model_params(setting, folder, preset, params):
+    """The models' parameter file in the run folder, fitted from this corner's block runs."""
+    fitted = model.fit_params(setting.vdd, dataclasses.asdict(preset), {"pump": params["pump"], "filter": params["filter"]},
+                              params["divider"], params["bias"])
+    write_json(folder / "model_params.json", fitted)
+    path = folder / "model_params.txt"
+    common.write_whole(path, model.params_text(fitted, f"the real-number models' parameters at {setting.corner}, "
+                                                       "written by benches/loop.py from the block runs in this folder"))
+    return path
+
+
+def model_runs(folder, params_path, starts):
+    """The models' runs of each named stimulus, side by side in Icarus."""
+    started = time.time()
+    vvp = model.compile_step(folder)
+    with ThreadPoolExecutor(len(starts)) as pool:
+        futures = {name: pool.submit(model.run_step, folder, vvp, f"model_{name}", params_path, start)
+                   for name, start in starts.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+    log(f"models' runs of {', '.join(starts)}: wall {time.time() - started:.1f} s")
+    return runs
+
+
+def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_at=FRACTION_AT):
+    """model_phase_err_pct and model_freq_err_pct against the deck, model_undershoot_pct against the
+    settling run, as the plan defines them; and the records for the comparison plot."""
+    vdd = setting.vdd
+    lock_point = lock_point_of(params, preset.vtune)
+    figures, records = {}, {}
+    deck, settle = runs["deck"], runs["settle"]
+
+    # the phase step: the loop's offsets over the 50 cycles from the first
+    ref, error, delay = loop_offsets(edges_of(deck_waves, "v(xhutch.refd)", vdd), edges_of(deck_waves, "v(fb)", vdd),
+                                     lock_point, step_at)
+    model_ref, model_error, model_delay = loop_offsets(deck["ref_s"], deck["fb_s"], lock_point, step_at)
+    nearest_edge(model_ref, ref[0], "phase step")
+    figures["model_phase_err_pct"] = model.phase_step_error_pct(model_error, error)
+    size = float(np.mean(error[:model.WINDOW_CYCLES]))
+    log(f"model_phase_err_pct: the loop's offset over cycles 1 to {model.COMPARE_CYCLES} after the phase step of "
+        f"{size * 1e12:.0f} ps, four-cycle means of the models' run against the transistor deck (modulator replica "
+        f"{model_delay} and {delay} cycle(s) late)")
+    records["phase"] = (ref, error, model_ref, model_error)
+
+    # the fraction step: four-cycle mean frequencies over the 50 cycles after it
+    ph0 = edges_of(deck_waves, "v(ph0)", vdd)
+    ref = edges_of(deck_waves, "v(xhutch.refd)", vdd)
+    ref = ref[ref <= ph0[-1]]
+    first = int(np.searchsorted(ref, step_at))
+    windows = min(model.COMPARE_CYCLES // model.WINDOW_CYCLES, (ref.size - 1 - first) // model.WINDOW_CYCLES)
+    if windows < 10:
+        raise BenchError(f"the deck holds {windows} four-cycle windows after the fraction step, ten needed")
+    starts = first + model.WINDOW_CYCLES * np.arange(windows)
+    measured = model.edge_window_frequency(ph0, ref, starts)
+    model_first = nearest_edge(deck["ref_s"], ref[first], "fraction step")
+    modelled = model.phase_window_frequency(deck["ref_s"], deck["phase"], model_first + starts - first)
+    step_hz = (fraction_target(preset) - FRACTION) / 65536 * REFERENCE
+    figures["model_freq_err_pct"] = model.freq_step_error_pct(modelled, measured, step_hz)
+    log(f"model_freq_err_pct: the oscillator's mean frequency over {windows} four-cycle windows after the fraction "
+        f"step of {step_hz / 1e6:+.2f} MHz at {step_at * 1e9:.0f} ns, the models' run against the transistor deck")
+    records["frequency"] = (ref[starts], measured, modelled, step_hz)
+
+    # damping: the first undershoot of the settling run and of the models' run of it
+    ref, error, _ = loop_offsets(edges_of(settle_waves, "v(xhutch.refd)", vdd), edges_of(settle_waves, "v(fb)", vdd),
+                                 lock_point)
+    model_ref, model_error, _ = loop_offsets(settle["ref_s"], settle["fb_s"], lock_point)
+    nearest_edge(model_ref, ref[0], "settling run")
+    found, modelled = step_of(error), step_of(model_error)
+    figures["model_undershoot_pct"] = model.undershoot_error_pct(modelled, found)
+    log(f"model_undershoot_pct: first undershoot {100 * modelled['undershoot']:.1f}% of the step at "
+        f"{modelled['undershoot_s'] * 1e9:.0f} ns in the models' run, {100 * found['undershoot']:.1f}% at "
+        f"{found['undershoot_s'] * 1e9:.0f} ns in the settling run; inside 35% after "
+        f"{modelled['settle_s'] * 1e9:.0f} and {found['settle_s'] * 1e9:.0f} ns")
+    records["settle"] = (ref, error, model_ref, model_error)
+    return figures, records
+
+
+def write_records(folder, records):
+    """The comparison's records as JSON in the run folder, for doc/plots/step_compare.png."""
+    write_json(folder / "step_compare.json", {name: [np.asarray(item).tolist() if not np.isscalar(item) else item
+                                                     for item in value] for name, value in records.items()})
 
 
 # Block runs, preset and the two runs
 
 def pump_runs(setting, params):
+    """Pump and filter with the flag thresholds, and the sampling switch's times from the spur run at
+    the window's centre, as the models need them."""
     from benches import pump
-    found, fitted = pump.measure(setting, params, whole_window=False, flags=False, spur=False)
+    found, fitted = pump.measure(setting, params, whole_window=False, flags=True, spur=True)
     return fitted
 
 
@@ -816,14 +962,19 @@ def block_runs(setting, folder, params):
     with ThreadPoolExecutor(3) as pool:
         oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
         pump = pool.submit(timed, "pump and filter runs", pump_runs, setting, params)
-        divider = pool.submit(timed, "divider run", divider_delay, setting, folder)
+        divider = pool.submit(timed, "divider and bias runs", divider_bias, setting, folder)
         preset = oscillator.result()
         params.update(pump.result())
-        params["divider"] = divider.result()
+        params["divider"], params["bias"] = divider.result()
     write_json(folder / "oscillator.json", dataclasses.asdict(preset))
     write_json(folder / "pump.json", {"pump": params["pump"], "filter": params["filter"]})
     write_json(folder / "divider.json", params["divider"])
+    write_json(folder / "bias.json", params["bias"])
     return preset
+
+
+def divider_bias(setting, folder):
+    return divider_delay(setting, folder), bias_start(setting, folder)
 
 
 def timed(name, function, *args):
@@ -844,8 +995,9 @@ def measure(setting, params):
         aligned = pool.submit(alignment, setting, folder, preset)
         settle = pool.submit(settle_path, setting, folder, preset, fb_delay)
         preset = aligned.result()
-        settle = settle.result()
+        settle, settle_start = settle.result()
     write_json(folder / "preset.json", dataclasses.asdict(preset))
+    write_json(folder / "model_starts.json", {"deck": deck_start(preset), "settle": settle_start})
     deck = transistor_deck(setting, folder, preset)
     begun = time.time()
 
@@ -858,20 +1010,56 @@ def measure(setting, params):
         deck_waves = pool.submit(run, deck, f"transistor deck {DECK_STOP * 1e6:.1f} us")
         settle_waves = pool.submit(run, settle, f"settling run {SETTLE_STOP * 1e6:.1f} us")
         deck_waves, settle_waves = deck_waves.result(), settle_waves.result()
+    figures = figures_of(setting, folder, params, preset, deck_waves, settle_waves)
+    log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")
+    return figures
 
+
+def figures_of(setting, folder, params, preset, deck_waves, settle_waves):
+    """Every figure of the bench from its two runs and the models' runs of their stimulus.
+
+    A part that fails leaves the others' figures and fails the bench."""
     figures = {}
     failures = []
-    for function, waves in ((settle_figures, settle_waves), (deck_figures, deck_waves)):
+    runs = None
+    try:
+        starts = json.loads((folder / "model_starts.json").read_text())
+        runs = model_runs(folder, model_params(setting, folder, preset, params), starts)
+    except (BenchError, OSError, ValueError) as error:
+        failures.append(f"models: {error}")
+    parts = [(settle_figures, (settle_waves,))]
+    if runs:
+        parts += [(deck_figures, (deck_waves, runs["deck"])), (compare, (deck_waves, settle_waves, runs, folder))]
+    for function, waves in parts:
         try:
-            figures |= function(setting, params, preset, waves)
-        except (BenchError, readout.MeasureError, linear.LoopError) as error:
+            figures |= function(setting, params, preset, *waves)
+        except (BenchError, readout.MeasureError) as error:
             failures.append(f"{function.__name__}: {error}")
-    log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")
     if failures:
         failure = BenchError("; ".join(failures))
         failure.figures = figures
         raise failure
     return figures
+
+
+def compare(setting, params, preset, deck_waves, settle_waves, runs, folder):
+    figures, records = compare_steps(setting, params, preset, deck_waves, settle_waves, runs)
+    write_records(folder, records)
+    return figures
+
+
+def again(setting, folder):
+    """The figures again from a loop run folder's block-run files and saved waves, with the models run anew."""
+    folder = Path(folder)
+    try:
+        preset = Preset(**json.loads((folder / "preset.json").read_text()))
+        params = {"vdd": setting.vdd, **json.loads((folder / "pump.json").read_text()),
+                  "divider": json.loads((folder / "divider.json").read_text()),
+                  "bias": json.loads((folder / "bias.json").read_text())}
+        waves = [readout.read_wrdata(folder / f"{name}.dat") for name in ("deck", "settle")]
+    except (OSError, ValueError, TypeError, readout.MeasureError) as error:
+        raise BenchError(f"{folder} does not hold a whole loop run: {error}") from None
+    return figures_of(setting, folder, params, preset, *waves)
 
 
 # Whole transistor run, outside CI
@@ -880,13 +1068,15 @@ def long_run(setting, params):
     """One whole transistor deck: 2.0 us of settling from the 300 ps lead, then the fraction step and 1.5 us more."""
     folder = setting.folder("loop_long")
     preset = alignment(setting, folder, block_runs(setting, folder, params))
-    path = transistor_deck(setting, folder, preset, "deck_long", LONG_SETTLE_STOP + LONG_STEP, LONG_SETTLE_STOP)
+    stop = LONG_SETTLE_STOP + LONG_STEP
+    path = transistor_deck(setting, folder, preset, "deck_long", stop, LONG_SETTLE_STOP)
+    runs = model_runs(folder, model_params(setting, folder, preset, params),
+                      {"deck": deck_start(preset, stop, LONG_SETTLE_STOP)})
     started = time.time()
     (waves, cpu), = run_decks([path], 1)
-    log(f"whole transistor deck {(LONG_SETTLE_STOP + LONG_STEP) * 1e6:.1f} us: CPU {cpu:.0f} s, "
-        f"wall {time.time() - started:.0f} s")
+    log(f"whole transistor deck {stop * 1e6:.1f} us: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
     vdd = setting.vdd
-    figures = deck_figures(setting, params, preset, waves, LONG_SETTLE_STOP)
+    figures = deck_figures(setting, params, preset, waves, runs["deck"], LONG_SETTLE_STOP)
 
     # lock figures at 2.0 us, before the step
     timeline, columns = waves
@@ -922,6 +1112,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--long", action="store_true",
                         help="one whole transistor deck of 3.5 us, the fraction step at 2.0 us, outside CI")
+    parser.add_argument("--again", metavar="FOLDER",
+                        help="the figures again from a loop run folder, the models run anew (no ngspice run)")
     args = parser.parse_args()
     setting = common.setting("loop_long" if args.long else "loop")
     params = {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp}
@@ -929,8 +1121,11 @@ def main():
     figures = {}
     code = 0
     try:
-        figures = long_run(setting, params) if args.long else measure(setting, params)
-    except (BenchError, readout.MeasureError, linear.LoopError) as failure:
+        if args.again:
+            figures = again(setting, args.again)
+        else:
+            figures = long_run(setting, params) if args.long else measure(setting, params)
+    except (BenchError, readout.MeasureError) as failure:
         figures = getattr(failure, "figures", figures)
         print(f"loop bench failed at {setting.corner}: {failure}", file=sys.stderr)
         code = 1

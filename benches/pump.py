@@ -336,7 +336,7 @@ def spur_deck(setting, folder, index, vc, offset):
                  "smpb": f"smpb{suffix}", "vss": "vss"}),
              *load(setting, suffix, f"vtune{suffix}"),
              f".ic v(vc1{suffix})={vc} v(zero{suffix})={vc} v(vtune{suffix})={vc} v(xlpf{suffix}.sample)={vc}"]
-    vectors = f"v(ref{suffix}) v(smp{suffix}) v(vtune{suffix}) v(vc1{suffix})"
+    vectors = f"v(ref{suffix}) v(refd{suffix}) v(smp{suffix}) v(vtune{suffix}) v(vc1{suffix})"
     control = [f"tran 10p {SPUR_STOP:.4e} 0 20p", f"wrdata spur{suffix}.txt {vectors}"]
     return write_deck(setting, folder, f"spur{suffix}", f"detector, pump and filter in lock at vc1 {vc} V: ripple on vtune",
                       body, control)
@@ -392,7 +392,8 @@ def filter_results(setting, folder):
 
 
 def spur_results(setting, folder, params, indices):
-    """Ripple at each vc1 run (indices into WINDOW), and the sample clock's times from the centre run."""
+    """Ripple at each vc1 run (indices into WINDOW), and the sample clock's times after ref at the
+    detector from the centre run."""
     found = {}
     amplitudes = []
     cycles = int(round((SPUR_STOP - SPUR_FROM) * REFERENCE)) - 1
@@ -407,7 +408,8 @@ def spur_results(setting, folder, params, indices):
     time = table["time"]
     half = setting.vdd / 2
     starts, stops = [], []
-    for rise in edges(time, table[f"v(ref_{centre})"], half)[1:-1]:
+    # times after ref reaches the detector, where the pump's pulses start
+    for rise in edges(time, table[f"v(refd_{centre})"], half)[1:-1]:
         closing = edges(time, table[f"v(smp_{centre})"], half, True)
         opening = edges(time, table[f"v(smp_{centre})"], half, False)
         closing = closing[closing > rise]

@@ -70,9 +70,9 @@ Ordinary operation
      - The varactor adds 0.1 to 0.36 pF on vtune against a 1 pF C3, which moves the sampled pole.
      - C3 is 1.75 pF, so that with 0.25 pF of varactor the pole sees 2 pF.
      - The loop bench measures the varactor's load on vtune at the preset at every corner, places it
-       on vtune in the settling run and adds it to C3 in the linear loop of lock_sign. Rows
+       on vtune in the settling run and gives it to the real-number models, whose C3 leaves out the still tank's load. Rows
        lock_typical, lock and lock_offset settle with it. Not covered yet: row phase_margin (the blocks
-       bench is not in CI yet) and row model_phase_step (the real-number models are not built yet).
+       bench is not in CI yet). Row model_phase_step (bench ``loop``) is met at every corner.
 
 Limits, errors and mode changes
 -------------------------------
@@ -140,8 +140,8 @@ Budgets
        to about 43 degrees.
      - The pump's reference unit takes 25 uA from 0.47 vdd across 34 k of res_high_po and every source
        unit copies it, so Icp x R1 tracks vdd alone. The varactor is counted in C3, and R3 is about 8 k (5.8 k and the sampling switch).
-     - The loop bench's pump runs measure Icp up and down at every corner, and its linear loop uses
-       them for lock_sign. Design run ``benches/blocks/cp_dc.spice`` (run outside CI). Not covered yet:
+     - The loop bench's pump runs measure Icp up and down at every corner, and its real-number models
+       use them for lock_sign and the model rows. Design run ``benches/blocks/cp_dc.spice`` (run outside CI). Not covered yet:
        row phase_margin, because the blocks bench is not in CI yet.
    * - B2
      - serious
@@ -234,7 +234,9 @@ a linear loop model and hand sums, R6 and R7 by reading the loop bench and the s
      - A 1.2 us step deck ends before the undershoot (its peak is at 1.18 to 1.24 us at ss and ff), so
        model and transistors can only agree on the step itself.
      - Superseded by R9, which compares damping on the settling run.
-     - Not covered yet: see R9.
+     - Rows model_phase_step and model_freq_step (bench ``loop``, every corner) compare the models with
+       the transistor deck on the plan's windows, met at tt, ss and ff; damping is R9's, not met yet.
+       ``benches/model_test.py`` (known answers, gain doubled and halved).
    * - R2
      - serious
      - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
@@ -317,7 +319,11 @@ values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clon
      - Damping is to be compared on the 3 us settling run (own row model_undershoot, the first
        undershoot's size and time, within 20%). The loop bench logs the settling run's undershoot
        for the record.
-     - Not covered yet: model_undershoot waits for the real-number models. ``make loop-long`` runs one
+     - Own row model_undershoot (bench ``loop``, every corner) is built and runs, and is not met: the
+       settling run undershoots 31.7% of the step at tt against 21.1% in the models (Real-number
+       models, Agreement); it stays in ``signoff/pending`` with three recorded attempts.
+       ``benches/model_test.py`` shows that the loop gain doubled or halved reads over 20% on each
+       figure. ``make loop-long`` runs one
        whole transistor deck per corner of 3.5 us (2.0 us of settling from ref 300 ps ahead, then the
        fraction step at 2.0 us and 1.5 us more) outside CI, recorded in the closed-loop notes
        (Closed loop, Whole transistor runs).
@@ -345,11 +351,11 @@ values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clon
      - lock_count and lock_sign pass a free-running oscillator. With the vtune net misnamed, fb still
        divides by the commanded ratios and the 300 ps drives vc1 up.
      - lock_sign is taken from the oscillator in the transistor deck. Its mean frequency over cycles 8
-       to 10 must exceed that over cycles 1 to 2 by at least half the rise that the linear loop of the
-       corner's block runs gives (``budget/loop.py``, phase_step_rise).
+       to 10 must exceed that over cycles 1 to 2 by at least half the rise that the real-number models
+       give for the same stimulus from the same state (``benches/model.py``, frequency_rise).
      - Row lock_sign (bench ``loop``, every corner). ``benches/steps_test.py`` runs an oscillator 1 MHz
        off, which passes lock_pe and fails lock_offset and lock_sign, and
-       ``budget/tests/test_loop.py`` tests phase_step_rise.
+       ``benches/model_test.py`` tests frequency_rise.
    * - R13
      - serious
      - In a folder whose name has capitals, ngspice lowercases d_cosim's ``sim_args``, so the

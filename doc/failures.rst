@@ -287,6 +287,23 @@ keep what they taught.
   vtune crept 0.3 mV above vdd in the model. The model's pump was changed to lose its current at the
   rail.
 
+Real-number models in the loop bench
+------------------------------------
+
+- The step harness again declared the modulator's reset low from time 0, and every p stayed unknown;
+  the models read ratio 24 each cycle without a complaint, because p was held at its reset value
+  until the modulator's first output. The harness now drives the reset high, low at 10 ps and high
+  at 30 ps, as the deck does.
+- The filter fit's C3 already holds tankcap's load on vtune with its tank still (the AC run loads
+  vtune with tankcap at band 8), and the linear loop of lock_sign added the swinging tank's load on
+  top. The models take the still load, measured by the same charge run with no swing, out of C3 and
+  put the swinging load back as the varactor's.
+- The sampling switch's times were read after the reference source, about 130 ps before ref reaches
+  the detector, where the pump's pulses start. The spur run now reads them after ref at the detector.
+- The settling run undershoots further than the models and the transistor deck would give, as if its
+  lock point sat 25 to 40 ps low. Neither a kit buffer on its fb nor a finer time step changed that
+  (Real-number models, Agreement); model_undershoot stays unmet.
+
 Loop bench
 ----------
 

@@ -8,7 +8,7 @@ two-run form. A settling run with the oscillator and both dividers behavioural, 
 and the detector, pump, filter and bias on transistors, gives the lock rows. The first ten reference
 cycles of one whole transistor deck show that the divider counts what the modulator sets and that
 the pump corrects the error in the right direction. That deck also carries a fraction-word step for
-the model comparison that comes with the real-number models, and gives the power.
+the comparison with the real-number models (Real-number models), and gives the power.
 
 Every run of the bench is made at the corner it judges, in its own run folder, and nothing is read
 from another bench or an earlier run. ``make loop`` runs it at tt by hand.
@@ -17,7 +17,9 @@ Sequence
 --------
 
 1. Block runs, side by side. Each writes its results into the run folder (``oscillator.json``,
-   ``pump.json``, ``divider.json``).
+   ``pump.json``, ``divider.json``, ``bias.json``); the real-number models are fitted from them
+   (Real-number models). The pump runs include the flag searches and the spur run at the window's
+   centre for the sampling switch's times, and a bias start-up run sits beside the divider run.
 
    * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
      serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
@@ -122,11 +124,9 @@ ratio. The lock point is where the offsets settle: the pump's static offset at t
    * - ``lock_sign``
      - transistor deck
      - 1 when the oscillator's mean frequency (from ph0's edges) over cycles 8 to 10 exceeds that over
-       cycles 1 to 2 by at least half the rise that the linear loop gives for the same cycles, else
-       0. Cycle 1 starts at the second reference edge, after the division from the operating point.
-       The linear loop (``budget/loop.py``, ``phase_step_rise``) takes this corner's pump currents,
-       fitted filter, varactor load, the band's gain at the preset and the sample window measured
-       in the deck, and starts from the deck's own error at cycle 1.
+       cycles 1 to 2 by at least half the rise that the real-number models give for the same cycles,
+       else 0. Cycle 1 starts at the second reference edge, after the division from the operating
+       point. The models (Real-number models) run the deck's stimulus from the deck's own start.
    * - ``power_mw``
      - transistor deck
      - Average power of the IP's own supply over reference cycles 30 to 50, before the fraction step.
@@ -211,7 +211,7 @@ dividers behavioural, fitted at the corner.
      - 1
      - 1 (own row)
      - transistor deck
-   * - rise over cycles 1-2 to 8-10, measured and from the linear loop
+   * - rise over cycles 1-2 to 8-10, measured and from the linear loop (runs of 79dfe76; the models give 0.936, 1.460 and 1.159 MHz, Real-number models)
      - 0.68, 0.92 MHz
      - 1.12, 1.28 MHz
      - 0.91, 1.14 MHz

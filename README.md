@@ -33,10 +33,16 @@ signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 28 minut
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 17.2 | 15.6 | 19.8 | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 1.84 | 1.71 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 1.67 | 2.78 | 1.77 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row, not met) | 33.4 | 47.4 | 21.5 | at most 20 | models against the settling run | model, schematic |
 
 The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed signal) is
 caught by flag_lead. Every other row of the specification is listed in `signoff/pending`: the blocks,
-quad and logic benches, the real-number models and the flow are not in CI yet.
+quad and logic benches and the flow are not in CI yet, and model_undershoot is not met. The real-number
+models (`rnm/`, `doc/model.rst`) are fitted at each corner from the loop bench's block runs; their
+figures at tt come from `signoff sim` of this code, at ss and ff from runs whose deck and models were the
+same code (doc/model.rst, Agreement).
 
 The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
 settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
