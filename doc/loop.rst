@@ -235,6 +235,53 @@ decks, so nothing counts the flag yet.
 Run time
 --------
 
+Commit 85e2043 added the runs that the real-number models need: the flag searches and the spur run
+at the window's centre beside the pump's static runs, a bias start-up run beside the divider run, a
+second vtune load run with the tank still, and the models' two runs in Icarus. Its clean-clone
+``.ci/run`` on this machine (8 cores) took 33 minutes, the spec check of ``signoff run`` 1812 s and its
+fault 150 s; that run's folders are not kept, so its runs' own times are not known. The runs of the
+bench by ``signoff sim signoff/hutch.toml loop`` on the same code give them:
+
+.. list-table:: Loop bench of 85e2043's code, ``signoff sim`` (tt alone; ss and ff with the other corners and other runs beside them)
+   :header-rows: 1
+
+   * - Run
+     - tt CPU, wall
+     - ss CPU, wall
+     - ff CPU, wall
+   * - pump and filter, with the flag searches and the spur run (four decks, then one)
+     - 241 s, 103 s
+     - 287 s, 241 s
+     - 280 s, 235 s
+   * - bias start-up, 4.5 us
+     - 1 s, 1 s
+     - 1 s
+     - 1 s
+   * - vtune load with the tank still
+     - 3 s, 3 s
+     - 3 s, 3 s
+     - 3 s, 3 s
+   * - settling run, 3.0 us
+     - 621 s, 624 s
+     - 770 s, 774 s
+     - 892 s, 897 s
+   * - transistor deck, 1.0 us
+     - 1030 s, 1034 s
+     - 1477 s, 1483 s
+     - 1632 s, 1637 s
+   * - the models' two runs (Icarus)
+     - under 1 s
+     - under 1 s
+     - under 1 s
+   * - whole bench, wall
+     - 1225 s
+     - 1798 s
+     - 1986 s
+
+The ss and ff runs shared the 8 cores with the other two corners and with three settling runs of
+the investigation in Real-number models (Agreement), so their decks ran at 1.5 to 1.6 s of CPU per ns,
+against 1.03 s at tt alone. The earlier runs follow.
+
 The loop bench runs at the three corners side by side, and each corner starts its own runs side by
 side, one ngspice thread each. The table gives the CPU and wall time of every run in the clean-clone
 ``.ci/run`` of commit 79dfe76 on this machine, which has 8 cores. The whole ``.ci/run`` took 28
