@@ -173,16 +173,6 @@ def step_figures(time, error, size, start=0.0):
             "undershoot": float(-share[deepest]), "undershoot_s": float(time[deepest] - start)}
 
 
-def compare(model, transistors):
-    """Largest difference of the step figures (%): times against the transistors' own, undershoot in step shares."""
-    for name in ("settle_s", "undershoot_s"):
-        if not transistors[name] > 0:
-            raise MeasureError(f"transistor {name} is {transistors[name]}")
-    return 100 * max(abs(model["settle_s"] - transistors["settle_s"]) / transistors["settle_s"],
-                     abs(model["undershoot_s"] - transistors["undershoot_s"]) / transistors["undershoot_s"],
-                     abs(model["undershoot"] - transistors["undershoot"]))
-
-
 # First cycles on transistors
 
 def count_errors(ref_edges, fb_edges, clock_edges, ratios, cycles=FIRST_CYCLES):

@@ -214,20 +214,6 @@ def test_step_figures_refuse_missing_parts():
         steps.step_figures(time, error[:-1], 1.0)
 
 
-def test_compare_takes_the_worst_in_both_orders():
-    transistors = {"settle_s": 400e-9, "undershoot": 0.25, "undershoot_s": 1.2e-6}
-    longer = transistors | {"settle_s": 440e-9}
-    shorter = transistors | {"settle_s": 360e-9}
-    deeper = transistors | {"undershoot": 0.30}
-    assert steps.compare(transistors, transistors) == 0
-    assert steps.compare(longer, transistors) == pytest.approx(10)
-    assert steps.compare(shorter, transistors) == pytest.approx(10)
-    assert steps.compare(deeper, transistors) == pytest.approx(5)
-    assert steps.compare(deeper | {"undershoot_s": 0.9e-6}, transistors) == pytest.approx(25)
-    with pytest.raises(MeasureError):
-        steps.compare(transistors, transistors | {"undershoot_s": 0.0})
-
-
 # First cycles
 
 def first_cycles(ratios, frequency=RATIO * steps.REFERENCE):
