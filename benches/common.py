@@ -196,7 +196,9 @@ def transient_control(name, saves, tran, settings=()):
 # Running ngspice
 
 FAILED = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)")
-COSIM_FAILED = re.compile(r"(?i)unable to open input file|mismatched xspice/co-simulator")
+# Icarus's own report of a module it cannot read, then the failure line of the bench's wrappers
+COSIM_FAILED = re.compile(r"(?i)unable to open input file|mismatched xspice/co-simulator|\.vvp:\d+: syntax error"
+                          r"|\b\w+_cosim error:")
 
 
 def log_failures(text):
@@ -209,7 +211,7 @@ def wait_watching(process, reader):
 
     A d_cosim module that does not load leaves ngspice running with its outputs held low, and
     sometimes deadlocked for good. So the log is read while the run goes on, and the run is
-    killed as soon as Icarus or XSPICE reports the failure.
+    killed as soon as Icarus or XSPICE reports the failure, or a wrapper reports its own.
     """
     line = ""
     pause = 0.01
@@ -243,7 +245,7 @@ def ngspice(path, outputs=()):
     missing = [name for name in outputs if not (path.parent / name).exists()]
     if code != 0 or failures or missing:
         tail = "\n".join(text.splitlines()[-15:])
-        head = f"ngspice stopped on {path} because a d_cosim module did not load" if killed else f"ngspice failed on {path}"
+        head = f"ngspice stopped on {path} on a co-simulation failure" if killed else f"ngspice failed on {path}"
         raise BenchError(head + (f", no {missing}" if missing else "")
                          + "".join(f"\n{line}" for line in failures[:5]) + f"\n{tail}")
     return usage.ru_utime + usage.ru_stime

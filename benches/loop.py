@@ -240,23 +240,104 @@ def modulator_lines(setting, folder, fraction_step=None):
     return lines
 
 
-def settle_logic_lines(setting, folder, delay):
-    """The phase-domain divider and divide-by-2 around mash11, clocked by the d_osc clock."""
-    module = compile_module(folder, "settle_cosim", [ROOT / "benches/cosim/settle_cosim.sv", ROOT / "rtl/mash11.sv"])
-    vdd = setting.vdd
+def settle_logic_lines(setting, folder, delay, band, pump):
+    """hutch_ctrl with the phase-domain divider and divide-by-2, clocked by the d_osc clock."""
+    module = compile_module(folder, "settle_cosim", [ROOT / "benches/cosim/settle_cosim.sv", *LOGIC_SOURCES])
     return [
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        f".model divider d_cosim simulation=\"ivlng\" sim_args=[\"{module}\" \"+n_int={N_INT}\" \"+frac={FRACTION}\"] "
+        *logic_bridges(setting.vdd, ["ref", "wide", "vtok"]),
+        f".model divider d_cosim simulation=\"ivlng\" sim_args=[\"{module}\" {running_arguments(band, pump)}] "
         f"delay={delay:.4e}",
-        "adivider [dclock] [dfb dph0] divider",
+        f"adivider [dclock dref one dwide dvtok] [dfb dph0 {' '.join('d' + net for net in CONTROL_NETS)}] divider",
         "aphase [dfb dph0] [fb ph0] bridge_out",
+        *logic_outputs(ANALOG_CONTROLS, running_levels(band, pump)),
     ]
 
 
 def control_lines(vdd, band, pump):
-    """Band held by the override and the controls of the running state."""
+    """Band held by the override and the controls of the running state, on sources."""
     return [*[f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4)],
             f"ven en 0 {vdd if pump else 0}", "vpreset preset 0 0", f"vbias bias_en 0 {vdd}"]
+
+
+LOGIC_SOURCES = [ROOT / "benches/cosim/hutch_ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+CONTROL_NETS = ["b3", "b2", "b1", "b0", "en", "preset", "bias_en", "lock", "lol", "cal_fail", "cfg_err"]
+ANALOG_CONTROLS = CONTROL_NETS[:7]
+TAKEN = re.compile(r"(?m)^hutch_ctrl_cosim: modulator took fraction (\d+) on the fb edge at (\d+) ps\s*$")
+
+
+def running_arguments(band, pump, fraction_step=None):
+    """hutch_ctrl_cosim's plusargs: the running state at the band under the override, and the step."""
+    arguments = [f"+start_band={band}", f"+n_int={N_INT}", f"+frac={FRACTION}", f"+pump_en={int(bool(pump))}"]
+    if fraction_step:
+        at, new = fraction_step
+        arguments += [f"+step_ns={round(at * 1e9)}", f"+step_frac={new}"]
+    return " ".join(f'"{argument}"' for argument in arguments)
+
+
+def running_levels(band, pump):
+    """Levels of the logic's analog outputs in the running state; p is 8 until the first fb edge."""
+    return {"p3": 1, "p2": 0, "p1": 0, "p0": 0, **{f"b{bit}": band >> bit & 1 for bit in range(4)},
+            "en": int(bool(pump)), "preset": 0, "bias_en": 1}
+
+
+def logic_bridges(vdd, inputs):
+    """Bridge and gate models and the hold that carries the logic's outputs over the operating point."""
+    return [
+        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p)",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        ".model logic_one d_pullup",
+        ".model logic_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        "aone one logic_one",
+        f"vhold hold_source 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)",
+        f"ainputs [{' '.join(inputs)} hold_source] [{' '.join('d' + net for net in inputs)} dhold] bridge_in",
+    ]
+
+
+def logic_outputs(nets, levels):
+    """dac bridges onto the IP's control nets.
+
+    d_cosim gives zeros at the operating point, so every output that starts high is also asserted
+    from the operating point until 5 ns, by when the logic's own output has come through.
+    """
+    lines, driven = [], []
+    for net in nets:
+        if levels[net]:
+            lines.append(f"ahold_{net} [d{net} dhold] d{net}_held logic_or")
+            driven.append(f"d{net}_held")
+        else:
+            driven.append(f"d{net}")
+    return [*lines, f"aoutputs [{' '.join(driven)}] [{' '.join(nets)}] bridge_out"]
+
+
+def logic_lines(setting, folder, band, pump, fraction_step=None):
+    """hutch_ctrl in Icarus from the running state, with the fraction's write and commit if asked."""
+    module = compile_module(folder, "hutch_ctrl_cosim", LOGIC_SOURCES)
+    nets = ["p3", "p2", "p1", "p0", *ANALOG_CONTROLS]
+    outputs = ["dp3", "dp2", "dp1", "dp0", *[f"d{net}" for net in CONTROL_NETS]]
+    return [
+        *logic_bridges(setting.vdd, ["ref", "fb", "wide", "vtok"]),
+        "* p reaches the divider 2.8 ns after fb rises, near the latest that its timing rule allows (3.0 ns)",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{module}\" {running_arguments(band, pump, fraction_step)}] "
+        f"delay={P_DELAY}",
+        f"alogic [dref one dfb dwide dvtok] [{' '.join(outputs)}] logic",
+        *logic_outputs(nets, running_levels(band, pump)),
+    ]
+
+
+def fraction_taken(path, fraction):
+    """Time of the fb edge on which the modulator first counted with the new fraction, from the
+    wrapper's line in a deck's ngspice log."""
+    path = Path(path)
+    try:
+        found = TAKEN.findall(path.read_text(errors="replace"))
+    except OSError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if len(found) != 1:
+        raise BenchError(f"{path.name} holds {len(found)} lines of the modulator taking the new fraction, one needed")
+    taken, at = int(found[0][0]), int(found[0][1]) * 1e-12
+    if taken != fraction:
+        raise BenchError(f"{path.name}: the modulator took fraction {taken}, the deck wrote {fraction}")
+    return at
 
 
 # Whole transistor deck
@@ -304,8 +385,8 @@ def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, frac
         "rref ref_source ref_in 50",
         "xrefbuf ref_in 0 0 vdd_buf vdd_buf ref sky130_fd_sc_hd__clkbuf_2",
         "",
-        "* band override and running state",
-        *control_lines(vdd, preset.band, pump),
+        # the oscillator's block runs keep the band and the controls on sources, beside the modulator alone
+        *(["* band override and running state", *control_lines(vdd, preset.band, pump)] if swaps else []),
         hutch_instance(top),
         "",
         "* serializer loads: a kit clkinv_8 driving 50 fF, plus 40 fF of wire",
@@ -316,7 +397,11 @@ def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, frac
             f"xload_{phase} {phase} 0 0 vdd_load vdd_load load_{phase} sky130_fd_sc_hd__clkinv_8",
             f"cload_{phase} load_{phase} 0 50f",
         ]
-    bench += ["", "* modulator", *modulator_lines(setting, folder, fraction_step), ""]
+    if swaps:
+        bench += ["", "* modulator", *modulator_lines(setting, folder, fraction_step), ""]
+    else:
+        bench += ["", "* logic, running at the band under the override", *logic_lines(setting, folder, preset.band, pump,
+                                                                                      fraction_step), ""]
     bench += ["* settled state: filter at the preset, varactor bias from the oscillator runs, a kick on the tank",
               *preset_ic(text, lpf, None if swaps and "pfd" in swaps else pfd, tank, preset, vdd)]
     views = [*[ROOT / "spice" / f"{level}.spice" for level in ("vco", "qgen", "mmd")],
@@ -645,8 +730,11 @@ def deck_delay(preset):
     return max(reference_delay(preset, PHASE_STEP), EARLIEST_EDGE)
 
 
-def deck_start(preset, stop=DECK_STOP, step_at=FRACTION_AT):
-    """The transistor deck's stimulus and starting state, for the models' run of it."""
+def deck_start(preset, step_at, stop=DECK_STOP):
+    """The transistor deck's stimulus and starting state, for the models' run of it.
+
+    step_at is where the fraction steps on the models' own modulator input, just before the fb edge
+    on which the deck's modulator first counted with it (step_time)."""
     start = {"band": preset.band, "frac": FRACTION, "lpf_start_v": preset.vtune,
              "ref_first_s": deck_delay(preset) + preset.ref_to_detector_s, "fb_first_s": preset.first_fb_s,
              "fb_excess_s": preset.first_excess_s, "p_delay_s": P_DELAY, "stop_s": stop, "bias_settled": True}
@@ -656,12 +744,21 @@ def deck_start(preset, stop=DECK_STOP, step_at=FRACTION_AT):
 
 
 def transistor_deck(setting, folder, preset, name="deck", stop=DECK_STOP, step_at=FRACTION_AT):
-    """The whole loop from the preset with ref 300 ps ahead, and the fraction step at step_at."""
+    """The whole loop from the preset with ref 300 ps ahead, and the fraction's write and commit at step_at."""
     delay = deck_delay(preset)
     log(f"{name}: ref leads the first fb edge by {(preset.first_fb_s - preset.ref_to_detector_s - delay) * 1e12:.0f} ps, "
-        f"fraction {FRACTION} to {fraction_target(preset)} at {step_at * 1e9:.0f} ns")
+        f"fraction {FRACTION} to {fraction_target(preset)} written and committed from {step_at * 1e9:.0f} ns")
     step = (step_at, fraction_target(preset)) if step_at is not None and step_at < stop else None
     return whole_deck(setting, folder, name, preset, delay, True, stop, DECK_SAVES, step)
+
+
+def step_time(path, preset):
+    """The fraction step's time for the models and the figures: 5 ns before the fb edge on which the
+    deck's modulator first counted with the new fraction, which the commit reaches through the
+    ref-to-fb handshake a few cycles after the write."""
+    taken = fraction_taken(path.with_suffix(".log"), fraction_target(preset))
+    log(f"{path.stem}: the modulator took fraction {fraction_target(preset)} on the fb edge at {taken * 1e9:.3f} ns")
+    return taken - 5e-9
 
 
 # Settling run
@@ -683,8 +780,6 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
         "rref ref_source ref_in 50",
         "xrefbuf ref_in 0 0 vdd_buf vdd_buf ref sky130_fd_sc_hd__clkbuf_2",
         "",
-        "* band override and running state",
-        *control_lines(vdd, preset.band, pump),
         hutch_instance(top),
         "",
         "* oscillator: the band's f(vtune) from the oscillator runs; its load on vtune is in vco_settle",
@@ -692,8 +787,8 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
         " rise_delay=1e-12 fall_delay=1e-12)",
         "aoscillator xhutch.vtune dclock oscillator",
         "",
-        "* feedback divider with the modulator, and the divide-by-2 of ph0",
-        *settle_logic_lines(setting, folder, fb_delay),
+        "* logic running at the band under the override, with the feedback divider and the divide-by-2 of ph0",
+        *settle_logic_lines(setting, folder, fb_delay, preset.band, pump),
         "",
         "* settled state: filter at the preset, both detector flip-flops reset",
         *[line for line in preset_ic(text, lpf, pfd, "", dataclasses.replace(preset, bias_ic={}), vdd)
@@ -788,7 +883,7 @@ def model_rise(run, ref_paired):
     return model.frequency_rise(run["ref_s"], run["phase"], first, SIGN_EARLY, SIGN_LATE)
 
 
-def deck_figures(setting, params, preset, waves, run, step_at=FRACTION_AT):
+def deck_figures(setting, params, preset, waves, run, step_at):
     """Count, sign and power from the transistor deck, and the fraction step's transient.
 
     run is the models' run of the same stimulus, which gives lock_sign's expected rise."""
@@ -863,7 +958,7 @@ def settle_figures(setting, params, preset, waves):
 def model_params(setting, folder, preset, params):
     """The models' parameter file in the run folder, fitted from this corner's block runs."""
     fitted = model.fit_params(setting.vdd, dataclasses.asdict(preset), {"pump": params["pump"], "filter": params["filter"]},
-                              params["divider"], params["bias"])
+                              params["divider"], params["bias"], params["sense"])
     write_json(folder / "model_params.json", fitted)
     path = folder / "model_params.txt"
     common.write_whole(path, model.params_text(fitted, f"the real-number models' parameters at {setting.corner}, "
@@ -883,7 +978,7 @@ def model_runs(folder, params_path, starts):
     return runs
 
 
-def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_at=FRACTION_AT):
+def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_at):
     """model_phase_err_pct and model_freq_err_pct against the deck, model_undershoot_pct against the
     settling run, as the plan defines them; and the records for the comparison plot."""
     vdd = setting.vdd
@@ -958,18 +1053,24 @@ def divider_delay(setting, folder):
 
 
 def block_runs(setting, folder, params):
-    """The oscillator, pump and filter, and divider runs side by side, each written to the run folder."""
-    with ThreadPoolExecutor(3) as pool:
+    """The oscillator, pump and filter, divider and bias, and sense runs side by side, each written to the
+    run folder."""
+    from benches import sense
+
+    with ThreadPoolExecutor(4) as pool:
         oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
         pump = pool.submit(timed, "pump and filter runs", pump_runs, setting, params)
         divider = pool.submit(timed, "divider and bias runs", divider_bias, setting, folder)
+        thresholds = pool.submit(timed, "sense run", sense.measure, setting, folder)
         preset = oscillator.result()
         params.update(pump.result())
         params["divider"], params["bias"] = divider.result()
+        params["sense"] = thresholds.result()
     write_json(folder / "oscillator.json", dataclasses.asdict(preset))
     write_json(folder / "pump.json", {"pump": params["pump"], "filter": params["filter"]})
     write_json(folder / "divider.json", params["divider"])
     write_json(folder / "bias.json", params["bias"])
+    write_json(folder / "sense.json", params["sense"])
     return preset
 
 
@@ -997,7 +1098,6 @@ def measure(setting, params):
         preset = aligned.result()
         settle, settle_start = settle.result()
     write_json(folder / "preset.json", dataclasses.asdict(preset))
-    write_json(folder / "model_starts.json", {"deck": deck_start(preset), "settle": settle_start})
     deck = transistor_deck(setting, folder, preset)
     begun = time.time()
 
@@ -1010,6 +1110,7 @@ def measure(setting, params):
         deck_waves = pool.submit(run, deck, f"transistor deck {DECK_STOP * 1e6:.1f} us")
         settle_waves = pool.submit(run, settle, f"settling run {SETTLE_STOP * 1e6:.1f} us")
         deck_waves, settle_waves = deck_waves.result(), settle_waves.result()
+    write_json(folder / "model_starts.json", {"deck": deck_start(preset, step_time(deck, preset)), "settle": settle_start})
     figures = figures_of(setting, folder, params, preset, deck_waves, settle_waves)
     log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")
     return figures
@@ -1024,12 +1125,14 @@ def figures_of(setting, folder, params, preset, deck_waves, settle_waves):
     runs = None
     try:
         starts = json.loads((folder / "model_starts.json").read_text())
+        step_at = float(starts["deck"]["step_s"])
         runs = model_runs(folder, model_params(setting, folder, preset, params), starts)
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, OSError, ValueError, KeyError, TypeError) as error:
         failures.append(f"models: {error}")
     parts = [(settle_figures, (settle_waves,))]
     if runs:
-        parts += [(deck_figures, (deck_waves, runs["deck"])), (compare, (deck_waves, settle_waves, runs, folder))]
+        parts += [(deck_figures, (deck_waves, runs["deck"], step_at)),
+                  (compare, (deck_waves, settle_waves, runs, folder, step_at))]
     for function, waves in parts:
         try:
             figures |= function(setting, params, preset, *waves)
@@ -1042,8 +1145,8 @@ def figures_of(setting, folder, params, preset, deck_waves, settle_waves):
     return figures
 
 
-def compare(setting, params, preset, deck_waves, settle_waves, runs, folder):
-    figures, records = compare_steps(setting, params, preset, deck_waves, settle_waves, runs)
+def compare(setting, params, preset, deck_waves, settle_waves, runs, folder, step_at):
+    figures, records = compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_at)
     write_records(folder, records)
     return figures
 
@@ -1055,7 +1158,8 @@ def again(setting, folder):
         preset = Preset(**json.loads((folder / "preset.json").read_text()))
         params = {"vdd": setting.vdd, **json.loads((folder / "pump.json").read_text()),
                   "divider": json.loads((folder / "divider.json").read_text()),
-                  "bias": json.loads((folder / "bias.json").read_text())}
+                  "bias": json.loads((folder / "bias.json").read_text()),
+                  "sense": json.loads((folder / "sense.json").read_text())}
         waves = [readout.read_wrdata(folder / f"{name}.dat") for name in ("deck", "settle")]
     except (OSError, ValueError, TypeError, readout.MeasureError) as error:
         raise BenchError(f"{folder} does not hold a whole loop run: {error}") from None
@@ -1070,13 +1174,13 @@ def long_run(setting, params):
     preset = alignment(setting, folder, block_runs(setting, folder, params))
     stop = LONG_SETTLE_STOP + LONG_STEP
     path = transistor_deck(setting, folder, preset, "deck_long", stop, LONG_SETTLE_STOP)
-    runs = model_runs(folder, model_params(setting, folder, preset, params),
-                      {"deck": deck_start(preset, stop, LONG_SETTLE_STOP)})
     started = time.time()
     (waves, cpu), = run_decks([path], 1)
     log(f"whole transistor deck {stop * 1e6:.1f} us: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    step_at = step_time(path, preset)
+    runs = model_runs(folder, model_params(setting, folder, preset, params), {"deck": deck_start(preset, step_at, stop)})
     vdd = setting.vdd
-    figures = deck_figures(setting, params, preset, waves, runs["deck"], LONG_SETTLE_STOP)
+    figures = deck_figures(setting, params, preset, waves, runs["deck"], step_at)
 
     # lock figures at 2.0 us, before the step
     timeline, columns = waves
@@ -1100,7 +1204,7 @@ def long_run(setting, params):
     frequency = steps.cycle_frequency(ph0, inner)
     target = (N_INT + fraction_target(preset) / 65536) * REFERENCE
     try:
-        found = steps.step_figures(inner[:-1], steps.smooth(target - frequency), target - TARGET, LONG_SETTLE_STOP)
+        found = steps.step_figures(inner[:-1], steps.smooth(target - frequency), target - TARGET, step_at)
         log(f"fraction step, whole transistor deck: inside 35% after {found['settle_s'] * 1e9:.0f} ns, "
             f"undershoot {100 * found['undershoot']:.1f}% at {found['undershoot_s'] * 1e9:.0f} ns")
     except readout.MeasureError as failure:

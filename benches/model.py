@@ -2,7 +2,7 @@
 """Real-number models of the loop in Icarus: their parameter file, the step runs and the comparison with transistors.
 
 The loop bench fits the parameters from its own block runs at the corner (oscillator.json, pump.json,
-divider.json and bias.json in its run folder) and runs the transistor deck's stimulus and the
+divider.json, bias.json and sense.json in its run folder) and runs the transistor deck's stimulus and the
 settling run's on the models from the same starting state. The comparison follows the plan's
 definitions (architecture, "Benches and rows", "Definitions"):
 
@@ -47,6 +47,7 @@ REQUIRED = {
                "preset_tau_s", "clamp_v"],
     "bias": ["settle_s"],
     "divider": ["read_s", "fb_delay_s"],
+    "sense": ["tail_on_v", "tail_off_v", "vtok_low_v", "vtok_high_v"],
 }
 
 MODELS = [ROOT / "rnm" / "rnm_params.sv", *sorted(path for path in (ROOT / "rnm").glob("*.sv")
@@ -84,6 +85,9 @@ def check_params(params):
     for code, row in enumerate(table):
         for index, value in enumerate(row):
             _number(f"oscillator.freq_hz.{code}.{index}", value)
+    sense = params["sense"]
+    if not sense["tail_off_v"] < sense["tail_on_v"] or not sense["vtok_low_v"] < sense["vtok_high_v"]:
+        raise BenchError(f"sense thresholds out of order: {sense}")
 
 
 def _lines(prefix, value):
@@ -106,13 +110,14 @@ def params_text(params, note=None):
     return "\n".join(head + list(_lines("", params))) + "\n"
 
 
-def fit_params(vdd, oscillator, pump, divider, bias):
+def fit_params(vdd, oscillator, pump, divider, bias, sense):
     """The models' parameters from the loop bench's block runs at one corner.
 
     oscillator: the preset of the oscillator runs (its band's f(vtune) at three points, every band's
     frequency at 0.85 V from the three bands run, vtune's load under the tank's swing, and the
     tankcap's load on vtune with the tank still, which the filter's AC run holds in its C3).
     pump: the pump's and filter's runs. divider: the divider run. bias: the bias start-up run.
+    sense: the vtune sense's thresholds from its DC sweeps (benches/sense.py).
     """
     band = int(oscillator["band"])
     table_v = [float(value) for value in oscillator["table_v"]]
@@ -124,6 +129,9 @@ def fit_params(vdd, oscillator, pump, divider, bias):
     freq_hz = [[value + bands[code] - bands[band] for value in table_hz] for code in range(16)]
     stage, filtered = pump["pump"], pump["filter"]
     offset = float(np.interp(oscillator["vtune"], stage["offset_vc1_v"], stage["offset_table_s"]))
+    missing = [key for key in REQUIRED["sense"] if key not in sense]
+    if missing:
+        raise BenchError(f"the sense run gave no {', '.join(missing)}")
     c3 = filtered["c3_f"] - oscillator["still_load_f"]
     if c3 <= 0:
         raise BenchError(f"C3 of the filter fit ({filtered['c3_f'] * 1e12:.3f} pF) is less than the still tankcap's "
@@ -137,6 +145,7 @@ def fit_params(vdd, oscillator, pump, divider, bias):
                                                   "preset_v", "preset_tau_s", "clamp_v")} | {"c3_f": c3},
         "bias": {"settle_s": bias["settle_s"]},
         "divider": {"read_s": READ_WINDOW_S, "fb_delay_s": divider["fb_delay_s"]},
+        "sense": {key: sense[key] for key in REQUIRED["sense"]},
     }
     check_params(params)
     return params
@@ -169,10 +178,14 @@ def run_step(folder, vvp, name, params_path, plusargs):
     (folder / f"{name}.log").write_text(" ".join(command) + "\n" + text)
     if result.returncode != 0:
         raise BenchError(f"model run {name} failed:\n" + "\n".join(text.splitlines()[-10:]))
+
+    # An assertion fails the run before the trace is judged, since the oscillator may not have run
+    asserted = [line for line in text.splitlines() if line.startswith("ASSERTION")]
+    if asserted:
+        raise BenchError(f"model run {name}: {len(asserted)} model assertions, first: {asserted[0]}")
     found = read_trace(trace)
     if found["violations"]:
-        first = next((line for line in text.splitlines() if line.startswith("ASSERTION")), "")
-        raise BenchError(f"model run {name}: {found['violations']} model assertions, first: {first}")
+        raise BenchError(f"model run {name}: {found['violations']} model assertions")
     return found
 
 

@@ -36,7 +36,9 @@ module model_step;
   // p as the divider sees it: held at the reset value until the modulator's first output arrives
   always @(p_now) p <= #(p_delay_s * 1.0e9) p_now;
 
-  hutch_rnm analog (.ref_clk, .p, .band, .pump_en(1'b1), .preset(1'b0), .bias_en(1'b1), .fb, .wide);
+  hutch_rnm analog (
+    .ref_clk, .p, .band, .pump_en(1'b1), .preset(1'b0), .bias_en(1'b1), .drift_hz(0.0), .fb, .wide, .vtok()
+  );
 
   function automatic real need(string key);
     real value;

@@ -214,6 +214,7 @@ def params():
                    "clamp_v": 0.31},
         "bias": {"settle_s": 1.9e-6},
         "divider": {"read_s": 3.0e-9, "fb_delay_s": 0.49e-9},
+        "sense": {"tail_on_v": 0.49, "tail_off_v": 0.23, "vtok_low_v": 0.75, "vtok_high_v": 0.95},
     }
 
 
@@ -232,6 +233,8 @@ def test_params_text_lists_every_value():
     lambda p: p["oscillator"].update(vtune_v=[1.0, 0.8, 1.2]),
     lambda p: p["oscillator"]["freq_hz"].pop(),
     lambda p: p.pop("divider"),
+    lambda p: p["sense"].pop("vtok_low_v"),
+    lambda p: p["sense"].update(tail_off_v=0.6),
 ])
 def test_params_refuse_missing_or_garbled_values(change):
     broken = params()
@@ -246,14 +249,19 @@ def test_fit_params_takes_the_band_and_the_still_load_out():
                   "still_load_f": 0.32e-12}
     pump = {"pump": params()["pump"] | {"offset_vc1_v": [0.4, 0.85, 1.3], "offset_table_s": [1e-12, -3e-12, 9e-12]},
             "filter": params()["filter"] | {"c3_f": 2.33e-12}}
-    fitted = model.fit_params(1.8, oscillator, pump, {"fb_delay_s": 0.49e-9}, {"settle_s": 1.9e-6})
+    sense = params()["sense"] | {"cpu_s": 2.0}
+    fitted = model.fit_params(1.8, oscillator, pump, {"fb_delay_s": 0.49e-9}, {"settle_s": 1.9e-6}, sense)
     assert fitted["filter"]["c3_f"] == pytest.approx(2.01e-12)
     assert fitted["pump"]["offset_s"] == pytest.approx(-3e-12 + (0.1 / 0.45) * 12e-12)
     assert fitted["oscillator"]["freq_hz"][7] == oscillator["table_hz"]
     assert fitted["oscillator"]["freq_hz"][8][0] == pytest.approx(2.44e9 - 26e6)
     assert fitted["divider"]["read_s"] == model.READ_WINDOW_S
+    assert fitted["sense"] == params()["sense"]
     with pytest.raises(BenchError):
-        model.fit_params(1.8, oscillator | {"still_load_f": 3e-12}, pump, {"fb_delay_s": 0.49e-9}, {"settle_s": 1e-6})
+        model.fit_params(1.8, oscillator | {"still_load_f": 3e-12}, pump, {"fb_delay_s": 0.49e-9}, {"settle_s": 1e-6},
+                         sense)
+    with pytest.raises(BenchError):
+        model.fit_params(1.8, oscillator, pump, {"fb_delay_s": 0.49e-9}, {"settle_s": 1e-6}, {"tail_on_v": 0.49})
 
 
 def test_trace_reading(tmp_path):
@@ -313,3 +321,24 @@ def test_a_run_without_its_plusargs_fails(tmp_path):
     vvp = model.compile_step(tmp_path)
     with pytest.raises(BenchError):
         model.run_step(tmp_path, vvp, "bare", path, {"band": 3})
+
+
+@pytest.mark.parametrize("start_v, runs", [(0.47, False), (0.51, True)])
+def test_the_tail_starts_only_above_its_threshold(tmp_path, start_v, runs):
+    """With the loop open, vtune stays where it starts: just below the tail's turn-on level the
+    oscillator never runs and no fb edge comes, just above it the oscillator runs at its table."""
+    quiet = params()
+    quiet["pump"] |= {"icp_up_a": 1e-10, "icp_dn_a": 1e-10}
+    quiet["oscillator"]["vtune_v"] = [0.4, 0.6, 0.8]
+    path = tmp_path / "params.txt"
+    path.write_text(model.params_text(quiet))
+    vvp = model.compile_step(tmp_path)
+    start = {"band": 3, "frac": 0, "lpf_start_v": start_v, "ref_first_s": 0.3e-9, "fb_first_s": 0.6e-9,
+             "fb_excess_s": 0.0, "p_delay_s": 2.8e-9, "stop_s": 0.3e-6, "bias_settled": True}
+    if not runs:
+        with pytest.raises(BenchError, match="fb edges"):
+            model.run_step(tmp_path, vvp, "below", path, start)
+        return
+    found = model.run_step(tmp_path, vvp, "above", path, start)
+    expected = float(np.interp(start_v, quiet["oscillator"]["vtune_v"], quiet["oscillator"]["freq_hz"][3]))
+    assert np.diff(found["phase"]) / np.diff(found["ref_s"]) == pytest.approx(expected, rel=1e-6)

@@ -24,7 +24,9 @@ Sequence
    * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
      serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
      leaves out the feedback divider, the detector and the pump, which do not act on the oscillator
-     with the pump off). Each point is a 60 ns run whose frequency is read over its last 30 ns.
+     with the pump off). The band and the controls are held by sources in these runs, and the
+     modulator alone runs in Icarus. Each point is a 60 ns run whose frequency is read over its
+     last 30 ns.
      Bands 3, 8 and 13 at 0.85 V are run first, and a quadratic in the band code through them picks
      the band nearest the target. Three runs of that band at the estimated vtune and 0.15 V either
      side then give its f(vtune), from which the preset vtune is found. The varactor's gate bias
@@ -39,7 +41,8 @@ Sequence
      inverter from a 50 ohm source, counts the ratios 23, 24, 25 and 26 with p changed 2.8 ns after
      each fb edge, and gives fb's delay from the clock edge that ends a division.
 
-2. Alignment. A 40 ns whole deck with the pump off, at the preset band and vtune, gives the time of
+2. Alignment. A 40 ns whole deck with the logic running and its pump enable off, at the preset band
+   and vtune, gives the time of
    the divider's first fb edge, the reference's delay from its source to the detector and vtune's
    drift. A 40 ns open-loop settling deck does the same for the settling run.
 
@@ -47,22 +50,22 @@ Sequence
 
    * The transistor deck holds ``spice/hutch.spice`` with every leaf cell from its schematic, the
      serializer loads on the four phases, and the reference through 50 ohm with 150 ps edges into a
-     kit clkbuf_2. The band is held by the bench's sources, as the band override holds it, and the
-     pump, bias and preset controls by sources at their running levels. The modulator
-     (``rtl/mash11.sv``) runs in Icarus through d_cosim, clocked by fb, its p reaching the divider
-     2.8 ns after fb rises, near the latest that the divider's read window allows. Every filter
-     node starts at the preset vtune, the bank's inner nodes at their settled values and both
+     kit clkbuf_2. The control logic (``rtl/hutch_ctrl.sv``) runs in Icarus through d_cosim, started
+     in its running state with the band override at the preset band (Logic in the runs below). It
+     drives p, the band, the pump enable, the preset and the bias enable, and its p reaches the
+     divider 2.8 ns after fb rises, near the latest that the divider's read window allows. Every
+     filter node starts at the preset vtune, the bank's inner nodes at their settled values and both
      detector flip-flops reset. The reference leads the first fb edge by 300 ps at the detector.
-     At 0.5 us the fraction word on the modulator's own inputs steps by 6554/65536 (0.1 in N.F),
-     down when the preset vtune is above 0.85 V and up when it is below, so vtune moves toward the
-     middle of the window. The deck lasts 1.0 us at 8 ps steps.
+     From 0.5 us the fraction register is written 6554/65536 (0.1 in N.F) away and committed, down
+     when the preset vtune is above 0.85 V and up when it is below, so vtune moves toward the middle
+     of the window. The deck lasts 1.0 us at 8 ps steps.
    * The settling run keeps the detector, pump, filter, bias, vtune sense and reference buffers on
      transistors. The oscillator is an XSPICE ``d_osc`` driven by vtune, with the chosen band's
      f(vtune) from step 1 as its table, and vtune carries the bank's measured load
-     (``spice/behav/settle_views.spice``). ``benches/cosim/settle_cosim.sv`` counts the d_osc clock
-     for fb with the modulator in the loop, and halves it for ph0. Its outputs come out after the
-     divider run's fb delay. It starts from the same preset with the same 300 ps lead and lasts
-     3 us.
+     (``spice/behav/settle_views.spice``). ``benches/cosim/settle_cosim.sv`` holds the control
+     logic, started running as in the deck, and a behavioural divider that counts the d_osc clock
+     for fb with the logic's p, and halves it for ph0. Its outputs come out after the divider run's
+     fb delay. It starts from the same preset with the same 300 ps lead and lasts 3 us.
 
 The divider in the whole deck leaves its operating point with an fb edge about 0.6 ns into the run,
 and its first cycle runs about 90 ps long (tt). The reference is a PWL of 150 ps edges whose first
@@ -82,7 +85,157 @@ that folder, where ngspice runs. Before every run ``benches/common.py`` checks t
 module of the deck exists at its lowercased name, and while a run goes it watches the log. "Unable to
 open input file" or "mismatched XSPICE/co-simulator" in a log fails the run at once, and a run that
 hangs after such a message is stopped. ``benches/cosim_test.py`` runs a short co-simulation deck
-from a folder whose name has capitals.
+from a folder whose name has capitals. Icarus's own "syntax error" on a module it cannot read also
+stops the run, and so does a line with the prefix ``hutch_ctrl_cosim error:``, which the logic's
+wrapper prints when its running state does not hold.
+
+Logic in the runs
+~~~~~~~~~~~~~~~~~
+
+ngspice crashes with two d_cosim instances in one deck, so every piece of logic that acts in a run
+sits behind one module with one input and one output vector. ``benches/cosim/hutch_ctrl_cosim.sv``
+wraps ``rtl/hutch_ctrl.sv`` for the alignment runs, the transistor deck and ``--long``, and
+``benches/cosim/settle_cosim.sv`` holds the same wrapper beside the settling run's divider. The
+adc bridges (ref, fb, wide and vtok) switch at vdd/2 with 20 ps of delay, and rst_n is tied high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Plusarg
+     - Meaning
+   * - ``+start_band``, ``+n_int``, ``+frac``
+     - band under the override and N.F of the running state
+   * - ``+pump_en``
+     - 1 for the closed loop, 0 for the alignment runs
+   * - ``+step_ns``, ``+step_frac``
+     - the fraction's register write and commit, from this time on
+
+A cold start through the bias wait, the vtok wait and the band search takes about 40 us, far
+beyond any transistor run. So the wrapper pulses the core's reset at 1 ps and deposits the running
+state at 3 ps by hierarchical assignment: both reset synchronisers released, the sequencer in its
+run state with the bias on, the preset off and the pump enable from the plusarg, the band in the
+band search, and N.F in the registers, in the ratio's holding register and in the fb domain. The
+band override is set at the run's band in both the staged and the running registers, so a later
+commit sees no change of override. The wrapper checks on every ref edge that the sequencer stays
+in its run state and that no commit is refused.
+
+d_cosim gives zeros at the operating point. Every output that starts high (p3 for p = 8, the band
+bits, the pump enable and the bias enable) is therefore held high through an OR with a hold source
+until 5 ns, and the logic's own outputs, which have been equal to the held levels since 2.8 ns, take
+over then. The operating point is thus the running state.
+
+The deck's fraction step is two register writes, each set up on a falling edge of ref so that it
+is taken on the rising edge 5 ns later: the fraction at address 0, then a commit at address 3.
+Under an unchanged override ``rtl/regs.sv`` treats the commit as a kept-band retune. Lock is
+dropped and loss-of-lock counting is held off for the next 2048 reference cycles, longer than any
+of these runs, and the band and the pump stay as they were. The new N.F then crosses to the fb
+domain under the handshake, is loaded on one fb edge, and the modulator first counts with it on
+the next. Which fb edge that is depends on the
+run, so the wrapper prints its time (``hutch_ctrl_cosim: modulator took fraction ... on the fb
+edge at ... ps``). The bench reads that line from the deck's log, and a missing or unreadable line
+fails it. The fraction step's time for the models' stimulus (``model_starts.json``), the deck's
+figures and the comparison with the models is 5 ns before that edge, where the models' own
+modulator input steps.
+
+Before the logic, the deck held the band and the controls on sources and ran ``rtl/mash11.sv``
+alone. Both forms were run by hand for 100 ns at tt (band 7, vtune 0.966 V, schematic, the bench's
+own decks with a preset written for the check). The ten p codes read 5 ns after each fb edge were
+the same (8 9 9 8 8 9 9 8 9 8), but the fb edges drifted apart by up to 7.3 ps and vtune by about
+1 mV. With the band and the controls put back on sources and the logic left in, a 20 ns run gave
+the old deck's fb edges to within 0.0001 ps and its vtune to within 1e-8 V. So the drift comes with
+the dac bridges on the control nets and not from the logic. The operating points of the two
+forms differ by about 1e-7 V, and the oscillator's start from its kick most likely carries that
+on. The settling run, which has no tank, gave fb edges within 0.4 ps of the old form's over 400 ns.
+
+The figures below come from ``signoff sim signoff/hutch.toml loop --corner tt`` (schematic) of a
+copy of the working tree whose block runs did not yet hold the vtune sense run, and whose wrapper
+still let the reset state through as a 2 ps pulse on b3 at 2.8 ns. A 500 ns rerun of the deck with
+the wrapper as it is now gave the same ``model_phase_err_pct``. It ran on this machine with other
+runs beside it.
+In its deck the fraction was committed on the ref edge at 530 ns, and the modulator took it on the
+fb edge at 570.138 ns, so the models and the deck's figures place the step at 565.1 ns. The
+earlier figures are those of the clean-clone ``.ci/run`` of commit 9fc61bd.
+
+.. list-table:: Loop bench at tt with the logic in the runs
+   :header-rows: 1
+
+   * - Figure
+     - With the logic
+     - 9fc61bd
+     - Limit
+   * - ``lock_pe_ps``
+     - 1.62
+     - 1.61
+     - 50
+   * - ``lock_offset_ps``
+     - 32.2
+     - 32.2
+     - 50
+   * - ``lock_count_errors``
+     - 0
+     - 0
+     - 0
+   * - ``lock_sign`` (rise, deck / models)
+     - 1 (0.618 / 0.936 MHz)
+     - 1 (0.676 / 0.936 MHz)
+     - 1
+   * - ``power_mw``
+     - 17.2
+     - 17.2
+     - 50
+   * - ``model_phase_err_pct``
+     - 6.08
+     - 1.84
+     - 20
+   * - ``model_freq_err_pct``
+     - 2.08
+     - 1.67
+     - 20
+   * - ``model_undershoot_pct``
+     - 33.4
+     - 33.4
+     - 20 (not met in either)
+
+Every row that was met is still met, but ``model_phase_err_pct`` moved from 1.84 to 6.08. Its
+first 50 cycles do not depend on the step's time, and the logic does not move them either. Three
+500 ns runs of the deck by hand from this run's preset, with signoff's ngspice settings, gave 1.85
+with the modulator alone and the controls on sources, 1.86 with the logic and the controls on
+sources, and 6.08 with the logic and the controls on its dac bridges, as the bench has them. With
+the bridges the loop's offset over cycles 20 to 50 sits 15 ps higher (221.5 against 206.5 ps) and the
+fb edges lie up to 16 ps from the old deck's. Why the bridges on the static control nets move the
+loop that far is not found yet. The wrapper of the signoff run still let the core's reset state
+through, as a 2 ps pulse of 72 mV on b3 at 2.8 ns. It now holds its outputs low until the running
+state is in, and a 500 ns run with it gave the same 6.08.
+
+.. list-table:: Run times of that run (CPU, wall)
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - oscillator, bands 3, 8 and 13 / the band's f(vtune) (three 60 ns runs each)
+     - 106 s, 46 s / 96 s, 49 s
+   * - pump and filter, with the flag searches and the spur run
+     - 286 s, 142 s
+   * - divider and bias start-up
+     - wall 95 s (bias start-up 1 s of CPU)
+   * - settling alignment, 40 ns / alignment, whole deck 40 ns
+     - 10 s, 10 s / 106 s, 106 s
+   * - settling run, 3.0 us
+     - 920 s, 925 s
+   * - transistor deck, 1.0 us
+     - 1739 s, 1745 s
+   * - the models' two runs (Icarus)
+     - wall 0.4 s
+   * - whole bench, wall
+     - 1995 s
+
+The deck and the settling run ran 70% and 48% slower than in the run of 85e2043 at tt alone, with
+other runs on the machine beside them. Run side by side
+by hand, 50 ns of the whole deck took 104.5 s of CPU with the logic against 89.3 s with the
+modulator alone, and 400 ns of the settling run 96 s against 100 s. So the logic and its bridges
+cost the whole deck about a fifth more time and the settling run nothing measurable, and the rest
+was load.
 
 Definitions
 -----------
@@ -229,8 +382,8 @@ first division from its operating point counts one oscillator period more than t
 (512 ps long), which adds to the 300 ps lead. The count check starts after that division. In the
 settling run the error falls inside 35% of the step after 394, 469 and 371 ns and undershoots by
 31.7%, 27.4% and 28.7% at 1.10, 1.27 and 1.26 us. The fraction step at 0.5 us puts at most 1.61,
-1.80 and 1.55 ns on the detector, and the wide-pulse flag rises in each deck. No logic acts in these
-decks, so nothing counts the flag yet.
+1.80 and 1.55 ns on the detector, and the wide-pulse flag rises in each deck. No logic acted in the
+decks of those runs, so nothing counted the flag.
 
 Run time
 --------

@@ -22,7 +22,9 @@ Oscillator (``rnm/oscillator.sv``)
   holds v (the end segments extended). The phase is kept as a value, a frequency and a chirp at the
   last change of band, vtune or vtune's slope: phi(t) = phi_0 + f (t - t_0) + (df/dv) (dv/dt) (t - t_0)^2 / 2,
   so any reader gets the phase at any time without an edge being simulated. The oscillator runs
-  once the bias is ready. Assertions: vtune inside 0 to vdd, and no unknown band code while running.
+  while the bias is ready and the vtune sense enables its tail. The input ``drift_hz`` is added to
+  every band's frequency, so a bench can heat the die or push the loop out of its band (the step
+  runs hold it at 0). Assertions: vtune inside 0 to vdd, and no unknown band code while running.
 
 Varactor load (``rnm/varactor.sv``)
   The tuning bank loads vtune with C_var (``oscillator.vtune_cap_f``).
@@ -58,6 +60,15 @@ Filter with the sampled third pole (``rnm/filter.sv``)
 
 Bias start-up (``rnm/bias.sv``)
   ready rises t_bias (``bias.settle_s``) after en and falls with en.
+
+Vtune sense (``rnm/vsense.sv``)
+  The tail enable has hysteresis. It rises when vtune goes above V_on (``sense.tail_on_v``) and falls
+  when vtune goes below V_off (``sense.tail_off_v``), with V_off < V_on. vtok is high while
+  V_low < vtune < V_high (``sense.vtok_low_v``, ``sense.vtok_high_v``). The sense is enabled by
+  bias_en, as on the chip, and while bias_en is low both outputs are low and the tail restarts from
+  off. The comparators have no delay in the model. Assertion: no unknown bias_en after time zero.
+  From a cold start vtune begins at 0 V, so the oscillator stays off until the preset has lifted
+  vtune past V_on (about 0.48 V at tt), and vtok rises once vtune is inside the window.
 
 What fits each parameter
 ------------------------
@@ -100,6 +111,11 @@ Every parameter comes from a block run of the loop bench at the corner, made aga
    * - ``bias.settle_s``
      - The bias cell with the oscillator's core and the pump buffer's diode, en rising: the time for
        itail to enter and stay within 5% of its final value.
+   * - ``sense.tail_on_v``, ``sense.tail_off_v``, ``sense.vtok_low_v``, ``sense.vtok_high_v``
+     - The sense cell's DC run (``benches/sense.py``, ``sense_dc``), loaded as in the blocks' DC run:
+       vtune swept from 0 V to vdd and back in 1 mV steps, each sweep from its own end point, where
+       the tail's state is unique. V_on is where tail_en crosses vdd/2 on the way up, V_off where it
+       crosses on the way down, and the vtok window is the mean of both sweeps.
 
 The models' runs
 ----------------
@@ -110,8 +126,74 @@ first division's extra length from the alignment run, the preset band and vtune,
 and its step at 0.5 us) and the settling run's start (its own alignment run), through
 ``model_starts.json``. p reaches the divider 2.8 ns after fb rises, as the deck's co-simulation
 delivers it. A run fails on any model assertion, and a trace without its last line fails. Both runs
-together take under a second. ``benches/loop.py --again FOLDER`` takes every figure again from a run
-folder's files and saved waves, with the models run anew.
+together take under a second. They start with vtune in the control window, so the sense enables the
+tail at time zero, and their traces are the same as those of the models before the sense had a model
+(checked on the tt, ss and ff sets below). ``benches/loop.py --again FOLDER`` takes every figure
+again from a run folder's files and saved waves, with the models run anew.
+
+Parameter sets of the logic bench
+---------------------------------
+
+The logic bench (``tb/logic_tb.sv``) closes its loops around these models from a cold start and reads
+its parameters from committed sets in ``tests/cases``. ``make cases`` makes them with the loop
+bench's own block runs (oscillator, pump and filter, divider and bias, sense), without the alignment,
+the transistor deck or the settling run. The corners run one after the other, each in
+``build/cases/CORNER``, with at most three ngspice runs at once, and each set is the loop bench's
+``model_params`` of its corner. The corner's header comes from ``benches/corner_header.py`` and
+ngspice runs without signoff's init file, so a preset can differ a little from the bench's in CI.
+
+Each set also holds ``oscillator.drift_hz``, which the logic bench feeds to the models' ``drift_hz``
+to heat a die that was calibrated cold. It is the preset band's frequency at the preset vtune at
+125 C less that at -40 C, with the corner's process and supply, from two more 60 ns oscillator runs.
+These start from their own operating point, with no varactor bias carried over from the corner's
+runs. The run at the corner's own temperature (a third run at tt) lands within 0.13 MHz of the
+table at every corner, so the bias carried over makes little difference.
+
+``tt_low.txt`` and ``tt_high.txt`` are the tt set with every band moved by one offset, so that no
+band reaches the target within the control window (0.4 to 1.3 V). In ``tt_low`` the bands move down
+until the highest stays 20 MHz or more below 2.50 GHz, and in ``tt_high`` they move up until the
+lowest is 20 MHz or more above 2.40 GHz. The offset is given in each file's header, which also names
+the command, the commit and the run folders.
+
+.. list-table:: ``make cases``, schematic, run folders ``build/cases/CORNER`` (commit and changed files in each set's header)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - preset band, vtune (V)
+     - 7, 0.979
+     - 2, 1.049
+     - 13, 1.016
+   * - bands 0 and 15 at 0.85 V (GHz)
+     - 2.646, 2.258
+     - 2.503, 2.115
+     - 2.780, 2.401
+   * - band step at the preset band (MHz)
+     - 26.2
+     - 30.4
+     - 21.6
+   * - Kvco at the preset (MHz/V)
+     - 52.7
+     - 49.9
+     - 48.7
+   * - ``oscillator.drift_hz``, -40 to 125 C (MHz)
+     - -26.4
+     - -27.2
+     - -22.7
+   * - tail on / off (V), ``sense_dc``
+     - 0.476 / 0.251
+     - 0.453 / 0.239
+     - 0.500 / 0.264
+   * - vtok window (V), ``sense_dc``
+     - 0.750 to 0.951
+     - 0.713 to 0.903
+     - 0.788 to 0.999
+
+The DC sweep puts the tail's thresholds 10 to 20 mV inside those of the slow ramp (Blocks, Vtune
+sense), which include the comparators' delay. The vtok window agrees with the ramp within 3 mV.
+The shifts of ``tt_low`` and ``tt_high`` are 190 MHz down and 187 MHz up.
 
 Comparison
 ----------
@@ -140,14 +222,16 @@ its share, the loop gain doubled and halved (responses of the sampled loop of ``
 read over 20% in both orders for each figure, and short, unequal, non-finite or missing inputs fail.
 It also runs the models in Icarus with the pump nearly off, where the oscillator must run at its
 table's frequency and fb at the modulator's mean ratio, and checks that a vtune below ground trips
-an assertion.
+an assertion. With vtune held 20 mV below the tail's turn-on level no fb edge may come, and 20 mV
+above it the oscillator must run at its table's frequency. ``benches/sense_test.py`` tests the
+threshold finding on a known cell swept both ways, and swapped sweeps, a cell without hysteresis, a
+window that never opens and missing or garbled files fail.
 
 Agreement
 ---------
 
-Figures of the loop bench, schematic, from ``signoff sim signoff/hutch.toml loop`` on this
-checkout's code at tt (run tt2 in the session's work folder), and at ss and ff from the runs of the
-second attempt below, whose transistor deck and models were the same code:
+Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 9fc61bd at tt, ss
+and ff:
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +251,15 @@ second attempt below, whose transistor deck and models were the same code:
      - 2.78
      - 1.77
      - 20
-   * - first undershoot, models / settling run (share of the step, time)
-     - 21.1% at 1190 ns / 31.7% at 1100 ns
-     - 15.5% at 1330 ns / 29.4% at 1240 ns (second attempt)
-     - 22.9% at 1180 ns / 29.1% at 1250 ns (second attempt)
+   * - first undershoot, models / settling run (share of the step)
+     - 21.1% / 31.7%
+     - 15.5% / 27.4%
+     - 22.9% / 28.7%
      -
    * - ``model_undershoot_pct``
      - 33.4
-     - 47.4 (second attempt)
-     - 21.5 (second attempt)
+     - 43.5
+     - 20.3
      - 20 (own row, not met)
    * - lock_sign's rise, transistor deck / models (MHz)
      - 0.676 / 0.936

@@ -1,6 +1,6 @@
 // Analog part of the PLL as real-number models, with the ports that the logic drives and reads.
-// The oscillator's tail runs once the bias has started; the vtune sense that gates it at cold
-// start has no model yet, so a run that needs it starts with vtune in the control window.
+// The oscillator runs while the bias is ready and the vtune sense enables its tail. drift_hz is
+// added to every band's frequency, for a die that heats or a slip case.
 
 `timescale 1ns / 1fs
 
@@ -11,14 +11,18 @@ module hutch_rnm (
   input  logic       pump_en,
   input  logic       preset,
   input  logic       bias_en,
+  input  real        drift_hz,
   output logic       fb,
-  output logic       wide
+  output logic       wide,
+  output logic       vtok
 );
 
   logic up;
   logic dn;
   logic smp;
   logic ready;
+  logic tail_en;
+  logic running;
   logic changed;
   real  icp;
   real  cvar;
@@ -32,13 +36,17 @@ module hutch_rnm (
 
   bias_rnm bias (.en(bias_en), .ready);
 
+  vsense_rnm sense (.en(bias_en), .vtune, .tail_en, .vtok);
+
+  assign running = ready & tail_en;
+
   pfdcp_rnm detector (.ref_clk, .fb, .en(pump_en), .up, .dn, .wide, .icp);
 
   lpf_rnm filter (.ref_clk, .icp, .preset, .cvar, .vc1, .vtune, .vtune_slope, .smp);
 
   varactor_rnm varactor (.vtune, .cvar);
 
-  osc_rnm oscillator (.band, .vtune, .vtune_slope, .run(ready), .phase, .freq, .chirp, .stamp, .changed);
+  osc_rnm oscillator (.band, .vtune, .vtune_slope, .drift_hz, .run(running), .phase, .freq, .chirp, .stamp, .changed);
 
   fbdiv_rnm divider (.phase, .freq, .chirp, .stamp, .changed, .p, .fb);
 

@@ -10,6 +10,7 @@ module osc_rnm (
   input  logic [3:0] band,
   input  real        vtune,
   input  real        vtune_slope,
+  input  real        drift_hz,
   input  logic       run,
   output real        phase,
   output real        freq,
@@ -75,14 +76,14 @@ module osc_rnm (
     return phase + freq * dt + 0.5 * chirp * dt * dt;
   endfunction
 
-  always @(band or vtune or vtune_slope or run) begin : update
+  always @(band or vtune or vtune_slope or drift_hz or run) begin : update
     real now;
     now = $realtime * 1.0e-9;
     phase = phase_at(now);
     stamp = now;
 
     if (run === 1'b1 && !$isunknown(band)) begin
-      freq = frequency(band, vtune);
+      freq = frequency(band, vtune) + drift_hz;
       chirp = gain(band, vtune) * vtune_slope;
     end else begin
       freq = 0.0;

@@ -1,41 +1,32 @@
-// Feedback divider and divide-by-2 around mash11, clocked by a phase-domain oscillator
+// hutch_ctrl with the feedback divider and divide-by-2, clocked by a phase-domain oscillator
 
 `timescale 1ps / 1ps
 
 // d_cosim connects each vector's nodes most significant bit first:
-//   in  = {ck}
-//   out = {fb, ph0}
-// Plusargs: +n_int=N +frac=F set the ratio N.F (24 and 0 when left out).
+//   in  = {ck, ref, rst_n, wide, vtok}
+//   out = {fb, ph0, band[3:0], pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err}
+// Plusargs are those of hutch_ctrl_cosim.
 module settle_cosim (
-  input  logic [0:0] in,
-  output logic [1:0] out
+  input  logic [4:0]  in,
+  output logic [12:0] out
 );
 
   logic        ck;
+  logic        ref_clk;
+  logic        rst_n;
+  logic        wide;
+  logic        vtok;
   logic        fb = 1'b0;
   logic        ph0 = 1'b0;
-  logic        rst_n = 1'b1;
   logic [3:0]  p;
-  int          n_int = 24;
-  int          frac = 0;
+  logic [10:0] control;
 
-  assign ck  = in[0];
-  assign out = {fb, ph0};
+  assign {ck, ref_clk, rst_n, wide, vtok} = in;
+  assign out = {fb, ph0, control[10:0]};
 
-  initial begin
-    void'($value$plusargs("n_int=%d", n_int));
-    void'($value$plusargs("frac=%d", frac));
-    #1 rst_n = 1'b0;
-    #1 rst_n = 1'b1;
-  end
-
-  mash11 modulator (
-    .clk     (fb),
-    .rst_n   (rst_n),
-    .n_int   (5'(n_int)),
-    .frac    (16'(frac)),
-    .frac_en (1'b1),
-    .p       (p)
+  hutch_ctrl_cosim logic_block (
+    .in  ({ref_clk, rst_n, fb, wide, vtok}),
+    .out ({p, control})
   );
 
   // Divider
