@@ -3,13 +3,14 @@
 SHELL := /bin/bash
 CELLS := coil xcp tankcap vcobuf div2q qbuf div23 pfd cp lpf bias vsense
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-COSIM := build/cosim/mash11_cosim.vvp build/cosim/settle_cosim.vvp
+COSIM := build/cosim/mash11_cosim.vvp build/cosim/hutch_ctrl_cosim.vvp build/cosim/settle_cosim.vvp
+COSIM_LOGIC := benches/cosim/hutch_ctrl_cosim.sv $(wildcard rtl/*.sv)
 MODELS := rnm/rnm_params.sv $(filter-out rnm/rnm_params.sv,$(wildcard rnm/*.sv))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 IVERILOG := iverilog -g2012
 CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim models loop loop-long plot-steps test unit signoff
+.PHONY: all build netlists cosim models loop loop-long plot-steps test unit signoff cases
 .DELETE_ON_ERROR:
 
 all: loop
@@ -31,8 +32,20 @@ build/cosim/%_cosim.vvp: benches/cosim/%_cosim.sv rtl/mash11.sv
 	@mkdir -p build/cosim
 	$(IVERILOG) -s $*_cosim -o $@ $^
 
+build/cosim/hutch_ctrl_cosim.vvp build/cosim/settle_cosim.vvp: $(COSIM_LOGIC)
+
 # the real-number models around the modulator, as the loop bench builds them in each run folder
 models: build/rnm/model_step.vvp
+
+# the logic bench's parameter sets in tests/cases, from the loop bench's block runs and the drift runs,
+# one corner at a time in build/cases/CORNER
+cases: netlists models
+	@mkdir -p build/cases
+	for corner in $(CORNERS); do \
+	  python3 tests/cases/make_sets.py --corner $$corner > build/cases/$$corner.log 2>&1 \
+	    || { tail -n 30 build/cases/$$corner.log; exit 1; }; \
+	done
+	python3 tests/cases/make_sets.py --write
 
 build/rnm/model_step.vvp: $(MODELS) rtl/mash11.sv benches/model_step.sv
 	@mkdir -p build/rnm
@@ -57,6 +70,7 @@ loop-long: build
 unit:
 	python3 -m pytest -q -p no:cacheprovider budget benches
 	bash tests/test_mash11.sh
+	bash tests/test_rtl.sh
 
 signoff: build
 	@echo "== signoff/pending"; cat signoff/pending

@@ -89,38 +89,46 @@ Limits, errors and mode changes
    * - L1
      - serious
      - fb is within 10% of ref, so counting fb by sampling it at ref sees only the alias.
-     - An 11-bit counter in the fb domain, gated by a synchronised ref window and read back by
-       handshake, is part of the band search logic.
-     - Not covered yet: the band search and the logic bench are not in CI yet, and row cold_start
-       waits for the real-number models and the blocks bench.
+     - An 11-bit counter in the fb domain (``fb_counter``), gated by a synchronised ref window and
+       read back by handshake.
+     - ``tb/fb_counter_tb.sv`` (``make unit``), and the logic bench's cold starts at 2.40, 2.45 and
+       2.50 GHz on the tt, ss and ff sets, which search by these counts (row logic_bench). Row
+       cold_start waits for the blocks bench.
    * - L2
      - serious
      - An MSB-first search never counts code 0000, so cal_fail can rise for a band that locks.
-     - The band search is to count the final code in its own window and judge cal_fail on that count.
-     - Not covered yet: the logic bench (target at a band edge) is not in CI yet.
+     - The band search counts the final code in its own window and judges cal_fail on that count.
+     - Logic bench: ``cold_2p50_ss`` ends at code 0 and ``cold_2p40_ff`` at code 15 with no cal_fail
+       (row logic_bench).
    * - L3
      - serious
      - A count of 9.6 MHz is half a band step, so the search can leave the target 30 MHz off its
        band.
-     - The band search is to count the final code and its neighbour over 1024 cycles and keep the
+     - The band search counts the final code and its neighbour over 1024 cycles and keeps the
        nearer.
-     - Not covered yet: the logic bench (calibration cold, then running hot) is not in CI yet.
+     - Logic bench: every cold start ends in the band that the set's table puts nearest the target,
+       and ``band_boundary_tt`` sits midway between two bands. ``cold_then_hot`` at tt, ss and ff is a
+       listed miss: the sets' drift is 23 to 27 MHz, not 7, and hot vtune leaves the window (Design
+       failures; ``signoff/pending``, logic_hot_drift).
    * - L4
      - serious
      - A fraction write during the band search makes the search judge half its trials at the wrong
        target.
-     - The register block is to stage integer and fraction and apply them on a commit, and a large
-       commit recalibrates. Until it is in CI, the loop deck steps the fraction through the
-       modulator's own inputs.
-     - Not covered yet: the register block and the logic bench's commit cases are not in CI yet.
+     - ``regs`` stages integer and fraction and applies them on a commit. A commit more than 0.015
+       from the N.F of the last search, or during a search, recalibrates. The loop bench's deck
+       commits its fraction step through the registers.
+     - ``tb/regs_tb.sv`` (``make unit``), and the logic bench's ``commit_inside``, ``commit_beyond``
+       (tt, ss, ff) and ``commit_during_search_tt`` (row logic_bench).
    * - L5
      - serious
      - A count-based lock detector misses a slipping loop.
      - Lock on phase. The pfd cell gives a wide-pulse flag in both directions (case 1 below), and the
        lock detection logic is to assert lock after 256 clean cycles and loss of lock at 8 flagged in
        256.
-     - Rows flag_lag and flag_lead (bench ``flag``, every corner) for the flag. Not covered yet: the
-       lock detection logic and the logic bench's slip cases are not in CI yet.
+     - Rows flag_lag and flag_lead (bench ``flag``, every corner) for the flag. ``lock_detect`` keeps
+       the ages of the last seven flags, so any 256 cycles count. ``tb/lock_detect_tb.sv`` and the
+       logic bench's ``slip_fb_fast_tt`` and ``slip_fb_slow_tt`` (lol rises, lock falls; row
+       logic_bench).
 
 Budgets
 -------
@@ -192,10 +200,10 @@ Second review
      - serious
      - Many small commits, each under the 0.1 threshold, walk the target out of the band with no new
        calibration.
-     - The commit rule is to compare the new N.F with the N.F of the last band search, with a
-       threshold that lets half a band step, the move and drift fit the control window (0.015, see
-       R10).
-     - Not covered yet: the register block and the logic bench's commit cases are not in CI yet.
+     - The commit rule compares the new N.F with the N.F of the last band search, with a threshold
+       that lets half a band step, the move and drift fit the control window (0.015, see R10).
+     - ``tb/regs_tb.sv`` (two commits of 600 and 1200 steps from the searched N.F: the second
+       restarts), and the logic bench's ``commit_inside`` at every corner (row logic_bench).
    * - 3
      - serious
      - No timing was agreed for p between the modulator and the divider, so p can change between the
@@ -251,18 +259,18 @@ a linear loop model and hand sums, R6 and R7 by reading the loop bench and the s
        vsense compares vtune with 0.75 and 0.95 V (vtok), so the search can wait until vtune is within
        0.1 V of the preset.
      - The loop bench's filter run presets the filter from 0 V at every corner and writes the level
-       and time constant to its run folder, with no row on them. Not covered yet: the sequencer and
-       band search with the logic bench's case at N.F = 24.03, and row cold_start, which waits for the
-       real-number models and the blocks bench.
+       and time constant to its run folder, with no row on them. The sequencer starts the search only
+       after vtok has held for 16 cycles. Logic bench ``nf_24p03_tt``: band 9, no cal_fail, lock
+       (row logic_bench). Row cold_start waits for the blocks bench.
    * - R4
      - serious
      - A commit of 0.1 keeps the band but puts 1.4 ns of transient error on the detector for about
        55 cycles, so eight flagged cycles raise lol with no slip.
-     - A commit that keeps the band is to drop lock and hold loss-of-lock counting off for a settling
-       time sized from the model.
-     - The loop bench's deck logs the fraction step's largest detector offset and whether the flag rose,
-       at every corner. Not covered yet: the lock detection and register logic and the logic bench's
-       commit cases on every corner's parameters are not in CI yet.
+     - A commit that keeps the band drops lock and holds loss-of-lock counting off for 2048 cycles.
+     - Logic bench ``override_steps_ff`` (+0.1 and -0.1 under the override on the ff set) and
+       ``commit_inside`` at every corner: lol stays low (row logic_bench). The planted fault
+       ``logic_no_settle_hold`` removes the hold-off and the logic bench catches it. The loop bench's
+       deck commits its 0.1 step through the registers under the override at every corner.
    * - R5
      - serious
      - With vtune at 0 V and the tank swinging at ff, the varactor's oxide sees 2.07 to 2.18 V.
@@ -332,12 +340,14 @@ values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clon
      - The deck's +0.1 step breaks the commit rule. Half a band step and 7 MHz of drift leave a
        threshold of 0.015, so a +0.1 commit restarts calibration. At ss the preset sits at 1.064 V, so
        +0.1 takes vtune to the window's edge.
-     - The deck holds its band by its sources (the override), under which a commit keeps the band, and
+     - The deck holds its band by the override register, under which a commit keeps the band, and
        the step's sign moves vtune toward 0.85 V at every corner. The register block's commit
-       threshold is to be 0.015, re-derived from the measured band step, Kvco and drift.
-     - Bench ``loop`` at every corner for the deck. Not covered yet: the commit rule and its threshold
-       (0.015), because the register block and the logic bench's band-keeping commits are not in CI
-       yet.
+       threshold is 0.015 (983 steps of 2^-16).
+     - Bench ``loop`` at every corner for the deck. ``tb/regs_tb.sv`` for the threshold (983 steps of
+       2^-16 kept, 984 restarts) and the override. Logic bench ``commit_inside`` and
+       ``commit_beyond`` at every corner. Re-derived from the parameter sets, the threshold has no
+       room left: the band step is 22 to 30 MHz and Kvco near 50 MHz/V, but the drift is 23 to 27 MHz
+       (Design failures), so 0.015 is kept as the plan's value and the hot cases are listed misses.
    * - R11
      - serious
      - The lock rows have no figure in the settling run, whose oscillator and dividers are behavioural,

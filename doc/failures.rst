@@ -271,9 +271,6 @@ Modulator timing
 Logic and real-number models
 ----------------------------
 
-The logic other than the modulator and the real-number models are not in the tree yet. These notes
-keep what they taught.
-
 - ``ref`` is a SystemVerilog keyword, so the logic's reference port had to take another name
   (``ref_clk``).
 - Loss of lock counted in fixed 256-cycle windows missed 8 flags that straddled two windows. Keeping
@@ -286,6 +283,19 @@ keep what they taught.
 - With the pump against the rail, a hard clamp on vc1 alone left the overshoot's charge on C1 and
   vtune crept 0.3 mV above vdd in the model. The model's pump was changed to lose its current at the
   rail.
+
+- The logic bench's first commit cases moved N.F by 0.09, which the commit rule of 0.015 turns into a
+  restart, so they did not test a kept band at all. They now move N.F by 0.01 inside the threshold
+  and 0.02 beyond it, and the steps of 0.1 are committed under the band override, where every commit
+  keeps the band.
+- The band falls 23 to 27 MHz from -40 to 125 C in the parameter sets (``oscillator.drift_hz``, from
+  oscillator runs at both ends of the range), over three times the 7 MHz that the control window and
+  the commit threshold were sized for. Calibrated cold and then run hot, the loop holds lock in the
+  models, but vtune settles at 1.46 to 1.65 V, outside the 0.4 to 1.3 V window, where the real tuning
+  curve flattens. With a band step of 22 to 30 MHz and Kvco near 50 MHz/V, no commit threshold leaves
+  room for that drift. Not fixed yet: the tuning range against temperature needs either more Kvco
+  range or a band change while running. The logic bench's ``cold_then_hot`` cases stay in as listed
+  misses.
 
 Real-number models in the loop bench
 ------------------------------------

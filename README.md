@@ -14,6 +14,8 @@ while the reference is low, so the pump's ripple never reaches the oscillator.
                   ^ MASH 1-1 (rtl/mash11.sv), clocked by fb
  bias: beta multiplier for the tail and the pump's buffer; pump current from vdd across res_high_po
  vsense: the tail starts only once vtune is above about 0.47 V
+ logic (rtl/hutch_ctrl.sv, 100 MHz): start-up sequencer, band search by fb counts, lock and loss of
+ lock from the detector's wide-pulse flag, registers for N.F and a band override
 ```
 
 ## Results
@@ -22,8 +24,11 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 79dfe76 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 28 minutes on 8 cores).
+The loop and flag figures below come from the clean-clone `.ci/run` of commit 9fc61bd (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 38 minutes on 8 cores). In
+that run the modulator alone acted in the transistor runs, and the band and controls were held by
+sources. The logic rows come from `signoff sim signoff/hutch.toml logic` of the working tree that
+added the logic (model).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -35,14 +40,18 @@ signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 28 minut
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
 | model_phase_step: `model_phase_err_pct` (%) | 1.84 | 1.71 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
 | model_freq_step: `model_freq_err_pct` (%) | 1.67 | 2.78 | 1.77 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row, not met) | 33.4 | 47.4 | 21.5 | at most 20 | models against the settling run | model, schematic |
+| model_undershoot (%, own row, not met) | 33.4 | 43.5 | 20.3 | at most 20 | models against the settling run | model, schematic |
+| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (3 listed misses) | model |
+| logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
 The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed signal) is
-caught by flag_lead. Every other row of the specification is listed in `signoff/pending`: the blocks,
-quad and logic benches and the flow are not in CI yet, and model_undershoot is not met. The real-number
-models (`rnm/`, `doc/model.rst`) are fitted at each corner from the loop bench's block runs; their
-figures at tt come from `signoff sim` of this code, at ss and ff from runs whose deck and models were the
-same code (doc/model.rst, Agreement).
+caught by flag_lead, and `logic_no_settle_hold` (a kept-band commit that no longer holds loss-of-lock
+counting off) by the logic bench. Every other row of the specification is listed in `signoff/pending`:
+the blocks and quad benches and the flow are not in CI yet, and model_undershoot is not met. The
+real-number models (`rnm/`, `doc/model.rst`) are fitted at each corner from the loop bench's block
+runs. The logic (`doc/logic.rst`) is proven by the logic bench, whose loops close around those models
+on the parameter sets in `tests/cases/`. Its three `cold_then_hot` cases are listed misses: the band
+drifts 23 to 27 MHz from -40 to 125 C, more than the control window holds (`doc/failures.rst`).
 
 The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
 settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
@@ -56,8 +65,10 @@ The rows not met yet, and the parts of the specification not built yet, are list
 ## Using it
 
 `make` netlists the schematics, builds the co-simulated modules and runs the typical closed loop,
-printing its figures. `make test` is what CI runs: the unit tests of the measurement code and the
-modulator, then `signoff run signoff/hutch.toml`. `make loop-long` runs one whole transistor deck of
+printing its figures. `make test` is what CI runs: the unit tests of the measurement code, the
+modulator and the logic's modules, then `signoff run signoff/hutch.toml`. `make cases` makes the
+logic bench's parameter sets in `tests/cases/` again from the loop bench's block runs at tt, ss and
+ff (about 12 minutes on 8 cores), and `python3 benches/logic.py` runs the logic bench by hand. `make loop-long` runs one whole transistor deck of
 3.5 us a corner outside CI (2.0 us of settling, then the fraction step and 1.5 us more), at tt, ss
 and ff side by side.
 
@@ -73,9 +84,10 @@ list.
 |---|---|
 | `xschem/` | leaf cells (coil, xcp, tankcap, vcobuf, div2q, qbuf, div23, pfd, cp, lpf, bias, vsense) |
 | `spice/` | hand-written levels above the leaf cells, and in `spice/behav/` the views of the oscillator runs and the settling run |
-| `rtl/` | the MASH 1-1 modulator |
+| `rtl/` | the logic: `hutch_ctrl` and its modules, and the MASH 1-1 modulator |
+| `rnm/` | the real-number models of the analog blocks |
 | `benches/` | the loop bench with its block runs, block design decks, the co-simulation wrappers and their tests |
 | `budget/` | the linear loop and the measurement code, with their tests |
-| `tb/`, `tests/` | the modulator's testbench, test scripts and planted faults |
+| `tb/`, `tests/` | the logic's testbenches, test scripts, the logic bench's parameter sets (`tests/cases/`) and planted faults |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review, design notes, failure notes and plots |
