@@ -48,13 +48,23 @@ def crossings(vtune, wave, level):
     return where, np.where(above[index + 1], 1, -1)
 
 
-def one_crossing(vtune, wave, level, direction, what):
+def settled_crossing(vtune, wave, level, direction, what):
+    """vtune of the last crossing, which must go the given way: past it the output keeps its new state
+    to the end of the sweep.
+
+    Inside the hysteresis band both states are DC solutions, and under some solver settings the
+    sweep hops between them before the old state ends, so earlier crossings are counted and logged
+    but do not set the threshold.
+    """
     where, directions = crossings(vtune, wave, level)
-    if list(directions) != [direction]:
-        words = {1: "rise", -1: "fall"}
+    words = {1: "rise", -1: "fall"}
+    if not directions.size or directions[-1] != direction:
         found = ", ".join(f"{words[sign]} at {value:.3f} V" for value, sign in zip(where, directions)) or "none"
-        raise BenchError(f"{what}: one {words[direction]} expected, found {found}")
-    return float(where[0])
+        raise BenchError(f"{what}: the sweep does not end on a {words[direction]}, found {found}")
+    if directions.size > 1:
+        common.log(f"{what}: {directions.size - 1} earlier crossings from {where[0]:.3f} V, the last {words[direction]} "
+            f"at {where[-1]:.3f} V taken")
+    return float(where[-1])
 
 
 def window(vtune, wave, level, what):
@@ -71,15 +81,15 @@ def window(vtune, wave, level, what):
 def thresholds(up, down, vdd):
     """Tail on and off and the vtok window from a sweep of vtune up and one down.
 
-    The tail turns on where tail_en rises on the way up and off where it falls on the way down. The
+    The tail turns on where tail_en last rises on the way up and off where it last falls on the way down. The
     window is taken as the mean of both sweeps, since the model has no hysteresis on vtok."""
     level = vdd / 2
     for name, sweep, sign in (("up", up, 1), ("down", down, -1)):
         steps = np.diff(sweep["v(vtune)"])
         if steps.size < 2 or not np.all(sign * steps > 0):
             raise BenchError(f"the {name} sweep's vtune does not {'rise' if sign > 0 else 'fall'} at every point")
-    tail_on = one_crossing(up["v(vtune)"], up["v(tail_en)"], level, 1, "tail_en, vtune rising")
-    tail_off = one_crossing(down["v(vtune)"], down["v(tail_en)"], level, -1, "tail_en, vtune falling")
+    tail_on = settled_crossing(up["v(vtune)"], up["v(tail_en)"], level, 1, "tail_en, vtune rising")
+    tail_off = settled_crossing(down["v(vtune)"], down["v(tail_en)"], level, -1, "tail_en, vtune falling")
     if not tail_off < tail_on:
         raise BenchError(f"the tail turns off at {tail_off:.3f} V, not below where it turns on ({tail_on:.3f} V)")
     low_up, high_up = window(up["v(vtune)"], up["v(vtok)"], level, "vtune rising")

@@ -40,6 +40,24 @@ def test_known_thresholds_both_ways():
     assert found["vtok_high_v"] == pytest.approx(HIGH, abs=1e-3)
 
 
+def test_hops_inside_the_band_take_the_last_crossing():
+    up, down = sweep(True), sweep(False)
+    for start, stop in ((0.36, 0.362), (0.40, 0.41), (0.46, 0.47)):
+        up["v(tail_en)"][(up["v(vtune)"] > start) & (up["v(vtune)"] < stop)] = VDD
+    for start, stop in ((0.40, 0.42), (0.30, 0.31)):
+        down["v(tail_en)"][(down["v(vtune)"] > start) & (down["v(vtune)"] < stop)] = 0.0
+    found = sense.thresholds(up, down, VDD)
+    assert found["tail_on_v"] == pytest.approx(ON, abs=1e-3)
+    assert found["tail_off_v"] == pytest.approx(OFF, abs=1e-3)
+
+
+def test_a_sweep_that_ends_in_the_old_state_fails():
+    up = sweep(True)
+    up["v(tail_en)"][up["v(vtune)"] > 1.5] = 0.0
+    with pytest.raises(BenchError):
+        sense.thresholds(up, sweep(False), VDD)
+
+
 def test_swapped_sweeps_fail():
     with pytest.raises(BenchError):
         sense.thresholds(sweep(False), sweep(True), VDD)

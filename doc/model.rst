@@ -191,6 +191,15 @@ the command, the commit and the run folders.
      - 0.713 to 0.903
      - 0.788 to 0.999
 
+Inside the hysteresis band both states of tail_en are DC solutions. Under signoff's solver
+settings each sweep point falls back to gmin stepping there, and the sweep hops between the two
+states (at tt, 28 times between 0.359 and 0.476 V each way, in a ``signoff sim`` of the loop bench),
+so the thresholds are taken at the last crossing of each sweep, past which only the new state is
+found. That gives the same turn-on level as the sets (0.476 V at tt) but a turn-off level of 0.359 V
+against the sets' 0.251 V. The turn-off level of a DC sweep therefore depends on the solver, and a
+slow transient ramp is the measurement to trust for it. The loop bench's runs start with vtune near
+1 V, far above both levels.
+
 The DC sweep puts the tail's thresholds 10 to 20 mV inside those of the slow ramp (Blocks, Vtune
 sense), which include the comparators' delay. The vtok window agrees with the ramp within 3 mV.
 The shifts of ``tt_low`` and ``tt_high`` are 190 MHz down and 187 MHz up.
