@@ -117,7 +117,7 @@ def fit_params(vdd, oscillator, pump, divider, bias, sense):
     frequency at 0.85 V from the three bands run, vtune's load under the tank's swing, and the
     tankcap's load on vtune with the tank still, which the filter's AC run holds in its C3).
     pump: the pump's and filter's runs. divider: the divider run. bias: the bias start-up run.
-    sense: the vtune sense's thresholds from its DC sweeps (benches/sense.py).
+    sense: the vtune sense's thresholds from its slow ramp (benches/sense.py).
     """
     band = int(oscillator["band"])
     table_v = [float(value) for value in oscillator["table_v"]]

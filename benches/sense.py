@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Vtune sense on transistors at one corner: the tail enable's two thresholds and the vtok window, from DC sweeps."""
+"""Vtune sense on transistors at one corner: the tail enable's two thresholds and the vtok window, from a slow ramp."""
 
 import json
 import sys
@@ -12,14 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import common  # noqa: E402
 from benches.common import BenchError  # noqa: E402
 
-STEP_V = 1e-3
+# vtune ramps 0 to vdd and back at about 0.1 V/us, so 20 ns of comparator delay is 2 mV
+HOLD_S = 1e-6
+RAMP_S = 18e-6
+STEP_S = 20e-9
 COLUMNS = ("v(vtune)", "v(tail_en)", "v(vtok)")
 
 
 # Measurements
 
 def read_sweep(path):
-    """The columns of a DC sweep written by wrdata with its vector names."""
+    """The columns of a sweep or ramp written by wrdata with its vector names."""
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -38,6 +41,27 @@ def read_sweep(path):
     if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: the sweep's rows are not {len(header)} finite numbers each")
     return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+def ramp_halves(sweep):
+    """The rising and the falling half of a ramp of vtune from its low end to its peak and back,
+    each kept strictly monotonic (repeated values at the ramp's corners are dropped)."""
+    vtune = sweep["v(vtune)"]
+    peak = int(np.argmax(vtune))
+    low = vtune.min()
+    if peak == 0 or peak == vtune.size - 1 or vtune[0] > low + 1e-6 or vtune[-1] > low + 1e-6:
+        raise BenchError("vtune does not ramp from its low end up to a peak and back down")
+    start = int(np.flatnonzero(vtune[:peak] <= low + 1e-6)[-1])
+    stop = peak + int(np.flatnonzero(vtune[peak:] <= low + 1e-6)[0])
+    halves = []
+    for first, last, sign in ((start, peak, 1), (peak, stop, -1)):
+        index = np.arange(first, last + 1)
+        keep = [index[0]]
+        for row in index[1:]:
+            if sign * (vtune[row] - vtune[keep[-1]]) > 0:
+                keep.append(row)
+        halves.append({name: column[keep] for name, column in sweep.items()})
+    return halves
 
 
 def crossings(vtune, wave, level):
@@ -101,12 +125,12 @@ def thresholds(up, down, vdd):
 
 # Deck
 
-def write_deck(setting, folder, name="sense_dc"):
+def write_deck(setting, folder, name="sense_ramp"):
     vdd = setting.vdd
     body = [
         f"vsupply vdd 0 {vdd}",
         f"venable en 0 {vdd}",
-        "vtune vtune 0 0",
+        f"vtune vtune 0 pwl(0 0 {HOLD_S:g} 0 {HOLD_S + RAMP_S:g} {vdd:.4f} {HOLD_S + 2 * RAMP_S:g} 0)",
         "xsense vtune en tail_en vtok vdd 0 vsense",
         "",
         "* flip-flop D input on vtok, the bias cell's switch inverter on tail_en",
@@ -116,7 +140,7 @@ def write_deck(setting, folder, name="sense_dc"):
     ]
     vectors = " ".join(COLUMNS)
     lines = [
-        f"* HUTCH vtune sense at {setting.corner}, vtune swept up then down ({name})",
+        f"* HUTCH vtune sense at {setting.corner}, vtune ramped up then down ({name})",
         *common.includes(setting, folder, "\n".join(body)),
         "",
         *body,
@@ -126,11 +150,8 @@ def write_deck(setting, folder, name="sense_dc"):
         "set numdgt=15",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* each sweep starts from its own end point, where the tail's state is unique, and follows it",
-        f"dc vtune 0 {vdd:.4f} {STEP_V:g}",
-        f"wrdata {name}_up.txt {vectors}",
-        f"dc vtune {vdd:.4f} 0 {-STEP_V:g}",
-        f"wrdata {name}_down.txt {vectors}",
+        f"tran {STEP_S:g} {HOLD_S + 2 * RAMP_S:g} 0 {STEP_S:g}",
+        f"wrdata {name}.txt {vectors}",
         ".endc",
         ".end",
     ]
@@ -139,15 +160,14 @@ def write_deck(setting, folder, name="sense_dc"):
     return path
 
 
-def measure(setting, folder, name="sense_dc"):
+def measure(setting, folder, name="sense_ramp"):
     """The sense cell's thresholds at the corner; also written to sense.json in folder."""
     folder = Path(folder)
     path = write_deck(setting, folder, name)
-    outputs = [f"{name}_up.txt", f"{name}_down.txt"]
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    cpu = common.ngspice(path, outputs)
-    found = thresholds(read_sweep(folder / outputs[0]), read_sweep(folder / outputs[1]), setting.vdd)
+    output = f"{name}.txt"
+    (folder / output).unlink(missing_ok=True)
+    cpu = common.ngspice(path, [output])
+    found = thresholds(*ramp_halves(read_sweep(folder / output)), setting.vdd)
     common.log(f"sense at {setting.corner}: tail on {found['tail_on_v']:.3f} V, off {found['tail_off_v']:.3f} V, "
                f"vtok {found['vtok_low_v']:.3f} to {found['vtok_high_v']:.3f} V, CPU {cpu:.1f} s")
     result = {**found, "cpu_s": cpu}

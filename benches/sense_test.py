@@ -58,6 +58,29 @@ def test_a_sweep_that_ends_in_the_old_state_fails():
         sense.thresholds(up, sweep(False), VDD)
 
 
+def ramp(hold=5):
+    """One table of a ramp up then down, with holds at its low ends and a repeated point at its peak."""
+    up, down = sweep(True), sweep(False)
+    table = {name: np.concatenate([np.full(hold, up[name][0]), up[name], up[name][-1:], down[name][1:],
+                                   np.full(hold, down[name][-1])]) for name in up}
+    return table
+
+
+def test_a_ramp_splits_into_its_halves():
+    rising, falling = sense.ramp_halves(ramp())
+    assert rising["v(vtune)"][0] == 0 and rising["v(vtune)"][-1] == pytest.approx(1.8)
+    assert falling["v(vtune)"][0] == pytest.approx(1.8) and falling["v(vtune)"][-1] == 0
+    found = sense.thresholds(rising, falling, VDD)
+    assert found["tail_on_v"] == pytest.approx(ON, abs=1e-3)
+    assert found["tail_off_v"] == pytest.approx(OFF, abs=1e-3)
+
+
+def test_a_ramp_that_does_not_come_back_fails():
+    table = {name: column[:2500] for name, column in ramp().items()}
+    with pytest.raises(BenchError):
+        sense.ramp_halves(table)
+
+
 def test_swapped_sweeps_fail():
     with pytest.raises(BenchError):
         sense.thresholds(sweep(False), sweep(True), VDD)

@@ -112,10 +112,10 @@ Every parameter comes from a block run of the loop bench at the corner, made aga
      - The bias cell with the oscillator's core and the pump buffer's diode, en rising: the time for
        itail to enter and stay within 5% of its final value.
    * - ``sense.tail_on_v``, ``sense.tail_off_v``, ``sense.vtok_low_v``, ``sense.vtok_high_v``
-     - The sense cell's DC run (``benches/sense.py``, ``sense_dc``), loaded as in the blocks' DC run:
-       vtune swept from 0 V to vdd and back in 1 mV steps, each sweep from its own end point, where
-       the tail's state is unique. V_on is where tail_en crosses vdd/2 on the way up, V_off where it
-       crosses on the way down, and the vtok window is the mean of both sweeps.
+     - The sense cell's ramp run (``benches/sense.py``, ``sense_ramp``), loaded as in the blocks' DC
+       run: vtune ramped from 0 V to vdd and back over 18 us each way. V_on is where tail_en last
+       crosses vdd/2 on the way up, V_off where it last crosses on the way down, and the vtok window
+       is the mean of both halves.
 
 The models' runs
 ----------------
@@ -182,25 +182,24 @@ the command, the commit and the run folders.
      - -26.4
      - -27.2
      - -22.7
-   * - tail on / off (V), ``sense_dc``
+   * - tail on / off (V), DC sweep
      - 0.476 / 0.251
      - 0.453 / 0.239
      - 0.500 / 0.264
-   * - vtok window (V), ``sense_dc``
+   * - vtok window (V), DC sweep
      - 0.750 to 0.951
      - 0.713 to 0.903
      - 0.788 to 0.999
 
-Inside the hysteresis band both states of tail_en are DC solutions. Under signoff's solver
-settings each sweep point falls back to gmin stepping there, and the sweep hops between the two
-states (at tt, 28 times between 0.359 and 0.476 V each way, in a ``signoff sim`` of the loop bench),
-so the thresholds are taken at the last crossing of each sweep, past which only the new state is
-found. That gives the same turn-on level as the sets (0.476 V at tt) but a turn-off level of 0.359 V
-against the sets' 0.251 V. The turn-off level of a DC sweep therefore depends on the solver, and a
-slow transient ramp is the measurement to trust for it. The loop bench's runs start with vtune near
-1 V, far above both levels.
+The sense run ramps vtune from 0 V to vdd and back at about 0.1 V/us (``benches/sense.py``), and
+the thresholds are taken at the last crossing of each half. It replaced a DC sweep, because inside
+the hysteresis band both states of tail_en are DC solutions: under signoff's solver settings each
+sweep point fell back to gmin stepping there and the sweep hopped between the two states (at ss the
+tail came on at the band's lower edge). The parameter sets below were still made with the DC sweep,
+whose turn-on levels lie about 20 mV under the ramp's (0.476 against 0.496 V at tt), and they are to
+be made again with ``make cases``.
 
-The DC sweep puts the tail's thresholds 10 to 20 mV inside those of the slow ramp (Blocks, Vtune
+In the sets, the DC sweep put the tail's thresholds 10 to 20 mV inside those of the slow ramp (Blocks, Vtune
 sense), which include the comparators' delay. The vtok window agrees with the ramp within 3 mV.
 The shifts of ``tt_low`` and ``tt_high`` are 190 MHz down and 187 MHz up.
 
