@@ -730,14 +730,20 @@ def deck_delay(preset):
     return max(reference_delay(preset, PHASE_STEP), EARLIEST_EDGE)
 
 
+def model_start(preset, ref_first, fb_first, fb_excess, stop):
+    """A run's starting state and stimulus, for the models' run of it."""
+    return {"band": preset.band, "frac": FRACTION, "lpf_start_v": preset.vtune, "ref_first_s": ref_first,
+            "fb_first_s": fb_first, "fb_excess_s": fb_excess, "p_delay_s": P_DELAY, "stop_s": stop,
+            "bias_settled": True}
+
+
 def deck_start(preset, step_at, stop=DECK_STOP):
     """The transistor deck's stimulus and starting state, for the models' run of it.
 
     step_at is where the fraction steps on the models' own modulator input, just before the fb edge
     on which the deck's modulator first counted with it (step_time)."""
-    start = {"band": preset.band, "frac": FRACTION, "lpf_start_v": preset.vtune,
-             "ref_first_s": deck_delay(preset) + preset.ref_to_detector_s, "fb_first_s": preset.first_fb_s,
-             "fb_excess_s": preset.first_excess_s, "p_delay_s": P_DELAY, "stop_s": stop, "bias_settled": True}
+    start = model_start(preset, deck_delay(preset) + preset.ref_to_detector_s, preset.first_fb_s,
+                        preset.first_excess_s, stop)
     if step_at is not None and step_at < stop:
         start |= {"step_s": step_at, "step_frac": fraction_target(preset)}
     return start
@@ -823,9 +829,7 @@ def settle_alignment(setting, folder, preset, fb_delay):
 def settle_path(setting, folder, preset, fb_delay, stop=SETTLE_STOP):
     """The settling run's deck, and its stimulus and starting state for the models' run of it."""
     delay, aligned = settle_alignment(setting, folder, preset, fb_delay)
-    start = {"band": preset.band, "frac": FRACTION, "lpf_start_v": preset.vtune,
-             "ref_first_s": delay + aligned.ref_to_detector_s, "fb_first_s": aligned.first_fb_s, "fb_excess_s": 0.0,
-             "p_delay_s": P_DELAY, "stop_s": stop, "bias_settled": True}
+    start = model_start(preset, delay + aligned.ref_to_detector_s, aligned.first_fb_s, 0.0, stop)
     return settle_deck(setting, folder, "settle", preset, delay, True, stop, fb_delay), start
 
 
