@@ -300,7 +300,8 @@ Figures from ``signoff sim signoff/hutch.toml logic`` of the working tree with t
 in ``tests/cases`` (run ``sim``), model: ``failures = 0``, ``unknown_outputs = 0``, and 25 of 28
 cases passed, the other three being the listed misses ``cold_then_hot`` at tt, ss and ff. The
 bench took 162.8 s of CPU and 86.0 s of wall time on this machine, against the plan's 360 s. A case
-takes 2 to 11 s.
+takes 2 to 11 s. In the clean-clone ``.ci/run`` of commit 0b24cfd it gave the same figures and cases
+in 173.0 s of CPU and 313.4 s of wall time, beside the three loop benches.
 
 .. list-table:: Results, run ``sim`` (model)
    :header-rows: 1

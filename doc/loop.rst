@@ -388,6 +388,72 @@ decks of those runs, so nothing counted the flag.
 Run time
 --------
 
+The clean-clone ``.ci/run`` of commit 0b24cfd, the first with the logic in the runs and the vtune
+sense run, took 43 minutes on this machine (8 cores): the spec check of ``signoff run`` 2395 s and its
+two faults 135 s. The logic bench ran beside the three loop benches (173 s of CPU, 313 s of wall
+time), and the flag deck, whose CPU time signoff does not print, at the start of the spec check.
+
+.. list-table:: Loop bench, clean-clone run of 0b24cfd (schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt CPU, wall
+     - ss CPU, wall
+     - ff CPU, wall
+   * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
+     - 184 s, 227 s
+     - 177 s, 221 s
+     - 206 s, 247 s
+   * - oscillator, the preset band at three vtune points
+     - 178 s, 159 s
+     - 164 s, 153 s
+     - 182 s, 152 s
+   * - pump and filter, with the flag searches and the spur run
+     - 480 s, 467 s
+     - 514 s, 504 s
+     - 497 s, 487 s
+   * - divider and bias start-up
+     - 324 s wall
+     - 321 s wall
+     - 321 s wall
+   * - vtune sense ramp
+     - 3 s, 10 s
+     - 2 s, 7 s
+     - 2 s, 9 s
+   * - vtune load, swinging and still
+     - 9 s, 14 s
+     - 11 s, 19 s
+     - 11 s, 12 s
+   * - alignment, 40 ns whole deck with the logic
+     - 135 s, 135 s
+     - 160 s, 160 s
+     - 160 s, 161 s
+   * - settling alignment, 40 ns
+     - 19 s, 20 s
+     - 14 s, 14 s
+     - 16 s, 16 s
+   * - settling run, 3.0 us
+     - 1009 s, 1013 s
+     - 932 s, 936 s
+     - 1025 s, 1029 s
+   * - transistor deck, 1.0 us
+     - 1651 s, 1656 s
+     - 1627 s, 1632 s
+     - 1741 s, 1746 s
+   * - the models' two runs (Icarus)
+     - under 1 s
+     - under 1 s
+     - under 1 s
+   * - whole bench, wall
+     - 2259 s
+     - 2296 s
+     - 2395 s
+
+The bench now ends 5 to 7 minutes inside its bound of 45 minutes. Three parts cost more than the plan's
+CI budget allows for them. The 40 ns alignment with the logic takes 135 to 160 s against the plan's 55 s
+for 30 ns. The block runs of the three corners, side by side, now take 400 to 500 s of wall time. The
+logic adds about a fifth to the deck's CPU. These are to be mended before another bench adds load.
+
 Commit 85e2043 added the runs that the real-number models need: the flag searches and the spur run
 at the window's centre beside the pump's static runs, a bias start-up run beside the divider run, a
 second vtune load run with the tank still, and the models' two runs in Icarus. Its clean-clone

@@ -238,8 +238,10 @@ window that never opens and missing or garbled files fail.
 Agreement
 ---------
 
-Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 9fc61bd at tt, ss
-and ff:
+Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 0b24cfd at tt, ss
+and ff, with the logic in the transistor runs (Closed loop, Logic in the runs). The run of 9fc61bd,
+before the logic, gave the same figures but for ``model_phase_err_pct`` 1.84 and
+``model_freq_err_pct`` 1.67 at tt, and ``model_freq_err_pct`` 2.78 and 1.77 at ss and ff:
 
 .. list-table::
    :header-rows: 1
@@ -250,14 +252,14 @@ and ff:
      - ff
      - Limit
    * - ``model_phase_err_pct``
-     - 1.84
+     - 6.08
      - 1.71
      - 8.20
      - 20
    * - ``model_freq_err_pct``
-     - 1.67
-     - 2.78
-     - 1.77
+     - 2.08
+     - 2.69
+     - 1.78
      - 20
    * - first undershoot, models / settling run (share of the step)
      - 21.1% / 31.7%
@@ -267,19 +269,19 @@ and ff:
    * - ``model_undershoot_pct``
      - 33.4
      - 43.5
-     - 20.3
+     - 20.2
      - 20 (own row, not met)
    * - lock_sign's rise, transistor deck / models (MHz)
-     - 0.676 / 0.936
-     - 1.115 / 1.460
-     - 0.911 / 1.159
+     - 0.618 / 0.936
+     - 1.114 / 1.460
+     - 0.912 / 1.159
      - at least half
 
 ``doc/plots/step_compare.png`` overlays the models and the transistors at tt from run tt2
 (``make plot-steps RUN=<run folder>/loop``).
 
-The models follow the whole transistor deck within 2% over the 50 cycles after the phase step at tt
-and ss and 8% at ff, and within 3% after the fraction step. The settling run does not follow them:
+The models follow the whole transistor deck within 8% over the 50 cycles after the phase step, and
+within 3% after the fraction step. The settling run does not follow them:
 from about 200 ns on its offset runs below the models', and its first undershoot is deeper. Run again
 with the models' lock point moved, the models follow the settling run closely when it sits 25 ps
 (tt) to 35 to 40 ps (ss) below the pump's static table, and the settling run's own lock_offset (32,

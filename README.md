@@ -24,23 +24,21 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-The loop and flag figures below come from the clean-clone `.ci/run` of commit 9fc61bd (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 38 minutes on 8 cores). In
-that run the modulator alone acted in the transistor runs, and the band and controls were held by
-sources. The logic rows come from `signoff sim signoff/hutch.toml logic` of the working tree that
-added the logic (model).
+Every figure below comes from the clean-clone `.ci/run` of commit 0b24cfd (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 43 minutes on 8 cores), with
+the control logic acting in every transistor run of the loop bench.
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.61 | 1.41 | 1.56 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 32.2 | 36.6 | 20.1 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.60 | 1.40 | 1.60 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 32.2 | 36.8 | 20.1 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 17.2 | 15.6 | 19.8 | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 1.84 | 1.71 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 1.67 | 2.78 | 1.77 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row, not met) | 33.4 | 43.5 | 20.3 | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 6.08 | 1.71 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 2.08 | 2.69 | 1.78 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row, not met) | 33.4 | 43.5 | 20.2 | at most 20 | models against the settling run | model, schematic |
 | logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (3 listed misses) | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
