@@ -39,8 +39,25 @@ class Setting:
         return path
 
 
+# The start-up lines that signoff gives ngspice for this kit. Without ngbehavior=hsa the kit's models
+# read differently: at ff an oscillator run by hand read 10.6 MHz below the same run under signoff.
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+def spice_init(folder):
+    """Point ngspice at a start-up file with SPICE_INIT, unless signoff has given it one already."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return Path(os.environ["SPICE_USERINIT_DIR"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return folder
+
+
 def setting(default_folder):
     """The corner's setting from signoff's environment, or a tt run in build/ when run by hand."""
+    spice_init(ROOT / "build" / "spiceinit")
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / default_folder / corner))
     work.mkdir(parents=True, exist_ok=True)

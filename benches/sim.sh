@@ -9,6 +9,11 @@ name=$(basename "$deck" .spice)_$corner
 out=build/run/$name
 mkdir -p "$out"
 header=$out/header.spice
+# the start-up file that signoff gives ngspice for this kit (benches/common.py, SPICE_INIT)
+if [ -z "${SPICE_USERINIT_DIR:-}" ]; then
+  python3 -c 'import sys; sys.path.insert(0, "."); from benches import common; common.spice_init("build/spiceinit")'
+  export SPICE_USERINIT_DIR=$root/build/spiceinit
+fi
 python3 benches/corner_header.py "$corner" > "$header"
 
 body=$(tail -n +2 "$deck" | sed "s#\$ROOT#$root#g")

@@ -1,0 +1,30 @@
+"""Tests of the by-hand start-up file, which makes ngspice read the kit's models as under signoff."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import common  # noqa: E402
+
+
+def test_start_up_file_is_written_and_read_by_ngspice(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    folder = common.spice_init(tmp_path / "init")
+    assert os.environ["SPICE_USERINIT_DIR"] == str(folder)
+    assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text().splitlines()
+    deck = tmp_path / "deck.spice"
+    deck.write_text("* start-up file\nr1 a 0 1k\nv1 a 0 1\n.op\n.control\necho behaviour $ngbehavior\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert "behaviour hsa" in done.stdout
+
+
+def test_start_up_file_of_signoff_is_kept(tmp_path, monkeypatch):
+    given = tmp_path / "given"
+    given.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
+    assert common.spice_init(tmp_path / "init") == given
+    assert not (tmp_path / "init").exists()
+    assert not (given / ".spiceinit").exists()
