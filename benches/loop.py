@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""HUTCH closed loop in two runs: block runs and preset, one whole transistor deck, and the settling run."""
+"""HUTCH command benches: the blocks bench (--blocks), and the closed loop in two runs (block runs and preset,
+one whole transistor deck, and the settling run)."""
 
 import argparse
 import dataclasses
@@ -1222,7 +1223,16 @@ def main():
                         help="one whole transistor deck of 3.5 us, the fraction step at 2.0 us, outside CI")
     parser.add_argument("--again", metavar="FOLDER",
                         help="the figures again from a loop run folder, the models run anew (no ngspice run)")
+    parser.add_argument("--blocks", action="store_true",
+                        help="the blocks bench: every leaf cell's rows and the loop's rows from the models fitted here")
     args = parser.parse_args()
+    if args.blocks:
+        from benches import blocks
+
+        figures, code = blocks.run(common.setting("blocks"))
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return code
     setting = common.setting("loop_long" if args.long else "loop")
     params = {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp}
     started = time.time()

@@ -29,6 +29,8 @@ PRESET_STOP = 5e-6
 CLAMP_STOP = 150e-9
 FILTER_GUESS = {"r1_ohm": 13e3, "c1_f": 120e-12, "c2_f": 7e-12, "r3_ohm": 8e3, "c3_f": 2e-12}
 FILTER_KEYS = tuple(FILTER_GUESS)
+FILTER_BAND = (1e3, 300e6)
+VTUNE_TOLERANCE = 0.05
 
 
 # Measurements
@@ -123,6 +125,14 @@ def spur_dbc(kvco, amplitude, reference=REFERENCE):
     if not (kvco > 0 and amplitude > 0 and math.isfinite(kvco * amplitude)):
         raise ValueError("spur needs a positive gain and amplitude")
     return 20 * math.log10(kvco * amplitude / (2 * reference))
+
+
+def reference_spur(oscillator, ripple):
+    """Worst spur over the vc1 runs: each run's ripple times the largest gain of any band there."""
+    pairs = list(zip(ripple["vc1_v"], ripple["amplitude_v"]))
+    if not pairs:
+        raise ValueError("no ripple runs for the reference spur")
+    return max(spur_dbc(kvco_at(oscillator, vc1), amplitude) for vc1, amplitude in pairs)
 
 
 def least_flagged(trials):
@@ -286,34 +296,50 @@ def flag_deck(setting, folder, direction):
 
 
 def filter_deck(setting, folder):
-    lpf = lambda suffix: instance(setting, f"xlpf{suffix}", "lpf", {  # noqa: E731
-        "vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}", "zero": f"zero{suffix}", "smp": "on", "smpb": "vss",
-        "vss": "vss"})
-    # Three detectors and pumps side by side miss the operating point with the default stepping and
+    """The filter's AC run: switch held closed, vc1 held at the window's centre.
+
+    The tankcap sits on vtune as in the chip, so the fitted C3 holds the varactor's load with the tank at
+    rest. vc1 is held through 1 MH, a short at DC and 6 Gohm at 1 kHz. Through 1 Gohm the hold lost vc1
+    to the junctions' leakage at 125 C, and to the transient ramp that finds the operating point of a
+    deck with pumps in it, so the AC run is a deck of its own."""
+    body = ["vdd vdd 0 {vdd}", "vss vss 0 0", "von on 0 {vdd}", lpf_instance(setting, ""), *load(setting, "", "vtune"),
+            "iac 0 vc1 dc 0 ac 1", "lhold vc1 hold 1e6", f"vhold hold 0 {CENTRE}"]
+    control = ["op", "let vtune_dc = v(vtune)", 'echo "vtune_dc $&vtune_dc"', "ac dec 20 1k 1g",
+               "let zre = real(v(vc1))", "let zim = imag(v(vc1))",
+               "let hre = real(v(vtune) / v(vc1))", "let him = imag(v(vtune) / v(vc1))",
+               "wrdata filter_ac.txt zre zim hre him"]
+    return write_deck(setting, folder, "filter", "loop filter: impedance at vc1 and transfer to vtune", body, control)
+
+
+def start_deck(setting, folder):
+    # Two detectors and pumps side by side miss the operating point with the default stepping and
     # iteration limits (ff by hand, tt in signoff's HSPICE-compatible mode).
     body = [".param clampfb=1", ".options gminsteps=50 srcsteps=50 itl1=1000 itl6=1000", "vdd vdd 0 {vdd}", "vss vss 0 0",
             "von on 0 {vdd}",
-            # AC: switch held closed, vc1 held near 0.85 V through 1 Gohm
-            lpf("a"), *load(setting, "a", "vtunea"),
+            # An AC run of the filter alone comes first and is not read. Without it, the operating point
+            # that the transients start from differs, and at tt the clamp run starts with vc1 at the rail and
+            # has not come down to the clamp in 150 ns.
+            lpf_instance(setting, "a"), *load(setting, "a", "vtunea"),
             "iac 0 vc1a dc 0 ac 1", "rhold vc1a holda 1G", "vhold holda 0 0.85",
             # preset from 0 V: pump off, sampling switch closed
             "vpreset preset 0 pulse(0 {vdd} 10n 100p 100p 1 2)",
             *clock("ref", "refp", "1", "p"), *clock("fb", "fbp", "1", "p"),
             *core(setting, "p", "vc1p", "zerop", "vss", preset="preset", ref="refp", fb="fbp"),
-            lpf("p"), *load(setting, "p", "vtunep"),
+            lpf_instance(setting, "p"), *load(setting, "p", "vtunep"),
             # clamp: ref stopped, so dn stays on after the first fb edge
             *clock("ref", "refc", "1", "c"), *clock("fb", "fbc", "{clampfb}", "c"),
             *core(setting, "c", "vc1c", "zeroc", "vdd", ref="refc", fb="fbc"),
-            lpf("c"), *load(setting, "c", "vtunec"),
+            lpf_instance(setting, "c"), *load(setting, "c", "vtunec"),
             ".ic v(vc1p)=0 v(zerop)=0 v(vtunep)=0 v(xlpfp.sample)=0",
             ".ic v(vc1c)=0.35 v(zeroc)=0.35 v(vtunec)=0.35 v(xlpfc.sample)=0.35"]
-    control = ["ac dec 20 1k 1g", "let zre = real(v(vc1a))", "let zim = imag(v(vc1a))",
-               "let hre = real(v(vtunea) / v(vc1a))", "let him = imag(v(vtunea) / v(vc1a))",
-               "wrdata filter_ac.txt zre zim hre him",
-               f"tran 10n {PRESET_STOP:.4e} 0 10n", "wrdata filter_preset.txt v(zerop) v(vc1p) v(vtunep)",
+    control = ["ac dec 20 1k 1g", f"tran 10n {PRESET_STOP:.4e} 0 10n", "wrdata filter_preset.txt v(zerop) v(vc1p) v(vtunep)",
                "alterparam clampfb = 10n", "reset", f"tran 20p {CLAMP_STOP:.4e} 0 50p", "wrdata filter_clamp.txt v(vc1c) v(dnc) v(upc)"]
-    return write_deck(setting, folder, "filter", "loop filter: AC fit, preset from 0 V and the vc1 clamp",
-                      body, control)
+    return write_deck(setting, folder, "filter_start", "loop filter: preset from 0 V and the vc1 clamp", body, control)
+
+
+def lpf_instance(setting, suffix):
+    return instance(setting, f"xlpf{suffix}", "lpf", {"vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}",
+                                                      "zero": f"zero{suffix}", "smp": "on", "smpb": "vss", "vss": "vss"})
 
 
 def spur_deck(setting, folder, index, vc, offset):
@@ -370,12 +396,37 @@ def static_results(setting, folder, flags=True):
     return offsets, pump
 
 
-def filter_results(setting, folder):
+def operating_vtune(log):
+    """vtune at the filter's operating point, from the deck's log."""
+    try:
+        found = re.findall(r"(?m)^vtune_dc (\S+)\s*$", Path(log).read_text(errors="replace"))
+        value = float(found[0]) if len(found) == 1 else math.nan
+    except (OSError, ValueError):
+        value = math.nan
+    if not math.isfinite(value):
+        raise common.BenchError(f"{log}: no single vtune_dc line with a number")
+    return value
+
+
+def filter_fit(folder, log="filter.log"):
+    """R1, C1, C2, R3 and C3 from the AC run's table, once its operating point is shown at the centre."""
+    vtune = operating_vtune(folder / log)
+    if abs(vtune - CENTRE) > VTUNE_TOLERANCE:
+        raise common.BenchError(f"filter: vtune sits at {vtune:.3f} V at the AC run's operating point, "
+                                f"not near {CENTRE} V")
     table = read_table(folder / "filter_ac.txt")
-    band = (table["frequency"] >= 1e3) & (table["frequency"] <= 300e6)
+    missing = [name for name in ("frequency", "zre", "zim", "hre", "him") if name not in table]
+    if missing:
+        raise common.BenchError(f"filter_ac.txt holds no {missing}")
+    band = (table["frequency"] >= FILTER_BAND[0]) & (table["frequency"] <= FILTER_BAND[1])
     fitted, rms = fit_filter(table["frequency"][band], (table["zre"] + 1j * table["zim"])[band],
                              (table["hre"] + 1j * table["him"])[band])
     common.log(f"filter fit: {fitted}, {rms:.4f} rms")
+    return fitted
+
+
+def filter_results(setting, folder):
+    fitted = filter_fit(folder)
     preset = read_table(folder / "filter_preset.txt")
     level = float(preset["v(zerop)"][-1])
     tail = preset["time"] > 0.8 * PRESET_STOP
@@ -421,12 +472,12 @@ def spur_results(setting, folder, params, indices):
     if not starts:
         raise common.BenchError("spur run: no sample edges after ref")
     found["sample"] = {"sample_start_s": float(np.median(starts)), "sample_stop_s": float(np.median(stops))}
+    found["ripple"] = {"vc1_v": [WINDOW[index] for index in indices], "amplitude_v": amplitudes}
     oscillator = params.get("oscillator")
     if len(indices) < len(WINDOW):
         common.log("spur: the centre of the window alone was run, for the sample times, so no reference spur figure")
     elif oscillator:
-        found["ref_spur_dbc"] = max(spur_dbc(kvco_at(oscillator, WINDOW[index]), amplitude)
-                                    for index, amplitude in zip(indices, amplitudes))
+        found["ref_spur_dbc"] = reference_spur(oscillator, found["ripple"])
     else:
         common.log("spur: no oscillator gain in params, so no reference spur figure")
     return found
@@ -437,8 +488,8 @@ def measure(setting, params, whole_window=True, flags=True, spur=True):
 
     The loop bench asks for the static cases and the filter alone (flags and spur False)."""
     folder = setting.folder("pump")
-    decks = [static_deck(setting, folder), filter_deck(setting, folder)]
-    outputs = [["static_0.txt"], ["filter_ac.txt", "filter_clamp.txt"]]
+    decks = [static_deck(setting, folder), filter_deck(setting, folder), start_deck(setting, folder)]
+    outputs = [["static_0.txt"], ["filter_ac.txt"], ["filter_preset.txt", "filter_clamp.txt"]]
     if flags:
         decks += [flag_deck(setting, folder, "lag"), flag_deck(setting, folder, "lead")]
         outputs += [[], []]
@@ -463,7 +514,7 @@ def measure(setting, params, whole_window=True, flags=True, spur=True):
     figures = {"static_pe_ps": max(abs(offset) for offset in offsets) * 1e12}
     if "ref_spur_dbc" in spur:
         figures["ref_spur_dbc"] = spur["ref_spur_dbc"]
-    return figures, {"pump": pump, "filter": {**fitted, **spur["sample"]}}
+    return figures, {"pump": pump, "filter": {**fitted, **spur["sample"]}, "ripple": spur["ripple"]}
 
 
 def main():

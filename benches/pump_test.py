@@ -106,6 +106,19 @@ def test_kvco_takes_the_steepest_band_in_either_order():
 
 # flag threshold
 
+def test_reference_spur_takes_the_worst_run_in_either_order():
+    grid = [0.4, 0.85, 1.3]
+    oscillator = {"vtune_v": grid, "freq_hz": [[2.40e9, 2.4225e9, 2.445e9]]}
+    quiet, loud = (0.4, 2e-3), (1.3, 8e-3)
+    for first, second in ((quiet, loud), (loud, quiet)):
+        ripple = {"vc1_v": [first[0], second[0]], "amplitude_v": [first[1], second[1]]}
+        assert pump.reference_spur(oscillator, ripple) == pytest.approx(20 * math.log10(2e-3), abs=1e-9)
+    with pytest.raises(ValueError):
+        pump.reference_spur(oscillator, {"vc1_v": [], "amplitude_v": []})
+    with pytest.raises(ValueError):
+        pump.reference_spur(oscillator, {"vc1_v": [2.0], "amplitude_v": [4e-3]})
+
+
 def test_least_flagged_in_any_order():
     trials = [(1.75e-9, True), (1.1e-9, False), (1.4e-9, False), (1.6e-9, True)]
     assert pump.least_flagged(trials) == 1.6e-9

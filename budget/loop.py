@@ -91,11 +91,13 @@ def gain_at(oscillator, band, target_hz):
     return point, slope
 
 
-def loop_at(params, target_hz, reference_hz=REFERENCE_HZ):
-    """Loop parameters at a target from the oscillator, pump and filter entries of params."""
+def loop_at(params, target_hz, reference_hz=REFERENCE_HZ, band=None):
+    """Loop parameters at a target from the oscillator, pump and filter entries of params, in the band
+    given, or else the one that the search's long count picks."""
     try:
         oscillator, pump, filter_ = params["oscillator"], params["pump"], params["filter"]
-        band = picked_band(oscillator, target_hz, reference_hz)
+        if band is None:
+            band = picked_band(oscillator, target_hz, reference_hz)
         vtune, kvco = gain_at(oscillator, band, target_hz)
         loop = Loop(
             icp=(float(pump["icp_up_a"]) + float(pump["icp_dn_a"])) / 2,
@@ -246,11 +248,13 @@ def crossover(gain, low=1e3, high=None, points=2000):
     return unity, 180 + phase - 360 * turns
 
 
-def figures(params, reference_hz=REFERENCE_HZ, targets=TARGETS_HZ):
-    """Bandwidth and margin of the sampled loop at every target, and the rows' figures."""
+def figures(params, reference_hz=REFERENCE_HZ, targets=TARGETS_HZ, bands=None):
+    """Bandwidth and margin of the sampled loop at every target, and the rows' figures.
+
+    bands maps a target to the band that the logic picked there; the others take picked_band's."""
     rows = []
     for target in targets:
-        loop, band, vtune = loop_at(params, target, reference_hz)
+        loop, band, vtune = loop_at(params, target, reference_hz, (bands or {}).get(target))
         unity, margin = crossover(lambda freq: sampled_gain(loop, freq))
         held_unity, held_margin = crossover(lambda freq: continuous_gain(loop, freq))
         rows.append({"target_hz": target, "band": band, "vtune_v": vtune, "kvco_hz_v": loop.kvco,

@@ -270,6 +270,12 @@ module logic_tb;
     if (lock_us >= 0.0) $display("INFO relocked %.2f us after %s, band %0d, vtune %.3f V", lock_us, what, band, analog.vtune);
   endtask
 
+  // Oscillator phase at every ref edge from rst_n release, for benches/coldstart.py
+  bit tracing = 1'b0;
+
+  always @(posedge ref_clk)
+    if (tracing) $display("PHASE %.17g %.17g", $realtime * 1.0e-9, analog.oscillator.phase_at($realtime * 1.0e-9));
+
   // Cases
 
   // Cold start: lock within the specification's 50 us, band from the table, clean lock held
@@ -487,16 +493,32 @@ module logic_tb;
     $display("INFO hot: drift %.2f MHz, vtune %.3f V", drift_hz * 1.0e-6, analog.vtune);
   endtask
 
+  // Cold start traced for run_us from the release. Nothing is checked here beyond the models'
+  // assertions, because benches/coldstart.py judges the phase.
+  task automatic case_cold_trace(input real ratio, input real run_us);
+    tracing = 1'b1;
+    start_up(ratio);
+    $display("RELEASE %.17g", released_us * 1.0e-6);
+    $display("RATIO %0d %0d", integer_of(ratio), fraction_of(ratio));
+    #(run_us * 1.0e3 - (now_us() - released_us) * 1.0e3);
+    tracing = 1'b0;
+    $display("FINAL band %0d cal_fail %b lock %b lol %b", band, cal_fail, lock, lol);
+  endtask
+
   // Case dispatch
   initial begin : run
     real ratio;
+    real run_us;
     int  upper;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: no +case=NAME");
     if (!$value$plusargs("nf=%g", ratio)) ratio = 0.0;
     if (!$value$plusargs("upper=%d", upper)) upper = -1;
+    if (!$value$plusargs("run_us=%g", run_us)) run_us = 0.0;
     if (case_name == "band_boundary" ? upper < 0 || upper > 14 : ratio < 24.0 || ratio > 25.0)
       $fatal(1, "logic_tb: case %s needs +nf=RATIO (24 to 25) or +upper=BAND (0 to 14)", case_name);
+    if (case_name == "cold_trace" && (run_us < 1.0 || run_us > 1000.0))
+      $fatal(1, "logic_tb: case cold_trace needs +run_us=TIME (1 to 1000)");
 
     // Reset from time 0, as at power-up; a declaration's initial value would give no edge
     rst_n = 1'b0;
@@ -514,6 +536,7 @@ module logic_tb;
     else if (case_name == "slip_fast") case_slip(ratio, 1'b1);
     else if (case_name == "slip_slow") case_slip(ratio, 1'b0);
     else if (case_name == "cold_hot") case_cold_hot(ratio, 20.0);
+    else if (case_name == "cold_trace") case_cold_trace(ratio, run_us);
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 
     check(violations == 0, $sformatf("%0d model assertions", violations));

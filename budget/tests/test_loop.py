@@ -123,6 +123,21 @@ def test_worst_is_taken_in_both_orders():
     assert result["bw_min_mhz"] == pytest.approx(min(row["unity_hz"] for row in rows) / 1e6)
 
 
+def test_given_band_is_used_in_place_of_the_picked_one():
+    # a neighbour band of twice the gain, given for one target, moves that target's row alone
+    steep = [list(band) for band in table()]
+    picked = loop.picked_band(params()["oscillator"], 2.45e9)
+    other = picked + 1
+    steep[other] = [2.66e9 - 28e6 * other + 100e6 * (v - 0.85) for v in VTUNE]
+    _, plain = loop.figures(params(oscillator__freq_hz=steep))
+    _, given = loop.figures(params(oscillator__freq_hz=steep), bands={2.45e9: other})
+    assert [row["band"] for row in plain] != [row["band"] for row in given]
+    assert given[1]["band"] == other and plain[1]["band"] == picked
+    assert given[1]["kvco_hz_v"] == pytest.approx(100e6, rel=1e-6)
+    assert given[1]["unity_hz"] > 1.4 * plain[1]["unity_hz"]
+    assert [row["unity_hz"] for row in given[::2]] == [row["unity_hz"] for row in plain[::2]]
+
+
 # Band choice and gain
 
 def test_band_is_nearest_by_count():

@@ -1,0 +1,168 @@
+"""Blocks bench: the rows of every leaf cell at one corner, and the loop's rows from the models fitted here."""
+
+import json
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import common, divider, model, oscillator, pump, sense
+from benches.common import BenchError, log
+from budget import loop as linear
+
+TARGETS_HZ = (2.40e9, 2.45e9, 2.50e9)
+RATIOS = (24.0, 24.5, 25.0)
+PRESET_V = 0.85
+# the filter's AC run holds tankcap at this band and vtune with the tank still
+STILL_BAND = 8
+# the preset counts as arrived within 10 mV of its level
+PRESET_ARRIVED_V = 10e-3
+# Below every process at nice 0, so that the loop bench's long transistor decks keep their cores while the
+# two benches run side by side; the blocks bench takes what they leave.
+NICENESS = 19
+
+
+def timed(name, function, *args, **options):
+    started = time.time()
+    result = function(*args, **options)
+    log(f"{name}: wall {time.time() - started:.0f} s")
+    return result
+
+
+def small_runs(setting, folder):
+    """Divider timing, bias start-up and the vtune sense, one after another."""
+    from benches import loop
+
+    found = {"divider": divider.measure(setting, folder, divider.TARGET_HZ),
+             "bias": loop.bias_start(setting, folder),
+             "sense": sense.measure(setting, folder)}
+    return found
+
+
+def table_frequency(oscillator_params, band, vtune):
+    grid = np.asarray(oscillator_params["vtune_v"], float)
+    return float(np.interp(vtune, grid, np.asarray(oscillator_params["freq_hz"][band], float)))
+
+
+def vtune_loads(setting, folder, tuned):
+    """The bank's load on vtune under the tank's swing at the target, and with the tank still where the
+    filter's AC run holds it."""
+    from benches import loop
+
+    band, vtune = int(tuned["band"]), float(tuned["vtune"])
+    swinging = loop.load_capacitance(setting, folder, band, vtune, table_frequency(tuned, band, vtune),
+                                     float(tuned["amplitude_v"]))
+    still = loop.load_capacitance(setting, folder, STILL_BAND, PRESET_V, table_frequency(tuned, STILL_BAND, PRESET_V),
+                                  0.0, "vtune_load_still")
+    log(f"vtune load {swinging * 1e15:.0f} fF at band {band}, {vtune:.3f} V, {still * 1e15:.0f} fF with the tank still")
+    return swinging, still
+
+
+def fit(vdd, tuned, loads, fitted, small):
+    """The models' parameters from this bench's block runs, the oscillator as its whole table."""
+    stage, filtered = fitted["pump"], fitted["filter"]
+    swinging, still = loads
+    c3 = filtered["c3_f"] - still
+    if c3 <= 0:
+        raise BenchError(f"C3 of the filter fit ({filtered['c3_f'] * 1e12:.3f} pF) is less than the still "
+                         f"tankcap's load on vtune ({still * 1e12:.3f} pF)")
+    params = {
+        "vdd": vdd,
+        "oscillator": {"vtune_v": list(tuned["vtune_v"]), "freq_hz": [list(row) for row in tuned["freq_hz"]],
+                       "vtune_cap_f": swinging},
+        "pump": {key: stage[key] for key in ("icp_up_a", "icp_dn_a", "reset_pulse_s", "flag_lag_s", "flag_lead_s")}
+        | {"offset_s": float(np.interp(PRESET_V, stage["offset_vc1_v"], stage["offset_table_s"]))},
+        "filter": {key: filtered[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "sample_start_s",
+                                                  "sample_stop_s", "preset_v", "preset_tau_s", "clamp_v")}
+        | {"c3_f": c3},
+        "bias": {"settle_s": small["bias"]["settle_s"]},
+        "divider": {"read_s": model.READ_WINDOW_S, "fb_delay_s": small["divider"]["fb_delay_s"]},
+        "sense": {key: small["sense"][key] for key in model.REQUIRED["sense"]},
+    }
+    model.check_params(params)
+    return params
+
+
+def start_figures(params):
+    """The cold-start circuits as the model carries them: tail turn-on, vc1 clamp and the preset's arrival."""
+    filtered = params["filter"]
+    arrival = filtered["preset_tau_s"] * math.log(filtered["preset_v"] / PRESET_ARRIVED_V)
+    return {"tail_on_v": params["sense"]["tail_on_v"], "clamp_v": filtered["clamp_v"],
+            "preset_arrival_us": arrival * 1e6}
+
+
+def loop_rows(folder, params_path, params, jobs):
+    """Cold start with the logic at each target, then bandwidth and margin in the band it picked."""
+    from benches import coldstart
+
+    found, rows = coldstart.run(folder, params_path, RATIOS, jobs=jobs)
+    bands = {}
+    for ratio, row in zip(RATIOS, rows):
+        if row.get("cal_fail"):
+            raise BenchError(f"cal_fail rose in the models' cold start at N.F {ratio}")
+        bands[ratio * linear.REFERENCE_HZ] = int(row["band"])
+    figures, linear_rows = linear.figures(params, targets=tuple(bands), bands=bands)
+    for row in linear_rows:
+        log(f"model at {row['target_hz'] / 1e9:.2f} GHz: band {row['band']}, vtune {row['vtune_v']:.3f} V, "
+            f"Kvco {row['kvco_hz_v'] / 1e6:.1f} MHz/V, bandwidth {row['unity_hz'] / 1e6:.3f} MHz, "
+            f"margin {row['margin_deg']:.1f} deg")
+    spurs, _ = coldstart.frac_spur(folder, params_path, jobs=jobs)
+    return {**found, **figures, **spurs}
+
+
+def cpu_seconds():
+    """CPU time of this process and of its ended children (ngspice, vvp)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def measure(setting, figures):
+    """Every figure of the bench into figures, which keeps those measured before a failure."""
+    folder = setting.folder("blocks")
+    started = time.time()
+
+    # oscillator, pump and the small runs side by side; each keeps its own number of ngspice runs
+    with ThreadPoolExecutor(3) as pool:
+        tuning = pool.submit(timed, "oscillator", oscillator.measure, setting)
+        charging = pool.submit(timed, "pump and filter", pump.measure, setting, {}, whole_window=True, flags=True,
+                               spur=True)
+        smaller = pool.submit(timed, "divider, bias and sense", small_runs, setting, folder)
+        found, tuned = tuning.result()
+        figures |= found
+        tuned = tuned["oscillator"]
+        found, fitted = charging.result()
+        figures |= found
+        small = smaller.result()
+    figures["ref_spur_dbc"] = pump.reference_spur(tuned, fitted["ripple"])
+    log(f"reference spur from the spur runs' ripple and this bench's oscillator gain: {figures['ref_spur_dbc']:.1f} dBc")
+
+    loads = timed("vtune loads", vtune_loads, setting, folder, tuned)
+    params = fit(setting.vdd, tuned, loads, fitted, small)
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    params_path = folder / "model_params.txt"
+    common.write_whole(params_path, model.params_text(params, f"the real-number models' parameters at {setting.corner}, "
+                                                              "written by benches/blocks.py from the block runs in this folder"))
+    figures |= start_figures(params)
+    figures |= timed("models", loop_rows, folder, params_path, params, 2)
+    log(f"blocks at {setting.corner}: wall {time.time() - started:.0f} s, CPU {cpu_seconds():.0f} s "
+        "(this process and every run it waited for)")
+
+
+def run(setting):
+    """The bench at the corner; returns (figures, exit code)."""
+    from benches import logic
+
+    os.nice(NICENESS)
+    figures = {}
+    try:
+        measure(setting, figures)
+        return figures, 0
+    except (BenchError, ValueError, linear.LoopError, logic.RunError) as failure:
+        print(f"blocks bench failed at {setting.corner}: {failure}", file=sys.stderr)
+        return figures, 1

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Loop gain at 2.45 GHz from the corner's pump and filter on transistors, the oscillator at its design gain."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import common, pump  # noqa: E402
+from budget import loop as linear  # noqa: E402
+
+TARGET_HZ = 2.45e9
+REFERENCE_HZ = 100e6
+# The specification's fine-tuning gain. The bench runs no oscillator, so this is a design value.
+KVCO_HZ_V = 50e6
+# fb lags that give the up current, and their negatives the down current
+OFFSETS = (pump.NEAR, pump.FAR)
+FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "sample_start_s", "sample_stop_s")
+
+
+# Figures
+
+def pump_currents(charges, near=pump.NEAR, far=pump.FAR):
+    """Up and down currents from the charge a cycle at fb lags of near and far and leads of the same."""
+    try:
+        values = {offset: float(charges[offset]) for offset in (-far, -near, near, far)}
+    except (KeyError, TypeError, ValueError) as error:
+        raise common.BenchError(f"pump: charge missing at an offset: {error!r}") from None
+    if not all(map(math.isfinite, values.values())):
+        raise common.BenchError("pump: charge not finite")
+    up = (values[far] - values[near]) / (far - near)
+    down = (values[-near] - values[-far]) / (far - near)
+    if not (up > 0 and down > 0):
+        raise common.BenchError(f"pump: up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA must both be positive")
+    return up, down
+
+
+def loop_of(found, kvco=KVCO_HZ_V, target=TARGET_HZ, reference=REFERENCE_HZ):
+    """The linear loop from the pump currents, the fitted filter and the sample times."""
+    try:
+        values = {key: float(found[key]) for key in ("icp_up_a", "icp_dn_a", *FILTER_KEYS)}
+    except (KeyError, TypeError, ValueError) as error:
+        raise common.BenchError(f"pump and filter figures incomplete: {error!r}") from None
+    bad = [key for key, value in values.items()
+           if not math.isfinite(value) or value < 0 or value == 0 and key != "sample_start_s"]
+    if bad or not (kvco > 0 and target > 0 and reference > 0):
+        raise common.BenchError(f"pump and filter figures not positive and finite: {bad or values}")
+    return linear.Loop(icp=(values["icp_up_a"] + values["icp_dn_a"]) / 2, kvco=kvco, ratio=target / reference,
+                       r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"], r3=values["r3_ohm"],
+                       c3=values["c3_f"], sample_start=values["sample_start_s"],
+                       sample_stop=values["sample_stop_s"], period=1 / reference)
+
+
+def gain_figures(model):
+    """Unity-gain frequency and phase margin of the sampled loop, and of the loop with the switch held closed."""
+    try:
+        unity, margin = linear.crossover(lambda freq: linear.sampled_gain(model, freq))
+        held_unity, held_margin = linear.crossover(lambda freq: linear.continuous_gain(model, freq))
+    except linear.LoopError as error:
+        raise common.BenchError(f"loop gain: {error}") from None
+    return {"bw_mhz": unity / 1e6, "pm_deg": margin, "held_bw_mhz": held_unity / 1e6, "held_pm_deg": held_margin}
+
+
+# Decks
+
+def static_deck(setting, folder):
+    """Detector and pump with vc1 held at the window's centre, fb lagging and leading."""
+    control = []
+    for index, offset in enumerate(static_offsets()):
+        control += [f"alterparam vc = {pump.CENTRE}", f"alterparam off = {offset:.6e}", "reset",
+                    f"tran 2p {pump.STATIC_STOP:.4e} 0 10p", f"wrdata static_{index}.txt i(vvc1)"]
+    return pump.write_deck(setting, folder, "static", "detector and pump with vc1 held: charge a cycle",
+                           pump.static_body(setting), control)
+
+
+def static_offsets():
+    return [sign * offset for offset in OFFSETS for sign in (-1, 1)]
+
+
+def charges_of(folder):
+    charges = {}
+    for index, offset in enumerate(static_offsets()):
+        table = pump.read_table(folder / f"static_{index}.txt")
+        if "i(vvc1)" not in table:
+            raise common.BenchError(f"static_{index}.txt holds no i(vvc1)")
+        charges[offset] = pump.cycle_charge(table["time"], table["i(vvc1)"], *pump.CYCLE)
+    return charges
+
+
+def analyse(setting, folder):
+    """The loop's figures from the decks' tables in folder."""
+    try:
+        up, down = pump_currents(charges_of(folder))
+        fitted = pump.filter_fit(folder)
+        sample = pump.spur_results(setting, folder, {}, [pump.WINDOW.index(pump.CENTRE)])["sample"]
+    except ValueError as failure:
+        raise common.BenchError(f"pump and filter: {failure}") from failure
+    model = loop_of({"icp_up_a": up, "icp_dn_a": down, **fitted, **sample})
+    result = gain_figures(model)
+    result |= {"icp_up_ua": up * 1e6, "icp_dn_ua": down * 1e6, "r1_kohm": model.r1 / 1e3, "c1_pf": model.c1 * 1e12,
+               "c2_pf": model.c2 * 1e12, "r3_kohm": model.r3 / 1e3, "c3_pf": model.c3 * 1e12,
+               "sample_start_ns": model.sample_start * 1e9, "sample_stop_ns": model.sample_stop * 1e9}
+    return result
+
+
+def measure(setting):
+    folder = setting.folder("loopgain")
+    centre = pump.WINDOW.index(pump.CENTRE)
+    offsets = static_offsets()
+    cpu = common.ngspice_all([static_deck(setting, folder), pump.filter_deck(setting, folder)],
+                             [[f"static_{index}.txt" for index in range(len(offsets))], ["filter_ac.txt"]])
+
+    # The spur deck gives the sample switch's times. It starts at the detector's zero-charge offset, as
+    # in the loop bench, because with fb's edges on ref's the run ends at 80 ns with too small a step.
+    try:
+        charges = charges_of(folder)
+        offset = pump.zero_offset((-pump.NEAR, pump.NEAR), (charges[-pump.NEAR], charges[pump.NEAR]))
+    except ValueError as failure:
+        raise common.BenchError(f"pump: {failure}") from failure
+    spur = pump.spur_deck(setting, folder, centre, pump.CENTRE, offset)
+    cpu.append(common.ngspice(spur, [f"spur_{centre}.txt"]))
+    common.log(f"CPU {sum(cpu):.0f} s (static {cpu[0]:.0f} s, filter {cpu[1]:.0f} s, spur {cpu[2]:.0f} s)")
+    return analyse(setting, folder)
+
+
+def main():
+    setting = common.setting("loopgain")
+    try:
+        result = measure(setting)
+    except common.BenchError as failure:
+        print(f"loop gain bench failed at {setting.corner}: {failure}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
