@@ -8,11 +8,18 @@ sign-off. Unless a table says otherwise, its figures come from runs of the named
 ff on the schematics in this tree. Inverter sizes are given as PMOS/NMOS width, and single devices
 as W/L.
 
-The blocks bench, which measures the rows of every block at each corner, is not in CI yet, and its rows
-stand on the pending list (``signoff/pending``). A few figures below come from runs of that bench, or of
-the quad bench, before they were taken out of CI. Those runs were made on commits that are not on main,
-and each such figure names its commit. The flag thresholds are the exception among the block rows,
-because ``pfdcp_flag.spice`` runs in CI as bench ``flag``.
+The rows of every block at each corner come from bench ``blocks`` (``python3 benches/loop.py --blocks``,
+section Blocks bench at the end of this page), which runs in CI. The tables of each cell's design decks
+below are the runs by which the cells were sized. The flag thresholds are judged by bench ``flag``,
+which runs ``pfdcp_flag.spice`` in CI. A few figures come from runs of the blocks or quad bench on
+commits that are not on main, and each such figure names its commit.
+
+The design decks and the by-hand runs of the command benches used to start ngspice without the start-up
+file that signoff gives it for this kit (``set ngbehavior=hsa`` among its lines), and without it one
+oscillator point at ff read 10.6 MHz lower by hand than under signoff (Design failures, Runs by hand).
+``benches/sim.sh`` and the command benches now write the same lines when signoff has not given them. The
+design-deck tables below were made before that and were not run again, so they may differ from the
+benches' figures by as much.
 
 Oscillator (coil, xcp, tankcap, vcobuf)
 ---------------------------------------
@@ -109,12 +116,148 @@ the cube of frequency, so it is 28 MHz or less in the lower ten bands but not in
 step over the whole 2.25 to 2.66 GHz span would need a varactor of about 80 MHz/V. The varactor puts
 0.17 to 0.55 pF on vtune, and C3 in the filter counts 0.25 pF of it.
 
-Two figures need care. Kvco at 1.25 V is 33 to 37 MHz/V at every corner, where the same sweep of the
-first cut (commit 3107a81, Rh at 15 um) gave 39.8 to 42.1 MHz/V. The worst device voltage at ff is 1.967
-V, on vcobuf's ck latch in band 0 at 1.3 V, above the specification's 1.95 V. In this sweep ck drives 10
-fF in place of div2q. The blocks bench, which runs the oscillator with its real loads, gave 1.955 V at
-ff on div2q's keepers in the clean-clone CI run of commit e45c0d9 (not on main). The device_stress row
-stays open either way.
+Kvco at 1.25 V is 33 to 37 MHz/V at every corner, where the same sweep of the first cut (commit
+3107a81, Rh at 15 um) gave 39.8 to 42.1 MHz/V. In this sweep ck drives 10 fF in place of div2q, so its
+stress figure is not the one that counts.
+
+Blocks bench
+~~~~~~~~~~~~
+
+The blocks bench (``benches/oscillator.py``) runs the oscillator with its real loads: vcobuf into div2q,
+the four qbuf each driving a kit clkinv_8 with 50 fF on its output and 40 fF of wire, the first div23
+cell on ckd, and the bias cell with the pump's reference diode on ibuf. The tail is held on in every
+run at or above the vtune sense's off threshold, which is what the chip does once vtune comes down
+from above. Below the threshold the sense cell drives the tail enable as on the chip. Each deck holds
+one oscillator and takes its points in turn, each from a fresh parse (``reset``).
+
+Every run starts from its operating point with a 45 ps current kick on the tank that gives the tank its
+final swing at once. The kick is sized at each corner from two probe runs at bands 0 and 15, and the
+other bands take it by linear interpolation in the code. The frequency comes from the rising zero
+crossings of outp - outn between 2 and 4 ns, with 6 ps steps. Trap reads a tank's frequency low by
+about (w h)^2 / 12, which is 1.7 MHz at 2.45 GHz and 6 ps, and the bench takes that out exactly
+(f = tan(pi f' h) / (pi h) from the reading f'). Corrected, one point (tt, band 8 at 1.3 V) moved by
+0.04 MHz between 2.5 and 5 ps steps.
+
+Every band is run at 0.4, 0.85 and 1.3 V. The bands that meet 2.40, 2.45 and 2.50 GHz nearest 0.85 V
+are also run at 0.3, 0.6, 1.1 and 1.55 V and at vdd, so the table's grid is 0.3 V to vdd.
+
+.. note::
+
+   Shortcut: the other bands' points at 0.3, 0.6, 1.1 and 1.55 V and at vdd are not run (but for
+   bands 0 and 15 at vdd, which the stress needs). They come from the nearest band that was run on the
+   whole grid. Its rise from 0.85 V, as a share of its rise
+   to the window's end on the same side, is applied to the band's own rise. The check below puts two
+   such bands on the whole grid at every corner.
+
+Kvco is the slope over 50 mV either side of the vtune where the target band meets 2.45 GHz in the
+three-point table. Stress is the worst over every run at or above the sense's off threshold, over
+bands 0 and 15 at that threshold and at vdd, and over band 15 at 0 V with the sense in place (tank
+off). Band 0 at 0 V with the tail held on is logged as the stress without gating. A corner takes 73
+or 74 runs. About 3 s of each run is the parse that ``reset`` repeats, and at ff about 0.5 s is the operating
+point.
+
+.. list-table:: Oscillator in the blocks bench (schematic, ``signoff sim signoff/hutch.toml blocks`` at each corner on the code of commit 149661a)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - covered span (GHz)
+     - 2.241 to 2.683
+     - 2.099 to 2.531
+     - 2.389 to 2.829
+   * - least overlap of adjacent bands
+     - 41.1%
+     - 32.1%
+     - 47.4%
+   * - largest band step at 0.85 V (MHz)
+     - 32.9
+     - 33.2
+     - 32.8
+   * - band and vtune for 2.45 GHz
+     - 7, 0.883 V
+     - 2, 0.973 V
+     - 13, 0.808 V
+   * - Kvco there (MHz/V)
+     - 55.2
+     - 55.1
+     - 48.4
+   * - largest gate-source or gate-drain voltage (V)
+     - 1.880
+     - 1.786
+     - 1.966
+   * - the same with the tail held on at 0 V (V)
+     - 1.962
+     - 1.795
+     - 2.140
+   * - peak swing of each tank side, band 8 at 0.85 V (V)
+     - 0.347
+     - 0.247
+     - 0.467
+   * - capacitance on vtune, band 8 at 0.85 V, tank still (fF)
+     - 347
+     - 348
+     - 356
+   * - tail off below vtune (V)
+     - 0.223
+     - 0.208
+     - 0.240
+   * - runs
+     - 74
+     - 73
+     - 73
+   * - ngspice CPU and wall time, by hand (s)
+     - 182 and 102
+     - 153 and 85
+     - 202 and 117
+
+The oscillator part of the bench run by hand (``SIGNOFF_CORNER=C python3 benches/oscillator.py``, the
+three corners side by side) gave the same figures to the last printed digit, and its CPU and wall times
+are the last row. Under signoff, beside the pump and the small runs of the same bench, its ngspice CPU
+was 182 s at tt, and 163 and 204 s at ss and ff with those two corners side by side (section Blocks
+bench).
+
+The stress row fails at ff. qbuf's output NMOS sees 1.966 V between gate and source, because the
+first inverter's output (mid) overshoots vdd by about 75 mV each time q rises. In the same runs div2q's
+keeper sees 1.949 V, vcobuf's y latch 1.944 V and a bank switch 1.908 V, so with vdd at 1.89 V the whole
+chain sits within a few millivolts of 1.95 V. The worst run is repeated at 3 ps steps, which read it 1 to
+2 mV higher than 6 ps. tt and ss pass with room. The stress without the gating shows why the sense cell
+is there: with the tail on at vtune 0 V the varactor would see up to 2.14 V at ff.
+
+.. figure:: plots/vco_tuning.png
+
+   The 16 bands at tt from the blocks bench (``benches/plot_tuning.py`` on its ``oscillator.json``).
+   Dots are runs, and the lines between them in the bands off the whole grid follow the shortcut.
+
+The shortcut was checked by hand on two bands far from the ones on the whole grid at each corner:
+``python3 benches/oscillator.py --check-shape B1 B2`` runs every point that the bench took from the
+shape and prints each against the bench's table (schematic, on the code of commit 149661a,
+after the by-hand run above).
+
+.. list-table:: The shortcut against runs (``--check-shape``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Bands run
+     - Largest difference (MHz)
+     - ngspice CPU (s)
+   * - tt
+     - 1 and 14
+     - 0.66 (band 1, vdd)
+     - 34
+   * - ss
+     - 8 and 15
+     - 0.22
+     - 34
+   * - ff
+     - 0 and 6
+     - 0.93 (band 0, 1.55 V)
+     - 38
+
+Every difference is under a thirtieth of the smallest band step. The first run of this check at ff,
+before the start-up file, read up to 10.6 MHz below the bench, at points that the bench had run as
+well, which is how the missing start-up lines were found (Design failures, Runs by hand).
 
 The tank frequency falls with temperature. Runs of the blocks bench at commit 6dd78eb (not on main,
 schematic) took the target band at its own vtune to -40 and 125 C with the process, supply and cells
@@ -584,5 +727,142 @@ and drives a flip-flop's D input. With en low both outputs are held low and the 
      - 4.2 to 5.9
      - 3.9 to 6.9
 
-The thresholds come from a slow vtune ramp, up then down, read by the start-up module of the blocks
-bench, which is not in the tree yet.
+The table's thresholds come from a slow vtune ramp, up then down, run by hand before the runs by hand
+had signoff's start-up file. The same ramp in the blocks bench (``benches/sense.py``, section Blocks
+bench) puts the tail on and off at 0.496 and 0.223 V at tt, 0.475 and 0.208 V at ss and 0.517 and
+0.240 V at ff, and vtok's window at 0.752 to 0.951, 0.716 to 0.905 and 0.791 to 0.999 V.
+
+Blocks bench
+------------
+
+Bench ``blocks`` (``python3 benches/loop.py --blocks``, ``benches/blocks.py``) gives the rows of every
+leaf cell at one corner, and the loop's rows from the real-number models fitted to its own runs. Three
+parts run side by side, each with its own ngspice runs, and the models follow:
+
+* the oscillator with its real loads over the 16 bands, and the stress from vtune 0 V to vdd
+  (``benches/oscillator.py``, section Oscillator, Blocks bench above): cover_low, cover_high,
+  band_overlap, kvco and device_stress;
+* the detector, pump and filter (``benches/pump.py``): the zero-charge offsets at vc1 0.4, 0.85 and
+  1.3 V with the bias cell in place (static_phase, the largest of the three), Icp, the flag
+  thresholds, the filter's fit, the preset and the clamp, and the ripple on vtune in lock at the same
+  three points;
+* the divider's timing, the bias cell's start-up and the vtune sense's slow ramp, one after another;
+* then the load of the bank on vtune, under the swing at the target and with the tank still, and the
+  real-number models of ``rnm/`` with those parameters.
+
+ref_spur is the narrow-band FM sideband of the 100 MHz ripple at each of the three points, with the
+largest gain of any band at that vtune in the bench's own table, worst of the three. The models take
+the whole oscillator table (16 bands, 0.3 V to vdd), the pump's currents and its offset at 0.85 V, the
+filter as fitted with C3 less the still tank's load, and the sense's thresholds. The real logic
+(``rtl/hutch_ctrl.sv`` in Icarus) then starts them cold at N.F 24.0, 24.5 and 25.0 (2.40, 2.45 and 2.50
+GHz): cold_start is the worst time from reset's release to within 50 ps of phase, and the bench fails
+if cal_fail rises. The linear sampled loop of ``budget/loop.py`` takes the band that the logic picked
+at each target and the gain of that band where it meets the target, and gives bandwidth_low,
+bandwidth_high and phase_margin. frac_spur is the largest fractional spur over six fractions (N.F 24 plus
+1/256, 1/64, 33/128, 127/256, 33/64 and 255/256), each started cold on the models and recorded from
+55 us over whole periods of its modulator pattern, so that every line falls on a bin (a stretch row;
+the sweep over the whole fraction range is not built). The bench prints tail_on_v, clamp_v and preset_arrival_us without rows.
+
+.. list-table:: Blocks bench rows (``signoff sim signoff/hutch.toml blocks`` on the code of commit 149661a; schematic, and model where named)
+   :header-rows: 1
+
+   * - Row (figure)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - cover_low, cover_high (GHz)
+     - 2.241, 2.683
+     - 2.099, 2.531
+     - 2.389, 2.829
+     - at most 2.40, at least 2.50
+   * - band_overlap (%)
+     - 41.1
+     - 32.1
+     - 47.4
+     - at least 25
+   * - kvco (MHz/V, stretch)
+     - 55.2
+     - 55.1
+     - 48.4
+     - 40 to 60
+   * - device_stress (V)
+     - 1.880
+     - 1.786
+     - 1.966, not met
+     - at most 1.95
+   * - static_phase (ps)
+     - 8.99
+     - 16.80
+     - 16.94
+     - at most 25
+   * - ref_spur (dBc)
+     - -89.4
+     - -91.5
+     - -87.1
+     - at most -42
+   * - bandwidth_low, bandwidth_high (MHz, model)
+     - 0.402, 0.416
+     - 0.382, 0.411
+     - 0.379, 0.425
+     - 0.25 to 0.7
+   * - phase_margin (deg, model)
+     - 54.7
+     - 52.2
+     - 55.0
+     - at least 45
+   * - cold_start (us, model and RTL)
+     - 39.66
+     - 41.07
+     - 37.27
+     - at most 50
+   * - frac_spur_stretch (dBc, model and RTL)
+     - -41.1
+     - -36.8, missed
+     - -41.8
+     - at most -40
+   * - bands that the logic picked at 2.40, 2.45, 2.50 GHz
+     - 9, 7, 5
+     - 3, 2, 0
+     - 15, 13, 11
+     -
+
+jitter and jitter_stretch fail at every corner, because the noise budget is not built and the bench
+prints no jitter figure (``signoff/pending``). The fractional spur at ss is a stretch row and does not
+gate; its cause is not analysed (Design failures, Detector, pump and filter).
+
+.. list-table:: Blocks bench run times (tt alone on the code of 149661a before it was committed; ss and ff side by side on commit ac95b82, beside the loop bench at tt)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - oscillator, ngspice CPU and wall
+     - 182 s, 107 s
+     - 163 s, 133 s
+     - 204 s, 154 s
+   * - pump and filter, ngspice CPU and wall
+     - 417 s, 157 s
+     - 372 s, 189 s
+     - 365 s, 170 s
+   * - divider, bias and sense, wall
+     - 75 s
+     - 108 s
+     - 120 s
+   * - models with the logic, wall
+     - 31 s
+     - 32 s
+     - 29 s
+   * - whole bench, wall and CPU
+     - 196 s, not logged
+     - 230 s, 670 s
+     - 207 s, 706 s
+
+The run of ss and ff on commit ac95b82 gave every row's figure of the earlier run to the last printed
+digit. The earlier run of ss and ff side by side, on the same code, took 408 and 392 s of wall
+time and 1,040 and 1,064 s of CPU. What else ran on the machine then was not recorded, and the
+difference was not looked into.
+
+The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
+bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

@@ -1,20 +1,27 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification, the limits and
-the plan. Each finding below came with a worked failing case, calculated with the kit's parameters. A
-second round read the plan again later and raised cases 1 to 4, a third round read the first loop as
-built and raised R1 to R7, and a round on CI's time raised R8 to R13. The tables keep, for each finding,
-what we changed and the test or run that now covers it. Design runs made by hand outside CI are named as
-such. "Not covered yet" means that the part that would show the finding is not in CI yet. That part is
-named in the entry and listed in ``signoff/pending``.
+The design review read the plan before any design work and then the design as it grew, in five rounds.
+Each finding came with a worked failing case, and no limit was eased. The tables follow the review's
+rounds, ids and order. For each finding they give the fix as built and the bench row, test or run that
+covers it. Benches and rows are those of ``signoff/hutch.toml``, judged at tt, ss and ff unless the row
+says otherwise, and runs made by hand outside CI are named as such. "Not covered yet" says what is
+missing, with its entry in ``signoff/pending`` where it has one.
 
-Ordinary operation
+Two benches carry most of the rows below. Bench ``blocks`` (``python3 benches/loop.py --blocks``) runs
+the oscillator over its 16 bands with its real loads, the detector and pump over the control window
+and the small cells at the corner, fits the real-number models to those runs, and takes the loop's rows
+from the models with the real logic. Bench ``loop`` runs the closed loop in two runs (Closed loop).
+
+Before design work
 ------------------
+
+The first round read the specification, the limits and the plan, and worked each case by hand with the
+kit's parameters. O is ordinary operation, L limits, errors and mode changes, and B the budgets.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 10 40 30 30
+   :widths: 6 9 30 27 28
 
    * - Id
      - Severity
@@ -23,163 +30,364 @@ Ordinary operation
      - Covered by
    * - O1
      - serious
-     - A band span of 2.30 to 2.60 GHz at tt is too narrow. The MIM capacitors are most of the tank
-       and move about 11% at the capacitor corners, so the top falls to 2.49 GHz at ss and the bottom
-       rises to 2.42 GHz at ff.
-     - The bank is sized for at least 2.25 to 2.66 GHz at tt with steps of 28 MHz or less.
-     - Design sweep ``benches/blocks/vco_sweep.py`` (tt, ss, ff, run outside CI): 2.40 to 2.50 GHz is
-       covered at every corner, but the step reaches 32 MHz in the top four bands, which no row binds.
-       Not covered yet: rows cover_low, cover_high and band_overlap, because the blocks bench is not in
-       CI yet.
+     - A 2.30 to 2.60 GHz bank at tt is too narrow. The MIM capacitors move about 11% at their corners,
+       so the top falls to 2.49 GHz at ss and the bottom rises to 2.42 GHz at ff.
+     - The bank spans 2.241 to 2.678 GHz at tt. Its step is 28 MHz or less in the lower ten bands and
+       up to 33 MHz in the top ones (``benches/blocks/vco_sweep.py`` by hand, schematic, Blocks, Oscillator).
+     - Rows cover_low, cover_high and band_overlap (bench ``blocks``). No row binds the band step,
+       which the bench prints as band_step_max_mhz.
    * - O2
      - serious
-     - With the centre tap at vdd, a gate varactor between the tank and vtune switches near 1.1 V, so
-       the gain at 0.4 to 0.5 V is a small fraction of its average and a lock there has almost no
-       bandwidth.
-     - The varactor is AC-coupled through MIM capacitors and its gates are biased from a replica, so
-       its C-V centres at vtune 0.85 V.
-     - Design sweep (Kvco at 0.45, 0.85 and 1.25 V, run outside CI). The loop bench measures the chosen
-       band's f(vtune) around the preset at every corner and prints the gain there. Not covered yet:
-       rows bandwidth_low and bandwidth_high and the stretch row kvco, because the blocks bench is not
-       in CI yet.
+     - With the centre tap at vdd, a gate varactor on vtune switches near 1.1 V, so Kvco at 0.4 to
+       0.5 V is a small fraction of its average and a lock there has almost no bandwidth.
+     - Three varactor sections, AC-coupled through MIM capacitors, with gates biased from a replica,
+       so the C-V centres near 0.85 V at every corner.
+     - Rows bandwidth_low and bandwidth_high (bench ``blocks``, the linear sampled loop at 2.40, 2.45
+       and 2.50 GHz on the bench's own table) and the stretch row kvco.
    * - O3
      - serious
      - A 3 mA tail with Q of 8 to 12 swings the tank so far at ff that the pair sees up to 2.1 V
-       gate-drain and the varactor oxide more, against 1.95 V.
-     - The tail is 2.5 mA (25 units) and the varactor is AC-coupled.
-     - Stress figures of the design sweep (vtune 0.4 to 1.3 V, run outside CI). Not covered yet: row
-       device_stress, because the blocks bench is not in CI yet.
+       between gate and drain, and the varactor oxide more, against 1.95 V.
+     - 2.5 mA tail (25 units) and an AC-coupled varactor.
+     - Row device_stress (bench ``blocks``), every thin-oxide device of the oscillator, vcobuf, div2q
+       and qbuf over a cycle. Not met at ff, where qbuf's output NMOS is a few millivolts over (Design
+       failures, Oscillator, second cut).
    * - O4
      - serious
-     - A DC-coupled inverter on a tank centred at vdd is under threshold for a fifth of each cycle at
-       ss, so the clocks to the dividers are not rail to rail.
-     - AC-coupled, resistively self-biased inverters, whose input capacitance is counted in the tank.
-     - Row lock_count (bench ``loop``, every corner), in which the transistor divider counts the
-       modulator's ratio on the buffered clocks. Not covered yet: rows quad_error and duty, because the
-       quad bench is not in CI yet.
+     - A DC-coupled inverter on a tank centred at vdd is below threshold for about a fifth of each
+       cycle at ss, so the dividers' clocks are not rail to rail.
+     - AC-coupled, resistively self-biased inverters (vcobuf), their input capacitance counted in the
+       tank.
+     - Row lock_count (bench ``loop``), where the transistor divider counts the modulator's ratios on
+       the buffered clock. Not covered yet: rows quad_error and duty, because the quad bench is not in
+       CI (bench_quad).
    * - O5
      - minor
-     - Off bank units' drains float and are pulled below ground by the swing, which turns the switch
-       on.
-     - Off drains are pulled up through res_high_po. Case 4 below moved this pull-up from vdd to a
-       mid-supply bias.
-     - Design sweep (amplitude and band overlap, run outside CI). Not covered yet: row band_overlap,
-       because the blocks bench is not in CI yet.
+     - Off bank units' drains float, and the swing pulls them below ground, which turns the switch on.
+     - Off drains are held near vdd/2 through res_high_po (case 4 of Further cases moved them from
+       vdd).
+     - Row band_overlap (bench ``blocks``, every band at 0.4, 0.85 and 1.3 V). The bench prints the
+       swing as amplitude_v.
    * - O6
      - minor
      - The varactor adds 0.1 to 0.36 pF on vtune against a 1 pF C3, which moves the sampled pole.
-     - C3 is 1.75 pF, so that with 0.25 pF of varactor the pole sees 2 pF.
-     - The loop bench measures the varactor's load on vtune at the preset at every corner, places it
-       on vtune in the settling run and gives it to the real-number models, whose C3 leaves out the still tank's load. Rows
-       lock_typical, lock and lock_offset settle with it. Not covered yet: row phase_margin (the blocks
-       bench is not in CI yet). Row model_phase_step (bench ``loop``) is met at every corner.
-
-Limits, errors and mode changes
--------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 10 40 30 30
-
-   * - Id
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
+     - C3 is 1.75 pF, and 0.25 pF of varactor is counted with it. The models take the varactor's
+       load as measured under the swing.
+     - Row phase_margin (bench ``blocks``), whose loop takes C3 from the filter fit less the still
+       tank's load, plus the load under the swing from the same bench. Row model_phase_step (bench
+       ``loop``).
    * - L1
      - serious
      - fb is within 10% of ref, so counting fb by sampling it at ref sees only the alias.
      - An 11-bit counter in the fb domain (``fb_counter``), gated by a synchronised ref window and
        read back by handshake.
-     - ``tb/fb_counter_tb.sv`` (``make unit``), and the logic bench's cold starts at 2.40, 2.45 and
-       2.50 GHz on the tt, ss and ff sets, which search by these counts (row logic_bench). Row
-       cold_start waits for the blocks bench.
+     - ``tb/fb_counter_tb.sv`` (``make unit``). Row cold_start (bench ``blocks``), whose search counts
+       this way on the models fitted at the corner. The logic bench's cold starts (row logic_bench).
    * - L2
      - serious
      - An MSB-first search never counts code 0000, so cal_fail can rise for a band that locks.
-     - The band search counts the final code in its own window and judges cal_fail on that count.
-     - Logic bench: ``cold_2p50_ss`` ends at code 0 and ``cold_2p40_ff`` at code 15 with no cal_fail
-       (row logic_bench).
+     - The search counts the final code in its own window and judges cal_fail on that count.
+     - Logic bench ``cold_2p50_ss`` (code 0) and ``cold_2p40_ff`` (code 15), no cal_fail (row
+       logic_bench). The blocks bench fails when cal_fail rises in its cold starts.
    * - L3
      - serious
-     - A count of 9.6 MHz is half a band step, so the search can leave the target 30 MHz off its
-       band.
-     - The band search counts the final code and its neighbour over 1024 cycles and keeps the
-       nearer.
-     - Logic bench: every cold start ends in the band that the set's table puts nearest the target,
-       and ``band_boundary_tt`` sits midway between two bands. ``cold_then_hot`` at tt, ss and ff is a
-       listed miss: the sets' drift is 23 to 27 MHz, not 7, and hot vtune leaves the window (Design
-       failures; ``signoff/pending``, logic_hot_drift).
+     - One count is 9.6 MHz, half a band step, so the search can leave the target 30 MHz off its band.
+     - The search counts the final code and its neighbour over 1024 cycles and keeps the nearer.
+     - Logic bench cold starts and ``band_boundary`` (row logic_bench), and row cold_start (bench
+       ``blocks``). ``cold_then_hot`` is a listed miss at every corner (logic_hot_drift, and R14).
    * - L4
      - serious
-     - A fraction write during the band search makes the search judge half its trials at the wrong
-       target.
+     - A fraction write during the search makes it judge half its trials at the wrong target.
      - ``regs`` stages integer and fraction and applies them on a commit. A commit more than 0.015
-       from the N.F of the last search, or during a search, recalibrates. The loop bench's deck
-       commits its fraction step through the registers.
+       from the searched N.F, or during a search, recalibrates.
      - ``tb/regs_tb.sv`` (``make unit``), and the logic bench's ``commit_inside``, ``commit_beyond``
-       (tt, ss, ff) and ``commit_during_search_tt`` (row logic_bench).
+       and ``commit_during_search`` (row logic_bench).
    * - L5
      - serious
      - A count-based lock detector misses a slipping loop.
-     - Lock on phase. The pfd cell gives a wide-pulse flag in both directions (case 1 below), and the
-       lock detection logic is to assert lock after 256 clean cycles and loss of lock at 8 flagged in
-       256.
-     - Rows flag_lag and flag_lead (bench ``flag``, every corner) for the flag. ``lock_detect`` keeps
-       the ages of the last seven flags, so any 256 cycles count. ``tb/lock_detect_tb.sv`` and the
-       logic bench's ``slip_fb_fast_tt`` and ``slip_fb_slow_tt`` (lol rises, lock falls; row
-       logic_bench).
+     - Lock on phase. The pfd cell flags wide pulses in both directions, and ``lock_detect`` asserts
+       lock after 256 clean cycles and lol at 8 flagged in any 256.
+     - Rows flag_lag and flag_lead (bench ``flag``). ``tb/lock_detect_tb.sv``, and the logic bench's
+       ``slip_fb_fast`` and ``slip_fb_slow`` (row logic_bench).
+   * - B1
+     - serious
+     - A beta-multiplier pump current scales as 1/(uCox R^2), so at ss and 125 C the phase margin
+       falls to about 43 degrees.
+     - The pump's reference unit takes 0.47 vdd across 34 k of res_high_po, so Icp x R1 tracks vdd
+       alone. The varactor is counted in C3, and R3 is about 8 k with the switch.
+     - Row phase_margin (bench ``blocks``, the least over 2.40, 2.45 and 2.50 GHz in the band the
+       logic picked), and the own row loopgain_margin (bench ``loopgain``, 2.45 GHz).
+   * - B2
+     - serious
+     - The same bias spread moves the bandwidth outside 0.25 to 0.7 MHz at the extreme corners.
+     - The bias change of B1, with the loop centred on the fitted impedance.
+     - Rows bandwidth_low and bandwidth_high (bench ``blocks``), and the own row loopgain_bandwidth
+       (bench ``loopgain``). Not covered yet: the crossing corners, which are not in CI
+       (crossing_runs).
+   * - B3
+     - serious
+     - A -95 dBc/Hz in-band floor alone uses most of the 2 ps jitter budget.
+     - Icp 100 uA, R1 13 k and C1 120 pF (0.059 mm2 of MIM), for a floor of -101 dBc/Hz or lower.
+     - Not covered yet: rows jitter and jitter_stretch, because the noise budget is not built
+       (python_budget). The blocks bench prints no jitter figure, so both rows fail.
+   * - B4
+     - serious
+     - A transistor run of a phase step and a fraction step needs about 7.5 us, far beyond 30 minutes
+       at 8 ps steps.
+     - The two-run form: one whole transistor deck of 1.0 us and a settling run of 3 us with the
+       oscillator and dividers behavioural, from preset states (R8).
+     - Bench ``loop``, whose log gives each run's CPU and wall time, and the clean-clone run of
+       0b24cfd (Closed loop, Run time).
 
-Budgets
--------
+The first round found the reference spur, the static phase error and the power tally sound. Rows
+ref_spur and static_phase (bench ``blocks``, the pump at vc1 0.4, 0.85 and 1.3 V) and power (bench
+``loop``, tt) now judge them. It left the pseudo-NMOS divide-by-2 at the skewed corners to the crossing
+runs, which are not in CI (crossing_runs).
+
+After the first loop
+--------------------
+
+The second round read the first loop as built. R1 to R5 were worked with a linear loop model and hand
+sums, and R6 and R7 by reading the loop bench and the schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 10 40 30 30
+   :widths: 6 9 30 27 28
 
    * - Id
      - Severity
      - Failing case
      - Fix
      - Covered by
-   * - B1
+   * - R1
      - serious
-     - A beta-multiplier pump current scales as 1/(uCox R^2), so at ss, 125 C the phase margin falls
-       to about 43 degrees.
-     - The pump's reference unit takes 25 uA from 0.47 vdd across 34 k of res_high_po and every source
-       unit copies it, so Icp x R1 tracks vdd alone. The varactor is counted in C3, and R3 is about 8 k (5.8 k and the sampling switch).
-     - The loop bench's pump runs measure Icp up and down at every corner, and its real-number models
-       use them for lock_sign and the model rows. Design run ``benches/blocks/cp_dc.spice`` (run outside CI). Not covered yet:
-       row phase_margin, because the blocks bench is not in CI yet.
-   * - B2
+     - A 1.2 us step deck ends before the undershoot, whose peak is at 1.18 to 1.24 us at ss and ff,
+       so model and transistors agree only on the step itself.
+     - Superseded by R8 and R9: one 1.0 us deck compared on the plan's windows, and damping compared
+       on the settling run.
+     - Rows model_phase_step and model_freq_step (bench ``loop``), met at every corner in the
+       clean-clone run of 0b24cfd (Real-number models, Agreement). ``benches/model_test.py`` (gain
+       doubled and halved).
+   * - R2
      - serious
-     - The same bias spread moves the bandwidth outside 0.25 to 0.7 MHz at the extreme corners.
-     - The bias change of B1, with the loop centred on the real impedance.
-     - Not covered yet: rows bandwidth_low and bandwidth_high (the blocks bench is not in CI yet) and
-       the crossing runs outside CI (not in the tree yet).
-   * - B3
+     - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
+       1.5 us for three corners do not fit eight cores.
+     - Superseded by R8: one whole transistor deck a corner, beside the settling run.
+     - The clean-clone run of 0b24cfd, 43 minutes on eight cores (Closed loop, Run time).
+   * - R3
      - serious
-     - A -95 dBc/Hz in-band floor alone uses most of the 2 ps jitter budget.
-     - Icp is 100 uA with R1 13 k and C1 120 pF (0.059 mm2 of MIM). The in-band floor must be
-       -101 dBc/Hz or lower, shown from .noise.
-     - Not covered yet: rows jitter and jitter_stretch, because the noise budget and the blocks bench
-       are not in CI yet.
-   * - B4
+     - The search counts while the preset still charges from 0 V, so N.F 24.03 ends one band low with
+       cal_fail.
+     - The pump's preset drives C1's node from a 0.47 vdd divider (3 k source, about 0.4 us on C1).
+       The search waits until vsense's vtok has held for 16 cycles.
+     - Row cold_start (bench ``blocks``, the worst of 2.40, 2.45 and 2.50 GHz from rst_n release to
+       within 50 ps of phase). Logic bench ``nf_24p03`` (band 9, no cal_fail, row logic_bench). The
+       blocks bench prints preset_arrival_us.
+   * - R4
      - serious
-     - One transistor run of a phase step and a fraction step needs about 7.5 us, far beyond 30
-       minutes at 8 ps steps.
-     - Two runs from preset states side by side (the two-run form): a whole transistor deck of 1.0 us
-       and a settling run of 3 us with the oscillator and dividers behavioural. R8 below sets their
-       length.
-     - Bench ``loop`` at every corner, whose log gives the CPU and wall times of its runs, and the
-       clean-clone run recorded in the closed-loop notes (Closed loop, Run time).
+     - A commit of 0.1 keeps the band but gives the detector 1.4 ns of error for about 55 cycles, so
+       lol rises with no slip.
+     - A commit that keeps the band drops lock and holds off loss-of-lock counting for 2048 cycles.
+     - Logic bench ``override_steps`` (ff) and ``commit_inside`` at every corner (row logic_bench). The
+       planted fault logic_no_settle_hold removes the hold-off and fails that row.
+   * - R5
+     - serious
+     - With vtune at 0 V and the tank swinging at ff, the varactor oxide sees 2.07 to 2.18 V.
+     - vsense starts the tail above about 0.49 V of vtune and stops it below about 0.23 V. The pump
+       clamps vc1 near 0.3 V, and the top varactor section's gate sits about 0.2 V below vdd.
+     - Row device_stress (bench ``blocks``), with vtune from 0 V to vdd and the tail gated by the
+       sense. Not met at ff (O3). The bench prints tail_on_v and clamp_v with no rows.
+   * - R6
+     - serious
+     - lock_pe_ps removes the mean phase, so a free-running oscillator preset within 1 MHz passes.
+     - An own row on the detector's mean offset from the lock point over the settling run's last 20
+       cycles, the modulator's phase removed, within 50 ps.
+     - Own row lock_offset (bench ``loop``), and the free-running and pump-off cases in
+       ``benches/steps_test.py``.
+   * - R7
+     - minor
+     - The leaf schematics hold devices and net labels but no wires, so their topology can't be read.
+     - Not built yet. Each leaf cell is to be drawn with wires for its signal paths.
+     - Not covered yet: the redrawing comes with the tankcap layout (schematic_wires).
 
-Second review
--------------
+CI's time
+---------
+
+The work planned after the first loop never landed, because its CI ran past 120 minutes. R8 was worked
+from the ngspice rates measured on the first loop, R9 to R12 with a linear loop of the plan's values
+and hand sums, and R13 came from a clean-clone CI run on two cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 10 40 30 30
+   :widths: 6 9 30 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8
+     - serious
+     - The loop bench planned after the first loop costs more than CI's two hours: two 1.5 us step
+       decks a corner, and a preset search on whole decks before any deck starts.
+     - One whole transistor deck of 1.0 us a corner (ref 300 ps ahead, a fraction step at 0.5 us),
+       the preset from the oscillator's own short runs, and the settling run beside the deck.
+     - The clean-clone run of 0b24cfd, with each bench's CPU and wall time (Closed loop, Run time).
+   * - R9
+     - serious
+     - The comparison windows end before the undershoot, so a loop at 45 degrees passes both model
+       rows against a model at 58.5 while undershooting 97 ps against 56.
+     - Own row model_undershoot: the first undershoot of the 3 us settling run against the models',
+       within 20%.
+     - Own row model_undershoot (bench ``loop``), printed and not met: 33.4, 43.5 and 20.2% at tt, ss
+       and ff in the clean-clone run of 0b24cfd (Real-number models, Agreement, and R17).
+       ``benches/model_test.py``. ``make loop-long`` outside CI, which stops at 1.925 us at tt
+       (loop_long_tt).
+   * - R10
+     - serious
+     - The deck's +0.1 step breaks the commit rule, whose threshold is 0.015, and at ss it takes vtune
+       to the window's edge.
+     - The deck holds its band by the override register, and the step's sign moves vtune toward
+       0.85 V. The commit threshold is 0.015 (983 steps of 2^-16).
+     - Bench ``loop`` for the deck. ``tb/regs_tb.sv`` (983 steps kept, 984 restart) and the logic
+       bench's ``commit_inside`` and ``commit_beyond``. The hot cases are listed misses
+       (logic_hot_drift).
+   * - R11
+     - serious
+     - The lock rows have no figure in the settling run, whose oscillator and dividers are
+       behavioural, so there is no ph0.
+     - lock_pe_ps is the behavioural oscillator's phase at each ref edge, halved for ph0, and the
+       bench's log names that source.
+     - Rows lock_typical and lock (bench ``loop``), and the output-phase tests in
+       ``benches/steps_test.py``.
+   * - R12
+     - medium
+     - lock_count and lock_sign pass a free-running oscillator, for example with the vtune net
+       misnamed.
+     - lock_sign comes from the oscillator in the transistor deck. Its rise over cycles 8 to 10 must
+       be at least half the models' rise for the same stimulus.
+     - Own row lock_sign (bench ``loop``). ``benches/steps_test.py`` (an oscillator 1 MHz off fails
+       lock_offset and lock_sign) and ``benches/model_test.py`` (frequency_rise).
+   * - R13
+     - serious
+     - In a folder whose name has capitals, ngspice lowercases d_cosim's ``sim_args``, so the
+       modulator is not found. ngspice only warns and runs on with p low, or hangs.
+     - Each co-simulated module is copied into the run folder under a lowercase name. Every run
+       checks the modules first and fails on the simulator's warnings in its log.
+     - ``benches/cosim_test.py`` (a folder with capitals, a missing module, a hung run), and the same
+       checks on every deck that the loop bench runs.
+
+The design as built
+-------------------
+
+The fourth round read the design at commit 171a698 against the open rows. R14 to R16 come from its
+reading and one oscillator deck of its own, R17 from the saved waveforms of a clean-clone run, and R18
+from calling the linear loop on the committed parameter sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - serious
+     - The loop can't follow the band's drift after calibration. Calibrated cold at tt and heated, band
+       7 relocks at 1.61 to 1.67 V with about 0.1 MHz of bandwidth. Cooled at ss, the loop slips.
+     - Not built yet. The track (window comparators on C1's node, a tracker stepping a DAC, a tracking
+       varactor section) is the planned fix.
+     - Not covered yet: the track is not built, and the logic bench's ``cold_then_hot`` cases are
+       listed misses at tt, ss and ff (logic_hot_drift).
+   * - R15
+     - serious
+     - Coverage and overlap need every band at both window ends, about 1,950 s of CPU a corner in
+       60 ns runs, against 540 s planned for the whole bench.
+     - Each run starts from its operating point with a kick that gives the tank its swing at once,
+       and reads 2 to 4 ns. Bands off the whole grid take a labelled shortcut (Blocks, Blocks bench).
+     - Bench ``blocks`` (60 minutes a corner at most). Not covered yet: no clean-clone run with the
+       blocks bench is recorded.
+   * - R16
+     - minor
+     - The models' table holds three vtune points near the preset and extends its end segments, so
+       band 7 reads about 17 MHz high at 1.8 V and the logic bench holds lock hot.
+     - In part. The blocks bench gives the models its own table from 0.3 V to vdd. ``rnm/oscillator.sv``
+       still extends the end segments, and the sets in ``tests/cases`` still hold three points.
+     - Not covered yet: no model test with a flat-topped table.
+   * - R17
+     - serious
+     - model_undershoot is not a shifted lock point. The settling run's vtune moves 9 to 12% more
+       than the models', and at an integer ratio it still undershoots, so the dither is not the cause.
+     - Not built yet. Pump and filter are to be fitted under the loop's own pulses, and the
+       oscillator to its response to a vtune step.
+     - Not covered yet: own row model_undershoot is printed and not met (R9, model_undershoot).
+   * - R18
+     - minor
+     - ``budget/loop.py`` ``figures()`` raises LoopError on every set in ``tests/cases``, which hold
+       three vtune points against the four it needs.
+     - Not built yet. The linear loop still needs four points. The blocks bench gives it the whole
+       table, so the blocks rows are not affected.
+     - Not covered yet: no test runs the linear loop on a committed set.
+
+The track
+---------
+
+The fifth round read the planned track against the specification, the fourth round and the design as
+built, with short Python on the project's numbers and one ngspice operating point of its own. The track
+is not built, so none of these findings is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - medium
+     - The tracking section sits at its steepest point at mid-code, each gate on about 110 k of
+       res_high_po, so it adds 0.16 to 0.55 ps rms against 0.1 ps budgeted.
+     - Not built yet. The section's gain at mid-code is to stay at or below Kvco, and the track is to
+       be budgeted from .noise.
+     - Not covered yet: no track, and no noise budget (python_budget).
+   * - R20
+     - serious
+     - A floating track leaks about 1 nA at 125 C, so a hot part walks to the window's upper edge,
+       where the ss bandwidth falls to 0.24 to 0.29 MHz.
+     - Not built yet. vtrk is to be held by a DAC, with the window's upper edge near 1.1 V.
+     - Not covered yet: no track. The bandwidth rows are taken where the loop locks, not at the
+       window's edges.
+   * - R21
+     - medium
+     - Against that leakage a bang-bang pump cycles at 0.5 to 3.7 kHz and adds 0.06 to 0.46 ps rms.
+     - Not built yet. A held DAC code moves only while vtune is outside the window (R20).
+     - Not covered yet: no track line in a noise budget (python_budget).
+   * - R22
+     - serious
+     - Ramping the drift at the real rate takes 1.2 to 2.8 ms of simulated time a case, at least 900 s
+       for six cases against the logic bench's 360 s.
+     - Not built yet. The tracker and the ramp are to be scaled by one stated factor, with one
+       unscaled case as a make target outside CI.
+     - Not covered yet: the logic bench has no track cases.
+   * - R23
+     - minor
+     - At ss the residual after a search can reach 18.5 MHz, so hot then cold needs 29.4 MHz of track
+       range against 28.
+     - Not built yet. At least 31 MHz each way, with window edges as fractions of vdd.
+     - Not covered yet: no ``hot_then_cold`` case.
+
+Further cases
+-------------
+
+A later reading of the plan raised four cases that the design review does not list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 27 28
 
    * - Case
      - Severity
@@ -188,192 +396,30 @@ Second review
      - Covered by
    * - 1
      - serious
-     - The wide-pulse flag samples up or dn 1.5 ns after ref. When fb leads, dn resets 0.2 ns after
-       ref, so a lead of 0 to 8.5 ns is never flagged and a loop slipping with a fast oscillator
-       reports lock.
-     - The flag also samples, at the ref edge, whether dn has been high for 1.3 ns or more, and ORs
-       the two.
-     - Rows flag_lag and flag_lead (bench ``flag``, ``benches/blocks/pfdcp_flag.spice``, every
-       corner), and the planted fault pfd_lead_label, caught by flag_lead. Design runs
-       ``benches/blocks/pfdcp_slip.spice`` in both directions (tt, run outside CI).
+     - A flag that samples up or dn 1.5 ns after ref never flags fb leads of 0 to 8.5 ns, so a loop
+       slipping with a fast oscillator reports lock.
+     - The flag also samples, at ref, whether dn has been high for 1.3 ns or more, and ORs the two.
+     - Rows flag_lag and flag_lead (bench ``flag``), and the planted fault pfd_lead_label, caught by
+       flag_lead. ``benches/blocks/pfdcp_slip.spice`` both ways (tt, by hand outside CI).
    * - 2
      - serious
-     - Many small commits, each under the 0.1 threshold, walk the target out of the band with no new
-       calibration.
-     - The commit rule compares the new N.F with the N.F of the last band search, with a threshold
-       that lets half a band step, the move and drift fit the control window (0.015, see R10).
-     - ``tb/regs_tb.sv`` (two commits of 600 and 1200 steps from the searched N.F: the second
-       restarts), and the logic bench's ``commit_inside`` at every corner (row logic_bench).
+     - Many small commits, each under the threshold, walk the target out of the band with no new
+       search.
+     - The commit rule compares the new N.F with the N.F of the last search (0.015, R10).
+     - ``tb/regs_tb.sv`` (commits of 600 and 1200 steps from the searched N.F, the second restarts)
+       and the logic bench's ``commit_inside`` (row logic_bench).
    * - 3
      - serious
-     - No timing was agreed for p between the modulator and the divider, so p can change between the
-       cells' reads and make the chain divide by 16.
-     - The modulator registers p on the rising edge of fb, and p must be settled at the divider within
-       3.0 ns of that edge, from the divider's measured read windows.
-     - The loop bench's divider run checks ratios 23 to 26 with p changed 2.8 ns after fb at every
-       corner, and its transistor deck delivers p 2.8 ns after fb (row lock_count). Design runs
-       ``benches/blocks/mmd_timing.py`` (tt, ss, ff, run outside CI). Not covered yet: the output-delay
-       constraint and the routed delay in co-simulation, because the OpenROAD flow is not built yet.
+     - No timing was agreed for p between modulator and divider, so p can change between the cells'
+       reads and make the chain divide by 16.
+     - The modulator registers p on the rising edge of fb, and p must be settled at the divider
+       within 3.0 ns of it.
+     - Row lock_count (bench ``loop``, p delivered 2.8 ns after fb). Not covered yet: the output-delay
+       constraint and the routed delay in co-simulation (logic_p_timing, bench_flow).
    * - 4
      - serious
-     - Off bank switches with drains pulled to vdd see about 2.06 V gate-drain at tt and 2.15 V at ff.
-     - Off drains are held near vdd/2 by a res_high_po divider for each bit, and stress is measured as
-       an absolute value with off switches included.
-     - Stress figures of the design sweep, every device included (run outside CI). Not covered yet:
-       row device_stress, because the blocks bench is not in CI yet.
-
-Third review
-------------
-
-One reviewer read the first loop as built and the work still ahead. Cases R1 to R5 were worked with
-a linear loop model and hand sums, R6 and R7 by reading the loop bench and the schematics.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 10 40 30 30
-
-   * - Case
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-   * - R1
-     - serious
-     - A 1.2 us step deck ends before the undershoot (its peak is at 1.18 to 1.24 us at ss and ff), so
-       model and transistors can only agree on the step itself.
-     - Superseded by R9, which compares damping on the settling run.
-     - Rows model_phase_step and model_freq_step (bench ``loop``, every corner) compare the models with
-       the transistor deck on the plan's windows, met at tt, ss and ff; damping is R9's, not met yet.
-       ``benches/model_test.py`` (known answers, gain doubled and halved).
-   * - R2
-     - serious
-     - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
-       1.5 us for three corners do not fit two hours on eight cores.
-     - Superseded by R8: one whole transistor deck a corner, beside the settling run.
-     - The clean-clone run recorded in the closed-loop notes (Closed loop, Run time).
-   * - R3
-     - serious
-     - The band search counts while the preset is still charging from 0 V, so at N.F = 24.03 the
-       search ends one band low with cal_fail.
-     - The pump's preset drives C1's node from a 0.47 vdd divider (3 k source, about 0.4 us on C1).
-       vsense compares vtune with 0.75 and 0.95 V (vtok), so the search can wait until vtune is within
-       0.1 V of the preset.
-     - The loop bench's filter run presets the filter from 0 V at every corner and writes the level
-       and time constant to its run folder, with no row on them. The sequencer starts the search only
-       after vtok has held for 16 cycles. Logic bench ``nf_24p03_tt``: band 9, no cal_fail, lock
-       (row logic_bench). Row cold_start waits for the blocks bench.
-   * - R4
-     - serious
-     - A commit of 0.1 keeps the band but puts 1.4 ns of transient error on the detector for about
-       55 cycles, so eight flagged cycles raise lol with no slip.
-     - A commit that keeps the band drops lock and holds loss-of-lock counting off for 2048 cycles.
-     - Logic bench ``override_steps_ff`` (+0.1 and -0.1 under the override on the ff set) and
-       ``commit_inside`` at every corner: lol stays low (row logic_bench). The planted fault
-       ``logic_no_settle_hold`` removes the hold-off and the logic bench catches it. The loop bench's
-       deck commits its 0.1 step through the registers under the override at every corner.
-   * - R5
-     - serious
-     - With vtune at 0 V and the tank swinging at ff, the varactor's oxide sees 2.07 to 2.18 V.
-     - vsense starts the oscillator's tail only above about 0.47 V of vtune and stops it below 0.25 V.
-       The pump clamps vc1 near 0.3 V from below, and the top varactor section's gate is biased about
-       0.2 V lower.
-     - The loop bench's filter run holds vc1 at the clamp at every corner and fails unless dn alone is
-       on. Not covered yet: row device_stress with vtune swept from 0 V to the rail and the tail gated,
-       because the blocks bench is not in CI yet.
-   * - R6
-     - serious
-     - lock_pe_ps removes the mean phase, so a free-running oscillator preset within 1 MHz passes it.
-     - An own row on the mean detector offset from the lock point over the last 20 cycles of the
-       settling run, the modulator's phase removed, within 50 ps.
-     - Row lock_offset (bench ``loop``, every corner) and the free-running and pump-off cases in
-       ``benches/steps_test.py``.
-   * - R7
-     - minor
-     - The leaf schematics hold devices and net labels only, so their topology can't be read.
-     - None yet. Each leaf cell is to be drawn with wires for its signal paths.
-     - Not covered yet: the redrawing comes with the tankcap layout, which is not built yet.
-
-CI's time
----------
-
-The work planned after the third review never landed, because its CI ran past 120 minutes. R8 was worked
-from the ngspice rates measured on the first loop. R9 to R12 were worked with a linear loop of the plan's
-values (0.40 MHz, 58.5 degrees) and hand sums, and R13 was found by a clean-clone CI run on two cores.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 10 40 30 30
-
-   * - Case
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-   * - R8
-     - serious
-     - The loop bench planned after the third review costs more than CI's two hours. Two 1.5 us step
-       decks a corner at 1.5 to 1.8 s of CPU a ns are about 16,000 s for three corners, and a preset
-       search on whole decks adds 10 to 20 minutes a corner before any deck starts.
-     - One whole transistor deck a corner of 1.0 us (ref 300 ps ahead, a fraction step at 0.5 us),
-       whose first ten cycles after the first serve the two-run form. The preset comes from the
-       oscillator's own 60 ns runs from settled bias nodes, and the settling run goes beside the deck.
-     - Bench CPU and wall times of the clean-clone run recorded in the closed-loop notes (Closed
-       loop, Run time).
-   * - R9
-     - serious
-     - The comparison windows end before the undershoot. A transistor loop at 45 degrees differs from a
-       model at 58.5 by at most 16% over the windows, so both model rows pass while its undershoot is
-       97 ps against 56.
-     - Damping is to be compared on the 3 us settling run (own row model_undershoot, the first
-       undershoot's size and time, within 20%). The loop bench logs the settling run's undershoot
-       for the record.
-     - Own row model_undershoot (bench ``loop``, every corner) is built and runs, and is not met: the
-       settling run undershoots 31.7% of the step at tt against 21.1% in the models (Real-number
-       models, Agreement); it stays in ``signoff/pending`` with three recorded attempts.
-       ``benches/model_test.py`` shows that the loop gain doubled or halved reads over 20% on each
-       figure. ``make loop-long`` runs one
-       whole transistor deck per corner of 3.5 us (2.0 us of settling from ref 300 ps ahead, then the
-       fraction step at 2.0 us and 1.5 us more) outside CI, recorded in the closed-loop notes
-       (Closed loop, Whole transistor runs).
-   * - R10
-     - serious
-     - The deck's +0.1 step breaks the commit rule. Half a band step and 7 MHz of drift leave a
-       threshold of 0.015, so a +0.1 commit restarts calibration. At ss the preset sits at 1.064 V, so
-       +0.1 takes vtune to the window's edge.
-     - The deck holds its band by the override register, under which a commit keeps the band, and
-       the step's sign moves vtune toward 0.85 V at every corner. The register block's commit
-       threshold is 0.015 (983 steps of 2^-16).
-     - Bench ``loop`` at every corner for the deck. ``tb/regs_tb.sv`` for the threshold (983 steps of
-       2^-16 kept, 984 restarts) and the override. Logic bench ``commit_inside`` and
-       ``commit_beyond`` at every corner. Re-derived from the parameter sets, the threshold has no
-       room left: the band step is 22 to 30 MHz and Kvco near 50 MHz/V, but the drift is 23 to 27 MHz
-       (Design failures), so 0.015 is kept as the plan's value and the hot cases are listed misses.
-   * - R11
-     - serious
-     - The lock rows have no figure in the settling run, whose oscillator and dividers are behavioural,
-       so there is no ph0 on transistors.
-     - lock_pe_ps is the behavioural oscillator's phase at each ref edge of the settling run, halved
-       for ph0, and the bench's log names that source.
-     - Rows lock_typical and lock (bench ``loop``) and the output-phase tests in
-       ``benches/steps_test.py``.
-   * - R12
-     - medium
-     - lock_count and lock_sign pass a free-running oscillator. With the vtune net misnamed, fb still
-       divides by the commanded ratios and the 300 ps drives vc1 up.
-     - lock_sign is taken from the oscillator in the transistor deck. Its mean frequency over cycles 8
-       to 10 must exceed that over cycles 1 to 2 by at least half the rise that the real-number models
-       give for the same stimulus from the same state (``benches/model.py``, frequency_rise).
-     - Row lock_sign (bench ``loop``, every corner). ``benches/steps_test.py`` runs an oscillator 1 MHz
-       off, which passes lock_pe and fails lock_offset and lock_sign, and
-       ``benches/model_test.py`` tests frequency_rise.
-   * - R13
-     - serious
-     - In a folder whose name has capitals, ngspice lowercases d_cosim's ``sim_args``, so the
-       modulator's module is not found. ngspice only warns and runs on with p held low, or hangs.
-     - Each co-simulated module is copied into the run folder under a lowercase name and named
-       relatively. Before every run ``benches/common.py`` checks that each module can be found, and
-       during the run it kills ngspice and fails on "Unable to open input file" or a mismatched
-       XSPICE/co-simulator count in the log.
-     - ``benches/cosim_test.py`` (a short co-simulation deck run from a folder with capitals, a missing
-       module failing before the run, a hung run stopped), and the same check and log watch on every
-       deck the loop bench runs.
+     - Off bank switches with drains pulled to vdd see about 2.06 V between gate and drain at tt and
+       2.15 V at ff.
+     - Off drains are held near vdd/2 by a res_high_po divider for each bit, and stress counts off
+       switches.
+     - Row device_stress (bench ``blocks``), not met at ff (O3).

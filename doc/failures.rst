@@ -196,6 +196,43 @@ Oscillator, second cut
   fixed 20 mA kick left the ff tank 20% short of its swing. Those runs kicked the tank with a 45 ps
   current pulse sized per corner from a probe run instead, and a 150 ns check run agreed within
   0.51 MHz.
+- Four oscillators with their loads in one deck cost 5.4 times one of them, because the subcircuit
+  expansion and the device load grow faster than the device count. Each deck now holds one
+  oscillator and runs its points in turn.
+- At ff the operating point of every run failed in plain Newton and in both gmin stepping methods, and
+  source stepping found it after about 2,400 iterations, 40% of the run's iterations. The decks set
+  ``gminsteps=0``, which goes to source stepping at once (about 400 iterations).
+- To save CPU the window was moved to 1.5 to 3.5 ns after the kick. Band 0 at 1.3 V at ff then read
+  2817.08 and 2815.98 MHz in the window's two halves, still falling, so the window starts at 2 ns again.
+- With the kit clkinv_8 on each phase and qbuf counted in the stress, ff showed 1.967 V on the gate of
+  qbuf's output NMOS. When q rises, the first inverter's gate-drain capacitance lifts its output (mid)
+  76 mV above vdd before the NMOS pulls it down. div2q's q0 keeper PMOS sees 1.952 V and vcobuf's
+  latch 1.949 V. Three attempts, each run at ff with 2.5 ps steps at band 0 and 1.3 V and at band 15
+  and 0.4 V (worst of the two), did not bring the chain under 1.95 V:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - qbuf change
+       - qbuf
+       - div2q
+     * - none
+       - 1.967 V
+       - 1.952 V
+     * - first inverter 11.1/6.75 um, so that q rises more slowly
+       - 1.973 V
+       - 1.949 V
+     * - 15 fF more on mid
+       - 1.952 V
+       - 1.952 V
+     * - first inverter 11.1/6.75 um and 20 fF more on mid
+       - 1.958 V
+       - 1.949 V
+
+  A wider first inverter slows q but adds gate-drain capacitance in the same proportion, so mid rises
+  further. Capacitance on mid takes about 1 mV per fF, and it adds delay after the point where
+  threshold mismatch sets the phase error. The schematics are unchanged, and the quadrature error was
+  not run for these changes. The row stays open at ff.
 
 Detector, pump and filter
 -------------------------
@@ -215,6 +252,18 @@ Detector, pump and filter
   Detector and pump).
 - With the new detector and pump together, the filter deck's operating point at ff stopped with
   "timestep too small". That deck steps gmin and the sources (``gminsteps=50 srcsteps=50``).
+- The filter's AC run in the pump module, which fits R1 to C3, was meant to sit at vc1 0.85 V with
+  the switch closed, but its operating point put vc1 near 0.12 V: the filter was held through a
+  1 G resistor that the clamp and the idle buffer outweighed. The switch resistance there is about
+  half that at 0.85 V, so the fit gave R3 6.28, 7.52 and 5.25 k at tt, ss and ff. The AC deck now
+  holds vc1 at 0.85 V through a 1 MH inductor, which is open at the fit's frequencies, prints the
+  operating vtune, and the fit fails unless it is within 0.05 V of 0.85 V. R3 is now 8.01, 9.76 and
+  6.01 k and C3 2.07, 2.29 and 1.87 pF (pump module, schematic). The preset and clamp transients
+  keep their own deck, whose figures did not change.
+- The fractional spur of the cold start (the models around the real logic, the worst of six fractions)
+  is -41.3, -37.3 and -40.9 dBc at tt, ss and ff on the logic bench's parameter sets. ss misses the
+  -40 dBc stretch row. Its cause has not been analysed and the row is not mended; it is a stretch
+  row, and the sweep over the whole fraction range is not built yet.
 
 Quadrature chain
 ----------------
@@ -368,3 +417,19 @@ Loop bench
   not the cause. A reference breakpoint that falls next to an event of the co-simulated modulator
   or its bridges is suspected and not shown. Not mended; the tt figures of that run are taken up to
   1.925 us (Closed loop, Whole transistor runs).
+
+Runs by hand
+------------
+
+- The shape check of the blocks bench's oscillator (``benches/oscillator.py --check-shape``) read up to
+  10.6 MHz below the bench at ff, at points that the bench had run itself (band 0 at vdd: 2829.48 MHz
+  by hand, 2840.08 MHz under ``signoff sim``), while tt and ss agreed within 4 MHz. The deck, the
+  netlists and the model header were the same but for signoff's ``.option seed=1``. The cause was
+  ngspice's start-up file: signoff points ngspice at one of its own (``SPICE_USERINIT_DIR``) with
+  ``set ngbehavior=hsa`` and four other lines for this kit, and runs by hand had none. One run of the
+  same point by hand with those lines read 2840.08 MHz. ``benches/common.py`` now writes the same
+  lines into ``build/spiceinit`` and points ngspice at them whenever signoff has not
+  (``benches/common_test.py``), and ``benches/sim.sh`` does the same. With it the oscillator part of
+  the bench run by hand gave every figure of the bench runs under signoff to the last printed digit,
+  and the shape check agreed within 0.93 MHz at every corner (Blocks, Blocks bench). The design decks'
+  tables in Blocks were made before this and were not run again.

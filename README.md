@@ -24,9 +24,12 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 0b24cfd (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 43 minutes on 8 cores), with
-the control logic acting in every transistor run of the loop bench.
+The figures of benches loop, flag and logic come from the clean-clone `.ci/run` of commit 0b24cfd
+(`signoff run signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 43 minutes on 8
+cores), with the control logic acting in every transistor run of the loop bench. The figures of
+benches blocks and loopgain come from `signoff sim signoff/hutch.toml BENCH` runs of the code of commit
+149661a, made before it was committed (blocks at tt alone, then ss and ff side by side;
+loopgain one corner at a time).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -39,26 +42,45 @@ the control logic acting in every transistor run of the loop bench.
 | model_phase_step: `model_phase_err_pct` (%) | 6.08 | 1.71 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
 | model_freq_step: `model_freq_err_pct` (%) | 2.08 | 2.69 | 1.78 | at most 20 | models against the transistor deck | model, schematic |
 | model_undershoot (%, own row, not met) | 33.4 | 43.5 | 20.2 | at most 20 | models against the settling run | model, schematic |
+| cover_low (GHz) | 2.241 | 2.099 | 2.389 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
+| cover_high (GHz) | 2.683 | 2.531 | 2.829 | at least 2.50 | blocks: oscillator | schematic |
+| band_overlap (%) | 41.1 | 32.1 | 47.4 | at least 25 | blocks: oscillator | schematic |
+| kvco (MHz/V, stretch) | 55.2 | 55.1 | 48.5 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
+| device_stress (V, not met at ff) | 1.880 | 1.786 | 1.966 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
+| static_phase (ps) | 8.99 | 16.80 | 16.94 | at most 25 | blocks: detector and pump, vc1 0.4 to 1.3 V | schematic |
+| ref_spur (dBc) | -89.4 | -91.5 | -87.1 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
+| bandwidth_low, bandwidth_high (MHz) | 0.402, 0.416 | 0.382, 0.411 | 0.379, 0.425 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
+| phase_margin (deg) | 54.7 | 52.2 | 55.0 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
+| cold_start (us) | 39.66 | 41.07 | 37.27 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
+| frac_spur_stretch (dBc, stretch, missed at ss) | -41.1 | -36.8 | -41.8 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
+| loopgain_margin (deg, own row) | 55.2 | 54.0 | 55.2 | at least 45 | loopgain | model, from the schematic's pump and filter |
 | logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (3 listed misses) | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
-The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed signal) is
-caught by flag_lead, and `logic_no_settle_hold` (a kept-band commit that no longer holds loss-of-lock
-counting off) by the logic bench. Every other row of the specification is listed in `signoff/pending`:
-the blocks and quad benches and the flow are not in CI yet, and model_undershoot is not met. The
-real-number models (`rnm/`, `doc/model.rst`) are fitted at each corner from the loop bench's block
-runs. The logic (`doc/logic.rst`) is proven by the logic bench, whose loops close around those models
-on the parameter sets in `tests/cases/`. Its three `cold_then_hot` cases are listed misses: the band
-drifts 23 to 27 MHz from -40 to 125 C, more than the control window holds (`doc/failures.rst`).
+The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and 5
+at tt, 3, 2 and 0 at ss and 15, 13 and 11 at ff. The jitter rows (jitter, jitter_stretch) fail: the
+noise budget is not built, so the blocks bench prints no jitter figure.
+
+The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed
+signal) is caught by flag_lead, `logic_no_settle_hold` (a kept-band commit that no longer holds
+loss-of-lock counting off) by the logic bench, and `lpf_r1_decimal` (R1 drawn 2.65 um long in place of
+26.5 um) by loopgain_margin. Every row that is not met, and every part of the specification not built
+yet, is listed in `signoff/pending` with its reason: device_stress at ff, the jitter rows, the quad
+bench, the flow and model_undershoot among them. The real-number models (`rnm/`, `doc/model.rst`) are
+fitted at each corner from block runs: the loop bench's own for its rows, the blocks bench's for the
+loop's bandwidth, margin and cold start. The logic (`doc/logic.rst`) is proven by the logic bench,
+whose loops close around those models on the parameter sets in `tests/cases/`. Its three
+`cold_then_hot` cases are listed misses: the band drifts 23 to 27 MHz from -40 to 125 C, more than the
+control window holds (`doc/failures.rst`).
 
 The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
 settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
 own block runs, and the detector, pump, filter and bias on transistors. The count, sign and power
 rows come from one whole transistor deck of 1.0 us. Both start from the preset band and vtune with
-ref 300 ps ahead at the detector, at N.F = 24.5 + 1234/65536 with the modulator running.
-
-The rows not met yet, and the parts of the specification not built yet, are listed in
-`signoff/pending` with their reasons. Block figures from the design runs are in `doc/blocks.rst`.
+ref 300 ps ahead at the detector, at N.F = 24.5 + 1234/65536 with the modulator running. The blocks
+bench and its rows are described in `doc/blocks.rst` (section Blocks bench), the loopgain bench in
+`doc/loopgain.rst`.
 
 ## Using it
 
@@ -84,7 +106,7 @@ list.
 | `spice/` | hand-written levels above the leaf cells, and in `spice/behav/` the views of the oscillator runs and the settling run |
 | `rtl/` | the logic: `hutch_ctrl` and its modules, and the MASH 1-1 modulator |
 | `rnm/` | the real-number models of the analog blocks |
-| `benches/` | the loop bench with its block runs, block design decks, the co-simulation wrappers and their tests |
+| `benches/` | the loop, blocks and loopgain benches with their block runs, block design decks, the co-simulation wrappers and their tests |
 | `budget/` | the linear loop and the measurement code, with their tests |
 | `tb/`, `tests/` | the logic's testbenches, test scripts, the logic bench's parameter sets (`tests/cases/`) and planted faults |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
