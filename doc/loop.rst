@@ -388,12 +388,16 @@ decks of those runs, so nothing counted the flag.
 Run time
 --------
 
-The clean-clone ``.ci/run`` of commit 0b24cfd, the first with the logic in the runs and the vtune
-sense run, took 43 minutes on this machine (8 cores): the spec check of ``signoff run`` 2395 s and its
-two faults 135 s. The logic bench ran beside the three loop benches (173 s of CPU, 313 s of wall
-time), and the flag deck, whose CPU time signoff does not print, at the start of the spec check.
+The clean-clone ``.ci/run`` of commit f7f997a, the first with the blocks and loopgain benches, took 37
+minutes on this machine (8 cores): the spec check of ``signoff run`` 1894 s and its three faults 270 s.
+The loop bench ran at its three corners beside the blocks bench's three (at nice 19, Blocks, Blocks
+bench), the logic bench (162 s of CPU, 256 s of wall time), the loopgain bench (68, 64 and 62 s of
+CPU at tt, ss and ff) and the flag deck, whose CPU time signoff does not print. The blocks bench took
+808, 802 and 840 s of CPU and 1368, 1401 and 1374 s of wall time at tt, ss and ff, and ended before the
+loop bench. The faults reran the logic bench (136 s of CPU) and the loopgain bench at each corner (66,
+64 and 55 s).
 
-.. list-table:: Loop bench, clean-clone run of 0b24cfd (schematic)
+.. list-table:: Loop bench, clean-clone run of f7f997a (schematic)
    :header-rows: 1
 
    * - Run
@@ -401,58 +405,64 @@ time), and the flag deck, whose CPU time signoff does not print, at the start of
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 184 s, 227 s
-     - 177 s, 221 s
-     - 206 s, 247 s
+     - 136 s, 157 s
+     - 125 s, 160 s
+     - 145 s, 172 s
    * - oscillator, the preset band at three vtune points
-     - 178 s, 159 s
-     - 164 s, 153 s
-     - 182 s, 152 s
+     - 101 s, 91 s
+     - 100 s, 90 s
+     - 107 s, 89 s
    * - pump and filter, with the flag searches and the spur run
-     - 480 s, 467 s
-     - 514 s, 504 s
-     - 497 s, 487 s
+     - 317 s, 300 s
+     - 324 s, 312 s
+     - 329 s, 308 s
    * - divider and bias start-up
-     - 324 s wall
-     - 321 s wall
-     - 321 s wall
+     - 231 s wall
+     - 226 s wall
+     - 232 s wall
    * - vtune sense ramp
-     - 3 s, 10 s
-     - 2 s, 7 s
      - 2 s, 9 s
+     - 2 s, 9 s
+     - 3 s, 10 s
    * - vtune load, swinging and still
-     - 9 s, 14 s
-     - 11 s, 19 s
-     - 11 s, 12 s
+     - 7 s, 10 s
+     - 7 s, 11 s
+     - 7 s, 7 s
    * - alignment, 40 ns whole deck with the logic
-     - 135 s, 135 s
-     - 160 s, 160 s
-     - 160 s, 161 s
+     - 124 s, 125 s
+     - 125 s, 126 s
+     - 139 s, 140 s
    * - settling alignment, 40 ns
-     - 19 s, 20 s
-     - 14 s, 14 s
-     - 16 s, 16 s
+     - 11 s, 11 s
+     - 9 s, 10 s
+     - 13 s, 13 s
    * - settling run, 3.0 us
-     - 1009 s, 1013 s
-     - 932 s, 936 s
-     - 1025 s, 1029 s
+     - 819 s, 836 s
+     - 811 s, 824 s
+     - 914 s, 930 s
    * - transistor deck, 1.0 us
-     - 1651 s, 1656 s
-     - 1627 s, 1632 s
-     - 1741 s, 1746 s
+     - 1415 s, 1429 s
+     - 1412 s, 1425 s
+     - 1430 s, 1445 s
    * - the models' two runs (Icarus)
      - under 1 s
      - under 1 s
      - under 1 s
    * - whole bench, wall
-     - 2259 s
-     - 2296 s
-     - 2395 s
+     - 1855 s
+     - 1864 s
+     - 1894 s
 
-The bench now ends 5 to 7 minutes inside its bound of 45 minutes. Three parts cost more than the plan's
-CI budget allows for them. The 40 ns alignment with the logic takes 135 to 160 s against the plan's 55 s
-for 30 ns. The block runs of the three corners, side by side, now take 400 to 500 s of wall time. The
-logic adds about a fifth to the deck's CPU. These are to be mended before another bench adds load.
+The bench ends 14 to 15 minutes inside its bound of 45 minutes. The 40 ns alignment with the logic
+still takes 124 to 139 s against the plan's 55 s for 30 ns. The clean-clone run of 0b24cfd, before the
+blocks bench, took 43 minutes, with the loop bench at 2259, 2296 and 2395 s of wall time; the deck took
+1651 to 1741 s of CPU there against 1412 to 1430 s here. What else ran on the machine during either
+run was not recorded, so the difference is not put down to any change.
+
+On a machine with two cores the CI does not fit. A clean-clone run there of main as it stood before
+the blocks bench took 82 minutes, with the tt loop bench past its bound (a run on another machine,
+not repeated here), and the blocks bench adds about 2,450 s of CPU to it. The benches are not cut to
+fit two cores.
 
 Commit 85e2043 added the runs that the real-number models need: the flag searches and the spur run
 at the window's centre beside the pump's static runs, a bias start-up run beside the divider run, a

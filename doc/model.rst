@@ -238,10 +238,11 @@ window that never opens and missing or garbled files fail.
 Agreement
 ---------
 
-Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 0b24cfd at tt, ss
-and ff, with the logic in the transistor runs (Closed loop, Logic in the runs). The run of 9fc61bd,
-before the logic, gave the same figures but for ``model_phase_err_pct`` 1.84 and
-``model_freq_err_pct`` 1.67 at tt, and ``model_freq_err_pct`` 2.78 and 1.77 at ss and ff:
+Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit f7f997a at tt, ss
+and ff, with the logic in the transistor runs (Closed loop, Logic in the runs). That commit fits the
+filter with vc1 held at 0.85 V, which raised R3 (Design failures, Detector, pump and filter). The run
+of 0b24cfd, before it, gave ``model_phase_err_pct`` 6.08, 1.71 and 8.20, ``model_freq_err_pct`` 2.08,
+2.69 and 1.78 and ``model_undershoot_pct`` 33.4, 43.5 and 20.2 at tt, ss and ff:
 
 .. list-table::
    :header-rows: 1
@@ -252,29 +253,29 @@ before the logic, gave the same figures but for ``model_phase_err_pct`` 1.84 and
      - ff
      - Limit
    * - ``model_phase_err_pct``
-     - 6.08
-     - 1.71
+     - 6.07
+     - 1.34
      - 8.20
      - 20
    * - ``model_freq_err_pct``
-     - 2.08
-     - 2.69
-     - 1.78
+     - 1.99
+     - 2.44
+     - 2.27
      - 20
    * - first undershoot, models / settling run (share of the step)
-     - 21.1% / 31.7%
-     - 15.5% / 27.4%
-     - 22.9% / 28.7%
+     - 21.2% / 31.7%
+     - 15.6% / 27.4%
+     - 22.7% / 28.7%
      -
    * - ``model_undershoot_pct``
-     - 33.4
-     - 43.5
-     - 20.2
+     - 33.2
+     - 42.9
+     - 20.9
      - 20 (own row, not met)
    * - lock_sign's rise, transistor deck / models (MHz)
-     - 0.618 / 0.936
-     - 1.114 / 1.460
-     - 0.912 / 1.159
+     - 0.618 / 0.926
+     - 1.114 / 1.415
+     - 0.912 / 1.177
      - at least half
 
 ``doc/plots/step_compare.png`` overlays the models and the transistors at tt from run tt2
@@ -291,7 +292,7 @@ the way they drive the detector, move its equilibrium; which part does it is not
 
 Attempts on ``model_undershoot``, each recorded:
 
-1. The models as fitted: 33.4% at tt.
+1. The models as fitted: 33.4% at tt (33.2% with the filter fitted at vc1 0.85 V, run of f7f997a).
 2. The settling run's fb through a kit clkbuf_2, so that the detector sees a real edge and not the
    bridge's 50 ps ramp: 30.7, 47.4 and 21.5% at tt, ss and ff, and lock_offset 30.1, 41.5 and
    18.8 ps. No better at ss and 50% more CPU in the settling run, so it was taken out again.

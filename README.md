@@ -24,12 +24,11 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-The figures of benches loop, flag and logic come from the clean-clone `.ci/run` of commit 0b24cfd
-(`signoff run signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 43 minutes on 8
-cores), with the control logic acting in every transistor run of the loop bench. The figures of
-benches blocks and loopgain come from `signoff sim signoff/hutch.toml BENCH` runs of the code of commit
-149661a, made before it was committed (blocks at tt alone, then ss and ff side by side;
-loopgain one corner at a time).
+Every figure below comes from the clean-clone `.ci/run` of commit f7f997a (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 37 minutes on 8 cores), with
+the control logic acting in every transistor run of the loop bench. The blocks and loopgain figures
+are the same, to the last printed digit, as those of `signoff sim` runs of the same code before it
+was committed.
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -39,9 +38,9 @@ loopgain one corner at a time).
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 17.2 | 15.6 | 19.8 | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 6.08 | 1.71 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 2.08 | 2.69 | 1.78 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row, not met) | 33.4 | 43.5 | 20.2 | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 6.07 | 1.34 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 1.99 | 2.44 | 2.27 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row, not met) | 33.2 | 42.9 | 20.9 | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.241 | 2.099 | 2.389 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.683 | 2.531 | 2.829 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.1 | 32.1 | 47.4 | at least 25 | blocks: oscillator | schematic |
