@@ -7,7 +7,6 @@ import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -65,27 +64,10 @@ def vtune_loads(setting, folder, tuned):
 
 def fit(vdd, tuned, loads, fitted, small):
     """The models' parameters from this bench's block runs, the oscillator as its whole table."""
-    stage, filtered = fitted["pump"], fitted["filter"]
     swinging, still = loads
-    c3 = filtered["c3_f"] - still
-    if c3 <= 0:
-        raise BenchError(f"C3 of the filter fit ({filtered['c3_f'] * 1e12:.3f} pF) is less than the still "
-                         f"tankcap's load on vtune ({still * 1e12:.3f} pF)")
-    params = {
-        "vdd": vdd,
-        "oscillator": {"vtune_v": list(tuned["vtune_v"]), "freq_hz": [list(row) for row in tuned["freq_hz"]],
-                       "vtune_cap_f": swinging},
-        "pump": {key: stage[key] for key in ("icp_up_a", "icp_dn_a", "reset_pulse_s", "flag_lag_s", "flag_lead_s")}
-        | {"offset_s": float(np.interp(PRESET_V, stage["offset_vc1_v"], stage["offset_table_s"]))},
-        "filter": {key: filtered[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "sample_start_s",
-                                                  "sample_stop_s", "preset_v", "preset_tau_s", "clamp_v")}
-        | {"c3_f": c3},
-        "bias": {"settle_s": small["bias"]["settle_s"]},
-        "divider": {"read_s": model.READ_WINDOW_S, "fb_delay_s": small["divider"]["fb_delay_s"]},
-        "sense": {key: small["sense"][key] for key in model.REQUIRED["sense"]},
-    }
-    model.check_params(params)
-    return params
+    oscillator = {"vtune_v": list(tuned["vtune_v"]), "freq_hz": [list(row) for row in tuned["freq_hz"]],
+                  "vtune_cap_f": swinging}
+    return model.assemble(vdd, oscillator, fitted, small["divider"], small["bias"], small["sense"], still, PRESET_V)
 
 
 def start_figures(params):

@@ -59,7 +59,7 @@ def test_fit_fails_when_the_still_load_exceeds_c3():
 def test_fit_fails_on_a_missing_or_garbled_input():
     broken = small()
     del broken["sense"]["vtok_high_v"]
-    with pytest.raises(KeyError):
+    with pytest.raises(BenchError, match="vtok_high_v"):
         blocks.fit(1.8, tuned(), (0.3e-12, 0.3e-12), fitted(), broken)
     garbled = fitted()
     garbled["filter"]["r1_ohm"] = float("nan")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop gain at 2.45 GHz from the corner's pump and filter on transistors, the oscillator at its design gain."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -16,40 +15,18 @@ REFERENCE_HZ = 100e6
 KVCO_HZ_V = 50e6
 # fb lags that give the up current, and their negatives the down current
 OFFSETS = (pump.NEAR, pump.FAR)
-FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "sample_start_s", "sample_stop_s")
 
 
 # Figures
 
-def pump_currents(charges, near=pump.NEAR, far=pump.FAR):
-    """Up and down currents from the charge a cycle at fb lags of near and far and leads of the same."""
-    try:
-        values = {offset: float(charges[offset]) for offset in (-far, -near, near, far)}
-    except (KeyError, TypeError, ValueError) as error:
-        raise common.BenchError(f"pump: charge missing at an offset: {error!r}") from None
-    if not all(map(math.isfinite, values.values())):
-        raise common.BenchError("pump: charge not finite")
-    up = (values[far] - values[near]) / (far - near)
-    down = (values[-near] - values[-far]) / (far - near)
-    if not (up > 0 and down > 0):
-        raise common.BenchError(f"pump: up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA must both be positive")
-    return up, down
-
-
 def loop_of(found, kvco=KVCO_HZ_V, target=TARGET_HZ, reference=REFERENCE_HZ):
     """The linear loop from the pump currents, the fitted filter and the sample times."""
+    if not (kvco > 0 and target > 0 and reference > 0):
+        raise common.BenchError(f"gain {kvco}, target {target} and reference {reference} must be positive")
     try:
-        values = {key: float(found[key]) for key in ("icp_up_a", "icp_dn_a", *FILTER_KEYS)}
-    except (KeyError, TypeError, ValueError) as error:
-        raise common.BenchError(f"pump and filter figures incomplete: {error!r}") from None
-    bad = [key for key, value in values.items()
-           if not math.isfinite(value) or value < 0 or value == 0 and key != "sample_start_s"]
-    if bad or not (kvco > 0 and target > 0 and reference > 0):
-        raise common.BenchError(f"pump and filter figures not positive and finite: {bad or values}")
-    return linear.Loop(icp=(values["icp_up_a"] + values["icp_dn_a"]) / 2, kvco=kvco, ratio=target / reference,
-                       r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"], r3=values["r3_ohm"],
-                       c3=values["c3_f"], sample_start=values["sample_start_s"],
-                       sample_stop=values["sample_stop_s"], period=1 / reference)
+        return linear.loop_from(found, found, kvco, target / reference, reference)
+    except linear.LoopError as error:
+        raise common.BenchError(f"pump and filter figures: {error}") from None
 
 
 def gain_figures(model):
@@ -66,12 +43,7 @@ def gain_figures(model):
 
 def static_deck(setting, folder):
     """Detector and pump with vc1 held at the window's centre, fb lagging and leading."""
-    control = []
-    for index, offset in enumerate(static_offsets()):
-        control += [f"alterparam vc = {pump.CENTRE}", f"alterparam off = {offset:.6e}", "reset",
-                    f"tran 2p {pump.STATIC_STOP:.4e} 0 10p", f"wrdata static_{index}.txt i(vvc1)"]
-    return pump.write_deck(setting, folder, "static", "detector and pump with vc1 held: charge a cycle",
-                           pump.static_body(setting), control)
+    return pump.static_deck(setting, folder, [(pump.CENTRE, offset) for offset in static_offsets()])
 
 
 def static_offsets():
@@ -91,7 +63,7 @@ def charges_of(folder):
 def analyse(setting, folder):
     """The loop's figures from the decks' tables in folder."""
     try:
-        up, down = pump_currents(charges_of(folder))
+        up, down = pump.pump_currents(charges_of(folder))
         fitted = pump.filter_fit(folder)
         sample = pump.spur_results(setting, folder, {}, [pump.WINDOW.index(pump.CENTRE)])["sample"]
     except ValueError as failure:

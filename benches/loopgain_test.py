@@ -93,24 +93,6 @@ def charges(up, down, common_charge=3e-15):
             for offset in (-pump.FAR, -pump.NEAR, pump.NEAR, pump.FAR)}
 
 
-@pytest.mark.parametrize("up, down", [(120e-6, 80e-6), (80e-6, 120e-6)])
-def test_pump_currents_keep_up_and_down_apart(up, down):
-    assert loopgain.pump_currents(charges(up, down)) == pytest.approx((up, down), rel=1e-9)
-
-
-def test_pump_currents_refuse_a_missing_offset_a_wrong_sign_or_garbage():
-    partial = charges(1e-4, 1e-4)
-    del partial[pump.FAR]
-    with pytest.raises(common.BenchError):
-        loopgain.pump_currents(partial)
-    with pytest.raises(common.BenchError, match="positive"):
-        loopgain.pump_currents(charges(-1e-4, 1e-4))
-    with pytest.raises(common.BenchError, match="positive"):
-        loopgain.pump_currents(charges(1e-4, -1e-4))
-    with pytest.raises(common.BenchError):
-        loopgain.pump_currents({offset: math.nan for offset in charges(1e-4, 1e-4)})
-
-
 # The tables of the three decks, made by hand
 
 def write_table(path, columns):

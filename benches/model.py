@@ -127,18 +127,27 @@ def fit_params(vdd, oscillator, pump, divider, bias, sense):
         raise BenchError("the oscillator runs gave no frequency for every band")
     # Bands other than the preset's are its f(vtune) moved by the band step that the three bands run give
     freq_hz = [[value + bands[code] - bands[band] for value in table_hz] for code in range(16)]
+    return assemble(vdd, {"vtune_v": table_v, "freq_hz": freq_hz, "vtune_cap_f": oscillator["load_f"]}, pump,
+                    divider, bias, sense, oscillator["still_load_f"], oscillator["vtune"])
+
+
+def assemble(vdd, oscillator, pump, divider, bias, sense, still_load_f, offset_vtune):
+    """The models' parameters from an oscillator entry (vtune_v, freq_hz and vtune_cap_f, the load on
+    vtune under the swing) and the other blocks' runs. The filter's AC run holds the still tankcap's
+    load (still_load_f) in its C3, which the models count apart, and the pump's zero-charge offset is
+    taken at offset_vtune."""
     stage, filtered = pump["pump"], pump["filter"]
-    offset = float(np.interp(oscillator["vtune"], stage["offset_vc1_v"], stage["offset_table_s"]))
+    offset = float(np.interp(offset_vtune, stage["offset_vc1_v"], stage["offset_table_s"]))
     missing = [key for key in REQUIRED["sense"] if key not in sense]
     if missing:
         raise BenchError(f"the sense run gave no {', '.join(missing)}")
-    c3 = filtered["c3_f"] - oscillator["still_load_f"]
+    c3 = filtered["c3_f"] - still_load_f
     if c3 <= 0:
         raise BenchError(f"C3 of the filter fit ({filtered['c3_f'] * 1e12:.3f} pF) is less than the still tankcap's "
-                         f"load on vtune ({oscillator['still_load_f'] * 1e12:.3f} pF)")
+                         f"load on vtune ({still_load_f * 1e12:.3f} pF)")
     params = {
         "vdd": vdd,
-        "oscillator": {"vtune_v": table_v, "freq_hz": freq_hz, "vtune_cap_f": oscillator["load_f"]},
+        "oscillator": oscillator,
         "pump": {key: stage[key] for key in ("icp_up_a", "icp_dn_a", "reset_pulse_s", "flag_lag_s", "flag_lead_s")}
         | {"offset_s": offset},
         "filter": {key: filtered[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "sample_start_s", "sample_stop_s",

@@ -4,7 +4,6 @@
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -133,6 +132,21 @@ def reference_spur(oscillator, ripple):
     if not pairs:
         raise ValueError("no ripple runs for the reference spur")
     return max(spur_dbc(kvco_at(oscillator, vc1), amplitude) for vc1, amplitude in pairs)
+
+
+def pump_currents(charges, near=NEAR, far=FAR):
+    """Up and down currents from the charge a cycle at fb lags of near and far and leads of the same."""
+    try:
+        values = {offset: float(charges[offset]) for offset in (-far, -near, near, far)}
+    except (KeyError, TypeError, ValueError) as error:
+        raise common.BenchError(f"pump: charge missing at an offset: {error!r}") from None
+    if not all(map(math.isfinite, values.values())):
+        raise common.BenchError("pump: charge not finite")
+    up = (values[far] - values[near]) / (far - near)
+    down = (values[-near] - values[-far]) / (far - near)
+    if not (up > 0 and down > 0):
+        raise common.BenchError(f"pump: up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA must both be positive")
+    return up, down
 
 
 def least_flagged(trials):
@@ -268,9 +282,10 @@ def static_body(setting):
             *core(setting, "", "vc1", "vc1", "en"), "vvc1 vc1 0 {vc}"]
 
 
-def static_deck(setting, folder):
+def static_deck(setting, folder, cases=None):
+    """Detector and pump with vc1 held, one run a (vc1, fb offset) case: charge a cycle."""
     control = []
-    for index, (vc, offset) in enumerate(static_cases()):
+    for index, (vc, offset) in enumerate(static_cases() if cases is None else cases):
         control += [f"alterparam vc = {vc}", f"alterparam off = {offset:.6e}", "reset",
                     f"tran 2p {STATIC_STOP:.4e} 0 10p", f"wrdata static_{index}.txt i(vvc1) v(up) v(dn)"]
     return write_deck(setting, folder, "static", "detector and pump with vc1 held: charge a cycle",
@@ -380,8 +395,8 @@ def static_results(setting, folder, flags=True):
     offsets = [zero_offset((-NEAR, NEAR), (charge[vc, -NEAR], charge[vc, NEAR])) for vc in WINDOW]
     table = read_table(folder / f"static_{cases.index((CENTRE, NEAR))}.txt")
     reset = pulse_width(table["time"], table["v(dn)"], setting.vdd / 2, *CYCLE)
-    pump = {"icp_up_a": (charge[CENTRE, FAR] - charge[CENTRE, NEAR]) / (FAR - NEAR),
-            "icp_dn_a": (charge[CENTRE, -NEAR] - charge[CENTRE, -FAR]) / (FAR - NEAR),
+    up, down = pump_currents({offset: charge[CENTRE, offset] for offset in (-FAR, -NEAR, NEAR, FAR)})
+    pump = {"icp_up_a": up, "icp_dn_a": down,
             "offset_s": offsets[WINDOW.index(CENTRE)], "reset_pulse_s": reset,
             "offset_vc1_v": list(WINDOW), "offset_table_s": offsets}
     for direction in ("lag", "lead") if flags else ():

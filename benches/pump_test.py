@@ -181,3 +181,28 @@ def test_read_table_refuses_missing_or_garbled_files(tmp_path):
     good = tmp_path / "good.txt"
     good.write_text("time v(a)\n0 1\n1 2\n")
     assert list(pump.read_table(good)["v(a)"]) == [1, 2]
+
+
+# Up and down currents from the charge a cycle
+
+def charges(up, down, common_charge=3e-15):
+    return {offset: common_charge + (up if offset > 0 else down) * offset
+            for offset in (-pump.FAR, -pump.NEAR, pump.NEAR, pump.FAR)}
+
+
+@pytest.mark.parametrize("up, down", [(120e-6, 80e-6), (80e-6, 120e-6)])
+def test_pump_currents_keep_up_and_down_apart(up, down):
+    assert pump.pump_currents(charges(up, down)) == pytest.approx((up, down), rel=1e-9)
+
+
+def test_pump_currents_refuse_a_missing_offset_a_wrong_sign_or_garbage():
+    partial = charges(1e-4, 1e-4)
+    del partial[pump.FAR]
+    with pytest.raises(common.BenchError):
+        pump.pump_currents(partial)
+    with pytest.raises(common.BenchError, match="positive"):
+        pump.pump_currents(charges(-1e-4, 1e-4))
+    with pytest.raises(common.BenchError, match="positive"):
+        pump.pump_currents(charges(1e-4, -1e-4))
+    with pytest.raises(common.BenchError):
+        pump.pump_currents({offset: math.nan for offset in charges(1e-4, 1e-4)})

@@ -91,21 +91,17 @@ def gain_at(oscillator, band, target_hz):
     return point, slope
 
 
-def loop_at(params, target_hz, reference_hz=REFERENCE_HZ, band=None):
-    """Loop parameters at a target from the oscillator, pump and filter entries of params, in the band
-    given, or else the one that the search's long count picks."""
+def loop_from(pump, filter_, kvco, ratio, reference_hz=REFERENCE_HZ, load_f=0.0):
+    """The loop from the pump and filter entries of params and the oscillator's gain; load_f is the
+    oscillator's capacitance on vtune, counted in C3."""
     try:
-        oscillator, pump, filter_ = params["oscillator"], params["pump"], params["filter"]
-        if band is None:
-            band = picked_band(oscillator, target_hz, reference_hz)
-        vtune, kvco = gain_at(oscillator, band, target_hz)
         loop = Loop(
             icp=(float(pump["icp_up_a"]) + float(pump["icp_dn_a"])) / 2,
-            kvco=kvco,
-            ratio=target_hz / reference_hz,
+            kvco=float(kvco),
+            ratio=float(ratio),
             r1=float(filter_["r1_ohm"]), c1=float(filter_["c1_f"]), c2=float(filter_["c2_f"]),
             r3=float(filter_["r3_ohm"]),
-            c3=float(filter_["c3_f"]) + float(oscillator["vtune_cap_f"]),
+            c3=float(filter_["c3_f"]) + float(load_f),
             sample_start=float(filter_["sample_start_s"]), sample_stop=float(filter_["sample_stop_s"]),
             period=1 / reference_hz,
         )
@@ -115,6 +111,21 @@ def loop_at(params, target_hz, reference_hz=REFERENCE_HZ, band=None):
     if not all(math.isfinite(value) and (value > 0 or name == "sample_start" and value == 0)
                for name, value in values.items()):
         raise LoopError(f"loop parameters must be positive and finite: {loop}")
+    return loop
+
+
+def loop_at(params, target_hz, reference_hz=REFERENCE_HZ, band=None):
+    """Loop parameters at a target from the oscillator, pump and filter entries of params, in the band
+    given, or else the one that the search's long count picks."""
+    try:
+        oscillator, pump, filter_ = params["oscillator"], params["pump"], params["filter"]
+        if band is None:
+            band = picked_band(oscillator, target_hz, reference_hz)
+        vtune, kvco = gain_at(oscillator, band, target_hz)
+        load_f = oscillator["vtune_cap_f"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"params incomplete for the loop model: {error!r}") from None
+    loop = loop_from(pump, filter_, kvco, target_hz / reference_hz, reference_hz, load_f)
     return loop, band, vtune
 
 
