@@ -308,7 +308,7 @@ from calling the linear loop on the committed parameter sets.
        60 ns runs, against 540 s planned for the whole bench.
      - Each run starts from its operating point with a kick that gives the tank its swing at once,
        and reads 2 to 4 ns. Bands off the whole grid take a labelled shortcut (Blocks, Blocks bench).
-     - Bench ``blocks`` (60 minutes a corner at most): 802 to 840 s of CPU a corner in the clean-clone
+     - Bench ``blocks`` (45 minutes a corner at most): 802 to 840 s of CPU a corner in the clean-clone
        run of f7f997a (Blocks, Blocks bench). ``--check-shape`` by hand on two bands a corner: within
        0.93 MHz of the shortcut.
    * - R16
