@@ -864,11 +864,11 @@ digit. The earlier run of ss and ff side by side, on the same code, took 408 and
 time and 1,040 and 1,064 s of CPU. What else ran on the machine then was not recorded, and the
 difference was not looked into.
 
-In the clean-clone ``.ci/run`` of commit f7f997a the bench gave every row's figure above again, to the
-last printed digit, at all three corners side by side with the loop bench. There it took 808, 802 and
-840 s of CPU and 1368, 1401 and 1374 s of wall time at tt, ss and ff; the oscillator 217, 188 and 243
-s of ngspice CPU, the pump and filter 447, 448 and 444 s. It ended before the loop bench (Closed loop,
-Run time).
+In the clean-clone ``.ci/run`` of commit 2e449ec the bench gave every row's figure above again, to the
+last printed digit, at all three corners side by side with the loop bench. There it took 803, 814 and
+843 s of CPU and 1346, 1373 and 1350 s of wall time at tt, ss and ff; the oscillator 212, 194 and 240
+s of ngspice CPU, the pump and filter 438, 445 and 441 s. It ended before the loop bench (Closed loop,
+Run time). The run of f7f997a gave the same figures in 802 to 840 s of CPU a corner.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

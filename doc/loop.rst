@@ -388,16 +388,17 @@ decks of those runs, so nothing counted the flag.
 Run time
 --------
 
-The clean-clone ``.ci/run`` of commit f7f997a, the first with the blocks and loopgain benches, took 37
-minutes on this machine (8 cores): the spec check of ``signoff run`` 1894 s and its three faults 270 s.
-The loop bench ran at its three corners beside the blocks bench's three (at nice 19, Blocks, Blocks
-bench), the logic bench (162 s of CPU, 256 s of wall time), the loopgain bench (68, 64 and 62 s of
-CPU at tt, ss and ff) and the flag deck, whose CPU time signoff does not print. The blocks bench took
-808, 802 and 840 s of CPU and 1368, 1401 and 1374 s of wall time at tt, ss and ff, and ended before the
-loop bench. The faults reran the logic bench (136 s of CPU) and the loopgain bench at each corner (66,
-64 and 55 s).
+The clean-clone ``.ci/run`` of commit 2e449ec, with the blocks and loopgain benches, took 42 minutes
+on this machine (8 cores): the spec check of ``signoff run`` 2163 s and its three faults 294 s. The
+loop bench ran at its three corners beside the blocks bench's three (at nice 19, Blocks, Blocks bench),
+the logic bench (158 s of CPU, 245 s of wall time), the loopgain bench (61, 59 and 72 s of CPU at tt,
+ss and ff) and the flag deck, whose CPU time signoff does not print. The blocks bench took 803, 814
+and 843 s of CPU and 1346, 1373 and 1350 s of wall time at tt, ss and ff, and ended before the loop
+bench. The faults reran the logic bench (148 s of CPU) and the loopgain bench at each corner (75, 66
+and 59 s). The run of f7f997a, the same benches before their shared code was put in one place, gave
+the same figures and took 37 minutes (spec check 1894 s, faults 270 s).
 
-.. list-table:: Loop bench, clean-clone run of f7f997a (schematic)
+.. list-table:: Loop bench, clean-clone run of 2e449ec (schematic)
    :header-rows: 1
 
    * - Run
@@ -405,59 +406,59 @@ loop bench. The faults reran the logic bench (136 s of CPU) and the loopgain ben
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 136 s, 157 s
-     - 125 s, 160 s
-     - 145 s, 172 s
+     - 116 s, 139 s
+     - 110 s, 131 s
+     - 120 s, 141 s
    * - oscillator, the preset band at three vtune points
-     - 101 s, 91 s
-     - 100 s, 90 s
-     - 107 s, 89 s
+     - 109 s, 97 s
+     - 106 s, 100 s
+     - 111 s, 98 s
    * - pump and filter, with the flag searches and the spur run
-     - 317 s, 300 s
-     - 324 s, 312 s
-     - 329 s, 308 s
+     - 314 s, 296 s
+     - 317 s, 307 s
+     - 315 s, 302 s
    * - divider and bias start-up
-     - 231 s wall
-     - 226 s wall
-     - 232 s wall
+     - 209 s wall
+     - 215 s wall
+     - 218 s wall
    * - vtune sense ramp
-     - 2 s, 9 s
-     - 2 s, 9 s
+     - 2 s, 8 s
      - 3 s, 10 s
+     - 2 s, 8 s
    * - vtune load, swinging and still
-     - 7 s, 10 s
-     - 7 s, 11 s
-     - 7 s, 7 s
+     - 9 s, 13 s
+     - 10 s, 14 s
+     - 9 s, 13 s
    * - alignment, 40 ns whole deck with the logic
-     - 124 s, 125 s
-     - 125 s, 126 s
-     - 139 s, 140 s
+     - 117 s, 118 s
+     - 127 s, 128 s
+     - 137 s, 138 s
    * - settling alignment, 40 ns
-     - 11 s, 11 s
-     - 9 s, 10 s
-     - 13 s, 13 s
+     - 18 s, 19 s
+     - 15 s, 16 s
+     - 14 s, 14 s
    * - settling run, 3.0 us
-     - 819 s, 836 s
-     - 811 s, 824 s
-     - 914 s, 930 s
+     - 808 s, 824 s
+     - 790 s, 803 s
+     - 821 s, 838 s
    * - transistor deck, 1.0 us
-     - 1415 s, 1429 s
-     - 1412 s, 1425 s
-     - 1430 s, 1445 s
+     - 1494 s, 1510 s
+     - 1452 s, 1463 s
+     - 1706 s, 1721 s
    * - the models' two runs (Icarus)
      - under 1 s
      - under 1 s
      - under 1 s
    * - whole bench, wall
-     - 1855 s
-     - 1864 s
-     - 1894 s
+     - 1925 s
+     - 1898 s
+     - 2162 s
 
-The bench ends 14 to 15 minutes inside its bound of 45 minutes. The 40 ns alignment with the logic
-still takes 124 to 139 s against the plan's 55 s for 30 ns. The clean-clone run of 0b24cfd, before the
-blocks bench, took 43 minutes, with the loop bench at 2259, 2296 and 2395 s of wall time; the deck took
-1651 to 1741 s of CPU there against 1412 to 1430 s here. What else ran on the machine during either
-run was not recorded, so the difference is not put down to any change.
+The bench ends 9 to 13 minutes inside its bound of 45 minutes. The 40 ns alignment with the logic
+still takes 117 to 137 s against the plan's 55 s for 30 ns. The transistor deck took 1452 to 1706 s
+of CPU here, 1412 to 1430 s in the run of f7f997a and 1651 to 1741 s in the run of 0b24cfd, before
+the blocks bench, which took 43 minutes in all. What else ran on the machine during those runs was not
+recorded, so the spread is not put down to any change.
 
 On a machine with two cores the CI does not fit. A clean-clone run there of main as it stood before
 the blocks bench took 82 minutes, with the tt loop bench past its bound (a run on another machine,

@@ -238,7 +238,7 @@ window that never opens and missing or garbled files fail.
 Agreement
 ---------
 
-Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit f7f997a at tt, ss
+Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 2e449ec at tt, ss
 and ff, with the logic in the transistor runs (Closed loop, Logic in the runs). That commit fits the
 filter with vc1 held at 0.85 V, which raised R3 (Design failures, Detector, pump and filter). The run
 of 0b24cfd, before it, gave ``model_phase_err_pct`` 6.08, 1.71 and 8.20, ``model_freq_err_pct`` 2.08,
@@ -292,7 +292,7 @@ the way they drive the detector, move its equilibrium; which part does it is not
 
 Attempts on ``model_undershoot``, each recorded:
 
-1. The models as fitted: 33.4% at tt (33.2% with the filter fitted at vc1 0.85 V, run of f7f997a).
+1. The models as fitted: 33.4% at tt (33.2% with the filter fitted at vc1 0.85 V, run of 2e449ec).
 2. The settling run's fb through a kit clkbuf_2, so that the detector sees a real edge and not the
    bridge's 50 ps ramp: 30.7, 47.4 and 21.5% at tt, ss and ff, and lock_offset 30.1, 41.5 and
    18.8 ps. No better at ss and 50% more CPU in the settling run, so it was taken out again.

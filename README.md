@@ -24,11 +24,12 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit f7f997a (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 37 minutes on 8 cores), with
-the control logic acting in every transistor run of the loop bench. The blocks and loopgain figures
-are the same, to the last printed digit, as those of `signoff sim` runs of the same code before it
-was committed.
+Every figure below comes from the clean-clone `.ci/run` of commit 2e449ec (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 42 minutes on 8 cores), with
+the control logic acting in every transistor run of the loop bench. The clean-clone run of f7f997a
+(37 minutes) and `signoff sim` runs of the blocks and loopgain benches before they were committed gave
+the same figures to the last printed digit. Each bench's CPU and wall time in that run is in
+`doc/loop.rst` (Run time) and `doc/blocks.rst` (Blocks bench).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
