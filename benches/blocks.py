@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import common, divider, model, oscillator, pump, sense
+from benches import common, divider, model, noise, oscillator, pump, sense
 from benches.common import BenchError, log
 from budget import loop as linear
 
@@ -131,7 +131,12 @@ def measure(setting, figures):
     common.write_whole(params_path, model.params_text(params, f"the real-number models' parameters at {setting.corner}, "
                                                               "written by benches/blocks.py from the block runs in this folder"))
     figures |= start_figures(params)
-    figures |= timed("models", loop_rows, folder, params_path, params, 2)
+    # the noise runs (one ngspice run at a time) beside the models' runs (two Icarus runs)
+    with ThreadPoolExecutor(2) as pool:
+        noisy = pool.submit(timed, "noise", noise.measure, setting, params)
+        modelled = pool.submit(timed, "models", loop_rows, folder, params_path, params, 2)
+        figures |= modelled.result()
+        figures |= noisy.result()[0]
     log(f"blocks at {setting.corner}: wall {time.time() - started:.0f} s, CPU {cpu_seconds():.0f} s "
         "(this process and every run it waited for)")
 

@@ -1,0 +1,194 @@
+Phase noise and jitter
+======================
+
+The blocks bench prints ``jitter_ps``, the rms jitter from 10 kHz to 50 MHz at the quadrature outputs,
+worst over three points from 2.40 to 2.50 GHz, for rows jitter and jitter_stretch. It is an estimate:
+the device noise comes from ngspice ``.noise`` runs and the oscillator's impulse sensitivity on the
+corner's schematic netlists, and the loop shapes it through the linear sampled loop of
+``budget/loop.py`` with the pump, filter and oscillator parameters that the same bench fitted. No
+transient noise run of the closed loop stands behind it. The bench also prints two figures without
+rows: ``inband_floor_dbc``, the pump's and the reference's output phase noise at 100 kHz from the
+middle point, and ``oscillator_1mhz_dbc``, the free-running oscillator at 1 MHz.
+
+The code is ``benches/noise.py`` (the runs and the estimate) and ``budget/noise.py`` (spectra, shaping
+and integration), with their tests in ``budget/tests/test_noise.py``. ``benches/blocks.py`` runs the
+noise part beside the models' runs, once the block runs have given the models' parameters.
+
+Points
+------
+
+The three points are N.F = 24 + 1234/65536, 24.5 + 1234/65536 and 25 - 1234/65536 (2.4019, 2.4519 and
+2.4981 GHz): a busy fraction near each end of the range and in the middle. The integer ratios carry no
+modulator noise and are never the worst. At each point the linear loop takes the band and gain that
+the fitted oscillator table gives there, as the bandwidth rows do.
+
+Sources
+-------
+
+.. list-table:: Noise sources and where each comes from
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Source
+     - How it is obtained
+     - Shaped as
+   * - oscillator
+     - One transient of the oscillator with all its loads (vcobuf, div2q, the four qbuf with the
+       serializer's clkinv_8 and 40 fF, the divider's first cell) at the band and vtune of 2.45 GHz: 20
+       charge kicks of 20 fC, 20 ps wide, ten cycles apart, walking through the cycle in steps of a
+       tenth of it, give the impulse sensitivity on 32 points of the cycle. ``.noise`` with both tank
+       nodes held at each of those 32 points gives the tank's current noise there, weighted by the
+       sensitivity (white part by its mean square, flicker part by its mean). The tail's current
+       noise, from ``.noise`` with the tank held at a crossing, reaches the phase through the pushing
+       measured by a second transient with 100 uA more tail current; the larger of the two
+       low-frequency paths is taken. The spectrum scales to each point's carrier as 20 log of the
+       frequency ratio.
+     - high-pass (1 / (1 + G))
+   * - pump
+     - ``.noise`` of the pump with up and dn both on and vc1 held at the preset level, gated by the
+       reset pulse's duty over 200 harmonics of 100 MHz, referred to phase by 2 pi N / Icp.
+     - low-pass (G / (1 + G))
+   * - filter
+     - thermal noise of R1 and R3 (as fitted, the sampling switch included) to vtune with the pump's
+       output open, times Kvco / f.
+     - high-pass
+   * - modulator
+     - the RTL modulator's own ratio sequence (``rtl/mash11.sv`` in Icarus, 262,144 cycles at each
+       fraction), its accumulated phase error at the oscillator, a periodogram shaped line by line
+     - low-pass
+   * - reference
+     - a stated 100 MHz oscillator profile (-135, -150, -158 and -162 dBc/Hz at 1, 10, 100 kHz and
+       1 MHz), an assumed grade and not a measurement, times N squared
+     - low-pass
+   * - quadrature path
+     - ``.noise`` at every switching node of vcobuf, div2q and ph0's qbuf, each node held at its
+       own mid-swing crossing before a ph0 edge, turned into edge jitter through the node's slew,
+       white and uncorrelated from edge to edge
+     - added at the output
+   * - allowance
+     - 0.4 ps rms added in power for the feedback divider, the detector and the reference's buffer,
+       which have no noise run yet (the plan's budget line for dividers and buffers); listed in
+       ``signoff/pending`` as ``noise_allowance``
+     - added at the output
+
+An ideal divide-by-2 halves the phase and doubles the period, so the jitter in seconds at the
+quadrature outputs is the oscillator's, with the quadrature path's added. The tracking section of the
+plan (the track) is not built, so the budget has no track line (Design review, R19 and R21).
+
+Figures
+-------
+
+The figures below are schematic estimates (``.noise`` and impulse sensitivity on the corner's cell
+netlists, shaped by the linear loop model) from ``signoff sim signoff/hutch.toml blocks --corner C`` by
+hand on the working tree of this noise budget before it was committed: tt and ff on 2026-12-24, ss the
+day before on the same circuits and noise code.
+
+.. list-table:: Jitter estimate, 10 kHz to 50 MHz at the quadrature outputs (ps rms)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``jitter_ps``, worst of the three points (rows jitter, jitter_stretch)
+     - 0.878
+     - 0.942
+     - 0.983
+     - at most 2 (1.5 stretch)
+   * - at 2.4019 / 2.4519 / 2.4981 GHz
+     - 0.849 / 0.852 / 0.878
+     - 0.933 / 0.935 / 0.942
+     - 0.983 / 0.979 / 0.975
+     -
+   * - oscillator at the worst point
+     - 0.326
+     - 0.510
+     - 0.520
+     -
+   * - modulator
+     - 0.651
+     - 0.565
+     - 0.703
+     -
+   * - pump
+     - 0.236
+     - 0.325
+     - 0.171
+     -
+   * - filter
+     - 0.145
+     - 0.194
+     - 0.102
+     -
+   * - quadrature path
+     - 0.051
+     - 0.069
+     - 0.045
+     -
+   * - reference
+     - 0.024
+     - 0.024
+     - 0.024
+     -
+   * - allowance (feedback divider, detector, reference buffer)
+     - 0.400
+     - 0.400
+     - 0.400
+     -
+   * - ``inband_floor_dbc`` (dBc/Hz at 100 kHz, no row)
+     - -109.8
+     - -107.2
+     - -112.4
+     -
+   * - ``oscillator_1mhz_dbc`` (dBc/Hz, free-running, no row)
+     - -116.6
+     - -113.2
+     - -115.8
+     -
+
+The parts add in power. The modulator's quantization noise is the largest part at every corner and
+the oscillator's the second, close to it at ss, where the free-running oscillator is 3.4 dB noisier
+at 1 MHz than at tt; the 0.4 ps allowance is the third. The worst point is the top of the range at tt
+and ss and the bottom at ff. Without the allowance the worst estimate would be 0.78 / 0.85 / 0.90 ps.
+
+``doc/plots/phase_noise.png`` (``make plot-noise RUN=<blocks run folder>``, from the
+``noise/phase_noise.json`` that the bench writes) shows the output phase noise by source at the
+middle point at tt, from the run by hand named above.
+
+Run time
+--------
+
+.. list-table:: Noise part of the blocks bench (the runs of Figures)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - kick transient, ngspice CPU
+     - 221 s
+     - 592 s
+     - 238 s
+   * - ``.noise`` at the 32 points and the tail, ngspice CPU
+     - 12 s
+     - 24 s
+     - 15 s
+   * - quadrature path ``.noise``, ngspice CPU
+     - 4 s
+     - 13 s
+     - 23 s
+   * - noise part, wall
+     - 269 s
+     - 646 s
+     - 312 s
+   * - whole blocks bench, wall and CPU
+     - 571 s, 878 s
+     - 1054 s, 2215 s
+     - 619 s, 930 s
+
+The noise part runs beside the models' runs once the block runs have given the models' parameters.
+The ss run shared the machine with ``make crossings`` and three quad bench runs, and took two to
+three times as long as tt and ff, which ran two at a time beside ``make crossings``. The plan's CI
+budget gives the blocks bench 1,200 s of CPU a corner.
