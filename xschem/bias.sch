@@ -72,9 +72,9 @@ T {pulls start low once the core runs} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M9 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l40 lab=pbias}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l41 lab=start}
-C {devices/lab_pin.sym} 1620 130 0 0 {name=l42 lab=nbias}
+C {devices/lab_pin.sym} 1620 130 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l43 lab=vss}
-T {kicks current from pbias into nbias} 1660 40 0 0 0.2 0.2 {}
+T {pulls pbias down, so M2 drives nbias up; a kick from pbias into nbias held both at 0.58 V at ss, 1.71 V, -40 C} 1660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l45 lab=en}
