@@ -231,25 +231,25 @@ C {devices/lab_pin.sym} 620 130 0 0 {name=l143 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 100 0 0 {name=C2_4 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 70 0 0 {name=l144 lab=vc1}
 C {devices/lab_pin.sym} 780 130 0 0 {name=l145 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l146 lab=vc1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l147 lab=smp}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l148 lab=sample}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l149 lab=vss}
-T {W 2 u gives 0.65 to 2.2 k over vc1 at tt. Kept small because its charge lands on C3} 60 340 0 0 0.2 0.2 {}
+T {lvt, W 2 u: 0.57 to 1.56 k over vc1 at tt, 4.8 k at 0.85 V at ss, 1.71 V, -40 C (26.8 k as a standard NMOS). Kept small because its charge lands on C3} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l150 lab=vc1}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l151 lab=smpb}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l152 lab=sample}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l153 lab=vc1}
 T {W 4 u carries the top of the range. Its well sits on vc1 because the cell has no vdd} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 650 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 620 0 0 {name=l154 lab=vc1}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l155 lab=smpb}
 C {devices/lab_pin.sym} 20 680 0 0 {name=l156 lab=vc1}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l157 lab=vss}
 T {half-size dummy, vc1 side} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 650 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 620 0 0 {name=l158 lab=sample}
 C {devices/lab_pin.sym} 380 650 0 0 {name=l159 lab=smpb}
 C {devices/lab_pin.sym} 420 680 0 0 {name=l160 lab=sample}
@@ -271,11 +271,11 @@ C {devices/capa.sym} 800 400 0 0 {name=C11 m=1 value=2f footprint=1206 device="w
 C {devices/lab_pin.sym} 800 370 0 0 {name=l170 lab=sample}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l171 lab=vss}
 T {wire load} 830 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 950 0 0 {name=R3 L=11.2 model=res_high_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 950 0 0 {name=R3 L=13.3 model=res_high_po_0p69 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 920 0 0 {name=l172 lab=sample}
 C {devices/lab_pin.sym} 0 980 0 0 {name=l173 lab=vtune}
 C {devices/lab_pin.sym} -20 950 0 0 {name=l174 lab=vss}
-T {5.8 k. The switch adds 2.2 k at vc1 0.85 V to make 8 k} 40 890 0 0 0.2 0.2 {}
+T {6.8 k. The switch adds 1.2 k at vc1 0.85 V at tt to make 8 k} 40 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 950 0 0 {name=C3 model=cap_mim_m3_1 W=29.4 L=29.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 920 0 0 {name=l175 lab=vtune}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l176 lab=vss}
