@@ -430,6 +430,10 @@ def preset_ic(text, lpf, pfd, tank, preset, vdd):
     if preset.bias_ic:
         lines.append(".ic " + " ".join(f"v({tank}.{node})={value:.5f}" for node, value in sorted(preset.bias_ic.items())))
     lines.append(f".ic v(xhutch.outp)={vdd + 0.01:.3f} v(xhutch.outn)={vdd - 0.01:.3f}")
+    # The tail runs, as it does once vtune has passed the sense's turn-on. A preset between the
+    # sense's turn-off and turn-on (0.22 and 0.50 V at tt) leaves its latch free at the operating
+    # point, and at 0.47 V it came up off, so the tank died.
+    lines.append(f".ic v(xhutch.{instance_nets(text, 'hutch', 'vsense')['tail_en']})={vdd:.3f}")
     # The divider's operating point follows the level of its clock; with ckd low it starts at the
     # top of a division, so its first cycle is a whole one. Left free, the latched buffer can park
     # ckd near mid-rail, and the divider then gives an extra fb edge 3.3 ns after its first.
@@ -906,7 +910,7 @@ def deck_figures(setting, params, preset, waves, run, step_at):
     # The first division runs from the deck's operating point, where only the clock's level sets the
     # divider's state (at ss it counts one period long), so the count takes the ten cycles after it.
     figures["lock_count_errors"] = steps.count_errors(ref_paired[1:], fb[fb > fb_paired[0]], clock, ratios[1:])
-    log(f"lock_count_errors from the transistor deck's first ten cycles after the first (whole loop, schematic)")
+    log("lock_count_errors from the transistor deck's first ten cycles after the first (whole loop, schematic)")
 
     # The sign check's cycles also start after the first division, where the tank has been swinging
     # for 10 ns; its expected rise is the models' over the same cycles of the same stimulus.
