@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 IVERILOG := iverilog -g2012
 CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim models loop loop-long plot-steps test unit signoff cases
+.PHONY: all build netlists cosim models loop loop-long plot-steps plot-noise crossings test unit signoff cases
 .DELETE_ON_ERROR:
 
 all: loop
@@ -66,6 +66,15 @@ loop-long: build
 	done; \
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	tail -n 30 build/loop_long_*.txt; exit $$status
+
+# each block's shortest deck at tt, ss, ff and the four crossing corners, outside CI (results in
+# doc/crossings.rst); MINUTES=N bounds the whole run's wall time
+crossings: netlists
+	python3 benches/crossings.py $(if $(MINUTES),--minutes $(MINUTES))
+
+# doc/plots/phase_noise.png from the noise runs of a blocks run folder (RUN=.../blocks at tt)
+plot-noise:
+	python3 budget/plot_noise.py $(or $(RUN),build/blocks/tt)/noise/phase_noise.json doc/plots/phase_noise.png
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider budget benches

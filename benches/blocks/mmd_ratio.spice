@@ -4,8 +4,10 @@
 
 .param tck=333.333p p3v=0 p2v=0 p1v=0 p0v=0
 
-* oscillator buffer stand-in
-vclock clock_source 0 pulse(0 {vdd} 0 30p 30p {tck/2-30p} {tck})
+* oscillator buffer stand-in; ck starts low, as ckd does in the loop's decks: with ck high the
+* operating point at ff, 1.71 V, 125 C failed gmin stepping, fb started at mid-rail and the first
+* cycles miscounted
+vclock clock_source 0 pulse({vdd} 0 0 30p 30p {tck/2-30p} {tck})
 rsource clock_source clock_drive 50
 xdriver clock_drive 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_4
 
