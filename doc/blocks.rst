@@ -55,12 +55,14 @@ tankcap holds the bank, the fixed capacitance and the varactor.
   where the sense cell turns the tail off.
 
 vcobuf takes each tank side through a 7.6 um MIM into an inverter held at its own threshold by 50 um
-of res_high_po, because the tank sits at vdd. The first inverter is 8/4 um. Its threshold offset
-moves the duty at its output, which skews ck against ckb, so it gets the area that the tank can
-spare. Then come 9/4.5 um and 12/6 um, and the last drives the eight clock gates of div2q. Cross-coupled
-inverters between the two chains pull ck and ckb towards complementary edges and 50% duty. The latch
-at ck is half the output inverter (6/3 um), weak enough to follow the clock at ss, and the one a stage
-earlier is a third of its driver (3/1.5 um). ckd drives the feedback divider, and on the other side a
+of res_high_po, because the tank sits at vdd. The first inverter is 24/12 um and the second 27/13.5 um
+(PMOS/NMOS). The second's threshold offset against the first's, over the slew between them, moves the
+duty at the second's output, which skews ck against ckb, so both have three times the area of the
+earlier 8/4 and 9/4.5 um; the first's gate loads the tank through its MIM, which the oscillator runs count. The third,
+24/12 um, drives the eight clock gates of div2q. Cross-coupled inverters between the two chains pull
+ck and ckb towards complementary edges and 50% duty. The latch at ck is half the output inverter
+(12/6 um), weak enough to follow the clock at ss, and the one a stage earlier is a third of its driver
+(9/4.5 um). ckd drives the feedback divider, and on the other side a
 dummy of its driver with a 10 fF MIM keeps both tank sides equally loaded.
 
 .. list-table:: Oscillator (``vco_sweep.py``, ``vco_startup``, ``vco_vtune``), ideal 100 uA bias, 10 fF on each clock output
@@ -336,24 +338,67 @@ so mismatch costs little delay.
      - 9.51 mW
 
 The stand-in's ck duty is 53.4, 71.4 and 47.0% at tt, ss and ff, and the output duty moves with it,
-so the figures with vcobuf in place are the ones that count. Those come from the quad bench, which
-runs the oscillator and the chain under 30 mismatch samples a corner. In the clean-clone CI run of
-commit e45c0d9 (not on main, schematic) its 3-sigma quadrature error was 2.42, 3.43 and 1.57 degrees
-at tt, ss and ff, and the duty stayed within 48.66 to 51.18%. ss misses its 3 degrees.
+so the figures with vcobuf in place are the ones that count. They come from bench ``quad``.
 
-vcobuf's self-biased first inverter forces the average of its output to its own threshold, so a
-10 mV threshold offset moves an edge by about 2 ps, and no later latch can undo it. That is why the
-first stages grew. Stress at ff and the quadrature error at ss pull the keepers in opposite
-directions, as these runs of the quad bench and the blocks bench by hand show (schematic, not on
-main):
+Quad bench
+~~~~~~~~~~
 
-.. list-table:: Keeper and latch sizes against stress and quadrature error
+Bench ``quad`` (deck ``benches/quad.spice``, post script ``benches/quad_post.py``) runs vcobuf, div2q
+and the four qbuf, each phase loaded by the serializer's clkinv_8 with 40 fF of wire and 50 fF on its
+output, and the feedback divider's first cell on ckd. The tank is the coil with a kit MIM pair, fed by
+the pair's commutated tail current as two 2.1 mA square waves with 10% edges, so vcobuf sees the
+tank's own differential swing through the tank's impedance. At 2.1 mA each side swings 0.324, 0.250
+and 0.411 V at tt, ss and ff, at or under the oscillator's own swing at band 8 and vtune 0.85 V (0.347,
+0.247 and 0.467 V), so the bench does not flatter vcobuf. One run tunes the MIM pair to 2.40 GHz from
+the tank's zero-phase point (an AC run, three passes), runs 20 ns at 50 steps a cycle, and does the same
+at 2.50 GHz. The post script fails the sample unless each tuning lands within 0.5% of its frequency,
+and ``benches/blocks/quad_measure.py`` reads ten output periods near the end of each run: quadrature
+error as the largest deviation from 90 degrees of any spacing between adjacent phases' rising or
+falling edges, duty as the phase farthest from 50%, each the worse of the two frequencies; the
+phases must run at exactly half of ck. The dividers start from their all-high
+state while the tank builds up, which takes up to 8 ns at ss, and a window whose figures still move
+fails. Signoff draws 30 mismatch samples at each corner and judges the 3-sigma ends.
+
+.. list-table:: Quad bench (``signoff sim signoff/hutch.toml quad --corner C`` on the code of this page before it was committed, 30 samples, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - quad_error, 3 sigma (deg)
+     - 1.97
+     - 2.72
+     - 1.32
+     - at most 3
+   * - duty, 3-sigma ends (%)
+     - 50.36 to 50.94
+     - 48.76 to 50.70
+     - 51.08 to 51.45
+     - 48 to 52
+   * - supply power of vcobuf, div2q and the four qbuf at 2.40 GHz (mW, range over the samples)
+     - 14.20 to 14.25
+     - 12.54 to 12.59
+     - 16.89 to 16.96
+     -
+
+The quadrature error under mismatch follows ck's duty: over the samples the standard deviation of ck's
+duty times 180 degrees equalled that of the quadrature error, so vcobuf sets it. Its self-biased first
+inverter forces the average of its output to its own threshold, and the second inverter's threshold
+offset against the first's, over the slew at the first's output, moves ck's edges; no later latch
+can undo it. That is why vcobuf's first stages grew (Design failures, Quadrature chain, with the
+attempts). Stress at ff and the quadrature error at ss pull div2q's keepers in opposite directions,
+as these earlier runs of the quad bench (2.5 mA, vcobuf before its last growth) and the blocks bench
+by hand show (schematic, not on main):
+
+.. list-table:: Keeper and latch sizes against stress and quadrature error (earlier vcobuf)
    :header-rows: 1
 
    * - div2q keepers, vcobuf y latch
      - Stress at ff
      - Quadrature error at ss
-   * - 4/1.68 um, 3/1.5 um (kept)
+   * - 4/1.68 um, 3/1.5 um (keepers kept)
      - 1.955 V
      - 3.41 deg
    * - 2/0.84 um, 1.5/0.75 um
@@ -368,8 +413,6 @@ main):
    * - 6/2.5 um, 4.5/2.25 um, vcobuf first stage 10/5 um
      - 1.943 V
      - 3.46 deg
-
-A differential first stage in vcobuf is the next step.
 
 Feedback divider (div23)
 ------------------------
@@ -575,20 +618,23 @@ for the preset.
      - 6.99 pF
      - four 29.4 um units, the same unit as C3
    * - R3
-     - 5.8 k
-     - plus about 2.2 k of switch at vc1 0.85 V, about 8 k in all
+     - 6.8 k
+     - L 13.3 um, plus about 1.2 k of switch at vc1 0.85 V at tt, about 8 k in all
    * - C3
      - 1.75 pF
      - plus 0.25 pF taken for the varactor on vtune
    * - switch
-     - NMOS 2 um, PMOS 4 um, L 0.15 um
+     - NMOS (lvt) 2 um, PMOS 4 um, L 0.15 um
      - half-size dummies on both sides
 
 The switch conducts while smp is high, which the top level derives from the reference (high while ref
 is low). It is kept small because its charge lands on C3. The PMOS bodies sit on vc1 because the cell
-has no vdd port, so in layout they need an n-well of their own.
+has no vdd port, so in layout they need an n-well of their own. The NMOS and its dummies are low-threshold
+devices: at ss, 1.71 V and -40 C neither standard device conducts well at mid-rail, and the switch
+read 26.8 k at vc1 0.85 V, which left the loop 42.4 degrees of margin there (Crossing corners). The lvt
+NMOS reads 4.8 k there and 1.2 k at tt, and R3 grew by the 1.0 k that the switch lost at tt.
 
-.. list-table:: Filter (``lpf_ac``, ``lpf_sample``, ``lpf_pump``)
+.. list-table:: Filter (``lpf_ac``, ``lpf_sample``, ``lpf_pump`` by hand with ``benches/sim.sh`` on the lvt switch, schematic)
    :header-rows: 1
 
    * - Figure
@@ -596,21 +642,21 @@ has no vdd port, so in layout they need an n-well of their own.
      - ss
      - ff
    * - zero / second pole / third pole
-     - 102 kHz / 1.42 MHz / 13.3 MHz
-     - 77 kHz / 1.07 MHz / 10.5 MHz
-     - 137 kHz / 1.90 MHz / 19.6 MHz
+     - 102 kHz / 1.41 MHz / 13.2 MHz
+     - 77 kHz / 1.07 MHz / 9.9 MHz
+     - 137 kHz / 1.89 MHz / 18.4 MHz
    * - switch resistance at vc1 0.4 / 0.85 / 1.3 V (ohm)
-     - 647 / 2214 / 1562
-     - 1009 / 2901 / 1598
-     - 440 / 1122 / 1501
+     - 572 / 1225 / 1561
+     - 905 / 1980 / 1597
+     - 399 / 702 / 1496
    * - 100 MHz peak on vtune at the same points (uV)
-     - 94 / 75 / 220
-     - 76 / 108 / 231
-     - 141 / 51 / 211
+     - 106 / 90 / 220
+     - 79 / 117 / 231
+     - 162 / 70 / 212
 
 The worst ripple, 231 uV, is about -85 dBc as narrow-band FM at 50 MHz/V. Note that with a pump-like
-pulse of 5 fC a cycle, the switch's own charge injection sets the ripple on vtune (95 uV at tt), more
-than the 30 uV that the same pulse leaves through R3 and C3 with the switch held closed. Both are far
+pulse of 5 fC a cycle, the switch's own charge injection sets the ripple on vtune (105 uV at tt), more
+than the 27 uV that the same pulse leaves through R3 and C3 with the switch held closed. Both are far
 below the 4 mV that a -60 dBc spur allows. Driving smp and smpb with aligned edges roughly halves the
 residue, so the top level should keep their skew small.
 
@@ -619,7 +665,10 @@ Bias (bias)
 
 A beta multiplier at 10 uA a branch sets the currents on a res_high_po_0p35 resistor (L 8 um), with
 long-channel mirrors (L 2 um). The start-up branch is two 0.42/8 um PMOS in series, under 1 uA while
-enabled, which kicks current from pbias into nbias until the core runs. itail is ten PMOS units
+enabled, which turns on an NMOS from pbias to vss until the core runs: pulled down, pbias turns the
+PMOS mirrors fully on and M2 drives nbias up, and once nbias runs, M8 takes the start node low. The
+first start-up kicked current from pbias into nbias instead, and at ss, 1.71 V and -40 C it held
+both gates at 0.58 V with 0.29 uA in the core (Design failures, Cold start, sense and bias). itail is ten PMOS units
 (100 uA) and ibuf two (20 uA, the pump's buffer). With en low the gates are held at the rails and the
 start-up is off.
 
@@ -827,8 +876,9 @@ the sweep over the whole fraction range is not built). The bench prints tail_on_
      - 15, 13, 11
      -
 
-jitter and jitter_stretch fail at every corner, because the noise budget is not built and the bench
-prints no jitter figure (``signoff/pending``). The fractional spur at ss is a stretch row and does not
+The table predates the noise budget. jitter and jitter_stretch are met at every corner: 0.878, 0.943
+and 0.982 ps at tt, ss and ff in ``signoff sim`` of the blocks bench by hand on commit 26759f6's
+circuits (an estimate, ``doc/noise.rst``). The fractional spur at ss is a stretch row and does not
 gate; its cause is not analysed (Design failures, Detector, pump and filter).
 
 .. list-table:: Blocks bench run times (tt alone on the code of 149661a before it was committed; ss and ff side by side on commit ac95b82, beside the loop bench at tt)

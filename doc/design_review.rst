@@ -58,9 +58,10 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
        cycle at ss, so the dividers' clocks are not rail to rail.
      - AC-coupled, resistively self-biased inverters (vcobuf), their input capacitance counted in the
        tank.
-     - Row lock_count (bench ``loop``), where the transistor divider counts the modulator's ratios on
-       the buffered clock. Not covered yet: rows quad_error and duty, because the quad bench is not in
-       CI (bench_quad).
+     - Rows quad_error and duty (bench ``quad``: vcobuf, div2q and the four qbuf under 30 mismatch
+       samples a corner, driven by a tank at or under the oscillator's own swing, Blocks, Quad
+       bench), and row lock_count (bench ``loop``), where the transistor divider counts the
+       modulator's ratios on the buffered clock.
    * - O5
      - minor
      - Off bank units' drains float, and the swing pulls them below ground, which turns the switch on.
@@ -122,14 +123,19 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
      - The same bias spread moves the bandwidth outside 0.25 to 0.7 MHz at the extreme corners.
      - The bias change of B1, with the loop centred on the fitted impedance.
      - Rows bandwidth_low and bandwidth_high (bench ``blocks``), and the own row loopgain_bandwidth
-       (bench ``loopgain``). Not covered yet: the crossing corners, which are not in CI
-       (crossing_runs).
+       (bench ``loopgain``). Outside CI, ``make crossings`` runs the loopgain bench at the four
+       crossing corners too: 0.347 to 0.378 MHz and 52.96 to 54.95 degrees after the sampling
+       switch moved to lvt devices (``doc/crossings.rst``, run 1, model from the schematic's pump
+       and filter).
    * - B3
      - serious
      - A -95 dBc/Hz in-band floor alone uses most of the 2 ps jitter budget.
      - Icp 100 uA, R1 13 k and C1 120 pF (0.059 mm2 of MIM), for a floor of -101 dBc/Hz or lower.
-     - Not covered yet: rows jitter and jitter_stretch, because the noise budget is not built
-       (python_budget). The blocks bench prints no jitter figure, so both rows fail.
+     - Rows jitter and jitter_stretch (bench ``blocks``): an estimate from ``.noise`` and the
+       oscillator's impulse sensitivity on the schematic, shaped by the linear loop, worst of three
+       points from 2.40 to 2.50 GHz, with the in-band floor printed as ``inband_floor_dbc`` (Phase
+       noise and jitter). The feedback divider, the detector and the reference's buffer have no
+       noise run yet and are carried as a 0.4 ps allowance (``noise_allowance``).
    * - B4
      - serious
      - A transistor run of a phase step and a fraction step needs about 7.5 us, far beyond 30 minutes
@@ -142,7 +148,10 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
 The first round found the reference spur, the static phase error and the power tally sound. Rows
 ref_spur and static_phase (bench ``blocks``, the pump at vc1 0.4, 0.85 and 1.3 V) and power (bench
 ``loop``, tt) now judge them. It left the pseudo-NMOS divide-by-2 at the skewed corners to the crossing
-runs, which are not in CI (crossing_runs).
+runs: ``make crossings`` runs the quad bench's deck (vcobuf, div2q and the four qbuf from a tank at
+2.40 and 2.50 GHz, no mismatch) at the four crossing corners, and it divides at every one
+(``doc/crossings.rst``, run 1, schematic). The static phase error misses at two crossing corners
+(ss_cold and ff_hot, listed in ``signoff/pending`` as crossing_static_phase).
 
 After the first loop
 --------------------
@@ -355,7 +364,8 @@ is not built, so none of these findings is covered yet.
        res_high_po, so it adds 0.16 to 0.55 ps rms against 0.1 ps budgeted.
      - Not built yet. The section's gain at mid-code is to stay at or below Kvco, and the track is to
        be budgeted from .noise.
-     - Not covered yet: no track, and no noise budget (python_budget).
+     - Not covered yet: no track. The noise budget (Phase noise and jitter) is built, without a track
+       line.
    * - R20
      - serious
      - A floating track leaks about 1 nA at 125 C, so a hot part walks to the window's upper edge,
@@ -367,7 +377,7 @@ is not built, so none of these findings is covered yet.
      - medium
      - Against that leakage a bang-bang pump cycles at 0.5 to 3.7 kHz and adds 0.06 to 0.46 ps rms.
      - Not built yet. A held DAC code moves only while vtune is outside the window (R20).
-     - Not covered yet: no track line in a noise budget (python_budget).
+     - Not covered yet: no track, so the noise budget has no track line.
    * - R22
      - serious
      - Ramping the drift at the real rate takes 1.2 to 2.8 ms of simulated time a case, at least 900 s

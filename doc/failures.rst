@@ -149,6 +149,13 @@ Loop filter and bias
   series take its place.
 - Switches of 8 and 16 um put up to 1.15 mV of 100 MHz ripple on vtune. 2 and 4 um switches give
   0.23 mV at worst.
+- At the crossing corner ss_cold (ss, 1.71 V, -40 C) the sampling switch read 26.8 k at vc1 0.85 V
+  against 2.2 k at tt, as neither of its standard devices has much overdrive at mid-rail there; the
+  third pole fell to 3.4 MHz and the loopgain bench's margin to 42.4 degrees (``make crossings``,
+  ``lpf_ac`` and ``loopgain``). The NMOS and its dummies are now lvt, 4.8 k there and 1.2 k at tt,
+  and R3 is 13.3 um long in place of 11.2 um, so R3 and the switch still make 8 k at tt. By hand
+  (``benches/loopgain.py`` at each corner): margin 52.96 degrees at ss_cold, and 55.24 / 53.84 /
+  54.98 degrees at tt / ss / ff against 55.2 / 54.0 / 55.2 before.
 
 Modulator
 
@@ -180,8 +187,19 @@ Cold start, sense and bias
   1.2 to 2.8 uA. The gain stage's inputs are now held off too (0.2 to 13 nA).
 - With the tail taps at 18/72 and 11/72 of vdd one mismatch sample at ss turned the tail on at
   0.3995 V. The taps are now 19/72 and 10/72 of vdd.
+- At the crossing corner ss_cold (ss, 1.71 V, -40 C, high resistors) the bias never started on a
+  supply ramp or an en edge: itail stayed at 2.66 uA against 65.4 uA from the operating point
+  (``bias_start``, the first run of ``make crossings``). The start-up NMOS ran from pbias into nbias
+  and, once on, tied the two gates together at 0.58 V, so the core was a PMOS diode on an NMOS diode
+  across 1.71 V, both below threshold there, with 0.29 uA in each branch; nbias never rose far enough
+  for M8 to switch the start-up off. The start-up NMOS now pulls pbias to vss, so the PMOS mirrors
+  turn fully on and drive nbias up. ``bias_start`` by hand with both netlists at the seven corners of
+  ``make crossings``, with signoff's start-up file: the old one started everywhere but ss_cold, the
+  new one everywhere, with end currents within 0.3% of the old (the start-up is off once the core
+  runs) and itail within 5% 0.14 to 1.03 us after en in place of 1.61 to 2.32 us.
 - A DC operating point inside the sense's hysteresis can come up with the tail either way. Benches
-  start below the off threshold, with en low, or at the preset, where the state is defined.
+  start below the off threshold or with en low, hold the tail on (the blocks bench's oscillator
+  runs), or start at the preset with tail_en set high (the loop bench, see Loop bench).
 
 Oscillator, second cut
 ----------------------
@@ -272,13 +290,12 @@ Quadrature chain
   falling-edge spacings. The falling edges now have their own window, and exactly 40 are required.
 - The divide-by-2 starts from its all-high state at ss and still showed 21 degrees of error 6 to 8 ns
   after the tank started. The runs last 20 ns, and a steadiness check fails a window that still moves.
-- In the quad bench (30 mismatch samples a corner, not in the tree yet) the first cut's quadrature
+- In the quad bench's first runs (30 mismatch samples a corner) the first cut's quadrature
   error was 7.6, 13.5 and 5.2 degrees (3 sigma) at tt, ss and ff. vcobuf's self-biased first
   inverter forces the average of its output to its own threshold, so a threshold offset of 10 mV
   moves an edge by about 2 ps, and no later latch can undo it. The first stage, the ring and the
   output inverters of div2q and the qbuf stages were enlarged, which gives 2.40, 3.41 and 1.58
-  degrees. ss still misses, and a differential first stage is the next
-  step.
+  degrees. ss still missed (the next items).
 - A latch between vcobuf's first-stage outputs stopped the divider at ss in some samples, because the
   first stage could not overturn it from a 0.3 V tank swing. The latches sit where the drivers swing
   rail to rail.
@@ -286,13 +303,43 @@ Quadrature chain
   four times the first cut.
 - The larger chain raised device stress at ff to 1.955 V on div2q's keepers. Weaker keepers make it
   worse, because the keepers damp the kick onto q. Stronger keepers and vcobuf latches bring it to
-  1.939 to 1.943 V, but raise the ss quadrature error to 3.46 to 4.16 degrees, so the row stays open.
+  1.939 to 1.943 V, but raise the ss quadrature error to 3.46 to 4.16 degrees, so those sizes were
+  not kept.
+- The quad bench's first form drove the tank with 2.5 mA, which gave each tank side a larger
+  swing than the oscillator's own at band 8 and vtune 0.85 V. At 2.1 mA the bench's swing is 0.324,
+  0.250 and 0.411 V per side at tt, ss and ff, against the oscillator's 0.347, 0.247 and 0.467 V, so
+  the bench no longer flatters vcobuf. With the vcobuf of that time the ss quadrature error was then
+  3.68 degrees (3.43 at 2.5 mA), 3 sigma over 30 samples.
+- The error under mismatch follows the ck duty: over those samples the standard deviation of ck's
+  duty times 180 degrees equalled that of the quadrature error, so vcobuf sets it, not div2q or qbuf.
+  The edge at x moves by the second inverter's threshold offset against the first's over the slew
+  at x. Three attempts at ss with 2.1 mA, 30 samples each (``signoff sim`` of the quad bench on a
+  copy of the configuration):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - vcobuf
+       - Quadrature error at ss, 3 sigma
+     * - first two inverters and the third twice as wide, y latch twice
+       - 2.77 deg (at 2.5 mA)
+     * - the same, ck latch twice as well
+       - 2.81 deg (at 2.5 mA)
+     * - first two inverters three times (24/12 and 27/13.5 um), third twice (24/12 um), y latch
+         three times (9/4.5 um), ck latch twice (12/6 um), kept
+       - 2.72 deg
+
+  The kept sizes give 1.97, 2.72 and 1.32 degrees at tt, ss and ff with the duty's 3-sigma ends at
+  50.94, 48.76 and 51.45% (the same ``signoff sim`` runs). The first inverter's larger gate loads
+  each tank side through its MIM: at tt the covered span moved from 2.241 to 2.683 GHz down to 2.234
+  to 2.672 GHz (blocks bench by hand), and the chain's supply power in the quad bench at ss rose from
+  9.8 to 12.5 mW.
 
 Oscillator noise
 ----------------
 
-These came up in the noise runs of the blocks bench and the phase-noise budget, which are not in the
-tree yet. The fixes are in the bias cell and xcp.
+These came up in the first noise runs of the blocks bench and the phase-noise budget. The fixes are
+in the bias cell and xcp.
 
 - The first estimate put the jitter at 2.85 ps at tt and 6.73 ps at ff. Tail-current noise from the
   bias cell's beta multiplier, mirrored 25 times into the tail, reached the phase through the
@@ -417,6 +464,14 @@ Loop bench
   not the cause. A reference breakpoint that falls next to an event of the co-simulated modulator
   or its bridges is suspected and not shown. Not mended; the tt figures of that run are taken up to
   1.925 us (Closed loop, Whole transistor runs).
+- With vcobuf's larger first inverters (the quad bench) the loop bench failed at tt before its
+  decks: the open run of band 6 at vtune 0.471 V gave no ph0 edge (``signoff sim`` loop at tt by
+  hand). The tank's kick died within 5 ns, while the runs at 0.621 and 0.771 V oscillated. 0.471 V
+  lies between the sense's turn-off and turn-on (0.223 and 0.496 V at tt), where its latch is free
+  at the operating point, and there it came up with the tail off. Every deck that starts at the
+  preset now also starts with tail_en high, the state the latch holds once vtune has passed the
+  turn-on. The loop bench by hand (``signoff sim`` loop at tt, ss and ff on commit 77af666) then
+  met every loop row, and model_undershoot at tt and ss too (19.7 and 16.6%), but not at ff (20.1%).
 
 Runs by hand
 ------------

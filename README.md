@@ -55,19 +55,34 @@ the same figures to the last printed digit. Each bench's CPU and wall time in th
 | frac_spur_stretch (dBc, stretch, missed at ss) | -41.1 | -36.8 | -41.8 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
 | loopgain_margin (deg, own row) | 55.2 | 54.0 | 55.2 | at least 45 | loopgain | model, from the schematic's pump and filter |
+| quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz (by hand, see below) | schematic |
+| duty: `duty_pct` (%, 3-sigma ends, worse end) | 50.94 | 48.76 | 51.45 | 48 to 52 | quad (by hand) | schematic |
+| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.878 | 0.942 | 0.983 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points (by hand) | model estimate from the schematic's .noise and impulse sensitivity |
 | logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (3 listed misses) | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
 The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and 5
-at tt, 3, 2 and 0 at ss and 15, 13 and 11 at ff. The jitter rows (jitter, jitter_stretch) fail: the
-noise budget is not built, so the blocks bench prints no jitter figure.
+at tt, 3, 2 and 0 at ss and 15, 13 and 11 at ff.
+
+The rows quad_error, duty, jitter and jitter_stretch are new, and their figures come from `signoff
+sim signoff/hutch.toml quad` and `... blocks` run by hand at each corner on the working tree before
+it was committed (`doc/blocks.rst`, Quad bench; `doc/noise.rst`, Figures), not from a clean-clone
+run. Since 2e449ec the quad bench made vcobuf larger, which moved the oscillator rows a little (tt
+cover 2.234 to 2.672 GHz, overlap 41.3%, kvco 52.2 MHz/V, stress 1.877 V; ff stress 1.965 V in the
+blocks runs by hand), and the crossing runs mended the bias cell's start-up and moved the filter's
+sampling switch to lvt devices (`doc/crossings.rst`). The loop bench by hand on that tree met every
+loop row at tt, ss and ff, and model_undershoot at tt and ss (19.7 and 16.6%, 20.1% at ff). The
+other figures in the table are those of 2e449ec until the next clean-clone run. The jitter figure
+is an estimate: the linear loop model shapes the noise of `.noise` runs and of the oscillator's
+impulse sensitivity on the schematics, with 0.4 ps carried for the feedback divider, the detector
+and the reference's buffer, which have no noise run yet (`doc/noise.rst`).
 
 The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed
 signal) is caught by flag_lead, `logic_no_settle_hold` (a kept-band commit that no longer holds
 loss-of-lock counting off) by the logic bench, and `lpf_r1_decimal` (R1 drawn 2.65 um long in place of
 26.5 um) by loopgain_margin. Every row that is not met, and every part of the specification not built
-yet, is listed in `signoff/pending` with its reason: device_stress at ff, the jitter rows, the quad
-bench, the flow and model_undershoot among them. The real-number models (`rnm/`, `doc/model.rst`) are
+yet, is listed in `signoff/pending` with its reason: device_stress at ff, the noise allowance, the
+crossing corners' misses, the flow and model_undershoot among them. The real-number models (`rnm/`, `doc/model.rst`) are
 fitted at each corner from block runs: the loop bench's own for its rows, the blocks bench's for the
 loop's bandwidth, margin and cold start. The logic (`doc/logic.rst`) is proven by the logic bench,
 whose loops close around those models on the parameter sets in `tests/cases/`. Its three
@@ -79,8 +94,11 @@ settling run has the oscillator and both dividers behavioural, fitted at the cor
 own block runs, and the detector, pump, filter and bias on transistors. The count, sign and power
 rows come from one whole transistor deck of 1.0 us. Both start from the preset band and vtune with
 ref 300 ps ahead at the detector, at N.F = 24.5 + 1234/65536 with the modulator running. The blocks
-bench and its rows are described in `doc/blocks.rst` (section Blocks bench), the loopgain bench in
-`doc/loopgain.rst`.
+bench and its rows are described in `doc/blocks.rst` (section Blocks bench), the quad bench in
+`doc/blocks.rst` (section Quad bench), the noise budget in `doc/noise.rst` and the loopgain bench in
+`doc/loopgain.rst`. `make crossings` runs each block's shortest deck at four corners that take the
+specification's pairings apart (slow and cold, fast and hot at low supply, passives against
+transistors), outside CI; its results are in `doc/crossings.rst`.
 
 ## Using it
 
@@ -90,7 +108,8 @@ modulator and the logic's modules, then `signoff run signoff/hutch.toml`. `make 
 logic bench's parameter sets in `tests/cases/` again from the loop bench's block runs at tt, ss and
 ff (about 12 minutes on 8 cores), and `python3 benches/logic.py` runs the logic bench by hand. `make loop-long` runs one whole transistor deck of
 3.5 us a corner outside CI (2.0 us of settling, then the fraction step and 1.5 us more), at tt, ss
-and ff side by side.
+and ff side by side. `make plot-noise RUN=FOLDER` draws `doc/plots/phase_noise.png` from a blocks
+run's folder.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE and d_cosim), xschem, Icarus Verilog,
 Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this machine. `signoff` runs
@@ -106,8 +125,8 @@ list.
 | `spice/` | hand-written levels above the leaf cells, and in `spice/behav/` the views of the oscillator runs and the settling run |
 | `rtl/` | the logic: `hutch_ctrl` and its modules, and the MASH 1-1 modulator |
 | `rnm/` | the real-number models of the analog blocks |
-| `benches/` | the loop, blocks and loopgain benches with their block runs, block design decks, the co-simulation wrappers and their tests |
-| `budget/` | the linear loop and the measurement code, with their tests |
+| `benches/` | the loop, blocks, quad and loopgain benches, the noise runs and the crossing runs, with their block runs, block design decks, the co-simulation wrappers and their tests |
+| `budget/` | the linear loop, the noise budget and the measurement code, with their tests |
 | `tb/`, `tests/` | the logic's testbenches, test scripts, the logic bench's parameter sets (`tests/cases/`) and planted faults |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review, design notes, failure notes and plots |
