@@ -158,7 +158,7 @@ off). Band 0 at 0 V with the tail held on is logged as the stress without gating
 or 74 runs. About 3 s of each run is the parse that ``reset`` repeats, and at ff about 0.5 s is the operating
 point.
 
-.. list-table:: Oscillator in the blocks bench (schematic, ``signoff sim signoff/hutch.toml blocks`` at each corner on the code of commit 149661a)
+.. list-table:: Oscillator in the blocks bench (schematic, clean-clone ``.ci/run`` of commit 4bf6636)
    :header-rows: 1
 
    * - Figure
@@ -166,41 +166,41 @@ point.
      - ss
      - ff
    * - covered span (GHz)
-     - 2.241 to 2.683
-     - 2.099 to 2.531
-     - 2.389 to 2.829
+     - 2.234 to 2.672
+     - 2.093 to 2.521
+     - 2.381 to 2.816
    * - least overlap of adjacent bands
-     - 41.1%
-     - 32.1%
+     - 41.3%
+     - 32.2%
      - 47.4%
    * - largest band step at 0.85 V (MHz)
-     - 32.9
-     - 33.2
+     - 32.5
      - 32.8
+     - 31.8
    * - band and vtune for 2.45 GHz
-     - 7, 0.883 V
-     - 2, 0.973 V
-     - 13, 0.808 V
+     - 7, 1.046 V
+     - 1, 0.580 V
+     - 13, 0.975 V
    * - Kvco there (MHz/V)
-     - 55.2
-     - 55.1
-     - 48.4
+     - 52.2
+     - 55.3
+     - 52.2
    * - largest gate-source or gate-drain voltage (V)
-     - 1.880
+     - 1.877
      - 1.786
-     - 1.966
+     - 1.965
    * - the same with the tail held on at 0 V (V)
-     - 1.962
-     - 1.795
-     - 2.140
+     - 1.957
+     - 1.791
+     - 2.133
    * - peak swing of each tank side, band 8 at 0.85 V (V)
-     - 0.347
-     - 0.247
-     - 0.467
+     - 0.342
+     - 0.243
+     - 0.463
    * - capacitance on vtune, band 8 at 0.85 V, tank still (fF)
-     - 347
-     - 348
-     - 356
+     - 318
+     - 323
+     - 320
    * - tail off below vtune (V)
      - 0.223
      - 0.208
@@ -209,33 +209,33 @@ point.
      - 74
      - 73
      - 73
-   * - ngspice CPU and wall time, by hand (s)
-     - 182 and 102
-     - 153 and 85
-     - 202 and 117
+   * - ngspice CPU and wall time (s), at nice 19 beside the loop bench
+     - 132 and 638
+     - 120 and 613
+     - 136 and 650
 
-The oscillator part of the bench run by hand (``SIGNOFF_CORNER=C python3 benches/oscillator.py``, the
-three corners side by side) gave the same figures to the last printed digit, and its CPU and wall times
-are the last row. Under signoff, beside the pump and the small runs of the same bench, its ngspice CPU
-was 182 s at tt, and 163 and 204 s at ss and ff with those two corners side by side (section Blocks
-bench).
+The blocks bench by hand at each corner on the same circuits gave the same figures to the last
+printed digit. Against the runs of 149661a, before vcobuf grew for the quad bench, its ends sit 6 to
+13 MHz lower (tt 2.241 to 2.683 GHz then) and the target band moved from 7, 2 and 13 to 7, 1 and 13.
 
-The stress row fails at ff. qbuf's output NMOS sees 1.966 V between gate and source, because the
-first inverter's output (mid) overshoots vdd by about 75 mV each time q rises. In the same runs div2q's
-keeper sees 1.949 V, vcobuf's y latch 1.944 V and a bank switch 1.908 V, so with vdd at 1.89 V the whole
-chain sits within a few millivolts of 1.95 V. The worst run is repeated at 3 ps steps, which read it 1 to
-2 mV higher than 6 ps. tt and ss pass with room. The stress without the gating shows why the sense cell
-is there: with the tail on at vtune 0 V the varactor would see up to 2.14 V at ff.
+The stress row fails at ff. The worst device is now vcobuf's ck latch PMOS at 1.965 V, beside each
+qbuf's output NMOS at 1.961 to 1.963 V and div2q's keeper at 1.961 V, so with vdd at 1.89 V the whole
+chain sits within 15 mV of 1.95 V. In qbuf the first inverter's output (mid) overshoots vdd by about
+75 mV each time q rises (runs of 149661a, where qbuf's NMOS read 1.966 V). A bank switch sees 1.908 V.
+The worst run is repeated at 3 ps steps, which read it 1 to 2 mV higher than 6 ps. tt and ss pass with
+room. The stress without the gating shows why the sense cell is there: with the tail on at vtune 0 V
+the varactor would see up to 2.13 V at ff.
 
 .. figure:: plots/vco_tuning.png
 
-   The 16 bands at tt from the blocks bench (``benches/plot_tuning.py`` on its ``oscillator.json``).
+   The 16 bands at tt from the blocks bench in the clean-clone run of 4bf6636
+   (``benches/plot_tuning.py`` on its ``oscillator.json``).
    Dots are runs, and the lines between them in the bands off the whole grid follow the shortcut.
 
 The shortcut was checked by hand on two bands far from the ones on the whole grid at each corner:
 ``python3 benches/oscillator.py --check-shape B1 B2`` runs every point that the bench took from the
-shape and prints each against the bench's table (schematic, on the code of commit 149661a,
-after the by-hand run above).
+shape and prints each against the bench's table (schematic, on the code of commit 149661a, before
+vcobuf grew; not run again since).
 
 .. list-table:: The shortcut against runs (``--check-shape``, schematic)
    :header-rows: 1
@@ -359,7 +359,7 @@ phases must run at exactly half of ck. The dividers start from their all-high
 state while the tank builds up, which takes up to 8 ns at ss, and a window whose figures still move
 fails. Signoff draws 30 mismatch samples at each corner and judges the 3-sigma ends.
 
-.. list-table:: Quad bench (``signoff sim signoff/hutch.toml quad --corner C`` on the code of this page before it was committed, 30 samples, schematic)
+.. list-table:: Quad bench (30 samples, schematic): quad_error and duty from the clean-clone ``.ci/run`` of commit 4bf6636, equal to ``signoff sim signoff/hutch.toml quad --corner C`` by hand on the same circuits; power from the runs by hand
    :header-rows: 1
 
    * - Figure
@@ -382,6 +382,12 @@ fails. Signoff draws 30 mismatch samples at each corner and judges the 3-sigma e
      - 12.54 to 12.59
      - 16.89 to 16.96
      -
+
+In the clean-clone run of 4bf6636 signoff ran the 90 samples beside the loop and blocks benches in
+180 s of wall time, from the first deck written to the last log (51, 50 and 86 s a corner). signoff
+prints no CPU time for a deck bench: one sample a corner, run again by ngspice on a copy of its run
+folder beside five other runs on the otherwise idle machine, took 7.7, 7.0 and 9.2 s of CPU at tt, ss
+and ff, so about 230, 210 and 275 s a corner for 30, against the plan's 15 s a sample.
 
 The quadrature error under mismatch follows ck's duty: over the samples the standard deviation of ck's
 duty times 180 degrees equalled that of the quadrature error, so vcobuf sets it. Its self-biased first
@@ -812,7 +818,7 @@ bandwidth_high and phase_margin. frac_spur is the largest fractional spur over s
 55 us over whole periods of its modulator pattern, so that every line falls on a bin (a stretch row;
 the sweep over the whole fraction range is not built). The bench prints tail_on_v, clamp_v and preset_arrival_us without rows.
 
-.. list-table:: Blocks bench rows (``signoff sim signoff/hutch.toml blocks`` on the code of commit 149661a; schematic, and model where named)
+.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 4bf6636; schematic, and model where named)
    :header-rows: 1
 
    * - Row (figure)
@@ -821,67 +827,72 @@ the sweep over the whole fraction range is not built). The bench prints tail_on_
      - ff
      - Limit
    * - cover_low, cover_high (GHz)
-     - 2.241, 2.683
-     - 2.099, 2.531
-     - 2.389, 2.829
+     - 2.234, 2.672
+     - 2.093, 2.521
+     - 2.381, 2.816
      - at most 2.40, at least 2.50
    * - band_overlap (%)
-     - 41.1
-     - 32.1
+     - 41.3
+     - 32.2
      - 47.4
      - at least 25
    * - kvco (MHz/V, stretch)
-     - 55.2
-     - 55.1
-     - 48.4
+     - 52.2
+     - 55.3
+     - 52.2
      - 40 to 60
    * - device_stress (V)
-     - 1.880
+     - 1.877
      - 1.786
-     - 1.966, not met
+     - 1.965, not met
      - at most 1.95
    * - static_phase (ps)
      - 8.99
-     - 16.80
+     - 16.79
      - 16.94
      - at most 25
    * - ref_spur (dBc)
-     - -89.4
+     - -89.8
      - -91.5
-     - -87.1
+     - -86.9
      - at most -42
    * - bandwidth_low, bandwidth_high (MHz, model)
-     - 0.402, 0.416
-     - 0.382, 0.411
-     - 0.379, 0.425
+     - 0.360, 0.420
+     - 0.385, 0.412
+     - 0.380, 0.411
      - 0.25 to 0.7
    * - phase_margin (deg, model)
-     - 54.7
-     - 52.2
-     - 55.0
+     - 54.9
+     - 51.3
+     - 54.9
      - at least 45
    * - cold_start (us, model and RTL)
-     - 39.66
-     - 41.07
-     - 37.27
+     - 39.51
+     - 40.80
+     - 38.27
      - at most 50
    * - frac_spur_stretch (dBc, model and RTL)
+     - -41.3
+     - -36.9, missed
      - -41.1
-     - -36.8, missed
-     - -41.8
      - at most -40
+   * - jitter, jitter_stretch (ps rms, model estimate)
+     - 0.878
+     - 0.943
+     - 0.982
+     - at most 2 (1.5 stretch)
    * - bands that the logic picked at 2.40, 2.45, 2.50 GHz
      - 9, 7, 5
-     - 3, 2, 0
+     - 3, 1, 0
      - 15, 13, 11
      -
 
-The table predates the noise budget. jitter and jitter_stretch are met at every corner: 0.878, 0.943
-and 0.982 ps at tt, ss and ff in ``signoff sim`` of the blocks bench by hand on commit 26759f6's
-circuits (an estimate, ``doc/noise.rst``). The fractional spur at ss is a stretch row and does not
+``signoff sim`` of the blocks bench by hand at each corner on the same circuits gave every figure
+above to the last printed digit. jitter and jitter_stretch are estimates (``doc/noise.rst``). The
+fractional spur at ss is a stretch row and does not
 gate; its cause is not analysed (Design failures, Detector, pump and filter).
 
-.. list-table:: Blocks bench run times (tt alone on the code of 149661a before it was committed; ss and ff side by side on commit ac95b82, beside the loop bench at tt)
+.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit 4bf6636, beside the loop bench at nice 19)
    :header-rows: 1
 
    * - Part
@@ -889,36 +900,39 @@ gate; its cause is not analysed (Design failures, Detector, pump and filter).
      - ss
      - ff
    * - oscillator, ngspice CPU and wall
-     - 182 s, 107 s
-     - 163 s, 133 s
-     - 204 s, 154 s
-   * - pump and filter, ngspice CPU and wall
-     - 417 s, 157 s
-     - 372 s, 189 s
-     - 365 s, 170 s
+     - 132 s, 638 s
+     - 120 s, 613 s
+     - 136 s, 650 s
+   * - pump and filter, pump's ngspice CPU and wall
+     - 297 s, 767 s
+     - 256 s, 691 s
+     - 324 s, 854 s
    * - divider, bias and sense, wall
-     - 75 s
-     - 108 s
-     - 120 s
+     - 453 s
+     - 444 s
+     - 443 s
+   * - vtune loads, wall
+     - 19 s
+     - 12 s
+     - 11 s
    * - models with the logic, wall
-     - 31 s
-     - 32 s
-     - 29 s
+     - 76 s
+     - 79 s
+     - 65 s
+   * - noise runs, wall
+     - 329 s
+     - 373 s
+     - 286 s
    * - whole bench, wall and CPU
-     - 196 s, not logged
-     - 230 s, 670 s
-     - 207 s, 706 s
+     - 1115 s, 746 s
+     - 1077 s, 684 s
+     - 1151 s, 785 s
 
-The run of ss and ff on commit ac95b82 gave every row's figure of the earlier run to the last printed
-digit. The earlier run of ss and ff side by side, on the same code, took 408 and 392 s of wall
-time and 1,040 and 1,064 s of CPU. What else ran on the machine then was not recorded, and the
-difference was not looked into.
-
-In the clean-clone ``.ci/run`` of commit 2e449ec the bench gave every row's figure above again, to the
-last printed digit, at all three corners side by side with the loop bench. There it took 803, 814 and
-843 s of CPU and 1346, 1373 and 1350 s of wall time at tt, ss and ff; the oscillator 212, 194 and 240
-s of ngspice CPU, the pump and filter 438, 445 and 441 s. It ended before the loop bench (Closed loop,
-Run time). The run of f7f997a gave the same figures in 802 to 840 s of CPU a corner.
+The parts overlap, so their walls do not add up to the whole. At nice 19 beside the loop bench's
+transistor decks the bench's wall time is far above its CPU. The by-hand runs of the same circuits,
+three corners side by side with the crossing runs, took 720, 693 and 730 s of wall time and 737, 682
+and 757 s of CPU. The earlier clean-clone run of 2e449ec, before the noise runs and the larger
+vcobuf, took 803, 814 and 843 s of CPU and 1346, 1373 and 1350 s of wall time at tt, ss and ff.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

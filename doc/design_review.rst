@@ -143,7 +143,7 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
      - The two-run form: one whole transistor deck of 1.0 us and a settling run of 3 us with the
        oscillator and dividers behavioural, from preset states (R8).
      - Bench ``loop``, whose log gives each run's CPU and wall time, and the clean-clone run of
-       2e449ec (Closed loop, Run time).
+       4bf6636 (Closed loop, Run time).
 
 The first round found the reference spur, the static phase error and the power tally sound. Rows
 ref_spur and static_phase (bench ``blocks``, the pump at vc1 0.4, 0.85 and 1.3 V) and power (bench
@@ -175,15 +175,15 @@ sums, and R6 and R7 by reading the loop bench and the schematics.
      - Superseded by R8 and R9: one 1.0 us deck compared on the plan's windows, and damping compared
        on the settling run.
      - Rows model_phase_step and model_freq_step (bench ``loop``), met at every corner in the
-       clean-clone run of 2e449ec (Real-number models, Agreement). ``benches/model_test.py`` (gain
+       clean-clone run of 4bf6636 (Real-number models, Agreement). ``benches/model_test.py`` (gain
        doubled and halved).
    * - R2
      - serious
      - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
        1.5 us for three corners do not fit eight cores.
      - Superseded by R8: one whole transistor deck a corner, beside the settling run.
-     - The clean-clone run of 2e449ec, 42 minutes on eight cores with the blocks bench (Closed loop,
-       Run time).
+     - The clean-clone run of 4bf6636, 34 minutes on eight cores with the blocks and quad benches
+       (Closed loop, Run time).
    * - R3
      - serious
      - The search counts while the preset still charges from 0 V, so N.F 24.03 ends one band low with
@@ -242,15 +242,16 @@ and hand sums, and R13 came from a clean-clone CI run on two cores.
        decks a corner, and a preset search on whole decks before any deck starts.
      - One whole transistor deck of 1.0 us a corner (ref 300 ps ahead, a fraction step at 0.5 us),
        the preset from the oscillator's own short runs, and the settling run beside the deck.
-     - The clean-clone run of 2e449ec, with each bench's CPU and wall time (Closed loop, Run time).
+     - The clean-clone run of 4bf6636, with each bench's CPU and wall time (Closed loop, Run time).
    * - R9
      - serious
      - The comparison windows end before the undershoot, so a loop at 45 degrees passes both model
        rows against a model at 58.5 while undershooting 97 ps against 56.
      - Own row model_undershoot: the first undershoot of the 3 us settling run against the models',
        within 20%.
-     - Own row model_undershoot (bench ``loop``), printed and not met: 33.2, 42.9 and 20.9% at tt, ss
-       and ff in the clean-clone run of 2e449ec (Real-number models, Agreement, and R17).
+     - Own row model_undershoot (bench ``loop``), printed: 19.66, 16.61 and 20.10% at tt, ss and ff
+       in the clean-clone run of 4bf6636, not met at ff (33.2, 42.9 and 20.9% in that of 2e449ec;
+       Real-number models, Agreement, and R17).
        ``benches/model_test.py``. ``make loop-long`` outside CI, which stops at 1.925 us at tt
        (loop_long_tt).
    * - R10
@@ -317,8 +318,8 @@ from calling the linear loop on the committed parameter sets.
        60 ns runs, against 540 s planned for the whole bench.
      - Each run starts from its operating point with a kick that gives the tank its swing at once,
        and reads 2 to 4 ns. Bands off the whole grid take a labelled shortcut (Blocks, Blocks bench).
-     - Bench ``blocks`` (45 minutes a corner at most): 803 to 843 s of CPU a corner in the clean-clone
-       run of 2e449ec (Blocks, Blocks bench). ``--check-shape`` by hand on two bands a corner: within
+     - Bench ``blocks`` (45 minutes a corner at most): 684 to 785 s of CPU a corner in the clean-clone
+       run of 4bf6636 (Blocks, Blocks bench). ``--check-shape`` by hand on two bands a corner: within
        0.93 MHz of the shortcut.
    * - R16
      - minor

@@ -388,17 +388,21 @@ decks of those runs, so nothing counted the flag.
 Run time
 --------
 
-The clean-clone ``.ci/run`` of commit 2e449ec, with the blocks and loopgain benches, took 42 minutes
-on this machine (8 cores): the spec check of ``signoff run`` 2163 s and its three faults 294 s. The
-loop bench ran at its three corners beside the blocks bench's three (at nice 19, Blocks, Blocks bench),
-the logic bench (158 s of CPU, 245 s of wall time), the loopgain bench (61, 59 and 72 s of CPU at tt,
-ss and ff) and the flag deck, whose CPU time signoff does not print. The blocks bench took 803, 814
-and 843 s of CPU and 1346, 1373 and 1350 s of wall time at tt, ss and ff, and ended before the loop
-bench. The faults reran the logic bench (148 s of CPU) and the loopgain bench at each corner (75, 66
-and 59 s). The run of f7f997a, the same benches before their shared code was put in one place, gave
-the same figures and took 37 minutes (spec check 1894 s, faults 270 s).
+The clean-clone ``.ci/run`` of commit 4bf6636, with the blocks, quad, flag, logic and loopgain
+benches, took 34 minutes on this machine (8 cores), with nothing else running: the spec check of
+``signoff run`` 1847 s and its three faults 145 s. The loop bench ran at its three corners beside the
+blocks bench's three (at nice 19, Blocks, Blocks bench), the quad bench's 90 runs, the logic bench
+(106.6 s of CPU, 163.2 s of wall time), the loopgain bench (36, 33 and 39 s of CPU at tt, ss and ff)
+and the flag deck. signoff prints no CPU time for the deck benches; ngspice on a copy of their run
+folders, six runs side by side on the otherwise idle machine, took 92 to 96 s of CPU for the flag
+deck and 7.0 to 9.2 s for one quad sample a corner (about 210 to 275 s a corner for 30). The blocks
+bench took 746, 684 and 785 s of CPU and 1115, 1077 and 1151 s of wall time at tt, ss and ff, and
+ended before the loop bench. The faults reran the logic bench (61.9 s of CPU) and the loopgain bench
+at each corner (31, 29 and 29 s). The earlier clean-clone run of 2e449ec took 42 minutes (spec check
+2163 s, faults 294 s), with 1452 to 1706 s of CPU for the transistor deck; what else ran on the
+machine then was not recorded.
 
-.. list-table:: Loop bench, clean-clone run of 2e449ec (schematic)
+.. list-table:: Loop bench, clean-clone run of 4bf6636 (schematic)
    :header-rows: 1
 
    * - Run
@@ -406,59 +410,59 @@ the same figures and took 37 minutes (spec check 1894 s, faults 270 s).
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 116 s, 139 s
-     - 110 s, 131 s
-     - 120 s, 141 s
+     - 88 s, 99 s
+     - 91 s, 104 s
+     - 104 s, 119 s
    * - oscillator, the preset band at three vtune points
-     - 109 s, 97 s
-     - 106 s, 100 s
-     - 111 s, 98 s
+     - 93 s, 81 s
+     - 87 s, 73 s
+     - 98 s, 72 s
    * - pump and filter, with the flag searches and the spur run
-     - 314 s, 296 s
-     - 317 s, 307 s
-     - 315 s, 302 s
+     - 244 s, 233 s
+     - 219 s, 209 s
+     - 251 s, 242 s
    * - divider and bias start-up
-     - 209 s wall
-     - 215 s wall
-     - 218 s wall
+     - 135 s wall
+     - 128 s wall
+     - 149 s wall
    * - vtune sense ramp
-     - 2 s, 8 s
-     - 3 s, 10 s
-     - 2 s, 8 s
+     - 1.2 s, 3 s
+     - 0.9 s, 2 s
+     - 1.3 s, 5 s
    * - vtune load, swinging and still
-     - 9 s, 13 s
-     - 10 s, 14 s
-     - 9 s, 13 s
+     - 6 s, 9 s
+     - 6 s, 11 s
+     - 4 s, 5 s
    * - alignment, 40 ns whole deck with the logic
-     - 117 s, 118 s
-     - 127 s, 128 s
-     - 137 s, 138 s
+     - 76 s, 78 s
+     - 81 s, 83 s
+     - 86 s, 88 s
    * - settling alignment, 40 ns
-     - 18 s, 19 s
-     - 15 s, 16 s
-     - 14 s, 14 s
+     - 8 s, 8 s
+     - 7 s, 8 s
+     - 10 s, 11 s
    * - settling run, 3.0 us
-     - 808 s, 824 s
-     - 790 s, 803 s
-     - 821 s, 838 s
+     - 529 s, 561 s
+     - 489 s, 520 s
+     - 598 s, 662 s
    * - transistor deck, 1.0 us
-     - 1494 s, 1510 s
-     - 1452 s, 1463 s
-     - 1706 s, 1721 s
+     - 1265 s, 1330 s
+     - 1226 s, 1294 s
+     - 1288 s, 1352 s
    * - the models' two runs (Icarus)
      - under 1 s
      - under 1 s
      - under 1 s
    * - whole bench, wall
-     - 1925 s
-     - 1898 s
-     - 2162 s
+     - 1642 s
+     - 1586 s
+     - 1682 s
 
-The bench ends 9 to 13 minutes inside its bound of 45 minutes. The 40 ns alignment with the logic
-still takes 117 to 137 s against the plan's 55 s for 30 ns. The transistor deck took 1452 to 1706 s
-of CPU here, 1412 to 1430 s in the run of f7f997a and 1651 to 1741 s in the run of 0b24cfd, before
-the blocks bench, which took 43 minutes in all. What else ran on the machine during those runs was not
-recorded, so the spread is not put down to any change.
+The bench ends 17 to 18 minutes inside its bound of 45 minutes. The 40 ns alignment with the logic
+takes 76 to 86 s against the plan's 55 s for 30 ns. The transistor deck took 1226 to 1288 s of CPU
+here, 1452 to 1706 s in the run of 2e449ec, 1412 to 1430 s in the run of f7f997a and 1651 to 1741 s
+in the run of 0b24cfd, before the blocks bench, which took 43 minutes in all. What else ran on the
+machine during the earlier runs was not recorded, so the spread is not put down to any change.
 
 On a machine with two cores the CI does not fit. A clean-clone run there of main as it stood before
 the blocks bench took 82 minutes, with the tt loop bench past its bound (a run on another machine,

@@ -238,51 +238,59 @@ window that never opens and missing or garbled files fail.
 Agreement
 ---------
 
-Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 2e449ec at tt, ss
-and ff, with the logic in the transistor runs (Closed loop, Logic in the runs). That commit fits the
-filter with vc1 held at 0.85 V, which raised R3 (Design failures, Detector, pump and filter). The run
-of 0b24cfd, before it, gave ``model_phase_err_pct`` 6.08, 1.71 and 8.20, ``model_freq_err_pct`` 2.08,
-2.69 and 1.78 and ``model_undershoot_pct`` 33.4, 43.5 and 20.2 at tt, ss and ff:
+Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 4bf6636 at tt, ss
+and ff, with the logic in the transistor runs (Closed loop, Logic in the runs), beside those of the
+clean-clone run of 2e449ec. Between the two, vcobuf grew (Blocks, Quad bench), which lowered the
+oscillator's bands, so the presets moved: bands 6, 1 and 12 at 0.640, 0.666 and 0.620 V in 4bf6636.
+The bias cell's start-up and the filter's sampling switch changed too (Design failures, Loop filter
+and bias; Cold start, sense and bias). The run of 0b24cfd, before 2e449ec, gave
+``model_phase_err_pct`` 6.08, 1.71 and 8.20, ``model_freq_err_pct`` 2.08, 2.69 and 1.78 and
+``model_undershoot_pct`` 33.4, 43.5 and 20.2 at tt, ss and ff:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - tt, 4bf6636 (2e449ec)
+     - ss, 4bf6636 (2e449ec)
+     - ff, 4bf6636 (2e449ec)
      - Limit
    * - ``model_phase_err_pct``
-     - 6.07
-     - 1.34
-     - 8.20
+     - 9.24 (6.07)
+     - 3.79 (1.34)
+     - 7.93 (8.20)
      - 20
    * - ``model_freq_err_pct``
-     - 1.99
-     - 2.44
-     - 2.27
+     - 1.42 (1.99)
+     - 2.41 (2.44)
+     - 1.11 (2.27)
      - 20
    * - first undershoot, models / settling run (share of the step)
-     - 21.2% / 31.7%
-     - 15.6% / 27.4%
-     - 22.7% / 28.7%
+     - 22.2% / 27.7% (21.2% / 31.7%)
+     - 24.0% / 28.8% (15.6% / 27.4%)
+     - 23.7% / 29.6% (22.7% / 28.7%)
      -
    * - ``model_undershoot_pct``
-     - 33.2
-     - 42.9
-     - 20.9
-     - 20 (own row, not met)
+     - 19.66 (33.2)
+     - 16.61 (42.9)
+     - 20.10 (20.9)
+     - 20 (own row, not met at ff)
    * - lock_sign's rise, transistor deck / models (MHz)
-     - 0.618 / 0.926
-     - 1.114 / 1.415
-     - 0.912 / 1.177
+     - 0.622 / 0.890 (0.618 / 0.926)
+     - 0.599 / 0.759 (1.114 / 1.415)
+     - 0.828 / 1.056 (0.912 / 1.177)
      - at least half
+   * - lock_offset (ps)
+     - 27.0 (32.2)
+     - 27.8 (36.8)
+     - 22.4 (20.1)
+     - 50
 
 ``doc/plots/step_compare.png`` overlays the models and the transistors at tt from run tt2
 (``make plot-steps RUN=<run folder>/loop``).
 
-The models follow the whole transistor deck within 8% over the 50 cycles after the phase step, and
-within 3% after the fraction step. The settling run does not follow them:
+The models follow the whole transistor deck within 10% over the 50 cycles after the phase step, and
+within 3% after the fraction step. In the run of 2e449ec the settling run did not follow them:
 from about 200 ns on its offset runs below the models', and its first undershoot is deeper. Run again
 with the models' lock point moved, the models follow the settling run closely when it sits 25 ps
 (tt) to 35 to 40 ps (ss) below the pump's static table, and the settling run's own lock_offset (32,
@@ -300,4 +308,8 @@ Attempts on ``model_undershoot``, each recorded:
    the loop's offset stays within 4 ps of the run at the bench's own steps, so the time step is not
    the cause.
 
-The row stays in ``signoff/pending`` with these figures.
+In the run of 4bf6636 the settling run's undershoot is still the deeper one at every corner, by 4.8
+to 5.9 points of the step, which is 16.6 to 20.1% of the settling run's; the row is met at tt and ss
+and missed at ff by 0.1 point. Why the gap shrank from 2e449ec is not analysed: the presets, vcobuf,
+the bias start-up and the filter's switch all changed between the two runs. The row stays in
+``signoff/pending`` at ff with these figures.

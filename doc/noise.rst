@@ -79,9 +79,8 @@ Figures
 -------
 
 The figures below are schematic estimates (``.noise`` and impulse sensitivity on the corner's cell
-netlists, shaped by the linear loop model) from ``signoff sim signoff/hutch.toml blocks --corner C`` by
-hand on the working tree of this noise budget before it was committed: tt and ff on 2026-12-24, ss the
-day before on the same circuits and noise code.
+netlists, shaped by the linear loop model) from the clean-clone ``.ci/run`` of commit 4bf6636. The
+blocks bench by hand on the same circuits gave the same figures to the last printed digit.
 
 .. list-table:: Jitter estimate, 10 kHz to 50 MHz at the quadrature outputs (ps rms)
    :header-rows: 1
@@ -94,33 +93,33 @@ day before on the same circuits and noise code.
      - Limit
    * - ``jitter_ps``, worst of the three points (rows jitter, jitter_stretch)
      - 0.878
-     - 0.942
-     - 0.983
+     - 0.943
+     - 0.982
      - at most 2 (1.5 stretch)
    * - at 2.4019 / 2.4519 / 2.4981 GHz
-     - 0.849 / 0.852 / 0.878
-     - 0.933 / 0.935 / 0.942
-     - 0.983 / 0.979 / 0.975
+     - 0.850 / 0.852 / 0.878
+     - 0.934 / 0.935 / 0.943
+     - 0.982 / 0.978 / 0.973
      -
    * - oscillator at the worst point
      - 0.326
-     - 0.510
-     - 0.520
+     - 0.511
+     - 0.521
      -
    * - modulator
      - 0.651
-     - 0.565
-     - 0.703
+     - 0.564
+     - 0.700
      -
    * - pump
      - 0.236
-     - 0.325
+     - 0.326
      - 0.171
      -
    * - filter
      - 0.145
-     - 0.194
-     - 0.102
+     - 0.195
+     - 0.104
      -
    * - quadrature path
      - 0.051
@@ -155,12 +154,12 @@ and ss and the bottom at ff. Without the allowance the worst estimate would be 0
 
 ``doc/plots/phase_noise.png`` (``make plot-noise RUN=<blocks run folder>``, from the
 ``noise/phase_noise.json`` that the bench writes) shows the output phase noise by source at the
-middle point at tt, from the run by hand named above.
+middle point at tt, from the run of Figures (drawn from the kept run folder of that clean-clone run).
 
 Run time
 --------
 
-.. list-table:: Noise part of the blocks bench (the runs of Figures)
+.. list-table:: Noise part of the blocks bench (the run of Figures)
    :header-rows: 1
 
    * - Run
@@ -168,27 +167,28 @@ Run time
      - ss
      - ff
    * - kick transient, ngspice CPU
-     - 221 s
-     - 592 s
-     - 238 s
+     - 197 s
+     - 192 s
+     - 188 s
    * - ``.noise`` at the 32 points and the tail, ngspice CPU
-     - 12 s
-     - 24 s
-     - 15 s
+     - 9 s
+     - 9 s
+     - 10 s
    * - quadrature path ``.noise``, ngspice CPU
      - 4 s
-     - 13 s
-     - 23 s
+     - 5 s
+     - 16 s
    * - noise part, wall
-     - 269 s
-     - 646 s
-     - 312 s
+     - 329 s
+     - 373 s
+     - 286 s
    * - whole blocks bench, wall and CPU
-     - 571 s, 878 s
-     - 1054 s, 2215 s
-     - 619 s, 930 s
+     - 1115 s, 746 s
+     - 1077 s, 684 s
+     - 1151 s, 785 s
 
 The noise part runs beside the models' runs once the block runs have given the models' parameters.
-The ss run shared the machine with ``make crossings`` and three quad bench runs, and took two to
-three times as long as tt and ff, which ran two at a time beside ``make crossings``. The plan's CI
+In that run the blocks bench ran at nice 19 beside the loop bench at every corner, so its wall times
+are well above its CPU. The blocks bench by hand on the same circuits, three corners side by side
+with ``make crossings``, took 161, 192 and 168 s of wall time for the noise part. The plan's CI
 budget gives the blocks bench 1,200 s of CPU a corner.

@@ -24,58 +24,52 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 2e449ec (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 42 minutes on 8 cores), with
-the control logic acting in every transistor run of the loop bench. The clean-clone run of f7f997a
-(37 minutes) and `signoff sim` runs of the blocks and loopgain benches before they were committed gave
-the same figures to the last printed digit. Each bench's CPU and wall time in that run is in
-`doc/loop.rst` (Run time) and `doc/blocks.rst` (Blocks bench).
+Every figure below comes from the clean-clone `.ci/run` of commit 4bf6636 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 34 minutes on 8 cores), with
+the control logic acting in every transistor run of the loop bench. `signoff sim` runs of the blocks,
+quad and loop benches by hand on the same circuits gave the same figures to the last printed digit.
+Each bench's CPU and wall time in that run is in `doc/loop.rst` (Run time) and `doc/blocks.rst`
+(Blocks bench, Quad bench).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.60 | 1.40 | 1.60 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 32.2 | 36.8 | 20.1 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.84 | 1.16 | 2.18 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 27.0 | 27.8 | 22.4 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
-| power (mW) | 17.2 | 15.6 | 19.8 | at most 50 at tt | transistor deck | schematic |
+| power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 6.07 | 1.34 | 8.20 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 1.99 | 2.44 | 2.27 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row, not met) | 33.2 | 42.9 | 20.9 | at most 20 | models against the settling run | model, schematic |
-| cover_low (GHz) | 2.241 | 2.099 | 2.389 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
-| cover_high (GHz) | 2.683 | 2.531 | 2.829 | at least 2.50 | blocks: oscillator | schematic |
-| band_overlap (%) | 41.1 | 32.1 | 47.4 | at least 25 | blocks: oscillator | schematic |
-| kvco (MHz/V, stretch) | 55.2 | 55.1 | 48.5 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
-| device_stress (V, not met at ff) | 1.880 | 1.786 | 1.966 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
-| static_phase (ps) | 8.99 | 16.80 | 16.94 | at most 25 | blocks: detector and pump, vc1 0.4 to 1.3 V | schematic |
-| ref_spur (dBc) | -89.4 | -91.5 | -87.1 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
-| bandwidth_low, bandwidth_high (MHz) | 0.402, 0.416 | 0.382, 0.411 | 0.379, 0.425 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
-| phase_margin (deg) | 54.7 | 52.2 | 55.0 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
-| cold_start (us) | 39.66 | 41.07 | 37.27 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
-| frac_spur_stretch (dBc, stretch, missed at ss) | -41.1 | -36.8 | -41.8 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| model_phase_step: `model_phase_err_pct` (%) | 9.24 | 3.79 | 7.93 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 1.42 | 2.41 | 1.11 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row, not met at ff) | 19.66 | 16.61 | 20.10 | at most 20 | models against the settling run | model, schematic |
+| cover_low (GHz) | 2.234 | 2.093 | 2.381 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
+| cover_high (GHz) | 2.672 | 2.521 | 2.816 | at least 2.50 | blocks: oscillator | schematic |
+| band_overlap (%) | 41.3 | 32.2 | 47.4 | at least 25 | blocks: oscillator | schematic |
+| kvco (MHz/V, stretch) | 52.2 | 55.3 | 52.2 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
+| device_stress (V, not met at ff) | 1.877 | 1.786 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
+| static_phase (ps) | 8.99 | 16.79 | 16.94 | at most 25 | blocks: detector and pump, vc1 0.4 to 1.3 V | schematic |
+| ref_spur (dBc) | -89.8 | -91.5 | -86.9 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
+| bandwidth_low, bandwidth_high (MHz) | 0.360, 0.420 | 0.385, 0.412 | 0.380, 0.411 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
+| phase_margin (deg) | 54.9 | 51.3 | 54.9 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
+| cold_start (us) | 39.51 | 40.80 | 38.27 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
+| frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -36.9 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.878 | 0.943 | 0.982 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points | model estimate from the schematic's .noise and impulse sensitivity |
+| quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz | schematic |
+| duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
-| loopgain_margin (deg, own row) | 55.2 | 54.0 | 55.2 | at least 45 | loopgain | model, from the schematic's pump and filter |
-| quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz (by hand, see below) | schematic |
-| duty: `duty_pct` (%, 3-sigma ends, worse end) | 50.94 | 48.76 | 51.45 | 48 to 52 | quad (by hand) | schematic |
-| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.878 | 0.942 | 0.983 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points (by hand) | model estimate from the schematic's .noise and impulse sensitivity |
+| loopgain_margin (deg, own row) | 55.2 | 53.8 | 55.0 | at least 45 | loopgain | model, from the schematic's pump and filter |
 | logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (3 listed misses) | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
-The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and 5
-at tt, 3, 2 and 0 at ss and 15, 13 and 11 at ff.
-
-The rows quad_error, duty, jitter and jitter_stretch are new, and their figures come from `signoff
-sim signoff/hutch.toml quad` and `... blocks` run by hand at each corner on the working tree before
-it was committed (`doc/blocks.rst`, Quad bench; `doc/noise.rst`, Figures), not from a clean-clone
-run. Since 2e449ec the quad bench made vcobuf larger, which moved the oscillator rows a little (tt
-cover 2.234 to 2.672 GHz, overlap 41.3%, kvco 52.2 MHz/V, stress 1.877 V; ff stress 1.965 V in the
-blocks runs by hand), and the crossing runs mended the bias cell's start-up and moved the filter's
-sampling switch to lvt devices (`doc/crossings.rst`). The loop bench by hand on that tree met every
-loop row at tt, ss and ff, and model_undershoot at tt and ss (19.7 and 16.6%, 20.1% at ff). The
-other figures in the table are those of 2e449ec until the next clean-clone run. The jitter figure
-is an estimate: the linear loop model shapes the noise of `.noise` runs and of the oscillator's
-impulse sensitivity on the schematics, with 0.4 ps carried for the feedback divider, the detector
-and the reference's buffer, which have no noise run yet (`doc/noise.rst`).
+The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and
+5 at tt, 3, 1 and 0 at ss and 15, 13 and 11 at ff (the blocks bench's log). Since the run of 2e449ec, vcobuf grew for the quadrature error at ss
+(`doc/blocks.rst`, Quad bench), which lowered the bands, and the crossing runs mended the bias cell's
+start-up and moved the filter's sampling switch to lvt devices (`doc/crossings.rst`). The loop
+bench's presets moved with the bands, and model_undershoot, which missed at every corner in that run
+(33.2, 42.9 and 20.9%), now misses at ff alone (`doc/model.rst`, Agreement). The jitter figure is an
+estimate: the linear loop model shapes the noise of `.noise` runs and of the oscillator's impulse
+sensitivity on the schematics, with 0.4 ps carried for the feedback divider, the detector and the
+reference's buffer, which have no noise run yet (`doc/noise.rst`).
 
 The planted fault `pfd_lead_label` (the flip-flop that flags a leading fb wired to the wrong delayed
 signal) is caught by flag_lead, `logic_no_settle_hold` (a kept-band commit that no longer holds
