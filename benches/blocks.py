@@ -136,7 +136,7 @@ def measure(setting, figures):
         noisy = pool.submit(timed, "noise", noise.measure, setting, params)
         modelled = pool.submit(timed, "models", loop_rows, folder, params_path, params, 2)
         figures |= modelled.result()
-        figures |= noisy.result()[0]
+        figures |= noisy.result()
     log(f"blocks at {setting.corner}: wall {time.time() - started:.0f} s, CPU {cpu_seconds():.0f} s "
         "(this process and every run it waited for)")
 

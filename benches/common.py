@@ -137,6 +137,23 @@ def write_whole(path, text):
     os.replace(partial, path)
 
 
+def cell_ports(setting, cell):
+    """Ports of a leaf cell, from the cells' netlist."""
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", included_text(setting.netlist))
+    if not match:
+        raise BenchError(f"no cell {cell} in {setting.netlist}")
+    return match[1].split()
+
+
+def instance(setting, name, cell, nets):
+    """An instance line of a leaf cell with its ports mapped by name, from the cells' netlist."""
+    ports = cell_ports(setting, cell)
+    missing = [port for port in ports if port.lower() not in nets]
+    if missing:
+        raise BenchError(f"{cell}: no net for ports {missing}")
+    return f"{name} " + " ".join(nets[port.lower()] for port in ports) + f" {cell}"
+
+
 def includes(setting, folder, *texts):
     """.include lines for the corner's models, the cells and the kit cells that the texts need."""
     kit = kit_cells([*texts, included_text(setting.netlist)], defined_subcircuits(setting.netlist), folder)

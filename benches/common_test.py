@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import common  # noqa: E402
@@ -28,3 +30,15 @@ def test_start_up_file_of_signoff_is_kept(tmp_path, monkeypatch):
     assert common.spice_init(tmp_path / "init") == given
     assert not (tmp_path / "init").exists()
     assert not (given / ".spiceinit").exists()
+
+
+def test_instance_maps_ports_by_name_and_refuses_unknown_ones(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp up dn vc1 zero vdd vss\n.ends\n")
+    setting = common.Setting("tt", tmp_path, tmp_path / "header.spice", netlist, 1.8, 27)
+    nets = {"up": "a", "dn": "b", "vc1": "c", "zero": "c", "vdd": "d", "vss": "0"}
+    assert common.instance(setting, "xcp", "cp", nets) == "xcp a b c c d 0 cp"
+    with pytest.raises(common.BenchError, match="zero"):
+        common.instance(setting, "xcp", "cp", {key: value for key, value in nets.items() if key != "zero"})
+    with pytest.raises(common.BenchError, match="no cell"):
+        common.instance(setting, "xlpf", "lpf", nets)

@@ -25,7 +25,6 @@ import corner_header  # noqa: E402
 from quad_measure import crossings  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
-STDCELLS = corner_header.COMBINED.parents[1] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOCKED = ["tt", "ss", "ff"]
 CORNERS = LOCKED + [corner["name"] for corner in corner_header.CROSSINGS]
 JOBS = 4
@@ -133,28 +132,27 @@ def startup_post(folder):
     return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 
 
+def post_script(argv, cwd, env, name):
+    """Runs a post script; its standard output is the figures, and a failure is a miss."""
+    result = subprocess.run([sys.executable, *argv], cwd=cwd, capture_output=True, text=True, env=env)
+    if result.returncode:
+        last = result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
+        raise MeasureError(f"{name}: {last[0]}")
+    return result.stdout
+
+
 def script_post(script, pattern=None):
     """A measure script of benches/blocks run on the run folder, or on its files that match pattern."""
     def post(folder):
         files = [str(path) for path in sorted(folder.glob(pattern))] if pattern else [str(folder)]
-        result = subprocess.run([sys.executable, str(ROOT / "benches" / "blocks" / script), *files], cwd=folder,
-                                capture_output=True, text=True)
-        if result.returncode:
-            last = result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
-            raise MeasureError(f"{script}: {last[0]}")
-        return result.stdout
+        return post_script([str(ROOT / "benches" / "blocks" / script), *files], folder, None, script)
     return post
 
 
 def signoff_post(script):
     """A sign-off post script run on the run folder, as signoff runs it after its deck."""
     def post(folder):
-        result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, capture_output=True,
-                                text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
-        if result.returncode:
-            last = result.stderr.strip().splitlines()[-1:] or [f"exit {result.returncode}"]
-            raise MeasureError(f"{script}: {last[0]}")
-        return result.stdout
+        return post_script([str(ROOT / "benches" / script)], ROOT, os.environ | {"SIGNOFF_DIR": str(folder)}, script)
     return post
 
 
@@ -252,7 +250,7 @@ def write_deck(deck, corner, folder):
     texts = [body] + [path.read_text() for path in included if path.exists()]
     lines = [title, f".include {header}"]
     if any("sky130_fd_sc_hd__" in text.lower() for text in texts):
-        lines.append(f".include {STDCELLS}")
+        lines.append(f".include {common.STDCELLS}")
     (folder / "deck.spice").write_text("\n".join(lines + [body]))
 
 

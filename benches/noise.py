@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import common  # noqa: E402
+from benches.common import log  # noqa: E402
 from budget import loop as loop_model  # noqa: E402
 from budget import noise as budget  # noqa: E402
 from budget.measure import MeasureError, crossings, read_wrdata  # noqa: E402
@@ -46,10 +47,6 @@ GRID = np.geomspace(1e3, 50e6, 189)
 FLOOR_AT = 100e3
 PRESET_RATIO = 0.4722
 NOISE_SWEEP = "dec 10 1e3 1e10"
-
-
-def log(text):
-    common.log(text)
 
 
 # Parameters for a run by hand
@@ -251,7 +248,7 @@ def loads(setting):
         f"xload{name} {name} 0 0 vdd vdd {name}_in sky130_fd_sc_hd__clkinv_8\n"
         f"cwire{name} {name} 0 40f\ncin{name} {name}_in 0 50f"
         for name in ("ph0", "ph90", "ph180", "ph270"))
-    divider = instance(setting, "div23", "xcell0", {"ck": "ckd", "p": "0", "modin": "vdd", "o": "clock1",
+    divider = common.instance(setting, "xcell0", "div23", {"ck": "ckd", "p": "0", "modin": "vdd", "o": "clock1",
                                                     "modout": "modulus0", "vdd": "vdd", "vss": "0"})
     return serializer, divider
 
@@ -279,18 +276,6 @@ def oscillator_deck(setting, folder, band, vtune, period_guess):
     return path, np.array(times)
 
 
-def instance(setting, cell, name, nets):
-    """An instance line of a leaf cell with its ports mapped by name, from the cells' netlist."""
-    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)", common.included_text(setting.netlist))
-    if not match:
-        raise common.BenchError(f"no cell {cell} in {setting.netlist}")
-    ports = match[1].split()
-    unknown = [port for port in ports if port.lower() not in nets]
-    if unknown:
-        raise common.BenchError(f"{cell} has ports {unknown} that the noise bench does not know")
-    return f"{name} " + " ".join(nets[port.lower()] for port in ports) + f" {cell}"
-
-
 def tail_node(setting, vco):
     """Hierarchical name of the tail node: the drain of the core's device mirrored from ibias."""
     core = re.search(r"(?im)^(x\S+)[ \t]+(?:\S+[ \t]+)+xcp[ \t]*$", (ROOT / "spice/vco.spice").read_text())
@@ -311,7 +296,7 @@ def bias_line(setting, suffix):
     supply = f"vdd{suffix}"
     nets = {"en": supply, "tail_en": supply, "itail": f"itail{suffix}", "ibuf": f"ibuf{suffix}",
             "vdd": supply, "vss": "0"}
-    return instance(setting, "bias", f"xbias{suffix}", nets)
+    return common.instance(setting, f"xbias{suffix}", "bias", nets)
 
 
 def write_deck(setting, folder, name, template, levels, fields):
@@ -339,7 +324,7 @@ def noise_deck(setting, folder, band, vtune, bias_points, vc1, tail_v):
              "wrdata pump.txt onoise_spectrum"]
     outputs += ["tail.txt", "pump.txt"]
     # C1's node (zero) sits at vc1's level in lock, and R1's own noise is counted with the filter
-    pump = instance(setting, "cp", "xcp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "vdd2",
+    pump = common.instance(setting, "xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "vdd2",
                                            "preset": "0", "vc1": "vc1", "zero": "vc1", "ibuf": "ibuf2",
                                            "vdd": "vdd2", "vss": "0"})
     fields = dict(root=ROOT, bias=bias_line(setting, ""), bias2=bias_line(setting, "2"),
@@ -839,9 +824,8 @@ def measure(setting, params):
     figures["oscillator_1mhz_dbc"] = float(budget.ssb_dbc(at_1mhz))
     log("jitter_ps, inband_floor_dbc and oscillator_1mhz_dbc are estimates from .noise and impulse "
         "sensitivity on the corner's cell netlist, shaped by the linear loop model")
-    summary = {"jitter_ps": figures["jitter_ps"], "worst_fraction": worst["fraction"],
-               "oscillator_1mhz_dbc": figures["oscillator_1mhz_dbc"]}
-    return figures, {"noise": summary}
+    log(f"worst jitter point: fraction {worst['fraction']} of 65536")
+    return figures
 
 
 def write_spectra(path, result):
@@ -862,7 +846,7 @@ def main():
         log("no model_params.json in the run folder: using the tt figures typed in from doc/blocks.rst")
         params = standalone_params()
     try:
-        figures, _ = measure(setting, params)
+        figures = measure(setting, params)
     except common.BenchError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

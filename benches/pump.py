@@ -219,20 +219,6 @@ def time_constant(time, wave, final):
 
 # Decks
 
-def ports(setting, cell):
-    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", common.included_text(setting.netlist))
-    if not match:
-        raise common.BenchError(f"no .subckt {cell} in {setting.netlist}")
-    return match[1].split()
-
-
-def instance(setting, name, cell, nets):
-    missing = [port for port in ports(setting, cell) if port not in nets]
-    if missing:
-        raise common.BenchError(f"{cell}: no net for ports {missing}")
-    return f"{name} " + " ".join(nets[port] for port in ports(setting, cell)) + f" {cell}"
-
-
 def clock(name, node, delay, suffix=""):
     # 50 ohm source with 150 ps edges into a kit buffer, as at the chip's pins
     return [f"v{name}{suffix} {name}src{suffix} 0 pulse(0 {{vdd}} {delay} 150p 150p 4.85n 10n)",
@@ -248,17 +234,17 @@ def core(setting, suffix, vc1, zero, en, preset="vss", ref="ref", fb="fb"):
     pump = {"up": name("up"), "upb": name("upb"), "dn": name("dn"), "dnb": name("dnb"), "en": en,
             "preset": preset, "vc1": vc1, "zero": zero, "ibuf": name("ibuf"), "vdd": "vdd", "vss": "vss"}
     bias = {"en": "vdd", "tail_en": "vdd", "itail": name("itail"), "ibuf": name("ibuf"), "vdd": "vdd", "vss": "vss"}
-    return [instance(setting, f"xpfd{suffix}", "pfd", nets),
+    return [common.instance(setting, f"xpfd{suffix}", "pfd", nets),
             f"xwide{suffix} {ref} {name('wide')} vss vss vdd vdd {name('wideq')} sky130_fd_sc_hd__dfxtp_1",
-            instance(setting, f"xcp{suffix}", "cp", pump),
-            instance(setting, f"xbias{suffix}", "bias", bias)]
+            common.instance(setting, f"xcp{suffix}", "cp", pump),
+            common.instance(setting, f"xbias{suffix}", "bias", bias)]
 
 
 def load(setting, suffix, vtune):
     """The varactor side of the tank on vtune: tankcap at band 8 with the tank nodes at the supply."""
     nets = {"outp": "vdd", "outn": "vdd", "b3": "vdd", "b2": "vss", "b1": "vss", "b0": "vss", "vtune": vtune,
             "vdd": "vdd", "vss": "vss"}
-    return [instance(setting, f"xtank{suffix}", "tankcap", nets)]
+    return [common.instance(setting, f"xtank{suffix}", "tankcap", nets)]
 
 
 def write_deck(setting, folder, name, title, body, control):
@@ -353,7 +339,7 @@ def start_deck(setting, folder):
 
 
 def lpf_instance(setting, suffix):
-    return instance(setting, f"xlpf{suffix}", "lpf", {"vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}",
+    return common.instance(setting, f"xlpf{suffix}", "lpf", {"vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}",
                                                       "zero": f"zero{suffix}", "smp": "on", "smpb": "vss", "vss": "vss"})
 
 
@@ -372,7 +358,7 @@ def spur_deck(setting, folder, index, vc, offset):
              f"xsmp{suffix} ref{suffix} vss vss vdd vdd smp{suffix} sky130_fd_sc_hd__clkinv_2",
              f"xsmpb{suffix} smp{suffix} vss vss vdd vdd smpb{suffix} sky130_fd_sc_hd__clkinv_2",
              *core(setting, suffix, f"vc1{suffix}", f"zero{suffix}", "en", ref=f"refd{suffix}", fb=f"fbd{suffix}"),
-             instance(setting, f"xlpf{suffix}", "lpf", {
+             common.instance(setting, f"xlpf{suffix}", "lpf", {
                  "vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}", "zero": f"zero{suffix}", "smp": f"smp{suffix}",
                  "smpb": f"smpb{suffix}", "vss": "vss"}),
              *load(setting, suffix, f"vtune{suffix}"),

@@ -240,7 +240,7 @@ the last run.
      - **miss**
      - pass
      - pass
-   * - flag threshold, lag / lead (ns)
+   * - flag threshold, fb late / fb early (ns)
      - 1.6 / 1.2
      - 2.0 / 1.6
      - 1.3 / 1.0
@@ -418,5 +418,5 @@ an earlier run of the same pump (commit 550cdd5, without signoff's start-up file
 tried: a new pump means the blocks and loop benches again at tt, ss and ff.
 
 ``pfdcp_flag`` at ss_cold. The flag marks fb lags of 3 ns but not 2 ns, above the 2.5 ns of
-flag_lag; the lead threshold is 1.7 ns. At ss the lag threshold is 2.0 ns, at ff_hot 1.6 ns. The
-cause is not analysed, and no fix was tried.
+flag_lag; the threshold for fb early (flag_lead) is 1.7 ns. At ss the lag threshold is 2.0 ns, at
+ff_hot 1.6 ns. The cause is not analysed, and no fix was tried.

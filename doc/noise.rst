@@ -11,8 +11,9 @@ rows: ``inband_floor_dbc``, the pump's and the reference's output phase noise at
 middle point, and ``oscillator_1mhz_dbc``, the free-running oscillator at 1 MHz.
 
 The code is ``benches/noise.py`` (the runs and the estimate) and ``budget/noise.py`` (spectra, shaping
-and integration), with their tests in ``budget/tests/test_noise.py``. ``benches/blocks.py`` runs the
-noise part beside the models' runs, once the block runs have given the models' parameters.
+and integration), with their tests in ``benches/noise_test.py`` and ``budget/tests/test_noise.py``.
+``benches/blocks.py`` runs the noise part beside the models' runs, once the block runs have given the
+models' parameters.
 
 Points
 ------

@@ -1,4 +1,5 @@
 """Known-answer tests of quad_measure on synthetic phases."""
+import math
 import sys
 from pathlib import Path
 
@@ -195,3 +196,10 @@ def test_wrong_frequency_fails_in_operating_range(tmp_path):
     path = write(tmp_path, "quad_2500.txt")
     with pytest.raises(quad_measure.MeasureError, match="half the clock"):
         quad_measure.main([str(path.rename(tmp_path / "quad_2400.txt"))])
+
+
+def test_crossings_direction():
+    time = np.linspace(0, 1, 1001)
+    wave = np.sin(2 * math.pi * time)
+    assert quad_measure.crossings(time, wave, 0.5, True) == pytest.approx([1 / 12], abs=1e-4)
+    assert quad_measure.crossings(time, wave, 0.5, False) == pytest.approx([5 / 12], abs=1e-4)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from quad_measure import crossings  # noqa: E402
 from spice_table import read_table  # noqa: E402
 
 # stimulus times of benches/blocks/vsense_ramp.spice (s)
@@ -19,22 +20,9 @@ class MeasureError(Exception):
     pass
 
 
-def crossings(time, wave, level, direction):
-    """Times at which wave crosses level, rising for direction +1 and falling for -1, interpolated."""
-    time = np.asarray(time, float)
-    wave = np.asarray(wave, float)
-    above = wave > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def threshold(time, vtune, output, level, direction, start, stop):
     """vtune at the one crossing of output in (start, stop); none or several is an error."""
-    found = [at for at in crossings(time, output, level, direction) if start < at < stop]
+    found = [at for at in crossings(time, output, level, direction > 0) if start < at < stop]
     edge = "rising" if direction > 0 else "falling"
     if len(found) != 1:
         raise MeasureError(f"{len(found)} {edge} output edges between {start * 1e6:.1f} and "

@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -27,13 +26,6 @@ def sense_record(on=0.45, off=0.27, low=0.75, high=0.95, en_rise=sense_measure.E
     tail[time < en_rise] = 0
     vtok[time < en_rise] = 0
     return {"time": time, "v(vtune)": vtune, "v(tail_en)": tail, "v(vtok)": vtok}
-
-
-def test_crossings_direction():
-    time = np.linspace(0, 1, 1001)
-    wave = np.sin(2 * math.pi * time)
-    assert sense_measure.crossings(time, wave, 0.5, +1) == pytest.approx([1 / 12], abs=1e-4)
-    assert sense_measure.crossings(time, wave, 0.5, -1) == pytest.approx([5 / 12], abs=1e-4)
 
 
 def test_threshold_reads_vtune_at_the_edge():
