@@ -383,11 +383,12 @@ fails. Signoff draws 30 mismatch samples at each corner and judges the 3-sigma e
      - 16.89 to 16.96
      -
 
-In the clean-clone run of 4bf6636 signoff ran the 90 samples beside the loop and blocks benches in
-180 s of wall time, from the first deck written to the last log (51, 50 and 86 s a corner). signoff
-prints no CPU time for a deck bench: one sample a corner, run again by ngspice on a copy of its run
-folder beside five other runs on the otherwise idle machine, took 7.7, 7.0 and 9.2 s of CPU at tt, ss
-and ff, so about 230, 210 and 275 s a corner for 30, against the plan's 15 s a sample.
+In the clean-clone run of 6bf9425 signoff ran the 90 samples beside the loop and blocks benches in
+338 s of wall time, from the first deck written to the last log (97, 94 and 173 s a corner; 180 s
+and 51, 50 and 86 s a corner in the run of 4bf6636). signoff prints no CPU time for a deck bench:
+one sample a corner of the run of 4bf6636, run again by ngspice on a copy of its run folder beside
+five other runs on the otherwise idle machine, took 7.7, 7.0 and 9.2 s of CPU at tt, ss and ff, so
+about 230, 210 and 275 s a corner for 30, against the plan's 15 s a sample.
 
 The quadrature error under mismatch follows ck's duty: over the samples the standard deviation of ck's
 duty times 180 degrees equalled that of the quadrature error, so vcobuf sets it. Its self-biased first
@@ -892,7 +893,7 @@ above to the last printed digit. jitter and jitter_stretch are estimates (``doc/
 fractional spur at ss is a stretch row and does not
 gate; its cause is not analysed (Design failures, Detector, pump and filter).
 
-.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit 4bf6636, beside the loop bench at nice 19)
+.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit 6bf9425, beside the loop bench at nice 19)
    :header-rows: 1
 
    * - Part
@@ -900,39 +901,44 @@ gate; its cause is not analysed (Design failures, Detector, pump and filter).
      - ss
      - ff
    * - oscillator, ngspice CPU and wall
-     - 132 s, 638 s
-     - 120 s, 613 s
-     - 136 s, 650 s
+     - 238 s, 1177 s
+     - 214 s, 1114 s
+     - 239 s, 1172 s
    * - pump and filter, pump's ngspice CPU and wall
-     - 297 s, 767 s
-     - 256 s, 691 s
-     - 324 s, 854 s
+     - 496 s, 1391 s
+     - 443 s, 1283 s
+     - 522 s, 1451 s
    * - divider, bias and sense, wall
-     - 453 s
-     - 444 s
-     - 443 s
+     - 908 s
+     - 880 s
+     - 951 s
    * - vtune loads, wall
-     - 19 s
-     - 12 s
-     - 11 s
+     - 35 s
+     - 34 s
+     - 23 s
    * - models with the logic, wall
-     - 76 s
-     - 79 s
-     - 65 s
+     - 110 s
+     - 143 s
+     - 108 s
    * - noise runs, wall
-     - 329 s
-     - 373 s
-     - 286 s
+     - 461 s
+     - 540 s
+     - 448 s
    * - whole bench, wall and CPU
-     - 1115 s, 746 s
-     - 1077 s, 684 s
-     - 1151 s, 785 s
+     - 1887 s, 1237 s
+     - 1857 s, 1156 s
+     - 1922 s, 1291 s
 
 The parts overlap, so their walls do not add up to the whole. At nice 19 beside the loop bench's
-transistor decks the bench's wall time is far above its CPU. The by-hand runs of the same circuits,
-three corners side by side with the crossing runs, took 720, 693 and 730 s of wall time and 737, 682
-and 757 s of CPU. The earlier clean-clone run of 2e449ec, before the noise runs and the larger
-vcobuf, took 803, 814 and 843 s of CPU and 1346, 1373 and 1350 s of wall time at tt, ss and ff.
+transistor decks the bench's wall time is far above its CPU. In this run the bench's CPU was above
+the plan's 1,200 s a corner at tt and ff. The same bench on the same circuits took 746, 684 and
+785 s of CPU (1115, 1077 and 1151 s of wall time) in the clean-clone run of 4bf6636 and 996, 949 and
+1055 s (1543, 1518 and 1581 s of wall time) in that of 17b71bf, and the loop bench's transistor deck
+took more CPU in each later run too (Closed loop, Run time), so the rise is the machine's, not the
+bench's. The by-hand runs of the same circuits, three corners side by side with the crossing runs,
+took 720, 693 and 730 s of wall time and 737, 682 and 757 s of CPU. The earlier clean-clone run of
+2e449ec, before the noise runs and the larger vcobuf, took 803, 814 and 843 s of CPU and 1346, 1373
+and 1350 s of wall time at tt, ss and ff.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

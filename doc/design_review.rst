@@ -143,7 +143,7 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
      - The two-run form: one whole transistor deck of 1.0 us and a settling run of 3 us with the
        oscillator and dividers behavioural, from preset states (R8).
      - Bench ``loop``, whose log gives each run's CPU and wall time, and the clean-clone run of
-       4bf6636 (Closed loop, Run time).
+       6bf9425 (Closed loop, Run time).
 
 The first round found the reference spur, the static phase error and the power tally sound. Rows
 ref_spur and static_phase (bench ``blocks``, the pump at vc1 0.4, 0.85 and 1.3 V) and power (bench
@@ -182,8 +182,8 @@ sums, and R6 and R7 by reading the loop bench and the schematics.
      - The whole transistor deck costs 1.5 to 1.8 s of CPU a ns on CI, so nine single-thread runs of
        1.5 us for three corners do not fit eight cores.
      - Superseded by R8: one whole transistor deck a corner, beside the settling run.
-     - The clean-clone run of 4bf6636, 34 minutes on eight cores with the blocks and quad benches
-       (Closed loop, Run time).
+     - The clean-clone runs of 4bf6636 and 6bf9425, 34 and 51 minutes on eight cores with the blocks
+       and quad benches (Closed loop, Run time).
    * - R3
      - serious
      - The search counts while the preset still charges from 0 V, so N.F 24.03 ends one band low with
@@ -242,7 +242,7 @@ and hand sums, and R13 came from a clean-clone CI run on two cores.
        decks a corner, and a preset search on whole decks before any deck starts.
      - One whole transistor deck of 1.0 us a corner (ref 300 ps ahead, a fraction step at 0.5 us),
        the preset from the oscillator's own short runs, and the settling run beside the deck.
-     - The clean-clone run of 4bf6636, with each bench's CPU and wall time (Closed loop, Run time).
+     - The clean-clone run of 6bf9425, with each bench's CPU and wall time (Closed loop, Run time).
    * - R9
      - serious
      - The comparison windows end before the undershoot, so a loop at 45 degrees passes both model

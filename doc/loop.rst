@@ -388,21 +388,25 @@ decks of those runs, so nothing counted the flag.
 Run time
 --------
 
-The clean-clone ``.ci/run`` of commit 4bf6636, with the blocks, quad, flag, logic and loopgain
-benches, took 34 minutes on this machine (8 cores), with nothing else running: the spec check of
-``signoff run`` 1847 s and its three faults 145 s. The loop bench ran at its three corners beside the
-blocks bench's three (at nice 19, Blocks, Blocks bench), the quad bench's 90 runs, the logic bench
-(106.6 s of CPU, 163.2 s of wall time), the loopgain bench (36, 33 and 39 s of CPU at tt, ss and ff)
-and the flag deck. signoff prints no CPU time for the deck benches; ngspice on a copy of their run
-folders, six runs side by side on the otherwise idle machine, took 92 to 96 s of CPU for the flag
-deck and 7.0 to 9.2 s for one quad sample a corner (about 210 to 275 s a corner for 30). The blocks
-bench took 746, 684 and 785 s of CPU and 1115, 1077 and 1151 s of wall time at tt, ss and ff, and
-ended before the loop bench. The faults reran the logic bench (61.9 s of CPU) and the loopgain bench
-at each corner (31, 29 and 29 s). The earlier clean-clone run of 2e449ec took 42 minutes (spec check
-2163 s, faults 294 s), with 1452 to 1706 s of CPU for the transistor deck; what else ran on the
-machine then was not recorded.
+The clean-clone ``.ci/run`` of commit 6bf9425, with the blocks, quad, flag, logic and loopgain
+benches, took 51 minutes on this machine (8 cores), with nothing else running but a copy of the
+run's logs once a minute at nice 19: the spec check of ``signoff run`` 2643 s and its three faults
+339 s. The loop bench ran at its three corners beside the blocks bench's three (at nice 19, Blocks,
+Blocks bench), the quad bench's 90 runs, the logic bench (169.4 s of CPU, 252.1 s of wall time), the
+loopgain bench (73, 61 and 74 s of CPU at tt, ss and ff) and the flag deck. signoff prints no CPU
+time for the deck benches; ngspice on a copy of their run folders of the run of 4bf6636, six runs
+side by side on the otherwise idle machine, took 92 to 96 s of CPU for the flag deck and 7.0 to 9.2
+s for one quad sample a corner (about 210 to 275 s a corner for 30). The blocks bench took 1237,
+1156 and 1291 s of CPU and 1887, 1857 and 1922 s of wall time at tt, ss and ff, and ended before the
+loop bench. The faults reran the logic bench (156.9 s of CPU) and the loopgain bench at each corner
+(83, 78 and 72 s). Every row's figure equals that of the earlier clean-clone run of 4bf6636 (34
+minutes: spec check 1847 s, faults 145 s) to the last printed digit. The run of 17b71bf between them
+(44 minutes: spec check 2234 s, faults 314 s) printed the same figures for the rows that it listed
+as missed and for the stretch rows; its other figures were not kept. The same benches took more CPU
+in each later run (the transistor deck 1265, 1436 and 1801 s at tt). The circuits and decks are the
+same in all three runs, so the spread is the machine's.
 
-.. list-table:: Loop bench, clean-clone run of 4bf6636 (schematic)
+.. list-table:: Loop bench, clean-clone run of 6bf9425 (schematic)
    :header-rows: 1
 
    * - Run
@@ -410,59 +414,62 @@ machine then was not recorded.
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 88 s, 99 s
-     - 91 s, 104 s
-     - 104 s, 119 s
+     - 139 s, 158 s
+     - 132 s, 146 s
+     - 151 s, 174 s
    * - oscillator, the preset band at three vtune points
-     - 93 s, 81 s
-     - 87 s, 73 s
-     - 98 s, 72 s
+     - 136 s, 121 s
+     - 128 s, 119 s
+     - 138 s, 102 s
    * - pump and filter, with the flag searches and the spur run
-     - 244 s, 233 s
-     - 219 s, 209 s
-     - 251 s, 242 s
+     - 349 s, 331 s
+     - 324 s, 321 s
+     - 358 s, 334 s
    * - divider and bias start-up
-     - 135 s wall
-     - 128 s wall
-     - 149 s wall
+     - 229 s wall
+     - 243 s wall
+     - 251 s wall
    * - vtune sense ramp
-     - 1.2 s, 3 s
-     - 0.9 s, 2 s
-     - 1.3 s, 5 s
+     - 1.5 s, 3 s
+     - 2.1 s, 6 s
+     - 1.7 s, 6 s
    * - vtune load, swinging and still
-     - 6 s, 9 s
-     - 6 s, 11 s
-     - 4 s, 5 s
+     - 4 + 4 s, 7 + 5 s
+     - 6 + 4 s, 12 + 6 s
+     - 4 + 3 s, 5 + 3 s
    * - alignment, 40 ns whole deck with the logic
-     - 76 s, 78 s
-     - 81 s, 83 s
-     - 86 s, 88 s
+     - 118 s, 120 s
+     - 126 s, 128 s
+     - 139 s, 139 s
    * - settling alignment, 40 ns
-     - 8 s, 8 s
-     - 7 s, 8 s
-     - 10 s, 11 s
+     - 12 s, 12 s
+     - 10 s, 10 s
+     - 14 s, 15 s
    * - settling run, 3.0 us
-     - 529 s, 561 s
-     - 489 s, 520 s
-     - 598 s, 662 s
+     - 1021 s, 1032 s
+     - 864 s, 877 s
+     - 1035 s, 1046 s
    * - transistor deck, 1.0 us
-     - 1265 s, 1330 s
-     - 1226 s, 1294 s
-     - 1288 s, 1352 s
+     - 1801 s, 1811 s
+     - 1743 s, 1753 s
+     - 1852 s, 1862 s
    * - the models' two runs (Icarus)
      - under 1 s
      - under 1 s
      - under 1 s
    * - whole bench, wall
-     - 1642 s
-     - 1586 s
-     - 1682 s
+     - 2262 s
+     - 2203 s
+     - 2337 s
 
-The bench ends 17 to 18 minutes inside its bound of 45 minutes. The 40 ns alignment with the logic
-takes 76 to 86 s against the plan's 55 s for 30 ns. The transistor deck took 1226 to 1288 s of CPU
-here, 1452 to 1706 s in the run of 2e449ec, 1412 to 1430 s in the run of f7f997a and 1651 to 1741 s
-in the run of 0b24cfd, before the blocks bench, which took 43 minutes in all. What else ran on the
-machine during the earlier runs was not recorded, so the spread is not put down to any change.
+The bench ends 6 to 8 minutes inside its bound of 45 minutes, the least at ff; in the run of 4bf6636
+it ended 17 to 18 minutes inside. The 40 ns alignment with the logic takes 118 to 139 s against the
+plan's 55 s for 30 ns. The transistor deck took 1743 to 1852 s of CPU here (1.74 to 1.85 s a ns),
+1321 to 1520 s in the run of 17b71bf, 1226 to 1288 s in the run of 4bf6636, 1452 to 1706 s in the
+run of 2e449ec, 1412 to 1430 s in the run of f7f997a and 1651 to 1741 s in the run of 0b24cfd,
+before the blocks bench, which took 43 minutes in all. Nothing else ran on the machine during the
+runs of 4bf6636, 17b71bf and 6bf9425 but that copy of the logs in the last; what else ran during the
+earlier ones was not recorded.
 
 On a machine with two cores the CI does not fit. A clean-clone run there of main as it stood before
 the blocks bench took 82 minutes, with the tt loop bench past its bound (a run on another machine,

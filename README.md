@@ -28,8 +28,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 4bf6636 (`sign
 signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 34 minutes on 8 cores), with
 the control logic acting in every transistor run of the loop bench. `signoff sim` runs of the blocks,
 quad and loop benches by hand on the same circuits gave the same figures to the last printed digit.
-Each bench's CPU and wall time in that run is in `doc/loop.rst` (Run time) and `doc/blocks.rst`
-(Blocks bench, Quad bench).
+The later clean-clone run of 6bf9425 (51 minutes on 8 cores, SIGNOFF OPEN) gave every row
+the same figure to the last printed digit; each bench's CPU and wall time in that run is in
+`doc/loop.rst` (Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run
+time).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
