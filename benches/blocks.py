@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import common, divider, model, noise, oscillator, pump, sense
+from benches import common, divider, model, noise, oscillator, pulses, pump, sense
 from benches.common import BenchError, log
 from budget import loop as linear
 
@@ -125,6 +125,9 @@ def measure(setting, figures):
     log(f"reference spur from the spur runs' ripple and this bench's oscillator gain: {figures['ref_spur_dbc']:.1f} dBc")
 
     loads = timed("vtune loads", vtune_loads, setting, folder, tuned)
+    entries, _ = timed("pulse run", pulses.measure, setting, folder / "pulses", PRESET_V,
+                       {"pump": fitted["pump"], "filter": fitted["filter"], "load_f": loads[0], "still_load_f": loads[1]})
+    fitted = fitted | {"filter": fitted["filter"] | entries["filter"]}
     params = fit(setting.vdd, tuned, loads, fitted, small)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     params_path = folder / "model_params.txt"

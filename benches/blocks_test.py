@@ -21,7 +21,7 @@ def fitted(offsets=(1e-12, 3e-12, 9e-12)):
             "flag_lead_s": 1.2e-9, "offset_vc1_v": GRID, "offset_table_s": list(offsets)}
     filtered = {"r1_ohm": 13e3, "c1_f": 120e-12, "c2_f": 7e-12, "r3_ohm": 8e3, "c3_f": 2.07e-12,
                 "sample_start_s": 5.2e-9, "sample_stop_s": 9.8e-9, "preset_v": 0.85, "preset_tau_s": 0.4e-6,
-                "clamp_v": 0.31}
+                "clamp_v": 0.31, "switch_charge_c": 0.4e-15}
     return {"pump": pump, "filter": filtered}
 
 

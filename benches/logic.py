@@ -52,9 +52,10 @@ CASES = [
 
 # Cases that fail today, kept in and listed. Their failed checks are logged but not counted in
 # failures, and a listed case that passes is logged so that it can come off the list.
-HOT_DRIFT = ("the band falls 23 to 27 MHz from -40 to 125 C in the sets (oscillator.drift_hz), against the "
-             "7 MHz the window was sized for, so hot vtune settles at 1.46 to 1.65 V, outside 0.4 to 1.3 V")
-MISSES = {f"cold_then_hot_{corner}": HOT_DRIFT for corner in ("tt", "ss", "ff")}
+HOT_DRIFT = ("at ff the search leaves band 13 at 1.03 V, and the band falls 26 MHz from -40 to 125 C in the set "
+             "(oscillator.drift_hz), more than it gains up to vdd, where its table ends flat, so vtune runs to the "
+             "rail and lock falls; the track is the fix")
+MISSES = {"cold_then_hot_ff": HOT_DRIFT}
 
 RESULT = re.compile(r"^RESULT (\S+) (PASS|FAIL(?: (\d+) (.*))?)$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")

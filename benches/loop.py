@@ -49,6 +49,8 @@ SIGN_LATE = (8, 10)
 WHOLE_DECK_TRTOL = 7
 FIRST_BANDS = (3, 8, 13)
 TABLE_SPAN = 0.15
+TABLE_WIDE_V = (0.3, 0.6, 1.0, 1.4)
+TABLE_GAP = 0.1
 P_DELAY = 2.8e-9
 EARLIEST_EDGE = -140e-12
 PORT_NETS = {"ref": "ref", "fb": "fb", "en": "en", "preset": "preset", "bias_en": "bias_en", "wide": "wide",
@@ -73,9 +75,16 @@ class Preset:
     amplitude_v: float = 0.0
     still_load_f: float = 0.0
 
+    def local_fit(self):
+        """Quadratic through the three table points nearest the preset vtune."""
+        nearest = sorted(np.argsort(np.abs(np.asarray(self.table_v) - self.vtune))[:3])
+        return np.polyfit(np.asarray(self.table_v)[nearest], np.asarray(self.table_hz)[nearest], 2)
+
     def gain(self):
-        fit = np.polyfit(self.table_v, self.table_hz, 2)
-        return float(np.polyval(np.polyder(fit), self.vtune))
+        return float(np.polyval(np.polyder(self.local_fit()), self.vtune))
+
+    def frequency(self):
+        return float(np.polyval(self.local_fit(), self.vtune))
 
 
 def write_json(path, data):
@@ -369,7 +378,8 @@ def reference_source(delay, stop, vdd):
 OPEN_SWAPS = {"mmd": "mmd_open", "pfd": "pfd_open", "cp": "cp_open"}
 
 
-def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, fraction_step=None, swaps=None):
+def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, fraction_step=None, swaps=None,
+               sources=()):
     text, tank, lpf, pfd = hierarchy(setting)
     top = top_level(swaps or {})
     top_file = folder / ("hutch_open.spice" if swaps else "hutch_top.spice")
@@ -389,6 +399,7 @@ def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, frac
         # the oscillator's block runs keep the band and the controls on sources, beside the modulator alone
         *(["* band override and running state", *control_lines(vdd, preset.band, pump)] if swaps else []),
         hutch_instance(top),
+        *sources,
         "",
         "* serializer loads: a kit clkinv_8 driving 50 fF, plus 40 fF of wire",
     ]
@@ -618,15 +629,27 @@ def oscillator_runs(setting, folder):
     if not 0.4 <= vtune <= 1.3:
         raise BenchError(f"preset vtune {vtune:.3f} V is outside the control window")
 
+    # the rest of the band's table, 0.3 V to vdd, for the models and the settling run's oscillator
+    wide = [value for value in (*TABLE_WIDE_V, setting.vdd)
+            if min(abs(value - point) for point in table_v) >= TABLE_GAP]
+    for _, point, frequency, _, _ in open_runs(setting, folder, tank, nodes, [(band, value) for value in wide], seed):
+        table_v.append(point)
+        table_hz.append(frequency)
+    order = np.argsort(table_v)
+    whole_v = [table_v[index] for index in order]
+    whole_hz = [table_hz[index] for index in order]
+    if np.any(np.diff(whole_hz) <= 0):
+        raise BenchError(f"f(vtune) of band {band} does not rise over 0.3 V to vdd: {whole_v}, {whole_hz}")
+
     # bias nodes at the preset, interpolated between the runs; the swing for vtune's load
-    bias = {node: float(np.interp(vtune, table_v, [settled_bias(waves, tank, nodes, edges)[node]
-                                                    for _, _, _, waves, edges in runs])) for node in nodes}
+    bias = {node: float(np.interp(vtune, table_v[:3], [settled_bias(waves, tank, nodes, edges)[node]
+                                                        for _, _, _, waves, edges in runs])) for node in nodes}
     timeline, columns = runs[1][3]
     outp = readout.column(columns, "v(xhutch.outp)")
     outn = readout.column(columns, "v(xhutch.outn)")
     late = timeline > timeline[-1] - OPEN_WINDOW
     amplitude = 0.25 * (np.max(outp[late] - outn[late]) - np.min(outp[late] - outn[late]))
-    preset = Preset(band, vtune, table_v, table_hz, bias_ic=bias, bands_hz=[predicted[code] for code in range(16)],
+    preset = Preset(band, vtune, whole_v, whole_hz, bias_ic=bias, bands_hz=[predicted[code] for code in range(16)],
                     amplitude_v=float(amplitude))
     preset.load_f = load_capacitance(setting, folder, band, vtune, float(np.polyval(fit, vtune)), amplitude)
     # the filter's AC run holds tankcap at band 8 and 0.85 V with its tank nodes at the supply
@@ -776,7 +799,10 @@ def step_time(path, preset):
 
 def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
     """Detector, pump, filter and bias on transistors; oscillator and dividers in the phase domain."""
+    from benches import tuning
+
     text, _, lpf, pfd = hierarchy(setting)
+    vco = instance_name(text, "hutch", "vco")
     top = top_level({"vco": "vco_settle", "qgen": "qgen_settle", "mmd": "mmd_settle"})
     common.write_whole(folder / "hutch_settle.spice", top)
     vdd = setting.vdd
@@ -793,10 +819,11 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
         "",
         hutch_instance(top),
         "",
-        "* oscillator: the band's f(vtune) from the oscillator runs; its load on vtune is in vco_settle",
+        "* oscillator: the band's f(vtune) from the oscillator runs, read at vco_settle's control, which",
+        "* carries the bank's lag and its load on vtune",
         f".model oscillator d_osc(cntl_array=[{table}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0"
         " rise_delay=1e-12 fall_delay=1e-12)",
-        "aoscillator xhutch.vtune dclock oscillator",
+        f"aoscillator xhutch.{vco}.control dclock oscillator",
         "",
         "* logic running at the band under the override, with the feedback divider and the divide-by-2 of ph0",
         *settle_logic_lines(setting, folder, fb_delay, preset.band, pump),
@@ -805,7 +832,7 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
         *[line for line in preset_ic(text, lpf, pfd, "", dataclasses.replace(preset, bias_ic={}), vdd)
           if "outp" not in line and "ckd" not in line],
     ]
-    bench = [f".param vtune_load={preset.load_f:.5e}", *bench]
+    bench = [*tuning.settle_params(folder, preset.table_v), *bench]
     control = [".options method=trap",
                *common.transient_control(name, ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"],
                                          f"tran 0.1n {stop:.6e}")]
@@ -919,7 +946,7 @@ def deck_figures(setting, params, preset, waves, run, step_at):
     figures["lock_sign"] = sign
     log(f"lock_sign from the transistor deck: the oscillator's mean frequency rose {rise / 1e6:+.3f} MHz from "
         f"cycles {SIGN_EARLY[0]}-{SIGN_EARLY[1]} to {SIGN_LATE[0]}-{SIGN_LATE[1]}, against {expected / 1e6:+.3f} MHz "
-        f"in the models' run of the same stimulus")
+        f"in the models' run of the same stimulus ({100 * rise / expected:.0f}% of the models' rise)")
 
     first, last = POWER_CYCLES
     if ref_paired.size <= last:
@@ -967,7 +994,7 @@ def settle_figures(setting, params, preset, waves):
 def model_params(setting, folder, preset, params):
     """The models' parameter file in the run folder, fitted from this corner's block runs."""
     fitted = model.fit_params(setting.vdd, dataclasses.asdict(preset), {"pump": params["pump"], "filter": params["filter"]},
-                              params["divider"], params["bias"], params["sense"])
+                              params["divider"], params["bias"], params["sense"], params["tuning"])
     write_json(folder / "model_params.json", fitted)
     path = folder / "model_params.txt"
     common.write_whole(path, model.params_text(fitted, f"the real-number models' parameters at {setting.corner}, "
@@ -1083,6 +1110,24 @@ def block_runs(setting, folder, params):
     return preset
 
 
+def dynamic_runs(setting, folder, preset, params):
+    """The runs that fit the models' dynamics at the preset, side by side: the detector, pump and filter
+    under the loop's own pulses (R3 and the sampling switch's charge, in place of the filter's AC value
+    of R3), and the oscillator's response to a vtune step (the bank's lag, in tuning.json, which the
+    settling run's oscillator reads too)."""
+    from benches import pulses, tuning
+
+    with ThreadPoolExecutor(2) as pool:
+        pulsed = pool.submit(timed, "pulse run", pulses.measure, setting, folder / "pulses", preset.vtune,
+                             {"pump": params["pump"], "filter": params["filter"], "load_f": preset.load_f,
+                              "still_load_f": preset.still_load_f})
+        stepped = pool.submit(timed, "vtune step runs", tuning.measure, setting, folder, preset)
+        entries, _ = pulsed.result()
+        params["tuning"] = stepped.result()
+    params["filter"] = params["filter"] | entries["filter"]
+    write_json(folder / "pump.json", {"pump": params["pump"], "filter": params["filter"]})
+
+
 def divider_bias(setting, folder):
     return divider_delay(setting, folder), bias_start(setting, folder)
 
@@ -1100,25 +1145,30 @@ def measure(setting, params):
     preset = block_runs(setting, folder, params)
     fb_delay = params["divider"]["fb_delay_s"]
 
-    # alignment of both runs, then the deck and the settling run side by side
-    with ThreadPoolExecutor(2) as pool:
-        aligned = pool.submit(alignment, setting, folder, preset)
-        settle = pool.submit(settle_path, setting, folder, preset, fb_delay)
-        preset = aligned.result()
-        settle, settle_start = settle.result()
-    write_json(folder / "preset.json", dataclasses.asdict(preset))
-    deck = transistor_deck(setting, folder, preset)
-    begun = time.time()
-
     def run(path, label):
+        begun = time.time()
         (waves, cpu), = run_decks([path], 1)
         log(f"{label}: CPU {cpu:.0f} s, wall {time.time() - begun:.0f} s")
         return waves
 
+    # The deck follows its alignment at once. The settling run waits for the dynamic runs, since its
+    # oscillator carries the bank's lag, and is the shorter of the two.
+    def deck_branch():
+        aligned = alignment(setting, folder, preset)
+        write_json(folder / "preset.json", dataclasses.asdict(aligned))
+        path = transistor_deck(setting, folder, aligned)
+        return aligned, path, run(path, f"transistor deck {DECK_STOP * 1e6:.1f} us")
+
+    def settle_branch():
+        dynamic_runs(setting, folder, preset, params)
+        path, start = settle_path(setting, folder, preset, fb_delay)
+        return start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
+
     with ThreadPoolExecutor(2) as pool:
-        deck_waves = pool.submit(run, deck, f"transistor deck {DECK_STOP * 1e6:.1f} us")
-        settle_waves = pool.submit(run, settle, f"settling run {SETTLE_STOP * 1e6:.1f} us")
-        deck_waves, settle_waves = deck_waves.result(), settle_waves.result()
+        decked = pool.submit(deck_branch)
+        settled = pool.submit(settle_branch)
+        settle_start, settle_waves = settled.result()
+        preset, deck, deck_waves = decked.result()
     write_json(folder / "model_starts.json", {"deck": deck_start(preset, step_time(deck, preset)), "settle": settle_start})
     figures = figures_of(setting, folder, params, preset, deck_waves, settle_waves)
     log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")
@@ -1168,9 +1218,10 @@ def again(setting, folder):
         params = {"vdd": setting.vdd, **json.loads((folder / "pump.json").read_text()),
                   "divider": json.loads((folder / "divider.json").read_text()),
                   "bias": json.loads((folder / "bias.json").read_text()),
-                  "sense": json.loads((folder / "sense.json").read_text())}
+                  "sense": json.loads((folder / "sense.json").read_text()),
+                  "tuning": json.loads((folder / "tuning.json").read_text())["oscillator"]}
         waves = [readout.read_wrdata(folder / f"{name}.dat") for name in ("deck", "settle")]
-    except (OSError, ValueError, TypeError, readout.MeasureError) as error:
+    except (OSError, ValueError, TypeError, KeyError, readout.MeasureError) as error:
         raise BenchError(f"{folder} does not hold a whole loop run: {error}") from None
     return figures_of(setting, folder, params, preset, *waves)
 
@@ -1180,7 +1231,9 @@ def again(setting, folder):
 def long_run(setting, params):
     """One whole transistor deck: 2.0 us of settling from the 300 ps lead, then the fraction step and 1.5 us more."""
     folder = setting.folder("loop_long")
-    preset = alignment(setting, folder, block_runs(setting, folder, params))
+    preset = block_runs(setting, folder, params)
+    dynamic_runs(setting, folder, preset, params)
+    preset = alignment(setting, folder, preset)
     stop = LONG_SETTLE_STOP + LONG_STEP
     path = transistor_deck(setting, folder, preset, "deck_long", stop, LONG_SETTLE_STOP)
     started = time.time()

@@ -44,11 +44,14 @@ REQUIRED = {
     "oscillator": ["vtune_v", "freq_hz", "vtune_cap_f"],
     "pump": ["icp_up_a", "icp_dn_a", "offset_s", "reset_pulse_s", "flag_lag_s", "flag_lead_s"],
     "filter": ["r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "sample_start_s", "sample_stop_s", "preset_v",
-               "preset_tau_s", "clamp_v"],
+               "preset_tau_s", "clamp_v", "switch_charge_c"],
     "bias": ["settle_s"],
     "divider": ["read_s", "fb_delay_s"],
     "sense": ["tail_on_v", "tail_off_v", "vtok_low_v", "vtok_high_v"],
 }
+
+# The vtune step's fit, which sets without a step run leave out
+TUNING = ["lag_s", "step_share", "varactor_f"]
 
 MODELS = [ROOT / "rnm" / "rnm_params.sv", *sorted(path for path in (ROOT / "rnm").glob("*.sv")
                                                   if path.name != "rnm_params.sv")]
@@ -110,14 +113,50 @@ def params_text(params, note=None):
     return "\n".join(head + list(_lines("", params))) + "\n"
 
 
-def fit_params(vdd, oscillator, pump, divider, bias, sense):
+def params_from_text(text):
+    """The parameters back from params_text's form, with key.0, key.1, ... as lists."""
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 2:
+                raise ValueError
+            path, value = words[0].split("."), float(words[1])
+        except ValueError:
+            raise BenchError(f"parameter line {number} unreadable: {line!r}") from None
+        group = params
+        for key in path[:-1]:
+            group = group.setdefault(key, {})
+            if not isinstance(group, dict):
+                raise BenchError(f"parameter line {number}: {words[0]} is both a value and a group")
+        if path[-1] in group:
+            raise BenchError(f"parameter line {number}: {words[0]} given twice")
+        group[path[-1]] = value
+    return _listed(params)
+
+
+def _listed(group):
+    if not isinstance(group, dict):
+        return group
+    if group and all(key.isdigit() for key in group):
+        indices = sorted(int(key) for key in group)
+        if indices != list(range(len(indices))):
+            raise BenchError(f"list indices {indices} are not 0 to {len(indices) - 1}")
+        return [_listed(group[str(index)]) for index in indices]
+    return {key: _listed(value) for key, value in group.items()}
+
+
+def fit_params(vdd, oscillator, pump, divider, bias, sense, tuning=None):
     """The models' parameters from the loop bench's block runs at one corner.
 
     oscillator: the preset of the oscillator runs (its band's f(vtune) at three points, every band's
     frequency at 0.85 V from the three bands run, vtune's load under the tank's swing, and the
     tankcap's load on vtune with the tank still, which the filter's AC run holds in its C3).
     pump: the pump's and filter's runs. divider: the divider run. bias: the bias start-up run.
-    sense: the vtune sense's thresholds from its slow ramp (benches/sense.py).
+    sense: the vtune sense's thresholds from its slow ramp (benches/sense.py). tuning: the vtune
+    step's fit (benches/tuning.py), for assemble.
     """
     band = int(oscillator["band"])
     table_v = [float(value) for value in oscillator["table_v"]]
@@ -128,15 +167,21 @@ def fit_params(vdd, oscillator, pump, divider, bias, sense):
     # Bands other than the preset's are its f(vtune) moved by the band step that the three bands run give
     freq_hz = [[value + bands[code] - bands[band] for value in table_hz] for code in range(16)]
     return assemble(vdd, {"vtune_v": table_v, "freq_hz": freq_hz, "vtune_cap_f": oscillator["load_f"]}, pump,
-                    divider, bias, sense, oscillator["still_load_f"], oscillator["vtune"])
+                    divider, bias, sense, oscillator["still_load_f"], oscillator["vtune"], tuning)
 
 
-def assemble(vdd, oscillator, pump, divider, bias, sense, still_load_f, offset_vtune):
+def assemble(vdd, oscillator, pump, divider, bias, sense, still_load_f, offset_vtune, tuning=None):
     """The models' parameters from an oscillator entry (vtune_v, freq_hz and vtune_cap_f, the load on
     vtune under the swing) and the other blocks' runs. The filter's AC run holds the still tankcap's
     load (still_load_f) in its C3, which the models count apart, and the pump's zero-charge offset is
-    taken at offset_vtune."""
+    taken at offset_vtune. tuning holds the vtune step's fit (lag_s, step_share, varactor_f); without
+    it the models have no lag."""
     stage, filtered = pump["pump"], pump["filter"]
+    if tuning is not None:
+        lag = {key: _number(f"oscillator.{key}", tuning.get(key)) for key in TUNING}
+        if not (lag["lag_s"] > 0 and 0 < lag["step_share"] < 1 and 1e-15 < lag["varactor_f"] < 5e-12):
+            raise BenchError(f"the vtune step's fit is out of range: {lag}")
+        oscillator = oscillator | lag
     offset = float(np.interp(offset_vtune, stage["offset_vc1_v"], stage["offset_table_s"]))
     missing = [key for key in REQUIRED["sense"] if key not in sense]
     if missing:
@@ -151,7 +196,8 @@ def assemble(vdd, oscillator, pump, divider, bias, sense, still_load_f, offset_v
         "pump": {key: stage[key] for key in ("icp_up_a", "icp_dn_a", "reset_pulse_s", "flag_lag_s", "flag_lead_s")}
         | {"offset_s": offset},
         "filter": {key: filtered[key] for key in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "sample_start_s", "sample_stop_s",
-                                                  "preset_v", "preset_tau_s", "clamp_v")} | {"c3_f": c3},
+                                                  "preset_v", "preset_tau_s", "clamp_v", "switch_charge_c")}
+        | {"c3_f": c3},
         "bias": {"settle_s": bias["settle_s"]},
         "divider": {"read_s": READ_WINDOW_S, "fb_delay_s": divider["fb_delay_s"]},
         "sense": {key: sense[key] for key in REQUIRED["sense"]},
@@ -238,7 +284,7 @@ def read_trace(path):
 
 # Comparison
 
-def _series(name, values, least=1):
+def finite_series(name, values, least=1):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or array.size < least:
         raise BenchError(f"{name}: {array.size} values, {least} or more needed")
@@ -249,7 +295,7 @@ def _series(name, values, least=1):
 
 def window_means(values, cycles=COMPARE_CYCLES, window=WINDOW_CYCLES):
     """Means of values over each whole window of cycles among the first cycles."""
-    values = _series("values", values, window)[:cycles]
+    values = finite_series("values", values, window)[:cycles]
     count = values.size // window
     return values[:count * window].reshape(count, window).mean(axis=1)
 
@@ -257,8 +303,8 @@ def window_means(values, cycles=COMPARE_CYCLES, window=WINDOW_CYCLES):
 def phase_step_error_pct(model, transistors, cycles=COMPARE_CYCLES, window=WINDOW_CYCLES):
     """The loop's offsets of each cycle from the phase step on, model and transistors: the largest
     difference of their four-cycle means over the cycles, in % of the transistors' first mean."""
-    model = _series("model offsets", model, cycles)
-    transistors = _series("transistor offsets", transistors, cycles)
+    model = finite_series("model offsets", model, cycles)
+    transistors = finite_series("transistor offsets", transistors, cycles)
     size = window_means(transistors, window, window)[0]
     if not abs(size) > 0:
         raise BenchError("the transistors' first cycles show no phase step")
@@ -269,8 +315,8 @@ def phase_step_error_pct(model, transistors, cycles=COMPARE_CYCLES, window=WINDO
 def freq_step_error_pct(model_hz, transistor_hz, step_hz):
     """Four-cycle mean frequencies after the fraction step, model and transistors, one for each window:
     the largest difference in % of the step."""
-    model_hz = _series("model frequencies", model_hz, 1)
-    transistor_hz = _series("transistor frequencies", transistor_hz, 1)
+    model_hz = finite_series("model frequencies", model_hz, 1)
+    transistor_hz = finite_series("transistor frequencies", transistor_hz, 1)
     if model_hz.size != transistor_hz.size:
         raise BenchError(f"{model_hz.size} model windows against {transistor_hz.size} transistor windows")
     if not abs(step_hz) > 0 or not math.isfinite(step_hz):
@@ -294,8 +340,8 @@ def undershoot_error_pct(model, transistors):
 def phase_window_frequency(ref_s, phase, starts, window=WINDOW_CYCLES):
     """Mean oscillator frequency over each window of reference cycles from the phase (cycles) at each
     reference edge; starts are indices of the windows' first edges."""
-    ref_s = _series("reference edges", ref_s, 2)
-    phase = _series("phase", phase, 2)
+    ref_s = finite_series("reference edges", ref_s, 2)
+    phase = finite_series("phase", phase, 2)
     starts = np.asarray(starts, dtype=int)
     if starts.size == 0 or starts.min() < 0 or starts.max() + window >= ref_s.size:
         raise BenchError("a frequency window runs past the model's reference edges")
@@ -305,8 +351,8 @@ def phase_window_frequency(ref_s, phase, starts, window=WINDOW_CYCLES):
 def edge_window_frequency(edges, ref_s, starts, divide=2, window=WINDOW_CYCLES):
     """Mean oscillator frequency over each window of reference cycles from the first and last
     crossing of a divided clock inside it."""
-    edges = _series("clock edges", edges, 2)
-    ref_s = _series("reference edges", ref_s, 2)
+    edges = finite_series("clock edges", edges, 2)
+    ref_s = finite_series("reference edges", ref_s, 2)
     found = []
     for start in np.asarray(starts, dtype=int):
         if start < 0 or start + window >= ref_s.size:
@@ -321,8 +367,8 @@ def edge_window_frequency(edges, ref_s, starts, divide=2, window=WINDOW_CYCLES):
 def frequency_rise(ref_s, phase, first, early=(1, 2), late=(8, 10)):
     """The rise of the mean oscillator frequency from the early to the late cycles, cycle k running from
     reference edge first + k - 1 to the next, as the loop bench's lock_sign counts them."""
-    ref_s = _series("reference edges", ref_s, 2)
-    phase = _series("phase", phase, 2)
+    ref_s = finite_series("reference edges", ref_s, 2)
+    phase = finite_series("phase", phase, 2)
     if first < 0 or first + late[1] >= ref_s.size:
         raise BenchError("the model's run is too short for the lock_sign cycles")
 

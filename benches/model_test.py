@@ -1,6 +1,7 @@
 """Tests of the models' comparison with the transistors, their parameter file and their runs in Icarus."""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -211,7 +212,7 @@ def params():
                  "flag_lag_s": 1.6e-9, "flag_lead_s": 1.2e-9},
         "filter": {"r1_ohm": 12.97e3, "c1_f": 120e-12, "c2_f": 7e-12, "r3_ohm": 6.28e3, "c3_f": 2.0e-12,
                    "sample_start_s": 4.92e-9, "sample_stop_s": 9.91e-9, "preset_v": 0.85, "preset_tau_s": 0.41e-6,
-                   "clamp_v": 0.31},
+                   "clamp_v": 0.31, "switch_charge_c": 0.0},
         "bias": {"settle_s": 1.9e-6},
         "divider": {"read_s": 3.0e-9, "fb_delay_s": 0.49e-9},
         "sense": {"tail_on_v": 0.49, "tail_off_v": 0.23, "vtok_low_v": 0.75, "vtok_high_v": 0.95},
@@ -283,10 +284,17 @@ def test_trace_reading(tmp_path):
 
 # The models in Icarus
 
-def test_models_run_at_the_tables_frequency_and_ratio(tmp_path):
+LAG = {"lag_s": 120e-9, "step_share": 0.92, "varactor_f": 0.43e-12}
+
+
+@pytest.mark.parametrize("lagging", [False, True])
+def test_models_run_at_the_tables_frequency_and_ratio(tmp_path, lagging):
     """With the pump current a millionth of its value, the loop is open: the oscillator runs at its
-    table's frequency at the preset vtune, and fb's mean period is the modulator's ratio over it."""
+    table's frequency at the preset vtune, and fb's mean period is the modulator's ratio over it.
+    The varactor's lag starts settled, so it changes nothing here."""
     quiet = params()
+    if lagging:
+        quiet["oscillator"] |= LAG
     quiet["pump"] |= {"icp_up_a": 1e-10, "icp_dn_a": 1e-10}
     path = tmp_path / "params.txt"
     path.write_text(model.params_text(quiet))
@@ -342,3 +350,57 @@ def test_the_tail_starts_only_above_its_threshold(tmp_path, start_v, runs):
     found = model.run_step(tmp_path, vvp, "above", path, start)
     expected = float(np.interp(start_v, quiet["oscillator"]["vtune_v"], quiet["oscillator"]["freq_hz"][3]))
     assert np.diff(found["phase"]) / np.diff(found["ref_s"]) == pytest.approx(expected, rel=1e-6)
+
+
+OSCILLATOR_STEP = """
+`timescale 1ns / 1fs
+module osc_step;
+  logic [3:0] band = 4'd3;
+  real vtune = 0.9;
+  real phase, freq, chirp, stamp;
+  logic changed;
+  int toggles = 0;
+  osc_rnm oscillator (.band, .vtune, .vtune_slope(0.0), .drift_hz(0.0), .run(1'b1), .phase, .freq, .chirp, .stamp,
+                      .changed);
+  always @(changed) toggles++;
+  initial begin
+    #100 vtune = 0.92;
+    #0.001 $display("F %.9e", freq);
+    repeat (60) begin
+      #10 $display("P %.6e %.12e", $realtime * 1e-9, phase + freq * ($realtime * 1e-9 - stamp)
+                   + 0.5 * chirp * ($realtime * 1e-9 - stamp) ** 2);
+    end
+    #1500 toggles = 0;
+    #1000 $display("T %0d", toggles);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_the_oscillator_follows_vtune_with_its_lag(tmp_path):
+    """A 20 mV vtune step moves the frequency by a share at once and the rest with the lag, as the
+    phase integral of f(v_eff) gives it, and the oscillator stops re-evaluating once the lag has settled."""
+    lagging = params()
+    lagging["oscillator"] |= LAG
+    path = tmp_path / "params.txt"
+    path.write_text(model.params_text(lagging))
+    bench = tmp_path / "osc_step.sv"
+    bench.write_text(OSCILLATOR_STEP)
+    build = tmp_path / "osc_step.vvp"
+    sources = [model.ROOT / "rnm/rnm_params.sv", model.ROOT / "rnm/oscillator.sv", bench]
+    subprocess.run(["iverilog", "-g2012", "-s", "osc_step", "-o", str(build), *map(str, sources)], check=True)
+    result = subprocess.run(["vvp", "-n", str(build), f"+params={path}"], capture_output=True, text=True, check=True)
+    lines = [line.split() for line in result.stdout.splitlines()]
+    gain = 200e6
+    start = 2.44e9 + 20e6 - 3 * 26e6
+    share, lag = LAG["step_share"], LAG["lag_s"]
+    first = float(next(words[1] for words in lines if words[0] == "F"))
+    assert first == pytest.approx(start + gain * 0.02 * share, abs=1.0)
+    samples = np.array([[float(words[1]), float(words[2])] for words in lines if words[0] == "P"])
+    elapsed = samples[:, 0] - 100e-9
+    expected = (start * samples[:, 0] + gain * 0.02 * (elapsed - (1 - share) * lag * -np.expm1(-elapsed / lag)))
+    # the lag's own share of the phase is 0.04 cycles after 600 ns
+    error = np.max(np.abs(samples[:, 1] - expected))
+    assert error < 2e-4
+    assert int(next(words[1] for words in lines if words[0] == "T")) == 0

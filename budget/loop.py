@@ -38,7 +38,7 @@ def _table(oscillator):
         freq = np.asarray(oscillator["freq_hz"], dtype=float)
     except (KeyError, TypeError, ValueError) as error:
         raise LoopError(f"oscillator table unreadable: {error!r}") from None
-    if vtune.ndim != 1 or freq.ndim != 2 or freq.shape[1] != vtune.size or vtune.size < 4:
+    if vtune.ndim != 1 or freq.ndim != 2 or freq.shape[1] != vtune.size or vtune.size < 2:
         raise LoopError(f"oscillator table has shape {freq.shape} against {vtune.size} vtune points")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(vtune)) and np.all(np.diff(vtune) > 0)):
         raise LoopError("oscillator table holds non-finite values or an unsorted vtune grid")
@@ -46,10 +46,11 @@ def _table(oscillator):
 
 
 def _curve_at(vtune, freq, point):
-    """Frequency and slope at point, from a cubic through the four nearest grid points."""
+    """Frequency and slope at point, from a cubic through the four nearest grid points, or the
+    polynomial through all of them where the table is shorter."""
     nearest = np.sort(np.argsort(np.abs(vtune - point))[:4])
-    coefficients = np.polyfit(vtune[nearest] - point, freq[nearest], 3)
-    return coefficients[3], coefficients[2]
+    coefficients = np.polyfit(vtune[nearest] - point, freq[nearest], nearest.size - 1)
+    return coefficients[-1], coefficients[-2]
 
 
 def picked_band(oscillator, target_hz, reference_hz=REFERENCE_HZ):

@@ -803,13 +803,17 @@ parts run side by side, each with its own ngspice runs, and the models follow:
   thresholds, the filter's fit, the preset and the clamp, and the ripple on vtune in lock at the same
   three points;
 * the divider's timing, the bias cell's start-up and the vtune sense's slow ramp, one after another;
-* then the load of the bank on vtune, under the swing at the target and with the tank still, and the
-  real-number models of ``rnm/`` with those parameters.
+* then the load of the bank on vtune, under the swing at the target and with the tank still, the
+  pulse run at 0.85 V (R3 and the sampling switch's charge, Real-number models, The pulse run), and
+  the real-number models of ``rnm/`` with those parameters.
 
 ref_spur is the narrow-band FM sideband of the 100 MHz ripple at each of the three points, with the
 largest gain of any band at that vtune in the bench's own table, worst of the three. The models take
 the whole oscillator table (16 bands, 0.3 V to vdd), the pump's currents and its offset at 0.85 V, the
-filter as fitted with C3 less the still tank's load, and the sense's thresholds. The real logic
+filter as fitted with C3 less the still tank's load and R3 and the switch's charge from the pulse
+run, and the sense's thresholds. The bench runs no vtune step, so its models carry no lag on the
+bank's varactors (a = 0.90 to 0.94 and tau 114 to 126 ns in the loop bench's step runs), and its
+rows have not been taken with the lag. The real logic
 (``rtl/hutch_ctrl.sv`` in Icarus) then starts them cold at N.F 24.0, 24.5 and 25.0 (2.40, 2.45 and 2.50
 GHz): cold_start is the worst time from reset's release to within 50 ps of phase, and the bench fails
 if cal_fail rises. The linear sampled loop of ``budget/loop.py`` takes the band that the logic picked

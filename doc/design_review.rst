@@ -95,7 +95,7 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
      - One count is 9.6 MHz, half a band step, so the search can leave the target 30 MHz off its band.
      - The search counts the final code and its neighbour over 1024 cycles and keeps the nearer.
      - Logic bench cold starts and ``band_boundary`` (row logic_bench), and row cold_start (bench
-       ``blocks``). ``cold_then_hot`` is a listed miss at every corner (logic_hot_drift, and R14).
+       ``blocks``). ``cold_then_hot`` is a listed miss at ff (logic_hot_drift, and R14).
    * - L4
      - serious
      - A fraction write during the search makes it judge half its trials at the wrong target.
@@ -261,7 +261,7 @@ and hand sums, and R13 came from a clean-clone CI run on two cores.
      - The deck holds its band by the override register, and the step's sign moves vtune toward
        0.85 V. The commit threshold is 0.015 (983 steps of 2^-16).
      - Bench ``loop`` for the deck. ``tb/regs_tb.sv`` (983 steps kept, 984 restart) and the logic
-       bench's ``commit_inside`` and ``commit_beyond``. The hot cases are listed misses
+       bench's ``commit_inside`` and ``commit_beyond``. The hot case at ff is a listed miss
        (logic_hot_drift).
    * - R11
      - serious
@@ -310,8 +310,10 @@ from calling the linear loop on the committed parameter sets.
        7 relocks at 1.61 to 1.67 V with about 0.1 MHz of bandwidth. Cooled at ss, the loop slips.
      - Not built yet. The track (window comparators on C1's node, a tracker stepping a DAC, a tracking
        varactor section) is the planned fix.
-     - Not covered yet: the track is not built, and the logic bench's ``cold_then_hot`` cases are
-       listed misses at tt, ss and ff (logic_hot_drift).
+     - Not covered yet: the track is not built. On the sets that hold the whole tuning range the
+       logic bench's ``cold_then_hot`` passes at tt and ss (hot vtune 1.13 and 1.15 V, from a search
+       that leaves vtune near 0.6 V) and is a listed miss at ff (logic_hot_drift). No case cools a
+       part calibrated hot, and no case holds the loop's bandwidth hot.
    * - R15
      - serious
      - Coverage and overlap need every band at both window ends, about 1,950 s of CPU a corner in
@@ -325,23 +327,35 @@ from calling the linear loop on the committed parameter sets.
      - minor
      - The models' table holds three vtune points near the preset and extends its end segments, so
        band 7 reads about 17 MHz high at 1.8 V and the logic bench holds lock hot.
-     - In part. The blocks bench gives the models its own table from 0.3 V to vdd. ``rnm/oscillator.sv``
-       still extends the end segments, and the sets in ``tests/cases`` still hold three points.
-     - Not covered yet: no model test with a flat-topped table.
+     - The loop bench and ``make cases`` run the preset band at 0.3, 1.0 and 1.4 V and vdd besides
+       the three points near the preset, and the blocks bench gives the models its own table from 0.3 V
+       to vdd. ``rnm/oscillator.sv`` holds the table flat beyond its ends, and the settling run's
+       ``d_osc`` reads its control clamped to the table's range.
+     - ``benches/model_table_test.py``: a band whose table ends at 2.45 GHz at 1.2 V locks at 2.44 GHz
+       and gives no lock at 2.46 GHz, with vtune at the rail. The sets in ``tests/cases`` were made
+       again by ``make cases`` (Real-number models, Parameter sets).
    * - R17
      - serious
      - model_undershoot is not a shifted lock point. The settling run's vtune moves 9 to 12% more
        than the models', and at an integer ratio it still undershoots, so the dither is not the cause.
-     - Not built yet. Pump and filter are to be fitted under the loop's own pulses, and the
-       oscillator to its response to a vtune step.
-     - Not covered yet: own row model_undershoot is printed and not met (R9, model_undershoot).
+     - The loop bench runs detector, pump, bias and filter from lock under fb 300 ps and 1 ns late
+       and early, and fits the filter's R3 and the sampling switch's charge to it; it steps the
+       oscillator's vtune by 20 mV and fits a first-order lag, which the models and the settling
+       run's behavioural oscillator both carry (Real-number models, Pump and filter under the loop's
+       pulses; The oscillator's tuning response).
+     - Bench ``loop``: model_undershoot 11.09% at tt (``signoff sim`` of this code), against 19.66%
+       before the fits; ss and ff come from the clean-clone run (Real-number models, Agreement).
+       lock_sign's rise is printed as a share of the models': 71% at tt, so the transistor deck's
+       early frequency rise still falls short of the models' and is not analysed further.
+       ``benches/pulses_test.py`` and ``benches/tuning_test.py`` test the two fits' measures.
    * - R18
      - minor
      - ``budget/loop.py`` ``figures()`` raises LoopError on every set in ``tests/cases``, which hold
        three vtune points against the four it needs.
-     - Not built yet. The linear loop still needs four points. The blocks bench gives it the whole
-       table, so the blocks rows are not affected.
-     - Not covered yet: no test runs the linear loop on a committed set.
+     - The linear loop takes a table of two points or more: a cubic through the four points nearest
+       the operating point, or the polynomial through all of them where the table is shorter.
+     - ``budget/tests/test_loop.py``: bandwidth and margin from each committed set at tt, ss and ff, a
+       two-point table's slope, and a one-point table refused.
 
 The track
 ---------

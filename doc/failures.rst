@@ -390,8 +390,12 @@ Logic and real-number models
   models, but vtune settles at 1.46 to 1.65 V, outside the 0.4 to 1.3 V window, where the real tuning
   curve flattens. With a band step of 22 to 30 MHz and Kvco near 50 MHz/V, no commit threshold leaves
   room for that drift. Not fixed yet: the tuning range against temperature needs either more Kvco
-  range or a band change while running. The logic bench's ``cold_then_hot`` cases stay in as listed
-  misses.
+  range or a band change while running. The logic bench's ``cold_then_hot`` cases stayed in as listed
+  misses. Once the sets held the band's table from 0.3 V to vdd, held flat beyond its ends (design
+  review, R16), the case at ff lost lock part way through the drift with vtune at the rail, which
+  is what the transistors' flat top would do. At tt and ss, where the search now leaves vtune near
+  0.6 V, hot vtune settles at 1.13 and 1.15 V and those cases pass. ff stays a listed miss until
+  the track is built.
 
 Real-number models in the loop bench
 ------------------------------------
@@ -409,6 +413,35 @@ Real-number models in the loop bench
 - The settling run undershoots further than the models and the transistor deck would give, as if its
   lock point sat 25 to 40 ps low. Neither a kit buffer on its fb nor a finer time step changed that
   (Real-number models, Agreement); model_undershoot stays unmet.
+
+Models under the loop's pulses
+------------------------------
+
+Read cycle by cycle at tt, the settling run moved vtune 9 to 12% more than the models over its first
+30 cycles after the phase step. The pulse run (Real-number models, The pulse run) was built to find
+why. Each attempt below is the pulse run at tt (``build/pulses/tt/pulses``, schematic detector, pump
+and filter against the models), with the figure it gave:
+
+1. vtune was first read as ref reached the detector. The switch opens about 0.1 ns before that and
+   rings vtune by up to 0.3 mV for about 1.5 ns, so the samples fell on the ringing. vtune is now
+   read 2.5 ns after ref.
+2. The models as fitted: 4.22% (7.84% at ss, 4.85% at ff). The transistors' vtune runs ahead from
+   the first cycle (1.16 against 0.93 mV), though their pump charge is 3% smaller.
+3. A charge on vtune at each closing of the switch, fitted by least squares: 0.43 fC, 3.46%. The
+   first cycles agree, but the models' vtune ends 0.64 mV above the transistors'. Dropped alone.
+4. R3 alone, fitted by least squares: 8.4% lower, 5.39%. Dropped.
+5. The pump's delays, read from the run as the time from ref or fb at the detector to half the pump
+   current (546 ps for up, 434 ps for dn at tt), so that a dn pulse 1 ns early overlaps the closed
+   switch as in the transistors: with the switch charge 3.88%, and 1.15% against 1.18% without them
+   once R3 is also read from the run. Two parameters for no gain, so dropped.
+6. Pump currents scaled by least squares with the switch charge: 1.53% with both scaled by +3.3%, and
+   0.57% with dn 6.0% stronger and up 0.7% weaker. The run's own charge in a cycle is up to 17% under
+   what the static fit gives and never more than 2.5% over, and a dn current 6% stronger than up
+   contradicts the static runs, so both were dropped.
+7. R3 read from the closed stretches of the run (7554 ohm against 7998 ohm from the AC run) and the
+   switch charge fitted by least squares (0.374 fC): 1.18%, and 2.11% at ss and 1.97% at ff. Kept.
+   Both fitted by least squares gave 0.95% (R3 4.6% lower, 0.37 fC), but the direct reading needs no
+   fit.
 
 Loop bench
 ----------

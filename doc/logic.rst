@@ -297,11 +297,12 @@ Results
 -------
 
 Figures from ``signoff sim signoff/hutch.toml logic`` of the working tree with the parameter sets
-in ``tests/cases`` (run ``sim``), model: ``failures = 0``, ``unknown_outputs = 0``, and 25 of 28
-cases passed, the other three being the listed misses ``cold_then_hot`` at tt, ss and ff. The
-bench took 162.8 s of CPU and 86.0 s of wall time on this machine, against the plan's 360 s. A case
-takes 2 to 11 s. In the clean-clone ``.ci/run`` of commit 0b24cfd it gave the same figures and cases
-in 173.0 s of CPU and 313.4 s of wall time, beside the three loop benches.
+that ``make cases`` made again with the whole tuning range, the pulse run and the vtune step runs
+(run ``sim``, model): ``failures = 0``, ``unknown_outputs = 0``, and 27 of 28 cases passed, the
+other being the listed miss ``cold_then_hot`` at ff. The bench took 272.8 s of CPU and 141.9 s of
+wall time on this machine, against the plan's 360 s, beside a loop bench at tt. A case takes 5 to
+16 s. The oscillator's lag and the filter's gate branch add their own steps while the gates relax,
+and the sets before them took 162.8 s of CPU.
 
 .. list-table:: Results, run ``sim`` (model)
    :header-rows: 1
@@ -313,89 +314,96 @@ in 173.0 s of CPU and 313.4 s of wall time, beside the three loop benches.
      - vtune at lock (V)
    * - ``cold_2p40`` tt / ss / ff
      - pass
-     - 9 / 3 / 15
-     - 37.03 / 36.45 / 26.07
-     - 0.957 / 0.626 / 0.812
+     - 8 / 3 / 15
+     - 38.33 / 36.44 / 36.77
+     - 0.650 / 0.810 / 0.876
    * - ``cold_2p45`` tt / ss / ff
      - pass
-     - 7 / 2 / 13
-     - 36.44 / 37.23 / 38.01
-     - 0.953 / 1.019 / 0.978
+     - 6 / 1 / 13
+     - 38.43 / 38.24 / 39.70
+     - 0.601 / 0.625 / 1.030
    * - ``cold_2p50`` tt / ss / ff
      - pass
-     - 5 / 0 / 11
-     - 36.87 / 36.46 / 37.17
-     - 0.883 / 0.776 / 1.089
+     - 5 / 0 / 10
+     - 37.08 / 26.93 / 38.68
+     - 1.022 / 0.941 / 0.659
    * - ``commit_inside`` tt / ss / ff
      - pass
-     - kept (7 / 2 / 13)
+     - kept (6 / 1 / 13)
      - relock 23.03 after each commit
-     - 0.926 to 1.035
+     - 0.585 to 1.052
    * - ``commit_beyond`` tt / ss / ff
      - pass
-     - 7 / 2 / 13
-     - relock 35.07 / 35.96 / 34.41 after the commit
-     - 0.973 / 1.055 / 1.025
-   * - ``cold_then_hot`` tt / ss / ff
-     - listed miss: vtune out of the window hot
-     - 7 / 2 / 13
-     - lock held, drift -26.4 / -27.2 / -22.7 MHz
-     - hot 1.464 / 1.650 / 1.457
+     - 6 / 1 / 13
+     - relock 36.76 / 36.52 / 37.92 after the commit
+     - 0.638 / 0.661 / 1.078
+   * - ``cold_then_hot`` tt / ss
+     - pass
+     - 6 / 1
+     - lock held, drift -26.8 / -27.1 MHz
+     - hot 1.127 / 1.148
+   * - ``cold_then_hot`` ff
+     - listed miss: lock fell at 61.32 us with the drift at -19.0 MHz
+     - 13
+     - lol hot, drift -26.0 MHz
+     - hot 1.890 (vdd)
    * - ``nf_24p03`` tt
      - pass
-     - 9
-     - 37.15
-     - 1.017
-   * - ``band_boundary`` tt (N.F 24.31925)
+     - 8
+     - 38.67
+     - 0.707
+   * - ``band_boundary`` tt (N.F 24.23665)
      - pass
      - 7
-     - 38.72
+     - 38.94
      - 0.609
    * - ``commit_during_search`` tt
      - pass
      - 6
-     - 36.81 after the commit
-     - 0.911
+     - 37.33 after the commit
+     - 1.086
    * - ``refused_writes`` tt
      - pass
-     - kept (7)
+     - kept (6)
      - relock 23.01 after the legal commit
-     - 0.954
+     - 0.614
    * - ``restart`` tt
      - pass
-     - 7
-     - relock 34.75 after the restart
-     - 0.945
+     - 6
+     - relock 37.33 after the restart
+     - 0.601
    * - ``slip_fb_fast`` / ``slip_fb_slow`` tt
      - pass
-     - 7
-     - lol at 43.61 / 43.62, under 0.2 us after the drift is applied
+     - 6
+     - lol at 45.65 / 45.61, under 0.2 us after the drift is applied
      - \-
    * - ``override_steps`` ff
      - pass
      - kept (13)
-     - relock 2.73 after the override, 23.03 after each step
-     - 1.189 at +0.1
+     - relock 2.91 after the override, 23.03 after each step
+     - 1.265 at +0.1
    * - ``no_band`` tt_low / tt_high
      - pass
      - 0 / 15, cal_fail
      - no lock in 80 us
-     - 1.716 / 0.308
+     - 1.800 / 0.308
 
-Cold start takes 37 to 39 us wherever the search counts both long windows, inside the
-specification's 50 us, and 26 us at ff, 2.40 GHz, where band 15 has no neighbour to count. The
-design review's band for N.F = 24.03 at tt (R3) is also the band that the tt set's table gives, 9.
+Cold start takes 36 to 40 us wherever the search counts both long windows, inside the
+specification's 50 us, and 27 us at ss, 2.50 GHz, where band 0 has no neighbour to count. With
+these sets the design review's N.F = 24.03 at tt (R3) lands in band 8, since the bands moved down
+when vcobuf grew (Blocks, Quad bench); no cal_fail either way.
 
-The three ``cold_then_hot`` cases fail and stay in as listed misses (``MISSES`` in
-``benches/logic.py``), which the bench logs but does not count in ``failures``. Hot, vtune settles at
-1.46 to 1.65 V, outside the control window of 0.4 to 1.3 V, because the sets' drift (23 to 27 MHz
-from -40 to 125 C) is over three times the 7 MHz that the window and the threshold of 0.015 were sized
-for. Lock itself holds, but only because the sets' oscillator tables hold three vtune points (0.84
-to 1.14 V at tt) and the model extends them on straight lines. A real tuning curve flattens towards
-vdd, so the oscillator would not follow the drift that far. This is a limit of the oscillator's
-tuning range against temperature, not of the logic (Design failures).
+``cold_then_hot`` at ff fails and stays in as a listed miss (``MISSES`` in ``benches/logic.py``),
+which the bench logs but does not count in ``failures``. The search leaves band 13 at 1.03 V, and
+the set's drift (26 MHz from -40 to 125 C) is more than the band gains up to vdd, where its table now
+ends flat at 2491 MHz. So vtune runs to the rail, lock falls part way through the ramp and lol rises.
+At tt and ss the search leaves bands 6 and 1 near 0.6 V, and hot vtune settles at 1.13 and 1.15 V,
+inside the window, so those cases pass and came off the list. With the old sets (three vtune points
+and extended end segments) all three held lock at 1.46 to 1.65 V, which a real tuning curve can't
+do. Where the search leaves vtune depends on the band edges, so the drift is still a limit of the
+tuning range against temperature, and the track is the fix (Design failures).
 
 The planted fault ``logic_no_settle_hold`` (a kept-band commit no longer starts the hold-off) was run
-on a patched copy of this tree with the same sets: ``failures = 13`` in five cases (``commit_inside``
+on a patched copy of the tree with the sets that came before these: ``failures = 13`` in five cases (``commit_inside``
 at every corner, ``refused_writes`` and ``override_steps``, where lol rose after the +0.1 and -0.1
 steps as the design review's R4 describes).

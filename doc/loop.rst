@@ -29,7 +29,9 @@ Sequence
      last 30 ns.
      Bands 3, 8 and 13 at 0.85 V are run first, and a quadratic in the band code through them picks
      the band nearest the target. Three runs of that band at the estimated vtune and 0.15 V either
-     side then give its f(vtune), from which the preset vtune is found. The varactor's gate bias
+     side then give its f(vtune), from which the preset vtune is found, and runs at 0.3, 1.0 and
+     1.4 V and vdd (and 0.6 V where no first point lies within 0.1 V of it) complete its table from
+     0.3 V to vdd. The varactor's gate bias
      settles with about 40 ns after the tank starts, so the second round starts with the bank's
      inner nodes at the mean values of the first. Two copies of tankcap driven by the measured tank
      swing, one with vtune stepped by 20 mV, give the bank's capacitance on vtune.
@@ -41,12 +43,19 @@ Sequence
      inverter from a 50 ohm source, counts the ratios 23, 24, 25 and 26 with p changed 2.8 ns after
      each fb edge, and gives fb's delay from the clock edge that ends a division.
 
-2. Alignment. A 40 ns whole deck with the logic running and its pump enable off, at the preset band
+2. Dynamic runs, at the preset and beside the alignment (Real-number models, The pulse run and The
+   vtune step run). The detector, pump and filter from lock with fb 300 ps and 1 ns late, then early,
+   give R3 and the sampling switch's charge in place of the AC run's R3. Two oscillator runs of
+   220 ns, one with vtune stepped by 20 mV, give the bank's lag for the models and for the settling
+   run's oscillator.
+
+3. Alignment. A 40 ns whole deck with the logic running and its pump enable off, at the preset band
    and vtune, gives the time of
    the divider's first fb edge, the reference's delay from its source to the detector and vtune's
    drift. A 40 ns open-loop settling deck does the same for the settling run.
 
-3. Transistor deck and settling run, side by side, one ngspice thread each.
+4. Transistor deck and settling run, side by side, one ngspice thread each. The deck starts as soon
+   as its alignment ends, and the settling run once the dynamic runs have given its oscillator.
 
    * The transistor deck holds ``spice/hutch.spice`` with every leaf cell from its schematic, the
      serializer loads on the four phases, and the reference through 50 ohm with 150 ps edges into a
@@ -60,9 +69,10 @@ Sequence
      when the preset vtune is above 0.85 V and up when it is below, so vtune moves toward the middle
      of the window. The deck lasts 1.0 us at 8 ps steps.
    * The settling run keeps the detector, pump, filter, bias, vtune sense and reference buffers on
-     transistors. The oscillator is an XSPICE ``d_osc`` driven by vtune, with the chosen band's
-     f(vtune) from step 1 as its table, and vtune carries the bank's measured load
-     (``spice/behav/settle_views.spice``). ``benches/cosim/settle_cosim.sv`` holds the control
+     transistors. The oscillator is an XSPICE ``d_osc`` with the chosen band's f(vtune) from step 1
+     as its table. Its control is vtune less the move of a branch that stands for the bank's
+     varactors and their gates, fitted to the vtune step runs, and held inside the table's range;
+     the same branch loads vtune (``spice/behav/settle_views.spice``). ``benches/cosim/settle_cosim.sv`` holds the control
      logic, started running as in the deck, and a behavioural divider that counts the d_osc clock
      for fb with the logic's p, and halves it for ph0. Its outputs come out after the divider run's
      fb delay. It starts from the same preset with the same 300 ps lead and lasts 3 us.

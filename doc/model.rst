@@ -16,18 +16,31 @@ Times are in seconds, frequencies in Hz, and the parameter that each symbol stan
 brackets as the parameter file spells it.
 
 Oscillator (``rnm/oscillator.sv``)
-  The frequency is read from a table on straight lines between its points, as ngspice's ``d_osc``
-  reads the same table in the settling run:
-  f(b, v) = f_b(v_k) + (f_b(v_k+1) - f_b(v_k)) (v - v_k) / (v_k+1 - v_k), for the segment k that
-  holds v (the end segments extended). The phase is kept as a value, a frequency and a chirp at the
-  last change of band, vtune or vtune's slope: phi(t) = phi_0 + f (t - t_0) + (df/dv) (dv/dt) (t - t_0)^2 / 2,
-  so any reader gets the phase at any time without an edge being simulated. The oscillator runs
-  while the bias is ready and the vtune sense enables its tail. The input ``drift_hz`` is added to
+  The frequency is read from a table on straight lines between its points and held flat beyond its
+  ends: f(b, v) = f_b(v_k) + (f_b(v_k+1) - f_b(v_k)) (v - v_k) / (v_k+1 - v_k), for the segment k
+  that holds v. The table is read at the tank's effective control v_eff, not at vtune. Each varactor
+  gate sits on its coupling MIM and about 100 um of res_high_po to its bias, so a vtune step moves
+  the gates a little at once and the tank sees the rest only as they relax:
+  V_eff(s) / V_tune(s) = (1 + a s tau) / (1 + s tau), a share a (``oscillator.step_share``) at once
+  and the rest with tau (``oscillator.lag_s``). For example, at tt a 20 mV step gives 0.98 MHz at
+  once and 1.06 MHz once the gates have relaxed (The vtune step run, below). The phase is kept as a
+  value, a frequency and a chirp at the last change of band, vtune or vtune's slope, and every tau/20
+  while v_eff is more than 1 uV from vtune:
+  phi(t) = phi_0 + f (t - t_0) + (df/dv) (dv_eff/dt) (t - t_0)^2 / 2, so any reader gets the phase at
+  any time without an edge being simulated. A parameter set without the step run (the logic bench's
+  committed sets) has no lag. The oscillator runs while the bias is ready and the vtune sense enables
+  its tail. The input ``drift_hz`` is added to
   every band's frequency, so a bench can heat the die or push the loop out of its band (the step
   runs hold it at 0). Assertions: vtune inside 0 to vdd, and no unknown band code while running.
 
 Varactor load (``rnm/varactor.sv``)
-  The tuning bank loads vtune with C_var (``oscillator.vtune_cap_f``).
+  The tuning bank loads vtune with C_var (``oscillator.varactor_f``) in series with its gates, which
+  sit on C_g to ground and R_g to their bias, with C_g = C_var a / (1 - a) and
+  R_g = tau / (C_var + C_g). Since v_eff = v_tune - v_gate, this one branch gives both the lag above
+  and the load: a C_var at once and C_var once the gates have relaxed. The branch is solved in the
+  filter's network. Without the step run the load is C_var = ``oscillator.vtune_cap_f`` alone. The
+  settling run's oscillator (``vco_settle``) carries the same branch, and its ``d_osc`` reads
+  v_tune - v_gate held inside the table's range, so that its table is never extended.
 
 Feedback divider (``rnm/divider.sv``)
   A division ends when the phase has advanced by 16 + p cycles since the last one ended; fb rises
@@ -51,12 +64,15 @@ Filter with the sampled third pole (``rnm/filter.sv``)
   With v_z the top of C1, v_1 = vc1 and v_3 = vtune:
   C1 dv_z/dt = (v_1 - v_z) / R1 + G_p (v_p - v_z);
   C2 dv_1/dt = i + (v_z - v_1) / R1 + s(t) (v_3 - v_1) / R3;
-  (C3 + C_var) dv_3/dt = s(t) (v_1 - v_3) / R3,
+  C3 dv_3/dt + C_var d(v_3 - v_g)/dt = s(t) (v_1 - v_3) / R3;
+  (C_var + C_g) dv_g/dt - C_var dv_3/dt = -v_g / R_g,
   where s(t) is 1 from t_on to t_off after each ref edge at the detector (``filter.sample_start_s``,
   ``filter.sample_stop_s``) and 0 otherwise, and G_p = (C1 + C2 + C3) / tau_p with the preset
-  (``filter.preset_v``, ``filter.preset_tau_s``) on. vc1 is clamped from below at v_clamp
-  (``filter.clamp_v``) and nothing goes past vdd. The network is solved by the trapezoidal rule at
-  each change of its inputs and every 0.25 ns while the switch conducts, the only time vtune moves.
+  (``filter.preset_v``, ``filter.preset_tau_s``) on. Each time the switch closes, vtune takes a charge
+  q_sw (``filter.switch_charge_c``), the switch's own, so v_3 steps by q_sw / (C3 + a C_var). vc1 is
+  clamped from below at v_clamp (``filter.clamp_v``) and nothing goes past vdd. The network is solved by the trapezoidal rule at
+  each change of its inputs, every 0.25 ns while the switch conducts, and every tau/20 while the switch
+  is open and v_g is more than 1 uV from rest, when vtune moves a little as the gates draw on C3.
 
 Bias start-up (``rnm/bias.sv``)
   ready rises t_bias (``bias.settle_s``) after en and falls with en.
@@ -83,17 +99,33 @@ Every parameter comes from a block run of the loop bench at the corner, made aga
      - Run that fits it
    * - ``oscillator.vtune_v``, ``oscillator.freq_hz``
      - The oscillator runs (60 ns each, pump off, frequency over the last 30 ns): the preset band at
-       its vtune and 0.15 V either side. The other bands are the preset band's curve moved by the
-       difference that the quadratic in the band code through bands 3, 8 and 13 at 0.85 V gives; the
-       step runs hold the preset band, so only its curve acts in them.
+       its vtune and 0.15 V either side, and at 0.3, 0.6, 1.0 and 1.4 V and vdd where those lie 0.1 V
+       or more from the first three, so the table runs from 0.3 V to vdd. The other bands are the
+       preset band's curve moved by the difference that the quadratic in the band code through bands
+       3, 8 and 13 at 0.85 V gives; the step runs hold the preset band, so only its curve acts in them.
    * - ``oscillator.vtune_cap_f``
      - Two copies of tankcap under the measured tank swing, one with its vtune stepped by 20 mV: the
        charge difference over 40 periods.
-   * - ``filter.r1_ohm`` to ``filter.c3_f``
+   * - ``oscillator.step_share``, ``oscillator.lag_s``, ``oscillator.varactor_f``
+     - The vtune step runs (``benches/tuning.py``, ``tuning_step`` and ``tuning_held``): the oscillator
+       runs' deck at the preset band and vtune, 220 ns each, with vtune and vc1 on sources, stepped by
+       20 mV at 20 ns in one and held in the other. a and tau are fitted to the difference of their mean
+       frequencies over 5 ns windows, from the tank's crossings. C_var is ``oscillator.vtune_cap_f``
+       over a, because that charge run reads the load within 12 ns of its step, well inside the lag.
+   * - ``filter.r1_ohm``, ``filter.c1_f``, ``filter.c2_f``, ``filter.c3_f``
      - The filter's AC run (switch held closed, vc1 at 0.85 V) fitted in impedance and transfer. That
        run loads vtune with tankcap at band 8 with its tank still, so that load, measured by the same
        charge run with no swing (``vtune_load_still``), is taken out of C3, and C_var stands for the
        varactor instead.
+   * - ``filter.r3_ohm``
+     - The pulse run (below) at the preset vtune: the least-squares R of
+       (C3 + C_var) dv_3/dt = (v_1 - v_3) / R over the stretches where the switch is closed, 0.5 ns
+       in from each of its edges. The switch's resistance is part of R3 and falls as vtune falls, so
+       at the tt preset (0.640 V) R3 reads 5.6% below the AC run's at 0.85 V.
+   * - ``filter.switch_charge_c``
+     - The pulse run: the charge that brings the models' vtune closest to the transistors' at the
+       twelve cycle ends, by least squares. The models' vtune moves are linear in it, so two runs of
+       the models (none and 1 fC) give it.
    * - ``filter.sample_start_s``, ``filter.sample_stop_s``
      - The detector, pump and filter in lock at vc1 0.85 V (spur run at the window's centre): the
        median times after ref reaches the detector at which the switch closes and opens.
@@ -131,23 +163,129 @@ tail at time zero, and their traces are the same as those of the models before t
 (checked on the tt, ss and ff sets below). ``benches/loop.py --again FOLDER`` takes every figure
 again from a run folder's files and saved waves, with the models run anew.
 
+The pulse run
+-------------
+
+The static runs and the AC run do not show how the switch and the pump act under the loop's own
+pulses, so the loop bench also runs the detector, pump, bias and filter cells from lock at the
+preset vtune, loaded by the varactor as in the settling run (``benches/pulses.py``). ref comes through
+its kit buffer and the IP's buffers and sample inverters, and fb is an ideal source placed against
+ref at the detector: 300 ps late for four cycles, 1 ns late for two, 300 ps early for four, 1 ns
+early for two, then one cycle in lock. A short first run finds ref's delay to the detector. vtune
+is read 2.5 ns after each ref edge, once the switch has opened and stopped ringing, and the pump's
+charge of each cycle is counted from 2 ns before its ref edge. ``benches/pulse_step.sv`` drives the
+models' detector, pump, filter and varactor with the same edges from the same start.
+
+The figure is the largest difference of vtune's move since the first sample, models against
+transistors, over the twelve cycles, as a share of the transistors' largest move (target 5%). The
+cause was found in the waveforms. With fb on ref, the transistors' vtune jumps by about 0.2 mV each
+time the switch closes and then relaxes towards vc1, so it climbs 0.7 mV over six cycles with no
+pump charge, and in the closed stretches it follows vc1 faster than the AC run's R3 gives. The
+pump's charge is within 5% of the static fit's in every cycle but the first after fb changes side
+(24.1 against 29.0 fC at tt), so the pump is left as it is. The first two are fitted from the run
+(``filter.r3_ohm``, ``filter.switch_charge_c``), and the attempts are in Design failures (Models under
+the loop's pulses). Figures from the pulse run by hand, models against schematic, with the pump,
+filter and preset of the clean-clone loop runs at each corner (run folders
+``build/pulses/<corner>/pulses``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (%)
+     - After (%)
+     - R3, AC run to pulse run
+     - q_sw
+   * - tt
+     - 4.22
+     - 1.18
+     - 7998 to 7554 ohm
+     - 0.374 fC
+   * - ss
+     - 7.84
+     - 2.11
+     - 10012 to 9369 ohm
+     - 0.469 fC
+   * - ff
+     - 4.85
+     - 1.97
+     - 6414 to 6207 ohm
+     - 0.648 fC
+
+The run takes 30 s of CPU in ngspice at tt (31 s wall), and the four models' runs under a second.
+
+The vtune step run
+------------------
+
+The lag is read from the difference of two runs because the gates also settle from their starting
+values: at tt that moves the held run's frequency by about 0.2 MHz over its 220 ns, more than the
+lag does. The settled move of the fit agrees with the oscillator table's slope at the preset within
+2%, and a second pole lowers the residual by less than 1%. Figures from the step runs by hand, at
+the presets of the clean-clone loop runs of 4bf6636 (schematic, run folders ``build/tuning/<corner>``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a
+     - tau (ns)
+     - Residual, 43 windows (kHz rms)
+     - At once / settled (MHz)
+     - Table's move (MHz)
+     - C_var (fF)
+   * - tt
+     - 0.920
+     - 126
+     - 8.4
+     - 0.978 / 1.063
+     - 1.063
+     - 431
+   * - ss
+     - 0.936
+     - 123
+     - 5.5
+     - 1.069 / 1.142
+     - 1.154
+     - 428
+   * - ff
+     - 0.903
+     - 114
+     - 10.0
+     - 0.884 / 0.980
+     - 0.963
+     - 433
+
+The vtune source also carries C3, so its charge gives the bank's slow load but not its fast one. That
+slow part (+52, -13 and +81 fF at tt, ss and ff) differs from the branch's (35, 27 and 42 fF) by
+40 fF at most, under 2% of vtune's load at once (2.15, 2.37 and 1.95 pF with C3). The two runs take
+239 s of CPU in ngspice at tt, 122 s wall side by side.
+
+With these keys added to the models' parameters of the same loop runs, the models' settling runs
+still lock (over their last 40 cycles, within 0.06 MHz of the target, as without the lag), their
+runs of the deck end within 0.08 MHz of the runs without it, and lock_sign's rise in the run of the
+deck falls to 94.1, 95.2 and 93.2% of what it was (0.890 to 0.838 MHz at tt). The transistor deck's rise in those runs was 70, 79 and 78% of
+the models' and is now 74, 83 and 84%, so the gates' lag explains only a part of that gap. In the
+held runs the frequency falls by 0.16, 0.13 and 0.24 MHz from 10-30 ns to 80-110 ns as the gates
+settle from the bias carried over from the 60 ns oscillator runs. The transistor deck starts from
+the same bias, so that settling may account for most of the rest; this was not checked in the deck.
+
 Parameter sets of the logic bench
 ---------------------------------
 
 The logic bench (``tb/logic_tb.sv``) closes its loops around these models from a cold start and reads
 its parameters from committed sets in ``tests/cases``. ``make cases`` makes them with the loop
-bench's own block runs (oscillator, pump and filter, divider and bias, sense), without the alignment,
-the transistor deck or the settling run. The corners run one after the other, each in
+bench's own block runs (oscillator, pump and filter, divider and bias, sense, the pulse run and the
+vtune step runs), without the alignment, the transistor deck or the settling run. The corners run one after the other, each in
 ``build/cases/CORNER``, with at most three ngspice runs at once, and each set is the loop bench's
-``model_params`` of its corner. The corner's header comes from ``benches/corner_header.py`` and
-ngspice runs without signoff's init file, so a preset can differ a little from the bench's in CI.
+``model_params`` of its corner. The corner's header comes from ``benches/corner_header.py``, and
+ngspice reads the start-up settings that ``benches/common.py`` writes, the same as signoff's.
 
 Each set also holds ``oscillator.drift_hz``, which the logic bench feeds to the models' ``drift_hz``
 to heat a die that was calibrated cold. It is the preset band's frequency at the preset vtune at
 125 C less that at -40 C, with the corner's process and supply, from two more 60 ns oscillator runs.
 These start from their own operating point, with no varactor bias carried over from the corner's
-runs. The run at the corner's own temperature (a third run at tt) lands within 0.13 MHz of the
-table at every corner, so the bias carried over makes little difference.
+runs. The run at the corner's own temperature (a third run at tt) lands 0.10 MHz below the table,
+so the bias carried over makes little difference.
 
 ``tt_low.txt`` and ``tt_high.txt`` are the tt set with every band moved by one offset, so that no
 band reaches the target within the control window (0.4 to 1.3 V). In ``tt_low`` the bands move down
@@ -163,45 +301,55 @@ the command, the commit and the run folders.
      - ss
      - ff
    * - preset band, vtune (V)
-     - 7, 0.979
-     - 2, 1.049
-     - 13, 1.016
+     - 6, 0.640
+     - 1, 0.666
+     - 12, 0.620
+   * - preset band at 0.3 V and at vdd (MHz)
+     - 2435.5, 2490.5
+     - 2433.6, 2489.7
+     - 2437.8, 2491.3
    * - bands 0 and 15 at 0.85 V (GHz)
-     - 2.646, 2.258
-     - 2.503, 2.115
-     - 2.780, 2.401
+     - 2.640, 2.250
+     - 2.493, 2.108
+     - 2.780, 2.399
    * - band step at the preset band (MHz)
-     - 26.2
-     - 30.4
-     - 21.6
+     - 27.1
+     - 31.0
+     - 22.5
    * - Kvco at the preset (MHz/V)
-     - 52.7
-     - 49.9
-     - 48.7
+     - 53.1
+     - 57.5
+     - 48.1
    * - ``oscillator.drift_hz``, -40 to 125 C (MHz)
-     - -26.4
-     - -27.2
-     - -22.7
-   * - tail on / off (V), DC sweep
-     - 0.476 / 0.251
-     - 0.453 / 0.239
-     - 0.500 / 0.264
-   * - vtok window (V), DC sweep
-     - 0.750 to 0.951
-     - 0.713 to 0.903
-     - 0.788 to 0.999
+     - -26.8
+     - -27.1
+     - -26.0
+   * - tail on / off (V), slow ramp
+     - 0.496 / 0.223
+     - 0.475 / 0.208
+     - 0.517 / 0.240
+   * - vtok window (V), slow ramp
+     - 0.752 to 0.951
+     - 0.716 to 0.905
+     - 0.791 to 0.999
+   * - R3 from the pulse run (ohm), switch charge (fC)
+     - 7554, 0.374
+     - 9369, 0.469
+     - 6207, 0.648
+   * - step share a, lag tau (ns)
+     - 0.920, 126
+     - 0.936, 123
+     - 0.903, 114
+   * - wall time of the corner (s)
+     - 368
+     - 306
+     - 349
 
-The sense run ramps vtune from 0 V to vdd and back at about 0.1 V/us (``benches/sense.py``), and
-the thresholds are taken at the last crossing of each half. It replaced a DC sweep, because inside
-the hysteresis band both states of tail_en are DC solutions: under signoff's solver settings each
-sweep point fell back to gmin stepping there and the sweep hopped between the two states (at ss the
-tail came on at the band's lower edge). The parameter sets below were still made with the DC sweep,
-whose turn-on levels lie about 20 mV under the ramp's (0.476 against 0.496 V at tt), and they are to
-be made again with ``make cases``.
-
-In the sets, the DC sweep put the tail's thresholds 10 to 20 mV inside those of the slow ramp (Blocks, Vtune
-sense), which include the comparators' delay. The vtok window agrees with the ramp within 3 mV.
-The shifts of ``tt_low`` and ``tt_high`` are 190 MHz down and 187 MHz up.
+The sense's thresholds come from the slow ramp (about 0.1 V/us, ``benches/sense.py``), taken at the
+last crossing of each half. It replaced a DC sweep, because inside the hysteresis band both states
+of tail_en are DC solutions: under signoff's solver settings each sweep point fell back to gmin
+stepping there and the sweep hopped between the two states. The corners ran one after the other on
+the working tree of 1a63d67 with the files named in each header changed. The shifts of ``tt_low`` and ``tt_high`` are 181 MHz down and 193 MHz up.
 
 Comparison
 ----------
@@ -238,65 +386,46 @@ window that never opens and missing or garbled files fail.
 Agreement
 ---------
 
-Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 4bf6636 at tt, ss
-and ff, with the logic in the transistor runs (Closed loop, Logic in the runs), beside those of the
-clean-clone run of 2e449ec. Between the two, vcobuf grew (Blocks, Quad bench), which lowered the
-oscillator's bands, so the presets moved: bands 6, 1 and 12 at 0.640, 0.666 and 0.620 V in 4bf6636.
-The bias cell's start-up and the filter's sampling switch changed too (Design failures, Loop filter
-and bias; Cold start, sense and bias). The run of 0b24cfd, before 2e449ec, gave
-``model_phase_err_pct`` 6.08, 1.71 and 8.20, ``model_freq_err_pct`` 2.08, 2.69 and 1.78 and
-``model_undershoot_pct`` 33.4, 43.5 and 20.2 at tt, ss and ff:
+Figures of the loop bench, schematic, with the pulse-run filter fit and the oscillator's tuning lag
+(Pump and filter under the loop's pulses; The oscillator's tuning response) and the sets' tables over
+0.3 V to vdd. tt is from ``signoff sim signoff/hutch.toml loop --corner tt`` of this code on an
+eight-core machine; ss and ff are not yet run on this code and come from its clean-clone run, which
+this section records once it has run:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, 4bf6636 (2e449ec)
-     - ss, 4bf6636 (2e449ec)
-     - ff, 4bf6636 (2e449ec)
+     - tt
      - Limit
    * - ``model_phase_err_pct``
-     - 9.24 (6.07)
-     - 3.79 (1.34)
-     - 7.93 (8.20)
+     - 9.67
      - 20
    * - ``model_freq_err_pct``
-     - 1.42 (1.99)
-     - 2.41 (2.44)
-     - 1.11 (2.27)
+     - 0.40
      - 20
    * - first undershoot, models / settling run (share of the step)
-     - 22.2% / 27.7% (21.2% / 31.7%)
-     - 24.0% / 28.8% (15.6% / 27.4%)
-     - 23.7% / 29.6% (22.7% / 28.7%)
+     - 25.9% at 1180 ns / 29.2% at 1220 ns
      -
    * - ``model_undershoot_pct``
-     - 19.66 (33.2)
-     - 16.61 (42.9)
-     - 20.10 (20.9)
-     - 20 (own row, not met at ff)
+     - 11.09
+     - 20 (own row)
    * - lock_sign's rise, transistor deck / models (MHz)
-     - 0.622 / 0.890 (0.618 / 0.926)
-     - 0.599 / 0.759 (1.114 / 1.415)
-     - 0.828 / 1.056 (0.912 / 1.177)
+     - 0.622 / 0.871 (71%)
      - at least half
    * - lock_offset (ps)
-     - 27.0 (32.2)
-     - 27.8 (36.8)
-     - 22.4 (20.1)
+     - 26.56
      - 50
 
-``doc/plots/step_compare.png`` overlays the models and the transistors at tt from run tt2
+``doc/plots/step_compare.png`` overlays the models and the transistors at tt from this run
 (``make plot-steps RUN=<run folder>/loop``).
 
 The models follow the whole transistor deck within 10% over the 50 cycles after the phase step, and
-within 3% after the fraction step. In the run of 2e449ec the settling run did not follow them:
-from about 200 ns on its offset runs below the models', and its first undershoot is deeper. Run again
-with the models' lock point moved, the models follow the settling run closely when it sits 25 ps
-(tt) to 35 to 40 ps (ss) below the pump's static table, and the settling run's own lock_offset (32,
-37 and 20 ps) says the same. The transistor deck, over its 50 cycles, agrees with the table's lock
-point to within about 7 ps at tt. So the behavioural oscillator and dividers of the settling run, or
-the way they drive the detector, move its equilibrium; which part does it is not found yet.
+within 1% after the fraction step. The settling run's first undershoot is still the deeper one, by
+3.3 points of the step at tt, which is 11.1% of the settling run's: the gap was 5.5 points (19.7%) in
+the clean-clone run of 4bf6636, before the pulse and step fits. The transistor deck's frequency rise
+over cycles 1-2 to 8-10 is 71% of the models' at tt; the fits moved the filter's early response and
+the oscillator's lag, not this rise, and what is left of it is not analysed (Design review, R17).
 
 Attempts on ``model_undershoot``, each recorded:
 
@@ -306,10 +435,7 @@ Attempts on ``model_undershoot``, each recorded:
    18.8 ps. No better at ss and 50% more CPU in the settling run, so it was taken out again.
 3. The settling run at tt again with the time step held to 50, 20 and 8 ps over its first 1.4 us:
    the loop's offset stays within 4 ps of the run at the bench's own steps, so the time step is not
-   the cause.
-
-In the run of 4bf6636 the settling run's undershoot is still the deeper one at every corner, by 4.8
-to 5.9 points of the step, which is 16.6 to 20.1% of the settling run's; the row is met at tt and ss
-and missed at ff by 0.1 point. Why the gap shrank from 2e449ec is not analysed: the presets, vcobuf,
-the bias start-up and the filter's switch all changed between the two runs. The row stays in
-``signoff/pending`` at ff with these figures.
+   the cause. Later, in the clean-clone run of 4bf6636 (presets, vcobuf, the bias start-up and the
+   filter's switch all changed): 19.66, 16.61 and 20.10% at tt, ss and ff.
+4. The filter fitted to the pulse run (R3 and the switch's charge) and the oscillator's lag fitted
+   to the vtune step, in the models and in the settling run's behavioural oscillator: 11.09% at tt.

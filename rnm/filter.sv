@@ -1,8 +1,9 @@
 // Loop filter with the sampled third pole, the strong preset and the vc1 clamp. R3 joins vc1 to
 // vtune only while the sampling switch is closed (sample_start_s to sample_stop_s after each ref
 // edge), and the preset drives C1's node towards preset_v with preset_tau_s on the whole filter.
-// The network is solved by the trapezoidal rule at each input change and every STEP_NS while the
-// switch is closed, the only time vtune moves.
+// The varactor's gates hang on vtune as a branch that lags (oscillator.lag_s). The network is
+// solved by the trapezoidal rule at each input change, every STEP_NS while the switch is closed,
+// and every lag/20 while it is open and the gates are still relaxing.
 
 `timescale 1ns / 1fs
 
@@ -21,6 +22,7 @@ module lpf_rnm (
 
   // Far below every time constant of the network (the shortest, R3 with C2 and C3, is over 5 ns)
   localparam real STEP_NS = 0.25;
+  localparam real GATE_SETTLED_V = 1.0e-6;
 
   real r1;
   real c1;
@@ -32,9 +34,17 @@ module lpf_rnm (
   real preset_v;
   real preset_g;
   real clamp_v;
+  real switch_charge;
   real vdd;
 
-  // State and the inputs that held since the last solve
+  // The varactor gates' branch from vtune: C_var to the gate, the gate held by C_g and R_g to its bias
+  bit  branch;
+  real share;
+  real lag_s;
+  real tick_ns;
+
+  // State and the inputs that held since the last solve (gate is its deviation from the bias)
+  real gate;
   real vc1_top;
   real last_s;
   real current;
@@ -54,6 +64,7 @@ module lpf_rnm (
     preset_v = get("filter.preset_v");
     preset_g = (c1 + c2 + c3) / get("filter.preset_tau_s");
     clamp_v = get("filter.clamp_v");
+    switch_charge = get("filter.switch_charge_c");
     vdd = get("vdd");
     if (sample_stop <= sample_start) $fatal(1, "lpf_rnm: the switch must open after it closes");
 
@@ -68,6 +79,16 @@ module lpf_rnm (
     presetting = 1'b0;
     closed = 1'b0;
     smp = 1'b0;
+  end
+
+  initial begin : branch_setup
+    branch = has("oscillator.lag_s");
+    share = branch ? get("oscillator.step_share") : 1.0;
+    lag_s = branch ? get("oscillator.lag_s") : 0.0;
+    if (branch && (!(share > 0.0 && share < 1.0) || !(lag_s > 0.0)))
+      $fatal(1, "lpf_rnm: the varactor branch needs a step share inside 0 to 1 and a positive lag");
+    tick_ns = lag_s * 1.0e9 / 20.0;
+    gate = 0.0;
   end
 
   // Sampling switch
@@ -85,6 +106,24 @@ module lpf_rnm (
 
   always @(icp or preset or smp) advance();
 
+  // The switch's charge lands on vtune as it closes, shared with the gates as a fast step is. The
+  // solve is brought up to now first, and once more after, so that vtune's slope holds the step.
+  always @(posedge smp) begin : injection
+    real step;
+    advance();
+    step = switch_charge / (c3 + cvar * share);
+    vtune = vtune + step;
+    gate = gate + (1.0 - share) * step;
+    advance();
+  end
+
+  // With the switch open vtune still moves while the gates relax, by the charge they draw from C3
+  always begin : relax
+    wait (branch && !closed && (gate > GATE_SETTLED_V || gate < -GATE_SETTLED_V));
+    #(tick_ns);
+    if (!closed) advance();
+  end
+
   // Advance from last_s to now with the held inputs, then take the new ones
   task automatic advance();
     real now;
@@ -93,9 +132,12 @@ module lpf_rnm (
     real g3;
     real gp;
     real ct;
-    real a11, a12, a21, a22, a23, a32, a33;
-    real b1, b2, b3;
-    real x1, x2, x3;
+    real cg;
+    real gr;
+    real det;
+    real a11, a12, a21, a22, a23, a32, a33, a34, a43, a44;
+    real b1, b2, b3, b4;
+    real x1, x2, x3, x4;
     real m;
 
     now = $realtime * 1.0e-9;
@@ -105,8 +147,10 @@ module lpf_rnm (
       g3 = closed ? 1.0 / r3 : 0.0;
       gp = presetting ? preset_g : 0.0;
       ct = c3 + cvar;
+      cg = branch ? cvar * share / (1.0 - share) : 0.0;
+      gr = branch ? (cvar + cg) / lag_s : 0.0;
 
-      // (C/h + G/2) x1 = (C/h - G/2) x0 + b, a tridiagonal system
+      // (C/h + G/2) x1 = (C/h - G/2) x0 + b, a tridiagonal system; the gate's row is 0 = 0 without the branch
       a11 = c1 / h + 0.5 * (g1 + gp);
       a12 = -0.5 * g1;
       a21 = -0.5 * g1;
@@ -114,9 +158,13 @@ module lpf_rnm (
       a23 = -0.5 * g3;
       a32 = -0.5 * g3;
       a33 = ct / h + 0.5 * g3;
+      a34 = branch ? -cvar / h : 0.0;
+      a43 = a34;
+      a44 = branch ? (cvar + cg) / h + 0.5 * gr : 1.0;
       b1 = (c1 / h - 0.5 * (g1 + gp)) * vc1_top + 0.5 * g1 * vc1 + gp * preset_v;
       b2 = 0.5 * g1 * vc1_top + (c2 / h - 0.5 * (g1 + g3)) * vc1 + 0.5 * g3 * vtune + current;
-      b3 = 0.5 * g3 * vc1 + (ct / h - 0.5 * g3) * vtune;
+      b3 = 0.5 * g3 * vc1 + (ct / h - 0.5 * g3) * vtune + a34 * gate;
+      b4 = branch ? a43 * vtune + ((cvar + cg) / h - 0.5 * gr) * gate : 0.0;
 
       m = a21 / a11;
       a22 = a22 - m * a12;
@@ -124,13 +172,18 @@ module lpf_rnm (
       m = a32 / a22;
       a33 = a33 - m * a23;
       b3 = b3 - m * b2;
-      x3 = b3 / a33;
+      m = a43 / a33;
+      a44 = a44 - m * a34;
+      b4 = b4 - m * b3;
+      x4 = b4 / a44;
+      x3 = (b3 - a34 * x4) / a33;
       x2 = (b2 - a23 * x3) / a22;
       x1 = (b1 - a12 * x2) / a11;
 
       vc1_top = x1;
       vc1 = x2;
       vtune = x3;
+      gate = x4;
     end
 
     // Clamp from below, supply above. Nothing drives a node past vdd, so a step that the pump
@@ -146,7 +199,16 @@ module lpf_rnm (
     if ((vc1 >= vdd && current > 0.0) || (vc1 <= 0.0 && current < 0.0)) current = 0.0;
     presetting = preset === 1'b1;
     closed = smp === 1'b1;
-    vtune_slope = closed ? (vc1 - vtune) / (r3 * (c3 + cvar)) : 0.0;
+
+    // vtune's slope from the node's and the gate's rows together
+    cg = branch ? cvar * share / (1.0 - share) : 0.0;
+    gr = branch ? (cvar + cg) / lag_s : 0.0;
+    ct = c3 + cvar;
+    det = branch ? ct * (cvar + cg) - cvar * cvar : ct;
+    if (branch)
+      vtune_slope = ((cvar + cg) * (closed ? (vc1 - vtune) / r3 : 0.0) - cvar * gr * gate) / det;
+    else
+      vtune_slope = closed ? (vc1 - vtune) / (r3 * ct) : 0.0;
   endtask
 
 endmodule

@@ -1,8 +1,11 @@
-// LC oscillator in the phase domain, from the measured table f(band, vtune) of its corner, read
-// between its points on straight lines as ngspice's d_osc reads the same table.
+// LC oscillator in the phase domain, from the measured table f(band, v) of its corner, read
+// between its points on straight lines and held flat beyond its ends. The tank follows v_eff,
+// vtune seen through the varactor gates' lag: a share a at once and the rest with tau
+// (V_eff/V = (1 + a s tau) / (1 + s tau)).
 // The phase is held as its value, frequency and chirp at the last change of band, vtune or
-// vtune's slope, so a reader gets the phase at any later time without an edge being simulated.
-// Between changes vtune is taken as linear, which makes the phase a quadratic in time.
+// vtune's slope, and every tau/20 while v_eff is more than a microvolt from vtune, so a reader
+// gets the phase at any later time without an edge being simulated. Between changes vtune is
+// taken as linear and v_eff as linear from its slope, which makes the phase a quadratic in time.
 
 `timescale 1ns / 1fs
 
@@ -21,8 +24,10 @@ module osc_rnm (
 
   import rnm_params::*;
 
-  // Rounding slack of the vtune range check
+  // Rounding slack of the vtune range check, and the lag taken as settled
   localparam real SLACK_V = 1.0e-6;
+  localparam real SETTLED_V = 1.0e-6;
+  localparam int  TICKS_PER_LAG = 20;
 
   real grid[];
   real table_hz[];
@@ -30,6 +35,16 @@ module osc_rnm (
   int  points;
   bit  vtune_bad = 1'b0;
   bit  band_bad = 1'b0;
+
+  // Lag: share at once, time constant, and vtune less its lowpass at the stamp
+  real share;
+  real lag_s;
+  real tick_ns;
+  real lag_v;
+  real held_v;
+  real held_slope;
+  real updated_ns;
+  bit  lagging;
 
   initial begin
     vdd = get("vdd");
@@ -44,6 +59,20 @@ module osc_rnm (
     for (int code = 0; code < 16; code++)
       for (int k = 0; k < points; k++)
         table_hz[code * points + k] = get($sformatf("oscillator.freq_hz.%0d.%0d", code, k));
+    // Sets without the step run's fit have no lag
+    share = 1.0;
+    lag_s = 0.0;
+    if (has("oscillator.lag_s")) begin
+      share = get("oscillator.step_share");
+      lag_s = get("oscillator.lag_s");
+      if (!(share > 0.0 && share <= 1.0) || !(lag_s > 0.0)) $fatal(1, "osc_rnm: step share or lag out of range");
+    end
+    tick_ns = lag_s * 1.0e9 / TICKS_PER_LAG;
+    lag_v = 0.0;
+    held_v = 0.0;
+    held_slope = 0.0;
+    updated_ns = 0.0;
+    lagging = 1'b0;
     phase = 0.0;
     freq = 0.0;
     chirp = 0.0;
@@ -51,22 +80,33 @@ module osc_rnm (
     changed = 1'b0;
   end
 
-  // Table segment holding v, ends extended
+  // Table segment holding v
   function automatic int segment(real v);
     int k = 0;
     while (k < points - 2 && v > grid[k + 1]) k++;
     return k;
   endfunction
 
+  // Never extended past the measured range: the tank's gain falls off towards the rails
+  function automatic bit outside(real v);
+    return v <= grid[0] || v >= grid[points - 1];
+  endfunction
+
   function automatic real frequency(int code, real v);
-    int  k = segment(v);
-    real f0 = table_hz[code * points + k];
-    real f1 = table_hz[code * points + k + 1];
+    int  k;
+    real f0;
+    real f1;
+    if (v <= grid[0]) return table_hz[code * points];
+    if (v >= grid[points - 1]) return table_hz[code * points + points - 1];
+    k = segment(v);
+    f0 = table_hz[code * points + k];
+    f1 = table_hz[code * points + k + 1];
     return f0 + (f1 - f0) * (v - grid[k]) / (grid[k + 1] - grid[k]);
   endfunction
 
   function automatic real gain(int code, real v);
     int k = segment(v);
+    if (outside(v)) return 0.0;
     return (table_hz[code * points + k + 1] - table_hz[code * points + k]) / (grid[k + 1] - grid[k]);
   endfunction
 
@@ -76,15 +116,44 @@ module osc_rnm (
     return phase + freq * dt + 0.5 * chirp * dt * dt;
   endfunction
 
-  always @(band or vtune or vtune_slope or drift_hz or run) begin : update
+  // vtune less its lowpass after dt (s), with vtune moving at the held slope since the stamp
+  function automatic real lag_after(real dt);
+    real ramp = held_slope * lag_s;
+    return ramp + (lag_v - ramp) * $exp(-dt / lag_s);
+  endfunction
+
+  always @(band or vtune or vtune_slope or drift_hz or run) evaluate();
+
+  // Re-evaluation while v_eff moves on its own, one tick after the last update
+  always begin : ticks
+    wait (lagging);
+    if ($realtime - updated_ns >= 0.999 * tick_ns) evaluate();
+    else #(updated_ns + tick_ns - $realtime);
+  end
+
+  task automatic evaluate();
     real now;
+    real v_eff;
+    real v_eff_slope;
     now = $realtime * 1.0e-9;
     phase = phase_at(now);
+
+    // A jump of vtune passes on to the lag whole, since its lowpass is continuous. The benches set
+    // their starting state at time zero, and it starts settled.
+    if (lag_s > 0.0) begin
+      lag_v = now > 0.0 ? lag_after(now - stamp) + vtune - (held_v + held_slope * (now - stamp)) : 0.0;
+      held_v = vtune;
+      held_slope = vtune_slope;
+    end
     stamp = now;
+    updated_ns = $realtime;
+    lagging = (1.0 - share) * (lag_v < 0.0 ? -lag_v : lag_v) > SETTLED_V;
+    v_eff = vtune - (1.0 - share) * lag_v;
+    v_eff_slope = lag_s > 0.0 ? share * vtune_slope + (1.0 - share) * lag_v / lag_s : vtune_slope;
 
     if (run === 1'b1 && !$isunknown(band)) begin
-      freq = frequency(band, vtune) + drift_hz;
-      chirp = gain(band, vtune) * vtune_slope;
+      freq = frequency(band, v_eff) + drift_hz;
+      chirp = gain(band, v_eff) * v_eff_slope;
     end else begin
       freq = 0.0;
       chirp = 0.0;
@@ -100,6 +169,6 @@ module osc_rnm (
       band_bad = !band_bad;
       if (band_bad) violation("osc_rnm: band code unknown while running");
     end
-  end
+  endtask
 
 endmodule

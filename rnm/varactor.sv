@@ -1,6 +1,7 @@
 // Capacitance that the varactor puts on vtune. It follows the fitted C-V table on the
-// oscillator's vtune grid when the parameter file has one, else the small-signal value at the
-// middle of the control window.
+// oscillator's vtune grid when the parameter file has one, else a single value: the settled load
+// of the step run (oscillator.varactor_f) in series with the gate branch that the filter adds, or
+// the load under the tank's swing when the set has no step run.
 
 `timescale 1ns / 1fs
 
@@ -26,7 +27,7 @@ module varactor_rnm (
         table_f[k] = get($sformatf("oscillator.vtune_cap_table_f.%0d", k));
       end
     end
-    cvar = get("oscillator.vtune_cap_f");
+    cvar = has("oscillator.varactor_f") ? get("oscillator.varactor_f") : get("oscillator.vtune_cap_f");
   end
 
   always @(vtune) begin : follow

@@ -311,3 +311,31 @@ def test_step_rise_refuses_bad_input(lead, early, late):
 def test_step_rise_refuses_a_window_outside_the_period():
     with pytest.raises(LoopError):
         loop.phase_step_rise(plan_loop(sample_stop=25e-9), 300e-12)
+
+
+# Tables of any length, and the committed parameter sets
+
+def test_two_point_table_gives_its_slope():
+    grid = [0.3, 1.8]
+    two = params(oscillator__vtune_v=grid,
+                 oscillator__freq_hz=[[2.66e9 - 28e6 * band + 40e6 * (v - 0.85) for v in grid] for band in range(16)])
+    vtune, kvco = loop.gain_at(two["oscillator"], 7, 2.66e9 - 28e6 * 7)
+    assert vtune == pytest.approx(0.85, abs=1e-6)
+    assert kvco == pytest.approx(40e6, rel=1e-6)
+
+
+def test_one_point_table_fails():
+    with pytest.raises(LoopError):
+        loop.gain_at(params(oscillator__vtune_v=[0.85], oscillator__freq_hz=[[2.6e9]] * 16)["oscillator"], 7, 2.6e9)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_set_gives_the_loop(corner):
+    from pathlib import Path
+    from benches import model
+
+    text = (Path(__file__).resolve().parents[2] / "tests" / "cases" / f"{corner}.txt").read_text()
+    found, rows = loop.figures(model.params_from_text(text))
+    assert len(rows) == 3
+    assert 0.1 < found["bw_min_mhz"] <= found["bw_max_mhz"] < 2
+    assert 20 < found["pm_min_deg"] < 90

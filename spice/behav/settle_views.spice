@@ -1,9 +1,15 @@
 * Views of the oscillator and both dividers for the settling run, where an XSPICE d_osc
 * and the logic's own divider stand in for them outside the IP.
 
-* vtune sees the tuning bank's load measured at the corner; the tail reference sees xcp's diode
+* vtune sees the tuning bank as its varactors (C_var) in series with their gates, which sit on the
+* coupling MIM and their bias resistor (C_g, R_g), all fitted to the corner's vtune step run. d_osc
+* reads vtune less the gate's move, held inside its table so that the table is never extended.
+* The tail reference sees xcp's diode.
 .subckt vco_settle outp outn ck ckb ckd b3 b2 b1 b0 vtune ibias vdd vss
-cload vtune vss {vtune_load}
+cvaractor vtune gate {varactor_c}
+cgate gate vss {gate_c}
+rgate gate vss {gate_r}
+bcontrol control vss v = min(max(v(vtune) - v(gate), {control_low}), {control_high})
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
 rtie_outp outp vss 1e6
 rtie_outn outn vss 1e6

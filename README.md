@@ -32,6 +32,9 @@ The later clean-clone run of 6bf9425 (51 minutes on 8 cores, SIGNOFF OPEN) gave 
 the same figure to the last printed digit; each bench's CPU and wall time in that run is in
 `doc/loop.rst` (Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run
 time).
+The models are now fitted to the pulse and vtune step runs, and the sets over the whole tuning range;
+model_undershoot's tt figure is from `signoff sim` of that code, and the loop and blocks rows of that
+code at every corner come from its clean-clone run, recorded here once it has run.
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -43,7 +46,7 @@ time).
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
 | model_phase_step: `model_phase_err_pct` (%) | 9.24 | 3.79 | 7.93 | at most 20 | models against the transistor deck | model, schematic |
 | model_freq_step: `model_freq_err_pct` (%) | 1.42 | 2.41 | 1.11 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row, not met at ff) | 19.66 | 16.61 | 20.10 | at most 20 | models against the settling run | model, schematic |
+| model_undershoot (%, own row; ss and ff not yet run on this code) | 11.09 | | | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.234 | 2.093 | 2.381 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.672 | 2.521 | 2.816 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.3 | 32.2 | 47.4 | at least 25 | blocks: oscillator | schematic |
@@ -60,7 +63,7 @@ time).
 | duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
 | loopgain_margin (deg, own row) | 55.2 | 53.8 | 55.0 | at least 45 | loopgain | model, from the schematic's pump and filter |
-| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (3 listed misses) | model |
+| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (1 listed miss) | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
 The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and
@@ -68,7 +71,8 @@ The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.5
 (`doc/blocks.rst`, Quad bench), which lowered the bands, and the crossing runs mended the bias cell's
 start-up and moved the filter's sampling switch to lvt devices (`doc/crossings.rst`). The loop
 bench's presets moved with the bands, and model_undershoot, which missed at every corner in that run
-(33.2, 42.9 and 20.9%), now misses at ff alone (`doc/model.rst`, Agreement). The jitter figure is an
+(33.2, 42.9 and 20.9%), missed at ff alone in the run of 4bf6636 (20.10%); with the filter and
+the oscillator fitted to the pulse and vtune step runs it is 11.09% at tt (`doc/model.rst`, Agreement). The jitter figure is an
 estimate: the linear loop model shapes the noise of `.noise` runs and of the oscillator's impulse
 sensitivity on the schematics, with 0.4 ps carried for the feedback divider, the detector and the
 reference's buffer, which have no noise run yet (`doc/noise.rst`).
@@ -81,9 +85,9 @@ yet, is listed in `signoff/pending` with its reason: device_stress at ff, the no
 crossing corners' misses, the flow and model_undershoot among them. The real-number models (`rnm/`, `doc/model.rst`) are
 fitted at each corner from block runs: the loop bench's own for its rows, the blocks bench's for the
 loop's bandwidth, margin and cold start. The logic (`doc/logic.rst`) is proven by the logic bench,
-whose loops close around those models on the parameter sets in `tests/cases/`. Its three
-`cold_then_hot` cases are listed misses: the band drifts 23 to 27 MHz from -40 to 125 C, more than the
-control window holds (`doc/failures.rst`).
+whose loops close around those models on the parameter sets in `tests/cases/`. Its
+`cold_then_hot` case at ff is a listed miss: the band drifts 26 MHz from -40 to 125 C, more than the
+band gains from where the search leaves vtune up to vdd (`doc/logic.rst`).
 
 The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
 settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
