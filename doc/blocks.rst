@@ -823,7 +823,7 @@ bandwidth_high and phase_margin. frac_spur is the largest fractional spur over s
 55 us over whole periods of its modulator pattern, so that every line falls on a bin (a stretch row;
 the sweep over the whole fraction range is not built). The bench prints tail_on_v, clamp_v and preset_arrival_us without rows.
 
-.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 4bf6636; schematic, and model where named)
+.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 9010c53; schematic, and model where named)
    :header-rows: 1
 
    * - Row (figure)
@@ -872,19 +872,19 @@ the sweep over the whole fraction range is not built). The bench prints tail_on_
      - 54.9
      - at least 45
    * - cold_start (us, model and RTL)
-     - 39.51
-     - 40.80
-     - 38.27
+     - 38.50
+     - 40.45
+     - 37.88
      - at most 50
    * - frac_spur_stretch (dBc, model and RTL)
-     - -41.3
-     - -36.9, missed
+     - -44.2
+     - -37.2, missed
      - -41.1
      - at most -40
    * - jitter, jitter_stretch (ps rms, model estimate)
      - 0.878
      - 0.943
-     - 0.982
+     - 0.981
      - at most 2 (1.5 stretch)
    * - bands that the logic picked at 2.40, 2.45, 2.50 GHz
      - 9, 7, 5
@@ -892,8 +892,10 @@ the sweep over the whole fraction range is not built). The bench prints tail_on_
      - 15, 13, 11
      -
 
-``signoff sim`` of the blocks bench by hand at each corner on the same circuits gave every figure
-above to the last printed digit. jitter and jitter_stretch are estimates (``doc/noise.rst``). The
+``signoff sim`` of the blocks bench by hand at tt on the same code gave every tt figure above to the
+last printed digit. The oscillator, pump and noise rows are those of the clean-clone run of 4bf6636
+to the last printed digit, and cold_start, frac_spur and jitter moved with the models' fits (Real-number
+models). jitter and jitter_stretch are estimates (``doc/noise.rst``). The
 fractional spur at ss is a stretch row and does not
 gate; its cause is not analysed (Design failures, Detector, pump and filter).
 

@@ -249,9 +249,9 @@ and hand sums, and R13 came from a clean-clone CI run on two cores.
        rows against a model at 58.5 while undershooting 97 ps against 56.
      - Own row model_undershoot: the first undershoot of the 3 us settling run against the models',
        within 20%.
-     - Own row model_undershoot (bench ``loop``), printed: 19.66, 16.61 and 20.10% at tt, ss and ff
-       in the clean-clone run of 4bf6636, not met at ff (33.2, 42.9 and 20.9% in that of 2e449ec;
-       Real-number models, Agreement, and R17).
+     - Own row model_undershoot (bench ``loop``): 11.09, 3.98 and 10.80% at tt, ss and ff in the
+       clean-clone run of 9010c53, met at every corner (19.66, 16.61 and 20.10% in that of 4bf6636,
+       before the fits of R17; Real-number models, Agreement).
        ``benches/model_test.py``. ``make loop-long`` outside CI, which stops at 1.925 us at tt
        (loop_long_tt).
    * - R10
@@ -343,10 +343,11 @@ from calling the linear loop on the committed parameter sets.
        oscillator's vtune by 20 mV and fits a first-order lag, which the models and the settling
        run's behavioural oscillator both carry (Real-number models, Pump and filter under the loop's
        pulses; The oscillator's tuning response).
-     - Bench ``loop``: model_undershoot 11.09% at tt (``signoff sim`` of this code), against 19.66%
-       before the fits; ss and ff come from the clean-clone run (Real-number models, Agreement).
-       lock_sign's rise is printed as a share of the models': 71% at tt, so the transistor deck's
-       early frequency rise still falls short of the models' and is not analysed further.
+     - Bench ``loop``: model_undershoot 11.09, 3.98 and 10.80% at tt, ss and ff in the clean-clone
+       run of 9010c53, against 19.66, 16.61 and 20.10% before the fits (Real-number models,
+       Agreement). lock_sign's rise is printed as a share of the models': 71, 78 and 81%, so the
+       transistor deck's early frequency rise still falls short of the models' and is not analysed
+       further.
        ``benches/pulses_test.py`` and ``benches/tuning_test.py`` test the two fits' measures.
    * - R18
      - minor

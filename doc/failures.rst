@@ -412,7 +412,8 @@ Real-number models in the loop bench
   the detector, where the pump's pulses start. The spur run now reads them after ref at the detector.
 - The settling run undershoots further than the models and the transistor deck would give, as if its
   lock point sat 25 to 40 ps low. Neither a kit buffer on its fb nor a finer time step changed that
-  (Real-number models, Agreement); model_undershoot stays unmet.
+  (Real-number models, Agreement). model_undershoot stayed unmet until the filter and the
+  oscillator were fitted to the loop's pulses and a vtune step (Models under the loop's pulses).
 
 Models under the loop's pulses
 ------------------------------

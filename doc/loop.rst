@@ -302,12 +302,11 @@ cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts awa
 Results
 -------
 
-The figures below come from the clean-clone ``.ci/run`` of commit 79dfe76 on this machine (8 cores),
-whose ``signoff run signoff/hutch.toml`` ended SIGNOFF OPEN with every row of this page met. The
-clean-clone run of commit 403c181, whose decks were the same, printed the same figures. Each figure's
-run is named beside it. The source is the schematic throughout: the transistor deck holds
-every leaf cell, and the settling run holds the detector, pump, filter and bias with the oscillator and
-dividers behavioural, fitted at the corner.
+The figures below come from the clean-clone ``.ci/run`` of commit 9010c53 on this machine (8 cores),
+whose ``signoff run signoff/hutch.toml`` met every row of this page. Each figure's run is named beside
+it. The source is the schematic throughout: the transistor deck holds every leaf cell, and the
+settling run holds the detector, pump, filter and bias with the oscillator and dividers behavioural,
+fitted at the corner.
 
 .. list-table:: Block runs and preset
    :header-rows: 1
@@ -315,31 +314,31 @@ dividers behavioural, fitted at the corner.
    * - Corner
      - Band, preset vtune
      - Gain at the preset
-     - Bank load on vtune
-     - Icp up, down
+     - Bank load on vtune, swinging / still
+     - Icp up, down (loopgain bench)
      - Static offset at 0.4, 0.85, 1.3 V
-     - fb delay
+     - ref's delay to the detector
    * - tt (1.80 V, 27 C)
-     - 7, 0.966 V
-     - 54.1 MHz/V
-     - 271 fF
+     - 6, 0.640 V
+     - 53.1 MHz/V
+     - 396 / 318 fF
      - 97.5, 97.3 uA
      - 1.1, -2.5, 9.0 ps
-     - 485 ps
+     - 300 ps
    * - ss (1.71 V, 125 C)
-     - 2, 1.056 V
-     - 49.9 MHz/V
-     - 240 fF
+     - 1, 0.666 V
+     - 57.5 MHz/V
+     - 401 / 323 fF
      - 80.7, 77.6 uA
      - -15.7, -16.8, 13.1 ps
-     - 625 ps
+     - 383 ps
    * - ff (1.89 V, -40 C)
-     - 13, 0.902 V
-     - 50.3 MHz/V
-     - 301 fF
+     - 12, 0.620 V
+     - 48.1 MHz/V
+     - 391 / 320 fF
      - 119.9, 121.3 uA
      - 16.9, 11.9, 16.9 ps
-     - 387 ps
+     - 250 ps
 
 .. list-table:: Loop rows
    :header-rows: 1
@@ -351,15 +350,15 @@ dividers behavioural, fitted at the corner.
      - Limit
      - Run
    * - ``lock_pe_ps``
-     - 1.61
-     - 1.41
-     - 1.56
+     - 1.69
+     - 1.13
+     - 2.17
      - 50
      - settling run
    * - ``lock_offset_ps``
-     - 32.2
-     - 36.6
-     - 20.1
+     - 26.6
+     - 27.5
+     - 21.4
      - 50 (own row)
      - settling run
    * - ``lock_count_errors``
@@ -374,26 +373,24 @@ dividers behavioural, fitted at the corner.
      - 1
      - 1 (own row)
      - transistor deck
-   * - rise over cycles 1-2 to 8-10, measured and from the linear loop (runs of 79dfe76; the models give 0.936, 1.460 and 1.159 MHz, Real-number models)
-     - 0.68, 0.92 MHz
-     - 1.12, 1.28 MHz
-     - 0.91, 1.14 MHz
+   * - rise over cycles 1-2 to 8-10, deck and models (Real-number models, Agreement)
+     - 0.622, 0.871 MHz
+     - 0.599, 0.772 MHz
+     - 0.828, 1.017 MHz
      - at least half
      - transistor deck
    * - ``power_mw``
-     - 17.2
-     - 15.6
-     - 19.8
+     - 20.2
+     - 18.4
+     - 23.2
      - 50 at tt
      - transistor deck
 
-The deck's error at its first cycle is 393, 815 and 395 ps at tt, ss and ff. At ss the divider's
-first division from its operating point counts one oscillator period more than the modulator set
-(512 ps long), which adds to the 300 ps lead. The count check starts after that division. In the
-settling run the error falls inside 35% of the step after 394, 469 and 371 ns and undershoots by
-31.7%, 27.4% and 28.7% at 1.10, 1.27 and 1.26 us. The fraction step at 0.5 us puts at most 1.61,
-1.80 and 1.55 ns on the detector, and the wide-pulse flag rises in each deck. No logic acted in the
-decks of those runs, so nothing counted the flag.
+The divider's first cycle from its operating point is 91, 101 and 147 ps long at tt, ss and ff, and
+the count check starts after it. In the settling run the error falls inside 35% of the step after
+419, 433 and 400 ns and undershoots by 29.2, 30.3 and 31.8% at 1.22, 1.10 and 1.31 us. The fraction
+step puts at most 1.48, 1.49 and 1.45 ns on the detector, and the wide-pulse flag rises at ff alone.
+The logic holds loss-of-lock counting off after the kept-band commit, so the flag counts nothing.
 
 Run time
 --------

@@ -386,46 +386,61 @@ window that never opens and missing or garbled files fail.
 Agreement
 ---------
 
-Figures of the loop bench, schematic, with the pulse-run filter fit and the oscillator's tuning lag
-(Pump and filter under the loop's pulses; The oscillator's tuning response) and the sets' tables over
-0.3 V to vdd. tt is from ``signoff sim signoff/hutch.toml loop --corner tt`` of this code on an
-eight-core machine; ss and ff are not yet run on this code and come from its clean-clone run, which
-this section records once it has run:
+Figures of the loop bench, schematic, from the clean-clone ``.ci/run`` of commit 9010c53, with the
+pulse-run filter fit and the oscillator's tuning lag (Pump and filter under the loop's pulses; The
+oscillator's tuning response) and the sets' tables over 0.3 V to vdd. ``signoff sim`` of the loop
+bench by hand at tt on the same code gave the same tt figures to the last printed digit.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
+     - ff
      - Limit
    * - ``model_phase_err_pct``
      - 9.67
+     - 5.42
+     - 8.18
      - 20
    * - ``model_freq_err_pct``
      - 0.40
+     - 1.78
+     - 0.76
      - 20
    * - first undershoot, models / settling run (share of the step)
-     - 25.9% at 1180 ns / 29.2% at 1220 ns
+     - 25.9% / 29.2%
+     - 29.1% / 30.3%
+     - 28.3% / 31.8%
      -
    * - ``model_undershoot_pct``
      - 11.09
+     - 3.98
+     - 10.80
      - 20 (own row)
    * - lock_sign's rise, transistor deck / models (MHz)
      - 0.622 / 0.871 (71%)
+     - 0.599 / 0.772 (78%)
+     - 0.828 / 1.017 (81%)
      - at least half
    * - lock_offset (ps)
      - 26.56
+     - 27.53
+     - 21.41
      - 50
 
-``doc/plots/step_compare.png`` overlays the models and the transistors at tt from this run
+``doc/plots/step_compare.png`` overlays the models and the transistors at tt from the run by hand
 (``make plot-steps RUN=<run folder>/loop``).
 
 The models follow the whole transistor deck within 10% over the 50 cycles after the phase step, and
-within 1% after the fraction step. The settling run's first undershoot is still the deeper one, by
-3.3 points of the step at tt, which is 11.1% of the settling run's: the gap was 5.5 points (19.7%) in
-the clean-clone run of 4bf6636, before the pulse and step fits. The transistor deck's frequency rise
-over cycles 1-2 to 8-10 is 71% of the models' at tt; the fits moved the filter's early response and
-the oscillator's lag, not this rise, and what is left of it is not analysed (Design review, R17).
+within 2% after the fraction step. The settling run's first undershoot is still the deeper one, by
+1.2 to 3.5 points of the step, which is 4 to 11% of the settling run's: the gap was 4.8 to 5.9 points
+(16.6 to 20.1%) in the clean-clone run of 4bf6636, before the pulse and step fits. The first
+undershoot comes 1100 to 1310 ns after the step in both runs, within 40 ns of each other. The
+transistor deck's frequency rise over cycles 1-2 to 8-10 is 71 to 81% of the models'. The fits moved
+the filter's early response and the oscillator's lag, not this rise, and what is left of it is not
+analysed (Design review, R17).
 
 Attempts on ``model_undershoot``, each recorded:
 
@@ -438,4 +453,5 @@ Attempts on ``model_undershoot``, each recorded:
    the cause. Later, in the clean-clone run of 4bf6636 (presets, vcobuf, the bias start-up and the
    filter's switch all changed): 19.66, 16.61 and 20.10% at tt, ss and ff.
 4. The filter fitted to the pulse run (R3 and the switch's charge) and the oscillator's lag fitted
-   to the vtune step, in the models and in the settling run's behavioural oscillator: 11.09% at tt.
+   to the vtune step, in the models and in the settling run's behavioural oscillator: 11.09, 3.98
+   and 10.80% at tt, ss and ff, so the row is met at every corner.

@@ -24,29 +24,25 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 4bf6636 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 34 minutes on 8 cores), with
-the control logic acting in every transistor run of the loop bench. `signoff sim` runs of the blocks,
-quad and loop benches by hand on the same circuits gave the same figures to the last printed digit.
-The later clean-clone run of 6bf9425 (51 minutes on 8 cores, SIGNOFF OPEN) gave every row
-the same figure to the last printed digit; each bench's CPU and wall time in that run is in
-`doc/loop.rst` (Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run
-time).
-The models are now fitted to the pulse and vtune step runs, and the sets over the whole tuning range;
-model_undershoot's tt figure is from `signoff sim` of that code, and the loop and blocks rows of that
-code at every corner come from its clean-clone run, recorded here once it has run.
+Every figure below comes from the clean-clone `.ci/run` of commit 9010c53 (`signoff run
+signoff/hutch.toml`; the whole `.ci/run` took 46 minutes on 8 cores), with the control logic acting in
+every transistor run of the loop bench. That run failed only because `signoff/pending` still listed
+model_undershoot, which it met at every corner. The quad bench's circuits are the same as in the
+clean-clone runs of 4bf6636 and 6bf9425, and its figures here are those runs'; `signoff run` passed
+its rows in the run of 9010c53 too. Each bench's CPU and wall time is in `doc/loop.rst` (Run
+time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.84 | 1.16 | 2.18 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 27.0 | 27.8 | 22.4 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.69 | 1.13 | 2.17 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 26.6 | 27.5 | 21.4 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 9.24 | 3.79 | 7.93 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 1.42 | 2.41 | 1.11 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row; ss and ff not yet run on this code) | 11.09 | | | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 9.67 | 5.42 | 8.18 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 0.40 | 1.78 | 0.76 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row) | 11.09 | 3.98 | 10.80 | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.234 | 2.093 | 2.381 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.672 | 2.521 | 2.816 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.3 | 32.2 | 47.4 | at least 25 | blocks: oscillator | schematic |
@@ -56,9 +52,9 @@ code at every corner come from its clean-clone run, recorded here once it has ru
 | ref_spur (dBc) | -89.8 | -91.5 | -86.9 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
 | bandwidth_low, bandwidth_high (MHz) | 0.360, 0.420 | 0.385, 0.412 | 0.380, 0.411 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
 | phase_margin (deg) | 54.9 | 51.3 | 54.9 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
-| cold_start (us) | 39.51 | 40.80 | 38.27 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
-| frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -36.9 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
-| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.878 | 0.943 | 0.982 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points | model estimate from the schematic's .noise and impulse sensitivity |
+| cold_start (us) | 38.50 | 40.45 | 37.88 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
+| frac_spur_stretch (dBc, stretch, missed at ss) | -44.2 | -37.2 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.878 | 0.943 | 0.981 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points | model estimate from the schematic's .noise and impulse sensitivity |
 | quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz | schematic |
 | duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
@@ -71,8 +67,9 @@ The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.5
 (`doc/blocks.rst`, Quad bench), which lowered the bands, and the crossing runs mended the bias cell's
 start-up and moved the filter's sampling switch to lvt devices (`doc/crossings.rst`). The loop
 bench's presets moved with the bands, and model_undershoot, which missed at every corner in that run
-(33.2, 42.9 and 20.9%), missed at ff alone in the run of 4bf6636 (20.10%); with the filter and
-the oscillator fitted to the pulse and vtune step runs it is 11.09% at tt (`doc/model.rst`, Agreement). The jitter figure is an
+(33.2, 42.9 and 20.9%), missed at ff alone in the run of 4bf6636 (20.10%). With the filter fitted to
+the loop's own pulses and the oscillator to a vtune step it is met at every corner (`doc/model.rst`,
+Agreement). The jitter figure is an
 estimate: the linear loop model shapes the noise of `.noise` runs and of the oscillator's impulse
 sensitivity on the schematics, with 0.4 ps carried for the feedback divider, the detector and the
 reference's buffer, which have no noise run yet (`doc/noise.rst`).
@@ -82,7 +79,7 @@ signal) is caught by flag_lead, `logic_no_settle_hold` (a kept-band commit that 
 loss-of-lock counting off) by the logic bench, and `lpf_r1_decimal` (R1 drawn 2.65 um long in place of
 26.5 um) by loopgain_margin. Every row that is not met, and every part of the specification not built
 yet, is listed in `signoff/pending` with its reason: device_stress at ff, the noise allowance, the
-crossing corners' misses, the flow and model_undershoot among them. The real-number models (`rnm/`, `doc/model.rst`) are
+crossing corners' misses and the flow among them. The real-number models (`rnm/`, `doc/model.rst`) are
 fitted at each corner from block runs: the loop bench's own for its rows, the blocks bench's for the
 loop's bandwidth, margin and cold start. The logic (`doc/logic.rst`) is proven by the logic bench,
 whose loops close around those models on the parameter sets in `tests/cases/`. Its
