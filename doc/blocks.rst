@@ -899,7 +899,7 @@ models). jitter and jitter_stretch are estimates (``doc/noise.rst``). The
 fractional spur at ss is a stretch row and does not
 gate; its cause is not analysed (Design failures, Detector, pump and filter).
 
-.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit 6bf9425, beside the loop bench at nice 19)
+.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit f30b112, beside the loop bench at nice 19)
    :header-rows: 1
 
    * - Part
@@ -907,44 +907,44 @@ gate; its cause is not analysed (Design failures, Detector, pump and filter).
      - ss
      - ff
    * - oscillator, ngspice CPU and wall
-     - 238 s, 1177 s
-     - 214 s, 1114 s
-     - 239 s, 1172 s
+     - 156 s, 1408 s
+     - 142 s, 1365 s
+     - 161 s, 1402 s
    * - pump and filter, pump's ngspice CPU and wall
-     - 496 s, 1391 s
-     - 443 s, 1283 s
-     - 522 s, 1451 s
+     - 355 s, 1520 s
+     - 298 s, 1438 s
+     - 368 s, 1522 s
    * - divider, bias and sense, wall
-     - 908 s
-     - 880 s
-     - 951 s
+     - 1067 s
+     - 1286 s
+     - 1266 s
    * - vtune loads, wall
-     - 35 s
-     - 34 s
-     - 23 s
+     - 10 s
+     - 10 s
+     - 11 s
+   * - pulse run, ngspice CPU and wall
+     - 26 s, 40 s
+     - 33 s, 74 s
+     - 27 s, 43 s
    * - models with the logic, wall
-     - 110 s
-     - 143 s
-     - 108 s
+     - 72 s
+     - 43 s
+     - 69 s
    * - noise runs, wall
-     - 461 s
-     - 540 s
-     - 448 s
+     - 224 s
+     - 240 s
+     - 237 s
    * - whole bench, wall and CPU
-     - 1887 s, 1237 s
-     - 1857 s, 1156 s
-     - 1922 s, 1291 s
+     - 1796 s, 838 s
+     - 1762 s, 770 s
+     - 1812 s, 873 s
 
 The parts overlap, so their walls do not add up to the whole. At nice 19 beside the loop bench's
-transistor decks the bench's wall time is far above its CPU. In this run the bench's CPU was above
-the plan's 1,200 s a corner at tt and ff. The same bench on the same circuits took 746, 684 and
-785 s of CPU (1115, 1077 and 1151 s of wall time) in the clean-clone run of 4bf6636 and 996, 949 and
-1055 s (1543, 1518 and 1581 s of wall time) in that of 17b71bf, and the loop bench's transistor deck
-took more CPU in each later run too (Closed loop, Run time), so the rise is the machine's, not the
-bench's. The by-hand runs of the same circuits, three corners side by side with the crossing runs,
-took 720, 693 and 730 s of wall time and 737, 682 and 757 s of CPU. The earlier clean-clone run of
-2e449ec, before the noise runs and the larger vcobuf, took 803, 814 and 843 s of CPU and 1346, 1373
-and 1350 s of wall time at tt, ss and ff.
+transistor decks the bench's wall time is far above its CPU. The CPU is inside the plan's 1,200 s a
+corner at every corner in this run. The same bench took 1237, 1156 and 1291 s of CPU in the
+clean-clone run of 6bf9425 and 746, 684 and 785 s in that of 4bf6636, on the same circuits, so most of
+the spread is the machine's. The pulse run, which fits the models' filter to the loop's own pulses
+(Real-number models), is new since those runs.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

@@ -395,25 +395,16 @@ The logic holds loss-of-lock counting off after the kept-band commit, so the fla
 Run time
 --------
 
-The clean-clone ``.ci/run`` of commit 6bf9425, with the blocks, quad, flag, logic and loopgain
-benches, took 51 minutes on this machine (8 cores), with nothing else running but a copy of the
-run's logs once a minute at nice 19: the spec check of ``signoff run`` 2643 s and its three faults
-339 s. The loop bench ran at its three corners beside the blocks bench's three (at nice 19, Blocks,
-Blocks bench), the quad bench's 90 runs, the logic bench (169.4 s of CPU, 252.1 s of wall time), the
-loopgain bench (73, 61 and 74 s of CPU at tt, ss and ff) and the flag deck. signoff prints no CPU
-time for the deck benches; ngspice on a copy of their run folders of the run of 4bf6636, six runs
-side by side on the otherwise idle machine, took 92 to 96 s of CPU for the flag deck and 7.0 to 9.2
-s for one quad sample a corner (about 210 to 275 s a corner for 30). The blocks bench took 1237,
-1156 and 1291 s of CPU and 1887, 1857 and 1922 s of wall time at tt, ss and ff, and ended before the
-loop bench. The faults reran the logic bench (156.9 s of CPU) and the loopgain bench at each corner
-(83, 78 and 72 s). Every row's figure equals that of the earlier clean-clone run of 4bf6636 (34
-minutes: spec check 1847 s, faults 145 s) to the last printed digit. The run of 17b71bf between them
-(44 minutes: spec check 2234 s, faults 314 s) printed the same figures for the rows that it listed
-as missed and for the stretch rows; its other figures were not kept. The same benches took more CPU
-in each later run (the transistor deck 1265, 1436 and 1801 s at tt). The circuits and decks are the
-same in all three runs, so the spread is the machine's.
+The clean-clone ``.ci/run`` of commit f30b112 (the code of 9010c53 with docs only after it) took 41
+minutes on this machine (8 cores): the spec check of ``signoff run`` 2154 s and its three faults 202 s.
+Helpers' runs of the track's own decks and blocks bench shared the machine for most of it, and a copy
+of the run's logs ran once a minute. The loop bench ran at its three corners beside the blocks
+bench's three (at nice 19, Blocks, Blocks bench), the quad bench's 90 runs, the logic bench (174.7 s
+of CPU, 237.6 s of wall time), the loopgain bench (46, 45 and 49 s of CPU at tt, ss and ff) and the
+flag deck. Every row's figure equals that of the clean-clone run of 9010c53 (46 minutes, spec check
+2481 s, faults 198 s) to the last printed digit.
 
-.. list-table:: Loop bench, clean-clone run of 6bf9425 (schematic)
+.. list-table:: Loop bench, clean-clone run of f30b112 (schematic)
    :header-rows: 1
 
    * - Run
@@ -421,62 +412,63 @@ same in all three runs, so the spread is the machine's.
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 139 s, 158 s
-     - 132 s, 146 s
-     - 151 s, 174 s
-   * - oscillator, the preset band at three vtune points
-     - 136 s, 121 s
-     - 128 s, 119 s
-     - 138 s, 102 s
+     - 92 s, 118 s
+     - 87 s, 114 s
+     - 97 s, 119 s
+   * - oscillator, the preset band at three vtune points near the preset / at 0.3, 1.0, 1.4 V and vdd
+     - 82 s, 70 s / 107 s, 78 s
+     - 73 s, 65 s / 107 s, 86 s
+     - 88 s, 74 s / 107 s, 75 s
    * - pump and filter, with the flag searches and the spur run
-     - 349 s, 331 s
-     - 324 s, 321 s
-     - 358 s, 334 s
+     - 249 s, 280 s
+     - 227 s, 263 s
+     - 261 s, 298 s
    * - divider and bias start-up
-     - 229 s wall
-     - 243 s wall
-     - 251 s wall
-   * - vtune sense ramp
-     - 1.5 s, 3 s
-     - 2.1 s, 6 s
-     - 1.7 s, 6 s
+     - 155 s wall
+     - 153 s wall
+     - 156 s wall
    * - vtune load, swinging and still
-     - 4 + 4 s, 7 + 5 s
-     - 6 + 4 s, 12 + 6 s
-     - 4 + 3 s, 5 + 3 s
+     - 3 + 2 s, 3 + 3 s
+     - 3 + 2 s, 3 + 3 s
+     - 3 + 2 s, 5 + 5 s
+   * - pulse run (detector, pump and filter from lock)
+     - 31 s, 51 s
+     - 32 s, 56 s
+     - 31 s, 55 s
+   * - vtune step runs, stepped and held, 220 ns each
+     - 84 + 84 s, 127 s
+     - 82 + 83 s, 126 s
+     - 85 + 82 s, 130 s
    * - alignment, 40 ns whole deck with the logic
-     - 118 s, 120 s
-     - 126 s, 128 s
-     - 139 s, 139 s
+     - 88 s, 131 s
+     - 89 s, 141 s
+     - 97 s, 134 s
    * - settling alignment, 40 ns
-     - 12 s, 12 s
-     - 10 s, 10 s
-     - 14 s, 15 s
+     - 9 s, 10 s
+     - 7 s, 8 s
+     - 9 s, 10 s
    * - settling run, 3.0 us
-     - 1021 s, 1032 s
-     - 864 s, 877 s
-     - 1035 s, 1046 s
+     - 570 s, 665 s
+     - 539 s, 629 s
+     - 603 s, 706 s
    * - transistor deck, 1.0 us
-     - 1801 s, 1811 s
-     - 1743 s, 1753 s
-     - 1852 s, 1862 s
+     - 1328 s, 1440 s
+     - 1300 s, 1402 s
+     - 1401 s, 1507 s
    * - the models' two runs (Icarus)
      - under 1 s
      - under 1 s
      - under 1 s
    * - whole bench, wall
-     - 2262 s
-     - 2203 s
-     - 2337 s
+     - 1852 s
+     - 1816 s
+     - 1941 s
 
-The bench ends 6 to 8 minutes inside its bound of 45 minutes, the least at ff; in the run of 4bf6636
-it ended 17 to 18 minutes inside. The 40 ns alignment with the logic takes 118 to 139 s against the
-plan's 55 s for 30 ns. The transistor deck took 1743 to 1852 s of CPU here (1.74 to 1.85 s a ns),
-1321 to 1520 s in the run of 17b71bf, 1226 to 1288 s in the run of 4bf6636, 1452 to 1706 s in the
-run of 2e449ec, 1412 to 1430 s in the run of f7f997a and 1651 to 1741 s in the run of 0b24cfd,
-before the blocks bench, which took 43 minutes in all. Nothing else ran on the machine during the
-runs of 4bf6636, 17b71bf and 6bf9425 but that copy of the logs in the last; what else ran during the
-earlier ones was not recorded.
+The bench ends 13 to 15 minutes inside its bound of 45 minutes, the least at ff. The pulse and vtune
+step runs add about 230 s of CPU and 180 s of wall time a corner, and they run beside the alignment,
+before the two long runs. The transistor deck took 1300 to 1401 s of CPU here (1.30 to 1.40 s a ns),
+1328 to 1375 s in the clean-clone run of 9010c53, 1743 to 1852 s in that of 6bf9425 and 1226 to 1288 s
+in that of 4bf6636. The decks are the same in all of them, so the spread is the machine's.
 
 On a machine with two cores the CI does not fit. A clean-clone run there of main as it stood before
 the blocks bench took 82 minutes, with the tt loop bench past its bound (a run on another machine,

@@ -27,7 +27,9 @@ extracted layout.
 Every figure below comes from the clean-clone `.ci/run` of commit 9010c53 (`signoff run
 signoff/hutch.toml`; the whole `.ci/run` took 46 minutes on 8 cores), with the control logic acting in
 every transistor run of the loop bench. That run failed only because `signoff/pending` still listed
-model_undershoot, which it met at every corner. The quad bench's circuits are the same as in the
+model_undershoot, which it met at every corner. The clean-clone run of f30b112, with that row gone and
+docs alone changed, ended SIGNOFF OPEN with `.ci/run` green in 41 minutes and every figure the same to
+the last printed digit. The quad bench's circuits are the same as in the
 clean-clone runs of 4bf6636 and 6bf9425, and its figures here are those runs'; `signoff run` passed
 its rows in the run of 9010c53 too. Each bench's CPU and wall time is in `doc/loop.rst` (Run
 time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
