@@ -143,10 +143,12 @@ def band_sources(setting, band):
 # the oscillator core with its bias, shared by every deck here
 OSCILLATOR_CORE = """vdd vdd 0 {vdd}
 vtune vtune 0 {vtune}
+* stands in for the track's DAC, held at mid-code
+vtrack_dac vtrk 0 {vtrk}
 {bits}
 {bias}
 xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4
-xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune itail vdd 0 vco
+xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk itail vdd 0 vco
 """
 
 # the oscillator with its real loads, shared by the kick and edge decks
@@ -216,7 +218,7 @@ rsensep sensep 0 1e12 noisy=0
 vdd3 vdd3 0 {vdd}
 {bias3}
 xibuf3 ibuf3 ibuf3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4
-xvco3 outp3 outn3 ck3 ckb3 ckd3 b3 b2 b1 b0 vtune itail3 vdd3 0 vco
+xvco3 outp3 outn3 ck3 ckb3 ckd3 b3 b2 b1 b0 vtune vtrk itail3 vdd3 0 vco
 cck3 ck3 0 {load}
 cckb3 ckb3 0 {load}
 cckd3 ckd3 0 {load}
@@ -267,8 +269,8 @@ def oscillator_deck(setting, folder, band, vtune, period_guess):
     stop = KICK_START + KICKS * spacing + 2e-9
     serializer, divider = loads(setting)
     fields = dict(root=ROOT, bias=bias_line(setting, ""), divider=divider, vdd=setting.vdd,
-                  vtune=f"{vtune:.4f}", bits=band_sources(setting, band), serializer=serializer,
-                  kicks=" ".join(kicks), start_p=setting.vdd + 0.02, start_n=setting.vdd - 0.02,
+                  vtrk=f"{setting.vdd / 2:.4f}", vtune=f"{vtune:.4f}", bits=band_sources(setting, band),
+                  serializer=serializer, kicks=" ".join(kicks), start_p=setting.vdd + 0.02, start_n=setting.vdd - 0.02,
                   step=f"{TRAN_STEP:.3e}", stop=f"{stop:.6e}", save_from=f"{KICK_START - 12e-9:.6e}",
                   tail=tail_node(setting, "xvco"), push=PUSH_A, push_stop=f"{KICK_START - 1e-9:.6e}",
                   path=" ".join(f"v({node})" for node in path_nodes(setting)))
@@ -330,7 +332,8 @@ def noise_deck(setting, folder, band, vtune, bias_points, vc1, tail_v):
     fields = dict(root=ROOT, bias=bias_line(setting, ""), bias2=bias_line(setting, "2"),
                   bias3=bias_line(setting, "3"), pump=pump, tail=tail_node(setting, "xvco3"),
                   tail_v=f"{tail_v:.6f}",
-                  vdd=setting.vdd, vtune=f"{vtune:.4f}", bits=band_sources(setting, band), load="10f", vc1=f"{vc1:.4f}",
+                  vdd=setting.vdd, vtrk=f"{setting.vdd / 2:.4f}", vtune=f"{vtune:.4f}",
+                  bits=band_sources(setting, band), load="10f", vc1=f"{vc1:.4f}",
                   runs="\n".join(runs))
     return write_deck(setting, folder, "noise.spice", NOISE, ("vco",), fields), outputs
 
@@ -506,8 +509,8 @@ def edges_deck(setting, folder, band, vtune, instants, values):
         plot += 2
         outputs += [f"edge_noise_{index:02d}.txt", f"edge_cap_{index:02d}.txt"]
     serializer, divider = loads(setting)
-    fields = dict(root=ROOT, vdd=setting.vdd, vtune=f"{vtune:.4f}", bits=band_sources(setting, band),
-                  bias=bias_line(setting, ""), serializer=serializer, divider=divider,
+    fields = dict(root=ROOT, vdd=setting.vdd, vtrk=f"{setting.vdd / 2:.4f}", vtune=f"{vtune:.4f}",
+                  bits=band_sources(setting, band), bias=bias_line(setting, ""), serializer=serializer, divider=divider,
                   holds="\n".join(holds), runs="\n".join(runs))
     return write_deck(setting, folder, "edges.spice", EDGES, ("vco", "qgen"), fields), outputs
 

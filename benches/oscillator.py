@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Oscillator rows of the blocks bench: tuning table, coverage, band overlap, Kvco and device stress."""
+"""Oscillator rows of the blocks bench: tuning table, coverage, band overlap, Kvco, the tracking section's
+range and device stress."""
 
 import argparse
 import dataclasses
@@ -26,6 +27,9 @@ GRID_V = (0.3, 0.4, 0.6, 0.85, 1.1, 1.3, 1.55)
 KVCO_STEP_V = 0.05
 AMPLITUDE_BAND = 8
 BANDS = 16
+# the track's DAC: vtrk = vdd * code / DAC_STEPS
+DAC_STEPS = 64
+TRACK_CODES = (0, 32, 63)
 
 # 6 ps steps, with trap's frequency error taken out by trap_corrected()
 TIME_STEP = 6e-12
@@ -39,11 +43,13 @@ JOBS = 2
 COLD_C = -40.0
 HOT_C = 125.0
 
+# the tracking section's varactors in tankcap
+TRACKING = re.compile(r"\.xmtr[pn]\d+$")
 THIN_OXIDE = re.compile(r"(?i)^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 STRESS_CELLS = {"vco", "qgen"}
 LEVELS = ("vco", "qgen")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
-TOP_NETS = ["outp", "outn", "vtune", "b3", "b2", "b1", "b0", "en", "vdd"]
+TOP_NETS = ["outp", "outn", "vtune", "vtrk", "b3", "b2", "b1", "b0", "en", "vdd"]
 
 
 class MeasureError(common.BenchError):
@@ -197,6 +203,19 @@ def shaped(grid, measured, full, preset=PRESET_V, window=WINDOW_V):
     return table
 
 
+def track_range(freq_by_vtrk, low, middle, high):
+    """Frequency moves (Hz) from the middle vtrk up to the high one and down to the low one."""
+    try:
+        values = [freq_by_vtrk[key] for key in (low, middle, high)]
+    except KeyError as missing:
+        raise MeasureError(f"no tracking run at vtrk {missing.args[0]:g} V") from None
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"tracking run frequency {value!r} is not a positive number")
+    below, mid, above = values
+    return float(above - mid), float(mid - below)
+
+
 def band_drift(freq_by_temp, cold=COLD_C, hot=HOT_C):
     """Frequency change from cold to hot at one band and vtune (negative: the band falls when hot)."""
     try:
@@ -338,7 +357,7 @@ def copy_text(name, gated):
         f"xbias en {tail} itail ibuf vdd 0 bias",
         "* the pump's reference diode on ibuf",
         "xpumpdiode ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1",
-        "xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune itail vdd 0 vco",
+        "xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk itail vdd 0 vco",
         "xqgen ck ckb ph0 ph90 ph180 ph270 vdd 0 qgen",
         "* feedback divider's first cell, dividing by 2",
         "xdivider ckd 0 vdd clock1 modulus0 vdd 0 div23",
@@ -363,6 +382,7 @@ class Point:
     band: int
     vtune: float
     gated: bool = False
+    vtrk: float | None = None
 
 
 def deck_text(setting, includes, name, runs, saves, stop, start, capacitance_at=None, step=TIME_STEP):
@@ -385,6 +405,8 @@ def deck_text(setting, includes, name, runs, saves, stop, start, capacitance_at=
         "vsupply vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vtune vtune 0 dc 0.85 ac 1",
+        "* stands in for the track's DAC, at mid-code unless a run moves it",
+        "vtrack_dac vtrk 0 {vdd / 2}",
         *[f"vb{bit} b{bit} 0 0" for bit in (3, 2, 1, 0)],
         f"xosc {' '.join(TOP_NETS)} {'osc_gated' if gated.pop() else 'osc_held'}",
         "",
@@ -402,6 +424,7 @@ def deck_text(setting, includes, name, runs, saves, stop, start, capacitance_at=
     def settings(point, kick):
         return [*[f"alter vb{bit} dc = {vdd if point.band >> bit & 1 else 0}" for bit in (3, 2, 1, 0)],
                 f"alter vtune dc = {point.vtune:.4f}",
+                f"alter vtrack_dac dc = {vdd / 2 if point.vtrk is None else point.vtrk:.4f}",
                 f"alter @ikick[pulse] = [ 0 {kick:.5g} 10p 5p 5p 40p 1 ]"]
 
     if capacitance_at is not None:
@@ -491,11 +514,18 @@ class Runner:
             groups.setdefault(".".join(device[0].split(".")[:3]), []).append(device)
         for cell, members in groups.items():
             result["cells"][cell] = stress(waves, members)
+        section = [device for device in devices if TRACKING.search(device[0])]
+        if section:
+            result["section"] = stress(waves, section)
         try:
             result["freq_hz"] = trap_corrected(frequency(time, diff), self.step)
         except MeasureError as failure:
             result["freq_error"] = str(failure)
         return result
+
+
+def vtrk_text(point, vdd):
+    return f"vtrk {vdd / 2 if point.vtrk is None else point.vtrk:.3f} V"
 
 
 def oscillating(result):
@@ -572,30 +602,39 @@ def measure(setting):
     common.log(f"oscillator {setting.corner}: start kick {kick[0] * 1e3:.1f} to {kick[-1] * 1e3:.1f} mA for 45 ps, "
                f"tail off below vtune {tail_off:.3f} V")
 
-    # every band at the window's ends and the preset, and the stress corners
+    # every band at the window's ends and the preset, and the stress corners with vtrk at both ends
     core = [Point(band, point) for band in range(BANDS) for point in CORE_V]
-    corners = [Point(0, 0.0)] + [Point(band, point) for band in (0, BANDS - 1) for point in (tail_off, vtune[-1])]
+    corners = [Point(0, 0.0)] + [Point(band, vtune[-1]) for band in (0, BANDS - 1)]
+    corners += [Point(band, point, vtrk=end) for band in (0, BANDS - 1) for point in (tail_off, vtune[-1])
+                for end in (0.0, vdd)]
     runs = [(point, kick[point.band]) for point in core + corners]
     decks = [("core_a", runs[0::2], Point(AMPLITUDE_BAND, PRESET_V)), ("core_b", runs[1::2], None)]
     found = runner.run(decks)
     capacitance_f = found[0].pop()["vtune_cap_f"]
     results = found[0] + found[1]
     measured = {(r["point"].band, r["point"].vtune): oscillating(r) for r in results
-                if r["point"] in core or r["point"].vtune == vtune[-1]}
+                if r["point"].vtrk is None and (r["point"] in core or r["point"].vtune == vtune[-1])}
     core_table = [[measured[band, point] for point in CORE_V] for band in range(BANDS)]
 
-    # whole grid for the bands at 2.40, 2.45 and 2.50 GHz, Kvco, and the tank off below the threshold
+    # whole grid for the bands at 2.40, 2.45 and 2.50 GHz, Kvco, the tracking section's range from
+    # mid-code at the target, and the tank off below the threshold
     full = nearest_bands(list(CORE_V), core_table)
     band, point = target_band(list(CORE_V), core_table)
+    track_v = [vdd * code / DAC_STEPS for code in TRACK_CODES]
     extra = [Point(code, value) for code in full for value in vtune if (code, value) not in measured]
     extra += [Point(band, point - KVCO_STEP_V), Point(band, point + KVCO_STEP_V)]
+    extra += [Point(band, point, vtrk=value) for value in track_v]
     runs = [(item, kick[item.band]) for item in extra]
     off = [(Point(BANDS - 1, 0.0, gated=True), 0.0)]
     found = runner.run([("grid_a", runs[0::2], None), ("grid_b", runs[1::2], None), ("gated", off, None)])
     later = found[0] + found[1]
     results += later + found[2]
-    measured.update({(r["point"].band, r["point"].vtune): oscillating(r) for r in later})
+    measured.update({(r["point"].band, r["point"].vtune): oscillating(r) for r in later if r["point"].vtrk is None})
     kvco = slope(measured[band, point - KVCO_STEP_V], measured[band, point + KVCO_STEP_V], KVCO_STEP_V)
+    tracked = {r["point"].vtrk: oscillating(r) for r in later if r["point"].vtrk is not None}
+    track_up, track_down = track_range(tracked, *track_v)
+    common.log(f"oscillator {setting.corner}: band {band} at {point:.3f} V reads "
+               + ", ".join(f"{tracked[value] / 1e6:.2f} MHz at vtrk {value:.3f} V" for value in track_v))
 
     table = shaped(vtune, {key: value for key, value in measured.items() if key[1] in vtune}, full)
     spans = band_spans(vtune, table)
@@ -622,11 +661,17 @@ def measure(setting):
                   key=lambda r: r["cells"][cell][0])
         value, device = top["cells"][cell]
         common.log(f"oscillator {setting.corner}: stress in {cell} {value:.3f} V on {device} "
-                   f"(band {top['point'].band}, {top['point'].vtune:.3f} V)")
+                   f"(band {top['point'].band}, {top['point'].vtune:.3f} V, {vtrk_text(top['point'], vdd)})")
+    sections = [r for r in results if "section" in r and (r["point"].gated or r["point"].vtune >= tail_off - 1e-6)]
+    if sections:
+        top = max(sections, key=lambda r: r["section"][0])
+        value, device = top["section"]
+        common.log(f"oscillator {setting.corner}: stress in the tracking section {value:.3f} V on {device} "
+                   f"(band {top['point'].band}, {top['point'].vtune:.3f} V, {vtrk_text(top['point'], vdd)})")
     common.log(f"oscillator {setting.corner}: bands {full} on the whole grid, target band {band} at {point:.3f} V, "
                f"worst stress {worst['stress_v']:.3f} V on {worst['stress_device']} (band {worst['point'].band}, "
-               f"{worst['point'].vtune:.2f} V), {ungated['stress_v']:.3f} V on {ungated['stress_device']} with the tail "
-               f"held on at {ungated['point'].vtune:.2f} V")
+               f"{worst['point'].vtune:.2f} V, {vtrk_text(worst['point'], vdd)}), {ungated['stress_v']:.3f} V on "
+               f"{ungated['stress_device']} with the tail held on at {ungated['point'].vtune:.2f} V")
     common.log(f"oscillator {setting.corner}: {runner.runs} runs, ngspice CPU {runner.cpu:.0f} s, "
                f"wall {clock.time() - started:.0f} s, bench CPU {clock.process_time() - usage:.0f} s")
 
@@ -635,6 +680,8 @@ def measure(setting):
         "cover_high_ghz": high / 1e9,
         "overlap_min_pct": min(overlaps(spans)),
         "kvco_mhz_v": kvco / 1e6,
+        "track_up_mhz": track_up / 1e6,
+        "track_down_mhz": track_down / 1e6,
         "stress_v": worst["stress_v"],
         "stress_ungated_v": ungated["stress_v"],
         "band_step_max_mhz": max(steps) / 1e6,
@@ -651,6 +698,7 @@ def measure(setting):
     }}
     record = {"corner": setting.corner, "figures": figures, "params": params, "full_bands": full,
               "tail_off_v": tail_off, "cpu_s": runner.cpu, "runs": runner.runs,
+              "track": [[value, tracked[value]] for value in track_v],
               "measured": [[code, value, freq] for (code, value), freq in sorted(measured.items())]}
     common.write_whole(runner.folder / "oscillator.json", json.dumps(record, indent=1) + "\n")
     return figures, params
@@ -658,13 +706,14 @@ def measure(setting):
 
 # Checks outside the bench
 
-def check_start(setting, points, stop=150e-9 + TIME_STEP / 2):
+def check_start(setting, points, stop=150e-9 + TIME_STEP / 2, vtrk=None):
     """The bench's runs against the last window of a long run from the same start, and against runs at
     half the time step, one deck a point."""
     runner = Runner(setting, "oscillator_check")
     kick = kicks(runner)
     fine = Runner(setting, "oscillator_check", TIME_STEP / 2)
-    decks = [(f"short_{index}", [(Point(band, value), kick[band])], None) for index, (band, value) in enumerate(points)]
+    decks = [(f"short_{index}", [(Point(band, value, vtrk=vtrk), kick[band])], None)
+             for index, (band, value) in enumerate(points)]
     short = runner.run(decks)
     half = fine.run([(f"half_{name.split('_')[1]}", runs, None) for name, runs, _ in decks])
     # A stop a whole number of steps from 0 ended one 150 ns run in "timestep too small" at its last point.
@@ -672,12 +721,34 @@ def check_start(setting, points, stop=150e-9 + TIME_STEP / 2):
                       stop=stop, start=stop - SETTLED_S)
     for (band, value), [first], [finer], [last] in zip(points, short, half, long):
         near, far = oscillating(first), oscillating(last)
-        print(f"{setting.corner} band {band:2d} vtune {value:.2f} V: {near / 1e6:.2f} MHz at "
+        print(f"{setting.corner} band {band:2d} vtune {value:.2f} V, {vtrk_text(first['point'], setting.vdd)}: "
+              f"{near / 1e6:.2f} MHz at "
               f"{GROW_S * 1e9:.1f} ns, {far / 1e6:.2f} MHz at {stop * 1e9:.0f} ns, "
               f"difference {(near - far) / 1e6:+.2f} MHz; {oscillating(finer) / 1e6:.2f} MHz at half the step; "
               f"stress {first['stress_v']:.3f} V, {finer['stress_v']:.3f} V at half the step, "
               f"{last['stress_v']:.3f} V at {stop * 1e9:.0f} ns")
     print(f"{setting.corner}: ngspice CPU {runner.cpu + fine.cpu:.0f} s")
+
+
+def check_track(setting, band, vtune, step=KVCO_STEP_V):
+    """The tracking section over vtrk at one band and vtune: both ends of the DAC, its quarters and the gain
+    at mid-code."""
+    vdd = setting.vdd
+    middle = vdd * TRACK_CODES[1] / DAC_STEPS
+    ends = [vdd * code / DAC_STEPS for code in TRACK_CODES]
+    values = sorted({*ends, vdd / 4, 3 * vdd / 4, middle - step, middle + step})
+    runner = Runner(setting, "oscillator_track")
+    kick = kicks(runner)
+    found = runner.run([("track", [(Point(band, vtune, vtrk=value), kick[band]) for value in values], None)])[0]
+    freq = {result["point"].vtrk: oscillating(result) for result in found}
+    for result in found:
+        value, device = result.get("section", (float("nan"), "none"))
+        print(f"{setting.corner} band {band:2d} vtune {vtune:.2f} V, vtrk {result['point'].vtrk:.3f} V: "
+              f"{freq[result['point'].vtrk] / 1e6:.2f} MHz, section stress {value:.3f} V on {device}")
+    up, down = track_range(freq, *ends)
+    gain = slope(freq[middle - step], freq[middle + step], step)
+    print(f"{setting.corner}: up {up / 1e6:.2f} MHz, down {down / 1e6:.2f} MHz, gain at mid-code "
+          f"{gain / 1e6:.1f} MHz/V, ngspice CPU {runner.cpu:.0f} s")
 
 
 def check_shape(setting, bands):
@@ -736,16 +807,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check-start", nargs="+", metavar="BAND:VTUNE",
                         help="compare the bench's window with a 150 ns run at these points")
+    parser.add_argument("--vtrk", type=float, metavar="V", help="vtrk of the --check-start runs (default vdd/2)")
     parser.add_argument("--check-shape", nargs="+", type=int, metavar="BAND",
                         help="run these bands on the whole grid against the shape of the last bench run")
     parser.add_argument("--drift", metavar="BAND:VTUNE", help="frequency at -40 and 125 C at one point")
+    parser.add_argument("--track", metavar="BAND:VTUNE", help="the tracking section over vtrk at one point")
     args = parser.parse_args()
     setting = common.setting("oscillator")
     try:
         if args.check_start:
-            check_start(setting, points_of(args.check_start))
+            check_start(setting, points_of(args.check_start), vtrk=args.vtrk)
         elif args.check_shape:
             check_shape(setting, args.check_shape)
+        elif args.track:
+            check_track(setting, *points_of([args.track])[0])
         elif args.drift:
             drift(setting, *points_of([args.drift])[0])
         else:

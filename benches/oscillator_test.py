@@ -350,14 +350,40 @@ class Setting:
 
 
 def test_deck_runs_each_point_from_a_reset():
-    runs = [(osc.Point(3, 0.4), 21e-3), (osc.Point(12, 1.3), 23e-3)]
+    runs = [(osc.Point(3, 0.4), 21e-3), (osc.Point(12, 1.3, vtrk=0.0), 23e-3)]
     text = osc.deck_text(Setting(), [".include h"], "d", runs, ["outp", "outn"], 4.5e-9, 2e-9, osc.Point(8, 0.85))
     assert text.count("reset") == 2 and "write d_001.raw" in text
     assert "alter vb1 dc = 1.8" in text and "alter vb3 dc = 1.8" in text and "alter vtune dc = 1.3000" in text
-    assert "[ 0 0.023 10p" in text and "xosc outp outn vtune b3 b2 b1 b0 en vdd osc_held" in text
+    assert "[ 0 0.023 10p" in text and "xosc outp outn vtune vtrk b3 b2 b1 b0 en vdd osc_held" in text
+    first, second = text.split("reset")[1:]
+    assert "alter vtrack_dac dc = 0.9000" in first and "alter vtrack_dac dc = 0.0000" in second
     assert text.index("ac lin") < text.index("reset")
     with pytest.raises(osc.common.BenchError):
         osc.deck_text(Setting(), [], "d", [(osc.Point(0, 0.0, True), 0.0), (osc.Point(0, 0.4), 0.02)], [], 1e-9, 0)
+
+
+# Tracking section
+
+def test_track_range_reads_both_ways_from_mid_code():
+    ends = (0.0, 0.9, 1.771875)
+    up, down = osc.track_range({0.0: 2400e6, 0.9: 2440e6, 1.771875: 2475e6}, *ends)
+    assert up == pytest.approx(35e6) and down == pytest.approx(40e6)
+    up, down = osc.track_range({0.0: 2405e6, 0.9: 2440e6, 1.771875: 2480e6}, *ends)
+    assert up == pytest.approx(40e6) and down == pytest.approx(35e6)
+
+
+def test_track_range_keeps_the_sign_of_a_falling_section():
+    up, down = osc.track_range({0.0: 2475e6, 0.9: 2440e6, 1.771875: 2400e6}, 0.0, 0.9, 1.771875)
+    assert up == pytest.approx(-40e6) and down == pytest.approx(-35e6)
+
+
+def test_track_range_fails_on_a_missing_or_garbled_run():
+    ends = (0.0, 0.9, 1.771875)
+    with pytest.raises(osc.MeasureError, match="vtrk 1.77"):
+        osc.track_range({0.0: 2400e6, 0.9: 2440e6}, *ends)
+    for bad in (float("nan"), 0.0, -2.4e9, "2.44e9", None, True):
+        with pytest.raises(osc.MeasureError):
+            osc.track_range({0.0: 2400e6, 0.9: bad, 1.771875: 2475e6}, *ends)
 
 
 def test_points_of_reads_band_and_vtune():

@@ -243,8 +243,10 @@ def core(setting, suffix, vc1, zero, en, preset="vss", ref="ref", fb="fb"):
 def load(setting, suffix, vtune):
     """The varactor side of the tank on vtune: tankcap at band 8 with the tank nodes at the supply."""
     nets = {"outp": "vdd", "outn": "vdd", "b3": "vdd", "b2": "vss", "b1": "vss", "b0": "vss", "vtune": vtune,
-            "vdd": "vdd", "vss": "vss"}
-    return [common.instance(setting, f"xtank{suffix}", "tankcap", nets)]
+            "vtrk": f"vtrk{suffix}", "vdd": "vdd", "vss": "vss"}
+    return [common.instance(setting, f"xtank{suffix}", "tankcap", nets),
+            "* stands in for the track's DAC, held at mid-code",
+            f"vtrack_dac{suffix} vtrk{suffix} vss {setting.vdd / 2:.4f}"]
 
 
 def write_deck(setting, folder, name, title, body, control):

@@ -38,13 +38,14 @@ of the reference unit, 8/1 um in two fingers, each with its own 2.1 k source res
 from the bias cell's 100 uA. The 0.21 V across each resistor cuts the units' flicker noise by about
 11 dB, and the small units keep the tail node's drain area small.
 
-tankcap holds the bank, the fixed capacitance and the varactor.
+tankcap holds the bank, the fixed capacitance, the varactor and the tracking section.
 
 * The bank has 75 fF MIM units (5.98 x 5.98 um) with 30 um switches, 1, 2, 4 and 8 per side. An off
   unit's drain is held near vdd/2 through 60 k, because a drain at vdd would put about 2.1 V across
   the off switch's gate and drain at ff. Each bit has its own divider (two 115 k res_high_po), which
   a 1 um PMOS switches off while the bit is on, so the on units draw no bias current.
-* Four 10.52 um MIMs across the tank, with plates alternated, put band 0 at 2.68 GHz at vtune 1.3 V.
+* Four 9.84 um MIMs across the tank, with plates alternated, put band 0 at 2.67 GHz at vtune 1.3 V.
+  They were 10.52 um before the tracking section, and now make room for its capacitance at mid-code.
 * The varactor is three lvt sections (26, 13 and 21 um at L 0.5 um), AC-coupled through 12.8 um MIMs,
   with source and drain on vtune, so frequency rises with vtune. Their gates are biased through
   res_high_po at vgl, vgm and vgh from a replica, an lvt diode that sets vgm a threshold above vr so
@@ -53,6 +54,17 @@ tankcap holds the bank, the fixed capacitance and the varactor.
   20 MHz/V at 0.45, 0.85 and 1.25 V in the first cut. Rh (30 um) drops vgh about 0.2 V below vdd so
   that the top section's gate stays under 1.95 V at ff, with the tank still running at the vtune
   where the sense cell turns the tail off.
+* The tracking section lets the track take the band's temperature drift after calibration. It is
+  built like the varactor with vtrk in vtune's place, so frequency rises with vtrk, which the track's
+  6-bit DAC sets to vdd x code / 64 (mid-code 32 is vdd/2). Two subsections are staggered about
+  mid-code. The lower one (56 um at L 0.5 um, 13.8 um MIMs) has its gates at vr and gives most of
+  the range below mid-code, the steepest part under vtrk 0.45 V. The upper one (78 um at L 1 um,
+  11 um MIMs) has its gates at vgh and steps mostly between vtrk 0.95 and 1.35 V. With vtrk at 0 V
+  its gates sit 1.70 V above source and drain at ff, so its MIM is only about a third of the gate
+  capacitance, and the gate takes a small share of the tank swing. L 1 um lowers the overlap's share
+  of the gate capacitance, which gives more range for the area. The gate resistors are 100 um, as in
+  the varactor. Until the track cell is in the decks, every deck drives vtrk with a DC source at
+  vdd/2 named ``vtrack_dac``.
 
 vcobuf takes each tank side through a 7.6 um MIM into an inverter held at its own threshold by 50 um
 of res_high_po, because the tank sits at vdd. The first inverter is 24/12 um and the second 27/13.5 um
@@ -122,6 +134,67 @@ Kvco at 1.25 V is 33 to 37 MHz/V at every corner, where the same sweep of the fi
 3107a81, Rh at 15 um) gave 39.8 to 42.1 MHz/V. In this sweep ck drives 10 fF in place of div2q, so its
 stress figure is not the one that counts.
 
+Tracking section
+~~~~~~~~~~~~~~~~
+
+``python3 benches/oscillator.py --track BAND:VTUNE`` runs the oscillator with the blocks bench's
+loads at one band and vtune, with vtrk at 0 V, vdd/4, vdd/2 and 50 mV either side of it, 3 vdd/4 and
+63/64 vdd (``SIGNOFF_CORNER`` picks the corner). The table gives it at the band and vtune where the
+blocks bench meets 2.45 GHz in its three-point table, and at the band that the loop bench presets at
+each corner, near vtune 0.6 V. The gain at mid-code is the slope over the 100 mV about vdd/2.
+
+.. list-table:: Tracking section (``benches/oscillator.py --track``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band and vtune
+     - 7, 1.071 V
+     - 2, 1.071 V
+     - 12, 0.627 V
+   * - frequency at vtrk 0 V, vdd/2 and 63/64 vdd (MHz)
+     - 2410.86, 2451.44, 2493.47
+     - 2409.13, 2451.73, 2499.22
+     - 2412.54, 2449.73, 2486.31
+   * - up and down from mid-code (MHz)
+     - 42.02 and 40.58
+     - 47.49 and 42.60
+     - 36.58 and 37.19
+   * - gain at mid-code (MHz/V)
+     - 32.9
+     - 46.3
+     - 21.8
+   * - loop's preset band at vtune 0.6 V: up and down (MHz), gain (MHz/V)
+     - band 6: 42.08 and 40.63, 33.0
+     - band 1: 47.80 and 42.83, 46.7
+     - band 12: 36.57 and 37.11, 22.4
+   * - ngspice CPU of each run (s)
+     - 12 and 16
+     - 12 and 14
+     - 16 and 16
+
+The least range is 36.6 MHz (ff, up), against the 31 MHz that the drift and the search's residual
+need, and the gain at mid-code is under Kvco at every corner (52.3, 50.4 and 48.0 MHz/V in the blocks
+bench). The steepest stretch lies between vtrk 0.95 and 1.35 V, 76 MHz/V on average at tt, where one
+DAC step (28 mV) moves the tank by about 2.1 MHz. The blocks bench's track_up and track_down at each
+corner agree with the first column to the last printed digit.
+
+The section's gate bias does not need a settled start. ``--check-start 7:1.0 --vtrk V`` at tt read
+the bench's 2 ns window 0.17, 0.18 and 0.19 MHz above the last window of a 150 ns run at vtrk 0 V,
+0.9 V and 1.772 V, so the range moves by 0.02 MHz at most.
+
+The loop, quad and loopgain benches were not run with the section. The blocks bench runs the pump's
+and the noise's decks itself, so those carry the section at mid-code already (the jitter estimate is
+0.880, 0.950 and 0.986 ps rms at tt, ss and ff, against 0.878, 0.943 and 0.982 before). The loop
+bench gets vtrk from ``vtrack_dac`` in ``spice/hutch.spice``, its open runs carry the section's gate
+nodes into the preset's ``.ic`` with tankcap's other inner nodes, and ``vco_settle`` takes vtrk
+without using it. Its preset band may move as the blocks bench's target band did at ss and ff, and
+its run must show the presets and the lock rows again. The quad bench drives its chain from a kit
+MIM pair and holds no tankcap, so it needs nothing. The loopgain bench uses the pump's decks with
+the same load as the blocks bench. The real-number models do not carry vtrk yet.
+
 Blocks bench
 ~~~~~~~~~~~~
 
@@ -140,8 +213,9 @@ about (w h)^2 / 12, which is 1.7 MHz at 2.45 GHz and 6 ps, and the bench takes t
 (f = tan(pi f' h) / (pi h) from the reading f'). Corrected, one point (tt, band 8 at 1.3 V) moved by
 0.04 MHz between 2.5 and 5 ps steps.
 
-Every band is run at 0.4, 0.85 and 1.3 V. The bands that meet 2.40, 2.45 and 2.50 GHz nearest 0.85 V
-are also run at 0.3, 0.6, 1.1 and 1.55 V and at vdd, so the table's grid is 0.3 V to vdd.
+Every band is run at 0.4, 0.85 and 1.3 V with vtrk at mid-code (vdd/2). The bands that meet 2.40,
+2.45 and 2.50 GHz nearest 0.85 V are also run at 0.3, 0.6, 1.1 and 1.55 V and at vdd, so the table's
+grid is 0.3 V to vdd.
 
 .. note::
 
@@ -152,13 +226,15 @@ are also run at 0.3, 0.6, 1.1 and 1.55 V and at vdd, so the table's grid is 0.3 
    such bands on the whole grid at every corner.
 
 Kvco is the slope over 50 mV either side of the vtune where the target band meets 2.45 GHz in the
-three-point table. Stress is the worst over every run at or above the sense's off threshold, over
-bands 0 and 15 at that threshold and at vdd, and over band 15 at 0 V with the sense in place (tank
-off). Band 0 at 0 V with the tail held on is logged as the stress without gating. A corner takes 73
-or 74 runs. About 3 s of each run is the parse that ``reset`` repeats, and at ff about 0.5 s is the operating
+three-point table. At that band and vtune the tracking section's rows take vtrk to the DAC's codes 0,
+32 and 63: track_up is the rise from code 32 to code 63 and track_down the fall from code 32 to code 0.
+Stress is the worst over every run at or above the sense's off threshold, over bands 0 and 15 at that
+threshold and at vdd with vtrk at 0 V and at vdd, and over band 15 at 0 V with the sense in place
+(tank off). Band 0 at 0 V with the tail held on is logged as the stress without gating. A corner takes
+82 or 83 runs. About 3 s of each run is the parse that ``reset`` repeats, and at ff about 0.5 s is the operating
 point.
 
-.. list-table:: Oscillator in the blocks bench (schematic, clean-clone ``.ci/run`` of commit 4bf6636)
+.. list-table:: Oscillator in the blocks bench (schematic, ``signoff sim signoff/hutch.toml blocks`` at each corner, with the tracking section)
    :header-rows: 1
 
    * - Figure
@@ -166,65 +242,76 @@ point.
      - ss
      - ff
    * - covered span (GHz)
-     - 2.234 to 2.672
-     - 2.093 to 2.521
-     - 2.381 to 2.816
+     - 2.234 to 2.671
+     - 2.096 to 2.527
+     - 2.376 to 2.809
    * - least overlap of adjacent bands
-     - 41.3%
+     - 41.1%
      - 32.2%
-     - 47.4%
+     - 47.2%
    * - largest band step at 0.85 V (MHz)
-     - 32.5
-     - 32.8
-     - 31.8
+     - 32.1
+     - 32.9
+     - 31.0
    * - band and vtune for 2.45 GHz
      - 7, 1.046 V
-     - 1, 0.580 V
-     - 13, 0.975 V
+     - 2, 1.042 V
+     - 12, 0.632 V
    * - Kvco there (MHz/V)
-     - 52.2
-     - 55.3
-     - 52.2
+     - 52.3
+     - 50.4
+     - 48.0
+   * - track_up and track_down (MHz)
+     - 42.0 and 40.6
+     - 47.5 and 42.6
+     - 36.6 and 37.2
    * - largest gate-source or gate-drain voltage (V)
      - 1.877
-     - 1.786
+     - 1.785
      - 1.965
+   * - the same in the tracking section (V)
+     - 1.741
+     - 1.636
+     - 1.840
    * - the same with the tail held on at 0 V (V)
-     - 1.957
+     - 1.949
      - 1.791
-     - 2.133
+     - 2.105
    * - peak swing of each tank side, band 8 at 0.85 V (V)
-     - 0.342
-     - 0.243
-     - 0.463
+     - 0.341
+     - 0.244
+     - 0.459
    * - capacitance on vtune, band 8 at 0.85 V, tank still (fF)
      - 318
      - 323
-     - 320
+     - 321
    * - tail off below vtune (V)
      - 0.223
      - 0.208
      - 0.240
    * - runs
-     - 74
-     - 73
-     - 73
-   * - ngspice CPU and wall time (s), at nice 19 beside the loop bench
-     - 132 and 638
-     - 120 and 613
-     - 136 and 650
+     - 83
+     - 82
+     - 82
+   * - ngspice CPU and wall time (s), at nice 19 beside a CI run on the same machine
+     - 149 and 137
+     - 119 and 75
+     - 129 and 71
 
-The blocks bench by hand at each corner on the same circuits gave the same figures to the last
-printed digit. Against the runs of 149661a, before vcobuf grew for the quad bench, its ends sit 6 to
-13 MHz lower (tt 2.241 to 2.683 GHz then) and the target band moved from 7, 2 and 13 to 7, 1 and 13.
+Against the clean-clone run of 4bf6636, before the tracking section, the span's ends moved by 7 MHz
+or less and the least overlap by 0.3 points. The fixed MIMs were sized at tt. MIM capacitance is high
+at ss and low at ff, and the section at mid-code follows it less than the fixed MIM area it replaced,
+so the bands now sit 3 to 6 MHz higher at ss and 5 to 7 MHz lower at ff. That was enough to move the
+band that meets 2.45 GHz nearest 0.85 V from 1 to 2 at ss and from 13 to 12 at ff, and Kvco there
+with it (55.3 and 52.2 MHz/V before).
 
-The stress row fails at ff. The worst device is now vcobuf's ck latch PMOS at 1.965 V, beside each
-qbuf's output NMOS at 1.961 to 1.963 V and div2q's keeper at 1.961 V, so with vdd at 1.89 V the whole
-chain sits within 15 mV of 1.95 V. In qbuf the first inverter's output (mid) overshoots vdd by about
-75 mV each time q rises (runs of 149661a, where qbuf's NMOS read 1.966 V). A bank switch sees 1.908 V.
-The worst run is repeated at 3 ps steps, which read it 1 to 2 mV higher than 6 ps. tt and ss pass with
-room. The stress without the gating shows why the sense cell is there: with the tail on at vtune 0 V
-the varactor would see up to 2.13 V at ff.
+The stress row fails at ff. The worst device is vcobuf's ck latch PMOS at 1.965 V (band 0, vtune and
+vtrk at vdd), beside each qbuf's output NMOS at 1.961 to 1.962 V and div2q's keeper at 1.961 V, so
+with vdd at 1.89 V the whole chain sits within 15 mV of 1.95 V. In qbuf the first inverter's output
+(mid) overshoots vdd by about 75 mV each time q rises (runs of 149661a, where qbuf's NMOS read
+1.966 V). A bank switch sees 1.904 V. The worst run is repeated at 3 ps steps, which read it 1 to 2 mV
+higher than 6 ps. tt and ss pass with room. The stress without the gating shows why the sense cell is
+there: with the tail on at vtune 0 V the varactor would see up to 2.11 V at ff.
 
 .. figure:: plots/vco_tuning.png
 
@@ -945,6 +1032,12 @@ corner at every corner in this run. The same bench took 1237, 1156 and 1291 s of
 clean-clone run of 6bf9425 and 746, 684 and 785 s in that of 4bf6636, on the same circuits, so most of
 the spread is the machine's. The pulse run, which fits the models' filter to the loop's own pulses
 (Real-number models), is new since those runs.
+
+With the tracking section the oscillator takes nine more runs a corner (three for the track rows, six
+more stress runs with vtrk at its ends). ``signoff sim signoff/hutch.toml blocks`` by hand, one corner
+at a time beside a CI run on the same machine, took 748, 613 and 623 s of CPU (392, 277 and 272 s of
+wall time) at tt, ss and ff, of which the oscillator's ngspice runs were 149, 119 and 129 s. A second
+tt run gave every figure to the last printed digit in 711 s of CPU and 343 s of wall time.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

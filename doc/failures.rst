@@ -522,3 +522,24 @@ Runs by hand
   the bench run by hand gave every figure of the bench runs under signoff to the last printed digit,
   and the shape check agreed within 0.93 MHz at every corner (Blocks, Blocks bench). The design decks'
   tables in Blocks were made before this and were not run again.
+
+Tracking section
+----------------
+
+These came up while the tracking section was sized, in short runs of the blocks bench's oscillator
+(its runner, with every load) at the target band and vtune 1.0 V, on trial netlists of tankcap with
+the section in. Those trial runs are not kept in the tree. The final sizes were run again with
+``benches/oscillator.py --track`` (Blocks, Oscillator).
+
+- A first subsection of 20 um at L 0.5 um with the varactor's 12.8 um MIMs and its gates at vgh gave
+  21 MHz of range at tt, but 1.900 V from gate to source and drain with vtrk at 0 V. The gate carried
+  about 80% of the tank swing on top of vgh, and at ff that would pass 1.95 V. The fix was a MIM of
+  about a third of the gate capacitance (11 um on 78 um at L 1 um), so the gate takes a smaller share
+  of the swing. The section's worst is now 1.741 V at tt.
+- With the upper subsection at L 0.5 um (96 um, 12.4 um MIMs) and the lower one on vgl (40 um), the
+  gain at mid-code was 57 MHz/V at ss, above Kvco, and the range below mid-code was 29.7 MHz at ff.
+  The lower subsection moved to vr, whose step lies further below mid-code, which took the ss gain to
+  51 MHz/V. The upper subsection then went to L 1 um. At 100 um it gave 58 and 45 MHz above
+  mid-code at ss and ff for 51 MHz/V of gain at ss, where 140 um at L 0.75 um, about the same gate
+  area, gave 55 and 42 MHz. At 78 um the ss gain is 48 MHz/V and the least range is 36.5 MHz (ff,
+  above mid-code).

@@ -6,7 +6,9 @@
 * The tail starts only once vtune is above about 0.47 V, so the varactor never sees the swing at 0 V.
 xbias bias_en tail_en itail ibuf vdd vss bias
 xsense vtune bias_en tail_en vtok vdd vss vsense
-xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune itail vdd vss vco
+xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk itail vdd vss vco
+* stands in for the track's DAC, held at mid-code
+vtrack_dac vtrk vss {vdd / 2}
 
 * outputs and feedback divider
 xqgen ck ckb ph0 ph90 ph180 ph270 vdd vss qgen

@@ -9,6 +9,8 @@ vcore vddc 0 pwl(0 0 20n {vdd})
 vbuf vddb 0 pwl(0 0 20n {vdd})
 ibias vddc ibias pwl(0 0 20n 100u)
 vtune vtune 0 0.4
+* stands in for the track's DAC at mid-code, ramped with the supply
+vtrack_dac vtrk 0 pwl(0 0 20n {vdd / 2})
 vb3 b3 0 pwl(0 0 20n {vdd})
 vb2 b2 0 pwl(0 0 20n {vdd})
 vb1 b1 0 pwl(0 0 20n {vdd})
@@ -16,7 +18,7 @@ vb0 b0 0 pwl(0 0 20n {vdd})
 
 xcoil outp outn vddc 0 coil
 xcore outp outn ibias vddc 0 xcp
-xtank outp outn b3 b2 b1 b0 vtune vddc 0 tankcap
+xtank outp outn b3 b2 b1 b0 vtune vtrk vddc 0 tankcap
 xbuf outp outn ck ckb ckd vddb 0 vcobuf
 cck ck 0 10f
 cckb ckb 0 10f

@@ -24,7 +24,9 @@ vdd vdd 0 {{vdd}}
 ibias vdd ibias 100u
 vtune vtune 0 {vtune}
 {bits}
-xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune ibias vdd 0 vco
+* stands in for the track's DAC, held at mid-code
+vtrack_dac vtrk 0 {{vdd / 2}}
+xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk ibias vdd 0 vco
 cck ck 0 10f
 cckb ckb 0 10f
 cckd ckd 0 10f

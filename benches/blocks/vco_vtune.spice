@@ -12,7 +12,9 @@ vb3 b3 0 0
 vb2 b2 0 {vdd}
 vb1 b1 0 {vdd}
 vb0 b0 0 {vdd}
-xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune ibias vdd 0 vco
+* stands in for the track's DAC, held at mid-code
+vtrack_dac vtrk 0 {vdd / 2}
+xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk ibias vdd 0 vco
 cck ck 0 10f
 cckb ckb 0 10f
 cckd ckd 0 10f

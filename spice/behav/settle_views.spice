@@ -5,7 +5,7 @@
 * coupling MIM and their bias resistor (C_g, R_g), all fitted to the corner's vtune step run. d_osc
 * reads vtune less the gate's move, held inside its table so that the table is never extended.
 * The tail reference sees xcp's diode.
-.subckt vco_settle outp outn ck ckb ckd b3 b2 b1 b0 vtune ibias vdd vss
+.subckt vco_settle outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk ibias vdd vss
 cvaractor vtune gate {varactor_c}
 cgate gate vss {gate_c}
 rgate gate vss {gate_r}
