@@ -1,7 +1,7 @@
 # HUTCH build and test
 
 SHELL := /bin/bash
-CELLS := coil xcp tankcap vcobuf div2q qbuf div23 pfd cp lpf bias vsense
+CELLS := coil xcp tankcap vcobuf div2q qbuf div23 pfd cp lpf bias vsense track
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mash11_cosim.vvp build/cosim/hutch_ctrl_cosim.vvp build/cosim/settle_cosim.vvp
 COSIM_LOGIC := benches/cosim/hutch_ctrl_cosim.sv $(wildcard rtl/*.sv)
@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 IVERILOG := iverilog -g2012
 CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim models loop loop-long plot-steps plot-noise crossings test unit signoff cases
+.PHONY: all build netlists cosim models loop loop-long plot-steps plot-noise crossings track test unit signoff cases
 .DELETE_ON_ERROR:
 
 all: loop
@@ -71,6 +71,15 @@ loop-long: build
 # doc/crossings.rst); MINUTES=N bounds the whole run's wall time
 crossings: netlists
 	python3 benches/crossings.py $(if $(MINUTES),--minutes $(MINUTES))
+
+# the track cell at tt, ss and ff, one corner after another, each in build/track/CORNER (results in
+# doc/blocks.rst)
+track: build/xschem/track.spice
+	for corner in $(CORNERS); do \
+	  SIGNOFF_CORNER=$$corner python3 benches/track.py > build/track_$$corner.txt 2>&1 \
+	    || { tail -n 30 build/track_$$corner.txt; exit 1; }; \
+	done
+	tail -n +1 build/track_*.txt
 
 # doc/plots/phase_noise.png from the noise runs of a blocks run folder (RUN=.../blocks at tt)
 plot-noise:

@@ -875,6 +875,190 @@ had signoff's start-up file. The same ramp in the blocks bench (``benches/sense.
 bench) puts the tail on and off at 0.496 and 0.223 V at tt, 0.475 and 0.208 V at ss and 0.517 and
 0.240 V at ff, and vtok's window at 0.752 to 0.951, 0.716 to 0.905 and 0.791 to 0.999 V.
 
+Track (track)
+-------------
+
+The track holds vtune inside a window while temperature moves the band after calibration. Two
+comparators with hysteresis watch zero, which is C1's node in the loop filter and so vtune without its
+ripple. The logic's tracker steps code[5:0] while one of them is asserted, and a 6-bit resistor-string
+DAC drives vtrk through an RC filter of about 20 us. vtrk goes to the tracking varactor section of
+tankcap (Oscillator). The bench puts 0.5 pF on vtrk in place of that section's load.
+
+.. list-table:: Ports of track
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - zero
+     - in
+     - C1's node of the loop filter, which meets two gates and nothing else
+   * - code[5:0]
+     - in
+     - the tracker's code, vtrk = vdd x code / 64
+   * - high
+     - out
+     - asserted while zero is above the window
+   * - low
+     - out
+     - asserted while zero is below the window
+   * - vtrk
+     - out
+     - the filtered DAC output for the tracking varactor section
+   * - vdd, vss
+     - supply
+     -
+
+A ladder of 100 units of 4.5 kohm of res_high_po (450 kohm, 4 uA at 1.8 V) has taps at 27, 29, 60 and
+62 hundredths of vdd, so every edge follows the supply as the pump's preset tap does. Each comparator
+moves its reference between two neighbouring taps with its own output, which gives about 36 mV of
+hysteresis. high has NMOS inputs because its edge sits near 1.1 V. low has PMOS inputs with their well
+on the tail because its edge sits near 0.5 V. Both follow the vsense comparators (differential pair,
+mirror, gain stage and squaring inverter) on a 1 uA bias, with 4/1 um inputs for about 3 mV of
+offset (one sigma).
+
+The DAC is a string of 64 res_high_po units of 2.5 kohm (160 kohm, 11 uA at 1.8 V) from vss to vdd,
+with tap k at k/64 of vdd. A tree of 1 um transmission gates picks the tap, level j on code[j], so the
+DAC is monotonic by construction. Six inverters give the complements of the code. The filter is
+1 Mohm of res_high_po and 20 pF of cap_mim_m3_1 (16 units of 1.25 pF). vtrk is always held by the
+string through the filter, and a code step reaches it with a time constant of 17 to 30 us, well inside
+the tracker's interval (100 us at a TRACK_CYCLES of 10,000). One nanoampere of leakage on vtrk at
+125 C moves it by 1 mV, which is 4% of a step.
+
+.. list-table:: Track (``make track``, schematic, folders ``build/track/tt``, ``ss`` and ``ff``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - high rises / falls as zero crosses (V)
+     - 1.116 / 1.080
+     - 1.060 / 1.025
+     - 1.172 / 1.133
+   * - low rises / falls as zero crosses (V)
+     - 0.485 / 0.523
+     - 0.460 / 0.497
+     - 0.510 / 0.549
+   * - hysteresis of high / low (mV)
+     - 36.5 / 37.8
+     - 35.9 / 36.1
+     - 38.6 / 39.1
+   * - DAC monotonic
+     - yes
+     - yes
+     - yes
+   * - largest DAC step, and its error against vdd/64 (mV)
+     - 28.126, 0.001
+     - 26.792, 0.145
+     - 29.532, 0.000
+   * - vtrk at codes 0, 32 and 63 (V)
+     - 0.000, 0.900, 1.772
+     - 0.000, 0.855, 1.683
+     - 0.000, 0.945, 1.860
+   * - time constant of the step from code 31 to 32 at vtrk (us)
+     - 22.6
+     - 29.7
+     - 16.8
+   * - supply power at code 32 with zero at the preset (uW)
+     - 34.3
+     - 27.0
+     - 44.0
+   * - largest supply power over the code sweep and the ramp (uW)
+     - 34.8
+     - 27.2
+     - 45.1
+   * - ngspice CPU, and the bench's wall time (s)
+     - 12.6, 13.1
+     - 12.5, 13.1
+     - 35.6, 36.5
+
+The edges come from a ramp of zero from 0.15 to 0.80 of vdd and back at mid-code, 1 ms each way. The
+levels and the supply power come from a DC sweep of the 64 codes with zero at the preset (0.4722 of
+vdd). The time constant is the time to 63.2% of the step, and the bench fails unless the step reaches
+86.5% near twice that. Every figure is printed and written to ``track.json`` in the corner's folder.
+The whole cell takes 34 uW at tt, of which the string takes 20 uW and the ladder 7 uW, against the
+plan's 0.1 mW. At ss (125 C) the off switches' leakage moves the levels by up to 0.13 mV, half a
+percent of a step. At ff the DC sweep takes most of the run time, because the tree's unselected nodes
+float behind off switches at -40 C and every point converges only through gmin stepping. The runs
+shared the machine with a CI run.
+
+Window
+~~~~~~
+
+The edges are placed against the oscillator tables of the model parameter sets
+(``tests/cases/CORNER.txt``), in the band that the loop bench presets at each corner (6, 1 and 12 at
+tt, ss and ff). After the band search, vtune may sit anywhere within the search's residual of the
+preset. The residual is half the larger band step at the preset, plus half a long count and the commit
+threshold (1.2 and 1.5 MHz). A window that holds it on both sides leaves the track idle right after a
+calibration. A part that runs hot rests at the upper edge, where the bandwidth row needs Kvco of
+40 MHz/V or more.
+
+.. list-table:: Window against the oscillator tables (same runs)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - residual of the band search (MHz)
+     - 16.4
+     - 18.4
+     - 14.1
+   * - held between low's rising edge and the preset (MHz)
+     - 19.6
+     - 19.4
+     - 18.7
+   * - held between the preset and high's rising edge (MHz)
+     - 13.0
+     - 13.5
+     - 12.8
+   * - Kvco at high's rising edge, estimated (MHz/V)
+     - 44.3
+     - 47.8
+     - 42.9
+   * - drift of the band from -40 to 125 C (MHz)
+     - 26.8
+     - 27.1
+     - 26.0
+   * - tracking range needed upwards / downwards (MHz)
+     - 31.8 / 25.5
+     - 33.8 / 27.9
+     - 28.9 / 23.2
+
+The lower edge at 0.27 of vdd holds the residual at every corner. The upper edge does not. Kvco falls
+quickly above about 1.1 V (33 to 37 MHz/V at 1.25 V in the Oscillator table above), and at 0.62 of vdd
+the edge still keeps it near 43 MHz/V at ff, but holds 1.3 to 4.9 MHz less than the residual. Holding
+18.4 MHz at ss would put the edge at 0.70 of vdd, which is 1.31 V at ff, where the estimate gives
+33 MHz/V. So a part calibrated at the
+residual's upper end starts with vtune above the window, and the track takes a few steps right away.
+
+The range that the tracking section needs follows. Calibrated cold and run hot, the band falls by the
+drift (the case's oscillator.drift_hz), and the section must give the residual and the drift, less
+what the window holds up to high's falling edge. Calibrated hot and run cold, the same holds on the
+low side. With these edges that is up to 33.8 MHz upwards at ss, against the plan's 31 MHz each way,
+and the last code step (about 1 MHz) can come on top. The tracking section in tankcap therefore needs
+about 35 MHz upwards, or the residual at ss must shrink. It reaches 42.0, 47.5 and 36.6 MHz
+upwards at tt, ss and ff (Oscillator, the tracking section).
+
+Held frequencies use the tables with linear interpolation, as the models do. Kvco at an edge is each
+segment's slope placed at the segment's middle and interpolated between middles, because the tables
+have no point between 1.0 and 1.4 V. At 1.25 V that estimate reads 36.0, 34.3 and 38.2 MHz/V, about
+1 MHz/V above the oscillator sweep's own 35.1, 33.3 and 37.4 MHz/V. Note that the models see one slope
+over 1.0 to 1.4 V (40.1, 38.4 and 42.1 MHz/V), so their Kvco at the upper edge at ss is under 40 MHz/V.
+A table point at 1.1 V would remove that difference.
+
+Model
+~~~~~
+
+``rnm/track.sv`` (module ``track_rnm``) holds the four edges, the DAC step LSB_V and the time constant
+TAU_S, with the tt figures above as its defaults. Each comparator switches on a change of zero past
+its edge for the state it is in. vtrk relaxes towards LSB_V x code with TAU_S, solved exactly at each
+code change and every TAU_S/100 while it moves, and the first known code sets it at once, as the
+cell's operating point does. The model is not yet wired into the loop models. Its test
+(``benches/track_rnm_test.sv``, run by ``benches/track_test.py``) checks the step from code 31 to 32
+at one and three time constants and the four edges on slow ramps of zero.
+
 Blocks bench
 ------------
 

@@ -308,8 +308,9 @@ from calling the linear loop on the committed parameter sets.
      - serious
      - The loop can't follow the band's drift after calibration. Calibrated cold at tt and heated, band
        7 relocks at 1.61 to 1.67 V with about 0.1 MHz of bandwidth. Cooled at ss, the loop slips.
-     - Not built yet. The track (window comparators on C1's node, a tracker stepping a DAC, a tracking
-       varactor section) is the planned fix.
+     - The track: window comparators on C1's node and a DAC (cell ``track``), a tracker stepping its
+       code (``rtl/tracker.sv``) and a tracking varactor section in tankcap, each built and measured
+       alone; they are not yet joined in the loop runs or the models (track_in_loop, track_models).
      - Not covered yet: the track is not built. On the sets that hold the whole tuning range the
        logic bench's ``cold_then_hot`` passes at tt and ss (hot vtune 1.13 and 1.15 V, from a search
        that leaves vtune near 0.6 V) and is a listed miss at ff (logic_hot_drift). No case cools a
@@ -362,8 +363,9 @@ The track
 ---------
 
 The fifth round read the planned track against the specification, the fourth round and the design as
-built, with short Python on the project's numbers and one ngspice operating point of its own. The track
-is not built, so none of these findings is covered yet.
+built, with short Python on the project's numbers and one ngspice operating point of its own. The
+track cell, the tracker and the tracking section are built, but not yet joined in the loop runs or the
+models, so each finding is covered in part at most.
 
 .. list-table::
    :header-rows: 1
@@ -378,35 +380,40 @@ is not built, so none of these findings is covered yet.
      - medium
      - The tracking section sits at its steepest point at mid-code, each gate on about 110 k of
        res_high_po, so it adds 0.16 to 0.55 ps rms against 0.1 ps budgeted.
-     - Not built yet. The section's gain at mid-code is to stay at or below Kvco, and the track is to
-       be budgeted from .noise.
-     - Not covered yet: no track. The noise budget (Phase noise and jitter) is built, without a track
-       line.
+     - The tracking section in tankcap has two subsections staggered over vtrk, so its gain at
+       mid-code is 32.9, 46.3 and 21.8 MHz/V at tt, ss and ff against Kvco of 52.3, 50.4 and 48.0
+       (``benches/oscillator.py --track``, schematic; Blocks, Oscillator). The .noise run is not built.
+     - Partly: own rows track_up and track_down of bench ``blocks`` measure the section. No track line
+       in the noise budget yet (track_noise in ``signoff/pending``).
    * - R20
      - serious
      - A floating track leaks about 1 nA at 125 C, so a hot part walks to the window's upper edge,
        where the ss bandwidth falls to 0.24 to 0.29 MHz.
-     - Not built yet. vtrk is to be held by a DAC, with the window's upper edge near 1.1 V.
-     - Not covered yet: no track. The bandwidth rows are taken where the loop locks, not at the
-       window's edges.
+     - The track cell holds vtrk through a 6-bit resistor string and a 1 Mohm, 20 pF filter, and its
+       upper edge sits at 0.62 of vdd (1.080 to 1.172 V over the corners; Blocks, Track).
+     - Partly: ``make track`` (outside CI) at tt, ss and ff. The cell is in no loop run and the
+       tracker is not in ``hutch_ctrl`` yet (track_in_loop in ``signoff/pending``).
    * - R21
      - medium
      - Against that leakage a bang-bang pump cycles at 0.5 to 3.7 kHz and adds 0.06 to 0.46 ps rms.
-     - Not built yet. A held DAC code moves only while vtune is outside the window (R20).
-     - Not covered yet: no track, so the noise budget has no track line.
+     - ``rtl/tracker.sv`` moves the code only while exactly one comparator is asserted, one step every
+       TRACK_CYCLES, and the DAC holds it otherwise.
+     - Partly: ``tb/tracker_tb.sv``. No track line in the noise budget yet (track_noise).
    * - R22
      - serious
      - Ramping the drift at the real rate takes 1.2 to 2.8 ms of simulated time a case, at least 900 s
        for six cases against the logic bench's 360 s.
      - Not built yet. The tracker and the ramp are to be scaled by one stated factor, with one
        unscaled case as a make target outside CI.
-     - Not covered yet: the logic bench has no track cases.
+     - Not covered yet: the logic bench has no track cases (track_models, track_long).
    * - R23
      - minor
      - At ss the residual after a search can reach 18.5 MHz, so hot then cold needs 29.4 MHz of track
        range against 28.
-     - Not built yet. At least 31 MHz each way, with window edges as fractions of vdd.
-     - Not covered yet: no ``hot_then_cold`` case.
+     - The tracking section reaches 42.0 / 40.6, 47.5 / 42.6 and 36.6 / 37.2 MHz up / down from
+       mid-code at tt, ss and ff, and the window's edges are taps of a ladder from vdd.
+     - Partly: own rows track_up and track_down (bench ``blocks``, at least 31 MHz). No
+       ``hot_then_cold`` case yet (track_models).
 
 Further cases
 -------------

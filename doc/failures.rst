@@ -396,6 +396,11 @@ Logic and real-number models
   is what the transistors' flat top would do. At tt and ss, where the search now leaves vtune near
   0.6 V, hot vtune settles at 1.13 and 1.15 V and those cases pass. ff stays a listed miss until
   the track is built.
+- The tracker's testbench ran the code to an end by waiting for each step in turn, and it took a step
+  that needed more than ``TRACK_CYCLES`` + 1 edges for the end of the run. After a reversal from up
+  to down the first step comes ``TRACK_CYCLES`` + 2 edges later, so the run stopped after one step,
+  at code 32, and the check at the lower end failed although the module was right. The testbench
+  now expects that first interval and checks every later one at ``TRACK_CYCLES``.
 
 Real-number models in the loop bench
 ------------------------------------
@@ -506,6 +511,30 @@ Loop bench
   preset now also starts with tail_en high, the state the latch holds once vtune has passed the
   turn-on. The loop bench by hand (``signoff sim`` loop at tt, ss and ff on commit 77af666) then
   met every loop row, and model_undershoot at tt and ss too (19.7 and 16.6%), but not at ff (20.1%).
+
+Track
+-----
+
+- In the first netlist, written by hand before the schematic, the low comparator had 1/2 um PMOS
+  inputs with their wells at vdd. With zero at the edge its tail had 0.20 V across it at tt and
+  0.17 V at ff, and with zero at the preset it carried 72 nA of its 0.5 uA (operating points at each
+  corner). Inputs of 4/1 um with their well on the tail give the tail 0.27 to 0.44 V.
+- With switches of least width (0.42 um) in the DAC's tree, the six in series at mid-supply added
+  about 240 kohm, and the step from code 31 to 32 read 25.0 us at tt against about 21 us from the
+  filter, the string and the load. Switches of 1 um give 22.6 us.
+- The first netlist of the drawn schematic put the low comparator's input wells and the gate of one
+  reference switch on nets of their own. A label names only the wire or pin that it touches, and the
+  tail and lowb had been drawn as bare wires. Both wires now carry their labels, and the netlist was
+  checked device by device against the intended connections.
+- The upper edge of the window does not hold the band search's residual (Blocks, Track, Window).
+  Above about 1.1 V Kvco falls under the bandwidth row's need, so the edge stays at 0.62 of vdd and
+  the tracking section needs up to 33.8 MHz upwards at ss, not 31 MHz. Not mended in this cell; the
+  tracking section in tankcap reaches 42.0, 47.5 and 36.6 MHz upwards at tt, ss and ff (Blocks,
+  Oscillator).
+- The first model started vtrk at 0 V, since the code was unknown at time zero, and let it creep up
+  through the filter. Its updates also fell on a free-running tick, so one time constant after a
+  step it read 62.8% of the step in place of 63.2%. The first known code now sets vtrk at once, and
+  the tick restarts at each code change.
 
 Runs by hand
 ------------

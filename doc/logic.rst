@@ -43,6 +43,10 @@ Modules
    * - ``sync2``
      - any
      - Two-flop synchroniser with an asynchronous reset.
+   * - ``tracker``
+     - ref
+     - Code of the track's DAC, stepped from the track's two comparators (Tracker, below). Not yet
+       instanced in ``hutch_ctrl``.
 
 The fb domain is timed at 8.5 ns, and p must be settled at the divider within 3.0 ns of fb rising.
 
@@ -212,6 +216,94 @@ parameter set, N.F = 24.5). Times are from rst_n release.
 Most of the cold start is the search. Each trial takes 2.72 us (256 cycles, the band's settling and
 the counter's handshake) and each long count 10.4 us, so a search with both long counts takes about
 31.7 us, and lock comes about 2.9 us after the pump starts.
+
+Tracker
+-------
+
+The tracker sets the 6-bit code of the track's DAC, which holds vtrk on the tank's tracking varactor
+section. After calibration the band drifts with temperature, and the track takes up that drift so
+that vtune stays inside the window where the loop keeps its bandwidth. The track's comparators on
+C1's node assert ``high`` while vtune's ripple-free value is above the window (about 1.1 V at 1.8 V)
+and ``low`` while it is below (about 0.55 V). They are not timed to ref, and each passes through its
+own ``sync2``.
+
+While one comparator alone is asserted, the code takes one step every ``TRACK_CYCLES`` ref cycles,
+up on ``high`` and down on ``low``. A step up must move the oscillator the same way as a rise of
+vtune, so that the loop then pulls vtune back toward the window. A ref cycle with neither comparator
+asserted restarts the interval, and so does a cycle with both, which only a fault or a glitch can
+give. A change of direction from one cycle to the next also starts a fresh interval. The first step
+therefore comes ``TRACK_CYCLES`` + 2 ref edges after a comparator rises, two of them spent in the
+synchroniser, and each later step ``TRACK_CYCLES`` edges after the one before. The code stops at 0
+and 63, and ``track_end`` is asserted while it sits at either end. The part then needs a new
+calibration at its present temperature.
+
+As an example, take a part calibrated at -40 C and heated to 125 C. The band falls by 23 to 27 MHz,
+the loop raises vtune to follow, and ``high`` rises once vtune passes the window's upper edge. The
+code then climbs one step every 100 us until ``high`` falls again, and holds its value from there.
+
+.. list-table:: Ports of ``tracker``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - ``clk``
+     - in
+     - 1
+     - ref (100 MHz)
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low, to mid-code
+   * - ``high``
+     - in
+     - 1
+     - track comparator, vtune above the window (asynchronous)
+   * - ``low``
+     - in
+     - 1
+     - track comparator, vtune below the window (asynchronous)
+   * - ``hold``
+     - in
+     - 1
+     - synchronous to ref, forces mid-code and clears the interval
+   * - ``code``
+     - out
+     - 6
+     - DAC code, 32 out of reset
+   * - ``track_end``
+     - out
+     - 1
+     - asserted while the code is 0 or 63
+
+.. list-table:: Parameter of ``tracker``
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - ``TRACK_CYCLES``
+     - 10000
+     - ref cycles between steps (100 us)
+
+``hold`` acts on the next ref edge. While it is asserted the code sits at mid-code (32) and the
+interval is cleared, so with a comparator already asserted the first step comes ``TRACK_CYCLES``
+edges after ``hold`` falls. rst_n puts the tracker in the same state at once, with or without the
+clock.
+
+The tracker is not instanced in ``hutch_ctrl`` yet. There it is to run in the ref domain, held by
+a decode of the sequencer's state (every state but ``RUN``, and ``RUN`` while cal_fail is set), so
+that the code sits at 32 from reset through the preset and the band search, through every restart of
+calibration and while cal_fail stands.
+
+The tracker's own testbench ``tb/tracker_tb.sv`` runs with ``TRACK_CYCLES`` set to 20. It checks the
+reset state, the step intervals up and down, restarts from inside the window, from both asserted and
+from a reversal, both ends with ``track_end``, ``hold`` at mid-interval and from an end, short pulses
+on ``high``, and reset between clock edges.
+
+``rnm/track.sv`` models the track cell (Blocks, Track), but the loop models do not carry it yet, so
+the logic bench has no track.
 
 Logic bench
 -----------

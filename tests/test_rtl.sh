@@ -8,7 +8,7 @@ failed=0
 
 # A bench passes only with a clean exit and its own closing line, since vvp exits 0 when a bench
 # stops early without one.
-for bench in sync2 fb_counter regs lock_detect mash11 reset hutch_ctrl; do
+for bench in sync2 fb_counter regs lock_detect mash11 tracker reset hutch_ctrl; do
   log=build/tb/${bench}_tb.log
   if iverilog -g2012 -Wall -I tb -o build/tb/${bench}_tb.vvp tb/${bench}_tb.sv rtl/*.sv > "$log" 2>&1 \
      && vvp -n build/tb/${bench}_tb.vvp >> "$log" 2>&1 \

@@ -34,6 +34,14 @@ clean-clone runs of 4bf6636 and 6bf9425, and its figures here are those runs'; `
 its rows in the run of 9010c53 too. Each bench's CPU and wall time is in `doc/loop.rst` (Run
 time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
 
+tankcap has since gained the tracking section on vtrk, with the fixed MIMs shrunk to keep the span,
+which moves the oscillator's rows by a few MHz at ss and ff. The blocks bench with it, by `signoff sim`
+at each corner, met every row it met before, and its own rows track_up and track_down read 42.0 and
+40.6 MHz at tt, 47.5 and 42.6 at ss and 36.6 and 37.2 at ff, against at least 31 (`doc/blocks.rst`,
+Oscillator). The track cell, its bench (`make track`, outside CI) and model and the logic's tracker are
+built and tested alone (`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker), not yet joined in the loop
+runs or the models, and every deck holds vtrk at the DAC's mid-code on a source in their place.
+
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
 | lock_typical, lock: `lock_pe_ps` (ps) | 1.69 | 1.13 | 2.17 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
