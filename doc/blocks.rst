@@ -1094,7 +1094,7 @@ bandwidth_high and phase_margin. frac_spur is the largest fractional spur over s
 55 us over whole periods of its modulator pattern, so that every line falls on a bin (a stretch row;
 the sweep over the whole fraction range is not built). The bench prints tail_on_v, clamp_v and preset_arrival_us without rows.
 
-.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 9010c53; schematic, and model where named)
+.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 37033e8; schematic, and model where named)
    :header-rows: 1
 
    * - Row (figure)
@@ -1103,23 +1103,28 @@ the sweep over the whole fraction range is not built). The bench prints tail_on_
      - ff
      - Limit
    * - cover_low, cover_high (GHz)
-     - 2.234, 2.672
-     - 2.093, 2.521
-     - 2.381, 2.816
+     - 2.234, 2.671
+     - 2.096, 2.527
+     - 2.376, 2.809
      - at most 2.40, at least 2.50
    * - band_overlap (%)
-     - 41.3
+     - 41.1
      - 32.2
-     - 47.4
+     - 47.2
      - at least 25
    * - kvco (MHz/V, stretch)
-     - 52.2
-     - 55.3
-     - 52.2
+     - 52.3
+     - 50.4
+     - 48.0
      - 40 to 60
+   * - track_up, track_down (MHz, own rows)
+     - 42.0, 40.6
+     - 47.5, 42.6
+     - 36.6, 37.2
+     - at least 31
    * - device_stress (V)
      - 1.877
-     - 1.786
+     - 1.785
      - 1.965, not met
      - at most 1.95
    * - static_phase (ps)
@@ -1128,49 +1133,48 @@ the sweep over the whole fraction range is not built). The bench prints tail_on_
      - 16.94
      - at most 25
    * - ref_spur (dBc)
-     - -89.8
+     - -90.0
      - -91.5
-     - -86.9
+     - -87.2
      - at most -42
    * - bandwidth_low, bandwidth_high (MHz, model)
-     - 0.360, 0.420
-     - 0.385, 0.412
-     - 0.380, 0.411
+     - 0.360, 0.421
+     - 0.362, 0.412
+     - 0.393, 0.401
      - 0.25 to 0.7
    * - phase_margin (deg, model)
      - 54.9
-     - 51.3
-     - 54.9
+     - 52.1
+     - 54.7
      - at least 45
    * - cold_start (us, model and RTL)
-     - 38.50
-     - 40.45
-     - 37.88
+     - 38.99
+     - 40.42
+     - 38.20
      - at most 50
    * - frac_spur_stretch (dBc, model and RTL)
-     - -44.2
+     - -41.3
      - -37.2, missed
      - -41.1
      - at most -40
    * - jitter, jitter_stretch (ps rms, model estimate)
-     - 0.878
-     - 0.943
-     - 0.981
+     - 0.880
+     - 0.950
+     - 0.986
      - at most 2 (1.5 stretch)
    * - bands that the logic picked at 2.40, 2.45, 2.50 GHz
      - 9, 7, 5
-     - 3, 1, 0
-     - 15, 13, 11
+     - 3, 2, 0
+     - 15, 13, 10
      -
 
-``signoff sim`` of the blocks bench by hand at tt on the same code gave every tt figure above to the
-last printed digit. The oscillator, pump and noise rows are those of the clean-clone run of 4bf6636
-to the last printed digit, and cold_start, frac_spur and jitter moved with the models' fits (Real-number
-models). jitter and jitter_stretch are estimates (``doc/noise.rst``). The
-fractional spur at ss is a stretch row and does not
-gate; its cause is not analysed (Design failures, Detector, pump and filter).
+The runs of ``signoff sim`` of the blocks bench by hand at each corner on the same circuits
+(Oscillator, the tracking section) gave the same figures to the digits shown here. The tracking section moved the
+bands by a few MHz at ss and ff, so the target band there is now 2 and 12. jitter and jitter_stretch
+are estimates (``doc/noise.rst``). The fractional spur at ss is a stretch row and does not gate; its
+cause is not analysed (Design failures, Detector, pump and filter).
 
-.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit f30b112, beside the loop bench at nice 19)
+.. list-table:: Blocks bench run times (clean-clone ``.ci/run`` of commit 37033e8, beside the loop bench at nice 19)
    :header-rows: 1
 
    * - Part
@@ -1178,50 +1182,44 @@ gate; its cause is not analysed (Design failures, Detector, pump and filter).
      - ss
      - ff
    * - oscillator, ngspice CPU and wall
-     - 156 s, 1408 s
-     - 142 s, 1365 s
-     - 161 s, 1402 s
+     - 171 s, 1026 s
+     - 155 s, 988 s
+     - 178 s, 1031 s
    * - pump and filter, pump's ngspice CPU and wall
-     - 355 s, 1520 s
-     - 298 s, 1438 s
-     - 368 s, 1522 s
+     - 335 s, 1134 s
+     - 294 s, 1050 s
+     - 323 s, 1109 s
    * - divider, bias and sense, wall
-     - 1067 s
-     - 1286 s
-     - 1266 s
+     - 775 s
+     - 805 s
+     - 801 s
    * - vtune loads, wall
-     - 10 s
+     - 6 s
      - 10 s
      - 11 s
    * - pulse run, ngspice CPU and wall
-     - 26 s, 40 s
-     - 33 s, 74 s
-     - 27 s, 43 s
+     - 21 s, 21 s
+     - 26 s, 41 s
+     - 21 s, 27 s
    * - models with the logic, wall
-     - 72 s
-     - 43 s
-     - 69 s
+     - 35 s
+     - 40 s
+     - 36 s
    * - noise runs, wall
-     - 224 s
-     - 240 s
-     - 237 s
+     - 168 s
+     - 180 s
+     - 184 s
    * - whole bench, wall and CPU
-     - 1796 s, 838 s
-     - 1762 s, 770 s
-     - 1812 s, 873 s
+     - 1329 s, 796 s
+     - 1282 s, 741 s
+     - 1331 s, 814 s
 
 The parts overlap, so their walls do not add up to the whole. At nice 19 beside the loop bench's
 transistor decks the bench's wall time is far above its CPU. The CPU is inside the plan's 1,200 s a
-corner at every corner in this run. The same bench took 1237, 1156 and 1291 s of CPU in the
-clean-clone run of 6bf9425 and 746, 684 and 785 s in that of 4bf6636, on the same circuits, so most of
-the spread is the machine's. The pulse run, which fits the models' filter to the loop's own pulses
-(Real-number models), is new since those runs.
-
-With the tracking section the oscillator takes nine more runs a corner (three for the track rows, six
-more stress runs with vtrk at its ends). ``signoff sim signoff/hutch.toml blocks`` by hand, one corner
-at a time beside a CI run on the same machine, took 748, 613 and 623 s of CPU (392, 277 and 272 s of
-wall time) at tt, ss and ff, of which the oscillator's ngspice runs were 149, 119 and 129 s. A second
-tt run gave every figure to the last printed digit in 711 s of CPU and 343 s of wall time.
+corner at every corner. The tracking section adds nine oscillator runs a corner (83 and 82 runs in
+all). In the clean-clone run of f30b112, before the section, the bench took 838, 770 and 873 s of CPU
+and 1796, 1762 and 1812 s of wall time, and 1237, 1156 and 1291 s of CPU in that of 6bf9425 on the
+same circuits, so most of the spread is the machine's.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.

@@ -249,8 +249,8 @@ and hand sums, and R13 came from a clean-clone CI run on two cores.
        rows against a model at 58.5 while undershooting 97 ps against 56.
      - Own row model_undershoot: the first undershoot of the 3 us settling run against the models',
        within 20%.
-     - Own row model_undershoot (bench ``loop``): 11.09, 3.98 and 10.80% at tt, ss and ff in the
-       clean-clone run of 9010c53, met at every corner (19.66, 16.61 and 20.10% in that of 4bf6636,
+     - Own row model_undershoot (bench ``loop``): 10.92, 5.98 and 10.45% at tt, ss and ff in the
+       clean-clone run of 37033e8 (11.09, 3.98 and 10.80% in that of 9010c53), met at every corner (19.66, 16.61 and 20.10% in that of 4bf6636,
        before the fits of R17; Real-number models, Agreement).
        ``benches/model_test.py``. ``make loop-long`` outside CI, which stops at 1.925 us at tt
        (loop_long_tt).
@@ -346,7 +346,8 @@ from calling the linear loop on the committed parameter sets.
        pulses; The oscillator's tuning response).
      - Bench ``loop``: model_undershoot 11.09, 3.98 and 10.80% at tt, ss and ff in the clean-clone
        run of 9010c53, against 19.66, 16.61 and 20.10% before the fits (Real-number models,
-       Agreement). lock_sign's rise is printed as a share of the models': 71, 78 and 81%, so the
+       Agreement), and 10.92, 5.98 and 10.45% in that of 37033e8. lock_sign's rise is printed as a
+       share of the models': 71, 78 and 81% (68, 72 and 88% in 37033e8), so the
        transistor deck's early frequency rise still falls short of the models' and is not analysed
        further.
        ``benches/pulses_test.py`` and ``benches/tuning_test.py`` test the two fits' measures.

@@ -302,8 +302,9 @@ cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts awa
 Results
 -------
 
-The figures below come from the clean-clone ``.ci/run`` of commit 9010c53 on this machine (8 cores),
-whose ``signoff run signoff/hutch.toml`` met every row of this page. Each figure's run is named beside
+The figures below come from the clean-clone ``.ci/run`` of commit 37033e8 on this machine (8 cores),
+whose ``signoff run signoff/hutch.toml`` met every row of this page. tankcap holds its tracking
+section there, with vtrk on a source at the track DAC's mid-code. Each figure's run is named beside
 it. The source is the schematic throughout: the transistor deck holds every leaf cell, and the
 settling run holds the detector, pump, filter and bias with the oscillator and dividers behavioural,
 fitted at the corner.
@@ -319,23 +320,23 @@ fitted at the corner.
      - Static offset at 0.4, 0.85, 1.3 V
      - ref's delay to the detector
    * - tt (1.80 V, 27 C)
-     - 6, 0.640 V
+     - 6, 0.639 V
      - 53.1 MHz/V
-     - 396 / 318 fF
+     - 397 / 318 fF
      - 97.5, 97.3 uA
      - 1.1, -2.5, 9.0 ps
      - 300 ps
    * - ss (1.71 V, 125 C)
-     - 1, 0.666 V
-     - 57.5 MHz/V
-     - 401 / 323 fF
+     - 1, 0.567 V
+     - 55.0 MHz/V
+     - 444 / 323 fF
      - 80.7, 77.6 uA
      - -15.7, -16.8, 13.1 ps
      - 383 ps
    * - ff (1.89 V, -40 C)
-     - 12, 0.620 V
-     - 48.1 MHz/V
-     - 391 / 320 fF
+     - 12, 0.728 V
+     - 48.7 MHz/V
+     - 358 / 321 fF
      - 119.9, 121.3 uA
      - 16.9, 11.9, 16.9 ps
      - 250 ps
@@ -350,15 +351,15 @@ fitted at the corner.
      - Limit
      - Run
    * - ``lock_pe_ps``
-     - 1.69
-     - 1.13
-     - 2.17
+     - 1.68
+     - 1.15
+     - 1.91
      - 50
      - settling run
    * - ``lock_offset_ps``
      - 26.6
-     - 27.5
-     - 21.4
+     - 28.4
+     - 20.6
      - 50 (own row)
      - settling run
    * - ``lock_count_errors``
@@ -374,9 +375,9 @@ fitted at the corner.
      - 1 (own row)
      - transistor deck
    * - rise over cycles 1-2 to 8-10, deck and models (Real-number models, Agreement)
-     - 0.622, 0.871 MHz
-     - 0.599, 0.772 MHz
-     - 0.828, 1.017 MHz
+     - 0.596, 0.878 MHz
+     - 0.526, 0.733 MHz
+     - 0.917, 1.045 MHz
      - at least half
      - transistor deck
    * - ``power_mw``
@@ -386,25 +387,24 @@ fitted at the corner.
      - 50 at tt
      - transistor deck
 
-The divider's first cycle from its operating point is 91, 101 and 147 ps long at tt, ss and ff, and
+The divider's first cycle from its operating point is 91, 101 and 148 ps long at tt, ss and ff, and
 the count check starts after it. In the settling run the error falls inside 35% of the step after
-419, 433 and 400 ns and undershoots by 29.2, 30.3 and 31.8% at 1.22, 1.10 and 1.31 us. The fraction
-step puts at most 1.48, 1.49 and 1.45 ns on the detector, and the wide-pulse flag rises at ff alone.
+417, 439 and 397 ns and undershoots by 28.8, 31.2 and 29.9% at 1.22, 1.11 and 1.28 us. The fraction
+step puts at most 1.49, 1.53 and 1.46 ns on the detector, and the wide-pulse flag rises at ff alone.
 The logic holds loss-of-lock counting off after the kept-band commit, so the flag counts nothing.
 
 Run time
 --------
 
-The clean-clone ``.ci/run`` of commit f30b112 (the code of 9010c53 with docs only after it) took 41
-minutes on this machine (8 cores): the spec check of ``signoff run`` 2154 s and its three faults 202 s.
-Helpers' runs of the track's own decks and blocks bench shared the machine for most of it, and a copy
-of the run's logs ran once a minute. The loop bench ran at its three corners beside the blocks
-bench's three (at nice 19, Blocks, Blocks bench), the quad bench's 90 runs, the logic bench (174.7 s
-of CPU, 237.6 s of wall time), the loopgain bench (46, 45 and 49 s of CPU at tt, ss and ff) and the
-flag deck. Every row's figure equals that of the clean-clone run of 9010c53 (46 minutes, spec check
-2481 s, faults 198 s) to the last printed digit.
+The clean-clone ``.ci/run`` of commit 37033e8 took 35 minutes on this machine (8 cores): the spec
+check of ``signoff run`` 1827 s and its three faults 190 s. Nothing else ran on the machine but a copy
+of the run's logs once a minute. The loop bench ran at its three corners beside the blocks bench's
+three (at nice 19, Blocks, Blocks bench), the quad bench's 90 runs, the logic bench (185.7 s of CPU,
+237.5 s of wall time), the loopgain bench (45, 47 and 47 s of CPU at tt, ss and ff) and the flag deck.
+The clean-clone run of f30b112 (41 minutes, spec check 2154 s, faults 202 s), before the tracking
+section and with other runs beside it, is in parentheses below.
 
-.. list-table:: Loop bench, clean-clone run of f30b112 (schematic)
+.. list-table:: Loop bench, clean-clone run of 37033e8 (schematic; f30b112 in parentheses)
    :header-rows: 1
 
    * - Run
@@ -412,63 +412,51 @@ flag deck. Every row's figure equals that of the clean-clone run of 9010c53 (46 
      - ss CPU, wall
      - ff CPU, wall
    * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
-     - 92 s, 118 s
-     - 87 s, 114 s
-     - 97 s, 119 s
-   * - oscillator, the preset band at three vtune points near the preset / at 0.3, 1.0, 1.4 V and vdd
-     - 82 s, 70 s / 107 s, 78 s
-     - 73 s, 65 s / 107 s, 86 s
-     - 88 s, 74 s / 107 s, 75 s
+     - 97 s, 113 s
+     - 95 s, 108 s
+     - 115 s, 129 s
+   * - oscillator, the preset band at three vtune points near the preset
+     - 89 s, 77 s
+     - 90 s, 80 s
+     - 91 s, 75 s
    * - pump and filter, with the flag searches and the spur run
-     - 249 s, 280 s
-     - 227 s, 263 s
-     - 261 s, 298 s
+     - 302 s, 334 s
+     - 244 s, 264 s
+     - 274 s, 285 s
    * - divider and bias start-up
-     - 155 s wall
+     - 150 s wall
      - 153 s wall
-     - 156 s wall
-   * - vtune load, swinging and still
-     - 3 + 2 s, 3 + 3 s
-     - 3 + 2 s, 3 + 3 s
-     - 3 + 2 s, 5 + 5 s
+     - 164 s wall
    * - pulse run (detector, pump and filter from lock)
-     - 31 s, 51 s
-     - 32 s, 56 s
-     - 31 s, 55 s
+     - 26 s, 44 s
+     - 25 s, 32 s
+     - 24 s, 32 s
    * - vtune step runs, stepped and held, 220 ns each
-     - 84 + 84 s, 127 s
-     - 82 + 83 s, 126 s
-     - 85 + 82 s, 130 s
+     - 76 + 76 s, 104 s
+     - 71 + 68 s, 96 s
+     - 85 + 84 s, 122 s
    * - alignment, 40 ns whole deck with the logic
-     - 88 s, 131 s
-     - 89 s, 141 s
-     - 97 s, 134 s
-   * - settling alignment, 40 ns
-     - 9 s, 10 s
-     - 7 s, 8 s
-     - 9 s, 10 s
+     - 79 s, 113 s
+     - 93 s, 135 s
+     - 101 s, 144 s
    * - settling run, 3.0 us
-     - 570 s, 665 s
-     - 539 s, 629 s
-     - 603 s, 706 s
+     - 484 s, 490 s (570 s, 665 s)
+     - 462 s, 476 s (539 s, 629 s)
+     - 522 s, 530 s (603 s, 706 s)
    * - transistor deck, 1.0 us
-     - 1328 s, 1440 s
-     - 1300 s, 1402 s
-     - 1401 s, 1507 s
-   * - the models' two runs (Icarus)
-     - under 1 s
-     - under 1 s
-     - under 1 s
+     - 1118 s, 1129 s (1328 s, 1440 s)
+     - 1099 s, 1113 s (1300 s, 1402 s)
+     - 1197 s, 1208 s (1401 s, 1507 s)
    * - whole bench, wall
-     - 1852 s
-     - 1816 s
-     - 1941 s
+     - 1576 s (1852 s)
+     - 1531 s (1816 s)
+     - 1640 s (1941 s)
 
-The bench ends 13 to 15 minutes inside its bound of 45 minutes, the least at ff. The pulse and vtune
-step runs add about 230 s of CPU and 180 s of wall time a corner, and they run beside the alignment,
-before the two long runs. The transistor deck took 1300 to 1401 s of CPU here (1.30 to 1.40 s a ns),
-1328 to 1375 s in the clean-clone run of 9010c53, 1743 to 1852 s in that of 6bf9425 and 1226 to 1288 s
-in that of 4bf6636. The decks are the same in all of them, so the spread is the machine's.
+The bench ends 17 to 19 minutes inside its bound of 45 minutes. The pulse and vtune step runs add
+about 200 s of CPU and 150 s of wall time a corner, and they run beside the alignment, before the two
+long runs. The transistor deck took 1099 to 1197 s of CPU here (1.10 to 1.20 s a ns), 1300 to 1401 s
+in the clean-clone run of f30b112, 1743 to 1852 s in that of 6bf9425 and 1226 to 1288 s in that of
+4bf6636. The tracking section adds a few devices to the deck, and the spread is mostly the machine's.
 
 On a machine with two cores the CI does not fit. A clean-clone run there of main as it stood before
 the blocks bench took 82 minutes, with the tt loop bench past its bound (a run on another machine,

@@ -24,47 +24,42 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 9010c53 (`signoff run
-signoff/hutch.toml`; the whole `.ci/run` took 46 minutes on 8 cores), with the control logic acting in
-every transistor run of the loop bench. That run failed only because `signoff/pending` still listed
-model_undershoot, which it met at every corner. The clean-clone run of f30b112, with that row gone and
-docs alone changed, ended SIGNOFF OPEN with `.ci/run` green in 41 minutes and every figure the same to
-the last printed digit. The quad bench's circuits are the same as in the
-clean-clone runs of 4bf6636 and 6bf9425, and its figures here are those runs'; `signoff run` passed
-its rows in the run of 9010c53 too. Each bench's CPU and wall time is in `doc/loop.rst` (Run
-time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
+Every figure below comes from the clean-clone `.ci/run` of commit 37033e8 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 35 minutes on 8 cores), with
+the control logic acting in every transistor run of the loop bench and tankcap's tracking section in
+every oscillator, held at the track DAC's mid-code. The quad bench holds no tankcap, and its circuits
+are the same as in the clean-clone runs of 4bf6636 and 6bf9425, so its figures here are those runs';
+`signoff run` passed its rows in the run of 37033e8 too. Each bench's CPU and wall time is in
+`doc/loop.rst` (Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
 
-tankcap has since gained the tracking section on vtrk, with the fixed MIMs shrunk to keep the span,
-which moves the oscillator's rows by a few MHz at ss and ff. The blocks bench with it, by `signoff sim`
-at each corner, met every row it met before, and its own rows track_up and track_down read 42.0 and
-40.6 MHz at tt, 47.5 and 42.6 at ss and 36.6 and 37.2 at ff, against at least 31 (`doc/blocks.rst`,
-Oscillator). The track cell, its bench (`make track`, outside CI) and model and the logic's tracker are
-built and tested alone (`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker), not yet joined in the loop
+The track cell, its bench (`make track`, outside CI) and model and the logic's tracker are built and
+tested alone (`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker). They are not yet joined in the loop
 runs or the models, and every deck holds vtrk at the DAC's mid-code on a source in their place.
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.69 | 1.13 | 2.17 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 26.6 | 27.5 | 21.4 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.68 | 1.15 | 1.91 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 26.6 | 28.4 | 20.6 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 9.67 | 5.42 | 8.18 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 0.40 | 1.78 | 0.76 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row) | 11.09 | 3.98 | 10.80 | at most 20 | models against the settling run | model, schematic |
-| cover_low (GHz) | 2.234 | 2.093 | 2.381 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
-| cover_high (GHz) | 2.672 | 2.521 | 2.816 | at least 2.50 | blocks: oscillator | schematic |
-| band_overlap (%) | 41.3 | 32.2 | 47.4 | at least 25 | blocks: oscillator | schematic |
-| kvco (MHz/V, stretch) | 52.2 | 55.3 | 52.2 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
-| device_stress (V, not met at ff) | 1.877 | 1.786 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 10.77 | 7.39 | 8.03 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 1.01 | 2.44 | 0.70 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row) | 10.92 | 5.98 | 10.45 | at most 20 | models against the settling run | model, schematic |
+| cover_low (GHz) | 2.234 | 2.096 | 2.376 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
+| cover_high (GHz) | 2.671 | 2.527 | 2.809 | at least 2.50 | blocks: oscillator | schematic |
+| band_overlap (%) | 41.1 | 32.2 | 47.2 | at least 25 | blocks: oscillator | schematic |
+| kvco (MHz/V, stretch) | 52.3 | 50.4 | 48.0 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
+| track_up, track_down (MHz, own rows) | 42.0, 40.6 | 47.5, 42.6 | 36.6, 37.2 | at least 31 | blocks: oscillator, target band at 2.45 GHz, vtrk from vdd/2 to 63/64 vdd and to 0 V | schematic |
+| device_stress (V, not met at ff) | 1.877 | 1.785 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
 | static_phase (ps) | 8.99 | 16.79 | 16.94 | at most 25 | blocks: detector and pump, vc1 0.4 to 1.3 V | schematic |
-| ref_spur (dBc) | -89.8 | -91.5 | -86.9 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
-| bandwidth_low, bandwidth_high (MHz) | 0.360, 0.420 | 0.385, 0.412 | 0.380, 0.411 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
-| phase_margin (deg) | 54.9 | 51.3 | 54.9 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
-| cold_start (us) | 38.50 | 40.45 | 37.88 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
-| frac_spur_stretch (dBc, stretch, missed at ss) | -44.2 | -37.2 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
-| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.878 | 0.943 | 0.981 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points | model estimate from the schematic's .noise and impulse sensitivity |
+| ref_spur (dBc) | -90.0 | -91.5 | -87.2 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
+| bandwidth_low, bandwidth_high (MHz) | 0.360, 0.421 | 0.362, 0.412 | 0.393, 0.401 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
+| phase_margin (deg) | 54.9 | 52.1 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
+| cold_start (us) | 38.99 | 40.42 | 38.20 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
+| frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -37.2 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.880 | 0.950 | 0.986 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points | model estimate from the schematic's .noise and impulse sensitivity |
 | quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz | schematic |
 | duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
@@ -73,7 +68,7 @@ runs or the models, and every deck holds vtrk at the DAC's mid-code on a source 
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
 The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and
-5 at tt, 3, 1 and 0 at ss and 15, 13 and 11 at ff (the blocks bench's log). Since the run of 2e449ec, vcobuf grew for the quadrature error at ss
+5 at tt, 3, 2 and 0 at ss and 15, 13 and 10 at ff (the blocks bench's log). Since the run of 2e449ec, vcobuf grew for the quadrature error at ss
 (`doc/blocks.rst`, Quad bench), which lowered the bands, and the crossing runs mended the bias cell's
 start-up and moved the filter's sampling switch to lvt devices (`doc/crossings.rst`). The loop
 bench's presets moved with the bands, and model_undershoot, which missed at every corner in that run
