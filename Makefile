@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 IVERILOG := iverilog -g2012
 CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim models loop loop-long plot-steps plot-noise crossings track test unit signoff cases
+.PHONY: all build netlists cosim models loop loop-long plot-steps plot-noise crossings track track-long test unit signoff cases
 .DELETE_ON_ERROR:
 
 all: loop
@@ -79,7 +79,13 @@ track: build/xschem/track.spice
 	  SIGNOFF_CORNER=$$corner python3 benches/track.py > build/track_$$corner.txt 2>&1 \
 	    || { tail -n 30 build/track_$$corner.txt; exit 1; }; \
 	done
-	tail -n +1 build/track_*.txt
+	tail -n +1 $(CORNERS:%=build/track_%.txt)
+
+# one temperature case of the logic bench with the tracker, its filter and the drift's ramp at their real
+# rate, outside CI (results in doc/logic.rst)
+track-long: models
+	python3 benches/logic.py --long > build/track_long.txt 2>&1 || { tail -n 30 build/track_long.txt; exit 1; }
+	tail -n 20 build/track_long.txt
 
 # doc/plots/phase_noise.png from the noise runs of a blocks run folder (RUN=.../blocks at tt)
 plot-noise:

@@ -1,5 +1,6 @@
 """Blocks bench: the rows of every leaf cell at one corner, and the loop's rows from the models fitted here."""
 
+import dataclasses
 import json
 import math
 import os
@@ -10,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import common, divider, model, noise, oscillator, pulses, pump, sense
+from benches import common, divider, model, noise, oscillator, pulses, pump, sense, track
 from benches.common import BenchError, log
 from budget import loop as linear
 
@@ -25,6 +26,13 @@ PRESET_ARRIVED_V = 10e-3
 # two benches run side by side; the blocks bench takes what they leave.
 NICENESS = 19
 
+# the track cell alone at mid-code: zero ramped through the window and back
+TRACK_CODE = 32
+TRACK_RAMP_LOW, TRACK_RAMP_HIGH = 0.15, 0.80
+TRACK_HOLD_S = 20e-6
+TRACK_RAMP_S = 1e-3
+TRACK_TIME_STEP_S = 1e-6
+
 
 def timed(name, function, *args, **options):
     started = time.time()
@@ -33,13 +41,66 @@ def timed(name, function, *args, **options):
     return result
 
 
+def window_deck(setting, folder):
+    """The track cell alone at mid-code, hold low, zero ramped from 0.15 to 0.80 of vdd and back."""
+    vdd = setting.vdd
+    netlist = track.track_netlist(setting)
+    cell = dataclasses.replace(setting, netlist=netlist)
+    low, high = TRACK_RAMP_LOW * vdd, TRACK_RAMP_HIGH * vdd
+    ramp = [(0, low), (TRACK_HOLD_S, low), (TRACK_HOLD_S + TRACK_RAMP_S, high), (TRACK_HOLD_S + 2 * TRACK_RAMP_S, low)]
+    nets = {"zero": "zero", "hold": "0", "high": "high", "low": "low", "vtrk": "vtrk", "vdd": "vdd", "vss": "0",
+            **track.code_nets()}
+    lines = [
+        f"* HUTCH track cell alone at {setting.corner}: the window's edges at mid-code",
+        f".include {setting.header}",
+        f".include {netlist}",
+        "",
+        f"vsupply vdd 0 {vdd}",
+        "vzero zero 0 pwl(" + " ".join(f"{at:g} {value:.4f}" for at, value in ramp) + ")",
+        *track.held_code(TRACK_CODE, vdd),
+        common.instance(cell, "xtrack", "track", nets),
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {TRACK_TIME_STEP_S:g} {TRACK_HOLD_S + 2 * TRACK_RAMP_S:g} 0 {TRACK_TIME_STEP_S:g}",
+        "wrdata track_window.txt v(zero) v(high) v(low)",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "track_window.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def track_cell(setting, folder):
+    """The DAC's step and the filter's time constant at vtrk, and zero at the window's edges, from the
+    track cell alone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    filtered = track.step_and_time_constant(setting, folder)
+    (folder / "track_window.txt").unlink(missing_ok=True)
+    seconds = common.ngspice(window_deck(setting, folder), ["track_window.txt"])
+    _, waves = track.read_table(folder / "track_window.txt", ["v(zero)", "v(high)", "v(low)"])
+    edges = track.comparator_edges(waves["v(zero)"], waves["v(high)"], waves["v(low)"], setting.vdd)
+    found = {"step_v": filtered["step_v"], "tau_s": filtered["tau_s"], "high_rise_v": edges["high_rise_v"],
+             "low_rise_v": edges["low_rise_v"], "cpu_s": filtered["cpu_s"] + seconds}
+    log(f"track cell: one code moves vtrk {found['step_v'] * 1e3:.2f} mV with {found['tau_s'] * 1e6:.1f} us, "
+        f"the window's edges at {found['low_rise_v']:.3f} and {found['high_rise_v']:.3f} V "
+        f"({found['cpu_s']:.0f} s of CPU)")
+    return found
+
+
 def small_runs(setting, folder):
-    """Divider timing, bias start-up and the vtune sense, one after another."""
+    """Divider timing, bias start-up, the vtune sense and the track cell, one after another."""
     from benches import loop
 
     found = {"divider": divider.measure(setting, folder, divider.TARGET_HZ),
              "bias": loop.bias_start(setting, folder),
-             "sense": sense.measure(setting, folder)}
+             "sense": sense.measure(setting, folder),
+             "track": track_cell(setting, folder / "track")}
     return found
 
 
@@ -78,8 +139,32 @@ def start_figures(params):
             "preset_arrival_us": arrival * 1e6}
 
 
-def loop_rows(folder, params_path, params, jobs):
-    """Cold start with the logic at each target, then bandwidth and margin in the band it picked."""
+def track_step(params, bands, cell, gain_hz_v):
+    """Peak time error (ps) of one track code step in the linear loop, worst over the bands that the
+    logic picked and vtune at either edge of the window, where the tracker steps; and each case."""
+    try:
+        oscillator, step_v, tau_s = params["oscillator"], cell["step_v"], cell["tau_s"]
+        edges = (cell["low_rise_v"], cell["high_rise_v"])
+    except (KeyError, TypeError) as missing:
+        raise BenchError(f"track step: no {missing} among its inputs") from None
+    if not bands:
+        raise BenchError("track step: no operating point")
+    cases = []
+    for target, band in sorted(bands.items()):
+        for vtune in edges:
+            kvco = linear.gain_near(oscillator, band, vtune)
+            loop = linear.loop_from(params["pump"], params["filter"], kvco, target / linear.REFERENCE_HZ,
+                                    load_f=oscillator["vtune_cap_f"])
+            error = linear.track_step_error(loop, gain_hz_v, step_v, tau_s)
+            cases.append({"target_hz": target, "band": band, "vtune_v": vtune, "kvco_hz_v": kvco,
+                          "error_ps": error * 1e12})
+    worst = max(cases, key=lambda case: abs(case["error_ps"]))
+    return abs(worst["error_ps"]), cases
+
+
+def loop_rows(folder, params_path, params, jobs, cell, gain_hz_v):
+    """Cold start with the logic at each target, then bandwidth and margin in the band it picked, and
+    the track step's error there."""
     from benches import coldstart
 
     found, rows = coldstart.run(folder, params_path, RATIOS, jobs=jobs)
@@ -93,8 +178,14 @@ def loop_rows(folder, params_path, params, jobs):
         log(f"model at {row['target_hz'] / 1e9:.2f} GHz: band {row['band']}, vtune {row['vtune_v']:.3f} V, "
             f"Kvco {row['kvco_hz_v'] / 1e6:.1f} MHz/V, bandwidth {row['unity_hz'] / 1e6:.3f} MHz, "
             f"margin {row['margin_deg']:.1f} deg")
+    step_ps, cases = track_step(params, bands, cell, gain_hz_v)
+    for case in cases:
+        log(f"track step at {case['target_hz'] / 1e9:.2f} GHz, band {case['band']}, vtune {case['vtune_v']:.3f} V, "
+            f"Kvco {case['kvco_hz_v'] / 1e6:.1f} MHz/V: {case['error_ps']:+.2f} ps")
+    log(f"track step: section gain {gain_hz_v / 1e6:.1f} MHz/V, DAC step {cell['step_v'] * 1e3:.2f} mV, "
+        f"filter {cell['tau_s'] * 1e6:.1f} us, so {gain_hz_v * cell['step_v'] / 1e6:.2f} MHz a step")
     spurs, _ = coldstart.frac_spur(folder, params_path, jobs=jobs)
-    return {**found, **figures, **spurs}
+    return {**found, **figures, "track_step_ps": step_ps, **spurs}
 
 
 def cpu_seconds():
@@ -136,8 +227,9 @@ def measure(setting, figures):
     figures |= start_figures(params)
     # the noise runs (one ngspice run at a time) beside the models' runs (two Icarus runs)
     with ThreadPoolExecutor(2) as pool:
-        noisy = pool.submit(timed, "noise", noise.measure, setting, params)
-        modelled = pool.submit(timed, "models", loop_rows, folder, params_path, params, 2)
+        noisy = pool.submit(timed, "noise", noise.measure, setting, params, tuned["track_gain_hz_v"])
+        modelled = pool.submit(timed, "models", loop_rows, folder, params_path, params, 2, small["track"],
+                               tuned["track_gain_hz_v"])
         figures |= modelled.result()
         figures |= noisy.result()
     log(f"blocks at {setting.corner}: wall {time.time() - started:.0f} s, CPU {cpu_seconds():.0f} s "

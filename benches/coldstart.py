@@ -197,7 +197,7 @@ def compile_bench(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "logic_tb.vvp"
-    logic.compile_bench(folder, vvp, [*logic.MODELS, *logic.RTL, BENCH])
+    logic.compile_bench(folder, vvp, [*logic.MODELS, *logic.RTL, BENCH], "logic_tb", logic.logic_parameters(False))
     return vvp
 
 

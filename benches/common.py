@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["coil", "xcp", "tankcap", "vcobuf", "div2q", "qbuf", "div23", "pfd", "cp", "lpf", "bias", "vsense"]
+CELLS = ["coil", "xcp", "tankcap", "vcobuf", "div2q", "qbuf", "div23", "pfd", "cp", "lpf", "bias", "vsense", "track"]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -16,12 +17,40 @@ from budget.measure import read_wrdata  # noqa: E402
 ROOT = common.ROOT
 VDD = 1.8
 NETS = ["p3", "p2", "p1", "p0", "b3", "b2", "b1", "b0", "en", "preset", "bias_en"]
+FLAGS = ["lock", "lol", "cal_fail", "cfg_err"]
+TRACK = ["t5", "t4", "t3", "t2", "t1", "t0", "hold"]
 RUNNING = '"+start_band=5" "+n_int=24" "+frac=0" "+pump_en=1"'
 STEP = '"+step_ns=40" "+step_frac=32768"'
+# The modules are built with a track interval of 4 ref cycles, so a 140 ns run sees three steps.
+TRACK_CYCLES = 4
+LEVELS = {"up": "one zero", "down": "zero one"}
+
+CONSTANTS = """* Constant levels
+aone one logic_one
+.model logic_one d_pullup
+azero zero logic_zero
+.model logic_zero d_pulldown
+"""
+
+SAVE = """.control
+set num_threads=1
+tran 10p 140n
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata p.txt {vectors}
+quit
+.endc
+.end
+"""
 
 
-def logic_deck(module, arguments=f"{RUNNING} {STEP}"):
-    outputs = " ".join(f"d{net}" for net in NETS)
+def digital(nets):
+    return " ".join(f"d{net}" for net in nets)
+
+
+def logic_deck(module, arguments=f"{RUNNING} {STEP}", track="up"):
+    analog = NETS + TRACK
     return f"""hutch_ctrl through d_cosim, running at band 5 and ratio 24.0, then a fraction of 0.5 committed
 
 * ref rises at 2, 12, 22 ns, fb at 4, 14, 24 ns
@@ -30,44 +59,64 @@ vfb fb 0 pulse(0 {VDD} 4n 100p 100p 4.9n 10n)
 ainputs [ref fb] [dref dfb] bridge_in
 .model bridge_in adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=20p fall_delay=20p)
 
-* Constant levels
-aone one logic_one
-.model logic_one d_pullup
-azero zero logic_zero
-.model logic_zero d_pulldown
-
-* Logic
-alogic [dref one dfb zero zero]
-+ [{outputs} dlock dlol dcal_fail dcfg_err] logic
+{CONSTANTS}
+* Logic, with the track's comparators held {track}
+alogic [dref one dfb zero zero {LEVELS[track]}]
++ [{digital(NETS + FLAGS + TRACK)}] logic
 .model logic d_cosim simulation="ivlng"
 + sim_args=["{module}" {arguments}] delay=20p
 
-aout [{outputs}] [{" ".join(NETS)}] bridge_out
+aout [{digital(analog)}] [{" ".join(analog)}] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={VDD} t_rise=50p t_fall=50p)
 
-.control
-set num_threads=1
-tran 10p 140n
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-wrdata p.txt {" ".join(f"v({net})" for net in NETS)}
-quit
-.endc
-.end
-"""
+{SAVE.format(vectors=" ".join(f"v({net})" for net in analog))}"""
+
+
+def settle_deck(module, track="up"):
+    outputs = ["fb", "ph0", "b3", "b2", "b1", "b0", "en", "preset", "bias_en"]
+    analog = outputs + TRACK
+    return f"""settle_cosim through d_cosim, running at band 5 and ratio 24.0 from a 2.4 GHz clock
+
+* ck at 2.4 GHz from 0.1 ns, ref rises at 2, 12, 22 ns
+vck ck 0 pulse(0 {VDD} 0.1n 20p 20p 188.333p 416.667p)
+vref ref 0 pulse(0 {VDD} 2n 100p 100p 4.9n 10n)
+ainputs [ck ref] [dck dref] bridge_in
+.model bridge_in adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=20p fall_delay=20p)
+
+{CONSTANTS}
+* Logic and divider, with the track's comparators held {track}
+alogic [dck dref one zero zero {LEVELS[track]}] [{digital(outputs + FLAGS + TRACK)}] logic
+.model logic d_cosim simulation="ivlng"
++ sim_args=["{module}" {RUNNING}] delay=20p
+
+aout [{digital(analog)}] [{" ".join(analog)}] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={VDD} t_rise=50p t_fall=50p)
+
+{SAVE.format(vectors=" ".join(f"v({net})" for net in analog))}"""
+
+
+def compile_module(folder, top, sources):
+    # A capital in the name checks that cosim_module lowercases it.
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    path = folder / f"{top.title()}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, f"-P{top}.TRACK_CYCLES={TRACK_CYCLES}", "-o", str(path),
+                             *map(str, sources)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return path
+
+
+LOGIC = [ROOT / "benches/cosim/hutch_ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
 
 
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    # A capital in the name checks that cosim_module lowercases it.
-    assert shutil.which("iverilog"), "iverilog is not on PATH"
-    path = tmp_path_factory.mktemp("Build") / "Hutch_Ctrl_Cosim.vvp"
-    sources = [ROOT / "benches/cosim/hutch_ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-    result = subprocess.run(["iverilog", "-g2012", "-s", "hutch_ctrl_cosim", "-o", str(path), *map(str, sources)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return path
+    return compile_module(tmp_path_factory.mktemp("Build"), "hutch_ctrl_cosim", LOGIC)
+
+
+@pytest.fixture(scope="module")
+def compiled_settle(tmp_path_factory):
+    return compile_module(tmp_path_factory.mktemp("Build"), "settle_cosim",
+                          [ROOT / "benches/cosim/settle_cosim.sv", *LOGIC])
 
 
 @pytest.fixture
@@ -95,9 +144,31 @@ def test_module_copy_is_lowercase_and_whole(compiled, folder):
 
 # Real co-simulation
 
-def test_logic_runs_from_a_folder_with_capitals(compiled, folder):
+def track_codes(time, vectors, start, end):
+    """The distinct track codes on the bridged nets between two times, each bit judged at vdd/2."""
+    inside = (time > start) & (time < end)
+    assert inside.sum() > 10, "no samples in the window"
+    bits = np.array([vectors[f"v({net})"][inside] > VDD / 2 for net in TRACK[:6]], dtype=int)
+    weights = 1 << np.arange(5, -1, -1)
+    return set((weights @ bits).tolist())
+
+
+# The asserted comparator reaches the tracker through its synchroniser on the ref edge at 22 ns, and
+# the code steps on every fourth edge from there (52, 92 and 132 ns). The windows leave out 1 to 2 ns
+# around each step.
+STEPS = {"up": [32, 33, 34, 35], "down": [32, 31, 30, 29]}
+WINDOWS = [(1e-9, 51e-9), (54e-9, 91e-9), (94e-9, 131e-9), (134e-9, 140e-9)]
+
+
+def check_track(time, vectors, track):
+    assert [track_codes(time, vectors, *window) for window in WINDOWS] == [{code} for code in STEPS[track]]
+    assert max(vectors["v(hold)"][time > 1e-9]) < 0.1 * VDD
+
+
+@pytest.mark.parametrize("track", ["up", "down"])
+def test_logic_runs_from_a_folder_with_capitals(compiled, folder, track):
     module = common.cosim_module(compiled, folder)
-    deck = write_deck(folder, logic_deck(module))
+    deck = write_deck(folder, logic_deck(module, track=track))
     common.ngspice(deck, ["p.txt"])
 
     time, vectors = read_wrdata(folder / "p.txt")
@@ -118,6 +189,47 @@ def test_logic_runs_from_a_folder_with_capitals(compiled, folder):
     late = time > taken + 1e-9
     assert max(vectors["v(p0)"][late]) > 0.9 * VDD
     assert min(vectors["v(b0)"][late]) > 0.9 * VDD
+
+    # The tracker starts released at mid-code, and the kept-band commit at 72 ns leaves it running.
+    check_track(time, vectors, track)
+
+
+@pytest.mark.parametrize("track", ["up", "down"])
+def test_settle_wrapper_divides_and_tracks(compiled_settle, folder, track):
+    module = common.cosim_module(compiled_settle, folder)
+    deck = write_deck(folder, settle_deck(module, track))
+    common.ngspice(deck, ["p.txt"])
+
+    time, vectors = read_wrdata(folder / "p.txt")
+    assert time[-1] == pytest.approx(140e-9)
+
+    # fb divides the 2.4 GHz clock by 24 at N.F = 24.0, and ph0 by 2. An edge is read to the nearest
+    # sample, 10 ps or less apart.
+    def rising(net):
+        level = vectors[f"v({net})"] > VDD / 2
+        return time[1:][level[1:] & ~level[:-1]]
+
+    fb = rising("fb")
+    assert len(fb) >= 12
+    assert np.diff(fb) == pytest.approx(24 / 2.4e9, abs=20e-12)
+    assert np.diff(rising("ph0")) == pytest.approx(2 / 2.4e9, abs=20e-12)
+
+    steady = time > 1e-9
+    for net in ["b2", "b0", "en", "bias_en"]:
+        assert min(vectors[f"v({net})"][steady]) > 0.9 * VDD, net
+    for net in ["b3", "b1", "preset"]:
+        assert max(vectors[f"v({net})"][steady]) < 0.1 * VDD, net
+    check_track(time, vectors, track)
+
+
+def test_old_widths_stop_the_run(compiled, folder):
+    # The five inputs and fifteen outputs of the wrapper before the track joined it
+    module = common.cosim_module(compiled, folder)
+    text = logic_deck(module).replace("zero zero one zero]", "zero zero]").replace(f" {digital(TRACK)}]", "]")
+    assert "[dref one dfb zero zero]" in text
+    deck = write_deck(folder, text)
+    with pytest.raises(BenchError, match="(?i)mismatched xspice/co-simulator"):
+        common.ngspice(deck, ["p.txt"])
 
 
 def test_wrapper_failure_stops_the_run(compiled, folder):

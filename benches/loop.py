@@ -37,9 +37,13 @@ LONG_SETTLE_STOP = 2.0e-6
 LONG_STEP = 1.5e-6
 OPEN_STOP = 60e-9
 OPEN_WINDOW = 30e-9
+DRIFT_STOP = 118e-9
+DRIFT_EARLY = (10e-9, 30e-9)
+DRIFT_LATE = (80e-9, 110e-9)
 ALIGN_STOP = 40e-9
 LOAD_STEP = 0.02
 POWER_CYCLES = (30, 50)
+GAP_WINDOWS = [(10, 19), (20, 29), (30, 39), (40, 49), (50, 59), (90, 99)]
 SIGN_EARLY = (1, 2)
 SIGN_LATE = (8, 10)
 
@@ -56,7 +60,10 @@ EARLIEST_EDGE = -140e-12
 PORT_NETS = {"ref": "ref", "fb": "fb", "en": "en", "preset": "preset", "bias_en": "bias_en", "wide": "wide",
              "vdd": "vdd_ip", "vss": "0", "vtok": "vtok",
              **{f"p{bit}": f"p{bit}" for bit in range(4)}, **{f"b{bit}": f"b{bit}" for bit in range(4)},
-             **{f"ph{angle}": f"ph{angle}" for angle in (0, 90, 180, 270)}}
+             **{f"ph{angle}": f"ph{angle}" for angle in (0, 90, 180, 270)},
+             **{f"code{bit}": f"track_code{bit}" for bit in range(6)}, "hold": "track_hold", "high": "track_high",
+             "low": "track_low"}
+TRACK_MID = 32
 
 
 @dataclasses.dataclass
@@ -67,6 +74,7 @@ class Preset:
     table_hz: list
     load_f: float = 0.0
     bias_ic: dict = dataclasses.field(default_factory=dict)
+    vtune_move: float = 0.0
     first_fb_s: float = 0.0
     ref_to_detector_s: float = 0.0
     drift_v: float = 0.0
@@ -120,31 +128,88 @@ def instance_name(text, parent, cell):
     return found[0].lower()
 
 
-def element_lines(body):
-    """Element lines of a netlist body with continuations joined and quoted expressions dropped."""
+def joined_lines(body):
+    """Element lines of a netlist body with continuations joined."""
     joined = []
     for line in body.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         elif line.strip() and line.lstrip()[0] not in "*.":
             joined.append(line)
-    return [re.sub(r"'[^']*'|\{[^}]*\}", "", line) for line in joined]
+    return joined
+
+
+def element_lines(body):
+    """Element lines of a netlist body with continuations joined and quoted expressions dropped."""
+    return [re.sub(r"'[^']*'|\{[^}]*\}", "", line) for line in joined_lines(body)]
+
+
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "m": 4, "d": 2}
+
+
+def element_nodes(line):
+    """Nodes of one line as element_lines gives it, lowercased."""
+    words = line.split()
+    words = words[:next((index for index, word in enumerate(words) if "=" in word), len(words))]
+    kind = words[0][0].lower()
+    nodes = words[1:-1] if kind == "x" else words[1:1 + NODE_COUNT.get(kind, 0)]
+    return [node.lower() for node in nodes]
 
 
 def inner_nodes(text, cell):
     """Nodes of a leaf cell that are not its ports, from its element lines."""
     ports = {port.lower() for port in subckt_ports(text, cell)}
-    count = {"r": 2, "c": 2, "l": 2, "m": 4, "d": 2}
     nodes = set()
     for line in element_lines(subckt_text(text, cell))[1:]:
-        words = line.split()
-        words = words[:next((index for index, word in enumerate(words) if "=" in word), len(words))]
-        kind = words[0][0].lower()
-        if kind == "x":
-            nodes |= set(words[1:-1])
-        elif kind in count:
-            nodes |= set(words[1:1 + count[kind]])
-    return sorted({node.lower() for node in nodes} - ports - {"0"})
+        nodes |= set(element_nodes(line))
+    return sorted(nodes - ports - {"0"})
+
+
+SUPPLY_NETS = {"vdd", "vss", "0"}
+
+
+def comparator_view(text, name="track_settle"):
+    """The track cell with its DAC and filter left out, for the settling run.
+
+    Elements are grouped by the nets they share other than the supplies. The groups that reach high,
+    low or zero are kept as they are in the cell's netlist, and those that reach vtrk, hold or the code
+    are dropped. A group that reaches both would leave the comparators incomplete, so it fails.
+    """
+    ports = subckt_ports(text, "track")
+    raw = joined_lines(subckt_text(text, "track"))[1:]
+    stripped = element_lines(subckt_text(text, "track"))[1:]
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    groups = []
+    for line in stripped:
+        nets = [net for net in element_nodes(line) if net not in SUPPLY_NETS]
+        for net in nets[1:]:
+            parent[root(net)] = root(nets[0])
+        groups.append(nets)
+    comparator = {root(net) for net in ("zero", "high", "low") if net in parent}
+    dac = {root(net) for net in parent if net in ("vtrk", "hold") or net.startswith("code")}
+    if len(comparator) == 0 or {"high", "low", "zero"} - set(parent):
+        raise BenchError("the track cell has no comparators on zero, high and low")
+    if comparator & dac:
+        raise BenchError("the track's comparators share nets with its DAC or filter, so no view without them can be cut")
+    kept = [line for line, nets in zip(raw, groups) if nets and root(nets[0]) in comparator]
+    return "\n".join([
+        f"* {name}: the track cell's window comparators with their reference taps and bias, cut from the",
+        "* cell's netlist; the DAC and its filter are left out and vtrk is tied, as the settling run's",
+        "* oscillator does not read it",
+        f".subckt {name} {' '.join(ports)}",
+        *kept,
+        "rtie_vtrk vtrk vss 1e6",
+        f".ends {name}",
+        "",
+    ])
 
 
 def instance_nets(text, parent, cell):
@@ -254,10 +319,11 @@ def settle_logic_lines(setting, folder, delay, band, pump):
     """hutch_ctrl with the phase-domain divider and divide-by-2, clocked by the d_osc clock."""
     module = compile_module(folder, "settle_cosim", [ROOT / "benches/cosim/settle_cosim.sv", *LOGIC_SOURCES])
     return [
-        *logic_bridges(setting.vdd, ["ref", "wide", "vtok"]),
+        *logic_bridges(setting.vdd, ["ref", "wide", "vtok", "track_high", "track_low"]),
         f".model divider d_cosim simulation=\"ivlng\" sim_args=[\"{module}\" {running_arguments(band, pump)}] "
         f"delay={delay:.4e}",
-        f"adivider [dclock dref one dwide dvtok] [dfb dph0 {' '.join('d' + net for net in CONTROL_NETS)}] divider",
+        f"adivider [dclock dref one dwide dvtok dtrack_high dtrack_low] [dfb dph0 {' '.join('d' + net for net in CONTROL_NETS)}] "
+        "divider",
         "aphase [dfb dph0] [fb ph0] bridge_out",
         *logic_outputs(ANALOG_CONTROLS, running_levels(band, pump)),
     ]
@@ -266,12 +332,16 @@ def settle_logic_lines(setting, folder, delay, band, pump):
 def control_lines(vdd, band, pump):
     """Band held by the override and the controls of the running state, on sources."""
     return [*[f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(4)],
-            f"ven en 0 {vdd if pump else 0}", "vpreset preset 0 0", f"vbias bias_en 0 {vdd}"]
+            f"ven en 0 {vdd if pump else 0}", "vpreset preset 0 0", f"vbias bias_en 0 {vdd}",
+            *[f"vtrack_code{bit} track_code{bit} 0 {vdd * (TRACK_MID >> bit & 1)}" for bit in range(6)],
+            "vtrack_hold track_hold 0 0"]
 
 
 LOGIC_SOURCES = [ROOT / "benches/cosim/hutch_ctrl_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
-CONTROL_NETS = ["b3", "b2", "b1", "b0", "en", "preset", "bias_en", "lock", "lol", "cal_fail", "cfg_err"]
-ANALOG_CONTROLS = CONTROL_NETS[:7]
+# the logic's hold output is track_hold, apart from the hold that carries the outputs over the operating point
+TRACK_NETS = [*[f"track_code{bit}" for bit in reversed(range(6))], "track_hold"]
+CONTROL_NETS = ["b3", "b2", "b1", "b0", "en", "preset", "bias_en", "lock", "lol", "cal_fail", "cfg_err", *TRACK_NETS]
+ANALOG_CONTROLS = [*CONTROL_NETS[:7], *TRACK_NETS]
 TAKEN = re.compile(r"(?m)^hutch_ctrl_cosim: modulator took fraction (\d+) on the fb edge at (\d+) ps\s*$")
 
 
@@ -287,7 +357,8 @@ def running_arguments(band, pump, fraction_step=None):
 def running_levels(band, pump):
     """Levels of the logic's analog outputs in the running state; p is 8 until the first fb edge."""
     return {"p3": 1, "p2": 0, "p1": 0, "p0": 0, **{f"b{bit}": band >> bit & 1 for bit in range(4)},
-            "en": int(bool(pump)), "preset": 0, "bias_en": 1}
+            "en": int(bool(pump)), "preset": 0, "bias_en": 1,
+            **{f"track_code{bit}": TRACK_MID >> bit & 1 for bit in range(6)}, "track_hold": 0}
 
 
 def logic_bridges(vdd, inputs):
@@ -325,11 +396,11 @@ def logic_lines(setting, folder, band, pump, fraction_step=None):
     nets = ["p3", "p2", "p1", "p0", *ANALOG_CONTROLS]
     outputs = ["dp3", "dp2", "dp1", "dp0", *[f"d{net}" for net in CONTROL_NETS]]
     return [
-        *logic_bridges(setting.vdd, ["ref", "fb", "wide", "vtok"]),
+        *logic_bridges(setting.vdd, ["ref", "fb", "wide", "vtok", "track_high", "track_low"]),
         "* p reaches the divider 2.8 ns after fb rises, near the latest that its timing rule allows (3.0 ns)",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{module}\" {running_arguments(band, pump, fraction_step)}] "
         f"delay={P_DELAY}",
-        f"alogic [dref one dfb dwide dvtok] [{' '.join(outputs)}] logic",
+        f"alogic [dref one dfb dwide dvtok dtrack_high dtrack_low] [{' '.join(outputs)}] logic",
         *logic_outputs(nets, running_levels(band, pump)),
     ]
 
@@ -414,8 +485,9 @@ def whole_deck(setting, folder, name, preset, ref_delay, pump, stop, saves, frac
     else:
         bench += ["", "* logic, running at the band under the override", *logic_lines(setting, folder, preset.band, pump,
                                                                                       fraction_step), ""]
-    bench += ["* settled state: filter at the preset, varactor bias from the oscillator runs, a kick on the tank",
-              *preset_ic(text, lpf, None if swaps and "pfd" in swaps else pfd, tank, preset, vdd)]
+    bench += ["* settled state: filter at the preset, the bank's nodes at rest where the swing leaves them settled,",
+              "* a kick on the tank",
+              *preset_ic(text, lpf, None if swaps and "pfd" in swaps else pfd, tank, preset, vdd, bool(sources))]
     views = [*[ROOT / "spice" / f"{level}.spice" for level in ("vco", "qgen", "mmd")],
              *([ROOT / "spice/behav/open_views.spice"] if swaps else []), top_file]
     control = [".options method=trap klu",
@@ -433,11 +505,16 @@ def write_deck(setting, folder, name, title, top, views, bench, control):
     return path
 
 
-def preset_ic(text, lpf, pfd, tank, preset, vdd):
+def preset_ic(text, lpf, pfd, tank, preset, vdd, vtune_held=False):
     # every node of the filter but its clocks and ground starts at the preset voltage
     nets = {f"xhutch.{net}" for port, net in instance_nets(text, "hutch", "lpf").items() if port not in ("smp", "smpb", "vss")}
     nets |= {f"{lpf}.{node}" for node in inner_nodes(text, "lpf")}
-    lines = [".ic " + " ".join(f"v({net})={preset.vtune:.5f}" for net in sorted(nets))]
+    start = {net: preset.vtune for net in nets}
+    # The varactors push charge into vtune as the swing builds, so vtune starts below the preset by that
+    # move and sits at the preset once the tank swings. A vtune held by a source keeps the preset.
+    if not vtune_held:
+        start[f"xhutch.{instance_nets(text, 'hutch', 'lpf')['vtune']}"] -= preset.vtune_move
+    lines = [".ic " + " ".join(f"v({net})={value:.5f}" for net, value in sorted(start.items()))]
     if preset.bias_ic:
         lines.append(".ic " + " ".join(f"v({tank}.{node})={value:.5f}" for node, value in sorted(preset.bias_ic.items())))
     lines.append(f".ic v(xhutch.outp)={vdd + 0.01:.3f} v(xhutch.outn)={vdd - 0.01:.3f}")
@@ -489,31 +566,54 @@ def open_frequency(waves, stop):
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
 
-def settled_bias(waves, tank, nodes, edges):
-    """Mean of each varactor bias node over whole ph0 periods at the end of an open-loop run."""
+def swing_means(waves, tank, nodes):
+    """Each bank node's value at time 0 and its mean once the tank swings, and the same for vtune, from
+    an open-loop run.
+
+    The swing shifts the mean of every AC-coupled node at once (the varactors' gates by up to 14 mV
+    at tt), and the gate resistors then take it back over 50 ns and more, so a run from the DC values,
+    or from means carried over from another run, drifts by 0.1 to 0.2 MHz over its first 100 ns.
+    """
     time, columns = waves
-    start, stop = edges[0], edges[-1]
-    return {node: steps.window_mean(time, readout.column(columns, f"v({tank}.{node})"), start, stop) for node in nodes}
+    ph0 = readout.column(columns, "v(ph0)")
+    edges = readout.crossings(time, ph0, 0.5 * np.max(ph0), "rise")
+    found = {}
+    for node, name in [*[(node, f"v({tank}.{node})") for node in nodes], (None, "v(xhutch.vtune)")]:
+        value = readout.column(columns, name)
+        found[node] = (float(value[0]), float(value[0]) + steps.start_move(time, value, edges))
+    return found
 
 
-def open_runs(setting, folder, tank, nodes, points, bias_ic):
-    """The oscillator with its loads at (band, vtune) points, pump off, three at a time."""
+def open_runs(setting, folder, tank, nodes, points, start=None):
+    """The oscillator with its loads at (band, vtune) points, pump off, three at a time, each from the
+    DC values of its bank; and from the preset start, if given, beside them."""
     saves = ["v(ph0)", "v(xhutch.vtune)", "v(xhutch.outp)", "v(xhutch.outn)", *[f"v({tank}.{node})" for node in nodes]]
     paths = []
-    for band, vtune in points:
-        preset = Preset(band, vtune, [], [], bias_ic=bias_ic)
-        name = f"oscillator_b{band}_{round(vtune * 1000)}mv"
+    points = [(band, vtune, Preset(band, vtune, [], [])) for band, vtune in points]
+    if start:
+        points.append((start.band, start.vtune, start))
+    for band, vtune, preset in points:
+        name = "oscillator_start" if preset is start else f"oscillator_b{band}_{round(vtune * 1000)}mv"
         paths.append(whole_deck(setting, folder, name, preset, 5e-9, False, OPEN_STOP, saves, swaps=OPEN_SWAPS))
     started = time.time()
     results = run_decks(paths, 3)
     log(f"oscillator runs {', '.join(path.stem for path in paths)}: CPU {sum(cpu for _, cpu in results):.0f} s, "
         f"wall {time.time() - started:.0f} s")
     found = []
-    for (band, vtune), (waves, _) in zip(points, results):
+    for (band, vtune, _), (waves, _) in zip(points, results):
         frequency, edges = open_frequency(waves, OPEN_STOP)
         found.append((band, vtune, frequency, waves, edges))
         log(f"band {band} at {vtune:.3f} V: {frequency / 1e9:.5f} GHz")
     return found
+
+
+def target_vtune(fit, table_v, band, table_hz):
+    """The one vtune near the table's points at which its quadratic fit meets the target."""
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET])) if abs(root.imag) < 1e-9]
+    roots = [root for root in roots if table_v[0] - 0.5 <= root <= table_v[-1] + 0.5]
+    if len(roots) != 1:
+        raise BenchError(f"no single vtune for the target in band {band}: {table_v}, {table_hz}")
+    return float(roots[0])
 
 
 def choose_band(measured):
@@ -587,42 +687,27 @@ def oscillator_runs(setting, folder):
     text, tank, _, _ = hierarchy(setting)
     nodes = inner_nodes(text, "tankcap")
     measured = {}
-    settled = {}
 
     # three bands across the range; a quadratic in the code places every band at 0.85 V
     for band, vtune, frequency, waves, edges in open_runs(setting, folder, tank, nodes,
-                                                          [(band, 0.85) for band in FIRST_BANDS], {}):
+                                                          [(band, 0.85) for band in FIRST_BANDS]):
         measured[band] = frequency
-        settled[band] = settled_bias(waves, tank, nodes, edges)
     band, predicted = choose_band(measured)
     step = abs(predicted[min(band + 1, 15)] - predicted[max(band - 1, 0)]) / (min(band + 1, 15) - max(band - 1, 0))
     log(f"band {band}: {predicted[band] / 1e9:.5f} GHz at 0.85 V from the fit, band step {step / 1e6:.1f} MHz")
-
-    # The varactor's bias does not depend on the band, the bank's switch nodes do: only the
-    # first are carried over to another band, the rest start from the operating point.
-    if band in settled:
-        seed = settled[band]
-    else:
-        shared = [node for node in nodes if np.ptp([settled[code][node] for code in settled]) < 0.02]
-        nearest = settled[min(settled, key=lambda code: abs(code - band))]
-        seed = {node: nearest[node] for node in shared}
 
     # the band's f(vtune) around the estimated preset, once more if the preset falls outside
     centre = 0.85 + (TARGET - predicted[band]) / 50e6
     for _ in range(2):
         centre = float(np.clip(centre, 0.4 + TABLE_SPAN, 1.3 - TABLE_SPAN))
         points = [(band, centre - TABLE_SPAN), (band, centre), (band, centre + TABLE_SPAN)]
-        runs = open_runs(setting, folder, tank, nodes, points, seed)
+        runs = open_runs(setting, folder, tank, nodes, points)
         table_v = [vtune for _, vtune, _, _, _ in runs]
         table_hz = [frequency for _, _, frequency, _, _ in runs]
         if np.any(np.diff(table_hz) <= 0):
             raise BenchError(f"f(vtune) of band {band} does not rise: {table_hz}")
         fit = np.polyfit(table_v, table_hz, 2)
-        roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET])) if abs(root.imag) < 1e-9]
-        roots = [root for root in roots if table_v[0] - 0.5 <= root <= table_v[-1] + 0.5]
-        if len(roots) != 1:
-            raise BenchError(f"no single vtune for the target in band {band}: {table_v}, {table_hz}")
-        vtune = float(roots[0])
+        vtune = target_vtune(fit, table_v, band, table_hz)
         if table_v[0] - 0.05 <= vtune <= table_v[-1] + 0.05:
             break
         centre = vtune
@@ -631,33 +716,75 @@ def oscillator_runs(setting, folder):
     if not 0.4 <= vtune <= 1.3:
         raise BenchError(f"preset vtune {vtune:.3f} V is outside the control window")
 
-    # the rest of the band's table, 0.3 V to vdd, for the models and the settling run's oscillator
+    # The bank's nodes at rest that leave each one's mean at its DC value once the tank swings, and
+    # vtune's move at the start: a first estimate from the three runs, which started from the DC
+    # values, and its correction from a run at the preset that starts from it. One estimate alone left
+    # the switch nodes about 2 mV and vtune 0.4 mV off at tt.
+    means = [swing_means(waves, tank, nodes) for _, _, _, waves, _ in runs]
+    near_v = list(table_v)
+
+    def first_estimate(point):
+        def at(values):
+            return float(np.interp(point, near_v, values))
+        dc = {node: at([run[node][0] for run in means]) for node in nodes}
+        rest = {node: 2 * dc[node] - at([run[node][1] for run in means]) for node in nodes}
+        return dc, rest, at([run[None][1] - run[None][0] for run in means])
+
+    dc, rest, move = first_estimate(vtune)
+    start = Preset(band, vtune, [], [], bias_ic=rest, vtune_move=move)
+
+    # the rest of the band's table, 0.3 V to vdd, for the models and the settling run's oscillator,
+    # beside the run from that start
     wide = [value for value in (*TABLE_WIDE_V, setting.vdd)
             if min(abs(value - point) for point in table_v) >= TABLE_GAP]
-    for _, point, frequency, _, _ in open_runs(setting, folder, tank, nodes, [(band, value) for value in wide], seed):
+    *tabled, (_, _, start_hz, started, _) = open_runs(setting, folder, tank, nodes, [(band, value) for value in wide],
+                                                      start)
+    for _, point, frequency, _, _ in tabled:
         table_v.append(point)
         table_hz.append(frequency)
+    found = swing_means(started, tank, nodes)
+    residual = {node: found[node][1] - dc[node] for node in nodes}
+    vtune_residual = found[None][1] - vtune
+    worst = max(residual, key=lambda node: abs(residual[node]))
+    log(f"start of band {band} at {vtune:.4f} V: after the first estimate {worst} sat {residual[worst] * 1e3:+.2f} mV "
+        f"and vtune {vtune_residual * 1e3:+.2f} mV from their settled values once the tank swung")
+
+    # The table's runs start from the DC values, and over their last 30 ns they still run faster than
+    # the oscillator from the settled start (0.26 MHz at tt). The run from that start, taken back to the
+    # preset vtune, gives the difference, and the whole table moves by it before the preset is found
+    # again. The move is taken as the same at every vtune, so the table's slope keeps its runs' own.
+    shift = start_hz - float(np.polyval(np.polyder(fit), vtune)) * vtune_residual - float(np.polyval(fit, vtune))
+    if not abs(shift) < 1e6:
+        raise BenchError(f"the oscillator from the settled start runs {shift / 1e6:+.2f} MHz from its table")
+    table_hz = [value + shift for value in table_hz]
+    fit = fit + np.array([0, 0, shift])
+    moved = target_vtune(fit, near_v, band, table_hz)
+    log(f"the settled oscillator runs {shift / 1e6:+.3f} MHz from the table at {vtune:.4f} V, so the preset vtune "
+        f"moves to {moved:.4f} V")
+    vtune = moved
+    dc, rest, move = first_estimate(vtune)
+    bias = {node: rest[node] - residual[node] for node in nodes}
+    move += vtune_residual
     order = np.argsort(table_v)
     whole_v = [table_v[index] for index in order]
     whole_hz = [table_hz[index] for index in order]
     if np.any(np.diff(whole_hz) <= 0):
         raise BenchError(f"f(vtune) of band {band} does not rise over 0.3 V to vdd: {whole_v}, {whole_hz}")
 
-    # bias nodes at the preset, interpolated between the runs; the swing for vtune's load
-    bias = {node: float(np.interp(vtune, table_v[:3], [settled_bias(waves, tank, nodes, edges)[node]
-                                                        for _, _, _, waves, edges in runs])) for node in nodes}
+    # the swing for vtune's load
     timeline, columns = runs[1][3]
     outp = readout.column(columns, "v(xhutch.outp)")
     outn = readout.column(columns, "v(xhutch.outn)")
     late = timeline > timeline[-1] - OPEN_WINDOW
     amplitude = 0.25 * (np.max(outp[late] - outn[late]) - np.min(outp[late] - outn[late]))
-    preset = Preset(band, vtune, whole_v, whole_hz, bias_ic=bias, bands_hz=[predicted[code] for code in range(16)],
-                    amplitude_v=float(amplitude))
+    preset = Preset(band, vtune, whole_v, whole_hz, bias_ic=bias, vtune_move=move,
+                    bands_hz=[predicted[code] for code in range(16)], amplitude_v=float(amplitude))
     preset.load_f = load_capacitance(setting, folder, band, vtune, float(np.polyval(fit, vtune)), amplitude)
     # the filter's AC run holds tankcap at band 8 and 0.85 V with its tank nodes at the supply
     preset.still_load_f = load_capacitance(setting, folder, 8, 0.85, float(np.polyval(fit, vtune)), 0.0,
                                            "vtune_load_still")
-    log(f"preset band {band}, vtune {vtune:.4f} V, gain {preset.gain() / 1e6:.1f} MHz/V, "
+    log(f"preset band {band}, vtune {vtune:.4f} V, gain {preset.gain() / 1e6:.1f} MHz/V, vtune's move at the "
+        f"start {move * 1e3:+.2f} mV, "
         f"vtune load {preset.load_f * 1e15:.0f} fF at a swing of {amplitude:.3f} V a side, "
         f"{preset.still_load_f * 1e15:.0f} fF with the tank still at band 8 and 0.85 V")
     return preset
@@ -797,6 +924,31 @@ def step_time(path, preset):
     return taken - 5e-9
 
 
+# Open deck from the deck's start
+
+def open_drift(setting, folder, preset):
+    """The oscillator with its loads from the transistor deck's starting state, pump off, for its drift."""
+    saves = ["v(ph0)", "v(xhutch.vtune)", "v(xhutch.outp)", "v(xhutch.outn)"]
+    path = whole_deck(setting, folder, "open_drift", preset, 5e-9, False, DRIFT_STOP, saves, swaps=OPEN_SWAPS)
+    started = time.time()
+    (_, cpu), = run_decks([path], 1)
+    log(f"open deck from the deck's start, {DRIFT_STOP * 1e9:.0f} ns: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    return path
+
+
+def drift_figures(setting, params, preset, folder):
+    """The open deck's drift: the oscillator's frequency over lock_sign's late cycles less that over its
+    early ones."""
+    timeline, columns = readout.read_wrdata(Path(folder) / "open_drift.dat")
+    tank = readout.column(columns, "v(xhutch.outp)") - readout.column(columns, "v(xhutch.outn)")
+    crossings = np.sort(np.concatenate([readout.crossings(timeline, tank, 0.0, way) for way in ("rise", "fall")]))
+    drift = steps.frequency_drift(crossings, DRIFT_EARLY, DRIFT_LATE)
+    log(f"open_drift_mhz from the open deck (oscillator, bias, sense, track and loads on transistors, pump off, "
+        f"the deck's start): the tank's mean frequency over {DRIFT_LATE[0] * 1e9:.0f} to {DRIFT_LATE[1] * 1e9:.0f} ns "
+        f"less that over {DRIFT_EARLY[0] * 1e9:.0f} to {DRIFT_EARLY[1] * 1e9:.0f} ns")
+    return {"open_drift_mhz": drift / 1e6}
+
+
 # Settling run
 
 def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
@@ -805,8 +957,9 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
 
     text, _, lpf, pfd = hierarchy(setting)
     vco = instance_name(text, "hutch", "vco")
-    top = top_level({"vco": "vco_settle", "qgen": "qgen_settle", "mmd": "mmd_settle"})
+    top = top_level({"vco": "vco_settle", "qgen": "qgen_settle", "mmd": "mmd_settle", "track": "track_settle"})
     common.write_whole(folder / "hutch_settle.spice", top)
+    common.write_whole(folder / "track_settle.spice", comparator_view(text))
     vdd = setting.vdd
     table = " ".join(f"{value:.6f}" for value in preset.table_v)
     frequencies = " ".join(f"{value:.6e}" for value in preset.table_hz)
@@ -831,7 +984,7 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
         *settle_logic_lines(setting, folder, fb_delay, preset.band, pump),
         "",
         "* settled state: filter at the preset, both detector flip-flops reset",
-        *[line for line in preset_ic(text, lpf, pfd, "", dataclasses.replace(preset, bias_ic={}), vdd)
+        *[line for line in preset_ic(text, lpf, pfd, "", dataclasses.replace(preset, bias_ic={}, vtune_move=0.0), vdd)
           if "outp" not in line and "ckd" not in line],
     ]
     bench = [*tuning.settle_params(folder, preset.table_v), *bench]
@@ -839,7 +992,8 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
                *common.transient_control(name, ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"],
                                          f"tran 0.1n {stop:.6e}")]
     return write_deck(setting, folder, name, "HUTCH settling run, phase-domain oscillator and dividers", top,
-                      [ROOT / "spice/behav/settle_views.spice", folder / "hutch_settle.spice"], bench, control)
+                      [ROOT / "spice/behav/settle_views.spice", folder / "track_settle.spice", folder / "hutch_settle.spice"],
+                      bench, control)
 
 
 def settle_alignment(setting, folder, preset, fb_delay):
@@ -1028,13 +1182,19 @@ def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_
     ref, error, delay = loop_offsets(edges_of(deck_waves, "v(xhutch.refd)", vdd), edges_of(deck_waves, "v(fb)", vdd),
                                      lock_point, step_at)
     model_ref, model_error, model_delay = loop_offsets(deck["ref_s"], deck["fb_s"], lock_point, step_at)
-    nearest_edge(model_ref, ref[0], "phase step")
+    # At ff the deck's first reference edge comes before its first fb edge and is not paired, while the
+    # models pair it, so the models' record is cut to start at the deck's first cycle.
+    first = nearest_edge(model_ref, ref[0], "phase step")
+    model_ref, model_error = model_ref[first:], model_error[first:]
     figures["model_phase_err_pct"] = model.phase_step_error_pct(model_error, error)
     size = float(np.mean(error[:model.WINDOW_CYCLES]))
     log(f"model_phase_err_pct: the loop's offset over cycles 1 to {model.COMPARE_CYCLES} after the phase step of "
         f"{size * 1e12:.0f} ps, four-cycle means of the models' run against the transistor deck (modulator replica "
         f"{model_delay} and {delay} cycle(s) late)")
     records["phase"] = (ref, error, model_ref, model_error)
+    gaps = steps.window_gaps(error, model_error, GAP_WINDOWS)
+    log("loop offset, transistor deck less the models' run, by window: " + ", ".join(
+        f"cycles {start}-{stop} {gap * 1e12:+.1f} ps" for (start, stop), gap in gaps.items()))
 
     # the fraction step: four-cycle mean frequencies over the 50 cycles after it
     ph0 = edges_of(deck_waves, "v(ph0)", vdd)
@@ -1058,7 +1218,8 @@ def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_
     ref, error, _ = loop_offsets(edges_of(settle_waves, "v(xhutch.refd)", vdd), edges_of(settle_waves, "v(fb)", vdd),
                                  lock_point)
     model_ref, model_error, _ = loop_offsets(settle["ref_s"], settle["fb_s"], lock_point)
-    nearest_edge(model_ref, ref[0], "settling run")
+    first = nearest_edge(model_ref, ref[0], "settling run")
+    model_ref, model_error = model_ref[first:], model_error[first:]
     found, modelled = step_of(error), step_of(model_error)
     figures["model_undershoot_pct"] = model.undershoot_error_pct(modelled, found)
     log(f"model_undershoot_pct: first undershoot {100 * modelled['undershoot']:.1f}% of the step at "
@@ -1112,20 +1273,23 @@ def block_runs(setting, folder, params):
     return preset
 
 
-def dynamic_runs(setting, folder, preset, params):
+def dynamic_runs(setting, folder, preset, params, drift=False):
     """The runs that fit the models' dynamics at the preset, side by side: the detector, pump and filter
     under the loop's own pulses (R3 and the sampling switch's charge, in place of the filter's AC value
     of R3), and the oscillator's response to a vtune step (the bank's lag, in tuning.json, which the
-    settling run's oscillator reads too)."""
+    settling run's oscillator reads too). With drift, the open deck from the deck's start runs beside them."""
     from benches import pulses, tuning
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         pulsed = pool.submit(timed, "pulse run", pulses.measure, setting, folder / "pulses", preset.vtune,
                              {"pump": params["pump"], "filter": params["filter"], "load_f": preset.load_f,
                               "still_load_f": preset.still_load_f})
         stepped = pool.submit(timed, "vtune step runs", tuning.measure, setting, folder, preset)
+        opened = pool.submit(open_drift, setting, folder, preset) if drift else None
         entries, _ = pulsed.result()
         params["tuning"] = stepped.result()
+        if opened:
+            opened.result()
     params["filter"] = params["filter"] | entries["filter"]
     write_json(folder / "pump.json", {"pump": params["pump"], "filter": params["filter"]})
 
@@ -1162,7 +1326,7 @@ def measure(setting, params):
         return aligned, path, run(path, f"transistor deck {DECK_STOP * 1e6:.1f} us")
 
     def settle_branch():
-        dynamic_runs(setting, folder, preset, params)
+        dynamic_runs(setting, folder, preset, params, drift=True)
         path, start = settle_path(setting, folder, preset, fb_delay)
         return start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
 
@@ -1190,14 +1354,14 @@ def figures_of(setting, folder, params, preset, deck_waves, settle_waves):
         runs = model_runs(folder, model_params(setting, folder, preset, params), starts)
     except (BenchError, OSError, ValueError, KeyError, TypeError) as error:
         failures.append(f"models: {error}")
-    parts = [(settle_figures, (settle_waves,))]
+    parts = [(settle_figures, (settle_waves,)), (drift_figures, (folder,))]
     if runs:
         parts += [(deck_figures, (deck_waves, runs["deck"], step_at)),
                   (compare, (deck_waves, settle_waves, runs, folder, step_at))]
     for function, waves in parts:
         try:
             figures |= function(setting, params, preset, *waves)
-        except (BenchError, readout.MeasureError) as error:
+        except (BenchError, readout.MeasureError, OSError) as error:
             failures.append(f"{function.__name__}: {error}")
     if failures:
         failure = BenchError("; ".join(failures))

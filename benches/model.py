@@ -52,6 +52,7 @@ REQUIRED = {
 
 # The vtune step's fit, which sets without a step run leave out
 TUNING = ["lag_s", "step_share", "varactor_f"]
+TRACK = ["high_rise_v", "high_fall_v", "low_fall_v", "low_rise_v", "lsb_v", "tau_s", "hold_tau_s"]
 
 MODELS = [ROOT / "rnm" / "rnm_params.sv", *sorted(path for path in (ROOT / "rnm").glob("*.sv")
                                                   if path.name != "rnm_params.sv")]
@@ -88,6 +89,21 @@ def check_params(params):
     for code, row in enumerate(table):
         for index, value in enumerate(row):
             _number(f"oscillator.freq_hz.{code}.{index}", value)
+    if "track_vtrk_v" in oscillator or "track_hz" in oscillator:
+        track_grid = [_number("oscillator.track_vtrk_v", value) for value in oscillator.get("track_vtrk_v", [])]
+        track_hz = [_number("oscillator.track_hz", value) for value in oscillator.get("track_hz", [])]
+        if len(track_grid) < 2 or len(track_hz) != len(track_grid) or any(b <= a for a, b in zip(track_grid, track_grid[1:])):
+            raise BenchError("oscillator.track_vtrk_v and track_hz must hold two or more points, vtrk ascending")
+    if "track" in params:
+        track = params["track"]
+        for key in TRACK:
+            if key not in track:
+                raise BenchError(f"model parameters have no track.{key}")
+            _number(f"track.{key}", track[key])
+        if not (track["low_rise_v"] < track["low_fall_v"] < track["high_fall_v"] < track["high_rise_v"]):
+            raise BenchError(f"track edges out of order: {track}")
+        if min(track["lsb_v"], track["tau_s"], track["hold_tau_s"]) <= 0:
+            raise BenchError(f"track LSB and time constants must be positive: {track}")
     sense = params["sense"]
     if not sense["tail_off_v"] < sense["tail_on_v"] or not sense["vtok_low_v"] < sense["vtok_high_v"]:
         raise BenchError(f"sense thresholds out of order: {sense}")

@@ -36,9 +36,13 @@ module model_step;
   // p as the divider sees it: held at the reset value until the modulator's first output arrives
   always @(p_now) p <= #(p_delay_s * 1.0e9) p_now;
 
+  // The track is held at mid-code, settled from time 0, as the transistor deck holds vtrk
   hutch_rnm analog (
-    .ref_clk, .p, .band, .pump_en(1'b1), .preset(1'b0), .bias_en(1'b1), .drift_hz(0.0), .fb, .wide, .vtok()
+    .ref_clk, .p, .band, .pump_en(1'b1), .preset(1'b0), .bias_en(1'b1), .track_code(6'd32), .track_hold(1'b1),
+    .drift_hz(0.0), .fb, .wide, .vtok(), .track_high(), .track_low()
   );
+
+  initial #0 analog.track.settle_at(6'd32);
 
   function automatic real need(string key);
     real value;

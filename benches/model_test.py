@@ -360,8 +360,8 @@ module osc_step;
   real phase, freq, chirp, stamp;
   logic changed;
   int toggles = 0;
-  osc_rnm oscillator (.band, .vtune, .vtune_slope(0.0), .drift_hz(0.0), .run(1'b1), .phase, .freq, .chirp, .stamp,
-                      .changed);
+  osc_rnm oscillator (.band, .vtune, .vtune_slope(0.0), .vtrk(0.9), .vtrk_slope(0.0), .drift_hz(0.0), .run(1'b1),
+                      .phase, .freq, .chirp, .stamp, .changed);
   always @(changed) toggles++;
   initial begin
     #100 vtune = 0.92;

@@ -71,6 +71,10 @@ def standalone_params():
     }
 
 
+# the tracking section's steepest gain at tt in the blocks bench, for design runs only
+STANDALONE_TRACK_GAIN_HZ_V = 93.4e6
+
+
 # Modulator sequence from the RTL
 
 MODULATOR_TB = """`timescale 1ns / 1ps
@@ -336,6 +340,94 @@ def noise_deck(setting, folder, band, vtune, bias_points, vc1, tail_v):
                   bits=band_sources(setting, band), load="10f", vc1=f"{vc1:.4f}",
                   runs="\n".join(runs))
     return write_deck(setting, folder, "noise.spice", NOISE, ("vco",), fields), outputs
+
+
+# Track
+
+TRACK_NOISE = """* HUTCH track noise at mid-code: the DAC, its filter and the tracking section's gate network
+{includes}
+.include {root}/spice/vco.spice
+
+* Oscillator with both tank nodes held at their mean, vtrk from the track cell
+vdd vdd 0 {vdd}
+vtune vtune 0 {vtune}
+{bits}
+{bias}
+xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4
+xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk itail vdd 0 vco
+cck ck 0 {load}
+cckb ckb 0 {load}
+cckd ckd 0 {load}
+vholdp outp 0 dc {vdd}
+vholdn outn 0 dc {vdd}
+vzero zero 0 {zero}
+{codes}
+{track}
+
+* Each subsection's control voltage, vtrk less the mean of its two gates
+{senses}
+""" + NOISE_RUNS
+
+TRACK_CODE = 32
+SECTION = re.compile(r"(?i)^xmtr([pn])(\d+)$")
+
+
+def section_gates(setting):
+    """Gate nodes of the tracking section, {subsection: [deck node of each side's gate]}."""
+    tank = [name for name, _, cell in level_instances("vco") if cell == "tankcap"]
+    if len(tank) != 1:
+        raise common.BenchError(f"spice/vco.spice has {len(tank)} tankcap instances")
+    body = re.search(r"(?ims)^\.subckt\s+tankcap\s+([^\n]*)\n(.*?)^\.ends", common.included_text(setting.netlist))
+    if not body:
+        raise common.BenchError(f"no cell tankcap in {setting.netlist}")
+    gates = {}
+    for line in re.sub(r"\n\+", " ", body[2]).splitlines():
+        words = line.split()
+        match = SECTION.match(words[0]) if words else None
+        if match and len(words) > 4:
+            if words[2] in body[1].split():
+                raise common.BenchError(f"tracking gate {words[0]} sits on port {words[2]}")
+            gates.setdefault(int(match[2]), []).append(f"xvco.{tank[0]}.{words[2]}")
+    if not gates or any(len(sides) != 2 for sides in gates.values()):
+        raise common.BenchError(f"tracking section's gates not found in pairs in tankcap: {gates}")
+    return dict(sorted(gates.items()))
+
+
+def track_deck(setting, folder, band, vtune):
+    """Deck of one .noise run for each subsection's control voltage, the track cell at mid-code."""
+    gates = section_gates(setting)
+    runs, outputs, senses = [], [], []
+    for index, (section, sides) in enumerate(gates.items()):
+        node = f"section{section}"
+        senses += [f"bsense{section} {node} 0 v = v(vtrk) - 0.5 * (" + " + ".join(f"v({side})" for side in sides) + ")",
+                   f"rsense{section} {node} 0 1e12 noisy=0"]
+        name = f"track_{section}.txt"
+        runs += [f"noise v({node}) vin {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                 f"wrdata {name} onoise_spectrum"]
+        outputs.append(name)
+    nets = {"zero": "zero", "hold": "0", "high": "high", "low": "low", "vtrk": "vtrk", "vdd": "vdd", "vss": "0",
+            **{f"code[{bit}]": f"c{bit}" for bit in range(6)}}
+    codes = "\n".join(f"vc{bit} c{bit} 0 {setting.vdd if TRACK_CODE >> bit & 1 else 0}" for bit in range(6))
+    fields = dict(root=ROOT, vdd=setting.vdd, vtune=f"{vtune:.4f}", bits=band_sources(setting, band),
+                  bias=bias_line(setting, ""), load="10f", zero=f"{PRESET_RATIO * setting.vdd:.4f}", codes=codes,
+                  track=common.instance(setting, "xtrack", "track", nets), senses="\n".join(senses),
+                  runs="\n".join(runs))
+    return write_deck(setting, folder, "track_noise.spice", TRACK_NOISE, ("vco",), fields), outputs
+
+
+def track_runs(setting, folder, band, vtune):
+    """Spectra (V^2/Hz) of each subsection's control voltage from the track's and the section's own noise."""
+    folder.mkdir(exist_ok=True)
+    path, outputs = track_deck(setting, folder, band, vtune)
+    seconds = common.ngspice(path, outputs)
+    try:
+        spectra = [read_spectrum(folder / name) for name in outputs]
+    except MeasureError as error:
+        raise common.BenchError(f"track noise: {error}") from None
+    log(f"track noise ({seconds:.0f} s of CPU): " + ", ".join(
+        f"subsection {index} {math.sqrt(budget.loglog(*spectrum, 100e3)) * 1e9:.1f} nV/rtHz at 100 kHz"
+        for index, spectrum in enumerate(spectra)))
+    return spectra
 
 
 # Quadrature path edges
@@ -671,12 +763,24 @@ def oscillator_noise(weight, spectra, carrier_hz, pushing, tail, white_floor_hz=
 
 # The estimate
 
-def point_noise(loop, sequence, fraction_ratio, oscillator, pump_current, temperature):
+def track_output(gain, track_gain, spectra, freq=GRID):
+    """The track's output phase spectrum: each subsection's control noise through the whole gain,
+    shaped as the oscillator's own noise, and the one with the larger integral kept."""
+    if not spectra:
+        raise budget.NoiseError("no track noise spectrum")
+    options = [budget.shaped(freq, gain, {"track": ("oscillator", budget.track_psd(freq, spectrum, track_gain))})
+               ["track"] for spectrum in spectra]
+    return max(options, key=lambda spectrum: budget.integrate(freq, spectrum))
+
+
+def point_noise(loop, sequence, fraction_ratio, oscillator, pump_current, temperature, track):
     """Output phase spectra by source at one jitter point, and its jitter (s).
 
     oscillator: (free-running phase spectrum on GRID, the carrier it was measured at, the jitter of
     a ph0 edge from the quadrature path). The spectrum is scaled to this point's carrier as 20 log
-    of the frequency ratio.
+    of the frequency ratio. track: (the section's steepest gain in Hz/V, the spectrum of each
+    subsection's control voltage). Each subsection in turn takes the whole gain, and the one that
+    gives more jitter counts.
     """
     carrier = fraction_ratio * REFERENCE_HZ
     gain = loop_model.sampled_gain(loop, GRID)
@@ -702,6 +806,7 @@ def point_noise(loop, sequence, fraction_ratio, oscillator, pump_current, temper
     }
     out = budget.shaped(GRID, gain, sources)
     out["modulator"] = budget.band_average(mod_freq[keep], mod_out, GRID)
+    out["track"] = track_output(gain, *track)
     powers = {name: budget.integrate(GRID, spectrum) for name, spectrum in out.items() if name != "modulator"}
     powers["modulator"] = modulator_power
     powers["allowance"] = (2 * np.pi * carrier * ALLOWANCE_S) ** 2
@@ -783,15 +888,23 @@ def oscillator_runs(setting, folder, params):
     return oscillator, pump
 
 
-def measure(setting, params):
-    """The jitter estimate at the setting's corner, from the models' parameters of the blocks bench."""
+def measure(setting, params, track_gain_hz_v):
+    """The jitter estimate at the setting's corner, from the models' parameters of the blocks bench and
+    the tracking section's steepest gain."""
     try:
         reset_pulse = float(params["pump"]["reset_pulse_s"])
     except (KeyError, TypeError, ValueError) as error:
         raise common.BenchError(f"noise: no pump reset_pulse_s in params: {error!r}") from None
+    if not isinstance(track_gain_hz_v, (int, float)) or not math.isfinite(track_gain_hz_v) or track_gain_hz_v == 0:
+        raise common.BenchError(f"noise: tracking section gain {track_gain_hz_v!r} is not a number")
 
     folder = setting.folder("noise")
     oscillator, (pump_freq, pump_psd) = oscillator_runs(setting, folder, params)
+    try:
+        _, band, vtune = loop_model.loop_at(params, 2.45e9)
+    except loop_model.LoopError as error:
+        raise common.BenchError(f"noise: {error}") from None
+    track = (track_gain_hz_v, track_runs(setting, folder / "track", band, vtune))
     try:
         pump_current = budget.folded_current(pump_freq, pump_psd, reset_pulse / PERIOD, REFERENCE_HZ)
     except budget.NoiseError as error:
@@ -804,7 +917,7 @@ def measure(setting, params):
         for fraction in FRACTIONS:
             ratio = N_INT + fraction / 65536
             loop, band, _ = loop_model.loop_at(params, ratio * REFERENCE_HZ)
-            result = point_noise(loop, sequences[fraction], ratio, oscillator, pump_current, setting.temp)
+            result = point_noise(loop, sequences[fraction], ratio, oscillator, pump_current, setting.temp, track)
             result["fraction"] = fraction
             results.append(result)
             parts = ", ".join(f"{name} {value * 1e12:.3f}" for name, value in result["parts_s"].items())
@@ -823,9 +936,10 @@ def measure(setting, params):
 
     figures = {}
     figures["jitter_ps"] = worst["jitter_s"] * 1e12
+    figures["track_noise_ps"] = max(result["parts_s"]["track"] for result in results) * 1e12
     figures["inband_floor_dbc"] = float(budget.ssb_dbc(floor))
     figures["oscillator_1mhz_dbc"] = float(budget.ssb_dbc(at_1mhz))
-    log("jitter_ps, inband_floor_dbc and oscillator_1mhz_dbc are estimates from .noise and impulse "
+    log("jitter_ps, track_noise_ps, inband_floor_dbc and oscillator_1mhz_dbc are estimates from .noise and impulse "
         "sensitivity on the corner's cell netlist, shaped by the linear loop model")
     log(f"worst jitter point: fraction {worst['fraction']} of 65536")
     return figures
@@ -849,7 +963,11 @@ def main():
         log("no model_params.json in the run folder: using the tt figures typed in from doc/blocks.rst")
         params = standalone_params()
     try:
-        figures = measure(setting, params)
+        gain = params["oscillator"].get("track_gain_hz_v")
+        if gain is None:
+            log(f"no tracking section gain in the parameters: using {STANDALONE_TRACK_GAIN_HZ_V / 1e6:g} MHz/V")
+            gain = STANDALONE_TRACK_GAIN_HZ_V
+        figures = measure(setting, params, gain)
     except common.BenchError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

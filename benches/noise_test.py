@@ -215,3 +215,57 @@ def test_edge_weight_skips_a_lingering_start():
     wave = creep + edge
     lingering = bench.edge_weight(time, wave, 455e-12, 10e-15)
     assert lingering == pytest.approx(55e-12 / 160e-6 ** 2, rel=0.15)
+
+
+# Track
+
+TANKCAP = """.subckt tankcap outp outn b3 b2 b1 b0 vtune vtrk vdd vss
+XCtrp0 outp gtp0 sky130_fd_pr__cap_mim_m3_1 W=13.8 L=13.8 MF=1 m=1
+XMtrp0 vtrk gtp0 vtrk vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=56 nf=4
+XRtrp0 vr gtp0 vss sky130_fd_pr__res_high_po_0p35 L=100 mult=1 m=1
+XMtrn0 vtrk gtn0 vtrk vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=56 nf=4
+XMtrp1 vtrk
++ gtp1 vtrk vss sky130_fd_pr__nfet_01v8_lvt L=1 W=78 nf=8
+XMtrn1 vtrk gtn1 vtrk vss sky130_fd_pr__nfet_01v8_lvt L=1 W=78 nf=8
+XMv1 vtune gv vtune vss sky130_fd_pr__nfet_01v8 L=0.5 W=100
+.ends
+"""
+
+
+def test_section_gates_pair_each_subsection(tmp_path):
+    setting = cells(tmp_path, TANKCAP)
+    assert bench.section_gates(setting) == {0: ["xvco.xtank.gtp0", "xvco.xtank.gtn0"],
+                                            1: ["xvco.xtank.gtp1", "xvco.xtank.gtn1"]}
+    setting.netlist.write_text(TANKCAP.replace("XMtrn1 vtrk gtn1", "XMv2 vtrk gtn1"))
+    with pytest.raises(common.BenchError):
+        bench.section_gates(setting)
+    setting.netlist.write_text(TANKCAP.replace("gtp0 vtrk vss", "vtune vtrk vss"))
+    with pytest.raises(common.BenchError):
+        bench.section_gates(setting)
+
+
+def test_track_deck_senses_each_subsection_with_the_cell_at_mid_code(tmp_path):
+    track = (".subckt track zero code[5] code[4] code[3] code[2] code[1] code[0] hold high low vtrk vdd vss\n"
+             "R1 zero vtrk 1k\n.ends\n")
+    bias = ".subckt bias en tail_en itail ibuf vdd vss\n.ends\n"
+    setting = cells(tmp_path, TANKCAP + track + bias)
+    path, outputs = bench.track_deck(setting, tmp_path, 7, 1.046)
+    text = path.read_text()
+    assert outputs == ["track_0.txt", "track_1.txt"]
+    assert "v = v(vtrk) - 0.5 * (v(xvco.xtank.gtp1) + v(xvco.xtank.gtn1))" in text
+    assert "xtrack zero c5 c4 c3 c2 c1 c0 0 high low vtrk vdd 0 track" in text
+    # code 32 is code[5] alone
+    assert "vc5 c5 0 1.8" in text and "vc4 c4 0 0" in text and "vc0 c0 0 0" in text
+    assert "noise v(section1) vin" in text and "setplot noise3" in text
+
+
+def test_track_output_keeps_the_noisier_subsection_in_either_order():
+    freq = bench.GRID
+    gain = 4e5 / (1j * freq)
+    quiet = (freq, np.full(freq.size, 1e-15))
+    loud = (freq, np.full(freq.size, 4e-15))
+    for spectra in ((quiet, loud), (loud, quiet)):
+        found = bench.track_output(gain, 76e6, list(spectra))
+        assert found == pytest.approx(np.abs(1 / (1 + gain)) ** 2 * 4e-15 * 76e6 ** 2 / freq ** 2)
+    with pytest.raises(noise.NoiseError):
+        bench.track_output(gain, 76e6, [])

@@ -30,6 +30,8 @@ BANDS = 16
 # the track's DAC: vtrk = vdd * code / DAC_STEPS
 DAC_STEPS = 64
 TRACK_CODES = (0, 32, 63)
+# every other code over the DAC's range, for the section's steepest gain
+STEEP_CODES = tuple(range(0, DAC_STEPS, 2)) + (DAC_STEPS - 1,)
 
 # 6 ps steps, with trap's frequency error taken out by trap_corrected()
 TIME_STEP = 6e-12
@@ -214,6 +216,39 @@ def track_range(freq_by_vtrk, low, middle, high):
             raise MeasureError(f"tracking run frequency {value!r} is not a positive number")
     below, mid, above = values
     return float(above - mid), float(mid - below)
+
+
+def steepest_gain(freq_by_vtrk):
+    """Steepest slope (Hz/V) of frequency against vtrk, and the vtrk span where it lies.
+
+    The largest slope between neighbouring points is refined by a parabola through it and the
+    slopes on either side, which finds a peak that falls between segment middles. The sign is the
+    section's own, so a section that falls with vtrk gives a negative gain.
+    """
+    points = sorted(freq_by_vtrk.items())
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} tracking runs, three or more needed for the steepest gain")
+    vtrk = np.array([value for value, _ in points], dtype=float)
+    freq = np.array([value for _, value in points], dtype=float)
+    if not (np.all(np.isfinite(vtrk)) and np.all(np.isfinite(freq)) and np.all(freq > 0)):
+        raise MeasureError("tracking runs hold a frequency that is not a positive number")
+    if np.any(np.diff(vtrk) <= 0):
+        raise MeasureError("two tracking runs at the same vtrk")
+    slopes = np.diff(freq) / np.diff(vtrk)
+    middles = (vtrk[1:] + vtrk[:-1]) / 2
+    sign = 1.0 if slopes.sum() >= 0 else -1.0
+    size = sign * slopes
+    top = int(np.argmax(size))
+    gain = float(size[top])
+    if 0 < top < len(size) - 1:
+        curve = np.polyfit(middles[top - 1:top + 2], size[top - 1:top + 2], 2)
+        if curve[0] < 0:
+            peak = -curve[1] / (2 * curve[0])
+            if middles[top - 1] <= peak <= middles[top + 1]:
+                gain = max(gain, float(np.polyval(curve, peak)))
+    if gain <= 0:
+        raise MeasureError("the tracking section does not tune")
+    return sign * gain, (float(vtrk[top]), float(vtrk[top + 1]))
 
 
 def band_drift(freq_by_temp, cold=COLD_C, hot=HOT_C):
@@ -621,9 +656,10 @@ def measure(setting):
     full = nearest_bands(list(CORE_V), core_table)
     band, point = target_band(list(CORE_V), core_table)
     track_v = [vdd * code / DAC_STEPS for code in TRACK_CODES]
+    steep_v = [vdd * code / DAC_STEPS for code in sorted(set(STEEP_CODES) | set(TRACK_CODES))]
     extra = [Point(code, value) for code in full for value in vtune if (code, value) not in measured]
     extra += [Point(band, point - KVCO_STEP_V), Point(band, point + KVCO_STEP_V)]
-    extra += [Point(band, point, vtrk=value) for value in track_v]
+    extra += [Point(band, point, vtrk=value) for value in steep_v]
     runs = [(item, kick[item.band]) for item in extra]
     off = [(Point(BANDS - 1, 0.0, gated=True), 0.0)]
     found = runner.run([("grid_a", runs[0::2], None), ("grid_b", runs[1::2], None), ("gated", off, None)])
@@ -635,6 +671,9 @@ def measure(setting):
     track_up, track_down = track_range(tracked, *track_v)
     common.log(f"oscillator {setting.corner}: band {band} at {point:.3f} V reads "
                + ", ".join(f"{tracked[value] / 1e6:.2f} MHz at vtrk {value:.3f} V" for value in track_v))
+    track_gain, steep = steepest_gain(tracked)
+    common.log(f"oscillator {setting.corner}: tracking section steepest at {track_gain / 1e6:.1f} MHz/V between "
+               f"vtrk {steep[0]:.3f} and {steep[1]:.3f} V ({len(tracked)} runs, every other code)")
 
     table = shaped(vtune, {key: value for key, value in measured.items() if key[1] in vtune}, full)
     spans = band_spans(vtune, table)
@@ -682,6 +721,7 @@ def measure(setting):
         "kvco_mhz_v": kvco / 1e6,
         "track_up_mhz": track_up / 1e6,
         "track_down_mhz": track_down / 1e6,
+        "track_gain_max_mhz_v": track_gain / 1e6,
         "stress_v": worst["stress_v"],
         "stress_ungated_v": ungated["stress_v"],
         "band_step_max_mhz": max(steps) / 1e6,
@@ -695,10 +735,11 @@ def measure(setting):
         "band": band,
         "vtune": point,
         "kvco_hz_v": kvco,
+        "track_gain_hz_v": track_gain,
     }}
     record = {"corner": setting.corner, "figures": figures, "params": params, "full_bands": full,
               "tail_off_v": tail_off, "cpu_s": runner.cpu, "runs": runner.runs,
-              "track": [[value, tracked[value]] for value in track_v],
+              "track": [[value, tracked[value]] for value in sorted(tracked)],
               "measured": [[code, value, freq] for (code, value), freq in sorted(measured.items())]}
     common.write_whole(runner.folder / "oscillator.json", json.dumps(record, indent=1) + "\n")
     return figures, params

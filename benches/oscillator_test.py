@@ -386,6 +386,49 @@ def test_track_range_fails_on_a_missing_or_garbled_run():
             osc.track_range({0.0: 2400e6, 0.9: bad, 1.771875: 2475e6}, *ends)
 
 
+def section(amplitude=40e6, centre=1.15, width=0.5, vdd=1.8, codes=osc.STEEP_CODES):
+    """A tanh section whose steepest gain is amplitude / width at vtrk centre."""
+    return {vdd * code / osc.DAC_STEPS: 2.45e9 + amplitude * np.tanh((vdd * code / osc.DAC_STEPS - centre) / width)
+            for code in codes}
+
+
+def test_steepest_gain_finds_the_peak_between_points():
+    gain, (low, high) = osc.steepest_gain(section())
+    assert gain == pytest.approx(80e6, rel=0.01)
+    assert low <= 1.15 <= high and high - low == pytest.approx(2 * 1.8 / 64)
+    # the parabola adds what the segment's mean slope misses at a sharp peak
+    sharp, _ = osc.steepest_gain(section(amplitude=16e6, width=0.1))
+    assert sharp == pytest.approx(160e6, rel=0.03)
+
+
+def test_steepest_gain_follows_a_factor_of_two_and_the_sign():
+    assert osc.steepest_gain(section(amplitude=80e6))[0] == pytest.approx(160e6, rel=0.01)
+    falling, (low, high) = osc.steepest_gain(section(amplitude=-40e6))
+    assert falling == pytest.approx(-80e6, rel=0.01)
+    assert low <= 1.15 <= high
+
+
+def test_steepest_gain_takes_the_steeper_of_two_stretches_either_way():
+    for first, second in ((0.6, 1.3), (1.3, 0.6)):
+        freq = {vtrk: value + 20e6 * np.tanh((vtrk - second) / 0.1)
+                for vtrk, value in section(amplitude=10e6, centre=first, width=0.1).items()}
+        gain, (low, high) = osc.steepest_gain(freq)
+        assert gain == pytest.approx(200e6, rel=0.05)
+        assert low <= second <= high
+
+
+def test_steepest_gain_fails_on_too_few_or_garbled_runs():
+    with pytest.raises(osc.MeasureError):
+        osc.steepest_gain({0.0: 2.40e9, 0.9: 2.44e9})
+    for bad in (float("nan"), 0.0, -2.4e9):
+        freq = section()
+        freq[0.9] = bad
+        with pytest.raises(osc.MeasureError):
+            osc.steepest_gain(freq)
+    with pytest.raises(osc.MeasureError):
+        osc.steepest_gain({0.0: 2.44e9, 0.9: 2.44e9, 1.8: 2.44e9})
+
+
 def test_points_of_reads_band_and_vtune():
     assert osc.points_of(["7:0.93", "15:0.4"]) == [(7, 0.93), (15, 0.4)]
     with pytest.raises(SystemExit):

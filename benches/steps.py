@@ -225,6 +225,76 @@ def window_mean(time, value, start, stop):
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
 
 
+
+def window_frequency(crossings, start, stop, per_period=2, spread=PERIOD):
+    """The oscillator's mean frequency over [start, stop], from its crossings (per_period of them in a
+    period), counted with the ends interpolated between crossings.
+
+    The count is averaged over the window slid through one reference period (spread) about its place.
+    A window of whole reference periods then takes in each kick of the reference's edges equally, and
+    the average brings the crossings' own timing error down by about the square root of the crossings
+    in a period.
+    """
+    crossings = _edges(crossings, "crossing")
+    if not stop - start > 0:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s is empty")
+    shifts = np.linspace(-spread / 2, spread / 2, 64, endpoint=False)
+    if not (crossings[0] <= start + shifts[0] and stop + shifts[-1] <= crossings[-1]):
+        raise MeasureError(f"crossings from {crossings[0]:.4e} to {crossings[-1]:.4e} s do not span the window "
+                           f"{start:.4e} to {stop:.4e} s with half a reference period each side")
+    counts = np.interp(stop + shifts, crossings, np.arange(crossings.size)) \
+        - np.interp(start + shifts, crossings, np.arange(crossings.size))
+    return float(np.mean(counts) / per_period / (stop - start))
+
+
+def frequency_drift(crossings, early, late, per_period=2):
+    """The move of the oscillator's mean frequency from the window early to the later window late, in Hz."""
+    try:
+        (early_start, early_stop), (late_start, late_stop) = early, late
+    except (TypeError, ValueError):
+        raise MeasureError(f"windows {early!r} and {late!r} are not two (start, stop) pairs") from None
+    if not early_start < early_stop <= late_start < late_stop:
+        raise MeasureError(f"windows {early} and {late} must be ordered and apart")
+    return (window_frequency(crossings, late_start, late_stop, per_period)
+            - window_frequency(crossings, early_start, early_stop, per_period))
+
+
+def start_move(time, value, clock_edges, first=4, last=16, at=2e-9):
+    """How far a node's mean has moved from its value at time 0 once the tank swings.
+
+    The means over pairs of clock periods from edge first to edge last lie on the node's slow
+    relaxation, so a line through them, read at the time at which the swing has built up, gives
+    the quick move at the start without it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = _edges(clock_edges, "clock")
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError(f"time and value must be 1-D arrays of one length, not {time.shape} and {value.shape}")
+    if edges.size <= last or not 0 <= first < last - 2:
+        raise MeasureError(f"{edges.size} clock edges, need edges {first} to {last} for the start's move")
+    starts = np.arange(first, last - 1, 2)
+    centres = 0.5 * (edges[starts] + edges[starts + 2])
+    means = [window_mean(time, value, edges[index], edges[index + 2]) for index in starts]
+    return float(np.polyval(np.polyfit(centres, means, 1), at) - value[0])
+
+
+
+def window_gaps(first, second, windows):
+    """Mean of first less second over each (first cycle, last cycle) window, cycles counted from 0 and
+    both ends included. A window is cut at the shorter record's end, and left out if nothing remains."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    gaps = {}
+    for start, stop in windows:
+        if not 0 <= start <= stop:
+            raise MeasureError(f"cycle window {start} to {stop} is not ordered")
+        stop = min(stop, first.size - 1, second.size - 1)
+        if start <= stop:
+            gaps[(start, stop)] = float(np.mean(first[start:stop + 1] - second[start:stop + 1]))
+    return gaps
+
+
 def correction(time, vtune, ref_edges, cycles=FIRST_CYCLES):
     """Rise of vtune (V) from the half cycle before the first ref edge (or the run's start) to the last of the first cycles."""
     ref_edges = np.asarray(ref_edges, dtype=float)

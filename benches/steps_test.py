@@ -450,3 +450,81 @@ def test_free_running_oscillator_fails_only_the_offset_and_sign():
     assert lock_pe < 50
     assert steps.lock_offset(offsets, phase, base) > 50e-12
     assert steps.lock_sign(clock, ref, EXPECTED_RISE)[0] == 0
+
+
+# Open deck's drift
+
+def chirp_crossings(start_hz, slope_hz_per_s, stop):
+    """Zero crossings, both ways, of an oscillator whose frequency moves linearly in time."""
+    time = np.linspace(0, stop, 2_000_001)
+    cycles = (start_hz * time + 0.5 * slope_hz_per_s * time ** 2) * 2
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_window_frequency_counts_two_crossings_a_period():
+    crossings = np.arange(1, 600) / 4.9e9
+    assert steps.window_frequency(crossings, 10e-9, 30e-9) == pytest.approx(2.45e9, rel=1e-9)
+    assert steps.window_frequency(crossings, 10e-9, 30e-9, per_period=1) == pytest.approx(4.9e9, rel=1e-9)
+
+
+def test_drift_of_a_rising_and_a_falling_frequency():
+    # 0.2 MHz over 100 ns: the windows' centres lie 75 ns apart
+    slope = 0.2e6 / 100e-9
+    rising = steps.frequency_drift(chirp_crossings(2.45e9, slope, 120e-9), (10e-9, 30e-9), (80e-9, 110e-9))
+    falling = steps.frequency_drift(chirp_crossings(2.45e9, -slope, 120e-9), (10e-9, 30e-9), (80e-9, 110e-9))
+    assert rising == pytest.approx(0.15e6, abs=0.002e6)
+    assert falling == pytest.approx(-0.15e6, abs=0.002e6)
+
+
+def test_crossing_jitter_of_a_tenth_of_a_picosecond_stays_under_a_fifth_of_the_bound():
+    crossings = chirp_crossings(2.45e9, 0.0, 120e-9)
+    crossings = crossings + np.random.default_rng(7).normal(0, 0.1e-12, crossings.size)
+    assert abs(steps.frequency_drift(crossings, (10e-9, 30e-9), (80e-9, 110e-9))) < 0.004e6
+
+
+def test_kicks_every_reference_period_leave_a_steady_oscillator_steady():
+    # each reference edge advances the phase by 0.3 ps, recovered over the next 2 ns
+    crossings = chirp_crossings(2.45e9, 0.0, 120e-9)
+    since = np.mod(crossings - 5e-9, 10e-9)
+    kicked = crossings - 0.3e-12 * np.exp(-since / 2e-9)
+    assert abs(steps.frequency_drift(kicked, (10e-9, 30e-9), (80e-9, 110e-9))) < 0.001e6
+
+
+def test_drift_fails_on_a_short_record_and_swapped_windows():
+    crossings = np.arange(1, 300) / 4.9e9
+    with pytest.raises(MeasureError, match="do not span"):
+        steps.frequency_drift(crossings, (10e-9, 30e-9), (80e-9, 110e-9))
+    with pytest.raises(MeasureError, match="ordered"):
+        steps.frequency_drift(np.arange(1, 600) / 4.9e9, (80e-9, 110e-9), (10e-9, 30e-9))
+    with pytest.raises(MeasureError):
+        steps.window_frequency([0.0, float("nan"), 1e-9], 0, 1e-9)
+
+
+def test_start_move_reads_the_quick_step_without_the_relaxation():
+    # a node at 0.9 V that steps by -14 mV as the swing builds over 2 ns, then relaxes with 55 ns
+    # under a 0.35 V swing at 2.45 GHz; its clock is the oscillator halved
+    time = np.arange(0, 40e-9, 2e-12)
+    build = np.clip(time / 2e-9, 0, 1)
+    value = 0.9 - 0.014 * build * np.exp(-np.maximum(time - 2e-9, 0) / 55e-9)
+    value = value + 0.35 * build * np.sin(2 * np.pi * 2.45e9 * time)
+    clock = np.arange(1, 48) / 1.225e9
+    assert steps.start_move(time, value, clock) == pytest.approx(-0.014, abs=0.0005)
+    assert steps.start_move(time, 1.8 - value, clock) == pytest.approx(0.014, abs=0.0005)
+
+
+def test_start_move_fails_without_enough_edges_or_a_matching_record():
+    time = np.arange(0, 40e-9, 2e-12)
+    with pytest.raises(MeasureError, match="need edges"):
+        steps.start_move(time, np.zeros_like(time), np.arange(1, 10) / 1.225e9)
+    with pytest.raises(MeasureError, match="one length"):
+        steps.start_move(time, np.zeros(10), np.arange(1, 48) / 1.225e9)
+
+
+def test_window_gaps_sign_and_ends():
+    deck = np.arange(100, dtype=float)
+    models = np.zeros(100)
+    gaps = steps.window_gaps(deck, models[:99], [(10, 19), (90, 99), (100, 109)])
+    assert gaps == {(10, 19): pytest.approx(14.5), (90, 98): pytest.approx(94.0)}
+    assert steps.window_gaps(models, deck, [(10, 19)])[(10, 19)] == pytest.approx(-14.5)
+    with pytest.raises(MeasureError, match="not ordered"):
+        steps.window_gaps(deck, models, [(19, 10)])

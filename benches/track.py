@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Track cell on transistors at one corner: comparator edges, DAC levels, a code step at vtrk and supply power."""
+"""Track cell on transistors at one corner: comparator edges, DAC levels, a code step and the hold at vtrk, supply power."""
 
 import dataclasses
 import json
@@ -26,10 +26,19 @@ RAMP_S = 1e-3
 RAMP_STEP_S = 1e-6
 STEP_FROM, STEP_TO = 31, 32
 STEP_AT_S = 20e-6
-STEP_STOP_S = 420e-6
-STEP_STEP_S = 0.2e-6
-# stand-in for the tracking varactor section on vtrk until tankcap carries it
-VTRK_LOAD_F = 0.5e-12
+# about seven of ss's time constants, so the step has settled over the last tenth of the run
+STEP_STOP_S = 1.8e-3
+STEP_STEP_S = 1e-6
+HOLD_AT_S = 1e-6
+HOLD_STOP_S = 21e-6
+HOLD_STEP_S = 10e-9
+HOLD_TOLERANCE_LSB = 0.25
+POWER_UP_S = 1e-6
+# an AC run of tankcap alone put 1.34 to 1.40 pF of tracking section on vtrk at tt, ss and ff
+VTRK_LOAD_F = 1.4e-12
+# test currents drawn from vtrk, about the section's junction leakage at ss (2.4 nA at 125 C)
+LEAK_STEP_A = 1e-9
+LEAK_POINTS = 3
 
 # Window against the oscillator tables: the bands that the loop bench presets, and the search's
 # residual beyond half a band step (half a long count and the commit threshold)
@@ -40,7 +49,8 @@ RESIDUAL_EXTRA_HZ = 1.2e6 + 1.5e6
 # Reading
 
 def read_table(path, columns, sweep=False):
-    """Named columns of a wrdata file with its vector names: a transient, or a DC sweep when sweep is set."""
+    """Named columns of a wrdata file with its vector names: a transient, or a DC sweep when sweep is set
+    (True for a swept voltage source, or the first column's name)."""
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -49,7 +59,7 @@ def read_table(path, columns, sweep=False):
     if len(lines) < 3:
         raise BenchError(f"{path}: {len(lines)} lines, a header and at least two rows expected")
     header = [word.lower() for word in lines[0]]
-    first = "v-sweep" if sweep else "time"
+    first = sweep if isinstance(sweep, str) else "v-sweep" if sweep else "time"
     if header[0] != first:
         raise BenchError(f"{path}: first column {header[0]!r}, {first!r} expected")
     missing = [name for name in columns if name not in header]
@@ -186,6 +196,46 @@ def settling(time, vtrk, step_at):
     return {"step_v": step, "tau_s": float(tau)}
 
 
+# Hold
+
+def hold_settling(time, vtrk, start, final, lsb, tolerance=HOLD_TOLERANCE_LSB):
+    """Time from start until vtrk stays within tolerance LSB of final, the DAC's level for the held code.
+
+    The end of the run must itself lie within a tenth of that band, so a run that is still moving
+    or settles somewhere else fails.
+    """
+    time = np.asarray(time, float)
+    vtrk = np.asarray(vtrk, float)
+    if not time[0] <= start < time[-1] or lsb <= 0:
+        raise BenchError("the run does not cover the hold after its start")
+    band = tolerance * lsb
+    error = np.abs(vtrk - final)
+    if error[-1] > 0.1 * band:
+        raise BenchError(f"vtrk ends {(vtrk[-1] - final) * 1e3:.3f} mV from the held level, "
+                         f"more than a tenth of {tolerance} LSB")
+    outside = np.flatnonzero((error > band) & (time >= start))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # interpolate the last crossing into the band
+    t0, t1, e0, e1 = time[last], time[last + 1], error[last], error[last + 1]
+    return float(t0 + (e0 - band) * (t1 - t0) / (e0 - e1) - start)
+
+
+def leak_resistance(current, vtrk):
+    """vtrk's fall per ampere drawn from it, a straight fit over the test currents."""
+    current = np.asarray(current, float)
+    vtrk = np.asarray(vtrk, float)
+    if current.size < 2 or np.ptp(current) <= 0:
+        raise BenchError("the leakage sweep holds fewer than two currents")
+    slope, offset = np.polyfit(current, vtrk, 1)
+    if np.abs(vtrk - (offset + slope * current)).max() > 1e-3 * abs(slope) * np.ptp(current) + 1e-7:
+        raise BenchError("vtrk does not fall in a straight line with the current drawn from it")
+    if slope >= 0:
+        raise BenchError(f"vtrk rises by {slope * 1e-9 * 1e3:.3f} mV a nA drawn from it")
+    return float(-slope)
+
+
 # Window against the oscillator tables
 
 def read_case(path):
@@ -289,9 +339,13 @@ def code_nets():
 def write_deck(setting, folder, name, title, sources, analysis, vectors, options="method=trap"):
     netlist = track_netlist(setting)
     cell = dataclasses.replace(setting, netlist=netlist)
-    nets = {"zero": "zero", "high": "high", "low": "low", "vtrk": "vtrk", "vdd": "vdd", "vss": "0", **code_nets()}
+    nets = {"zero": "zero", "hold": "hold", "high": "high", "low": "low", "vtrk": "vtrk", "vdd": "vdd", "vss": "0",
+            **code_nets()}
+    supply = [] if any(line.startswith("vsupply ") for line in sources) else [f"vsupply vdd 0 {setting.vdd}"]
+    hold = [] if any(line.startswith("vhold ") for line in sources) else ["vhold hold 0 0"]
     body = [
-        f"vsupply vdd 0 {setting.vdd}",
+        *supply,
+        *hold,
         *sources,
         common.instance(cell, "xtrack", "track", nets),
         f"cvtrk vtrk 0 {VTRK_LOAD_F:g}",
@@ -303,9 +357,9 @@ def write_deck(setting, folder, name, title, sources, analysis, vectors, options
     kit = common.kit_cells(["\n".join(body)], common.defined_subcircuits(netlist), folder)
     lines = [
         f"* HUTCH track at {setting.corner}, {title} ({name})",
-        f".include {setting.header}",
-        f".include {netlist}",
-        f".include {kit}",
+        f".include {Path(setting.header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {Path(kit).resolve()}",
         "",
         *body,
         "",
@@ -368,10 +422,53 @@ def step_deck(setting, folder):
                       f"tran {STEP_STEP_S:g} {STEP_STOP_S:g} 0 {STEP_STEP_S:g}", ["v(vtrk)"])
 
 
-def run(path):
-    output = path.with_suffix(".txt")
-    output.unlink(missing_ok=True)
-    return common.ngspice(path, [output.name]), output
+def hold_deck(setting, folder, start):
+    """Hold asserted with the code moved to mid-code, from code start (settled through the filter) or,
+    when start is None, from a power-up with every node at 0 V."""
+    vdd = setting.vdd
+    if start is None:
+        name, title = "track_hold_power_up", "power-up with hold asserted at mid-code"
+        ramp = f"pwl(0 0 {POWER_UP_S:g} {vdd})"
+        sources = [f"vsupply vdd 0 {ramp}", f"vhold hold 0 {ramp}", f"vzero zero 0 pwl(0 0 {POWER_UP_S:g} {PRESET_FRACTION * vdd:.4f})",
+                   f"vc5 c5 0 {ramp}", *[f"vc{bit} c{bit} 0 0" for bit in range(5)]]
+        analysis = f"tran {HOLD_STEP_S:g} {HOLD_STOP_S:g} 0 {HOLD_STEP_S:g} uic"
+    else:
+        name, title = f"track_hold_{start}", f"hold asserted with the code moved from {start} to 32"
+        sources = [f"vzero zero 0 {PRESET_FRACTION * vdd:.4f}", *stepped_code(start, 32, HOLD_AT_S, vdd),
+                   f"vhold hold 0 pwl(0 0 {HOLD_AT_S:g} 0 {HOLD_AT_S + 1e-9:g} {vdd})"]
+        analysis = f"tran {HOLD_STEP_S:g} {HOLD_STOP_S:g} 0 {HOLD_STEP_S:g}"
+    return write_deck(setting, folder, name, title, sources, analysis, ["v(vtrk)"])
+
+
+def leak_deck(setting, folder):
+    """Currents drawn from vtrk at code 32 with hold low, as the tracking section's leakage would."""
+    vdd = setting.vdd
+    sources = [f"vzero zero 0 {PRESET_FRACTION * vdd:.4f}", *held_code(32, vdd), "ileak vtrk 0 0"]
+    stop = LEAK_STEP_A * (LEAK_POINTS - 1)
+    return write_deck(setting, folder, "track_leak", "currents drawn from vtrk at mid-code", sources,
+                      f"dc ileak 0 {stop:g} {LEAK_STEP_A:g}", ["v(vtrk)"], options="reltol=1e-6")
+
+
+def run_all(paths):
+    """Decks side by side, at most three; returns their CPU seconds and output tables in order."""
+    outputs = [path.with_suffix(".txt") for path in paths]
+    for output in outputs:
+        output.unlink(missing_ok=True)
+    cpu = common.ngspice_all(paths, [[output.name] for output in outputs], jobs=3)
+    return cpu, outputs
+
+
+def step_and_time_constant(setting, folder):
+    """The DAC step from code 31 to 32 (V) and the filter's time constant (s) at the setting's corner,
+    from the track cell alone with the load that the bench gives vtrk; raises BenchError on a failed run.
+
+    Returns {"step_v": ..., "tau_s": ..., "cpu_s": ...}.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (cpu,), (output,) = run_all([step_deck(setting, folder)])
+    time, step = read_table(output, ["v(vtrk)"])
+    return {**settling(time, step["v(vtrk)"], STEP_AT_S), "cpu_s": cpu}
 
 
 # Bench
@@ -385,18 +482,31 @@ def measure(setting, folder):
         raise BenchError(f"no preset band known at corner {setting.corner}")
     case = read_case(ROOT / "tests/cases" / f"{setting.corner}.txt")
 
-    cpu_levels, output = run(levels_deck(setting, folder))
-    sweep, columns = read_table(output, ["v(vtrk)", "i(vsupply)", "i(vzero)"], sweep=True)
+    starts = {"63": 63, "0": 0, "power_up": None}
+    decks = [levels_deck(setting, folder), ramp_deck(setting, folder), step_deck(setting, folder),
+             leak_deck(setting, folder), *(hold_deck(setting, folder, start) for start in starts.values())]
+    cpu, outputs = run_all(decks)
+    levels_out, ramp_out, step_out, leak_out, *hold_outs = outputs
+
+    sweep, columns = read_table(levels_out, ["v(vtrk)", "i(vsupply)", "i(vzero)"], sweep=True)
     levels = dac_levels(sweep, columns["v(vtrk)"], vdd)
     supply = np.abs(columns["i(vsupply)"]) * vdd
 
-    cpu_ramp, output = run(ramp_deck(setting, folder))
-    _, ramp = read_table(output, ["v(zero)", "v(high)", "v(low)", "i(vsupply)"])
+    _, ramp = read_table(ramp_out, ["v(zero)", "v(high)", "v(low)", "i(vsupply)"])
     edges = comparator_edges(ramp["v(zero)"], ramp["v(high)"], ramp["v(low)"], vdd)
 
-    cpu_step, output = run(step_deck(setting, folder))
-    time, step = read_table(output, ["v(vtrk)"])
+    time, step = read_table(step_out, ["v(vtrk)"])
     settled = settling(time, step["v(vtrk)"], STEP_AT_S)
+
+    current, leak = read_table(leak_out, ["v(vtrk)"], sweep="i-sweep")
+    resistance = leak_resistance(current, leak["v(vtrk)"])
+
+    held = {}
+    lsb = vdd / CODES
+    for (label, start), output in zip(starts.items(), hold_outs):
+        time, hold = read_table(output, ["v(vtrk)"])
+        begin = time[0] if start is None else HOLD_AT_S
+        held[f"hold_from_{label}_s"] = hold_settling(time, hold["v(vtrk)"], begin, levels["vtrk_code32_v"], lsb)
 
     window = window_fit(edges, case, PRESET_BANDS[setting.corner])
     result = {
@@ -404,12 +514,15 @@ def measure(setting, folder):
         **{f"{name[:-2]}_fraction": value / vdd for name, value in edges.items() if name.endswith(("rise_v", "fall_v"))},
         **levels,
         **settled,
+        **held,
+        "filter_dc_resistance_ohm": resistance,
         "power_w": float(supply[32]),
         "power_max_w": float(max(supply.max(), np.abs(ramp["i(vsupply)"]).max() * vdd)),
         "zero_current_max_a": float(np.abs(columns["i(vzero)"]).max()),
         **window,
         "vdd_v": vdd,
-        "cpu_s": cpu_levels + cpu_ramp + cpu_step,
+        **{f"cpu_{path.stem.removeprefix('track_')}_s": seconds for path, seconds in zip(decks, cpu)},
+        "cpu_s": float(sum(cpu)),
         "wall_s": clock.monotonic() - started,
     }
     common.write_whole(folder / "track.json", json.dumps(result, indent=1) + "\n")

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import track  # noqa: E402
+from benches import common, track  # noqa: E402
 from benches.common import BenchError  # noqa: E402
 
 VDD = 1.8
@@ -158,6 +158,72 @@ def test_no_samples_before_the_step_fail():
         track.settling(time, vtrk, -1e-6)
 
 
+# Hold
+
+def hold_wave(tau, final, start_level, at=1e-6, stop=21e-6):
+    time = np.arange(0, stop, 10e-9)
+    vtrk = np.where(time < at, start_level, final + (start_level - final) * np.exp(-(time - at) / tau))
+    return time, vtrk
+
+
+@pytest.mark.parametrize("start_level", [63 * VDD / 64, 0.0])
+def test_hold_settling_from_either_side(start_level):
+    tau, final, lsb = 0.7e-6, VDD / 2, VDD / 64
+    time, vtrk = hold_wave(tau, final, start_level)
+    expected = tau * np.log(abs(start_level - final) / (0.25 * lsb))
+    assert track.hold_settling(time, vtrk, 1e-6, final, lsb) == pytest.approx(expected, rel=2e-3)
+
+
+def test_hold_settling_counts_from_its_start():
+    time, vtrk = hold_wave(0.7e-6, VDD / 2, 0.0, at=0.0)
+    early = track.hold_settling(time, vtrk, 0.0, VDD / 2, VDD / 64)
+    late = track.hold_settling(time, vtrk, 0.5e-6, VDD / 2, VDD / 64)
+    assert early - late == pytest.approx(0.5e-6, rel=1e-3)
+    assert early == pytest.approx(0.7e-6 * np.log(128), rel=2e-3)
+
+
+def test_hold_that_settles_elsewhere_fails():
+    time, vtrk = hold_wave(0.7e-6, VDD / 2 + 0.2 * VDD / 64, 0.0)
+    with pytest.raises(BenchError, match="from the held level"):
+        track.hold_settling(time, vtrk, 1e-6, VDD / 2, VDD / 64)
+
+
+def test_hold_still_moving_fails():
+    time, vtrk = hold_wave(5e-6, VDD / 2, 0.0)
+    with pytest.raises(BenchError, match="from the held level"):
+        track.hold_settling(time, vtrk, 1e-6, VDD / 2, VDD / 64)
+
+
+def test_hold_start_outside_the_run_fails():
+    time, vtrk = hold_wave(0.7e-6, VDD / 2, 0.0)
+    with pytest.raises(BenchError, match="does not cover"):
+        track.hold_settling(time, vtrk, 30e-6, VDD / 2, VDD / 64)
+
+
+# Leakage
+
+def test_known_leak_resistance():
+    current = np.array([0.0, 1e-9, 2e-9])
+    assert track.leak_resistance(current, 0.9 - 15e6 * current) == pytest.approx(15e6, rel=1e-6)
+
+
+def test_rising_vtrk_fails():
+    current = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(BenchError, match="rises"):
+        track.leak_resistance(current, 0.9 + 15e6 * current)
+
+
+def test_bent_leak_line_fails():
+    current = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(BenchError, match="straight"):
+        track.leak_resistance(current, 0.9 - 15e6 * current - 1e24 * current ** 2)
+
+
+def test_single_leak_point_fails():
+    with pytest.raises(BenchError, match="fewer than two"):
+        track.leak_resistance(np.array([0.0]), np.array([0.9]))
+
+
 # Reading
 
 def test_table_reads_named_columns(tmp_path):
@@ -180,6 +246,15 @@ def test_garbled_tables_fail(tmp_path, text, match):
     path.write_text(text)
     with pytest.raises(BenchError, match=match):
         track.read_table(path, ["v(zero)", "v(high)"])
+
+
+def test_current_sweep_table(tmp_path):
+    path = tmp_path / "leak.txt"
+    path.write_text(" i-sweep v(vtrk)\n 0 0.9\n 1e-9 0.885\n 2e-9 0.87\n")
+    current, columns = track.read_table(path, ["v(vtrk)"], sweep="i-sweep")
+    assert list(current) == [0, 1e-9, 2e-9]
+    with pytest.raises(BenchError, match="first column"):
+        track.read_table(path, ["v(vtrk)"], sweep=True)
 
 
 def test_missing_table_fails(tmp_path):
@@ -275,3 +350,62 @@ def test_model_known_answers(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     summary = [line for line in run.stdout.splitlines() if line.startswith("track_rnm_test: ") and "passed" in line]
     assert summary == ["track_rnm_test: 10 passed, 0 failed"], run.stdout
+
+
+# Step and time constant for the blocks bench
+
+def cell_setting(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt track zero code[5] code[4] code[3] code[2] code[1] code[0] hold high low vtrk vdd vss\n"
+                       "r1 vtrk vss 1e6\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.temp -40\n.param vdd=1.89\n")
+    return common.Setting("ff", tmp_path, header, netlist, 1.89, -40.0)
+
+
+def fake_runs(tmp_path, monkeypatch, tau=None, fail=False):
+    """ngspice_all replaced by a writer of exponential steps, or by a failed run."""
+    def ngspice_all(paths, outputs, jobs):
+        assert jobs <= 3
+        if fail:
+            raise BenchError(f"ngspice failed on {paths[0]}")
+        for path, (name,) in zip(paths, outputs):
+            time, vtrk = exponential(tau, step=1.89 / 64, start=31 * 1.89 / 64, at=track.STEP_AT_S,
+                                     stop=track.STEP_STOP_S)
+            rows = "".join(f" {at:.12e} {value:.12e}\n" for at, value in zip(time, vtrk))
+            (path.parent / name).write_text(" time v(vtrk)\n" + rows)
+        return [1.5] * len(paths)
+
+    monkeypatch.setattr(common, "ngspice_all", ngspice_all)
+
+
+def test_step_and_time_constant_known_answer(tmp_path, monkeypatch):
+    fake_runs(tmp_path, monkeypatch, tau=160e-6)
+    found = track.step_and_time_constant(cell_setting(tmp_path), tmp_path / "track")
+    assert found["tau_s"] == pytest.approx(160e-6, rel=0.01)
+    assert found["step_v"] == pytest.approx(1.89 / 64, rel=1e-3)
+    assert found["cpu_s"] == 1.5
+    deck = (tmp_path / "track/track_step.spice").read_text()
+    assert f".include {tmp_path / 'header.spice'}" in deck
+    assert "xtrack zero c5 c4 c3 c2 c1 c0 hold high low vtrk vdd 0 track" in deck
+    assert "vhold hold 0 0" in deck
+
+
+def test_step_and_time_constant_failed_run_raises(tmp_path, monkeypatch):
+    fake_runs(tmp_path, monkeypatch, fail=True)
+    with pytest.raises(BenchError, match="ngspice failed"):
+        track.step_and_time_constant(cell_setting(tmp_path), tmp_path / "track")
+
+
+def test_step_and_time_constant_unsettled_run_raises(tmp_path, monkeypatch):
+    fake_runs(tmp_path, monkeypatch, tau=900e-6)
+    with pytest.raises(BenchError, match="still moves"):
+        track.step_and_time_constant(cell_setting(tmp_path), tmp_path / "track")
+
+
+def test_step_and_time_constant_without_the_cell_raises(tmp_path, monkeypatch):
+    setting = cell_setting(tmp_path)
+    setting.netlist.write_text(".subckt lpf a b\n.ends\n")
+    monkeypatch.setattr(track, "ROOT", tmp_path)
+    with pytest.raises(BenchError, match="no track cell"):
+        track.step_and_time_constant(setting, tmp_path / "track")

@@ -53,6 +53,19 @@ def _curve_at(vtune, freq, point):
     return coefficients[-1], coefficients[-2]
 
 
+def gain_near(oscillator, band, vtune):
+    """Kvco (Hz/V) of a band at a given vtune, read as gain_at reads it."""
+    grid, freq = _table(oscillator)
+    if not 0 <= band < len(freq):
+        raise LoopError(f"no band {band} in the oscillator table")
+    if not grid[0] <= vtune <= grid[-1]:
+        raise LoopError(f"vtune {vtune:.3f} V lies outside the table's {grid[0]:.2f} to {grid[-1]:.2f} V")
+    slope = _curve_at(grid, freq[band], vtune)[1]
+    if not slope > 0:
+        raise LoopError(f"band {band} has a slope of {slope:.3g} Hz/V at {vtune:.3f} V")
+    return float(slope)
+
+
 def picked_band(oscillator, target_hz, reference_hz=REFERENCE_HZ):
     """Band whose 1024-cycle count of fb edges at the preset vtune lies nearest the target's count.
 
@@ -196,9 +209,9 @@ def window(loop):
     return start, stop
 
 
-def period_map(loop):
+def period_map(loop, matrices=None):
     """State transition over one reference period, starting just after the pump's charge."""
-    closed, opened = _state_matrices(loop)
+    closed, opened = matrices or _state_matrices(loop)
     start, stop = window(loop)
     return (_expm(opened * (loop.period - stop)) @ _expm(closed * (stop - start)) @ _expm(opened * start))
 
@@ -316,3 +329,46 @@ def phase_step_rise(loop, lead_s, early=(1, 2), late=(8, 10)):
         return loop.ratio * advance / (cycles * loop.period)
 
     return mean_deviation(first_late, last_late) - mean_deviation(first_early, last_early)
+
+
+# Response to a track code step
+
+def track_step_error(loop, gain_hz_v, step_v, tau_s, settle_taus=3.0, after_s=20e-6):
+    """Peak time error (s) at the detector when the oscillator's frequency moves by
+    gain_hz_v * step_v * (1 - exp(-t / tau_s)), as one code of the track through its filter does.
+
+    Positive means fb ahead of ref. Two states join the loop's: the track's frequency offset, which
+    relaxes towards the step with tau_s, and the step itself. The loop starts at rest in lock and runs
+    whole reference periods for settle_taus time constants and after_s more, read at each ref edge.
+    """
+    try:
+        gain_hz_v, step_v, tau_s = float(gain_hz_v), float(step_v), float(tau_s)
+    except (TypeError, ValueError) as error:
+        raise LoopError(f"track step inputs unusable: {error}") from None
+    if not all(math.isfinite(value) for value in (gain_hz_v, step_v, tau_s)):
+        raise LoopError(f"track step inputs must be finite: {gain_hz_v}, {step_v}, {tau_s}")
+    if tau_s <= 0 or gain_hz_v == 0 or step_v == 0:
+        raise LoopError(f"track step needs a gain, a step and a positive time constant: "
+                        f"{gain_hz_v:g} Hz/V, {step_v:g} V, {tau_s:g} s")
+
+    matrices = []
+    for matrix in _state_matrices(loop):
+        grown = np.zeros((6, 6))
+        grown[:4, :4] = matrix
+        grown[3, 4] = 2 * np.pi / loop.ratio
+        grown[4, 4] = -1 / tau_s
+        grown[4, 5] = 1 / tau_s
+        matrices.append(grown)
+    transition = period_map(loop, tuple(matrices))
+    kick = np.zeros(6)
+    kick[1] = loop.icp * loop.period / (2 * np.pi * loop.c2)
+
+    cycles = int(math.ceil((settle_taus * tau_s + after_s) / loop.period))
+    state = np.zeros(6)
+    state[5] = gain_hz_v * step_v
+    peak = 0.0
+    for _ in range(cycles):
+        state = transition @ (state - kick * state[3])
+        if abs(state[3]) > abs(peak):
+            peak = state[3]
+    return peak / (2 * np.pi) * loop.period

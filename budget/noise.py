@@ -206,6 +206,15 @@ def oscillator_psd(freq, sensitivity, white, flicker):
     return (white_part + flicker_part) / (2 * np.pi * freq) ** 2
 
 
+def track_psd(freq, control_psd, gain_hz_v):
+    """Phase spectrum (rad^2/Hz) of an oscillator whose frequency moves gain_hz_v per volt of a
+    control voltage with the given spectrum (V^2/Hz, read by power-law interpolation at freq)."""
+    if not math.isfinite(gain_hz_v) or gain_hz_v == 0:
+        raise NoiseError(f"control gain {gain_hz_v} Hz/V")
+    freq = np.asarray(freq, dtype=float)
+    return gain_hz_v ** 2 * loglog(*control_psd, freq) / freq ** 2
+
+
 def edge_psd(freq, edge_jitter_s, edge_rate_hz, carrier_hz):
     """Phase spectrum (rad^2/Hz, at the carrier) of white, uncorrelated edge jitter."""
     level = (2 * np.pi * carrier_hz * edge_jitter_s) ** 2 / (edge_rate_hz / 2)

@@ -177,17 +177,46 @@ each corner, near vtune 0.6 V. The gain at mid-code is the slope over the 100 mV
 
 The least range is 36.6 MHz (ff, up), against the 31 MHz that the drift and the search's residual
 need, and the gain at mid-code is under Kvco at every corner (52.3, 50.4 and 48.0 MHz/V in the blocks
-bench). The steepest stretch lies between vtrk 0.95 and 1.35 V, 76 MHz/V on average at tt, where one
-DAC step (28 mV) moves the tank by about 2.1 MHz. The blocks bench's track_up and track_down at each
-corner agree with the first column to the last printed digit.
+bench). The blocks bench's track_up and track_down at each corner agree with the first column to the
+last printed digit.
+
+The blocks bench also runs the target band at its vtune with vtrk at every other code of the DAC
+(33 runs), and takes the section's steepest gain from them for track_step_ps and the track's noise
+line. The largest slope between neighbouring codes is refined by a parabola through it and the
+slopes on either side. The gain has two peaks, as the two subsections are staggered. The upper one
+is the steeper, at vtrk near 1.15 V, and the lower one sits near 0.35 V (70.5 MHz/V at tt and
+68.1 MHz/V at ff, from the runs' ``oscillator.json``; the tt one is a run of the bench by hand whose
+steepest gain matched the signoff run's to the last digit). The earlier reading of 76 MHz/V was the mean over 0.95 to 1.35 V, which hides a peak
+about a fifth higher.
+
+.. list-table:: Tracking section's steepest gain (``signoff sim signoff/hutch.toml blocks --corner C``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - steepest gain (MHz/V, printed as ``track_gain_max_mhz_v``)
+     - 93.4
+     - 88.7
+     - 92.1
+   * - between vtrk (V)
+     - 1.125 and 1.181
+     - 1.122 and 1.176
+     - 1.181 and 1.240
+   * - one DAC step there (MHz)
+     - 2.61
+     - 2.33
+     - 2.72
 
 The section's gate bias does not need a settled start. ``--check-start 7:1.0 --vtrk V`` at tt read
 the bench's 2 ns window 0.17, 0.18 and 0.19 MHz above the last window of a 150 ns run at vtrk 0 V,
 0.9 V and 1.772 V, so the range moves by 0.02 MHz at most.
 
 The loop, quad and loopgain benches were not run with the section. The blocks bench runs the pump's
-and the noise's decks itself, so those carry the section at mid-code already (the jitter estimate is
-0.880, 0.950 and 0.986 ps rms at tt, ss and ff, against 0.878, 0.943 and 0.982 before). The loop
+and the noise's decks itself, so those carry the section at mid-code already (the jitter estimate was
+0.880, 0.950 and 0.986 ps rms at tt, ss and ff, against 0.878, 0.943 and 0.982 before, and the
+track's own noise line now adds to it, Phase noise and jitter, Sources). The loop
 bench gets vtrk from ``vtrack_dac`` in ``spice/hutch.spice``, its open runs carry the section's gate
 nodes into the preset's ``.ic`` with tankcap's other inner nodes, and ``vco_settle`` takes vtrk
 without using it. Its preset band may move as the blocks bench's target band did at ss and ff, and
@@ -880,9 +909,12 @@ Track (track)
 
 The track holds vtune inside a window while temperature moves the band after calibration. Two
 comparators with hysteresis watch zero, which is C1's node in the loop filter and so vtune without its
-ripple. The logic's tracker steps code[5:0] while one of them is asserted, and a 6-bit resistor-string
-DAC drives vtrk through an RC filter of about 20 us. vtrk goes to the tracking varactor section of
-tankcap (Oscillator). The bench puts 0.5 pF on vtrk in place of that section's load.
+ripple. The logic's tracker steps code[5:0] while one of them is asserted, and a 6-bit R-2R DAC drives
+vtrk through an RC filter of 168 to 284 us. vtrk goes to the tracking varactor section of tankcap
+(Oscillator). While hold is high, a switch across the filter's resistor lets vtrk follow the DAC
+within a few microseconds, so the band search never counts with an old tracking offset. The bench puts
+1.4 pF on vtrk in place of the section, which an AC run of tankcap alone by hand at vtrk = vdd/2 gave
+as 1.36, 1.34 and 1.40 pF at tt, ss and ff.
 
 .. list-table:: Ports of track
    :header-rows: 1
@@ -896,6 +928,9 @@ tankcap (Oscillator). The bench puts 0.5 pF on vtrk in place of that section's l
    * - code[5:0]
      - in
      - the tracker's code, vtrk = vdd x code / 64
+   * - hold
+     - in
+     - asserted while the tracker holds mid-code (reset, preset, band search), bypasses the filter
    * - high
      - out
      - asserted while zero is above the window
@@ -917,13 +952,29 @@ on the tail because its edge sits near 0.5 V. Both follow the vsense comparators
 mirror, gain stage and squaring inverter) on a 1 uA bias, with 4/1 um inputs for about 3 mV of
 offset (one sigma).
 
-The DAC is a string of 64 res_high_po units of 2.5 kohm (160 kohm, 11 uA at 1.8 V) from vss to vdd,
-with tap k at k/64 of vdd. A tree of 1 um transmission gates picks the tap, level j on code[j], so the
-DAC is monotonic by construction. Six inverters give the complements of the code. The filter is
-1 Mohm of res_high_po and 20 pF of cap_mim_m3_1 (16 units of 1.25 pF). vtrk is always held by the
-string through the filter, and a code step reaches it with a time constant of 17 to 30 us, well inside
-the tracker's interval (100 us at a TRACK_CYCLES of 10,000). One nanoampere of leakage on vtrk at
-125 C moves it by 1 mV, which is 4% of a step.
+The DAC is an R-2R ladder of res_high_po with R = 40 kohm at tt. Each bit drives its 2R leg from a
+buffer of two inverters, the second one 3 um NMOS and 15 um PMOS at L = 0.18 um, about 0.3 kohm
+either way. An always-on NMOS of the same size ends the termination leg, so every leg sees the same
+on-resistance, and the legs' two units are each 0.15 um shorter than a series unit to absorb it at tt.
+Every resistor is the same unit, so the ratio holds at every corner, and what the corners move is the
+drivers' small share. For example, at ss the NMOS has 0.50 kohm and the PMOS 0.33 kohm, and the worst
+step is 0.016 LSB off. The ladder's output is its own node, and its output resistance is R. At
+code 32 it draws vdd^2/4R (20 uW at tt), and at its worst codes about three times that.
+
+The filter is 14 Mohm of res_high_po (14 units of 1 Mohm) and 14 pF of cap_mim_m3_1 (4 units of 3.5
+pF). Its time constant comes from the loop: one code step where the tracking section is steepest (76
+MHz/V, about 2.1 MHz a step at tt) must move the loop by 5 ps or less, which by hand (T Ctot (df/tau)
+/ (Kvco Icp)) needs at least 124, 149 and 99 us at tt, ss and ff. The filter gives 168 us at ff, where
+res_high_po and the MIM are both lowest, and 284 us at ss. Without the section's load the same step
+deck by hand (``build/track_noload``) read 200, 262 and 152 us at tt, ss and ff. The tracker's
+interval must then be three time constants at ss or more, about 850 us.
+
+The hold switch is a transmission gate (4 um NMOS, 8 um PMOS) from the ladder's output to vtrk. With
+it closed, vtrk settles through R alone, about 0.7 us at tt, and a move of 32 codes is within a
+quarter of an LSB in 5 us at every corner, with the power-up at ss closest (4.97 us). R and the
+capacitor are therefore a trade. For the same time constant, a larger capacitor and a smaller filter
+resistor lower the offset that leakage puts across the filter, but a hold then needs a smaller R,
+which costs power.
 
 .. list-table:: Track (``make track``, schematic, folders ``build/track/tt``, ``ss`` and ``ff``)
    :header-rows: 1
@@ -933,55 +984,93 @@ the tracker's interval (100 us at a TRACK_CYCLES of 10,000). One nanoampere of l
      - ss
      - ff
    * - high rises / falls as zero crosses (V)
-     - 1.116 / 1.080
+     - 1.116 / 1.079
      - 1.060 / 1.025
      - 1.172 / 1.133
    * - low rises / falls as zero crosses (V)
      - 0.485 / 0.523
      - 0.460 / 0.497
-     - 0.510 / 0.549
+     - 0.509 / 0.549
    * - hysteresis of high / low (mV)
-     - 36.5 / 37.8
+     - 37.0 / 37.6
      - 35.9 / 36.1
-     - 38.6 / 39.1
+     - 38.4 / 39.6
    * - DAC monotonic
      - yes
      - yes
      - yes
-   * - largest DAC step, and its error against vdd/64 (mV)
-     - 28.126, 0.001
-     - 26.792, 0.145
-     - 29.532, 0.000
+   * - largest and smallest DAC step (mV)
+     - 28.166, 27.955
+     - 26.797, 26.295
+     - 29.566, 29.522
+   * - largest step error against vdd/64 (mV, LSB)
+     - 0.170, 0.006
+     - 0.424, 0.016
+     - 0.035, 0.001
    * - vtrk at codes 0, 32 and 63 (V)
      - 0.000, 0.900, 1.772
-     - 0.000, 0.855, 1.683
+     - 0.001, 0.856, 1.683
      - 0.000, 0.945, 1.860
-   * - time constant of the step from code 31 to 32 at vtrk (us)
-     - 22.6
-     - 29.7
-     - 16.8
+   * - step from code 31 to 32 at vtrk (mV)
+     - 27.961
+     - 26.262
+     - 29.568
+   * - time constant of that step, hold low (us)
+     - 219.6
+     - 284.4
+     - 168.4
+   * - hold: within 1/4 LSB of code 32 from code 63 / code 0 / power-up (us)
+     - 3.33 / 3.29 / 3.91
+     - 4.29 / 4.37 / 4.97
+     - 2.51 / 2.47 / 3.11
+   * - fall of vtrk per current drawn from it, hold low (Mohm)
+     - 14.04
+     - 16.41
+     - 12.03
    * - supply power at code 32 with zero at the preset (uW)
      - 34.3
-     - 27.0
-     - 44.0
+     - 26.7
+     - 44.3
    * - largest supply power over the code sweep and the ramp (uW)
-     - 34.8
-     - 27.2
-     - 45.1
+     - 76.9
+     - 59.7
+     - 99.1
    * - ngspice CPU, and the bench's wall time (s)
-     - 12.6, 13.1
-     - 12.5, 13.1
-     - 35.6, 36.5
+     - 8.8, 3.4
+     - 8.9, 3.4
+     - 16.6, 8.5
 
 The edges come from a ramp of zero from 0.15 to 0.80 of vdd and back at mid-code, 1 ms each way. The
 levels and the supply power come from a DC sweep of the 64 codes with zero at the preset (0.4722 of
 vdd). The time constant is the time to 63.2% of the step, and the bench fails unless the step reaches
-86.5% near twice that. Every figure is printed and written to ``track.json`` in the corner's folder.
-The whole cell takes 34 uW at tt, of which the string takes 20 uW and the ladder 7 uW, against the
-plan's 0.1 mW. At ss (125 C) the off switches' leakage moves the levels by up to 0.13 mV, half a
-percent of a step. At ff the DC sweep takes most of the run time, because the tree's unselected nodes
-float behind off switches at -40 C and every point converges only through gmin stepping. The runs
-shared the machine with a CI run.
+86.5% near twice that. For the hold, code and hold change together 1 us into a 21 us run that starts
+settled at code 63 or 0, and the power-up run ramps vdd, hold and code[5] from 0 V in 1 us with every
+node at 0 V, counted from the start of the ramp. Each time is when vtrk last enters the band of a
+quarter LSB around the DC level at code 32, and the run fails unless it ends within a tenth of that
+band. The last resistance comes from a DC sweep of a current of 0 to 2 nA drawn from vtrk at code 32.
+Every figure is printed and written to ``track.json`` in the corner's folder. The seven decks run
+three at a time. ``step_and_time_constant(setting, folder)`` in ``benches/track.py`` runs the step deck
+alone for the blocks bench (about 2 s of CPU at each corner).
+
+The cell holds 103 devices: 60 transistors, 39 res_high_po and 4 MIM, with 10 fF of estimated wire
+load on the ladder's output. The DAC, its filter and the hold take 29 transistors, 33 resistors and
+the MIMs, against 264 transistors, 68 resistors and 16 MIMs in the string DAC that it replaces (the
+cell then held 385 devices). The whole cell takes 34 uW at tt at code 32, of which the DAC takes 20 uW
+and the ladder of taps 7 uW, and 99 uW at its worst code at ff, just inside the plan's 0.1 mW.
+
+At 125 C the tracking section's junctions leak. An operating point of tankcap alone at ss, by hand,
+with vtrk held at vdd/2 draws 2.4 nA from vtrk into them (0.2 pA at tt, 0.01 pA at ff). The current
+is about the same from 0.2 to 1.6 V and 1.6 nA at 50 mV. Through the filter's 16.4 Mohm it puts vtrk
+39 mV (1.5 LSB) below the DAC at ss once the hold is released, reached over the filter's time
+constant, and the tracker reads it as part of the drift. The open hold switch takes nothing
+measurable from the filter, because the resistance in the table is that of the 14 resistors and R
+at each corner. Its own junctions leak about 63 pA into vtrk at ss, which reads as the 1 mV at
+code 0.
+
+At ff every point of the DC sweep goes through gmin stepping, which makes it most of that corner's
+CPU. In operating points of the cell at ff by hand, code 32 converged directly with zero at 0.4 V and
+needed gmin stepping with zero at the preset, so the comparators, kept as they were, and not the DAC
+set it. The runs shared the machine with other benches.
 
 Window
 ~~~~~~
@@ -1022,7 +1111,7 @@ calibration. A part that runs hot rests at the upper edge, where the bandwidth r
      - 27.1
      - 26.0
    * - tracking range needed upwards / downwards (MHz)
-     - 31.8 / 25.5
+     - 31.9 / 25.5
      - 33.8 / 27.9
      - 28.9 / 23.2
 
@@ -1037,8 +1126,9 @@ The range that the tracking section needs follows. Calibrated cold and run hot, 
 drift (the case's oscillator.drift_hz), and the section must give the residual and the drift, less
 what the window holds up to high's falling edge. Calibrated hot and run cold, the same holds on the
 low side. With these edges that is up to 33.8 MHz upwards at ss, against the plan's 31 MHz each way,
-and the last code step (about 1 MHz) can come on top. The tracking section in tankcap therefore needs
-about 35 MHz upwards, or the residual at ss must shrink. It reaches 42.0, 47.5 and 36.6 MHz
+and the last code step (about 1 MHz) can come on top. At 125 C the leakage offset above takes
+another 1.8 MHz at ss (1.5 codes at the section's mid-code gain). The tracking section in tankcap
+therefore needs about 37 MHz upwards, or the residual at ss must shrink. It reaches 42.0, 47.5 and 36.6 MHz
 upwards at tt, ss and ff (Oscillator, the tracking section).
 
 Held frequencies use the tables with linear interpolation, as the models do. Kvco at an edge is each
@@ -1051,13 +1141,27 @@ A table point at 1.1 V would remove that difference.
 Model
 ~~~~~
 
-``rnm/track.sv`` (module ``track_rnm``) holds the four edges, the DAC step LSB_V and the time constant
-TAU_S, with the tt figures above as its defaults. Each comparator switches on a change of zero past
-its edge for the state it is in. vtrk relaxes towards LSB_V x code with TAU_S, solved exactly at each
-code change and every TAU_S/100 while it moves, and the first known code sets it at once, as the
-cell's operating point does. The model is not yet wired into the loop models. Its test
-(``benches/track_rnm_test.sv``, run by ``benches/track_test.py``) checks the step from code 31 to 32
-at one and three time constants and the four edges on slow ramps of zero.
+``rnm/track.sv`` (module ``track_rnm``) holds the four edges, the DAC's step LSB_V, the filter's
+time constant TAU_S and the hold's HOLD_TAU_S. Its defaults are the tt edges and step, 150 us and
+1 us, and ``hutch_rnm`` replaces them with a parameter set's ``track.*`` values when the set has
+them. The logic bench's sets take the edges as the ladder's taps times vdd and the step as vdd/64,
+which the table above meets within 2 mV. They take TAU_S from the step from code 31 to 32 (219.6,
+284.4 and 168.4 us) and HOLD_TAU_S from the hold's settling from code 63, 3.33, 4.29 and 2.51 us to a
+quarter LSB, divided by ln(124) (0.69, 0.89 and 0.52 us).
+
+Each comparator switches on a change of zero past its edge for the state it is in. vtrk relaxes
+towards LSB_V x code with TAU_S, or with HOLD_TAU_S while hold is asserted, solved exactly at each
+change of code or hold and every hundredth of the time constant in use while it moves. It starts at
+0 V at power-up, so the hold from reset has to bring it to mid-code before the search counts. The
+model also gives vtrk's slope, which the oscillator model turns into a chirp. In the loop models
+(Real-number models) zero is C1's node of the filter model, and vtrk moves the oscillator by the
+tracking section's measured move from mid-code.
+
+Its tests run in Icarus. ``benches/track_rnm_test.sv`` (run by ``benches/track_test.py``) checks the
+step from code 31 to 32 at one and three time constants and the four edges on slow ramps of zero.
+Its second module (run by ``benches/model_track_test.py``) checks vtrk and its slope from power-up,
+the hold's time constant from part way, from code 63 and from code 0, the release of the hold part
+way, and a parent's settings, and a set whose window is shut must stop the run.
 
 Blocks bench
 ------------
@@ -1093,6 +1197,62 @@ bandwidth_high and phase_margin. frac_spur is the largest fractional spur over s
 1/256, 1/64, 33/128, 127/256, 33/64 and 255/256), each started cold on the models and recorded from
 55 us over whole periods of its modulator pattern, so that every line falls on a bin (a stretch row;
 the sweep over the whole fraction range is not built). The bench prints tail_on_v, clamp_v and preset_arrival_us without rows.
+
+track_step_ps is the peak time error at the detector that one code step of the track causes in the
+linear loop (Design review, R24). The oscillator sees a frequency step Ks dV (1 - exp(-t / tau)),
+where Ks is the tracking section's steepest gain, dV the DAC's step and tau the track filter's time
+constant. ``budget/loop.py`` carries the step as two more states beside the sampled loop's own (the
+track's frequency offset and the step it relaxes to) and reads fb's phase at every ref edge for three
+time constants and 20 us more. Every input is measured in the bench at the corner:
+
+* Ks from the oscillator runs over vtrk at the target band and vtune (Oscillator, Tracking section);
+* dV and tau from ``step_and_time_constant`` of ``benches/track.py``, the track cell alone with
+  1.4 pF on vtrk for the section, code 31 to 32;
+* the window's edges from a second run of the cell alone at mid-code, zero ramped from 0.15 to 0.80
+  of vdd and back over 1 ms each way, because the tracker only steps with vtune past high's or low's
+  rising edge;
+* the loop as for bandwidth_low and bandwidth_high: the pump's currents, the filter's fit with R3
+  and the switch's charge from the pulse run, and in each band that the logic picked at 2.40, 2.45 and
+  2.50 GHz, Kvco at each of the two edges and N of the target.
+
+The figure is the worst of those six cases. For a step much slower than the loop the error tends to
+T Ctot (Ks dV / tau) / (Kvco Icp), the mean pump current that ramps vtune as fast as the track ramps
+the frequency at first. At tt that gives 3.52 ps for the worst case below, against 3.45 ps from the
+loop model. With the track cell as now sized the figure is under the row's 5 ps at every corner.
+With the filter of about 20 us that the cell had before, it read 30.8 ps at tt in a run of the bench
+by hand on that cell.
+
+.. list-table:: Track step (``signoff sim signoff/hutch.toml blocks --corner C``; block runs on the schematic, the loop from the model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - tracking section's steepest gain (MHz/V)
+     - 93.4
+     - 88.7
+     - 92.1
+   * - DAC step, code 31 to 32 (mV)
+     - 27.96
+     - 26.26
+     - 29.57
+   * - track filter's time constant (us)
+     - 219.6
+     - 284.4
+     - 168.4
+   * - high's and low's rising edges on zero (V)
+     - 1.116, 0.485
+     - 1.060, 0.460
+     - 1.172, 0.510
+   * - worst case: target, band, vtune, Kvco
+     - 2.40 GHz, 9, 1.116 V, 44.8 MHz/V
+     - 2.40 GHz, 3, 0.460 V, 46.6 MHz/V
+     - 2.40 GHz, 15, 1.172 V, 43.2 MHz/V
+   * - ``track_step_ps`` (ps, at most 5)
+     - 3.45
+     - 3.12
+     - 3.56
 
 .. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 37033e8; schematic, and model where named)
    :header-rows: 1
@@ -1223,3 +1383,10 @@ same circuits, so most of the spread is the machine's.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.
+
+The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
+noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU
+and 442, 421 and 413 s of wall time at tt, ss and ff (the bench's own count, this process and
+every run it waited for). The oscillator's ngspice CPU was 222, 192 and 231 s for 113, 112 and 112
+runs, of which the 30 runs added over vtrk take about 2 s each. The two runs of the track cell alone
+take 3 s and the track's ``.noise`` run 1 s.

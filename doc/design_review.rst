@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review read the plan before any design work and then the design as it grew, in five rounds.
+The design review read the plan before any design work and then the design as it grew, in six rounds.
 Each finding came with a worked failing case, and no limit was eased. The tables follow the review's
 rounds, ids and order. For each finding they give the fix as built and the bench row, test or run that
 covers it. Benches and rows are those of ``signoff/hutch.toml``, judged at tt, ss and ff unless the row
@@ -95,14 +95,14 @@ kit's parameters. O is ordinary operation, L limits, errors and mode changes, an
      - One count is 9.6 MHz, half a band step, so the search can leave the target 30 MHz off its band.
      - The search counts the final code and its neighbour over 1024 cycles and keeps the nearer.
      - Logic bench cold starts and ``band_boundary`` (row logic_bench), and row cold_start (bench
-       ``blocks``). ``cold_then_hot`` is a listed miss at ff (logic_hot_drift, and R14).
+       ``blocks``). ``cold_then_hot`` holds lock at every set through the track (R14).
    * - L4
      - serious
      - A fraction write during the search makes it judge half its trials at the wrong target.
      - ``regs`` stages integer and fraction and applies them on a commit. A commit more than 0.015
        from the searched N.F, or during a search, recalibrates.
-     - ``tb/regs_tb.sv`` (``make unit``), and the logic bench's ``commit_inside``, ``commit_beyond``
-       and ``commit_during_search`` (row logic_bench).
+     - ``tb/regs_tb.sv`` (``make unit``), and the logic bench's ``commit_inside``, ``restart_ends``
+       (a commit of +0.02, beyond the threshold) and ``commit_during_search`` (row logic_bench).
    * - L5
      - serious
      - A count-based lock detector misses a slipping loop.
@@ -261,8 +261,7 @@ and hand sums, and R13 came from a clean-clone CI run on two cores.
      - The deck holds its band by the override register, and the step's sign moves vtune toward
        0.85 V. The commit threshold is 0.015 (983 steps of 2^-16).
      - Bench ``loop`` for the deck. ``tb/regs_tb.sv`` (983 steps kept, 984 restart) and the logic
-       bench's ``commit_inside`` and ``commit_beyond``. The hot case at ff is a listed miss
-       (logic_hot_drift).
+       bench's ``commit_inside`` and ``restart_ends``.
    * - R11
      - serious
      - The lock rows have no figure in the settling run, whose oscillator and dividers are
@@ -309,12 +308,11 @@ from calling the linear loop on the committed parameter sets.
      - The loop can't follow the band's drift after calibration. Calibrated cold at tt and heated, band
        7 relocks at 1.61 to 1.67 V with about 0.1 MHz of bandwidth. Cooled at ss, the loop slips.
      - The track: window comparators on C1's node and a DAC (cell ``track``), a tracker stepping its
-       code (``rtl/tracker.sv``) and a tracking varactor section in tankcap, each built and measured
-       alone; they are not yet joined in the loop runs or the models (track_in_loop, track_models).
-     - Not covered yet: the track is not built. On the sets that hold the whole tuning range the
-       logic bench's ``cold_then_hot`` passes at tt and ss (hot vtune 1.13 and 1.15 V, from a search
-       that leaves vtune near 0.6 V) and is a listed miss at ff (logic_hot_drift). No case cools a
-       part calibrated hot, and no case holds the loop's bandwidth hot.
+       code (``rtl/tracker.sv``, in ``hutch_ctrl``) and a tracking varactor section in tankcap, in
+       every transistor deck of the loop bench and in the real-number models.
+     - Row logic_bench: ``cold_then_hot`` and ``hot_then_cold`` on every set hold lock with vtune
+       inside the track's window (hot vtune 1.074, 0.978 and 1.087 V at tt, ss and ff). The loop's
+       bandwidth at the window's edges has no row yet.
    * - R15
      - serious
      - Coverage and overlap need every band at both window ends, about 1,950 s of CPU a corner in
@@ -365,8 +363,8 @@ The track
 
 The fifth round read the planned track against the specification, the fourth round and the design as
 built, with short Python on the project's numbers and one ngspice operating point of its own. The
-track cell, the tracker and the tracking section are built, but not yet joined in the loop runs or the
-models, so each finding is covered in part at most.
+track cell, the tracker and the tracking section are built and joined in the logic, the models and
+the loop bench (sixth round).
 
 .. list-table::
    :header-rows: 1
@@ -383,38 +381,123 @@ models, so each finding is covered in part at most.
        res_high_po, so it adds 0.16 to 0.55 ps rms against 0.1 ps budgeted.
      - The tracking section in tankcap has two subsections staggered over vtrk, so its gain at
        mid-code is 32.9, 46.3 and 21.8 MHz/V at tt, ss and ff against Kvco of 52.3, 50.4 and 48.0
-       (``benches/oscillator.py --track``, schematic; Blocks, Oscillator). The .noise run is not built.
-     - Partly: own rows track_up and track_down of bench ``blocks`` measure the section. No track line
-       in the noise budget yet (track_noise in ``signoff/pending``).
+       (``benches/oscillator.py --track``, schematic; Blocks, Oscillator). A .noise run at mid-code
+       with the track cell puts the track's line in the jitter estimate.
+     - Own rows track_up and track_down of bench ``blocks``, and the track's line of the noise
+       budget in rows jitter and jitter_stretch: 0.54, 0.66 and 0.43 ps rms at tt, ss and ff
+       (estimate), over the plan's 0.1 ps (track_noise in ``signoff/pending``), with jitter still
+       met.
    * - R20
      - serious
      - A floating track leaks about 1 nA at 125 C, so a hot part walks to the window's upper edge,
        where the ss bandwidth falls to 0.24 to 0.29 MHz.
-     - The track cell holds vtrk through a 6-bit resistor string and a 1 Mohm, 20 pF filter, and its
-       upper edge sits at 0.62 of vdd (1.080 to 1.172 V over the corners; Blocks, Track).
-     - Partly: ``make track`` (outside CI) at tt, ss and ff. The cell is in no loop run and the
-       tracker is not in ``hutch_ctrl`` yet (track_in_loop in ``signoff/pending``).
+     - The track cell holds vtrk through a 6-bit R-2R DAC and its filter, and its upper edge sits
+       at 0.62 of vdd (1.079 to 1.172 V over the corners; Blocks, Track). Tankcap's junctions at
+       125 C leave vtrk 39 mV under the DAC at ss, a steady offset that the track's own loop takes up.
+     - ``make track`` (outside CI) at tt, ss and ff; the track cell in every transistor deck of
+       bench ``loop`` and the tracker in ``hutch_ctrl``; the logic bench's temperature cases.
    * - R21
      - medium
      - Against that leakage a bang-bang pump cycles at 0.5 to 3.7 kHz and adds 0.06 to 0.46 ps rms.
      - ``rtl/tracker.sv`` moves the code only while exactly one comparator is asserted, one step every
        TRACK_CYCLES, and the DAC holds it otherwise.
-     - Partly: ``tb/tracker_tb.sv``. No track line in the noise budget yet (track_noise).
+     - ``tb/tracker_tb.sv``, and the track's line in the noise budget (rows jitter and
+       jitter_stretch).
    * - R22
      - serious
      - Ramping the drift at the real rate takes 1.2 to 2.8 ms of simulated time a case, at least 900 s
        for six cases against the logic bench's 360 s.
-     - Not built yet. The tracker and the ramp are to be scaled by one stated factor, with one
-       unscaled case as a make target outside CI.
-     - Not covered yet: the logic bench has no track cases (track_models, track_long).
+     - The logic bench's temperature cases scale ``TRACK_CYCLES``, the track filter's time
+       constant and a 20 ms ramp by 200. ``make track-long`` runs one case unscaled outside CI.
+     - Row logic_bench (``cold_then_hot`` and ``hot_then_cold`` on every set). ``make track-long``
+       is built but not run yet (track_long in ``signoff/pending``).
    * - R23
      - minor
      - At ss the residual after a search can reach 18.5 MHz, so hot then cold needs 29.4 MHz of track
        range against 28.
      - The tracking section reaches 42.0 / 40.6, 47.5 / 42.6 and 36.6 / 37.2 MHz up / down from
        mid-code at tt, ss and ff, and the window's edges are taps of a ladder from vdd.
-     - Partly: own rows track_up and track_down (bench ``blocks``, at least 31 MHz). No
-       ``hot_then_cold`` case yet (track_models).
+     - Own rows track_up and track_down (bench ``blocks``, at least 31 MHz), and the logic bench's
+       ``hot_then_cold`` at ss at N.F 24.86, between bands 0 and 1 (row logic_bench).
+
+The track joined, the drawn tankcap, the fraction sweep
+-------------------------------------------------------
+
+The sixth round read the design at commit e38a248 (the track cell, the tracking section, the tracker,
+the linear loop and the committed parameter sets), with short Python on the project's loop model and
+numbers, a reading of a clean-clone run's loop waveforms and one trial of the kit's stock OpenROAD
+flow. The track is now joined in the logic, the models and the loop bench. The drawn tankcap, the
+flow and the fraction sweep are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 27 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - serious
+     - One DAC step through a 17 to 30 us filter moves the loop by 8 to 27 ps where the tracking
+       section is steepest, against 5 ps.
+     - The track's filter is 14 Mohm of res_high_po on 14 pF of MIM, 220, 284 and 168 us at tt, ss
+       and ff (``make track``, schematic; Blocks, Track), and ``TRACK_CYCLES`` is 90000 (900 us,
+       three of the slowest time constant).
+     - Own row track_step_ps (bench ``blocks``, 5 ps or less): 3.45, 3.12 and 3.56 ps at the
+       section's steepest measured gain of 93.4, 88.7 and 92.1 MHz/V (``signoff sim`` of the
+       blocks bench at each corner by hand, model from the schematic's block runs).
+   * - R25
+     - serious
+     - The hold fixes the code but not vtrk, which falls to mid-code with the filter's time
+       constant, as long as the search, so the search counts with a tracking offset.
+     - The track cell's ``hold`` input closes a transmission gate across the filter's resistor
+       while the tracker holds, so vtrk comes within a quarter step of mid-code in 2.5 to 5.0 us
+       from either end of the DAC or from 0 V (``make track``, schematic). The sequencer starts a
+       search only after 550 ref cycles of hold (``HOLD_CYCLES``). The model's vtrk starts at 0 V
+       and has the same bypass.
+     - Row logic_bench: ``restart_ends`` (a restart with the code at 63, then at 0) and the cold
+       starts from vtrk at 0 V on every set, which check vtrk against mid-code as the search
+       starts and through its long counts. ``tb/hutch_ctrl_tb.sv`` checks track_hold and the code
+       by state.
+   * - R26
+     - medium
+     - The linear loop's cubic through the four nearest grid points jumps where that set changes,
+       so some targets have no vtune and raise LoopError.
+     - Not built yet. It comes with the fraction sweep.
+     - Not covered yet (fraction_range in ``signoff/pending``).
+   * - R27
+     - medium
+     - The estimated tank and vtune loads sit inside tankcap's schematic, so drawing the cell
+       removes them with nothing in their place.
+     - Not built yet. The loads move to the level above with the drawn tankcap.
+     - Not covered yet (layout_tankcap).
+   * - R28
+     - medium
+     - bank_q cannot fall on an extraction of capacitance alone, so no layout slip that passes LVS
+       can fail the drawn cell's configuration.
+     - Not built yet. The drawn cell gets its own capacitance row at bands 0 and 15.
+     - Not covered yet (layout_tankcap, fault_layout).
+   * - R29
+     - medium
+     - The transistor deck starts from varactor gate bias carried from 60 ns runs, so its frequency
+       drifts 0.13 to 0.24 MHz over its first 100 ns and its offset trails the models'.
+     - The deck starts from the bank's and the tracking section's settled DC values, with each gate
+       node moved by what the tank's swing moves it, and the track's DAC and filter at code 32. The
+       oscillator table that sets the preset is moved by the settled oscillator's offset from it
+       (-0.28 MHz at tt, -0.26 MHz at ff).
+     - Bench ``loop`` prints ``open_drift_mhz`` (no row), +0.015 MHz at tt and +0.003 MHz at ff over
+       an open deck's first 100 ns (``signoff sim`` by hand, schematic; Closed loop, The deck against
+       the models), and rows model_phase_step and lock_sign. The deck still trails the models by 10
+       to 15 ps over cycles 10 to 49, with the cause not separated (deck_model_gap in
+       ``signoff/pending``); ss was not run by hand.
+   * - R30
+     - serious
+     - The modulator's three-operand sum misses the fb domain's 8.5 ns period by 1.62 ns at
+       ss_100C_1v60 in the stock flow.
+     - Not built yet. It comes with the flow.
+     - Not covered yet (rows setup_slack, hold_slack and route_clean, bench_flow).
 
 Further cases
 -------------

@@ -401,6 +401,30 @@ Logic and real-number models
   to down the first step comes ``TRACK_CYCLES`` + 2 edges later, so the run stopped after one step,
   at code 32, and the check at the lower end failed although the module was right. The testbench
   now expects that first interval and checks every later one at ``TRACK_CYCLES``.
+- The track model set vtrk at once from the first known code, as the cell's operating point does,
+  so no logic case could show the search counting with a tracking offset after a restart or from
+  power-up (design review, R25). vtrk now starts at 0 V and follows the DAC through the hold's own
+  time constant, and the logic bench checks vtrk through the search's long counts in every case.
+- A track model whose code and hold kept the values they had from the start never moved vtrk,
+  because an input that does not change gives no event, and vtrk sat at 0 V. The model's own test
+  with ``hutch_rnm`` and a fixed code found it. The model now takes its code once at the end of time
+  zero as well.
+- In the first build of the track's cases a restart's checks and notes named no restart. Icarus gave
+  an empty string from a conditional operator whose two operands were ``$sformatf`` calls, so the
+  name is now chosen by an if and an else. The same cases expected no restart count for the restart
+  bit, which counts like a commit's, and now expect one of each.
+- With the track in the models and the temperature cases made long enough for the track to act, the
+  logic bench took 404 s of CPU against its line of 360 s (by hand, on the sets before these with a
+  tracking table added from the track runs' figures). The filter model now keeps the factors of its
+  trapezoidal system while its step, switch, preset and load stay the same, which every closed
+  stretch of the sampling switch repeats, and the oscillator reads the tracking table only when vtrk
+  has moved. Both give the same numbers to the last bit (a 45 us cold start traced at every ref edge
+  compared equal). ``cold_2p45`` went, since the same cold start with the same checks opens three
+  or more other cases at each set, and ``commit_beyond`` and ``restart`` went into ``restart_ends``. The
+  bench then took 309 s on the same sets.
+- The logic bench first ran the tracker at a ``TRACK_CYCLES`` of its own (45,000), which the logic
+  then raised to 90,000 for the slower track filter. The bench now reads the value from
+  ``rtl/hutch_ctrl.sv`` and passes it on, divided by the scale in the temperature cases.
 
 Real-number models in the loop bench
 ------------------------------------
@@ -511,6 +535,35 @@ Loop bench
   preset now also starts with tail_en high, the state the latch holds once vtune has passed the
   turn-on. The loop bench by hand (``signoff sim`` loop at tt, ss and ff on commit 77af666) then
   met every loop row, and model_undershoot at tt and ss too (19.7 and 16.6%), but not at ff (20.1%).
+- The transistor deck ran behind the models from its first cycles, and its oscillator drifted
+  when left open: from the deck's start with the pump off, the tank's frequency fell 0.21 MHz from
+  10-30 ns to 80-110 ns at tt. The deck started with the bank's inner nodes at their means over the
+  end of a 60 ns oscillator run, but those means hold only while the tank swings. At rest the swing
+  is gone, and once it builds up again it moves each AC-coupled node's mean at once (the varactors'
+  gates by up to 14 mV, vtune by +2.6 mV), after which the gate resistors take the move back over
+  50 ns and more. Started from the DC values the drift was 0.12 MHz. Every node of the bank now
+  starts offset from its DC value by its measured move, and vtune below the preset by its own, with
+  one correcting run from that start (Closed loop, Sequence).
+- With the track cell joined, the first deck's alignment ran with vtune falling 0.2 V in 40 ns and
+  no usable fb edges. The bench named the dac bridge of the logic's track_hold output ``dhold``,
+  which is also the digital net of the source that holds the logic's outputs high over the
+  operating point, so two drivers fought over the net that gates p3, the band bits, the bias enable
+  and code[5]. The track's nets in the decks now carry the prefix ``track_``.
+- With the track's DAC and filter on transistors, a trial settling run took 1,404 s of CPU at tt
+  against its line of 1,100 s, three times as long as without the track, because the DAC's devices
+  were evaluated at every one of the run's time points. The settling run's oscillator does not read
+  vtrk, so the run now holds a view of the track with its comparators alone (``track_settle``).
+- With the deck started settled, it still trailed the models by up to 49 ps at tt and 43 ps at ff.
+  The oscillator table's runs start from the bank's DC values and read their frequency over 30 to
+  60 ns, before the gates have relaxed, so every point read 0.26 MHz (tt) and 0.23 MHz (ff) above
+  the settled oscillator, and the deck started that much slow against the models, which read the
+  same table. The run from the settled start now measures the difference at the preset, and the
+  whole table moves by it before the preset vtune is found (-0.281 and -0.256 MHz); the gap fell to
+  15 and 13 ps.
+- ``model_phase_err_pct`` at ff compared the deck and the models one cycle apart: the deck's first
+  reference edge there comes before its first fb edge and is not paired, while the models pair it,
+  and the two records were taken cycle by cycle from their starts. The models' record is now cut at
+  the deck's first cycle; the ff figure of the same run fell from 8.35 to 3.25%.
 
 Track
 -----
@@ -535,6 +588,29 @@ Track
   through the filter. Its updates also fell on a free-running tick, so one time constant after a
   step it read 62.8% of the step in place of 63.2%. The first known code now sets vtrk at once, and
   the tick restarts at each code change.
+- The string DAC with its tree of 126 transmission gates took 264 transistors of the cell, and
+  its unselected tree nodes floated, so the ff operating point converged only through gmin stepping.
+  In a trial of the loop's whole transistor deck the cell cost about 700 s of CPU a corner. It is now
+  an R-2R ladder driven by one buffer a bit (29 transistors with the hold), and the step's time
+  constant went from 17 to 30 us to 168 to 284 us for the 5 ps limit on one step.
+- The first R-2R drivers (1 um NMOS, 2.5 um PMOS) had 0.7 and 1.5 kohm at tt, and the step from
+  code 31 to 32 read 22.6 mV in place of 28.1 mV (``make track``'s bench at tt by hand). Drivers of
+  3 and 15 um and legs 0.15 um shorter than the series unit bring the worst step within 0.02 LSB.
+- An always-on NMOS of L = 0.15 um with no drain voltage (the termination leg's) sent the DAC's
+  operating point at ff into gmin stepping, in a deck of the ladder alone. L = 0.18 um converges
+  directly, so the drivers and that NMOS use it. The whole cell still needs gmin stepping at ff with
+  zero inside the window, from the comparators, which were not changed.
+- The first hold (switch of 2 and 4 um at L = 0.5 um, 16 pF) took 5.3 us at tt to settle from code
+  63, and with switches of 4 and 8 um at L = 0.15 um it still took 5.35 us from power-up at ss. Four
+  MIMs of 3.5 pF in place of 4 pF and one more 1 Mohm unit gave 4.92 us at ss with 156 us at ff.
+- With 13 units of 1 Mohm the time constant at ff was 156 us with the section's 1.4 pF on vtrk, but
+  the cell's own 12.6 pF gives about 141 us without it, which is how the blocks bench's own deck runs
+  the cell. A 14th unit gives 152 us without the load and 168 us with it. The hold from power-up at
+  ss then reads 4.97 us.
+- xschem wrote no netlist (exit 10) while one wire carried both the ladder's top node label and
+  ``dac``. The ladder's top node is now named ``dac`` where it is drawn.
+- The bench's power-up run starts without an operating point, so its first time point is 0.1 ns and
+  the hold's settling check refused a start at 0 s. It now counts from the run's first point.
 
 Runs by hand
 ------------

@@ -5,10 +5,11 @@ The loop bench (``benches/loop.py``, bench ``loop`` of ``signoff/hutch.toml``) s
 that HUTCH locks with every analog block on transistors. A whole transistor run from a 300 ps phase
 error to lock lasts over half an hour a corner at CI's rate, so the bench uses the specification's
 two-run form. A settling run with the oscillator and both dividers behavioural, fitted at the corner,
-and the detector, pump, filter and bias on transistors, gives the lock rows. The first ten reference
-cycles of one whole transistor deck show that the divider counts what the modulator sets and that
-the pump corrects the error in the right direction. That deck also carries a fraction-word step for
-the comparison with the real-number models (Real-number models), and gives the power.
+and the detector, pump, filter, bias and the track's comparators on transistors, gives the lock
+rows. The first ten reference cycles of one whole transistor deck show that the divider counts what
+the modulator sets and that the pump corrects the error in the right direction. That deck also
+carries a fraction-word step for the comparison with the real-number models (Real-number models),
+and gives the power.
 
 Every run of the bench is made at the corner it judges, in its own run folder, and nothing is read
 from another bench or an earlier run. ``make loop`` runs it at tt by hand.
@@ -31,10 +32,26 @@ Sequence
      the band nearest the target. Three runs of that band at the estimated vtune and 0.15 V either
      side then give its f(vtune), from which the preset vtune is found, and runs at 0.3, 1.0 and
      1.4 V and vdd (and 0.6 V where no first point lies within 0.1 V of it) complete its table from
-     0.3 V to vdd. The varactor's gate bias
-     settles with about 40 ns after the tank starts, so the second round starts with the bank's
-     inner nodes at the mean values of the first. Two copies of tankcap driven by the measured tank
-     swing, one with vtune stepped by 20 mV, give the bank's capacitance on vtune.
+     0.3 V to vdd. The track cell is in these runs with its code at 32 on sources. Two copies of
+     tankcap driven by the measured tank swing, one with vtune stepped by 20 mV, give the bank's
+     capacitance on vtune.
+
+     Every point starts with the bank's inner nodes at their DC values. As the swing builds over the
+     first 4 ns, it moves the mean of each AC-coupled node at once (at tt the varactors' gates by up
+     to 14 mV, the bank's switch nodes by 6 mV and vtune by +2.6 mV), and the gate resistors take
+     that move back over 50 ns and more. A run from the DC values therefore drifts by 0.12 MHz over
+     its first 100 ns at tt, and one from means carried over from another run by 0.21 MHz (open
+     decks of 120 ns by hand, schematic, band 6 at 0.639 V, with the track cell as it was before its
+     new DAC). So the three runs around the preset give each node's DC value and its move at the
+     start, a line through its means over pairs of ph0 periods from about 3 to 13 ns, read at 2 ns.
+     The deck's start (the preset) holds each node at rest offset by its move, and vtune below the
+     preset by its own, so that their means sit at their settled values from the first cycles. A run
+     from that start goes beside the rest of the table and corrects the offsets once more, since the
+     nodes move one another: after the first estimate the switch nodes sat about 2 mV and vtune
+     0.4 mV off at tt. That run also gives the settled oscillator's frequency at the preset, 0.28 MHz at
+     tt below the table's, whose runs read high because they start from the DC values. The whole
+     table moves by that difference, and the preset vtune is found again on it (The deck against the
+     models).
    * Pump and filter (``benches/pump.py``). The detector and pump with vc1 held at 0.4, 0.85 and
      1.3 V give the charge a cycle at fb offsets of 20 ps either way and 300 ps, so the pump
      currents and the zero-charge (static) offset at each vc1. An AC run of the filter gives R1, C1,
@@ -47,7 +64,9 @@ Sequence
    vtune step run). The detector, pump and filter from lock with fb 300 ps and 1 ns late, then early,
    give R3 and the sampling switch's charge in place of the AC run's R3. Two oscillator runs of
    220 ns, one with vtune stepped by 20 mV, give the bank's lag for the models and for the settling
-   run's oscillator.
+   run's oscillator. Beside them, an open deck of 118 ns in the oscillator runs' form starts from
+   the deck's own start with the pump off, and shows how far the oscillator drifts before the loop
+   acts (``open_drift_mhz``, Definitions).
 
 3. Alignment. A 40 ns whole deck with the logic running and its pump enable off, at the preset band
    and vtune, gives the time of
@@ -58,13 +77,17 @@ Sequence
    as its alignment ends, and the settling run once the dynamic runs have given its oscillator.
 
    * The transistor deck holds ``spice/hutch.spice`` with every leaf cell from its schematic, the
-     serializer loads on the four phases, and the reference through 50 ohm with 150 ps edges into a
-     kit clkbuf_2. The control logic (``rtl/hutch_ctrl.sv``) runs in Icarus through d_cosim, started
-     in its running state with the band override at the preset band (Logic in the runs below). It
-     drives p, the band, the pump enable, the preset and the bias enable, and its p reaches the
-     divider 2.8 ns after fb rises, near the latest that the divider's read window allows. Every
-     filter node starts at the preset vtune, the bank's inner nodes at their settled values and both
-     detector flip-flops reset. The reference leads the first fb edge by 300 ps at the detector.
+     track cell among them between C1's node and the tracking section's vtrk, the serializer loads
+     on the four phases, and the reference through 50 ohm with 150 ps edges into a kit clkbuf_2.
+     The control logic (``rtl/hutch_ctrl.sv``) runs in Icarus through d_cosim, started in its
+     running state with the band override at the preset band (Logic in the runs below). It drives
+     p, the band, the pump enable, the preset, the bias enable and the track's code and hold, and
+     reads the track's two comparators. Its p reaches the divider 2.8 ns after fb rises, near the
+     latest that the divider's read window allows. The deck starts settled: every filter node at
+     the preset vtune but vtune itself, which starts below it by its move at the start, the bank's
+     inner nodes offset from their DC values as step 1 found, the track's DAC and filter at their
+     DC values for code 32 from the operating point, and both detector flip-flops reset. The
+     reference leads the first fb edge by 300 ps at the detector.
      From 0.5 us the fraction register is written 6554/65536 (0.1 in N.F) away and committed, down
      when the preset vtune is above 0.85 V and up when it is below, so vtune moves toward the middle
      of the window. The deck lasts 1.0 us at 8 ps steps.
@@ -72,7 +95,13 @@ Sequence
      transistors. The oscillator is an XSPICE ``d_osc`` with the chosen band's f(vtune) from step 1
      as its table. Its control is vtune less the move of a branch that stands for the bank's
      varactors and their gates, fitted to the vtune step runs, and held inside the table's range;
-     the same branch loads vtune (``spice/behav/settle_views.spice``). ``benches/cosim/settle_cosim.sv`` holds the control
+     the same branch loads vtune (``spice/behav/settle_views.spice``). The track is ``track_settle``,
+     which the bench cuts from the cell's netlist (``comparator_view`` in ``benches/loop.py``): the
+     window comparators with their reference taps and bias stay on transistors, since they load
+     C1's node and feed the logic, and the DAC and its filter are left out with vtrk tied, since
+     d_osc does not read it. The cut fails if the comparators ever share a net with the DAC. With
+     the DAC in, a trial settling run took 1,404 s of CPU at tt against its line of 1,100 s.
+     ``benches/cosim/settle_cosim.sv`` holds the control
      logic, started running as in the deck, and a behavioural divider that counts the d_osc clock
      for fb with the logic's p, and halves it for ph0. Its outputs come out after the divider run's
      fb delay. It starts from the same preset with the same 300 ps lead and lasts 3 us.
@@ -106,7 +135,10 @@ ngspice crashes with two d_cosim instances in one deck, so every piece of logic 
 sits behind one module with one input and one output vector. ``benches/cosim/hutch_ctrl_cosim.sv``
 wraps ``rtl/hutch_ctrl.sv`` for the alignment runs, the transistor deck and ``--long``, and
 ``benches/cosim/settle_cosim.sv`` holds the same wrapper beside the settling run's divider. The
-adc bridges (ref, fb, wide and vtok) switch at vdd/2 with 20 ps of delay, and rst_n is tied high.
+adc bridges (ref, fb, wide, vtok and the track's high and low) switch at vdd/2 with 20 ps of delay,
+and rst_n is tied high. In the decks the track's nets carry the prefix ``track_`` (``track_code5``
+to ``track_code0``, ``track_hold``, ``track_high``, ``track_low``), apart from the hold source
+below.
 
 .. list-table::
    :header-rows: 1
@@ -127,13 +159,16 @@ state at 3 ps by hierarchical assignment: both reset synchronisers released, the
 run state with the bias on, the preset off and the pump enable from the plusarg, the band in the
 band search, and N.F in the registers, in the ratio's holding register and in the fb domain. The
 band override is set at the run's band in both the staged and the running registers, so a later
-commit sees no change of override. The wrapper checks on every ref edge that the sequencer stays
-in its run state and that no commit is refused.
+commit sees no change of override. The tracker starts released at mid-code (32) with its interval
+cleared, so it could step no sooner than TRACK_CYCLES into the run, and the track's hold is low. The
+wrapper checks on every ref edge that the sequencer stays in its run state, that the tracker is not
+held and that no commit is refused.
 
 d_cosim gives zeros at the operating point. Every output that starts high (p3 for p = 8, the band
-bits, the pump enable and the bias enable) is therefore held high through an OR with a hold source
-until 5 ns, and the logic's own outputs, which have been equal to the held levels since 2.8 ns, take
-over then. The operating point is thus the running state.
+bits, the pump enable, the bias enable and the track's code[5] for code 32) is therefore held high
+through an OR with a hold source until 5 ns, and the logic's own outputs, which have been equal to
+the held levels since 2.8 ns, take over then. The operating point is thus the running state, and the
+track's DAC and filter start at their DC values for code 32.
 
 The deck's fraction step is two register writes, each set up on a falling edge of ref so that it
 is taken on the rising edge 5 ns later: the fraction at address 0, then a commit at address 3.
@@ -293,6 +328,13 @@ ratio. The lock point is where the offsets settle: the pump's static offset at t
    * - ``power_mw``
      - transistor deck
      - Average power of the IP's own supply over reference cycles 30 to 50, before the fraction step.
+   * - ``open_drift_mhz`` (no row)
+     - open deck
+     - The tank's mean frequency over 80 to 110 ns less that over 10 to 30 ns, lock_sign's cycles,
+       from the zero crossings of outp - outn. Each window's count has its ends interpolated between
+       crossings and is averaged over the window slid through one reference period, so the
+       reference's kicks and the crossings' own error cancel to about 1 kHz. The start is taken as
+       settled when the figure is 0.02 MHz or less either way.
 
 A free-running oscillator within 1 MHz of its target keeps its phase ramp inside 50 ps over 20
 cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts away from it, so it fails
@@ -302,11 +344,13 @@ cycles, so it passes ``lock_pe_ps``. It keeps its 300 ps of offset or drifts awa
 Results
 -------
 
-The figures below come from the clean-clone ``.ci/run`` of commit 37033e8 on this machine (8 cores),
-whose ``signoff run signoff/hutch.toml`` met every row of this page. tankcap holds its tracking
-section there, with vtrk on a source at the track DAC's mid-code. Each figure's run is named beside
-it. The source is the schematic throughout: the transistor deck holds every leaf cell, and the
-settling run holds the detector, pump, filter and bias with the oscillator and dividers behavioural,
+The figures below come from ``signoff sim signoff/hutch.toml loop --corner tt`` and ``--corner ff``
+on the working tree with the track cell joined (schematic, output folders ``build/loop_work/sim_tt2``
+and ``build/loop_work/sim_ff2``), run by hand on this machine beside other runs. The ss corner was
+not run with the track cell, and its figures are still those of the clean-clone ``.ci/run`` of
+commit 37033e8 (vtrk on a source at mid-code), which are given in parentheses for every corner. The
+transistor deck holds every leaf cell, the track among them. The settling run holds the detector,
+pump, filter, bias and the track's comparators, with the oscillator and dividers behavioural and
 fitted at the corner.
 
 .. list-table:: Block runs and preset
@@ -315,29 +359,25 @@ fitted at the corner.
    * - Corner
      - Band, preset vtune
      - Gain at the preset
+     - Settled oscillator against the table
+     - vtune's move at the start
      - Bank load on vtune, swinging / still
-     - Icp up, down (loopgain bench)
      - Static offset at 0.4, 0.85, 1.3 V
      - ref's delay to the detector
    * - tt (1.80 V, 27 C)
-     - 6, 0.639 V
+     - 6, 0.646 V (0.639 V)
      - 53.1 MHz/V
-     - 397 / 318 fF
-     - 97.5, 97.3 uA
+     - -0.281 MHz
+     - +3.05 mV
+     - 394 / 318 fF
      - 1.1, -2.5, 9.0 ps
      - 300 ps
-   * - ss (1.71 V, 125 C)
-     - 1, 0.567 V
-     - 55.0 MHz/V
-     - 444 / 323 fF
-     - 80.7, 77.6 uA
-     - -15.7, -16.8, 13.1 ps
-     - 383 ps
    * - ff (1.89 V, -40 C)
-     - 12, 0.728 V
-     - 48.7 MHz/V
-     - 358 / 321 fF
-     - 119.9, 121.3 uA
+     - 12, 0.735 V (0.728 V)
+     - 48.8 MHz/V
+     - -0.256 MHz
+     - +4.42 mV
+     - 356 / 321 fF
      - 16.9, 11.9, 16.9 ps
      - 250 ps
 
@@ -346,55 +386,265 @@ fitted at the corner.
 
    * - Figure
      - tt
-     - ss
      - ff
+     - ss (37033e8)
      - Limit
      - Run
    * - ``lock_pe_ps``
-     - 1.68
+     - 1.71 (1.68)
+     - 1.83 (1.91)
      - 1.15
-     - 1.91
      - 50
      - settling run
    * - ``lock_offset_ps``
-     - 26.6
+     - 26.7 (26.6)
+     - 20.0 (20.6)
      - 28.4
-     - 20.6
      - 50 (own row)
      - settling run
    * - ``lock_count_errors``
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
      - 0
      - 0 (own row)
      - transistor deck
    * - ``lock_sign``
-     - 1
-     - 1
+     - 1 (1)
+     - 1 (1)
      - 1
      - 1 (own row)
      - transistor deck
-   * - rise over cycles 1-2 to 8-10, deck and models (Real-number models, Agreement)
-     - 0.596, 0.878 MHz
+   * - rise over cycles 1-2 to 8-10, deck and models
+     - 0.847, 0.875 MHz (0.596, 0.878)
+     - 1.078, 1.048 MHz (0.917, 1.045)
      - 0.526, 0.733 MHz
-     - 0.917, 1.045 MHz
      - at least half
      - transistor deck
    * - ``power_mw``
-     - 20.2
+     - 20.2 (20.2)
+     - 23.3 (23.2)
      - 18.4
-     - 23.2
      - 50 at tt
      - transistor deck
+   * - ``model_phase_err_pct``
+     - 4.10 (10.77)
+     - 3.25 (8.03)
+     - 7.39
+     - 20
+     - models against the transistor deck
+   * - ``model_freq_err_pct``
+     - 1.13 (1.01)
+     - 0.99 (0.70)
+     - 2.44
+     - 20
+     - models against the transistor deck
+   * - ``model_undershoot_pct``
+     - 11.22 (10.92)
+     - 10.10 (10.45)
+     - 5.98
+     - 20 (own row)
+     - models against the settling run
+   * - ``open_drift_mhz``
+     - +0.015
+     - +0.003
+     - not run
+     - 0.02 either way (no row)
+     - open deck
 
-The divider's first cycle from its operating point is 91, 101 and 148 ps long at tt, ss and ff, and
-the count check starts after it. In the settling run the error falls inside 35% of the step after
-417, 439 and 397 ns and undershoots by 28.8, 31.2 and 29.9% at 1.22, 1.11 and 1.28 us. The fraction
-step puts at most 1.49, 1.53 and 1.46 ns on the detector, and the wide-pulse flag rises at ff alone.
-The logic holds loss-of-lock counting off after the kept-band commit, so the flag counts nothing.
+signoff printed 8.35 for ``model_phase_err_pct`` in the ff run. At ff the deck's first reference edge
+comes before its first fb edge and is not paired, while the models pair it, and the comparison took
+the two records cycle by cycle from their starts, one cycle apart. The bench now cuts the models'
+record at the deck's first cycle, and ``python3 benches/loop.py --again`` on the run's folder (the
+saved waves, with the models run anew) gives 3.25, and every other figure as signoff printed it.
+Earlier ff figures (8.03 in the run of 37033e8) were taken the same way. The tt records start
+together, so their figure does not change.
+
+The divider's first cycle from its operating point is 92 and 149 ps long at tt and ff, and the count
+check starts after it. In the settling run the error falls inside 35% of the step after 420 and
+397 ns and undershoots by 29.2 and 29.9% at 1.22 and 1.28 us. The fraction step puts at most 1.44
+and 1.41 ns on the detector, and the wide-pulse flag rises at ff alone. The logic holds loss-of-lock
+counting off after the kept-band commit, so the flag counts nothing. The tracker's code stays at 32
+through every run, since its first step could come no sooner than TRACK_CYCLES into the run.
+
+The deck against the models
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run of e38a248 the transistor deck fell behind the models from its first cycles,
+and its rise over lock_sign's cycles was 68 to 88% of the models'. The table gives the loop's offset
+of the deck less that of the models' run of the same stimulus, averaged over windows of reference
+cycles (the phase step is 370 to 391 ps), from three pairs of runs: the runs before the settled
+start are those of the review and are not repeated here. ``settled`` is the first tt and ff run of
+this work (``build/loop_work/sim_tt``, ``sim_ff``), in which the deck started settled but the preset
+vtune still came from the table as measured. ``table moved`` is the run of the results above, in
+which the table is moved to the settled oscillator before the preset is found. The bench prints
+these windows in its log.
+
+.. list-table:: Loop offset, transistor deck less models (ps), by window of reference cycles
+   :header-rows: 1
+
+   * - Cycles
+     - tt, settled
+     - tt, table moved
+     - ff, settled
+     - ff, table moved
+     - settling run less models, tt / ff
+   * - 10-19
+     - +26.7
+     - +11.7
+     - +25.6
+     - +10.6
+     - -0.5 / +1.1
+   * - 20-29
+     - +39.8
+     - +15.0
+     - +36.2
+     - +12.6
+     - -1.3 / -1.1
+   * - 30-39
+     - +46.9
+     - +14.3
+     - +41.7
+     - +11.8
+     - -3.4 / -1.7
+   * - 40-49
+     - +49.1
+     - +11.3
+     - +43.2
+     - +9.4
+     - -4.9 / -2.6
+   * - 50-59
+     - +47.5
+     - +6.9
+     - +41.5
+     - +6.0
+     - -6.9 / -4.0
+   * - 90-99 (90-98 at ff)
+     - +37.8
+     - -1.6
+     - +38.3
+     - +3.6
+     - -9.2 / -7.6
+   * - ``model_phase_err_pct``
+     - 13.21
+     - 4.10
+     - 9.37 (cut as above)
+     - 3.25
+     -
+   * - lock_sign's rise, share of the models'
+     - 96%
+     - 97%
+     - 106%
+     - 103%
+     -
+
+With the settled start alone, the oscillator no longer drifted (``open_drift_mhz`` +0.013 and
++0.004 MHz), and lock_sign's rise came to the models', but the deck still trailed them by up to
+49 ps. The open deck showed why. At the preset vtune the settled oscillator ran 0.26 MHz at tt and
+0.23 MHz at ff below the target, where the table put it on the target. The table's points come from
+runs that start at the bank's DC values, and over the 30 to 60 ns in which their frequency is read
+the gates have not yet relaxed, so every point reads about a quarter of a megahertz high. The deck
+therefore started slow against both the models and the settling run, whose oscillators read the
+same table, and the loop took about 40 ps of phase to pull it in. The bench now measures the
+difference in its run from the settled start and moves the whole table by it (-0.281 MHz at tt,
+-0.256 MHz at ff), which raises the preset vtune by 5.3 and 5.2 mV. The open deck then runs 0.013
+and 0.021 MHz above the target over its first 100 ns.
+
+What remains is a gap of 10 to 15 ps over cycles 10 to 49, 3 to 4% of the step, which closes by
+cycles 90 to 99. The settling run, with the same detector, pump, filter and table, stays within
+9 ps of the models over its 300 cycles, and its gap grows the other way, so what is left sits in the
+blocks that only the deck holds on transistors: the oscillator with its bank and tracking section,
+and the feedback divider. In the loop's response the gap is worth about 0.08 MHz of frequency at the
+start, scaling from the 0.26 MHz that gave 40 to 49 ps. The open deck accounts for 0.013 to
+0.021 MHz of it, and its vtune still creeps up by 0.3 mV over 100 ns. The open runs leave out the
+feedback divider's load on ckd, so the deck's oscillator may run a little slower than the table's
+runs. That was not checked, and neither was the table's move being the same at every vtune, which
+the three runs from the DC values around the preset do not show.
 
 Run time
 --------
+
+The tt and ff runs of the results above ran one after the other in part and side by side in part,
+on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
+signoff's own CPU count for the whole bench was 2,546 s at tt and 2,727 s at ff (``/usr/bin/time``,
+user time), and its wall time 21.6 and 23.2 minutes against the bound of 45.
+
+.. list-table:: Loop bench with the track cell, ``signoff sim`` by hand (schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt CPU, wall
+     - ff CPU, wall
+     - Line
+   * - oscillator, bands 3, 8 and 13 (three 60 ns runs)
+     - 82 s, 36 s
+     - 91 s, 44 s
+     -
+   * - oscillator, the preset band at three vtune points near the preset
+     - 78 s, 28 s
+     - 96 s, 60 s
+     -
+   * - oscillator, the rest of the table and the run from the settled start (five 60 ns runs)
+     - 126 s, 51 s
+     - 141 s, 65 s
+     -
+   * - oscillator runs with the two load runs, wall
+     - 122 s
+     - 176 s
+     - 600 s wall for each group
+   * - pump and filter, with the flag searches and the spur run
+     - 216 s, 109 s
+     - 203 s, 129 s
+     -
+   * - divider and bias start-up
+     - 52 s wall
+     - 77 s wall
+     -
+   * - pulse run (detector, pump and filter from lock)
+     - 24 s, 28 s
+     - 25 s, 26 s
+     -
+   * - vtune step runs, stepped and held, 220 ns each
+     - 87 + 88 s, 94 s
+     - 98 + 98 s, 100 s
+     -
+   * - open deck from the deck's start, 118 ns
+     - 47 s, 53 s
+     - 55 s, 57 s
+     -
+   * - alignment, 40 ns whole deck with the logic
+     - 83 s, 87 s
+     - 115 s, 116 s
+     - 150 s
+   * - settling run, 3.0 us
+     - 625 s, 674 s
+     - 656 s, 658 s
+     - 1,100 s
+   * - transistor deck, 1.0 us
+     - 1033 s, 1086 s
+     - 1093 s, 1097 s
+     - 1,800 s
+   * - the models' two runs (Icarus)
+     - wall 0.4 s
+     - wall 0.4 s
+     -
+   * - whole bench, wall
+     - 1296 s
+     - 1390 s
+     - 45 minutes
+
+The settling run holds the track's comparators alone and takes about what it took with vtrk on a
+source (484 to 603 s in the clean-clone runs of 37033e8 and e38a248, beside other benches). A trial
+with the whole track cell in it, before the view, took 1,404 s. The transistor deck with the whole
+track cell, its new DAC and its filter of about 150 us took 1,033 and 1,093 s, inside the
+1,118 to 1,197 s of the clean-clone run of 37033e8, and the old cell's string and switch tree had
+taken it to 1,909 s in a trial. The open oscillator runs also got cheaper with the new DAC (82 s
+for three at tt, against 110 s with the old cell in the first run of this work). The first tt run
+(``build/loop_work/sim_tt``, load average 7 to 11) took 1,160 s of CPU in the deck, 686 s in the
+settling run and 76 s in the alignment, and the first ff run 1,184, 666 and 139 s, with its
+alignment of 40 ns 11 s short of its line under that load.
+
+The ff bench is CI's critical path. It took 1,390 s of wall time here, 1,097 s of them in its deck.
+
 
 The clean-clone ``.ci/run`` of commit 37033e8 took 35 minutes on this machine (8 cores): the spec
 check of ``signoff run`` 1827 s and its three faults 190 s. Nothing else ran on the machine but a copy

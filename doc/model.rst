@@ -2,12 +2,13 @@ Real-number models
 ==================
 
 The analog blocks of HUTCH have real-number SystemVerilog models in ``rnm/``, one block a file. They
-run in Icarus around the modulator ``rtl/mash11.sv``, and later around the whole logic. The loop
-bench fits their parameters at each corner from its own block runs and writes them into its run
-folder (``model_params.json`` and the text form ``model_params.txt``, which the models read through
-``+params=``). It then runs the transistor deck's stimulus and the settling run's on the models, from
-the same starting state, and compares the responses (``benches/model.py``, ``benches/model_step.sv``).
-Nothing is read from another bench or an earlier run.
+run in Icarus around the modulator ``rtl/mash11.sv`` in the loop bench, and around the whole logic
+in the logic bench and the blocks bench's cold starts. The loop bench fits their parameters at each
+corner from its own block runs and writes them into its run folder (``model_params.json`` and the
+text form ``model_params.txt``, which the models read through ``+params=``). It then runs the
+transistor deck's stimulus and the settling run's on the models, from the same starting state, and
+compares the responses (``benches/model.py``, ``benches/model_step.sv``). Nothing is read from
+another bench or an earlier run.
 
 The models
 ----------
@@ -27,8 +28,8 @@ Oscillator (``rnm/oscillator.sv``)
   value, a frequency and a chirp at the last change of band, vtune or vtune's slope, and every tau/20
   while v_eff is more than 1 uV from vtune:
   phi(t) = phi_0 + f (t - t_0) + (df/dv) (dv_eff/dt) (t - t_0)^2 / 2, so any reader gets the phase at
-  any time without an edge being simulated. A parameter set without the step run (the logic bench's
-  committed sets) has no lag. The oscillator runs while the bias is ready and the vtune sense enables
+  any time without an edge being simulated. A parameter set without the step run (the blocks
+  bench's) has no lag. The oscillator runs while the bias is ready and the vtune sense enables
   its tail. The input ``drift_hz`` is added to
   every band's frequency, so a bench can heat the die or push the loop out of its band (the step
   runs hold it at 0). Assertions: vtune inside 0 to vdd, and no unknown band code while running.
@@ -70,9 +71,26 @@ Filter with the sampled third pole (``rnm/filter.sv``)
   ``filter.sample_stop_s``) and 0 otherwise, and G_p = (C1 + C2 + C3) / tau_p with the preset
   (``filter.preset_v``, ``filter.preset_tau_s``) on. Each time the switch closes, vtune takes a charge
   q_sw (``filter.switch_charge_c``), the switch's own, so v_3 steps by q_sw / (C3 + a C_var). vc1 is
-  clamped from below at v_clamp (``filter.clamp_v``) and nothing goes past vdd. The network is solved by the trapezoidal rule at
+  clamped from below at v_clamp (``filter.clamp_v``) and nothing goes past vdd. v_z is also the
+  output ``zero``, which the track's comparators watch. The network is solved by the trapezoidal rule at
   each change of its inputs, every 0.25 ns while the switch conducts, and every tau/20 while the switch
   is open and v_g is more than 1 uV from rest, when vtune moves a little as the gates draw on C3.
+
+Track (``rnm/track.sv``)
+  The comparators switch on a change of zero, C1's node (the filter's v_z), past the edge for the
+  state they are in: high rises above V_hr and falls below V_hf, low rises below V_lr and falls
+  above V_lf (``track.high_rise_v``, ``track.high_fall_v``, ``track.low_rise_v``,
+  ``track.low_fall_v``). The DAC's level is LSB x code (``track.lsb_v``), and vtrk relaxes towards it
+  with tau_f (``track.tau_s``), or with tau_h (``track.hold_tau_s``) while hold is asserted and its
+  switch bypasses the filter's resistor: v_trk(t) = v_D + (v_trk(t_0) - v_D) exp(-(t - t_0) / tau),
+  solved exactly at each change of code or hold and every tau/100 while vtrk moves. vtrk starts at
+  0 V at power-up, as the cell's filter capacitor does, so the hold from reset has to bring it to
+  mid-code before the band search counts. The tracker holds the code at 32 through that time, so at
+  tt (tau_h 0.69 us) vtrk is 36 mV short of mid-code when the search starts at 2.2 us and within a
+  microvolt by its long counts (Control logic, Results). hutch_rnm takes the four edges, the LSB and
+  both time constants from the parameter set when it holds ``track.lsb_v``, and otherwise keeps the
+  model's defaults (the tt edges and LSB, 150 us and 1 us). A bench can place vtrk at a code's settled level
+  (``settle_at``), which the models' runs below and the logic bench's restarts use.
 
 Bias start-up (``rnm/bias.sv``)
   ready rises t_bias (``bias.settle_s``) after en and falls with en.
@@ -143,6 +161,15 @@ Every parameter comes from a block run of the loop bench at the corner, made aga
    * - ``bias.settle_s``
      - The bias cell with the oscillator's core and the pump buffer's diode, en rising: the time for
        itail to enter and stay within 5% of its final value.
+   * - ``oscillator.track_vtrk_v``, ``oscillator.track_hz`` (logic bench's sets only)
+     - The blocks bench's oscillator runs with its loads (``benches/oscillator.py``, as ``--track``
+       runs them) at the preset band and vtune, vtrk on a source at the seven points above. The loop
+       bench does not run them.
+   * - ``track.*`` (logic bench's sets only)
+     - Not fitted. The edges are the ladder's taps (0.62, 0.60, 0.29 and 0.27 of vdd) and the LSB
+       vdd/64, which the track bench's ramps and DC sweep meet within 2 mV at every corner. tau_f is
+       the track bench's step from code 31 to 32 with the section's load, and tau_h its hold's
+       settling from code 63 to a quarter LSB of code 32 divided by ln(124) (Blocks, Track).
    * - ``sense.tail_on_v``, ``sense.tail_off_v``, ``sense.vtok_low_v``, ``sense.vtok_high_v``
      - The sense cell's ramp run (``benches/sense.py``, ``sense_ramp``), loaded as in the blocks' DC
        run: vtune ramped from 0 V to vdd and back over 18 us each way. V_on is where tail_en last
@@ -157,11 +184,15 @@ the transistor deck's start (the reference's first edge at the detector, the fir
 first division's extra length from the alignment run, the preset band and vtune, the fraction word
 and its step at 0.5 us) and the settling run's start (its own alignment run), through
 ``model_starts.json``. p reaches the divider 2.8 ns after fb rises, as the deck's co-simulation
-delivers it. A run fails on any model assertion, and a trace without its last line fails. Both runs
-together take under a second. They start with vtune in the control window, so the sense enables the
-tail at time zero, and their traces are the same as those of the models before the sense had a model
-(checked on the tt, ss and ff sets below). ``benches/loop.py --again FOLDER`` takes every figure
-again from a run folder's files and saved waves, with the models run anew.
+delivers it. The track's code is held at 32 with the hold asserted and vtrk placed at mid-code from
+time 0, as the transistor deck holds vtrk on its DAC. A run fails on any model assertion, and a
+trace without its last line fails. Both runs together take under a second. They start with vtune in
+the control window, so the sense enables the tail at time zero, and their traces are the same as
+those of the models before the sense had a model (checked on the tt, ss and ff sets below). With
+the track in, a 1 us run on the tt set below traced the same to the last printed digit as the models
+of e38a248.
+``benches/loop.py --again FOLDER`` takes every figure again from a run folder's files and saved
+waves, with the models run anew.
 
 The pulse run
 -------------
@@ -275,17 +306,24 @@ Parameter sets of the logic bench
 The logic bench (``tb/logic_tb.sv``) closes its loops around these models from a cold start and reads
 its parameters from committed sets in ``tests/cases``. ``make cases`` makes them with the loop
 bench's own block runs (oscillator, pump and filter, divider and bias, sense, the pulse run and the
-vtune step runs), without the alignment, the transistor deck or the settling run. The corners run one after the other, each in
-``build/cases/CORNER``, with at most three ngspice runs at once, and each set is the loop bench's
-``model_params`` of its corner. The corner's header comes from ``benches/corner_header.py``, and
-ngspice reads the start-up settings that ``benches/common.py`` writes, the same as signoff's.
+vtune step runs), without the alignment, the transistor deck or the settling run. The corners run
+one after the other, each in ``build/cases/CORNER``, with at most three ngspice runs at once, and
+each set is the loop bench's ``model_params`` of its corner with the keys below added. The corner's
+header comes from ``benches/corner_header.py``, and ngspice reads the start-up settings that
+``benches/common.py`` writes, the same as signoff's.
 
-Each set also holds ``oscillator.drift_hz``, which the logic bench feeds to the models' ``drift_hz``
-to heat a die that was calibrated cold. It is the preset band's frequency at the preset vtune at
-125 C less that at -40 C, with the corner's process and supply, from two more 60 ns oscillator runs.
-These start from their own operating point, with no varactor bias carried over from the corner's
-runs. The run at the corner's own temperature (a third run at tt) lands 0.10 MHz below the table,
-so the bias carried over makes little difference.
+Each set holds the preset band's frequency at the preset vtune at -40 and 125 C, with the corner's
+process and supply, from two more 60 ns oscillator runs and a third at the set's own temperature
+(tt only, since ss runs at 125 C and ff at -40 C). Each starts from the DC values of its bank.
+``oscillator.drift_cold_hz`` and ``oscillator.drift_hot_hz`` are the band at -40 and at 125 C less
+that at the set's temperature, which the logic bench feeds to the models' ``drift_hz`` to calibrate
+at one end of the range and run at the other. ``oscillator.drift_hz`` is their difference.
+
+The tracking section's table comes from seven oscillator runs at the preset band and vtune with vtrk
+on a source, in the blocks bench's deck with its loads (``benches/oscillator.py``, as ``--track``
+runs them, 4 ns each after a kick). Its move from mid-code is what the models take, so the 2.8 to
+4.7 MHz by which that deck and the loop bench's disagree at the same band and vtune drops out. The
+track's edges, LSB and time constants are the cell's (Blocks, Track, Model).
 
 ``tt_low.txt`` and ``tt_high.txt`` are the tt set with every band moved by one offset, so that no
 band reaches the target within the control window (0.4 to 1.3 V). In ``tt_low`` the bands move down
@@ -301,29 +339,41 @@ the command, the commit and the run folders.
      - ss
      - ff
    * - preset band, vtune (V)
-     - 6, 0.640
-     - 1, 0.666
-     - 12, 0.620
+     - 6, 0.641
+     - 1, 0.602
+     - 12, 0.730
    * - preset band at 0.3 V and at vdd (MHz)
-     - 2435.5, 2490.5
-     - 2433.6, 2489.7
-     - 2437.8, 2491.3
+     - 2435.4, 2490.6
+     - 2437.3, 2493.5
+     - 2432.5, 2485.9
    * - bands 0 and 15 at 0.85 V (GHz)
      - 2.640, 2.250
-     - 2.493, 2.108
-     - 2.780, 2.399
+     - 2.497, 2.110
+     - 2.774, 2.394
    * - band step at the preset band (MHz)
-     - 27.1
-     - 31.0
-     - 22.5
+     - 27.2
+     - 31.1
+     - 22.3
    * - Kvco at the preset (MHz/V)
      - 53.1
-     - 57.5
-     - 48.1
+     - 56.0
+     - 48.8
+   * - band at -40 C / 125 C against the set's temperature (MHz)
+     - +10.40 / -19.60
+     - +31.68 / 0
+     - 0 / -29.33
    * - ``oscillator.drift_hz``, -40 to 125 C (MHz)
-     - -26.8
-     - -27.1
-     - -26.0
+     - -30.00
+     - -31.68
+     - -29.33
+   * - tracking section from mid-code to vtrk 0 V / 63/64 vdd (MHz)
+     - -40.75 / +42.19
+     - -42.84 / +47.81
+     - -37.35 / +36.87
+   * - tracking section's gain over vdd/2 +- 50 mV (MHz/V)
+     - 33.2
+     - 46.7
+     - 22.5
    * - tail on / off (V), slow ramp
      - 0.496 / 0.223
      - 0.475 / 0.208
@@ -334,22 +384,28 @@ the command, the commit and the run folders.
      - 0.791 to 0.999
    * - R3 from the pulse run (ohm), switch charge (fC)
      - 7554, 0.374
-     - 9369, 0.469
-     - 6207, 0.648
+     - 9227, 0.340
+     - 6285, 0.490
    * - step share a, lag tau (ns)
-     - 0.920, 126
-     - 0.936, 123
-     - 0.903, 114
+     - 0.933, 112
+     - 0.942, 139
+     - 0.926, 74
    * - wall time of the corner (s)
-     - 368
-     - 306
-     - 349
+     - 433
+     - 380
+     - 395
 
 The sense's thresholds come from the slow ramp (about 0.1 V/us, ``benches/sense.py``), taken at the
 last crossing of each half. It replaced a DC sweep, because inside the hysteresis band both states
 of tail_en are DC solutions: under signoff's solver settings each sweep point fell back to gmin
 stepping there and the sweep hopped between the two states. The corners ran one after the other on
-the working tree of 1a63d67 with the files named in each header changed. The shifts of ``tt_low`` and ``tt_high`` are 181 MHz down and 193 MHz up.
+the working tree of e38a248 with the files named in each header changed, beside the other work in
+the tree. The shifts of ``tt_low`` and ``tt_high`` are 181 MHz down and 194 MHz up.
+
+The drift from -40 to 125 C reads 29.3 to 31.7 MHz in these runs, against 26.0 to 27.1 MHz in the
+sets before them, whose drift runs started from the bank's bias carried over from a 60 ns run at the
+corner. Every oscillator run now starts from the DC values of its bank (Design failures, Loop
+bench), and the drift runs with it.
 
 Comparison
 ----------
@@ -382,6 +438,12 @@ an assertion. With vtune held 20 mV below the tail's turn-on level no fb edge ma
 above it the oscillator must run at its table's frequency. ``benches/sense_test.py`` tests the
 threshold finding on a known cell swept both ways, and swapped sweeps, a cell without hysteresis, a
 window that never opens and missing or garbled files fail.
+``benches/model_track_test.py`` runs the oscillator with a tracking table whose steps differ either
+side of mid-code: no move at vdd/2, the table's own moves at both ends, a straight line between
+points, the top held flat past 63/64 vdd and the chirp of a moving vtrk. A set without the table must
+ignore vtrk, and a table of one point, of unequal columns or with vtrk descending must stop the run.
+It also checks that ``hutch_rnm`` takes the set's LSB (and keeps its own without one), with vtrk from
+0 V at power-up to mid-code under the hold, and that garbled ``track.*`` values are refused.
 
 Agreement
 ---------

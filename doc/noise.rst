@@ -66,6 +66,15 @@ Sources
        own mid-swing crossing before a ph0 edge, turned into edge jitter through the node's slew,
        white and uncorrelated from edge to edge
      - added at the output
+   * - track
+     - ``.noise`` of the oscillator with both tank nodes held at their mean and vtrk driven by the
+       track cell at mid-code (code 32, hold low, zero at the preset), at the band and vtune of
+       2.45 GHz. The output is each subsection's control voltage, vtrk less the mean of its two
+       gates, so the DAC's string and switches, the filter's resistor and each gate's bias resistor
+       all count. The tracking section's steepest gain from the same bench (Blocks, Tracking
+       section) turns it into frequency, given whole to each subsection in turn, and the subsection
+       that gives more jitter is kept.
+     - high-pass
    * - allowance
      - 0.4 ps rms added in power for the feedback divider, the detector and the reference's buffer,
        which have no noise run yet (the plan's budget line for dividers and buffers); listed in
@@ -73,8 +82,15 @@ Sources
      - added at the output
 
 An ideal divide-by-2 halves the phase and doubles the period, so the jitter in seconds at the
-quadrature outputs is the oscillator's, with the quadrature path's added. The tracking section of the
-plan (the track) is not built, so the budget has no track line (Design review, R19 and R21).
+quadrature outputs is the oscillator's, with the quadrature path's added.
+
+The track line sits close to a bound. The two subsections are staggered, so near the steepest point
+(vtrk about 1.15 V at tt) one of them carries nearly all the gain, and giving it the whole gain
+overstates the line only a little. Note that the ``.noise`` run is at mid-code while the gain is the
+steepest over the DAC's range, so the line holds wherever the tracker leaves the code. The track code
+moves only while vtune is outside the window, so there is no leakage cycle to add (Design review, R21).
+The varactor's own gate network on vtune is not in the budget yet, because the oscillator line sees
+gate noise only as current into the held tank.
 
 Figures
 -------
@@ -153,6 +169,55 @@ the oscillator's the second, close to it at ss, where the free-running oscillato
 at 1 MHz than at tt; the 0.4 ps allowance is the third. The worst point is the top of the range at tt
 and ss and the bottom at ff. Without the allowance the worst estimate would be 0.78 / 0.85 / 0.90 ps.
 
+The track line came later, and the figures above do not hold it. The runs of ``signoff sim
+signoff/hutch.toml blocks --corner C`` with the track cell at its present sizes give it as below
+(schematic estimates as above). The bench prints the track line's largest value over the three points
+as ``track_noise_ps``, a figure without a row.
+
+.. list-table:: Track line and the estimate with it (``signoff sim signoff/hutch.toml blocks --corner C``, ps rms)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - control noise of subsections 0 and 1 at 100 kHz (nV/rtHz)
+     - 40.5, 33.5
+     - 50.5, 41.9
+     - 32.9, 27.1
+     -
+   * - tracking section's steepest gain (MHz/V)
+     - 93.4
+     - 88.7
+     - 92.1
+     -
+   * - track at 2.4019 / 2.4519 / 2.4981 GHz
+     - 0.537 / 0.521 / 0.492
+     - 0.636 / 0.658 / 0.592
+     - 0.430 / 0.425 / 0.412
+     -
+   * - ``track_noise_ps``
+     - 0.537
+     - 0.658
+     - 0.430
+     - 0.1
+   * - ``jitter_ps`` with the track line
+     - 1.008
+     - 1.135
+     - 1.076
+     - at most 2 (1.5 stretch)
+
+The track line is five to seven times the 0.1 ps that the plan gives it, and with the modulator's it
+is now one of the two largest parts. At 100 kHz the control noise is almost all the gate resistors' thermal
+noise (each gate sits on about 100 kohm of res_high_po), which the gates' own pole passes up to a few
+MHz, well above the loop's bandwidth, so the loop does not remove it. The filter's resistor sets the
+control noise below about 20 kHz (290 nV/rtHz at 1 kHz at tt, the same deck run by hand), where the
+loop does remove it. The jitter rows are still met with room. The line falls in proportion to the
+section's steepest gain, and much faster with a gate pole below the loop's bandwidth (Design review,
+R19). Neither is in the design yet.
+
 ``doc/plots/phase_noise.png`` (``make plot-noise RUN=<blocks run folder>``, from the
 ``noise/phase_noise.json`` that the bench writes) shows the output phase noise by source at the
 middle point at tt, from the run of Figures (drawn from the kept run folder of that clean-clone run).
@@ -196,3 +261,7 @@ run of 4bf6636, whose figures are the same to the last printed digit, the kick t
 192 and 188 s of CPU and the noise part 329, 373 and 286 s of wall time; every bench took more CPU
 in the later run (Blocks, Blocks bench). The plan's CI budget gives the blocks bench 1,200 s
 of CPU a corner, which it passed at tt and ff in the run of 6bf9425.
+
+The track's ``.noise`` run takes about 1 s of ngspice CPU. In the runs of the track line (``signoff
+sim`` at each corner, one at a time), the kick transients took 187, 196 and 192 s of CPU at tt, ss
+and ff, the noise part 209, 223 and 229 s of wall time, and the whole bench 867, 794 and 876 s of CPU.

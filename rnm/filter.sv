@@ -3,7 +3,8 @@
 // edge), and the preset drives C1's node towards preset_v with preset_tau_s on the whole filter.
 // The varactor's gates hang on vtune as a branch that lags (oscillator.lag_s). The network is
 // solved by the trapezoidal rule at each input change, every STEP_NS while the switch is closed,
-// and every lag/20 while it is open and the gates are still relaxing.
+// and every lag/20 while it is open and the gates are still relaxing. zero is C1's node, which the
+// track's comparators watch.
 
 `timescale 1ns / 1fs
 
@@ -13,6 +14,7 @@ module lpf_rnm (
   input  logic preset,
   input  real  cvar,
   output real  vc1,
+  output real  zero,
   output real  vtune,
   output real  vtune_slope,
   output logic smp
@@ -71,6 +73,7 @@ module lpf_rnm (
     // +lpf_start_v=V starts every capacitor at V, for benches that start in lock
     if (!$value$plusargs("lpf_start_v=%g", start_v)) start_v = 0.0;
     vc1_top = start_v;
+    zero = start_v;
     vc1 = start_v;
     vtune = start_v;
     vtune_slope = 0.0;
@@ -124,61 +127,94 @@ module lpf_rnm (
     if (!closed) advance();
   end
 
-  // Advance from last_s to now with the held inputs, then take the new ones
-  task automatic advance();
-    real now;
-    real h;
+  // Factors of the trapezoidal system, kept while the step, the switch, the preset and the varactor's
+  // load stay as they were; every closed stretch repeats one step
+  real key_h = -1.0;
+  bit  key_closed;
+  bit  key_presetting;
+  real key_cvar;
+  real f11, f12, f22, f23, f33, f34, f44;
+  real m1, m2, m3;
+  real k1, k2, k3, k4;
+  real half_g1, half_g3, preset_drive;
+  real slope_cvar = -1.0;
+  real gate_load, gate_pull, slope_det, slope_r3ct;
+
+  task automatic factor(real h);
     real g1;
     real g3;
     real gp;
     real ct;
     real cg;
     real gr;
+    real a21;
+    real a32;
+    real a43;
+
+    key_h = h;
+    key_closed = closed;
+    key_presetting = presetting;
+    key_cvar = cvar;
+    g1 = 1.0 / r1;
+    g3 = closed ? 1.0 / r3 : 0.0;
+    gp = presetting ? preset_g : 0.0;
+    ct = c3 + cvar;
+    cg = branch ? cvar * share / (1.0 - share) : 0.0;
+    gr = branch ? (cvar + cg) / lag_s : 0.0;
+
+    // (C/h + G/2) x1 = (C/h - G/2) x0 + b, a tridiagonal system; the gate's row is 0 = 0 without the branch
+    f11 = c1 / h + 0.5 * (g1 + gp);
+    f12 = -0.5 * g1;
+    a21 = -0.5 * g1;
+    f22 = c2 / h + 0.5 * (g1 + g3);
+    f23 = -0.5 * g3;
+    a32 = -0.5 * g3;
+    f33 = ct / h + 0.5 * g3;
+    f34 = branch ? -cvar / h : 0.0;
+    a43 = f34;
+    f44 = branch ? (cvar + cg) / h + 0.5 * gr : 1.0;
+    k1 = c1 / h - 0.5 * (g1 + gp);
+    k2 = c2 / h - 0.5 * (g1 + g3);
+    k3 = ct / h - 0.5 * g3;
+    k4 = (cvar + cg) / h - 0.5 * gr;
+    half_g1 = 0.5 * g1;
+    half_g3 = 0.5 * g3;
+    preset_drive = gp * preset_v;
+
+    m1 = a21 / f11;
+    f22 = f22 - m1 * f12;
+    m2 = a32 / f22;
+    f33 = f33 - m2 * f23;
+    m3 = a43 / f33;
+    f44 = f44 - m3 * f34;
+  endtask
+
+  // Advance from last_s to now with the held inputs, then take the new ones
+  task automatic advance();
+    real now;
+    real h;
+    real ct;
+    real cg;
+    real gr;
     real det;
-    real a11, a12, a21, a22, a23, a32, a33, a34, a43, a44;
     real b1, b2, b3, b4;
     real x1, x2, x3, x4;
-    real m;
 
     now = $realtime * 1.0e-9;
     h = now - last_s;
     if (h > 0.0) begin
-      g1 = 1.0 / r1;
-      g3 = closed ? 1.0 / r3 : 0.0;
-      gp = presetting ? preset_g : 0.0;
-      ct = c3 + cvar;
-      cg = branch ? cvar * share / (1.0 - share) : 0.0;
-      gr = branch ? (cvar + cg) / lag_s : 0.0;
-
-      // (C/h + G/2) x1 = (C/h - G/2) x0 + b, a tridiagonal system; the gate's row is 0 = 0 without the branch
-      a11 = c1 / h + 0.5 * (g1 + gp);
-      a12 = -0.5 * g1;
-      a21 = -0.5 * g1;
-      a22 = c2 / h + 0.5 * (g1 + g3);
-      a23 = -0.5 * g3;
-      a32 = -0.5 * g3;
-      a33 = ct / h + 0.5 * g3;
-      a34 = branch ? -cvar / h : 0.0;
-      a43 = a34;
-      a44 = branch ? (cvar + cg) / h + 0.5 * gr : 1.0;
-      b1 = (c1 / h - 0.5 * (g1 + gp)) * vc1_top + 0.5 * g1 * vc1 + gp * preset_v;
-      b2 = 0.5 * g1 * vc1_top + (c2 / h - 0.5 * (g1 + g3)) * vc1 + 0.5 * g3 * vtune + current;
-      b3 = 0.5 * g3 * vc1 + (ct / h - 0.5 * g3) * vtune + a34 * gate;
-      b4 = branch ? a43 * vtune + ((cvar + cg) / h - 0.5 * gr) * gate : 0.0;
-
-      m = a21 / a11;
-      a22 = a22 - m * a12;
-      b2 = b2 - m * b1;
-      m = a32 / a22;
-      a33 = a33 - m * a23;
-      b3 = b3 - m * b2;
-      m = a43 / a33;
-      a44 = a44 - m * a34;
-      b4 = b4 - m * b3;
-      x4 = b4 / a44;
-      x3 = (b3 - a34 * x4) / a33;
-      x2 = (b2 - a23 * x3) / a22;
-      x1 = (b1 - a12 * x2) / a11;
+      if (h != key_h || closed != key_closed || presetting != key_presetting || cvar != key_cvar) factor(h);
+      b1 = k1 * vc1_top + half_g1 * vc1 + preset_drive;
+      b2 = half_g1 * vc1_top + k2 * vc1 + half_g3 * vtune + current;
+      b3 = half_g3 * vc1 + k3 * vtune + f34 * gate;
+      b4 = branch ? f34 * vtune + k4 * gate : 0.0;
+      b2 = b2 - m1 * b1;
+      b3 = b3 - m2 * b2;
+      b4 = b4 - m3 * b3;
+      x4 = b4 / f44;
+      x3 = (b3 - f34 * x4) / f33;
+      x2 = (b2 - f23 * x3) / f22;
+      x1 = (b1 - f12 * x2) / f11;
 
       vc1_top = x1;
       vc1 = x2;
@@ -192,6 +228,7 @@ module lpf_rnm (
     if (vc1 > vdd) vc1 = vdd;
     if (vtune > vdd) vtune = vdd;
     if (vc1_top > vdd) vc1_top = vdd;
+    zero = vc1_top;
 
     // The pump has no headroom left at the rails
     last_s = now;
@@ -201,14 +238,21 @@ module lpf_rnm (
     closed = smp === 1'b1;
 
     // vtune's slope from the node's and the gate's rows together
-    cg = branch ? cvar * share / (1.0 - share) : 0.0;
-    gr = branch ? (cvar + cg) / lag_s : 0.0;
-    ct = c3 + cvar;
-    det = branch ? ct * (cvar + cg) - cvar * cvar : ct;
+    if (cvar != slope_cvar) begin
+      slope_cvar = cvar;
+      cg = branch ? cvar * share / (1.0 - share) : 0.0;
+      gr = branch ? (cvar + cg) / lag_s : 0.0;
+      ct = c3 + cvar;
+      det = branch ? ct * (cvar + cg) - cvar * cvar : ct;
+      gate_load = cvar + cg;
+      gate_pull = cvar * gr;
+      slope_det = det;
+      slope_r3ct = r3 * ct;
+    end
     if (branch)
-      vtune_slope = ((cvar + cg) * (closed ? (vc1 - vtune) / r3 : 0.0) - cvar * gr * gate) / det;
+      vtune_slope = (gate_load * (closed ? (vc1 - vtune) / r3 : 0.0) - gate_pull * gate) / slope_det;
     else
-      vtune_slope = closed ? (vc1 - vtune) / (r3 * ct) : 0.0;
+      vtune_slope = closed ? (vc1 - vtune) / slope_r3ct : 0.0;
   endtask
 
 endmodule

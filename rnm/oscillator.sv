@@ -1,11 +1,13 @@
 // LC oscillator in the phase domain, from the measured table f(band, v) of its corner, read
 // between its points on straight lines and held flat beyond its ends. The tank follows v_eff,
 // vtune seen through the varactor gates' lag: a share a at once and the rest with tau
-// (V_eff/V = (1 + a s tau) / (1 + s tau)).
-// The phase is held as its value, frequency and chirp at the last change of band, vtune or
-// vtune's slope, and every tau/20 while v_eff is more than a microvolt from vtune, so a reader
-// gets the phase at any later time without an edge being simulated. Between changes vtune is
-// taken as linear and v_eff as linear from its slope, which makes the phase a quadratic in time.
+// (V_eff/V = (1 + a s tau) / (1 + s tau)). The tracking section adds its move from mid-code, read
+// the same way from its own table over vtrk, and drift_hz is added on top.
+// The phase is held as its value, frequency and chirp at the last change of band, vtune, vtrk or
+// their slopes, and every tau/20 while v_eff is more than a microvolt from vtune, so a reader
+// gets the phase at any later time without an edge being simulated. Between changes vtune and
+// vtrk are taken as linear and v_eff as linear from its slope, which makes the phase a quadratic
+// in time.
 
 `timescale 1ns / 1fs
 
@@ -13,6 +15,8 @@ module osc_rnm (
   input  logic [3:0] band,
   input  real        vtune,
   input  real        vtune_slope,
+  input  real        vtrk,
+  input  real        vtrk_slope,
   input  real        drift_hz,
   input  logic       run,
   output real        phase,
@@ -35,6 +39,15 @@ module osc_rnm (
   int  points;
   bit  vtune_bad = 1'b0;
   bit  band_bad = 1'b0;
+
+  // Tracking section: frequency over vtrk at the set's band and vtune, and its value at mid-code
+  real track_grid[];
+  real track_hz[];
+  real track_middle;
+  int  track_points;
+  real track_at_v = -1.0;
+  real track_move_hz;
+  real track_gain_hz;
 
   // Lag: share at once, time constant, and vtune less its lowpass at the stamp
   real share;
@@ -59,6 +72,18 @@ module osc_rnm (
     for (int code = 0; code < 16; code++)
       for (int k = 0; k < points; k++)
         table_hz[code * points + k] = get($sformatf("oscillator.freq_hz.%0d.%0d", code, k));
+    // Sets without the tracking runs have no tracking section, and vtrk then moves nothing
+    track_points = count("oscillator.track_vtrk_v");
+    if (track_points == 1) $fatal(1, "osc_rnm: the tracking table needs two points or more");
+    if (track_points != count("oscillator.track_hz")) $fatal(1, "osc_rnm: the tracking table's columns differ in length");
+    track_grid = new[track_points];
+    track_hz = new[track_points];
+    foreach (track_grid[k]) begin
+      track_grid[k] = get($sformatf("oscillator.track_vtrk_v.%0d", k));
+      track_hz[k] = get($sformatf("oscillator.track_hz.%0d", k));
+      if (k > 0 && track_grid[k] <= track_grid[k - 1]) $fatal(1, "osc_rnm: the vtrk grid must ascend");
+    end
+    track_middle = track_points > 0 ? track_frequency(vdd / 2.0) : 0.0;
     // Sets without the step run's fit have no lag
     share = 1.0;
     lag_s = 0.0;
@@ -110,6 +135,26 @@ module osc_rnm (
     return (table_hz[code * points + k + 1] - table_hz[code * points + k]) / (grid[k + 1] - grid[k]);
   endfunction
 
+  // The tracking section's table, held flat beyond its ends like the band's
+  function automatic real track_frequency(real v);
+    int k = 0;
+    if (v <= track_grid[0]) return track_hz[0];
+    if (v >= track_grid[track_points - 1]) return track_hz[track_points - 1];
+    while (k < track_points - 2 && v > track_grid[k + 1]) k++;
+    return track_hz[k] + (track_hz[k + 1] - track_hz[k]) * (v - track_grid[k]) / (track_grid[k + 1] - track_grid[k]);
+  endfunction
+
+  function automatic real track_move(real v);
+    return track_points > 0 ? track_frequency(v) - track_middle : 0.0;
+  endfunction
+
+  function automatic real track_gain(real v);
+    int k = 0;
+    if (track_points == 0 || v <= track_grid[0] || v >= track_grid[track_points - 1]) return 0.0;
+    while (k < track_points - 2 && v > track_grid[k + 1]) k++;
+    return (track_hz[k + 1] - track_hz[k]) / (track_grid[k + 1] - track_grid[k]);
+  endfunction
+
   // Phase in cycles at time t (s), for the divider and the benches
   function automatic real phase_at(real t);
     real dt = t - stamp;
@@ -122,7 +167,7 @@ module osc_rnm (
     return ramp + (lag_v - ramp) * $exp(-dt / lag_s);
   endfunction
 
-  always @(band or vtune or vtune_slope or drift_hz or run) evaluate();
+  always @(band or vtune or vtune_slope or vtrk or vtrk_slope or drift_hz or run) evaluate();
 
   // Re-evaluation while v_eff moves on its own, one tick after the last update
   always begin : ticks
@@ -152,8 +197,14 @@ module osc_rnm (
     v_eff_slope = lag_s > 0.0 ? share * vtune_slope + (1.0 - share) * lag_v / lag_s : vtune_slope;
 
     if (run === 1'b1 && !$isunknown(band)) begin
-      freq = frequency(band, v_eff) + drift_hz;
-      chirp = gain(band, v_eff) * v_eff_slope;
+      // vtrk moves far less often than vtune, so its table is read again only when it has
+      if (vtrk != track_at_v) begin
+        track_at_v = vtrk;
+        track_move_hz = track_move(vtrk);
+        track_gain_hz = track_gain(vtrk);
+      end
+      freq = frequency(band, v_eff) + track_move_hz + drift_hz;
+      chirp = gain(band, v_eff) * v_eff_slope + track_gain_hz * vtrk_slope;
     end else begin
       freq = 0.0;
       chirp = 0.0;

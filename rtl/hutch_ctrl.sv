@@ -1,6 +1,7 @@
 // Control logic of the PLL. The ref domain runs the start-up sequence, the band search, lock
-// detection and the registers, and the fb domain runs the MASH and the edge counter. Signals
-// between the two cross only through synchronisers, and multi-bit values only under a handshake.
+// detection, the registers and the tracker, and the fb domain runs the MASH and the edge counter.
+// Signals between the two cross only through synchronisers, and multi-bit values only under a
+// handshake.
 
 `timescale 1ns / 1ps
 
@@ -16,13 +17,17 @@ module hutch_ctrl #(
   parameter int LOL_WINDOW = 256,
   parameter int LOL_FLAGS = 8,
   parameter int SETTLE_CYCLES = 2048,
-  parameter int RECAL_STEP = 983
+  parameter int RECAL_STEP = 983,
+  parameter int TRACK_CYCLES = 90000,
+  parameter int HOLD_CYCLES = 550
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        fb,
   input  logic        wide,
   input  logic        vtok,
+  input  logic        track_high,
+  input  logic        track_low,
   input  logic        cfg_we,
   input  logic [1:0]  cfg_addr,
   input  logic [15:0] cfg_wdata,
@@ -34,7 +39,10 @@ module hutch_ctrl #(
   output logic        lock,
   output logic        lol,
   output logic        cal_fail,
-  output logic        cfg_err
+  output logic        cfg_err,
+  output logic [5:0]  track_code,
+  output logic        track_hold,
+  output logic        track_end
 );
 
   // Resets
@@ -79,12 +87,12 @@ module hutch_ctrl #(
 
   sequencer #(
     .BIAS_CYCLES(BIAS_CYCLES), .VTOK_CYCLES(VTOK_CYCLES), .VTOK_TIMEOUT(VTOK_TIMEOUT),
-    .SETTLE_CYCLES(SETTLE_CYCLES)
+    .SETTLE_CYCLES(SETTLE_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)
   ) control (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .vtok(vtok_ref), .recal, .retune, .search_done, .search_fail,
     .bias_en, .preset, .pump_en, .cal_fail,
-    .search_start, .search_abort, .calibrating, .lock_enable, .lol_clear
+    .search_start, .search_abort, .calibrating, .lock_enable, .lol_clear, .track_hold
   );
 
   // Band search and fb edge counter
@@ -117,6 +125,15 @@ module hutch_ctrl #(
     .clk(ref_clk), .rst_n(ref_rst_n),
     .wide, .enable(lock_enable), .clear(lol_clear),
     .lock, .lol
+  );
+
+  // Tracker
+  tracker #(
+    .TRACK_CYCLES(TRACK_CYCLES)
+  ) track (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .high(track_high), .low(track_low), .hold(track_hold),
+    .code(track_code), .track_end
   );
 
   // Ratio to the fb domain

@@ -1,14 +1,13 @@
-* HUTCH analog top: oscillator, quadrature divider, feedback divider, detector, pump, filter, bias
+* HUTCH analog top: oscillator, quadrature divider, feedback divider, detector, pump, filter, bias, track
 
-.subckt hutch ref fb p3 p2 p1 p0 b3 b2 b1 b0 en preset bias_en ph0 ph90 ph180 ph270 wide vtok vdd vss
+.subckt hutch ref fb p3 p2 p1 p0 b3 b2 b1 b0 en preset bias_en ph0 ph90 ph180 ph270 wide vtok
++ code5 code4 code3 code2 code1 code0 hold high low vdd vss
 
 * bias, tail gating and oscillator
 * The tail starts only once vtune is above about 0.47 V, so the varactor never sees the swing at 0 V.
 xbias bias_en tail_en itail ibuf vdd vss bias
 xsense vtune bias_en tail_en vtok vdd vss vsense
 xvco outp outn ck ckb ckd b3 b2 b1 b0 vtune vtrk itail vdd vss vco
-* stands in for the track's DAC, held at mid-code
-vtrack_dac vtrk vss {vdd / 2}
 
 * outputs and feedback divider
 xqgen ck ckb ph0 ph90 ph180 ph270 vdd vss qgen
@@ -25,4 +24,7 @@ xsmpb smp vss vss vdd vdd smpb sky130_fd_sc_hd__clkinv_2
 xpfd refd fb up upb dn dnb wide vdd vss pfd
 xcp up upb dn dnb en preset vc1 zero ibuf vdd vss cp
 xlpf vc1 vtune zero smp smpb vss lpf
+
+* track: window comparators on C1's node, and the DAC and its filter into the tracking section
+xtrack zero code5 code4 code3 code2 code1 code0 hold high low vtrk vdd vss track
 .ends

@@ -9,6 +9,8 @@ module hutch_ctrl_tb;
   logic        rst_n;
   logic        wide = 1'b0;
   logic        vtok = 1'b0;
+  logic        track_high = 1'b0;
+  logic        track_low = 1'b0;
   logic        cfg_we = 1'b0;
   logic [1:0]  cfg_addr = '0;
   logic [15:0] cfg_wdata = '0;
@@ -21,8 +23,13 @@ module hutch_ctrl_tb;
   logic        lol;
   logic        cal_fail;
   logic        cfg_err;
+  logic [5:0]  track_code;
+  logic        track_hold;
+  logic        track_end;
 
-  hutch_ctrl dut (.*);
+  localparam int TRACK_CYCLES = 40;
+
+  hutch_ctrl #(.TRACK_CYCLES(TRACK_CYCLES)) dut (.*);
 
   always #5 ref_clk = ~ref_clk;
 
@@ -86,6 +93,48 @@ module hutch_ctrl_tb;
     wait_calibrated(60.0, waited_us);
   endtask
 
+  // Tracker hold
+  // track_hold must be high exactly while the loop is not running on a passed search, and the code
+  // must sit at 32 from the edge after it rises. Both are checked 1 ns after every ref edge.
+  int   hold_errors = 0;
+  int   held_cycles = 0;
+  int   free_cycles = 0;
+  logic held_before = 1'b0;
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (rst_n === 1'b0) begin
+      if (track_hold !== 1'b1 || track_code !== 6'd32) hold_errors++;
+    end else if (rst_n === 1'b1) begin
+      if (track_hold !== !(pump_en && !cal_fail)) hold_errors++;
+      if (held_before && (track_code !== 6'd32 || track_end !== 1'b0)) hold_errors++;
+      if (track_hold) held_cycles++;
+      else free_cycles++;
+    end
+    held_before = track_hold === 1'b1;
+  end
+
+  // The track's comparators change 3 ns after a ref edge
+  task automatic drive_track(input logic high_level, input logic low_level);
+    @(posedge ref_clk);
+    #3;
+    track_high = high_level;
+    track_low  = low_level;
+  endtask
+
+  // Ref edges until the code moves, up to a limit, sampled 1 ns after each edge
+  task automatic edges_to_step(input int limit, output int edges);
+    logic [5:0] start;
+
+    start = track_code;
+    edges = 0;
+    while (track_code === start && edges < limit) begin
+      @(posedge ref_clk);
+      #1;
+      edges++;
+    end
+  endtask
+
   // Clean cycles until lock
   task automatic wait_lock(input int limit, output int cycles);
     cycles = 0;
@@ -95,22 +144,61 @@ module hutch_ctrl_tb;
     end
   endtask
 
-  real waited_us;
-  int  cycles;
+  real        waited_us;
+  int         cycles;
+  int         edges;
+  int         first_edges;
+  int         second_edges;
+  logic [5:0] first_code;
+  logic [5:0] second_code;
+  logic [5:0] code_before;
 
   initial begin
     // Target 2.45 GHz between bands 7 (+21 MHz) and 8 (-6 MHz)
+    // high is asserted from reset on, and the tracker must first step TRACK_CYCLES edges after the
+    // pump starts.
+    track_high = 1'b1;
+    fork
+      begin
+        @(posedge pump_en);
+        #1;
+        edges_to_step(3 * TRACK_CYCLES, first_edges);
+        first_code = track_code;
+        edges_to_step(3 * TRACK_CYCLES, second_edges);
+        second_code = track_code;
+      end
+    join_none
     cold_start(24, 32768, 16'h0000, waited_us);
     check(pump_en && !preset && bias_en && !cal_fail && band == 8,
           $sformatf("24.5: band %0d cal_fail %b pump %b preset %b after %0.1f us", band, cal_fail, pump_en,
                     preset, waited_us));
-    check(waited_us > 30.0 && waited_us < 33.0,
-          $sformatf("search took %0.1f us (4 x 256 and 2 x 1024 cycles)", waited_us));
+    check(waited_us > 33.0 && waited_us < 36.5,
+          $sformatf("search took %0.1f us (the 5.5 us hold, then 4 x 256 and 2 x 1024 cycles)", waited_us));
     check(dut.search.final_band == 7 && dut.search.final_error >= 8 && dut.search.final_error <= 9,
           $sformatf("search ended on band %0d, %0d off 1024 (7 and 8.8 expected), neighbour 8 kept",
                     dut.search.final_band, dut.search.final_error));
     wait_lock(1000, cycles);
     check(lock && !lol && cycles >= 256 && cycles < 262, $sformatf("lock after %0d cycles", cycles));
+    check(first_code === 6'd33 && first_edges == TRACK_CYCLES && second_code === 6'd34
+          && second_edges == TRACK_CYCLES,
+          $sformatf("tracker released with the pump: code %0d after %0d edges, %0d after %0d more (%0d each)",
+                    first_code, first_edges, second_code, second_edges, TRACK_CYCLES));
+
+    // Tracker down
+    // The switch from high to low comes one edge after a step and starts a fresh interval.
+    edges_to_step(3 * TRACK_CYCLES, edges);
+    code_before = track_code;
+    drive_track(1'b0, 1'b1);
+    edges_to_step(3 * TRACK_CYCLES, edges);
+    check(track_code === code_before - 6'd1 && edges == TRACK_CYCLES + 2 && !track_hold,
+          $sformatf("low: code %0d after %0d edges, expected %0d after %0d", track_code, edges,
+                    code_before - 6'd1, TRACK_CYCLES + 2));
+    drive_track(1'b0, 1'b0);
+    code_before = track_code;
+    repeat (3 * TRACK_CYCLES) @(posedge ref_clk);
+    #1;
+    check(track_code === code_before && code_before > 6'd32,
+          $sformatf("inside the window: code held at %0d", track_code));
 
     // Small commit keeps the band and holds lock off
     set_ratio(24, 32768 + 655);
@@ -118,7 +206,17 @@ module hutch_ctrl_tb;
     #1;
     check(!lock && band == 8 && pump_en, $sformatf("small commit: lock %b band %0d pump %b", lock, band, pump_en));
     wide = 1'b1;
-    repeat (1500) @(posedge ref_clk);
+    fork
+      repeat (1500) @(posedge ref_clk);
+      begin
+        drive_track(1'b1, 1'b0);
+        edges_to_step(3 * TRACK_CYCLES, edges);
+        drive_track(1'b0, 1'b0);
+      end
+    join
+    check(track_code === code_before + 6'd1 && edges == TRACK_CYCLES + 2 && !track_hold,
+          $sformatf("small commit leaves the tracker running: code %0d after %0d edges, expected %0d after %0d",
+                    track_code, edges, code_before + 6'd1, TRACK_CYCLES + 2));
     wide = 1'b0;
     wait_lock(5000, cycles);
     check(lock && !lol && band == 8 && cycles > 2048 - 1500 + 240 && cycles < 2048 - 1500 + 270,
@@ -128,6 +226,9 @@ module hutch_ctrl_tb;
     set_ratio(24, 45875);
     repeat (3) @(posedge ref_clk);
     check(!lock && preset && !pump_en, $sformatf("large commit: lock %b preset %b pump %b", lock, preset, pump_en));
+    #1;
+    check(track_hold && track_code === 6'd32,
+          $sformatf("large commit: track_hold %b code %0d", track_hold, track_code));
     wait_calibrated(60.0, waited_us);
     check(band == 7 && !cal_fail && pump_en, $sformatf("24.7 after a restart: band %0d cal_fail %b", band, cal_fail));
 
@@ -140,10 +241,20 @@ module hutch_ctrl_tb;
     wide = 1'b0;
     check(lol && !lock, $sformatf("flags every other cycle: lol %b lock %b", lol, lock));
 
+    // One step down before the restart
+    drive_track(1'b0, 1'b1);
+    edges_to_step(3 * TRACK_CYCLES, edges);
+    check(track_code === 6'd31 && edges == TRACK_CYCLES + 2 && !track_hold,
+          $sformatf("low after the restarted search: code %0d after %0d edges", track_code, edges));
+    drive_track(1'b0, 1'b0);
+
     // Restart write clears lol and finds the same band
     write(2'd3, 16'd2);
     repeat (3) @(posedge ref_clk);
     check(!lol && preset && !pump_en, $sformatf("restart write: lol %b preset %b", lol, preset));
+    #1;
+    check(track_hold && track_code === 6'd32,
+          $sformatf("restart write: track_hold %b code %0d", track_hold, track_code));
     wait_calibrated(60.0, waited_us);
     check(band == 7 && !cal_fail, $sformatf("after the restart write: band %0d", band));
 
@@ -173,12 +284,18 @@ module hutch_ctrl_tb;
     check(band == 0 && !cal_fail, $sformatf("band edge: band %0d cal_fail %b", band, cal_fail));
 
     // No band reaches 2.45 GHz
+    // The tracker stays held under cal_fail with high asserted.
     top_hz = 2.40e9;
+    track_high = 1'b1;
     cold_start(24, 32768, 16'h0000, waited_us);
     check(band == 0 && cal_fail && pump_en, $sformatf("unreachable: band %0d cal_fail %b pump %b", band, cal_fail,
                                                      pump_en));
     wait_lock(2000, cycles);
     check(!lock, "unreachable: lock stays low");
+    check(track_hold && track_code === 6'd32 && !track_end,
+          $sformatf("unreachable: track_hold %b code %0d track_end %b after %0d intervals", track_hold, track_code,
+                    track_end, 2000 / TRACK_CYCLES));
+    track_high = 1'b0;
 
     // 2.5 GHz over band 0 of a slow table: 6 counts off passes, 9 and 11 fail
     top_hz = 2.4853e9;
@@ -191,10 +308,10 @@ module hutch_ctrl_tb;
     cold_start(25, 0, 16'h0000, waited_us);
     check(band == 0 && cal_fail, $sformatf("11 counts off: band %0d cal_fail %b", band, cal_fail));
 
-    // Override skips the search
+    // Override skips the search, but not the hold time
     top_hz = 2.66e9;
     cold_start(24, 32768, 16'h0015, waited_us);
-    check(band == 5 && pump_en && !cal_fail && waited_us < 1.0,
+    check(band == 5 && pump_en && !cal_fail && waited_us > 2.0 && waited_us < 3.0,
           $sformatf("override 5: band %0d after %0.2f us", band, waited_us));
 
     // Refused commit keeps the running setting
@@ -222,6 +339,12 @@ module hutch_ctrl_tb;
     check(cal_fail && !pump_en && preset && bias_en && waited_us > 41.0 && waited_us < 43.0,
           $sformatf("vtok time-out: cal_fail %b pump %b preset %b after %0.1f us", cal_fail, pump_en, preset,
                     waited_us));
+    check(track_hold && track_code === 6'd32, $sformatf("vtok time-out: track_hold %b code %0d", track_hold,
+                                                         track_code));
+
+    check(hold_errors == 0 && held_cycles > 0 && free_cycles > 0,
+          $sformatf("track_hold and code against pump_en and cal_fail: %0d errors in %0d held and %0d free cycles",
+                    hold_errors, held_cycles, free_cycles));
 
     $display("hutch_ctrl_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "hutch_ctrl_tb failed");

@@ -1,9 +1,15 @@
 // hutch_ctrl closed around the real-number models, one case a run (+case=NAME, +params=FILE).
 // A run ends with "RESULT <case> PASS" or "RESULT <case> FAIL <count> <reasons>".
+// TRACK_CYCLES is the logic's own, which benches/logic.py reads from rtl/hutch_ctrl.sv. TRACK_SCALE
+// divides it and the track filter's time constant, and the temperature cases' ramp with them; the
+// hold's time constant stays real, since it races the search.
 
 `timescale 1ns / 1fs
 
-module logic_tb;
+module logic_tb #(
+  parameter int TRACK_CYCLES = 90000,
+  parameter int TRACK_SCALE = 1
+);
 
   import rnm_params::*;
 
@@ -13,6 +19,11 @@ module logic_tb;
   localparam real COLD_LIMIT_US = 50.0;
   localparam real FREQUENCY_TOLERANCE_HZ = 1.0e6;
   localparam int  MODULUS = 65536;
+  localparam int  MID_CODE = 32;
+
+  // A real ramp of the whole -40 to 125 C drift, scaled like the tracker
+  localparam real RAMP_REAL_US = 20.0e3;
+  localparam real RAMP_US = RAMP_REAL_US / TRACK_SCALE;
 
   // Chip ports
   logic        ref_clk = 1'b0;
@@ -32,16 +43,33 @@ module logic_tb;
   logic        lol;
   logic        cal_fail;
   logic        cfg_err;
+  logic        track_high;
+  logic        track_low;
+  logic [5:0]  track_code;
+  logic        track_hold;
+  logic        track_end;
   real         drift_hz = 0.0;
 
-  hutch_ctrl dut (
-    .ref_clk, .rst_n, .fb, .wide, .vtok, .cfg_we, .cfg_addr, .cfg_wdata,
-    .p, .band, .pump_en, .preset, .bias_en, .lock, .lol, .cal_fail, .cfg_err
+  hutch_ctrl #(.TRACK_CYCLES(TRACK_CYCLES / TRACK_SCALE)) dut (
+    .ref_clk, .rst_n, .fb, .wide, .vtok, .track_high, .track_low, .cfg_we, .cfg_addr, .cfg_wdata,
+    .p, .band, .pump_en, .preset, .bias_en, .lock, .lol, .cal_fail, .cfg_err, .track_code, .track_hold, .track_end
   );
 
   hutch_rnm analog (
-    .ref_clk, .p, .band, .pump_en, .preset, .bias_en, .drift_hz, .fb, .wide, .vtok
+    .ref_clk, .p, .band, .pump_en, .preset, .bias_en, .track_code, .track_hold, .drift_hz, .fb, .wide, .vtok,
+    .track_high, .track_low
   );
+
+  // The set's track, its filter sped up with the tracker. This runs after hutch_rnm has taken the
+  // set's settings at time 0.
+  initial begin
+    if (TRACK_SCALE != 1) begin
+      if (!has("track.tau_s")) $fatal(1, "logic_tb: a scaled track needs the set's track.* values");
+      #0 analog.track.configure(get("track.high_rise_v"), get("track.high_fall_v"), get("track.low_fall_v"),
+                                get("track.low_rise_v"), get("track.lsb_v"), get("track.tau_s") / TRACK_SCALE,
+                                get("track.hold_tau_s"));
+    end
+  end
 
   always #(REF_PERIOD_NS / 2.0) ref_clk = ~ref_clk;
 
@@ -66,7 +94,8 @@ module logic_tb;
   real released_us = 0.0;
 
   task automatic event_line(input string what);
-    $display("EVENT %9.3f us %-14s band %2d vtune %.3f V", now_us() - released_us, what, band, analog.vtune);
+    $display("EVENT %9.3f us %-14s band %2d vtune %.3f V code %2d vtrk %.3f V", now_us() - released_us, what, band,
+             analog.vtune, track_code, analog.vtrk);
   endtask
 
   always @(posedge rst_n) event_line("rst_n released");
@@ -86,6 +115,8 @@ module logic_tb;
   always @(posedge lol) event_line("lol rises");
   always @(posedge cal_fail) event_line("cal_fail rises");
   always @(cfg_err) if (rst_n === 1'b1) event_line(cfg_err ? "cfg_err rises" : "cfg_err falls");
+  always @(track_hold) if (rst_n === 1'b1) event_line(track_hold ? "hold rises" : "hold falls");
+  always @(posedge track_end) event_line("track_end rises");
 
   // Sticky flags and counts since the last clear
   bit lol_seen = 1'b0;
@@ -126,8 +157,9 @@ module logic_tb;
     return f0 + (f1 - f0) * (v - v0) / (v1 - v0);
   endfunction
 
-  // The band that the search should keep: the nearest at the preset vtune, where it counts. A
-  // runner-up within two long counts of the same distance is accepted too.
+  // The band that the search should keep: the nearest at the preset vtune with the drift applied,
+  // where it counts with the track at mid-code. A runner-up within two long counts of the same
+  // distance is accepted too.
   task automatic expected_band(input real ratio, output int best, output int second, output bit close);
     real target = ratio * REF_HZ;
     real count_hz = ratio * REF_HZ / 1024.0;
@@ -137,7 +169,7 @@ module logic_tb;
     best = 0;
     second = 0;
     for (int code = 0; code < 16; code++) begin
-      error = $abs(table_hz(code, get("filter.preset_v")) - target);
+      error = $abs(table_hz(code, get("filter.preset_v")) + drift_hz - target);
       if (error < best_error) begin
         second = best;
         second_error = best_error;
@@ -285,6 +317,7 @@ module logic_tb;
     check(lock_us >= 0.0, $sformatf("no lock within %.0f us of rst_n release at N.F %.5f", COLD_LIMIT_US, ratio));
     if (lock_us < 0.0) return;
     $display("INFO locked %.2f us after rst_n release, band %0d, vtune %.3f V", lock_us, band, analog.vtune);
+    check_search_vtrk("cold start");
     check_band(ratio, "cold start");
     check_window("at lock");
     hold_locked(5.0, "after lock");
@@ -338,23 +371,6 @@ module logic_tb;
     kept = band;
     kept_commit(ratio + 0.01, kept, "a commit of +0.01");
     kept_commit(ratio - 0.01, kept, "a commit of -0.02 to 0.01 below the searched N.F");
-  endtask
-
-  // Beyond the threshold: calibration restarts and the loop relocks in the table's band
-  task automatic case_commit_beyond(input real ratio, input real step);
-    real lock_us;
-    case_cold_start(ratio);
-    if (lock !== 1'b1) return;
-    clear_flags();
-    set_nf(ratio + step);
-    relock(50.0, $sformatf("a commit of %+.3f", step), lock_us);
-    check(recals == 1 && searches == 1, $sformatf("%0d restarts and %0d searches after a commit of %+.3f, one each expected",
-                                                  recals, searches, step));
-    check(!lol_seen && !cal_fail_seen, "lol or cal_fail rose on a restart");
-    if (lock_us < 0.0) return;
-    check_band(ratio + step, "after the restart");
-    check_window("after the restart");
-    check_frequency(ratio + step, "after the restart");
   endtask
 
   // Commit during the search: the search starts again on the new N.F
@@ -431,23 +447,6 @@ module logic_tb;
     check(band === kept, "band moved on the legal commit");
   endtask
 
-  // Restart by the control register: a new search, lock in the same band
-  task automatic case_restart(input real ratio);
-    real lock_us;
-    logic [3:0] kept;
-    case_cold_start(ratio);
-    if (lock !== 1'b1) return;
-    kept = band;
-    clear_flags();
-    write(2'd3, 16'h0002);
-    relock(50.0, "a restart", lock_us);
-    check(searches == 1, $sformatf("%0d searches after a restart", searches));
-    check(band === kept, $sformatf("band %0d after a restart, %0d before", band, kept));
-    check(!lol_seen && !cal_fail_seen, "lol or cal_fail rose on a restart");
-    if (lock_us < 0.0) return;
-    check_frequency(ratio, "after a restart");
-  endtask
-
   // The band can't reach its target from any vtune: the loop slips and lol must rise
   task automatic case_slip(input real ratio, input bit fb_fast);
     real miss_hz = 15.0e6;
@@ -469,28 +468,185 @@ module logic_tb;
     $display("INFO lol at %.2f us", now_us() - released_us);
   endtask
 
-  // Calibrated cold, then the band drifts by the set's figure as the die heats
-  task automatic case_cold_hot(input real ratio, input real ramp_us);
-    real drift;
+  // Track
+  function automatic real track_get(input string key);
+    if (!has({"track.", key})) $fatal(1, "logic_tb: the set has no track.%s", key);
+    return get({"track.", key});
+  endfunction
+
+  // vtune inside the track's window: above low's rising edge and below high's
+  task automatic check_track_window(input string what);
+    real vtune = analog.vtune;
+    check(vtune > track_get("low_rise_v") && vtune < track_get("high_rise_v"),
+          $sformatf("%s: vtune %.3f V outside the track's window %.3f to %.3f V", what, vtune, track_get("low_rise_v"),
+                    track_get("high_rise_v")));
+  endtask
+
+  // The search keeps a band by its two long counts, which start about 11 us in, after the four
+  // trials. vtrk must sit at mid-code through them, within a tenth of a step.
+  localparam real LONG_COUNTS_AFTER_US = 11.0;
+
+  real search_started_us = -1.0;
+  real vtrk_at_search_v = 0.0;
+  real vtrk_worst_v = 0.0;
+
+  function automatic real mid_vtrk();
+    return MID_CODE * analog.track.lsb;
+  endfunction
+
+  always @(posedge ref_clk) begin
+    if (dut.search_start === 1'b1) begin
+      search_started_us = now_us();
+      vtrk_at_search_v = analog.vtrk - mid_vtrk();
+      vtrk_worst_v = 0.0;
+    end else if (dut.calibrating === 1'b1 && search_started_us >= 0.0
+                 && now_us() - search_started_us > LONG_COUNTS_AFTER_US
+                 && $abs(analog.vtrk - mid_vtrk()) > vtrk_worst_v) begin
+      vtrk_worst_v = $abs(analog.vtrk - mid_vtrk());
+    end
+  end
+
+  task automatic check_search_vtrk(input string what);
+    $display("INFO %s: vtrk %+.1f mV from mid-code as the search starts, %.3f mV at most in its long counts", what,
+             vtrk_at_search_v * 1.0e3, vtrk_worst_v * 1.0e3);
+    check(vtrk_worst_v < 0.1 * analog.track.lsb,
+          $sformatf("%s: vtrk %.2f mV from mid-code in the search's long counts", what, vtrk_worst_v * 1.0e3));
+  endtask
+
+  task automatic report_track(input string what);
+    $display("INFO %s: code %0d, vtrk %.4f V, track_end %b", what, track_code, analog.vtrk, track_end);
+  endtask
+
+  // vtune's extremes while a temperature case ramps and tracks, and those of the oscillator's time
+  // error against an ideal clock at the target, which shows what the drift and each code step cost
+  bit  measuring = 1'b0;
+  real watched_hz;
+  real vtune_lowest = 1.0e3;
+  real vtune_highest = -1.0e3;
+  real error_lowest = 1.0;
+  real error_highest = -1.0;
+
+  always @(posedge ref_clk) begin : extremes
+    real error;
+    if (measuring) begin
+      if (analog.vtune < vtune_lowest) vtune_lowest = analog.vtune;
+      if (analog.vtune > vtune_highest) vtune_highest = analog.vtune;
+      error = analog.oscillator.phase_at($realtime * 1.0e-9) / watched_hz - $realtime * 1.0e-9;
+      if (error < error_lowest) error_lowest = error;
+      if (error > error_highest) error_highest = error;
+    end
+  end
+
+  // Calibrated at one end of the drift, then ramped to the other at the scaled rate. Lock must hold
+  // through the ramp and the track's steps, and vtune must come back inside the track's window.
+  task automatic case_temperature(input real ratio, input bit cold_first);
+    real start_hz;
+    real end_hz;
+    real waited_us;
+    real limit_us;
     bit  fell = 1'b0;
+    int  first_code;
+    int  steps = 0;
+    string what = cold_first ? "cold then hot" : "hot then cold";
+    if (TRACK_SCALE == 1) $display("INFO the track runs at its real rate");
+    start_hz = has("oscillator.drift_cold_hz") ? get("oscillator.drift_cold_hz") : 0.0;
+    end_hz = has("oscillator.drift_hot_hz") ? get("oscillator.drift_hot_hz") : get("oscillator.drift_hz");
+    if (!cold_first) begin
+      real swap = start_hz;
+      start_hz = end_hz;
+      end_hz = swap;
+    end
+    drift_hz = start_hz;
+    $display("INFO %s: drift %.2f to %.2f MHz over %.1f us, TRACK_CYCLES %0d", what, start_hz * 1.0e-6,
+             end_hz * 1.0e-6, RAMP_US, TRACK_CYCLES / TRACK_SCALE);
     case_cold_start(ratio);
     if (lock !== 1'b1) return;
-    drift = get("oscillator.drift_hz");
+    first_code = track_code;
     clear_flags();
+    watched_hz = ratio * REF_HZ;
+    measuring = 1'b1;
     fork : ramping
-      for (int k = 1; k <= 200; k++) begin
-        #(ramp_us * 1.0e3 / 200.0);
-        drift_hz = drift * k / 200.0;
+      begin
+        for (int k = 1; k <= 1000; k++) begin
+          #(RAMP_US * 1.0e3 / 1000.0);
+          drift_hz = start_hz + (end_hz - start_hz) * k / 1000.0;
+        end
+        // The track then steps until vtune is back inside its window, and one interval more
+        limit_us = 40.0 * (TRACK_CYCLES / TRACK_SCALE) * REF_PERIOD_NS * 1.0e-3;
+        waited_us = 0.0;
+        while (waited_us < limit_us && (track_high !== 1'b0 || track_low !== 1'b0)) begin
+          #(1.0e3);
+          waited_us += 1.0;
+        end
+        #((TRACK_CYCLES / TRACK_SCALE + 10) * REF_PERIOD_NS);
       end
       @(negedge lock) fell = 1'b1;
+      forever @(track_code) steps++;
     join_any
     disable ramping;
-    check(!fell, $sformatf("lock fell at %.2f us with the drift at %.2f MHz", now_us() - released_us, drift_hz * 1.0e-6));
-    drift_hz = drift;
-    hold_locked(10.0, "hot");
-    check_window("hot");
-    check_frequency(ratio, "hot");
-    $display("INFO hot: drift %.2f MHz, vtune %.3f V", drift_hz * 1.0e-6, analog.vtune);
+    measuring = 1'b0;
+    $display("INFO %s: vtune %.3f to %.3f V and the oscillator's time error over %.1f ps through the ramp and the track",
+             what, vtune_lowest, vtune_highest, (error_highest - error_lowest) * 1.0e12);
+    check(!fell, $sformatf("%s: lock fell at %.2f us with the drift at %.2f MHz, vtune %.3f V, code %0d", what,
+                           now_us() - released_us, drift_hz * 1.0e-6, analog.vtune, track_code));
+    if (fell) return;
+    drift_hz = end_hz;
+    $display("INFO %s: %0d code steps from %0d to %0d, vtune %.3f V, high %b low %b at %.2f us", what, steps,
+             first_code, track_code, analog.vtune, track_high, track_low, now_us() - released_us);
+    hold_locked(5.0, what);
+    check_track_window(what);
+    check(track_end === 1'b0, $sformatf("%s: track_end high at code %0d", what, track_code));
+    check_frequency(ratio, what);
+    report_track(what);
+  endtask
+
+  // A restart of calibration with the code placed at one end and vtrk settled there, the drift set
+  // so that the loop held its frequency (what track_end asks a user to do). The restart comes by
+  // the register's bit, or by a commit beyond the threshold when step is not 0. The hold must take
+  // vtrk back to mid-code before the search's long counts, so that the band kept is the drift's.
+  logic [5:0] placed_code;
+
+  task automatic restart_from(input real ratio, input logic [5:0] end_code, input real step);
+    real lock_us;
+    real move;
+    string what;
+    if (step == 0.0) what = $sformatf("a restart from code %0d", end_code);
+    else what = $sformatf("a commit of %+.3f from code %0d", step, end_code);
+    placed_code = end_code;
+    force dut.track.code = placed_code;
+    @(posedge ref_clk);
+    release dut.track.code;
+    analog.track.settle_at(end_code);
+    #1;
+    move = analog.oscillator.track_move(analog.vtrk);
+    drift_hz = drift_hz - move;
+    $display("INFO code %0d placed: vtrk %.4f V, the section %+.2f MHz from mid-code, drift %.2f MHz", end_code,
+             analog.vtrk, move * 1.0e-6, drift_hz * 1.0e-6);
+    repeat (200) @(posedge ref_clk);
+    check(lock === 1'b1 && track_end === 1'b1,
+          $sformatf("lock %b, track_end %b with code %0d placed", lock, track_end, end_code));
+    clear_flags();
+    if (step == 0.0) write(2'd3, 16'h0002);
+    else set_nf(ratio + step);
+    relock(50.0, what, lock_us);
+    check(searches == 1 && recals == 1, $sformatf("%0d restarts and %0d searches after %s", recals, searches, what));
+    check_search_vtrk(what);
+    check(!lol_seen && !cal_fail_seen, $sformatf("lol or cal_fail rose on %s", what));
+    report_track(what);
+    if (lock_us < 0.0) return;
+    check_band(ratio + step, $sformatf("after %s", what));
+    check(track_code === 6'(MID_CODE) && track_end === 1'b0,
+          $sformatf("code %0d, track_end %b after %s", track_code, track_end, what));
+    check_track_window($sformatf("after %s", what));
+    check_frequency(ratio + step, $sformatf("after %s", what));
+  endtask
+
+  task automatic case_restart_ends(input real ratio);
+    case_cold_start(ratio);
+    if (lock !== 1'b1) return;
+    restart_from(ratio, 6'd63, 0.0);
+    if (lock !== 1'b1) return;
+    restart_from(ratio, 6'd0, 0.02);
   endtask
 
   // Cold start traced for run_us from the release. Nothing is checked here beyond the models'
@@ -528,14 +684,14 @@ module logic_tb;
     else if (case_name == "band_boundary") case_band_boundary(upper);
     else if (case_name == "no_band") case_no_band(ratio);
     else if (case_name == "commit_inside") case_commit_inside(ratio);
-    else if (case_name == "commit_beyond") case_commit_beyond(ratio, 0.02);
     else if (case_name == "commit_search") case_commit_search(ratio, 24.75, 6.0);
     else if (case_name == "override_steps") case_override_steps(ratio);
     else if (case_name == "refused") case_refused(ratio);
-    else if (case_name == "restart") case_restart(ratio);
     else if (case_name == "slip_fast") case_slip(ratio, 1'b1);
     else if (case_name == "slip_slow") case_slip(ratio, 1'b0);
-    else if (case_name == "cold_hot") case_cold_hot(ratio, 20.0);
+    else if (case_name == "cold_hot") case_temperature(ratio, 1'b1);
+    else if (case_name == "hot_cold") case_temperature(ratio, 1'b0);
+    else if (case_name == "restart_ends") case_restart_ends(ratio);
     else if (case_name == "cold_trace") case_cold_trace(ratio, run_us);
     else $fatal(1, "logic_tb: unknown case %s", case_name);
 

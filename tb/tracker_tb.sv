@@ -20,6 +20,18 @@ module tracker_tb;
 
   `include "check.svh"
 
+  // track_end against the code, 1 ns after every edge out of reset
+  int end_errors = 0;
+  int end_samples = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (rst_n === 1'b1) begin
+      end_samples++;
+      if (track_end !== (code === 6'd0 || code === 6'd63)) end_errors++;
+    end
+  end
+
   // The comparators change 3 ns after a ref edge
   task automatic drive(input logic high_level, input logic low_level);
     @(posedge clk);
@@ -292,6 +304,8 @@ module tracker_tb;
     #2 rst_n = 1'b0;
     #1;
     check(code === 6'd32 && !track_end, $sformatf("asynchronous reset: code %0d", code));
+    check(end_errors == 0 && end_samples > 100 * CYCLES,
+          $sformatf("track_end against the code: %0d errors in %0d edges", end_errors, end_samples));
 
     $display("tracker_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tracker_tb failed");

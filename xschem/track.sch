@@ -6,11 +6,12 @@ S {}
 E {}
 C {devices/ipin.sym} -400 -900 0 0 {name=p1 lab=zero}
 C {devices/ipin.sym} -400 -880 0 0 {name=p2 lab=code[5:0]}
-C {devices/opin.sym} -400 -860 0 0 {name=p3 lab=high}
-C {devices/opin.sym} -400 -840 0 0 {name=p4 lab=low}
-C {devices/opin.sym} -400 -820 0 0 {name=p5 lab=vtrk}
-C {devices/iopin.sym} -400 -800 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -400 -780 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -400 -860 0 0 {name=p3 lab=hold}
+C {devices/opin.sym} -400 -840 0 0 {name=p4 lab=high}
+C {devices/opin.sym} -400 -820 0 0 {name=p5 lab=low}
+C {devices/opin.sym} -400 -800 0 0 {name=p6 lab=vtrk}
+C {devices/iopin.sym} -400 -780 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -400 -760 0 0 {name=p8 lab=vss}
 T {Resistances in the texts are the kit model's at tt.
 The symbols' R labels use another sheet resistance.} -200 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -500 0 0 {name=RL1 L=170.63 model=res_high_po_0p35 mult=1 spiceprefix=X}
@@ -312,226 +313,127 @@ T {on while low is low} 2540 538 0 0 0.2 0.2 {}
 T {on while low is high.
 NMOS pass 0.5 V well;
 least width} 2840 494 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 700 0 0 {name=MCP[5:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 100 840 0 0 {name=MCN[5:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 80 700 80 770 {}
-N 80 770 80 840 {}
-N 120 730 120 770 {}
-N 120 770 120 810 {}
-N 80 770 20 770 {}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l99 lab=code[5:0]}
-N 120 770 180 770 {}
-C {devices/lab_pin.sym} 180 770 0 1 {name=l100 lab=codeb[5:0]}
-C {devices/lab_pin.sym} 120 670 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 120 870 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 120 700 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 120 840 0 1 {name=l104 lab=vss}
-T {codeb for the switch tree, least width:
-the code moves at most once in a
-tracking interval} 240 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 1200 0 0 {name=RD[63:0] L=1.54 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 1170 0 0 {name=l105 lab=vdd,t[63:1]}
-C {devices/lab_pin.sym} 100 1230 0 0 {name=l106 lab=t[63:1],vss}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l107 lab=vss}
-T {64 units of 2.5 kohm from vss to vdd,
-tap t[k] at k/64 vdd: 160 kohm, 11 uA,
-and at most 40 kohm seen from a tap} 160 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=ME0N[31:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2000 0 1 {name=ME0P[31:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 820 1970 860 1970 {}
-N 860 1970 900 1970 {}
-N 820 2030 860 2030 {}
-N 860 2030 900 2030 {}
-N 860 1970 860 1940 {}
-N 860 2030 860 2060 {}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l108 lab=codeb[0]}
-C {devices/lab_pin.sym} 940 2000 0 1 {name=l109 lab=code[0]}
-C {devices/lab_pin.sym} 820 2000 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 900 2000 0 0 {name=l111 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2260 0 0 {name=MO0N[31:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2260 0 1 {name=MO0P[31:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 820 2230 860 2230 {}
-N 860 2230 900 2230 {}
-N 820 2290 860 2290 {}
-N 860 2290 900 2290 {}
-N 860 2230 860 2200 {}
-N 860 2290 860 2320 {}
-C {devices/lab_pin.sym} 780 2260 0 0 {name=l112 lab=code[0]}
-C {devices/lab_pin.sym} 940 2260 0 1 {name=l113 lab=codeb[0]}
-C {devices/lab_pin.sym} 820 2260 0 1 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 900 2260 0 0 {name=l115 lab=vdd}
-C {devices/lab_pin.sym} 860 1940 0 0 {name=l116 lab=t[62:2:2],vss}
-C {devices/lab_pin.sym} 860 2200 0 0 {name=l117 lab=t[63:1:2]}
-C {devices/lab_pin.sym} 860 2060 0 0 {name=l118 lab=a1[31:0]}
-C {devices/lab_pin.sym} 860 2320 0 0 {name=l119 lab=a1[31:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 2000 0 0 {name=ME1N[15:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2000 0 1 {name=ME1P[15:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1180 1970 1220 1970 {}
-N 1220 1970 1260 1970 {}
-N 1180 2030 1220 2030 {}
-N 1220 2030 1260 2030 {}
-N 1220 1970 1220 1940 {}
-N 1220 2030 1220 2060 {}
-C {devices/lab_pin.sym} 1140 2000 0 0 {name=l120 lab=codeb[1]}
-C {devices/lab_pin.sym} 1300 2000 0 1 {name=l121 lab=code[1]}
-C {devices/lab_pin.sym} 1180 2000 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 1260 2000 0 0 {name=l123 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 2260 0 0 {name=MO1N[15:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2260 0 1 {name=MO1P[15:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1180 2230 1220 2230 {}
-N 1220 2230 1260 2230 {}
-N 1180 2290 1220 2290 {}
-N 1220 2290 1260 2290 {}
-N 1220 2230 1220 2200 {}
-N 1220 2290 1220 2320 {}
-C {devices/lab_pin.sym} 1140 2260 0 0 {name=l124 lab=code[1]}
-C {devices/lab_pin.sym} 1300 2260 0 1 {name=l125 lab=codeb[1]}
-C {devices/lab_pin.sym} 1180 2260 0 1 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 1260 2260 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 1220 1940 0 0 {name=l128 lab=a1[30:0:2]}
-C {devices/lab_pin.sym} 1220 2200 0 0 {name=l129 lab=a1[31:1:2]}
-C {devices/lab_pin.sym} 1220 2060 0 0 {name=l130 lab=a2[15:0]}
-C {devices/lab_pin.sym} 1220 2320 0 0 {name=l131 lab=a2[15:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 2000 0 0 {name=ME2N[7:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 2000 0 1 {name=ME2P[7:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1540 1970 1580 1970 {}
-N 1580 1970 1620 1970 {}
-N 1540 2030 1580 2030 {}
-N 1580 2030 1620 2030 {}
-N 1580 1970 1580 1940 {}
-N 1580 2030 1580 2060 {}
-C {devices/lab_pin.sym} 1500 2000 0 0 {name=l132 lab=codeb[2]}
-C {devices/lab_pin.sym} 1660 2000 0 1 {name=l133 lab=code[2]}
-C {devices/lab_pin.sym} 1540 2000 0 1 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 1620 2000 0 0 {name=l135 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 2260 0 0 {name=MO2N[7:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 2260 0 1 {name=MO2P[7:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1540 2230 1580 2230 {}
-N 1580 2230 1620 2230 {}
-N 1540 2290 1580 2290 {}
-N 1580 2290 1620 2290 {}
-N 1580 2230 1580 2200 {}
-N 1580 2290 1580 2320 {}
-C {devices/lab_pin.sym} 1500 2260 0 0 {name=l136 lab=code[2]}
-C {devices/lab_pin.sym} 1660 2260 0 1 {name=l137 lab=codeb[2]}
-C {devices/lab_pin.sym} 1540 2260 0 1 {name=l138 lab=vss}
-C {devices/lab_pin.sym} 1620 2260 0 0 {name=l139 lab=vdd}
-C {devices/lab_pin.sym} 1580 1940 0 0 {name=l140 lab=a2[14:0:2]}
-C {devices/lab_pin.sym} 1580 2200 0 0 {name=l141 lab=a2[15:1:2]}
-C {devices/lab_pin.sym} 1580 2060 0 0 {name=l142 lab=a3[7:0]}
-C {devices/lab_pin.sym} 1580 2320 0 0 {name=l143 lab=a3[7:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2000 0 0 {name=ME3N[3:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 1 {name=ME3P[3:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1900 1970 1940 1970 {}
-N 1940 1970 1980 1970 {}
-N 1900 2030 1940 2030 {}
-N 1940 2030 1980 2030 {}
-N 1940 1970 1940 1940 {}
-N 1940 2030 1940 2060 {}
-C {devices/lab_pin.sym} 1860 2000 0 0 {name=l144 lab=codeb[3]}
-C {devices/lab_pin.sym} 2020 2000 0 1 {name=l145 lab=code[3]}
-C {devices/lab_pin.sym} 1900 2000 0 1 {name=l146 lab=vss}
-C {devices/lab_pin.sym} 1980 2000 0 0 {name=l147 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2260 0 0 {name=MO3N[3:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2260 0 1 {name=MO3P[3:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1900 2230 1940 2230 {}
-N 1940 2230 1980 2230 {}
-N 1900 2290 1940 2290 {}
-N 1940 2290 1980 2290 {}
-N 1940 2230 1940 2200 {}
-N 1940 2290 1940 2320 {}
-C {devices/lab_pin.sym} 1860 2260 0 0 {name=l148 lab=code[3]}
-C {devices/lab_pin.sym} 2020 2260 0 1 {name=l149 lab=codeb[3]}
-C {devices/lab_pin.sym} 1900 2260 0 1 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 1980 2260 0 0 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 1940 1940 0 0 {name=l152 lab=a3[6:0:2]}
-C {devices/lab_pin.sym} 1940 2200 0 0 {name=l153 lab=a3[7:1:2]}
-C {devices/lab_pin.sym} 1940 2060 0 0 {name=l154 lab=a4[3:0]}
-C {devices/lab_pin.sym} 1940 2320 0 0 {name=l155 lab=a4[3:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 2000 0 0 {name=ME4N[1:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 2000 0 1 {name=ME4P[1:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 2260 1970 2300 1970 {}
-N 2300 1970 2340 1970 {}
-N 2260 2030 2300 2030 {}
-N 2300 2030 2340 2030 {}
-N 2300 1970 2300 1940 {}
-N 2300 2030 2300 2060 {}
-C {devices/lab_pin.sym} 2220 2000 0 0 {name=l156 lab=codeb[4]}
-C {devices/lab_pin.sym} 2380 2000 0 1 {name=l157 lab=code[4]}
-C {devices/lab_pin.sym} 2260 2000 0 1 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 2340 2000 0 0 {name=l159 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 2260 0 0 {name=MO4N[1:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 2260 0 1 {name=MO4P[1:0] W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 2260 2230 2300 2230 {}
-N 2300 2230 2340 2230 {}
-N 2260 2290 2300 2290 {}
-N 2300 2290 2340 2290 {}
-N 2300 2230 2300 2200 {}
-N 2300 2290 2300 2320 {}
-C {devices/lab_pin.sym} 2220 2260 0 0 {name=l160 lab=code[4]}
-C {devices/lab_pin.sym} 2380 2260 0 1 {name=l161 lab=codeb[4]}
-C {devices/lab_pin.sym} 2260 2260 0 1 {name=l162 lab=vss}
-C {devices/lab_pin.sym} 2340 2260 0 0 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 2300 1940 0 0 {name=l164 lab=a4[2:0:2]}
-C {devices/lab_pin.sym} 2300 2200 0 0 {name=l165 lab=a4[3:1:2]}
-C {devices/lab_pin.sym} 2300 2060 0 0 {name=l166 lab=a5[1:0]}
-C {devices/lab_pin.sym} 2300 2320 0 0 {name=l167 lab=a5[1:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2000 0 0 {name=ME5N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 2000 0 1 {name=ME5P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 2620 1970 2660 1970 {}
-N 2660 1970 2700 1970 {}
-N 2620 2030 2660 2030 {}
-N 2660 2030 2700 2030 {}
-N 2660 1970 2660 1940 {}
-N 2660 2030 2660 2060 {}
-C {devices/lab_pin.sym} 2580 2000 0 0 {name=l168 lab=codeb[5]}
-C {devices/lab_pin.sym} 2740 2000 0 1 {name=l169 lab=code[5]}
-C {devices/lab_pin.sym} 2620 2000 0 1 {name=l170 lab=vss}
-C {devices/lab_pin.sym} 2700 2000 0 0 {name=l171 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 2260 0 0 {name=MO5N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 2260 0 1 {name=MO5P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 2620 2230 2660 2230 {}
-N 2660 2230 2700 2230 {}
-N 2620 2290 2660 2290 {}
-N 2660 2290 2700 2290 {}
-N 2660 2230 2660 2200 {}
-N 2660 2290 2660 2320 {}
-C {devices/lab_pin.sym} 2580 2260 0 0 {name=l172 lab=code[5]}
-C {devices/lab_pin.sym} 2740 2260 0 1 {name=l173 lab=codeb[5]}
-C {devices/lab_pin.sym} 2620 2260 0 1 {name=l174 lab=vss}
-C {devices/lab_pin.sym} 2700 2260 0 0 {name=l175 lab=vdd}
-C {devices/lab_pin.sym} 2660 1940 0 0 {name=l176 lab=a5[0]}
-C {devices/lab_pin.sym} 2660 2200 0 0 {name=l177 lab=a5[1]}
-N 2660 2060 2840 2060 {}
-N 2840 2060 2840 2190 {}
-N 2660 2320 2660 2350 {}
-N 2660 2350 2840 2350 {}
-N 2840 2350 2840 2190 {}
-N 2840 2190 3000 2190 {}
-C {devices/lab_pin.sym} 3000 2190 0 1 {name=l178 lab=dac}
-T {transmission gates of 1 um: six in series stay near 60 kohm at mid-supply,
-a few percent of the filter's 1 Mohm. Level j picks on code[j]. Glitches as the code moves die in the filter} 740 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 2300 0 0 {name=RF1 L=249.91 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3180 2300 0 0 {name=l179 lab=vss}
-N 3000 2190 3200 2190 {}
-N 3200 2190 3200 2270 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 2420 0 0 {name=RF2 L=249.91 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3180 2420 0 0 {name=l180 lab=vss}
-N 3200 2330 3200 2390 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 2540 0 0 {name=RF3 L=249.91 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3180 2540 0 0 {name=l181 lab=vss}
-N 3200 2450 3200 2510 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 2660 0 0 {name=RF4 L=249.91 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3180 2660 0 0 {name=l182 lab=vss}
-N 3200 2570 3200 2630 {}
-T {4 x 250 kohm in series: 1 Mohm} 3260 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 2760 0 0 {name=CF[15:0] model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
-N 3200 2690 3200 2700 {}
-N 3200 2700 3400 2700 {}
-N 3400 2700 3400 2730 {}
-N 3400 2700 3520 2700 {}
-C {devices/lab_pin.sym} 3520 2700 0 1 {name=l183 lab=vtrk}
-C {devices/lab_pin.sym} 3400 2790 0 0 {name=l184 lab=vss}
-T {16 x 1.25 pF: 20 pF, 20 us with RF,
-so a code step reaches vtrk slowly;
-vtrk is always held by the string} 3460 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1700 0 0 {name=MCP[5:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1840 0 0 {name=MCN[5:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 80 1700 80 1770 {}
+N 80 1770 80 1840 {}
+N 120 1730 120 1770 {}
+N 120 1770 120 1810 {}
+N 80 1770 20 1770 {}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l201 lab=code[5:0]}
+N 120 1770 180 1770 {}
+C {devices/lab_pin.sym} 180 1770 0 1 {name=l202 lab=codeb[5:0]}
+C {devices/lab_pin.sym} 120 1670 0 0 {name=l203 lab=vdd}
+C {devices/lab_pin.sym} 120 1870 0 0 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 120 1700 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 120 1840 0 1 {name=l206 lab=vss}
+T {first inverter of each bit's buffer,
+least width: the code moves at most
+once in a tracking interval} -40 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1700 0 0 {name=MDP[5:0] W=15 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1840 0 0 {name=MDN[5:0] W=3 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 380 1700 380 1770 {}
+N 380 1770 380 1840 {}
+N 420 1730 420 1770 {}
+N 420 1770 420 1810 {}
+N 380 1770 320 1770 {}
+C {devices/lab_pin.sym} 320 1770 0 0 {name=l207 lab=codeb[5:0]}
+N 420 1770 480 1770 {}
+C {devices/lab_pin.sym} 480 1770 0 1 {name=l208 lab=drv[5:0]}
+C {devices/lab_pin.sym} 420 1670 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 420 1870 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 420 1700 0 1 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 420 1840 0 1 {name=l212 lab=vss}
+T {driver: 3 um NMOS, 15 um PMOS, L 0.18:
+0.35 and 0.29 kohm at tt, under 0.5% of the
+ladder's 2R. At ss they part by 0.17 kohm,
+which moves a step by 0.02 LSB. At L 0.15 an
+NMOS with no drain voltage sent the ff
+operating point into gmin stepping} 340 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1950 0 0 {name=MT W=3 L=0.18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 1950 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 720 1950 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 720 1980 0 0 {name=l215 lab=vss}
+N 720 1920 720 1880 {}
+C {devices/lab_pin.sym} 720 1880 0 1 {name=l216 lab=term}
+T {always on, the driver's NMOS:
+the termination leg sees the
+same Ron as a leg driven low} 760 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1700 0 0 {name=RLA[5:0] L=39.08 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1820 0 0 {name=RLB[5:0] L=39.08 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 1100 1730 1100 1790 {}
+C {devices/lab_pin.sym} 1100 1670 0 0 {name=l217 lab=drv[5:0]}
+C {devices/lab_pin.sym} 1100 1760 0 1 {name=l218 lab=leg[5:0]}
+C {devices/lab_pin.sym} 1100 1850 0 0 {name=l219 lab=dac,r[4:0]}
+C {devices/lab_pin.sym} 1080 1700 0 0 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 1080 1820 0 0 {name=l221 lab=vss}
+T {2R legs: two units of 39.08 um, 0.15 um
+shorter than the series unit so that the driver's
+0.3 kohm makes the leg 2R at tt} 1160 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1700 0 0 {name=RT1 L=39.08 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1820 0 0 {name=RT2 L=39.08 model=res_high_po_0p35 mult=1 spiceprefix=X}
+N 1500 1730 1500 1790 {}
+C {devices/lab_pin.sym} 1500 1670 0 0 {name=l222 lab=term}
+C {devices/lab_pin.sym} 1500 1760 0 1 {name=l223 lab=legt}
+C {devices/lab_pin.sym} 1500 1850 0 0 {name=l224 lab=r[0]}
+C {devices/lab_pin.sym} 1480 1700 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 1480 1820 0 0 {name=l226 lab=vss}
+T {termination leg, 2R to vss} 1560 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1760 0 0 {name=RS[4:0] L=39.23 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1730 0 0 {name=l227 lab=dac,r[4:1]}
+C {devices/lab_pin.sym} 1800 1790 0 0 {name=l228 lab=r[4:0]}
+C {devices/lab_pin.sym} 1780 1760 0 0 {name=l229 lab=vss}
+T {series units R, 39.23 um: 40 kohm at tt.
+R sets both the hold's settling (R C) and
+the power (vdd^2/4R at mid-code)} 1860 1720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 1940 0 1 {name=l230 lab=dac}
+C {devices/capa.sym} 2100 2000 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load"}
+N 2100 1940 2100 1970 {}
+C {devices/lab_pin.sym} 2100 2030 0 0 {name=l231 lab=vss}
+T {route to the filter} 2140 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 1700 0 0 {name=RF[13:0] L=1004.1 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 1670 0 0 {name=l232 lab=dac,f[12:0]}
+C {devices/lab_pin.sym} 2500 1730 0 0 {name=l233 lab=f[12:0],vtrk}
+C {devices/lab_pin.sym} 2480 1700 0 0 {name=l234 lab=vss}
+T {14 x 1 Mohm: with the ladder's R and the caps
+at least 150 us at ff, where res_high_po and
+the MIM are lowest, even without the
+tracking section's 1.4 pF} 2560 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1760 0 0 {name=CF[3:0] model=cap_mim_m3_1 W=41.68 L=41.68 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1730 0 0 {name=l235 lab=vtrk}
+C {devices/lab_pin.sym} 3000 1790 0 0 {name=l236 lab=vss}
+T {4 x 3.5 pF: small enough that R C
+settles a hold in 5 us at ss, large
+enough that the section's 2.4 nA of
+leakage at 125 C moves vtrk no more
+than 1.5 LSB} 3060 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2100 0 0 {name=MSN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 2100 0 0 {name=l237 lab=hold}
+C {devices/lab_pin.sym} 2520 2100 0 1 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 2520 2070 0 0 {name=l239 lab=dac}
+C {devices/lab_pin.sym} 2520 2130 0 0 {name=l240 lab=vtrk}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2100 0 0 {name=MSP W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2780 2100 0 0 {name=l241 lab=holdb}
+C {devices/lab_pin.sym} 2820 2100 0 1 {name=l242 lab=vdd}
+C {devices/lab_pin.sym} 2820 2070 0 0 {name=l243 lab=dac}
+C {devices/lab_pin.sym} 2820 2130 0 0 {name=l244 lab=vtrk}
+T {hold switch across the filter's resistor, wide
+enough that the ladder's R and the caps set
+the hold's settling. Its junctions leak about
+64 pA into vtrk at ss (1 mV through the filter);
+off, it leaves the filter's 16 Mohm whole at 125 C} 2440 2170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 2030 0 0 {name=MHP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2170 0 0 {name=MHN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3180 2030 3180 2100 {}
+N 3180 2100 3180 2170 {}
+N 3220 2060 3220 2100 {}
+N 3220 2100 3220 2140 {}
+N 3180 2100 3120 2100 {}
+C {devices/lab_pin.sym} 3120 2100 0 0 {name=l245 lab=hold}
+N 3220 2100 3280 2100 {}
+C {devices/lab_pin.sym} 3280 2100 0 1 {name=l246 lab=holdb}
+C {devices/lab_pin.sym} 3220 2000 0 0 {name=l247 lab=vdd}
+C {devices/lab_pin.sym} 3220 2200 0 0 {name=l248 lab=vss}
+C {devices/lab_pin.sym} 3220 2030 0 1 {name=l249 lab=vdd}
+C {devices/lab_pin.sym} 3220 2170 0 1 {name=l250 lab=vss}
+T {hold inverter, least width} 3280 2000 0 0 0.2 0.2 {}

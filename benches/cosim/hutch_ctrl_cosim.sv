@@ -3,14 +3,18 @@
 `timescale 1ps / 1ps
 
 // d_cosim connects each vector's nodes most significant bit first:
-//   in  = {ref, rst_n, fb, wide, vtok}
-//   out = {p[3:0], band[3:0], pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err}
+//   in  = {ref, rst_n, fb, wide, vtok, track_high, track_low}
+//   out = {p[3:0], band[3:0], pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err, track_code[5:0],
+//          track_hold}
+// track_end is left out, as no deck reads it.
 // Plusargs:
 //   +start_band=B +n_int=N +frac=F +pump_en=E   running at band B under the override, ratio N.F
 //   +step_ns=T +step_frac=F2                    write fraction F2 and commit it after T ns
-module hutch_ctrl_cosim (
-  input  logic [4:0]  in,
-  output logic [14:0] out
+module hutch_ctrl_cosim #(
+  parameter int TRACK_CYCLES = 90000
+) (
+  input  logic [6:0]  in,
+  output logic [21:0] out
 );
 
   logic        ref_clk;
@@ -18,6 +22,8 @@ module hutch_ctrl_cosim (
   logic        fb;
   logic        wide;
   logic        vtok;
+  logic        track_high;
+  logic        track_low;
   logic        cfg_we = 1'b0;
   logic [1:0]  cfg_addr = '0;
   logic [15:0] cfg_wdata = '0;
@@ -30,13 +36,17 @@ module hutch_ctrl_cosim (
   logic        lol;
   logic        cal_fail;
   logic        cfg_err;
+  logic [5:0]  track_code;
+  logic        track_hold;
+  logic        track_end;
 
   // The outputs stay low until the running state is in. Otherwise the reset state of 1 to 3 ps
   // reaches the IP after the output delay, as a 2 ps pulse on b3 (band 8 out of reset).
   logic running = 1'b0;
 
-  assign {ref_clk, rst_n, fb, wide, vtok} = in;
-  assign out = running ? {p, band, pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err} : '0;
+  assign {ref_clk, rst_n, fb, wide, vtok, track_high, track_low} = in;
+  assign out = running ? {p, band, pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err, track_code, track_hold}
+                       : '0;
 
   // Power-on reset
   // The inputs start at 0 without an edge, so the core's reset is pulsed once at 1 ps. Without it a
@@ -46,10 +56,13 @@ module hutch_ctrl_cosim (
 
   assign core_rst_n = rst_n !== 1'b0 && !power_on;
 
-  hutch_ctrl core (
-    .ref_clk, .rst_n(core_rst_n), .fb, .wide, .vtok,
+  hutch_ctrl #(
+    .TRACK_CYCLES(TRACK_CYCLES)
+  ) core (
+    .ref_clk, .rst_n(core_rst_n), .fb, .wide, .vtok, .track_high, .track_low,
     .cfg_we, .cfg_addr, .cfg_wdata,
-    .p, .band, .pump_en, .preset, .bias_en, .lock, .lol, .cal_fail, .cfg_err
+    .p, .band, .pump_en, .preset, .bias_en, .lock, .lol, .cal_fail, .cfg_err,
+    .track_code, .track_hold, .track_end
   );
 
   // Failures
@@ -62,7 +75,8 @@ module hutch_ctrl_cosim (
   // Running state
   // The state is deposited into the registers between clock edges and holds until their own logic
   // next writes them. The override is set in both the staged and the running copies, so a later
-  // commit keeps the band.
+  // commit keeps the band. The tracker starts released at mid-code with a cleared interval, so its
+  // first step could come no sooner than TRACK_CYCLES after the start.
   int start_band = -1;
   int n_int = 24;
   int frac = 0;
@@ -86,6 +100,11 @@ module hutch_ctrl_cosim (
     core.control.bias_en = 1'b1;
     core.control.preset = 1'b0;
     core.control.pump_en = pump != 0;
+    core.control.track_hold = 1'b0;
+    core.track.code = 6'd32;
+    core.track.track_end = 1'b0;
+    core.track.count = '0;
+    core.track.rising = 1'b0;
     core.search.band = 4'(start_band);
     core.ratio_hold = {5'(n_int), 16'(frac)};
     core.n_int_fb = 5'(n_int);
@@ -143,10 +162,12 @@ module hutch_ctrl_cosim (
     end
   end
 
-  // The running state must hold, apart from the retune that a commit asks for
+  // The running state must hold, apart from the retune that a commit asks for. The tracker may step
+  // in a long run, so only its hold is checked.
   always @(posedge ref_clk) begin
     if ($time > 10 && core_rst_n) begin
       if (core.control.state != core.control.RUN) fail("the sequencer left its running state");
+      if (track_hold) fail("the tracker is held");
       if (cfg_err) fail("a commit was refused");
       if (!rst_n) fail("rst_n fell");
     end

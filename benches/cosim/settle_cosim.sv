@@ -3,12 +3,15 @@
 `timescale 1ps / 1ps
 
 // d_cosim connects each vector's nodes most significant bit first:
-//   in  = {ck, ref, rst_n, wide, vtok}
-//   out = {fb, ph0, band[3:0], pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err}
+//   in  = {ck, ref, rst_n, wide, vtok, track_high, track_low}
+//   out = {fb, ph0, band[3:0], pump_en, preset, bias_en, lock, lol, cal_fail, cfg_err, track_code[5:0],
+//          track_hold}
 // Plusargs are those of hutch_ctrl_cosim.
-module settle_cosim (
-  input  logic [4:0]  in,
-  output logic [12:0] out
+module settle_cosim #(
+  parameter int TRACK_CYCLES = 90000
+) (
+  input  logic [6:0]  in,
+  output logic [19:0] out
 );
 
   logic        ck;
@@ -16,16 +19,20 @@ module settle_cosim (
   logic        rst_n;
   logic        wide;
   logic        vtok;
+  logic        track_high;
+  logic        track_low;
   logic        fb = 1'b0;
   logic        ph0 = 1'b0;
   logic [3:0]  p;
-  logic [10:0] control;
+  logic [17:0] control;
 
-  assign {ck, ref_clk, rst_n, wide, vtok} = in;
-  assign out = {fb, ph0, control[10:0]};
+  assign {ck, ref_clk, rst_n, wide, vtok, track_high, track_low} = in;
+  assign out = {fb, ph0, control};
 
-  hutch_ctrl_cosim logic_block (
-    .in  ({ref_clk, rst_n, fb, wide, vtok}),
+  hutch_ctrl_cosim #(
+    .TRACK_CYCLES(TRACK_CYCLES)
+  ) logic_block (
+    .in  ({ref_clk, rst_n, fb, wide, vtok, track_high, track_low}),
     .out ({p, control})
   );
 

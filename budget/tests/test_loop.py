@@ -339,3 +339,63 @@ def test_committed_set_gives_the_loop(corner):
     assert len(rows) == 3
     assert 0.1 < found["bw_min_mhz"] <= found["bw_max_mhz"] < 2
     assert 20 < found["pm_min_deg"] < 90
+
+
+# Track code step
+
+def step_loop(**changes):
+    values = dict(icp=98e-6, kvco=44.3e6, ratio=24.5, r1=13000, c1=1.2e-10, c2=6.99e-12, r3=8000, c3=2.07e-12,
+                  sample_start=5.1e-9, sample_stop=10.05e-9)
+    return loop.Loop(**(values | changes))
+
+
+def slow_step(model, gain, step, tau):
+    """T Ctot (df / tau) / (Kvco Icp): the pump's mean current that ramps vtune as fast as the track
+    ramps the frequency at the start."""
+    total = model.c1 + model.c2 + model.c3
+    return model.period * total * (gain * step / tau) / (model.kvco * model.icp)
+
+
+def test_slow_track_step_gives_the_hand_figure():
+    model = step_loop()
+    found = loop.track_step_error(model, 76e6, 28e-3, 500e-6)
+    assert found == pytest.approx(slow_step(model, 76e6, 28e-3, 500e-6), rel=0.02)
+    assert found * 1e12 == pytest.approx(1.26, abs=0.02)
+
+
+def test_track_step_follows_its_gain_and_filter():
+    model = step_loop()
+    base = loop.track_step_error(model, 76e6, 28e-3, 300e-6)
+    assert loop.track_step_error(model, 152e6, 28e-3, 300e-6) == pytest.approx(2 * base, rel=1e-9)
+    assert loop.track_step_error(model, 76e6, 28e-3, 600e-6) == pytest.approx(base / 2, rel=0.03)
+    assert loop.track_step_error(step_loop(kvco=88.6e6), 76e6, 28e-3, 300e-6) == pytest.approx(base / 2, rel=0.03)
+
+
+def test_fast_track_step_is_held_below_the_slow_formula():
+    model = step_loop()
+    found = loop.track_step_error(model, 76e6, 28e-3, 20e-6)
+    assert 0.8 * slow_step(model, 76e6, 28e-3, 20e-6) < found < slow_step(model, 76e6, 28e-3, 20e-6)
+
+
+def test_track_step_up_puts_fb_ahead_and_down_behind():
+    model = step_loop()
+    up = loop.track_step_error(model, 76e6, 28e-3, 100e-6)
+    assert up > 0
+    assert loop.track_step_error(model, 76e6, -28e-3, 100e-6) == pytest.approx(-up)
+    assert loop.track_step_error(model, -76e6, 28e-3, 100e-6) == pytest.approx(-up)
+
+
+@pytest.mark.parametrize("gain, step, tau", [(None, 28e-3, 1e-4), (76e6, float("nan"), 1e-4), (76e6, 28e-3, 0.0),
+                                             (76e6, 28e-3, -1e-4), (0.0, 28e-3, 1e-4), (76e6, "x", 1e-4)])
+def test_track_step_refuses_missing_or_garbled_inputs(gain, step, tau):
+    with pytest.raises(LoopError):
+        loop.track_step_error(step_loop(), gain, step, tau)
+
+
+def test_gain_near_reads_the_band_at_any_vtune():
+    oscillator = {"vtune_v": VTUNE, "freq_hz": table(kvco=40e6)}
+    assert loop.gain_near(oscillator, 3, 1.1) == pytest.approx(40e6)
+    with pytest.raises(LoopError):
+        loop.gain_near(oscillator, 3, 2.5)
+    with pytest.raises(LoopError):
+        loop.gain_near(oscillator, 16, 1.0)

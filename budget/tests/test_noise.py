@@ -160,3 +160,18 @@ def test_white_edge_jitter_integrates_back():
     assert math.sqrt(total) / (2 * math.pi * 2.45e9) == pytest.approx(1e-12, rel=1e-3)
 
 
+
+
+def test_track_control_noise_to_phase():
+    freq = np.array([1e3, 1e6, 1e9])
+    control = (freq, np.full(3, (43e-9) ** 2))
+    # 43 nV/rtHz through 76 MHz/V is 10.7 Hz^2/Hz of frequency noise, 10.7e-12 rad^2/Hz at 1 MHz
+    found = noise.track_psd(np.array([1e6]), control, 76e6)
+    assert found[0] == pytest.approx((43e-9 * 76e6) ** 2 / 1e12)
+    assert noise.track_psd(np.array([1e6]), control, 152e6)[0] == pytest.approx(4 * found[0])
+    assert noise.track_psd(np.array([1e6]), control, -76e6)[0] == pytest.approx(found[0])
+    for gain in (0.0, float("nan")):
+        with pytest.raises(NoiseError):
+            noise.track_psd(np.array([1e6]), control, gain)
+    with pytest.raises(NoiseError):
+        noise.track_psd(np.array([1e10]), control, 76e6)

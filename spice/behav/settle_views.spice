@@ -32,3 +32,6 @@ rtie_p2 p2 vss 1e6
 rtie_p1 p1 vss 1e6
 rtie_p0 p0 vss 1e6
 .ends
+
+* The track's view, track_settle, is cut from the cell's netlist by the bench (comparator_view in
+* benches/loop.py), so that its comparators stay exactly those of the cell.

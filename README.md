@@ -14,6 +14,8 @@ while the reference is low, so the pump's ripple never reaches the oscillator.
                   ^ MASH 1-1 (rtl/mash11.sv), clocked by fb
  bias: beta multiplier for the tail and the pump's buffer; pump current from vdd across res_high_po
  vsense: the tail starts only once vtune is above about 0.47 V
+ track: window comparators on C1's node, the logic's tracker steps a 6-bit DAC, whose filtered vtrk
+        moves tankcap's tracking section and takes up the band's drift with temperature
  logic (rtl/hutch_ctrl.sv, 100 MHz): start-up sequencer, band search by fb counts, lock and loss of
  lock from the detector's wide-pulse flag, registers for N.F and a band override
 ```
@@ -32,9 +34,17 @@ are the same as in the clean-clone runs of 4bf6636 and 6bf9425, so its figures h
 `signoff run` passed its rows in the run of 37033e8 too. Each bench's CPU and wall time is in
 `doc/loop.rst` (Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
 
-The track cell, its bench (`make track`, outside CI) and model and the logic's tracker are built and
-tested alone (`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker). They are not yet joined in the loop
-runs or the models, and every deck holds vtrk at the DAC's mid-code on a source in their place.
+The table is that run's. Since then the track is joined: the track cell (window comparators on C1's
+node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold switch across its resistor) sits in
+every transistor deck of the loop bench, the tracker in `hutch_ctrl`, and the track's model in the
+real-number models (`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker; `doc/model.rst`). Runs by
+hand of the working tree that holds it (`signoff sim`, schematic) met every loop row at tt and ff
+(lock_pe_ps 1.71 and 1.83 ps, lock_offset 26.7 and 20.0 ps, model_phase_err_pct 4.10 and 8.35%,
+`doc/loop.rst`), and gave the own row track_step_ps (one DAC step's peak time error at the tracking
+section's steepest gain, at most 5 ps) as 3.45, 3.12 and 3.56 ps at tt, ss and ff, with the jitter
+estimate at 1.008, 1.135 and 1.076 ps rms once the track's own noise is counted (`doc/blocks.rst`,
+Blocks bench; `doc/noise.rst`). The logic bench passed all 27 of its cases on every parameter set,
+the track's temperature cases among them.
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -64,7 +74,7 @@ runs or the models, and every deck holds vtrk at the DAC's mid-code on a source 
 | duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
 | loopgain_margin (deg, own row) | 55.2 | 53.8 | 55.0 | at least 45 | loopgain | model, from the schematic's pump and filter |
-| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (1 listed miss) | model |
+| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (1 listed miss); 27 cases, none missed, with the track by hand | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
 The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and
@@ -87,9 +97,9 @@ yet, is listed in `signoff/pending` with its reason: device_stress at ff, the no
 crossing corners' misses and the flow among them. The real-number models (`rnm/`, `doc/model.rst`) are
 fitted at each corner from block runs: the loop bench's own for its rows, the blocks bench's for the
 loop's bandwidth, margin and cold start. The logic (`doc/logic.rst`) is proven by the logic bench,
-whose loops close around those models on the parameter sets in `tests/cases/`. Its
-`cold_then_hot` case at ff is a listed miss: the band drifts 26 MHz from -40 to 125 C, more than the
-band gains from where the search leaves vtune up to vdd (`doc/logic.rst`).
+whose loops close around those models on the parameter sets in `tests/cases/`. Its temperature
+cases calibrate at one end of -40 to 125 C and run at the other, and the track takes up the band's
+drift of 29 to 32 MHz so that vtune stays inside the track's window (`doc/logic.rst`).
 
 The loop rows come from the loop bench in the specification's two-run form (`doc/loop.rst`). The
 settling run has the oscillator and both dividers behavioural, fitted at the corner from the bench's
@@ -110,7 +120,7 @@ modulator and the logic's modules, then `signoff run signoff/hutch.toml`. `make 
 logic bench's parameter sets in `tests/cases/` again from the loop bench's block runs at tt, ss and
 ff (about 12 minutes on 8 cores), and `python3 benches/logic.py` runs the logic bench by hand. `make loop-long` runs one whole transistor deck of
 3.5 us a corner outside CI (2.0 us of settling, then the fraction step and 1.5 us more), at tt, ss
-and ff side by side. `make plot-noise RUN=FOLDER` draws `doc/plots/phase_noise.png` from a blocks
+and ff side by side. `make track` runs the track cell's own bench at tt, ss and ff, and `make track-long` one unscaled temperature case of the logic bench (about 21 ms simulated, outside CI). `make plot-noise RUN=FOLDER` draws `doc/plots/phase_noise.png` from a blocks
 run's folder.
 
 The project needs these tools on PATH: ngspice 45 (with XSPICE and d_cosim), xschem, Icarus Verilog,
@@ -123,7 +133,7 @@ list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells (coil, xcp, tankcap, vcobuf, div2q, qbuf, div23, pfd, cp, lpf, bias, vsense) |
+| `xschem/` | leaf cells (coil, xcp, tankcap, vcobuf, div2q, qbuf, div23, pfd, cp, lpf, bias, vsense, track) |
 | `spice/` | hand-written levels above the leaf cells, and in `spice/behav/` the views of the oscillator runs and the settling run |
 | `rtl/` | the logic: `hutch_ctrl` and its modules, and the MASH 1-1 modulator |
 | `rnm/` | the real-number models of the analog blocks |
