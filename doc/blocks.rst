@@ -63,8 +63,8 @@ tankcap holds the bank, the fixed capacitance, the varactor and the tracking sec
   its gates sit 1.70 V above source and drain at ff, so its MIM is only about a third of the gate
   capacitance, and the gate takes a small share of the tank swing. L 1 um lowers the overlap's share
   of the gate capacitance, which gives more range for the area. The gate resistors are 100 um, as in
-  the varactor. Until the track cell is in the decks, every deck drives vtrk with a DC source at
-  vdd/2 named ``vtrack_dac``.
+  the varactor. In the loop bench's decks the track cell drives vtrk. The blocks bench's oscillator
+  runs drive it from a DC source (``vtrack_dac``), at vdd/2 unless a run names another value.
 
 vcobuf takes each tank side through a 7.6 um MIM into an inverter held at its own threshold by 50 um
 of res_high_po, because the tank sits at vdd. The first inverter is 24/12 um and the second 27/13.5 um
@@ -213,16 +213,15 @@ The section's gate bias does not need a settled start. ``--check-start 7:1.0 --v
 the bench's 2 ns window 0.17, 0.18 and 0.19 MHz above the last window of a 150 ns run at vtrk 0 V,
 0.9 V and 1.772 V, so the range moves by 0.02 MHz at most.
 
-The loop, quad and loopgain benches were not run with the section. The blocks bench runs the pump's
-and the noise's decks itself, so those carry the section at mid-code already (the jitter estimate was
-0.880, 0.950 and 0.986 ps rms at tt, ss and ff, against 0.878, 0.943 and 0.982 before, and the
-track's own noise line now adds to it, Phase noise and jitter, Sources). The loop
-bench gets vtrk from ``vtrack_dac`` in ``spice/hutch.spice``, its open runs carry the section's gate
-nodes into the preset's ``.ic`` with tankcap's other inner nodes, and ``vco_settle`` takes vtrk
-without using it. Its preset band may move as the blocks bench's target band did at ss and ff, and
-its run must show the presets and the lock rows again. The quad bench drives its chain from a kit
-MIM pair and holds no tankcap, so it needs nothing. The loopgain bench uses the pump's decks with
-the same load as the blocks bench. The real-number models do not carry vtrk yet.
+The blocks bench runs the pump's and the noise's decks itself, so those carry the section at
+mid-code (the jitter estimate was 0.880, 0.950 and 0.986 ps rms at tt, ss and ff, against 0.878,
+0.943 and 0.982 before, and the track's own noise line now adds to it, Phase noise and jitter,
+Sources). The loop bench has the track cell in every transistor deck (Closed loop), and its settling
+run keeps the track's comparators while ``vco_settle`` takes vtrk without using it. The quad bench
+drives its chain from a kit MIM pair and holds no tankcap, so it needs nothing. The loopgain bench
+uses the pump's decks with the same load as the blocks bench. The real-number models carry vtrk as
+the oscillator's second control (Real-number models). The blocks bench's own model parameters hold
+no tracking table, so vtrk moves nothing in its cold starts.
 
 Blocks bench
 ~~~~~~~~~~~~
@@ -260,7 +259,7 @@ three-point table. At that band and vtune the tracking section's rows take vtrk 
 Stress is the worst over every run at or above the sense's off threshold, over bands 0 and 15 at that
 threshold and at vdd with vtrk at 0 V and at vdd, and over band 15 at 0 V with the sense in place
 (tank off). Band 0 at 0 V with the tail held on is logged as the stress without gating. A corner takes
-82 or 83 runs. About 3 s of each run is the parse that ``reset`` repeats, and at ff about 0.5 s is the operating
+112 or 113 runs, the steepest gain's points over vtrk among them. About 3 s of each run is the parse that ``reset`` repeats, and at ff about 0.5 s is the operating
 point.
 
 .. list-table:: Oscillator in the blocks bench (schematic, ``signoff sim signoff/hutch.toml blocks`` at each corner, with the tracking section)
@@ -1254,7 +1253,7 @@ by hand on that cell.
      - 3.12
      - 3.56
 
-.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 37033e8; schematic, and model where named)
+.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 3307d82; schematic, and model where named)
    :header-rows: 1
 
    * - Row (figure)
@@ -1308,9 +1307,9 @@ by hand on that cell.
      - 54.7
      - at least 45
    * - cold_start (us, model and RTL)
-     - 38.99
-     - 40.42
-     - 38.20
+     - 43.03
+     - 44.33
+     - 40.62
      - at most 50
    * - frac_spur_stretch (dBc, model and RTL)
      - -41.3
@@ -1318,9 +1317,9 @@ by hand on that cell.
      - -41.1
      - at most -40
    * - jitter, jitter_stretch (ps rms, model estimate)
-     - 0.880
-     - 0.950
-     - 0.986
+     - 1.008
+     - 1.135
+     - 1.076
      - at most 2 (1.5 stretch)
    * - bands that the logic picked at 2.40, 2.45, 2.50 GHz
      - 9, 7, 5
@@ -1328,8 +1327,9 @@ by hand on that cell.
      - 15, 13, 10
      -
 
-The runs of ``signoff sim`` of the blocks bench by hand at each corner on the same circuits
-(Oscillator, the tracking section) gave the same figures to the digits shown here. The tracking section moved the
+Every other row gave the same figure in the clean-clone run of 37033e8, before the track was
+joined. Cold start grew by the sequencer's hold time before the search (Control logic, Sequences),
+and the jitter estimate by the track's own noise line (``doc/noise.rst``). The tracking section moved the
 bands by a few MHz at ss and ff, so the target band there is now 2 and 12. jitter and jitter_stretch
 are estimates (``doc/noise.rst``). The fractional spur at ss is a stretch row and does not gate; its
 cause is not analysed (Design failures, Detector, pump and filter).
@@ -1383,6 +1383,13 @@ same circuits, so most of the spread is the machine's.
 
 The plan's CI budget gives the blocks bench 1,200 s of CPU a corner. In CI it runs beside the loop
 bench at a lower priority (nice 19), so that the loop bench's long transistor decks keep their cores.
+
+In the clean-clone ``.ci/run`` of commit 3307d82, with the track step and the track's noise line,
+the bench took 1127, 1060 and 1144 s of CPU and 1938, 1938 and 1955 s of wall time at tt, ss and ff.
+Its oscillator's ngspice CPU was 282, 258 and 302 s (113, 112 and 112 runs), the pump's 390, 314 and
+359 s, and the noise runs took 302, 343 and 336 s of wall time. That is inside the 1,200 s of CPU at
+every corner but with little room at ff, on a machine loaded far past its eight cores by the other
+benches. Every row of the bench in that run is in the README.
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

@@ -446,8 +446,8 @@ flow and the fraction sweep are not built yet.
        and ff (``make track``, schematic; Blocks, Track), and ``TRACK_CYCLES`` is 90000 (900 us,
        three of the slowest time constant).
      - Own row track_step_ps (bench ``blocks``, 5 ps or less): 3.45, 3.12 and 3.56 ps at the
-       section's steepest measured gain of 93.4, 88.7 and 92.1 MHz/V (``signoff sim`` of the
-       blocks bench at each corner by hand, model from the schematic's block runs).
+       section's steepest measured gain of 93.4, 88.7 and 92.1 MHz/V (clean-clone run of 3307d82,
+       model from the schematic's block runs).
    * - R25
      - serious
      - The hold fixes the code but not vtrk, which falls to mid-code with the filter's time
@@ -487,11 +487,12 @@ flow and the fraction sweep are not built yet.
        node moved by what the tank's swing moves it, and the track's DAC and filter at code 32. The
        oscillator table that sets the preset is moved by the settled oscillator's offset from it
        (-0.28 MHz at tt, -0.26 MHz at ff).
-     - Bench ``loop`` prints ``open_drift_mhz`` (no row), +0.015 MHz at tt and +0.003 MHz at ff over
-       an open deck's first 100 ns (``signoff sim`` by hand, schematic; Closed loop, The deck against
-       the models), and rows model_phase_step and lock_sign. The deck still trails the models by 10
-       to 15 ps over cycles 10 to 49, with the cause not separated (deck_model_gap in
-       ``signoff/pending``); ss was not run by hand.
+     - Bench ``loop`` prints ``open_drift_mhz`` (no row), 0.015, 0.027 and 0.003 MHz at tt, ss and
+       ff over an open deck's first 100 ns (clean-clone run of 3307d82, schematic; Closed loop, The
+       deck against the models), so ss is still over the 0.02 MHz aimed at (open_drift_ss in
+       ``signoff/pending``), and rows model_phase_step and lock_sign. The deck still trails the
+       models by 10 to 15 ps over cycles 10 to 49 at tt and ff, with the cause not separated
+       (deck_model_gap).
    * - R30
      - serious
      - The modulator's three-operand sum misses the fb domain's 8.5 ns period by 1.62 ns at

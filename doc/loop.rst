@@ -353,6 +353,14 @@ transistor deck holds every leaf cell, the track among them. The settling run ho
 pump, filter, bias and the track's comparators, with the oscillator and dividers behavioural and
 fitted at the corner.
 
+The clean-clone ``.ci/run`` of commit 3307d82 then ran the bench at all three corners. At tt and ff
+it gave the same figures as these runs by hand, but for ``model_phase_err_pct`` at ff, which it gave
+as 3.25 after the pairing of the first cycle was mended (8.35 by hand before). At ss it gave
+``lock_pe_ps`` 1.22, ``lock_offset_ps`` 28.4, ``lock_count_errors`` 0, ``lock_sign`` 1,
+``model_phase_err_pct`` 7.19, ``model_freq_err_pct`` 1.45 and ``model_undershoot_pct`` 5.07, every
+row met. Its ``open_drift_mhz`` at ss is 0.027 MHz, over the 0.02 MHz taken as a settled start, while
+tt and ff gave 0.015 and 0.003 MHz. The ss start is not looked into yet.
+
 .. list-table:: Block runs and preset
    :header-rows: 1
 
@@ -562,6 +570,58 @@ the three runs from the DC values around the preset do not show.
 
 Run time
 --------
+
+The clean-clone ``.ci/run`` of commit 3307d82 (47 minutes on 8 cores, every bench of
+``signoff run`` side by side, load average up to about 31) ran the loop bench at all three corners.
+Its transistor deck is the longest run and set CI's length, which is why each part is slower there
+than by hand below.
+
+.. list-table:: Loop bench in the clean-clone run of 3307d82 (CPU, wall; schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - Line
+   * - oscillator runs near the target and the rest of the table
+     - 279 s, 195 s
+     - 282 s, 208 s
+     - 298 s, 195 s
+     - 600 s wall
+   * - pump and filter, with the flag searches and the spur run
+     - 302 s, 343 s
+     - 251 s, 292 s
+     - 288 s, 309 s
+     - 600 s wall
+   * - open deck from the deck's start, 118 ns
+     - 78 s, 154 s
+     - 75 s, 151 s
+     - 78 s, 146 s
+     -
+   * - alignment, 40 ns whole deck with the logic
+     - 120 s, 211 s
+     - 111 s, 205 s
+     - 142 s, 233 s
+     - 150 s
+   * - settling run, 3.0 us
+     - 851 s, 863 s
+     - 745 s, 759 s
+     - 825 s, 836 s
+     - 1,100 s
+   * - transistor deck, 1.0 us
+     - 1483 s, 1498 s
+     - 1438 s, 1456 s
+     - 1639 s, 1648 s
+     - 1,800 s
+   * - whole bench, wall
+     - 2076 s
+     - 2019 s
+     - 2253 s
+     - 45 minutes
+
+Every part kept its line, but the ff alignment (142 s of 150) and the ff deck (1,639 s of 1,800)
+have little room left under CI's load. The figures of that run are those of the README.
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).

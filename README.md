@@ -26,37 +26,26 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 37033e8 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 35 minutes on 8 cores), with
-the control logic acting in every transistor run of the loop bench and tankcap's tracking section in
-every oscillator, held at the track DAC's mid-code. The quad bench holds no tankcap, and its circuits
-are the same as in the clean-clone runs of 4bf6636 and 6bf9425, so its figures here are those runs';
-`signoff run` passed its rows in the run of 37033e8 too. Each bench's CPU and wall time is in
-`doc/loop.rst` (Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
-
-The table is that run's. Since then the track is joined: the track cell (window comparators on C1's
-node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold switch across its resistor) sits in
-every transistor deck of the loop bench, the tracker in `hutch_ctrl`, and the track's model in the
-real-number models (`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker; `doc/model.rst`). Runs by
-hand of the working tree that holds it (`signoff sim`, schematic) met every loop row at tt and ff
-(lock_pe_ps 1.71 and 1.83 ps, lock_offset 26.7 and 20.0 ps, model_phase_err_pct 4.10 and 8.35%,
-`doc/loop.rst`), and gave the own row track_step_ps (one DAC step's peak time error at the tracking
-section's steepest gain, at most 5 ps) as 3.45, 3.12 and 3.56 ps at tt, ss and ff, with the jitter
-estimate at 1.008, 1.135 and 1.076 ps rms once the track's own noise is counted (`doc/blocks.rst`,
-Blocks bench; `doc/noise.rst`). The logic bench passed all 27 of its cases on every parameter set,
-the track's temperature cases among them.
+Every figure below comes from the clean-clone `.ci/run` of commit 3307d82 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 47 minutes on 8 cores). The
+control logic, its tracker among it, acts in every transistor run of the loop bench, and the track
+cell (window comparators on C1's node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold
+switch across its resistor) drives tankcap's tracking section in every transistor deck of that bench
+(`doc/blocks.rst`, Track; `doc/logic.rst`, Tracker; `doc/model.rst`). The blocks bench's oscillator
+runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time is in `doc/loop.rst`
+(Run time), `doc/blocks.rst` (Blocks bench, Quad bench) and `doc/noise.rst` (Run time).
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.68 | 1.15 | 1.91 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 26.6 | 28.4 | 20.6 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.71 | 1.22 | 1.83 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 26.7 | 28.4 | 20.0 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 10.77 | 7.39 | 8.03 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 1.01 | 2.44 | 0.70 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row) | 10.92 | 5.98 | 10.45 | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 4.10 | 7.19 | 3.25 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 1.13 | 1.45 | 0.99 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row) | 11.22 | 5.07 | 10.10 | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.234 | 2.096 | 2.376 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.671 | 2.527 | 2.809 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.1 | 32.2 | 47.2 | at least 25 | blocks: oscillator | schematic |
@@ -67,18 +56,19 @@ the track's temperature cases among them.
 | ref_spur (dBc) | -90.0 | -91.5 | -87.2 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
 | bandwidth_low, bandwidth_high (MHz) | 0.360, 0.421 | 0.362, 0.412 | 0.393, 0.401 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
 | phase_margin (deg) | 54.9 | 52.1 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
-| cold_start (us) | 38.99 | 40.42 | 38.20 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
+| cold_start (us) | 43.03 | 44.33 | 40.62 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
 | frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -37.2 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
-| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 0.880 | 0.950 | 0.986 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points | model estimate from the schematic's .noise and impulse sensitivity |
+| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 1.008 | 1.135 | 1.076 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points, with the track's line of 0.54, 0.66 and 0.43 | model estimate from the schematic's .noise and impulse sensitivity |
+| track_step_ps (ps, own row) | 3.45 | 3.12 | 3.56 | at most 5 | blocks: linear loop, one DAC step through the track filter at the section's steepest gain (93.4, 88.7, 92.1 MHz/V) | model, from the schematic's block runs and track cell |
 | quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz | schematic |
 | duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
 | loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
 | loopgain_margin (deg, own row) | 55.2 | 53.8 | 55.0 | at least 45 | loopgain | model, from the schematic's pump and filter |
-| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 28 cases (1 listed miss); 27 cases, none missed, with the track by hand | model |
+| logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 27 cases on every parameter set, none missed | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
 The bands that the logic picked in the models' cold starts at 2.40, 2.45 and 2.50 GHz were 9, 7 and
-5 at tt, 3, 2 and 0 at ss and 15, 13 and 10 at ff (the blocks bench's log). Since the run of 2e449ec, vcobuf grew for the quadrature error at ss
+5 at tt, 3, 2 and 0 at ss and 15, 13 and 10 at ff (the blocks bench's log). Cold start is 2.4 to 4.0 us longer than in the run of 37033e8 because the search now waits until the track's hold has been on for 5.5 us, so that vtrk is at mid-code before it counts (`doc/logic.rst`, Sequences). The loop bench's transistor deck now starts from the bank's settled bias, and its open deck drifts 0.015, 0.027 and 0.003 MHz over its first 100 ns at tt, ss and ff (`doc/loop.rst`). Since the run of 2e449ec, vcobuf grew for the quadrature error at ss
 (`doc/blocks.rst`, Quad bench), which lowered the bands, and the crossing runs mended the bias cell's
 start-up and moved the filter's sampling switch to lvt devices (`doc/crossings.rst`). The loop
 bench's presets moved with the bands, and model_undershoot, which missed at every corner in that run
