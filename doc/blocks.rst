@@ -1389,7 +1389,10 @@ the bench took 1127, 1060 and 1144 s of CPU and 1938, 1938 and 1955 s of wall ti
 Its oscillator's ngspice CPU was 282, 258 and 302 s (113, 112 and 112 runs), the pump's 390, 314 and
 359 s, and the noise runs took 302, 343 and 336 s of wall time. That is inside the 1,200 s of CPU at
 every corner but with little room at ff, on a machine loaded far past its eight cores by the other
-benches. Every row of the bench in that run is in the README.
+benches. Every row of the bench in that run is in the README. The clean-clone run of the next
+commit (d25a0b3, documents alone) took 1194, 1120 and 1232 s of CPU and 2021, 2001 and 2046 s of
+wall time, so at ff the bench went 32 s over its 1,200 s line there. It must be cut back before
+anything is added to it.
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

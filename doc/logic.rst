@@ -569,7 +569,9 @@ took 272.7 s of CPU and 142.6 s of wall time, two runs at a time, against the pl
 machine shared with other runs (300.3 s and 156.3 s in a run just before, with the same figures).
 With the 5.5 us hold time in the sequencer, a run by hand gave the same result in 322.3 s of CPU and
 168.1 s of wall time, and the clean-clone ``.ci/run`` of commit 3307d82 passed the row logic_bench in
-340.7 s of CPU and 370.6 s of wall time, close to the 360 s line. The lock times in the table below
+340.7 s of CPU and 370.6 s of wall time, close to the 360 s line. In the clean-clone run of
+d25a0b3 (documents alone changed) it took 353.7 s, and the planted fault's rerun 364.2 s, just over
+the line. The lock times in the table below
 predate the hold time, which adds about 2 to 5 us to every cold start and restart.
 A case takes 3.5 to 20.8 s of wall time, and the six temperature cases take 17.5 to 20.8 s each,
 42% of the whole.

@@ -623,6 +623,12 @@ than by hand below.
 Every part kept its line, but the ff alignment (142 s of 150) and the ff deck (1,639 s of 1,800)
 have little room left under CI's load. The figures of that run are those of the README.
 
+The clean-clone run of the next commit, d25a0b3, which changed documents alone, took 50 minutes.
+Its transistor deck took 1560, 1571 and 1735 s of CPU at tt, ss and ff, its settling run 851, 804 and
+844 s, its alignment 121, 112 and 139 s, and the whole bench 2167, 2160 and 2356 s of wall time. So
+the ff deck comes within 65 s of its 1,800 s line under CI's load, and a cell added to the deck
+needs CPU taken out elsewhere first.
+
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
 signoff's own CPU count for the whole bench was 2,546 s at tt and 2,727 s at ff (``/usr/bin/time``,
