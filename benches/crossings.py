@@ -31,7 +31,7 @@ JOBS = 4
 
 # These decks reload the circuit and the models at every point of their sweeps, which makes them
 # many times slower than the rest (7 to 39 minutes each on a machine loaded twice over).
-SLOW = ["mmd_ratio", "pfdcp_flag", "pfdcp_static"]
+SLOW = ["mmd_ratio", "pfdcp_flag"]
 
 # More than twice the slowest run seen (mmd_ratio, 39 minutes), so a run still going is stuck.
 LIMIT_S = 90 * 60
@@ -165,8 +165,8 @@ DECKS = [
          [Check("quad_err_deg", source="quad_error"), Check("duty_pct", source="duty")],
          signoff_post("quad_post.py"), source="benches/quad.spice",
          cells=["coil", "vcobuf", "div2q", "qbuf", "div23"]),
-    Deck("detector and pump", "pfdcp_static", ["static_pe_0p4_ps", "static_pe_0p85_ps", "static_pe_1p3_ps"],
-         [Check("static_pe_ps", source="static_phase")]),
+    Deck("detector and pump", "pump_static", ["static_pe_0p4_ps", "static_pe_0p85_ps", "static_pe_1p3_ps"],
+         [Check("static_pe_ps", source="static_phase")], command="benches/pump.py --static"),
     Deck("detector and pump", "pfdcp_flag", ["flag_lag_threshold_ns", "flag_lead_threshold_ns"],
          [Check("flag_lag_threshold_ns", source="flag_lag"), Check("flag_lead_threshold_ns", source="flag_lead"),
           Check("flag_out_of_order", high=0)]),
@@ -269,7 +269,8 @@ def run(deck, corner, bounds, deadline):
         return Result(deck, corner, {}, ["not started within the run's budget"], 0.0, "not run")
     if deck.command:
         # a command bench writes its own decks into SIGNOFF_DIR, as under signoff
-        argv, cwd = [sys.executable, str(ROOT / deck.command)], ROOT
+        script, *arguments = deck.command.split()
+        argv, cwd = [sys.executable, str(ROOT / script), *arguments], ROOT
         env = ngspice_env() | {"SIGNOFF_CORNER": corner, "SIGNOFF_DIR": str(folder)}
     else:
         try:

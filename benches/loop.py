@@ -837,13 +837,13 @@ def bias_start(setting, folder):
 
 def alignment(setting, folder, preset):
     """Whole deck, pump off, at the preset: first fb edge, ref's delay to the detector, vtune's drift."""
-    saves = ["v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"]
+    saves = ["v(xhutch.fbd)", "v(xhutch.refd)", "v(xhutch.vtune)"]
     path = whole_deck(setting, folder, "align", preset, 5e-9, False, ALIGN_STOP, saves)
     started = time.time()
     (waves, cpu), = run_decks([path], 1)
     log(f"alignment run {ALIGN_STOP * 1e9:.0f} ns: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
     timeline, columns = waves
-    fb = edges_of(waves, "v(fb)", setting.vdd)
+    fb = edges_of(waves, "v(xhutch.fbd)", setting.vdd)
     refd = edges_of(waves, "v(xhutch.refd)", setting.vdd)
     if len(fb) < 2 or len(refd) < 3:
         raise BenchError("too few fb or ref edges in the alignment run")
@@ -873,7 +873,7 @@ def edges_of(waves, name, vdd, direction="rise"):
 
 # Transistor deck
 
-DECK_SAVES = ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)", "v(xhutch.smp)", "i(vip)", "v(xhutch.ckd)",
+DECK_SAVES = ["v(ph0)", "v(fb)", "v(xhutch.fbd)", "v(xhutch.refd)", "v(xhutch.vtune)", "v(xhutch.smp)", "i(vip)", "v(xhutch.ckd)",
               "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(wide)"]
 
 
@@ -989,7 +989,7 @@ def settle_deck(setting, folder, name, preset, ref_delay, pump, stop, fb_delay):
     ]
     bench = [*tuning.settle_params(folder, preset.table_v), *bench]
     control = [".options method=trap",
-               *common.transient_control(name, ["v(ph0)", "v(fb)", "v(xhutch.refd)", "v(xhutch.vtune)"],
+               *common.transient_control(name, ["v(ph0)", "v(xhutch.fbd)", "v(xhutch.refd)", "v(xhutch.vtune)"],
                                          f"tran 0.1n {stop:.6e}")]
     return write_deck(setting, folder, name, "HUTCH settling run, phase-domain oscillator and dividers", top,
                       [ROOT / "spice/behav/settle_views.spice", folder / "track_settle.spice", folder / "hutch_settle.spice"],
@@ -1001,7 +1001,7 @@ def settle_alignment(setting, folder, preset, fb_delay):
     path = settle_deck(setting, folder, "settle_align", preset, 5e-9, False, 40e-9, fb_delay)
     started = time.time()
     (waves, cpu), = run_decks([path], 1)
-    fb = edges_of(waves, "v(fb)", setting.vdd)
+    fb = edges_of(waves, "v(xhutch.fbd)", setting.vdd)
     refd = edges_of(waves, "v(xhutch.refd)", setting.vdd)
     fb = fb[fb > 0.5e-9]
     if len(fb) < 1 or len(refd) < 1:
@@ -1112,7 +1112,7 @@ def deck_figures(setting, params, preset, waves, run, step_at):
     log(f"power_mw from cycles {first} to {last} of the transistor deck (whole loop, schematic)")
 
     # fraction step: transient detector offset and the flag, for the record
-    _, offsets = steps.detector_offsets(ref, fb)
+    _, offsets = steps.detector_offsets(ref, edges_of(waves, "v(xhutch.fbd)", vdd))
     after = ref_paired[:len(offsets)] > step_at
     if np.any(after):
         peak = float(np.max(np.abs(offsets[after])))
@@ -1133,7 +1133,7 @@ def settle_figures(setting, params, preset, waves):
     log("lock_pe_ps from the settling run: the behavioural oscillator's phase at each reference edge, halved "
         "for ph0 (oscillator and dividers behavioural and fitted at the corner, detector, pump, filter and bias "
         "schematic)")
-    fb = edges_of(waves, "v(fb)", vdd)
+    fb = edges_of(waves, "v(xhutch.fbd)", vdd)
     _, offsets = steps.detector_offsets(edges_of(waves, "v(xhutch.refd)", vdd), fb)
     lock_point = lock_point_of(params, preset.vtune)
     phase, delay = steps.mash_phase_fit(offsets, N_INT, FRACTION, oscillator_period())
@@ -1179,7 +1179,7 @@ def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_
     deck, settle = runs["deck"], runs["settle"]
 
     # the phase step: the loop's offsets over the 50 cycles from the first
-    ref, error, delay = loop_offsets(edges_of(deck_waves, "v(xhutch.refd)", vdd), edges_of(deck_waves, "v(fb)", vdd),
+    ref, error, delay = loop_offsets(edges_of(deck_waves, "v(xhutch.refd)", vdd), edges_of(deck_waves, "v(xhutch.fbd)", vdd),
                                      lock_point, step_at)
     model_ref, model_error, model_delay = loop_offsets(deck["ref_s"], deck["fb_s"], lock_point, step_at)
     # At ff the deck's first reference edge comes before its first fb edge and is not paired, while the
@@ -1215,7 +1215,7 @@ def compare_steps(setting, params, preset, deck_waves, settle_waves, runs, step_
     records["frequency"] = (ref[starts], measured, modelled, step_hz)
 
     # damping: the first undershoot of the settling run and of the models' run of it
-    ref, error, _ = loop_offsets(edges_of(settle_waves, "v(xhutch.refd)", vdd), edges_of(settle_waves, "v(fb)", vdd),
+    ref, error, _ = loop_offsets(edges_of(settle_waves, "v(xhutch.refd)", vdd), edges_of(settle_waves, "v(xhutch.fbd)", vdd),
                                  lock_point)
     model_ref, model_error, _ = loop_offsets(settle["ref_s"], settle["fb_s"], lock_point)
     first = nearest_edge(model_ref, ref[0], "settling run")
@@ -1415,7 +1415,7 @@ def long_run(setting, params):
     early = timeline <= LONG_SETTLE_STOP
     figures["long_lock_pe_ps"] = readout.lock_pe_ps(timeline[early], readout.column(columns, "v(ph0)")[early],
                                                      TARGET / 2, vdd / 2, steps.LOCK_CYCLES * steps.PERIOD)
-    ref, offsets = steps.detector_offsets(edges_of(waves, "v(xhutch.refd)", vdd), edges_of(waves, "v(fb)", vdd))
+    ref, offsets = steps.detector_offsets(edges_of(waves, "v(xhutch.refd)", vdd), edges_of(waves, "v(xhutch.fbd)", vdd))
     error, _ = phase_error(offsets, lock_point_of(params, preset.vtune))
     before = error[ref[:len(error)] < LONG_SETTLE_STOP]
     figures["long_lock_offset_ps"] = 1e12 * abs(float(np.mean(before[-steps.LOCK_CYCLES:])))

@@ -50,20 +50,20 @@ def static_offsets():
     return [sign * offset for offset in OFFSETS for sign in (-1, 1)]
 
 
-def charges_of(folder):
-    charges = {}
-    for index, offset in enumerate(static_offsets()):
-        table = pump.read_table(folder / f"static_{index}.txt")
-        if "i(vvc1)" not in table:
-            raise common.BenchError(f"static_{index}.txt holds no i(vvc1)")
-        charges[offset] = pump.cycle_charge(table["time"], table["i(vvc1)"], *pump.CYCLE)
-    return charges
+def charges_of(setting, folder):
+    """{fb's lag at the detector: charge of the cycle} of the static run."""
+    cases = [(pump.CENTRE, offset) for offset in static_offsets()]
+    try:
+        records = pump.static_records(folder, cases, setting.vdd / 2)
+    except ValueError as failure:
+        raise common.BenchError(f"static run: {failure}") from None
+    return dict(records.values())
 
 
 def analyse(setting, folder):
     """The loop's figures from the decks' tables in folder."""
     try:
-        up, down = pump.pump_currents(charges_of(folder))
+        up, down = pump.pump_currents(charges_of(setting, folder))
         fitted = pump.filter_fit(folder)
         sample = pump.spur_results(setting, folder, {}, [pump.WINDOW.index(pump.CENTRE)])["sample"]
     except ValueError as failure:
@@ -79,15 +79,14 @@ def analyse(setting, folder):
 def measure(setting):
     folder = setting.folder("loopgain")
     centre = pump.WINDOW.index(pump.CENTRE)
-    offsets = static_offsets()
     cpu = common.ngspice_all([static_deck(setting, folder), pump.filter_deck(setting, folder)],
-                             [[f"static_{index}.txt" for index in range(len(offsets))], ["filter_ac.txt"]])
+                             [["static_0.txt"], ["filter_ac.txt"]])
 
     # The spur deck gives the sample switch's times. It starts at the detector's zero-charge offset, as
     # in the loop bench, because with fb's edges on ref's the run ends at 80 ns with too small a step.
     try:
-        charges = charges_of(folder)
-        offset = pump.zero_offset((-pump.NEAR, pump.NEAR), (charges[-pump.NEAR], charges[pump.NEAR]))
+        near = sorted(charges_of(setting, folder).items(), key=lambda item: abs(item[0]))[:2]
+        offset = pump.zero_offset(*zip(*near))
     except ValueError as failure:
         raise common.BenchError(f"pump: {failure}") from failure
     spur = pump.spur_deck(setting, folder, centre, pump.CENTRE, offset)

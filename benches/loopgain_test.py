@@ -113,11 +113,18 @@ def square(time, rises, width, vdd=1.8, edge=50e-12):
 
 
 def write_decks(folder, up=120e-6, down=80e-6, filter_=FILTER, start=4.9e-9, stop=9.9e-9, vtune=0.835):
-    time = np.linspace(0, pump.STATIC_STOP, 3001)
+    # one run: a lead cycle, then each lag in turn, its charge spread over its cycle
     by_offset = charges(up, down)
-    for index, offset in enumerate(loopgain.static_offsets()):
-        current = np.full_like(time, by_offset[offset] / (pump.CYCLE[1] - pump.CYCLE[0]))
-        write_table(folder / f"static_{index}.txt", {"time": time, "i(vvc1)": current})
+    offsets = loopgain.static_offsets()
+    time = np.linspace(0, pump.case_window(len(offsets) - 1)[1] + 0.5e-9, 60001)
+    ref = 10.3e-9 + 10e-9 * np.arange(len(offsets) + 1)
+    current = np.zeros_like(time)
+    for position, offset in enumerate(offsets):
+        opens, closes = pump.case_window(position)
+        opens, closes = opens + 1e-10, closes - 1e-10
+        current[(time >= opens) & (time <= closes)] = by_offset[offset] / (closes - opens)
+    write_table(folder / "static_0.txt", {"time": time, "i(vvc1)": current, "v(refd)": square(time, ref, 5e-9),
+                                          "v(fbd)": square(time, ref + np.array([offsets[0], *offsets]), 5e-9)})
     freq = np.geomspace(1e3, 1e9, 121)
     impedance, transfer = pump.filter_response(freq, **filter_)
     (folder / "filter.log").write_text(f"Note: op\nvtune_dc {vtune}\n No. of Data Rows : 121\n")
@@ -162,7 +169,7 @@ def test_analysis_sees_the_slipped_decimal_in_r1(setting, tmp_path):
     assert slipped["bw_mhz"] < clean["bw_mhz"]
 
 
-@pytest.mark.parametrize("name", ["static_2.txt", "filter_ac.txt", "filter.log", "spur_1.txt"])
+@pytest.mark.parametrize("name", ["static_0.txt", "filter_ac.txt", "filter.log", "spur_1.txt"])
 def test_analysis_fails_on_a_missing_table(setting, tmp_path, name):
     write_decks(tmp_path)
     (tmp_path / name).unlink()
@@ -183,7 +190,7 @@ def test_analysis_fails_on_a_garbled_table(setting, tmp_path, name):
 
 def test_analysis_fails_on_a_table_without_its_column(setting, tmp_path):
     write_decks(tmp_path)
-    path = tmp_path / "static_1.txt"
+    path = tmp_path / "static_0.txt"
     path.write_text(path.read_text().replace("i(vvc1)", "v(up)", 1))
     with pytest.raises(common.BenchError, match="i\\(vvc1\\)"):
         loopgain.analyse(setting, tmp_path)

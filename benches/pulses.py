@@ -21,6 +21,7 @@ PERIOD = 10e-9
 SEQUENCE = (300e-12,) * 4 + (1e-9,) * 2 + (-300e-12,) * 4 + (-1e-9,) * 2 + (0.0,)
 REF_START = 3e-9
 FB_EDGE = 50e-12
+FIRST_DL = 300e-12
 # The opening switch rings vtune for about 1.5 ns, and the pulses end within 1.5 ns of ref, so the
 # cycle's end is read 2.5 ns after ref. A cycle's charge is counted from 2 ns before its ref edge,
 # so that a leading fb pulse falls in it.
@@ -32,8 +33,8 @@ TARGET_PCT = 5.0
 # Deck
 
 def fb_source():
-    """fb as an ideal edge source: one 5 ns pulse a cycle, placed by the sequence against ref's
-    arrival at the detector (dl)."""
+    """fb as an ideal edge source: one 5 ns pulse a cycle, placed by the sequence so that fb lags ref at
+    the detector by the cycle's lag once dl holds ref's delay to the detector less fb's."""
     points = [("0", 0)]
     for index, lag in enumerate(SEQUENCE):
         start = REF_START + index * PERIOD + lag - FB_EDGE / 2
@@ -49,16 +50,15 @@ def stop_time():
 
 def deck(setting, folder, vtune, load_f):
     """The detector, pump, bias and filter with the loop's loads, from lock at vtune. A short first
-    run finds ref's delay to the detector, which places fb."""
-    body = [".param dl=300p", "vdd vdd 0 {vdd}", "vss vss 0 0",
+    run finds ref's and fb's delays to the detector, which place fb."""
+    half = setting.vdd / 2
+    first_fb = REF_START + SEQUENCE[0] + FIRST_DL
+    body = [f".param dl={FIRST_DL:.4e}", "vdd vdd 0 {vdd}", "vss vss 0 0",
             *pump.clock("ref", "ref", f"{REF_START:.4e}"),
-            # ref's buffers and sample clocks inside the IP
-            "xrefbuf1 ref vss vss vdd vdd ref1 sky130_fd_sc_hd__clkbuf_2",
-            "xrefbuf2 ref1 vss vss vdd vdd refd sky130_fd_sc_hd__clkbuf_2",
-            "xsmp ref vss vss vdd vdd smp sky130_fd_sc_hd__clkinv_2",
-            "xsmpb smp vss vss vdd vdd smpb sky130_fd_sc_hd__clkinv_2",
+            "* ref's and fb's buffers and the sample clocks inside the IP",
+            *pump.top_inputs(),
             fb_source(),
-            *pump.core(setting, "", "vc1p", "zerop", "vdd", ref="refd", fb="fb"),
+            *pump.core(setting, "", "vc1p", "zerop", "vdd", ref="refd", fb="fbd", clock="ref"),
             "vpump vc1p vc1 0", "vzero zerop zero 0",
             common.instance(setting, "xlpf", "lpf", {"vc1": "vc1", "vtune": "vtune", "zero": "zero", "smp": "smp",
                                                      "smpb": "smpb", "vss": "vss"}),
@@ -66,10 +66,12 @@ def deck(setting, folder, vtune, load_f):
             f".ic v(vc1)={vtune:.5f} v(vc1p)={vtune:.5f} v(zero)={vtune:.5f} v(zerop)={vtune:.5f} "
             f"v(vtune)={vtune:.5f} v(xlpf.sample)={vtune:.5f}",
             ".ic v(xpfd.upq)=0 v(xpfd.dnq)=0"]
-    vectors = "v(refd) v(fb) v(smp) v(up) v(dn) v(vc1) v(zero) v(vtune) i(vpump) i(vzero)"
-    control = [f"tran 10p {REF_START + 1e-9:.4e} 0 20p",
-               f"meas tran arrival when v(refd)={setting.vdd / 2:.4f} rise=1",
-               f"let delay = arrival - {REF_START:.4e}", 'echo "detector_delay $&delay"',
+    vectors = "v(refd) v(fbd) v(smp) v(up) v(dn) v(vc1) v(zero) v(vtune) i(vpump) i(vzero)"
+    control = [f"tran 10p {first_fb + 1e-9:.4e} 0 20p",
+               f"meas tran arrival when v(refd)={half:.4f} rise=1",
+               f"meas tran fbarrival when v(fbd)={half:.4f} rise=1",
+               f"let delay = arrival - {REF_START:.4e} - (fbarrival - {first_fb:.4e})",
+               'echo "detector_delay $&delay"',
                "alterparam dl = $&delay", "reset",
                f"tran 10p {stop_time():.4e} 0 20p", f"wrdata pulses.txt {vectors}"]
     return pump.write_deck(setting, folder, "pulses", "detector, pump and filter under a fixed sequence of pulses",
@@ -81,12 +83,12 @@ def deck(setting, folder, vtune, load_f):
 def cycle_records(table, vdd, cycles=len(SEQUENCE)):
     """ref and fb edges at the detector; vtune and vc1 at each cycle's end, SAMPLE_AFTER past its ref
     edge (the switch has opened and the pulses are over); the pump's charge of each cycle."""
-    for name in ("time", "v(refd)", "v(fb)", "v(vtune)", "v(vc1)", "i(vpump)", "i(vzero)"):
+    for name in ("time", "v(refd)", "v(fbd)", "v(vtune)", "v(vc1)", "i(vpump)", "i(vzero)"):
         if name not in table:
             raise BenchError(f"pulses: the run wrote no {name}")
     time = table["time"]
     ref = pump.edges(time, table["v(refd)"], vdd / 2)
-    fb = pump.edges(time, table["v(fb)"], vdd / 2)
+    fb = pump.edges(time, table["v(fbd)"], vdd / 2)
     if len(ref) != cycles or len(fb) != cycles:
         raise BenchError(f"pulses: {len(ref)} ref and {len(fb)} fb edges, {cycles} of each expected")
     ends = ref + SAMPLE_AFTER

@@ -47,7 +47,7 @@ def pulse_table(current=100e-6, cycles=3):
     ref = 3.3e-9 + np.arange(cycles) * pulses.PERIOD
     fb = ref + 0.3e-9
     up = square(time, ref + 0.4e-9, 0.3e-9, current)
-    return {"time": time, "v(refd)": square(time, ref, 5e-9), "v(fb)": square(time, fb, 5e-9),
+    return {"time": time, "v(refd)": square(time, ref, 5e-9), "v(fbd)": square(time, fb, 5e-9),
             "v(vtune)": 0.6 + 1e6 * time * 1e-3, "v(vc1)": np.full(time.size, 0.6),
             "i(vpump)": up, "i(vzero)": np.zeros(time.size)}, ref, fb
 

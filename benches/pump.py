@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import common  # noqa: E402
 
+ROOT = common.ROOT
+
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
 WINDOW = (0.4, 0.85, 1.3)
@@ -20,7 +22,13 @@ NEAR = 20e-12
 FAR = 300e-12
 FLAG_RANGE = (0.5e-9, 3.0e-9)
 FLAG_STEPS = 5
-STATIC_STOP = 30e-9
+ALIGN_STOP = 12e-9
+PIN_EDGE = 100e-12
+LAST_CLOCK_EDGE = 50e-12
+# the logic's fb clock root sits near the IP's fb pin
+FB_WIRE = 20e-15
+ALIGN_TOLERANCE = 10e-12
+TOP_INPUTS = {"xrefbuf1", "xrefbuf2", "xsmp", "xsmpb", "xfbbuf1", "xfbbuf2"}
 CYCLE = (19.5e-9, 29.5e-9)
 SPUR_STOP = 80e-9
 SPUR_FROM = 30e-9
@@ -134,16 +142,20 @@ def reference_spur(oscillator, ripple):
     return max(spur_dbc(kvco_at(oscillator, vc1), amplitude) for vc1, amplitude in pairs)
 
 
-def pump_currents(charges, near=NEAR, far=FAR):
-    """Up and down currents from the charge a cycle at fb lags of near and far and leads of the same."""
+def pump_currents(charges):
+    """Up and down currents from the charge a cycle at two fb lags and two fb leads, {offset: charge}."""
     try:
-        values = {offset: float(charges[offset]) for offset in (-far, -near, near, far)}
-    except (KeyError, TypeError, ValueError) as error:
-        raise common.BenchError(f"pump: charge missing at an offset: {error!r}") from None
-    if not all(map(math.isfinite, values.values())):
-        raise common.BenchError("pump: charge not finite")
-    up = (values[far] - values[near]) / (far - near)
-    down = (values[-near] - values[-far]) / (far - near)
+        values = {float(offset): float(charge) for offset, charge in charges.items()}
+    except (AttributeError, TypeError, ValueError) as error:
+        raise common.BenchError(f"pump: charges garbled: {error!r}") from None
+    if not all(map(math.isfinite, [*values, *values.values()])):
+        raise common.BenchError("pump: charge or offset not finite")
+    lags = sorted(offset for offset in values if offset > 0)
+    leads = sorted(offset for offset in values if offset < 0)
+    if len(lags) != 2 or len(leads) != 2:
+        raise common.BenchError(f"pump: {len(lags)} lags and {len(leads)} leads, two of each needed")
+    up = (values[lags[1]] - values[lags[0]]) / (lags[1] - lags[0])
+    down = (values[leads[1]] - values[leads[0]]) / (leads[1] - leads[0])
     if not (up > 0 and down > 0):
         raise common.BenchError(f"pump: up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA must both be positive")
     return up, down
@@ -226,8 +238,9 @@ def clock(name, node, delay, suffix=""):
             f"xb{name}{suffix} {name}in{suffix} vss vss vdd vdd {node} sky130_fd_sc_hd__clkbuf_2"]
 
 
-def core(setting, suffix, vc1, zero, en, preset="vss", ref="ref", fb="fb"):
-    """Detector, pump and bias cell; the flag output loaded by the logic's flip-flop."""
+def core(setting, suffix, vc1, zero, en, preset="vss", ref="ref", fb="fb", clock=None):
+    """Detector, pump and bias cell; the flag output loaded by the logic's register, clocked by clock
+    (ref when None)."""
     name = lambda net: f"{net}{suffix}"  # noqa: E731
     nets = {"ref": ref, "fb": fb, "up": name("up"), "upb": name("upb"), "dn": name("dn"), "dnb": name("dnb"),
             "wide": name("wide"), "vdd": "vdd", "vss": "vss"}
@@ -235,7 +248,7 @@ def core(setting, suffix, vc1, zero, en, preset="vss", ref="ref", fb="fb"):
             "preset": preset, "vc1": vc1, "zero": zero, "ibuf": name("ibuf"), "vdd": "vdd", "vss": "vss"}
     bias = {"en": "vdd", "tail_en": "vdd", "itail": name("itail"), "ibuf": name("ibuf"), "vdd": "vdd", "vss": "vss"}
     return [common.instance(setting, f"xpfd{suffix}", "pfd", nets),
-            f"xwide{suffix} {ref} {name('wide')} vss vss vdd vdd {name('wideq')} sky130_fd_sc_hd__dfxtp_1",
+            f"xwide{suffix} {clock or ref} {name('wide')} vss vss vdd vdd {name('wideq')} sky130_fd_sc_hd__dfxtp_1",
             common.instance(setting, f"xcp{suffix}", "cp", pump),
             common.instance(setting, f"xbias{suffix}", "bias", bias)]
 
@@ -264,20 +277,125 @@ def static_cases():
     return cases + [(CENTRE, -FAR), (CENTRE, FAR)]
 
 
-def static_body(setting):
-    return [".param off=0 vc=0.85", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}",
-            *clock("ref", "ref", "10n"), *clock("fb", "fb", "{10n + off}"),
-            *core(setting, "", "vc1", "vc1", "en"), "vvc1 vc1 0 {vc}"]
+def static_body(setting, cycles=None):
+    """The detector's inputs as the top level drives them. fb comes from a copy of the divider's last
+    cell, which divides its 300 MHz clock by 3 at N = 24, and the logic's clock roots load ref and fb.
+
+    fb lags ref by off in every cycle, or with cycles given, by lag0, lag1 and so on, one a cycle."""
+    # fb rises on the divider clock's first edge, so ref gets an extra edge at the start as well, and
+    # neither pump side stays on until 10 ns.
+    if cycles is None:
+        reference = [f"vrefpin refpin refearly pulse(0 {{vdd}} {{10n + align - off}} {PIN_EDGE:.4e} {PIN_EDGE:.4e} "
+                     "4.9n 10n)",
+                     f"vrefearly refearly 0 pulse(0 {{vdd}} 0 {PIN_EDGE:.4e} {PIN_EDGE:.4e} 1n 1)"]
+        names = "off=0"
+    else:
+        reference = [reference_pwl(cycles)]
+        names = " ".join(f"lag{cycle}=0" for cycle in range(cycles))
+    return [f".param {names} vc=0.85 align=0", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}",
+            "* reference pin, with a first edge at once",
+            *reference,
+            "xrefpin refpin vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+            "* feedback divider's last cell, fb rising on the clock's first edge and every third",
+            f"vlastck lastck 0 pulse(0 {{vdd}} 0 {LAST_CLOCK_EDGE:.4e} {LAST_CLOCK_EDGE:.4e} "
+            f"{PERIOD / 6 - LAST_CLOCK_EDGE:.6e} {PERIOD / 3:.6e})",
+            common.instance(setting, "xlast", "div23", {"ck": "lastck", "p": "vdd", "modin": "vdd", "o": "fb",
+                                                        "modout": "lastmod", "vdd": "vdd", "vss": "vss"}),
+            "* the logic's clock roots and fb's wire",
+            "xrefroot ref vss vss vdd vdd logic_ref sky130_fd_sc_hd__clkbuf_1",
+            "xfbroot fb vss vss vdd vdd logic_fb sky130_fd_sc_hd__clkbuf_1",
+            f"cfbwire fb vss {FB_WIRE:.3e}",
+            *top_inputs(),
+            *core(setting, "", "vc1", "vc1", "en", ref="refd", fb="fbd", clock="logic_ref"), "vvc1 vc1 0 {vc}",
+            cleared_detector(setting, "xpfd")]
+
+
+def cleared_detector(setting, instance):
+    """.ic that starts both of the detector's flip-flops cleared, their slave latches with them. A forced
+    output alone flips back within 0.1 ns, and a flip-flop left set holds its pump side on until the
+    first edge, which upsets the pump for several cycles."""
+    match = re.search(r"(?ims)^\.subckt\s+pfd\s.*?^\.ends", common.included_text(setting.netlist))
+    outputs = {}
+    for line in (match[0] if match else "").splitlines():
+        words = line.split()
+        if len(words) > 2 and words[-1].lower() == "sky130_fd_sc_hd__dfrtp_1":
+            outputs[words[-2].lower()] = words[0].lower()
+    if set(outputs) != {"upq", "dnq"}:
+        raise common.BenchError(f"pfd: flip-flops on {sorted(outputs)}, expected upq and dnq")
+    return ".ic " + " ".join(f"v({instance}.{net})=0 v({instance}.{flop}.a_1108_47#)=0"
+                             for net, flop in sorted(outputs.items()))
+
+
+def top_inputs():
+    """ref's and fb's buffers and the sample inverters, as in spice/hutch.spice."""
+    lines = []
+    for line in (ROOT / "spice/hutch.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in TOP_INPUTS:
+            lines.append(line)
+    if len(lines) != len(TOP_INPUTS):
+        raise common.BenchError(f"spice/hutch.spice holds {len(lines)} of the instances {sorted(TOP_INPUTS)}")
+    return lines
+
+
+def reference_pwl(cycles):
+    """ref at the pin: an edge at once, then one a period from 10 ns, each lag{n} early."""
+    points = [("0", 0), (f"{PIN_EDGE:.4e}", 1), ("1e-9", 1), (f"{1e-9 + PIN_EDGE:.4e}", 0)]
+    for cycle in range(cycles):
+        start = f"align - lag{cycle} + {(cycle + 1) * PERIOD:.4e}"
+        points += [(f"{start}", 0), (f"{start} + {PIN_EDGE:.4e}", 1), (f"{start} + 4.9e-9", 1),
+                   (f"{start} + {4.9e-9 + PIN_EDGE:.4e}", 0)]
+    pairs = [f"{{{at}}} {{vdd * {level}}}" for at, level in points]
+    rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return "vrefpin refpin 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def static_runs(cases):
+    """The cases by vc1, one run each in order: [(vc1, [fb lag, ...])]."""
+    runs = {}
+    for vc, offset in cases:
+        runs.setdefault(vc, []).append(offset)
+    return list(runs.items())
+
+
+def case_window(position):
+    """The reference cycle in which a run reads its case at position; a lead cycle comes first."""
+    return CYCLE[0] + position * PERIOD, CYCLE[1] + position * PERIOD
 
 
 def static_deck(setting, folder, cases=None):
-    """Detector and pump with vc1 held, one run a (vc1, fb offset) case: charge a cycle."""
-    control = []
-    for index, (vc, offset) in enumerate(static_cases() if cases is None else cases):
-        control += [f"alterparam vc = {vc}", f"alterparam off = {offset:.6e}", "reset",
-                    f"tran 2p {STATIC_STOP:.4e} 0 10p", f"wrdata static_{index}.txt i(vvc1) v(up) v(dn)"]
+    """Detector and pump with vc1 held: charge a cycle. Each vc1 is one run, whose cycles take its fb lags
+    in turn after a lead cycle at the first. A first run lines ref up with fb at the detector, so that
+    each case's lag lands near its aim."""
+    runs = static_runs(static_cases() if cases is None else cases)
+    cycles = 1 + max(len(offsets) for _, offsets in runs)
+    control = [*align_control(setting.vdd / 2)]
+    for index, (vc, offsets) in enumerate(runs):
+        lags = [offsets[0], *offsets] + [offsets[-1]] * (cycles - 1 - len(offsets))
+        stop = case_window(len(offsets) - 1)[1] + 0.5e-9
+        control += [f"alterparam vc = {vc}", *[f"alterparam lag{cycle} = {lag:.6e}" for cycle, lag in enumerate(lags)],
+                    "reset", f"tran 2p {stop:.4e} 0 10p",
+                    f"wrdata static_{index}.txt i(vvc1) v(up) v(dn) v(refd) v(fbd)"]
     return write_deck(setting, folder, "static", "detector and pump with vc1 held: charge a cycle",
-                      static_body(setting), control)
+                      static_body(setting, cycles), control)
+
+
+def static_records(folder, cases, level):
+    """{(vc1, aim): (fb's lag at the detector, charge of the cycle)} from the static deck's tables."""
+    records = {}
+    for index, (vc, offsets) in enumerate(static_runs(cases)):
+        table = read_table(folder / f"static_{index}.txt")
+        for position, offset in enumerate(offsets):
+            records[vc, offset] = case_record(table, level, offset, case_window(position))
+    return records
+
+
+def align_control(half):
+    """ref's source moved so that its edge at 10 ns reaches the detector with fb's."""
+    return ["alterparam vc = 0.85", "alterparam align = 0", "reset",
+            f"tran 2p {ALIGN_STOP:.4e} 0 10p", "let refat = -1", "let fbat = -1",
+            f"meas tran refat when v(refd)={half:.4f} rise=2", f"meas tran fbat when v(fbd)={half:.4f} rise=2",
+            "let shift = fbat - refat", 'echo "align $&refat $&fbat $&shift"', "alterparam align = $&shift"]
 
 
 def flag_deck(setting, folder, direction):
@@ -286,7 +404,8 @@ def flag_deck(setting, folder, direction):
     # Every analysis opens a new plot, so the search keeps its vectors in the const plot.
     sign = {"lag": 1, "lead": -1}[direction]
     half = setting.vdd / 2
-    control = ["setplot const", f"let low = {FLAG_RANGE[0]:.4e}", f"let high = {FLAG_RANGE[1]:.4e}"]
+    control = [*align_control(half), "setplot const", f"let low = {FLAG_RANGE[0]:.4e}",
+               f"let high = {FLAG_RANGE[1]:.4e}"]
     for _ in range(FLAG_STEPS):
         control += ["setplot const", "let middle = (low + high) / 2", f"let shift = {sign} * middle",
                     "alterparam off = $&shift", "alterparam vc = 0.85", "reset", "tran 5p 35n 0 20p",
@@ -359,7 +478,8 @@ def spur_deck(setting, folder, index, vc, offset):
              f"xfbl{suffix} fb{suffix} vss vss vdd vdd fbl{suffix} sky130_fd_sc_hd__clkinv_2",
              f"xsmp{suffix} ref{suffix} vss vss vdd vdd smp{suffix} sky130_fd_sc_hd__clkinv_2",
              f"xsmpb{suffix} smp{suffix} vss vss vdd vdd smpb{suffix} sky130_fd_sc_hd__clkinv_2",
-             *core(setting, suffix, f"vc1{suffix}", f"zero{suffix}", "en", ref=f"refd{suffix}", fb=f"fbd{suffix}"),
+             *core(setting, suffix, f"vc1{suffix}", f"zero{suffix}", "en", ref=f"refd{suffix}", fb=f"fbd{suffix}",
+                   clock=f"ref{suffix}"),
              common.instance(setting, f"xlpf{suffix}", "lpf", {
                  "vc1": f"vc1{suffix}", "vtune": f"vtune{suffix}", "zero": f"zero{suffix}", "smp": f"smp{suffix}",
                  "smpb": f"smpb{suffix}", "vss": "vss"}),
@@ -373,17 +493,38 @@ def spur_deck(setting, folder, index, vc, offset):
 
 # Figures
 
+def detector_offset(time, ref, fb, level, start, stop):
+    """fb's lag behind ref at the detector (negative when fb leads), from ref's one rising edge in
+    [start, stop] and fb's nearest."""
+    ref_edges = edges(time, ref, level)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    fb_edges = edges(time, fb, level)
+    if len(ref_edges) != 1 or not len(fb_edges):
+        raise ValueError(f"{len(ref_edges)} ref edges in the cycle and {len(fb_edges)} fb edges in the run")
+    return float(fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))] - ref_edges[0])
+
+
+def case_record(table, level, aim, window=CYCLE, tolerance=ALIGN_TOLERANCE):
+    """A static case's (offset at the detector, charge of the cycle) over window; the offset must land
+    near its aim."""
+    missing = [name for name in ("time", "i(vvc1)", "v(refd)", "v(fbd)") if name not in table]
+    if missing:
+        raise ValueError(f"the static table holds no {missing}")
+    offset = detector_offset(table["time"], table["v(refd)"], table["v(fbd)"], level, *window)
+    if abs(offset - aim) > tolerance:
+        raise ValueError(f"fb lags {offset * 1e12:.1f} ps at the detector against an aim of {aim * 1e12:.1f} ps")
+    return offset, cycle_charge(table["time"], table["i(vvc1)"], *window)
+
+
 def static_results(setting, folder, flags=True):
-    charges = []
-    for index, _ in enumerate(static_cases()):
-        table = read_table(folder / f"static_{index}.txt")
-        charges.append(cycle_charge(table["time"], table["i(vvc1)"], *CYCLE))
     cases = static_cases()
-    charge = dict(zip(cases, charges))
-    offsets = [zero_offset((-NEAR, NEAR), (charge[vc, -NEAR], charge[vc, NEAR])) for vc in WINDOW]
-    table = read_table(folder / f"static_{cases.index((CENTRE, NEAR))}.txt")
-    reset = pulse_width(table["time"], table["v(dn)"], setting.vdd / 2, *CYCLE)
-    up, down = pump_currents({offset: charge[CENTRE, offset] for offset in (-FAR, -NEAR, NEAR, FAR)})
+    records = static_records(folder, cases, setting.vdd / 2)
+    offsets = [zero_offset(*zip(records[vc, -NEAR], records[vc, NEAR])) for vc in WINDOW]
+    runs = static_runs(cases)
+    run = [vc for vc, _ in runs].index(CENTRE)
+    table = read_table(folder / f"static_{run}.txt")
+    reset = pulse_width(table["time"], table["v(dn)"], setting.vdd / 2, *case_window(runs[run][1].index(NEAR)))
+    up, down = pump_currents(dict(records[CENTRE, offset] for offset in (-FAR, -NEAR, NEAR, FAR)))
     pump = {"icp_up_a": up, "icp_dn_a": down,
             "offset_s": offsets[WINDOW.index(CENTRE)], "reset_pulse_s": reset,
             "offset_vc1_v": list(WINDOW), "offset_table_s": offsets}
@@ -492,7 +633,8 @@ def measure(setting, params, whole_window=True, flags=True, spur=True):
     The loop bench asks for the static cases and the filter alone (flags and spur False)."""
     folder = setting.folder("pump")
     decks = [static_deck(setting, folder), filter_deck(setting, folder), start_deck(setting, folder)]
-    outputs = [["static_0.txt"], ["filter_ac.txt"], ["filter_preset.txt", "filter_clamp.txt"]]
+    outputs = [[f"static_{len(static_runs(static_cases())) - 1}.txt"], ["filter_ac.txt"],
+               ["filter_preset.txt", "filter_clamp.txt"]]
     if flags:
         decks += [flag_deck(setting, folder, "lag"), flag_deck(setting, folder, "lead")]
         outputs += [[], []]
@@ -520,18 +662,39 @@ def measure(setting, params, whole_window=True, flags=True, spur=True):
     return figures, {"pump": pump, "filter": {**fitted, **spur["sample"]}, "ripple": spur["ripple"]}
 
 
+def static_only(setting):
+    """The static cases alone: the zero-charge offset at each vc1 of the window and the worst."""
+    folder = setting.folder("pump")
+    cpu = common.ngspice_all([static_deck(setting, folder)], [[f"static_{len(static_runs(static_cases())) - 1}.txt"]],
+                             jobs=1)
+    try:
+        offsets, _ = static_results(setting, folder, flags=False)
+    except ValueError as failure:
+        raise common.BenchError(f"pump: {failure}") from failure
+    common.log(f"pump: CPU {sum(cpu):.0f} s")
+    figures = {f"static_pe_{str(vc).replace('.', 'p')}_ps": offset * 1e12 for vc, offset in zip(WINDOW, offsets)}
+    return figures | {"static_pe_ps": max(abs(offset) for offset in offsets) * 1e12}
+
+
 def main():
+    import argparse
     import json
 
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--static", action="store_true", help="the static cases alone")
+    arguments = parser.parse_args()
     setting = common.setting("pump")
-    params_path = setting.work / "model_params.json"
-    params = json.loads(params_path.read_text()) if params_path.exists() else {}
     try:
-        figures, found = measure(setting, params)
+        if arguments.static:
+            figures = static_only(setting)
+        else:
+            params_path = setting.work / "model_params.json"
+            params = json.loads(params_path.read_text()) if params_path.exists() else {}
+            figures, found = measure(setting, params)
+            print(json.dumps(found, indent=1))
     except common.BenchError as failure:
         print(f"pump bench failed at {setting.corner}: {failure}", file=sys.stderr)
         return 1
-    print(json.dumps(found, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

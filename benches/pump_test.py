@@ -206,3 +206,119 @@ def test_pump_currents_refuse_a_missing_offset_a_wrong_sign_or_garbage():
         pump.pump_currents(charges(1e-4, -1e-4))
     with pytest.raises(common.BenchError):
         pump.pump_currents({offset: math.nan for offset in charges(1e-4, 1e-4)})
+
+
+# fb's lag at the detector
+
+def clocks(ref_rises, fb_rises, stop=30e-9):
+    time = np.linspace(0, stop, 30001)
+    wave = lambda rises: np.where(np.any([(time >= rise) & (time < rise + 5e-9) for rise in rises], axis=0), 1.8, 0.0)  # noqa: E731
+    return time, wave(ref_rises), wave(fb_rises)
+
+
+@pytest.mark.parametrize("lag", [37e-12, -23e-12, 300e-12])
+def test_detector_offset_is_fb_less_ref(lag):
+    time, ref, fb = clocks([10.3e-9, 20.3e-9], [10.3e-9 + lag, 20.3e-9 + lag])
+    assert pump.detector_offset(time, ref, fb, 0.9, *pump.CYCLE) == pytest.approx(lag, abs=1.1e-12)
+    assert pump.detector_offset(time, fb, ref, 0.9, *pump.CYCLE) == pytest.approx(-lag, abs=1.1e-12)
+
+
+def test_detector_offset_needs_one_ref_edge_in_the_cycle():
+    time, ref, fb = clocks([10.3e-9], [10.3e-9])
+    with pytest.raises(ValueError):
+        pump.detector_offset(time, ref, fb, 0.9, *pump.CYCLE)
+    time, ref, _ = clocks([10.3e-9, 20.3e-9], [])
+    with pytest.raises(ValueError):
+        pump.detector_offset(time, ref, np.zeros_like(time), 0.9, *pump.CYCLE)
+
+
+def static_table(lag, charge):
+    time, ref, fb = clocks([10.3e-9, 20.3e-9], [10.3e-9 + lag, 20.3e-9 + lag])
+    return {"time": time, "v(refd)": ref, "v(fbd)": fb,
+            "i(vvc1)": np.full_like(time, charge / (pump.CYCLE[1] - pump.CYCLE[0]))}
+
+
+def test_case_record_reads_the_lag_and_the_charge():
+    offset, charge = pump.case_record(static_table(23e-12, 2e-15), 0.9, 20e-12)
+    assert offset == pytest.approx(23e-12, abs=1.1e-12)
+    assert charge == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_case_record_refuses_a_case_off_its_aim_or_without_its_columns():
+    with pytest.raises(ValueError, match="aim"):
+        pump.case_record(static_table(45e-12, 2e-15), 0.9, 20e-12)
+    with pytest.raises(ValueError, match="aim"):
+        pump.case_record(static_table(-20e-12, 2e-15), 0.9, 20e-12)
+    table = static_table(20e-12, 2e-15)
+    del table["v(fbd)"]
+    with pytest.raises(ValueError, match="fbd"):
+        pump.case_record(table, 0.9, 20e-12)
+
+
+def test_zero_offset_from_measured_lags():
+    # 80 uA, zero charge with fb leading by 26 ps, cases landed 1 ps off their aims
+    lags = (-19e-12, 21e-12)
+    charges = [80e-6 * (lag + 26e-12) for lag in lags]
+    assert pump.zero_offset(lags, charges) == pytest.approx(-26e-12)
+
+
+# the detector's start
+
+def cells(tmp_path, body):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt pfd ref fb up upb dn dnb wide vdd vss\n{body}\n.ends\n")
+    return common.Setting("tt", tmp_path, tmp_path / "header.spice", path, 1.8, 27.0)
+
+
+def test_cleared_detector_names_both_flip_flops(tmp_path):
+    setting = cells(tmp_path, "x1 ref vdd rstb vss vss vdd vdd upq sky130_fd_sc_hd__dfrtp_1\n"
+                              "x7 fb vdd rstb vss vss vdd vdd dnq sky130_fd_sc_hd__dfrtp_1")
+    line = pump.cleared_detector(setting, "xpfd")
+    assert "v(xpfd.upq)=0" in line and "v(xpfd.x1.a_1108_47#)=0" in line
+    assert "v(xpfd.dnq)=0" in line and "v(xpfd.x7.a_1108_47#)=0" in line
+
+
+def test_cleared_detector_refuses_a_detector_it_cannot_read(tmp_path):
+    with pytest.raises(common.BenchError):
+        pump.cleared_detector(cells(tmp_path, "x1 ref vdd rstb vss vss vdd vdd upq sky130_fd_sc_hd__dfrtp_1"), "xpfd")
+    (tmp_path / "cells.spice").write_text("* no detector\n")
+    with pytest.raises(common.BenchError):
+        pump.cleared_detector(common.Setting("tt", tmp_path, tmp_path / "h", tmp_path / "cells.spice", 1.8, 27.0), "xpfd")
+
+
+# the static runs
+
+def test_static_runs_group_the_cases_by_vc1_in_order():
+    runs = pump.static_runs(pump.static_cases())
+    assert [vc for vc, _ in runs] == list(pump.WINDOW)
+    assert dict(runs)[pump.CENTRE] == [-pump.NEAR, pump.NEAR, -pump.FAR, pump.FAR]
+
+
+def write_run(path, lags, charges):
+    """One static run: a lead cycle at the first lag, then each case's cycle with its charge."""
+    stop = pump.case_window(len(lags) - 1)[1] + 0.5e-9
+    ref = 10.3e-9 + 10e-9 * np.arange(len(lags) + 1)
+    time, refd, fbd = clocks(ref, ref + np.array([lags[0], *lags]), stop)
+    current = np.zeros_like(time)
+    for position, charge in enumerate(charges):
+        opens, closes = pump.case_window(position)
+        current[(time > opens + 1e-10) & (time < closes - 1e-10)] = charge / (closes - opens - 2e-10)
+    columns = {"time": time, "i(vvc1)": current, "v(refd)": refd, "v(fbd)": fbd}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.15e")
+
+
+@pytest.mark.parametrize("first, second", [(1e-15, 3e-15), (3e-15, 1e-15)])
+def test_static_records_read_each_case_in_its_own_cycle(tmp_path, first, second):
+    write_run(tmp_path / "static_0.txt", [-20e-12, 21e-12], [first, second])
+    records = pump.static_records(tmp_path, [(0.85, -20e-12), (0.85, 20e-12)], 0.9)
+    (lead, lead_charge), (lag, lag_charge) = records[0.85, -20e-12], records[0.85, 20e-12]
+    assert lead == pytest.approx(-20e-12, abs=1.1e-12) and lag == pytest.approx(21e-12, abs=1.1e-12)
+    assert lead_charge == pytest.approx(first, rel=2e-3) and lag_charge == pytest.approx(second, rel=2e-3)
+
+
+def test_static_records_refuse_a_missing_run(tmp_path):
+    write_run(tmp_path / "static_0.txt", [-20e-12, 20e-12], [1e-15, 3e-15])
+    with pytest.raises(common.BenchError):
+        pump.static_records(tmp_path, [(0.4, -20e-12), (0.4, 20e-12), (1.3, -20e-12), (1.3, 20e-12)], 0.9)

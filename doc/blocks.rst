@@ -602,12 +602,18 @@ Detector and pump (pfd, cp)
 ---------------------------
 
 The detector is two kit dfrtp_1 flip-flops reset through a nand2 and a clkdlybuf4s25_1, about 200 ps of
-reset delay against the dead zone. ref drives the flag logic through a kit clkbuf_1, and fb carries a
+reset delay against the dead zone. In the top level ref and fb each reach it through two kit clkbuf_2
+(refd and fbd), so both flip-flops are clocked by the same kind of edge, and the logic's load on the fb
+pin does not reach the detector. Without the fb buffers the detector took fb straight from the
+divider's last cell, whose edge is slower than a buffer's, and any load on the fb pin slowed it
+further and moved the static error. Inside the cell ref drives the flag logic through a kit clkbuf_1, and fb carries a
 dummy of it, so both inputs see the same load. Each of up, dn and their complements has its own output
 stage of 4/2 um. The true path reaches it through one minimum inverter and the complement through two
 (0.84/0.42 and 2/1 um), sized so that both arrive together. An extra inverter load on up's flip-flop
-output delays the up pair by about 30 ps, which centres the static error, because dn steers later than
-up at equal edges.
+output (5.2/2.6 um) delays the up pair, because dn steers later than up at equal edges. Its size
+centres the static error over the three corners with the top level's drive. The error moves by about
+11 to 13 ps for each micrometre of the load's PMOS width (pump module by hand at ss and ff with the
+load at 3.0, 4.5, 6.75 and 9.0 um), so this load is the detector's most sensitive device.
 
 The wide-pulse flag is registered on ref and flags a cycle in both directions. It is set when up or dn
 is still high at a copy of ref delayed by six clkdlybuf4s50_1 (fb lags), or when dn has already been
@@ -634,7 +640,7 @@ Two parts serve the cold start.
   follower onto vc1, with 1 pF as the dominant pole. The follower sources the whole dn current near
   0.3 V and is cut off above it.
 
-.. list-table:: Detector and pump (``cp_dc``, ``cp_preset``, ``pfdcp_static``, ``pfdcp_ripple``, ``pfdcp_flag``, ``pfdcp_slip``, ideal 20 uA bias)
+.. list-table:: Detector and pump (``cp_dc``, ``cp_preset``, ``pfdcp_static``, ``pfdcp_ripple``, ``pfdcp_flag``, ``pfdcp_slip``, ideal 20 uA bias, ``bash benches/sim.sh`` by hand, schematic, the detector rows with the 5.2/2.6 um upq load)
    :header-rows: 1
 
    * - Figure
@@ -653,22 +659,18 @@ Two parts serve the cold start.
      - +3.9 / -3.2 / -6.1
      - +3.4 / -2.6 / -7.6
      - +4.2 / -3.9 / -6.1
-   * - static phase error at vc1 0.4 / 0.85 / 1.3 V (ps)
-     - +0.5 / -3.5 / +9.2
-     - -15.7 / -17.6 / +13.6
-     - +20.6 / +13.8 / +19.0
    * - up / dn high at zero offset, vc1 0.85 V (ps)
-     - 461 / 528
-     - 623 / 698
-     - 347 / 415
+     - 466 / 541
+     - 630 / 714
+     - 350 / 424
    * - vc1 disturbance in lock, peak to peak (mV)
-     - 2.03
-     - 1.76
-     - 2.59
+     - 2.25
+     - 1.96
+     - 2.76
    * - detector / pump supply current (uA)
      - 76 / 315
      - 74 / 263
-     - 80 / 398
+     - 80 / 397
    * - flag threshold, lag / lead (ns)
      - 1.6 / 1.2
      - 2.0 / 1.6
@@ -682,14 +684,57 @@ Two parts serve the cold start.
      - 0.809 V, 3.2 us
      - 0.890 V, 1.8 us
 
-The static phase error meets the specification's 25 ps over the whole window at every corner. The loop
-bench's pump module (``python3 benches/pump.py``, run by hand at each corner on the same cells) reads it
-with the bias cell in place of the ideal source and over the second reference cycle. It gives 1.2, -2.6
-and 8.8 ps at tt, -15.2, -16.9 and 12.6 ps at ss and 19.5, 15.3 and 18.0 ps at ff. The same runs put the
-vc1 clamp at 0.310, 0.279 and 0.331 V and the preset's time constant at 0.41, 0.55 and 0.30 us at tt, ss
-and ff.
+Static phase error
+~~~~~~~~~~~~~~~~~~
 
-Before this change the pump module read 26.3, 56.4 and 46.6 ps at tt, ss and ff. upb and dnb came
+The static phase error is read at the detector's inputs. It is the lag of fbd behind refd at vdd/2
+(negative when fb leads) at which the pump's charge in one reference cycle is zero. The static deck of
+``benches/pump.py``, which the blocks bench runs, drives the detector as the top level does:
+
+* ref from a source with 100 ps edges through a kit clkbuf_4, as at the chip's pin, then the top
+  level's two ref buffers, with the sample inverters on the pin;
+* fb from a copy of the divider's last cell, which divides its own 300 MHz clock by 3 as at N = 24,
+  then the top level's two fb buffers;
+* the logic's clock roots on both pins (a kit clkbuf_1 each) and 20 fF of wire on fb, and the logic's
+  register on wide;
+* the bias cell feeding the pump, and vc1 and C1's node held together on one source.
+
+A first run moves ref so that its edge reaches the detector with fb's. Each vc1 is then one run. After
+a lead cycle fb lags by -20 and +20 ps in successive cycles, and at 0.85 V also by -300 and +300 ps,
+which give Icp. The lag of each cycle is read from its own edges, and the zero-charge offset is where
+the straight line through the two near cycles' charges crosses zero. Both flip-flops start cleared
+(an ``.ic`` on their outputs and slave latches), and both pins get one extra edge at the start, because
+a pump side left on from the operating point until the first edge upsets the pump for several cycles.
+
+.. list-table:: Static phase error at the detector's inputs (``python3 benches/pump.py --static`` by hand at each corner, schematic, fb pin loaded by a kit clkbuf_1 and 20 fF)
+   :header-rows: 1
+
+   * - vc1 (V)
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+   * - 0.4
+     - +1.1
+     - -17.3
+     - +18.3
+   * - 0.85
+     - -2.5
+     - -17.7
+     - +13.0
+   * - 1.3
+     - +9.4
+     - +12.8
+     - +16.3
+
+The static phase error meets the specification's 25 ps over the whole window at every corner, worst
+18.3 ps at ff and 0.4 V. The figures hold for a load on the fb pin of one kit clkbuf_1 input and 20 fF
+of wire. With a kit clkbuf_4 input and 50 fF on the pin in their place they read -17.9, -18.4 and
++12.3 ps at ss and +18.3, +13.0 and +16.3 ps at ff (the same runs by hand), so the load on fb moves the
+error by under 1 ps. The pump module by hand with the earlier cells put the vc1 clamp at 0.310, 0.279 and
+0.331 V and the preset's time constant at 0.41, 0.55 and 0.30 us at tt, ss and ff. Neither involves
+the detector's edges.
+
+Before the complements were matched the pump module read 26.3, 56.4 and 46.6 ps at tt, ss and ff. upb and dnb came
 through a pass gate and one inverter and lagged up and dn, so both PMOS switches of the up pair were off
 for a moment and their source node dumped its charge into vc1. These changes were tried at tt unless
 stated, by hand with the pump module on the intermediate circuits (schematic, zero-charge offsets at vc1
@@ -1173,7 +1218,8 @@ parts run side by side, each with its own ngspice runs, and the models follow:
   (``benches/oscillator.py``, section Oscillator, Blocks bench above): cover_low, cover_high,
   band_overlap, kvco and device_stress;
 * the detector, pump and filter (``benches/pump.py``): the zero-charge offsets at vc1 0.4, 0.85 and
-  1.3 V with the bias cell in place (static_phase, the largest of the three), Icp, the flag
+  1.3 V at the detector's inputs with the top level's drive and the bias cell in place (static_phase,
+  the largest of the three, Detector and pump, Static phase error), Icp, the flag
   thresholds, the filter's fit, the preset and the clamp, and the ripple on vtune in lock at the same
   three points;
 * the divider's timing, the bias cell's start-up and the vtune sense's slow ramp, one after another;

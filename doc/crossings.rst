@@ -44,8 +44,9 @@ Testbenches and checks
 
 ``make crossings`` runs ``benches/crossings.py``, which builds each deck as ``benches/sim.sh`` does and
 runs it in its own folder under ``build/crossings/``, four runs at a time, one thread each, with the
-start-up file that signoff gives ngspice. The loopgain bench is a command and runs its own three
-decks side by side. A run passes when ngspice exits cleanly within 90 minutes, its log shows no aborted analysis,
+start-up file that signoff gives ngspice. Two decks are benches of ``benches/`` run as commands, as
+signoff runs them at the corner (``pump_static`` and ``loopgain``), and the loopgain bench runs its
+own three decks side by side. A run passes when ngspice exits cleanly within 90 minutes, its log shows no aborted analysis,
 and every figure below is printed and within its bound. A crash, a time-out or a missing figure is a
 miss. ``MINUTES=N`` bounds the wall time of the whole run. Runs still going then are stopped and,
 like runs not started, listed as not run. The table is written to ``build/crossings/results.txt``.
@@ -71,8 +72,13 @@ like runs not started, listed as not run. The table is written to ``build/crossi
        phases at half of ck, quadrature error at most 3 deg and duty 48 to 52% (rows quad_error and
        duty)
    * - detector and pump
-     - ``pfdcp_static``
-     - static phase error at most 25 ps over vc1 0.4, 0.85 and 1.3 V (row static_phase)
+     - ``pump_static``
+     - the pump bench's static cases alone (``benches/pump.py --static``), with the bias cell and with
+       the detector's inputs driven as in the top level: ref through a kit clkbuf_4 and the top
+       level's two clkbuf_2, fb from a copy of the feedback divider's last cell through its own two
+       clkbuf_2, the logic's clock roots on both and 20 fF of wire on fb. The zero-charge offset, read
+       at the detector's inputs (refd and fbd), is at most 25 ps over vc1 0.4, 0.85 and 1.3 V (row
+       static_phase)
    * - detector and pump
      - ``pfdcp_flag``
      - flag thresholds at most 2.5 ns (rows flag_lag and flag_lead), and every unflagged offset
@@ -98,23 +104,34 @@ The start-up deck's frequency is the bottom of the bank, so it stands for cover_
 adjacent bands overlap, which the oscillator sweep shows at every locked corner. The top of the
 range (cover_high) is not checked here. The quadrature rows are 3-sigma figures under mismatch, and
 ``quad`` gives the nominal figure, with no mismatch drawn. Note that the
-start-up deck feeds the oscillator an ideal 100 uA, and ``pfdcp_static`` feeds the pump an ideal
-20 uA, so neither shows the bias cell's own spread.
+start-up deck feeds the oscillator an ideal 100 uA, and ``pfdcp_flag`` feeds the pump an ideal
+20 uA, so neither shows the bias cell's own spread. ``pump_static`` runs the bias cell itself.
 
 Results
 -------
 
-The figures below come from two runs on the schematics of commit 26759f6 (junction areas and
-estimated wire loads included), with signoff's start-up file. Run 1 was ``make crossings
-MINUTES=150`` on that tree with the divider deck as it was before that commit, on a machine of eight
+The figures below come from three runs on the schematics (junction areas and estimated wire loads
+included), with signoff's start-up file. Run 1 was ``make crossings MINUTES=150`` on commit 26759f6
+with the divider deck as it was before that commit, on a machine of eight
 cores shared with the blocks bench at three corners and then the loop bench at three corners, all
 by hand. It finished every pair in about 55 minutes (58 pass, 5 miss, none not run); the quick decks
 took 0 to 71 s a run, the detector decks 81 to 140 s and ``mmd_ratio`` 346 to 2037 s (the longest
 at ff and ff_high_rc). The divider deck's clock was then made to start low (see Misses), and run 2,
 ``python3 benches/crossings.py --decks mmd_ratio``, ran that deck again at every corner with nothing
-else on the machine, in 317 to 371 s a corner and about 12 minutes in all. The divider's figures
-come from run 2, every other figure from run 1. ``build/crossings/results.txt`` holds the table of
-the last run.
+else on the machine, in 317 to 371 s a corner and about 12 minutes in all.
+
+Run 3, on the change that buffers fb into the detector, ran only the detector and pump decks
+(``python3 benches/crossings.py --decks pump_static pfdcp_flag``) on the schematics of 02e35fd with
+that change. The change passes fb to the detector through two clkbuf_2 of its own, as ref passes,
+and widens the pfd cell's extra load on upq (M21 and M22 at 5.2 and 2.6 um). ``pump_static`` took
+the place of the earlier ``pfdcp_static`` in the same change. ``pfdcp_flag`` still drives ref and fb
+through 50 ohm and a kit clkbuf_2 each, so of that change it sees only the wider load. Run 3 shared
+a machine of eight cores with other simulations and took 7.7 minutes in all (27 minutes of CPU),
+65 to 95 s a corner for ``pump_static`` and 148 to 172 s for ``pfdcp_flag``. It gave 11 pass and
+3 miss.
+
+The detector and pump's figures come from run 3, the divider's from run 2 and every other figure
+from run 1. ``build/crossings/results.txt`` holds the table of the last run.
 
 .. list-table:: Block figures at every corner (schematic)
    :header-rows: 1
@@ -225,14 +242,14 @@ the last run.
      - pass
      - pass
    * - static phase error at vc1 0.4 / 0.85 / 1.3 V (ps)
-     - 0.5 / -3.5 / 9.2
-     - -15.9 / -17.4 / 13.9
-     - 14.9 / 10.2 / 14.5
-     - **43.3 / 37.5 / 46.8**
-     - **-64.4** / -25.4 / 16.5
-     - -16.1 / -18.1 / 9.9
-     - 17.3 / 12.0 / 16.6
-   * - ``pfdcp_static``
+     - 1.1 / -2.5 / 9.4
+     - -17.3 / -17.7 / 12.8
+     - 18.3 / 13.0 / 16.3
+     - **43.6 / 40.6 / 51.1**
+     - **-62.8 / -26.1** / 15.7
+     - -16.2 / -18.4 / 6.9
+     - 19.8 / 15.4 / 20.0
+   * - ``pump_static``
      - pass
      - pass
      - pass
@@ -356,9 +373,8 @@ the last run.
 Figures in bold miss their bound. The quadrature deck has no resistors or MIM capacitors, so its
 figures at ss_low_rc and ff_high_rc are those of ss and ff at other temperatures and supplies only.
 The flag thresholds at tt, ss and ff equal those of the sign-off runs of the same deck (Results
-table of the HUTCH overview). The static_phase row comes from the blocks bench's own pump runs
-(8.99, 16.79 and 16.94 ps at tt, ss and ff in the blocks runs by hand of this tree), not from
-``pfdcp_static``, whose figures here are within 2.1 ps of them at every locked corner.
+table of the HUTCH overview). ``pump_static`` runs the static deck of the blocks bench's pump runs,
+which give the static_phase row, so at tt, ss and ff it is the deck behind that row.
 
 Three figures that no bound covers stand out. At ss_cold the filter's sampling switch still reads
 4.8 kOhm at vc1 0.85 V, four times its tt value, and the third pole falls to 8.0 MHz against
@@ -408,15 +424,15 @@ every ratio counted right at every corner but ss_cold, and the deck took 5 to 6 
 place of up to 34. Dynamic gmin stepping still failed at four points each at ff and ff_high_rc,
 where true gmin stepping then found the operating point and the ratios counted right.
 
-``pfdcp_static`` at ss_cold and ff_hot. The zero-charge offsets are 43.3, 37.5 and 46.8 ps at
-ss_cold and -64.4, -25.4 and 16.5 ps at ff_hot, against the 25 ps of static_phase. Both corners pair
-1.71 V with a temperature that the locked corners pair the other way (ss at 125 C, ff at -40 C). In
-an earlier run of the same pump (commit 550cdd5, without signoff's start-up file, 43.9 / 37.7 /
-47.3 and -64.3 / -25.3 / 18.2 ps) the dn pulse at zero offset was the longer one at both corners
-(726 against 610 ps at ss_cold, 502 against 434 ps at ff_hot). The worst point at ff_hot is vc1
-0.4 V, where the Blocks page already places the dn switches' edge mismatch in triode. No fix was
-tried: a new pump means the blocks and loop benches again at tt, ss and ff.
+``pump_static`` at ss_cold and ff_hot. Read at the detector's inputs with the top level's drive,
+the zero-charge offsets in run 3 are 43.6, 40.6 and 51.1 ps at ss_cold and -62.8, -26.1 and 15.7 ps
+at ff_hot (vc1 0.4, 0.85 and 1.3 V), against the 25 ps of static_phase. Run 1 gave 43.3 / 37.5 /
+46.8 and -64.4 / -25.4 / 16.5 ps with the earlier deck, ``pfdcp_static``. Both corners pair 1.71 V
+with a temperature that the locked corners pair the other way (ss at 125 C, ff at -40 C). The worst
+point at ff_hot is vc1 0.4 V, where the Blocks page already places the dn switches' edge mismatch in
+triode. The cause is not analysed further, and no fix of the pump was tried, because a new pump
+means the blocks and loop benches again at tt, ss and ff.
 
-``pfdcp_flag`` at ss_cold. The flag marks fb lags of 3 ns but not 2 ns, above the 2.5 ns of
-flag_lag; the threshold for fb early (flag_lead) is 1.7 ns. At ss the lag threshold is 2.0 ns, at
-ff_hot 1.6 ns. The cause is not analysed, and no fix was tried.
+``pfdcp_flag`` at ss_cold. The flag marks fb lags of 3 ns but not 2 ns (run 1 and run 3 alike),
+above the 2.5 ns of flag_lag; the threshold for fb early (flag_lead) is 1.7 ns. At ss the lag
+threshold is 2.0 ns, at ff_hot 1.6 ns. The cause is not analysed, and no fix was tried.

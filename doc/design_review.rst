@@ -503,7 +503,7 @@ flow and the fraction sweep are not built yet.
 Further cases
 -------------
 
-A later reading of the plan raised four cases that the design review does not list.
+Later readings of the plan and the benches raised five cases that the design review does not list.
 
 .. list-table::
    :header-rows: 1
@@ -543,3 +543,8 @@ A later reading of the plan raised four cases that the design review does not li
      - Off drains are held near vdd/2 by a res_high_po divider for each bit, and stress counts off
        switches.
      - Row device_stress (bench ``blocks``), not met at ff (O3).
+   * - 5
+     - serious
+     - The top level fed the detector's fb from the divider, not a clean buffer as the static deck did.
+     - fb buffered like ref, upq load resized.
+     - Row static_phase (bench ``blocks``), top-level drive.

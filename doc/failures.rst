@@ -268,6 +268,58 @@ Detector, pump and filter
   which gave 15 to 17 mV of offset. Standard-threshold input pairs bring it to 3 to 4 mV. The error
   is now 8.8, 16.9 and 19.5 ps. The attempts on the way are listed in the Blocks page (section
   Detector and pump).
+- The static deck drove both detector inputs from equal kit buffers fed by clean sources and hung
+  the logic's wide register on the detector's ref input, while the top level fed the detector's fb
+  straight from the divider's last cell. The dn flip-flop answers later to that slower edge, and any
+  load on the fb pin slows it further. With the top level's drive, the logic's clkbuf_1 and 20 fF on
+  fb, the zero-charge offset at the detector's inputs was -37.6, -41.3 and -30.4 ps at tt, -68.0, -68.9
+  and -39.3 ps at ss and -11.9, -16.7 and -12.0 ps at ff at vc1 0.4, 0.85 and 1.3 V (pump module by
+  hand, schematic). The static deck now drives the detector as the top level does and reads the
+  offset at its inputs. fb passes through two kit clkbuf_2 into the detector, as ref does, which
+  gave -7.1, -10.5 and +1.0 ps at tt, -25.6, -26.7 and +3.1 ps at ss and +10.0, +4.9 and +8.4 ps at ff,
+  still a miss at ss. The upq load then set the balance (table below), and 5.2/2.6 um gives
+  +1.1 / -2.5 / +9.4, -17.3 / -17.7 / +12.8 and +18.3 / +13.0 / +16.3 ps. The static deck's runs had to
+  start with both flip-flops cleared, because the operating point left the dn flip-flop set at tt, and
+  the 10 ns of dn current before the first edge upset the pump for about four cycles.
+
+  .. list-table:: upq load against the zero-charge offset, fb buffered (pump module by hand, vc1 0.4 / 0.85 / 1.3 V, ps)
+     :header-rows: 1
+
+     * - PMOS / NMOS (um)
+       - tt
+       - ss
+       - ff
+     * - 3.0 / 1.5
+       -
+       - -44.4 / -45.0 / -16.2
+       - -6.8 / -11.4 / -9.0
+     * - 4.5 / 2.25
+       - -7.1 / -10.5 / +1.0
+       - -25.6 / -26.7 / +3.1
+       - +10.0 / +4.9 / +8.4
+     * - 5.0 / 2.5
+       - -1.4 / -4.8 / +6.7
+       - -19.5 / -20.2 / +9.8
+       - +15.5 / +10.5 / +14.0
+     * - 5.2 / 2.6 (kept)
+       - +0.9 / -2.6 / +9.1
+       - -17.3 / -17.7 / +12.4
+       - +18.0 / +12.9 / +16.1
+     * - 5.4 / 2.7
+       -
+       - -14.9 / -15.3 / +14.9
+       - +19.2 / +15.0 / +18.7
+     * - 6.75 / 3.375
+       -
+       - +2.2 / +1.5 / +32.3
+       - +33.9 / +29.9 / +34.0
+     * - 9.0 / 4.5
+       -
+       - +31.7 / +31.1 / +62.2
+       - +61.6 / +56.1 / +60.7
+
+  The table's runs read one case a run. The deck now reads every case of a vc1 in one run, which
+  gives the kept size's figures within 0.4 ps at half the CPU.
 - With the new detector and pump together, the filter deck's operating point at ff stopped with
   "timestep too small". That deck steps gmin and the sources (``gminsteps=50 srcsteps=50``).
 - The filter's AC run in the pump module, which fits R1 to C3, was meant to sit at vc1 0.85 V with

@@ -70,7 +70,7 @@ Sequence
 
 3. Alignment. A 40 ns whole deck with the logic running and its pump enable off, at the preset band
    and vtune, gives the time of
-   the divider's first fb edge, the reference's delay from its source to the detector and vtune's
+   the first fb edge at the detector, the reference's delay from its source to the detector and vtune's
    drift. A 40 ns open-loop settling deck does the same for the settling run.
 
 4. Transistor deck and settling run, side by side, one ngspice thread each. The deck starts as soon
@@ -286,7 +286,8 @@ Definitions
 -----------
 
 The detector offset of a reference cycle is the time from the reference's rising edge at the
-detector (``xhutch.refd``) to the rising edge of fb, at vdd/2, positive when fb lags. The k-th
+detector (``xhutch.refd``) to the rising edge of fb at the detector (``xhutch.fbd``, two buffers after
+the divider's output), at vdd/2, positive when fb lags. The k-th
 reference edge is always paired with the k-th fb edge, so a slip shows as a growing offset.
 
 The modulator moves every fb edge by its own pattern, up to about one oscillator period either way.

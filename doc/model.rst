@@ -52,7 +52,8 @@ Feedback divider (``rnm/divider.sv``)
   its operating point has. Assertions: ratio inside 23 to 26, and no unknown p when read.
 
 Detector and pump (``rnm/pfd_cp.sv``)
-  up rises on ref and dn on fb; once both are high they clear t_rst (``pump.reset_pulse_s``) later,
+  ref and fb are the detector's inputs, refd and fbd of the top level, and the loop bench reads the
+  transistor runs' offsets there too. up rises on ref and dn on fb; once both are high they clear t_rst (``pump.reset_pulse_s``) later,
   and an edge that lands while the reset is held is lost. The pump's current is
   i = I_up [up] - I_dn [dn] (``pump.icp_up_a``, ``pump.icp_dn_a``) while enabled. With the reset pulse
   alone the model would balance where I_up (Delta + t_rst) = I_dn t_rst; the measured zero-charge offset
@@ -150,8 +151,9 @@ Every parameter comes from a block run of the loop bench at the corner, made aga
    * - ``filter.preset_v``, ``filter.preset_tau_s``, ``filter.clamp_v``
      - The filter's preset run from 0 V and its clamp run (ref stopped, dn held on).
    * - ``pump.icp_up_a``, ``pump.icp_dn_a``, ``pump.reset_pulse_s``, ``pump.offset_s``
-     - The static runs (vc1 held, fb 20 ps and 300 ps either side of ref): charge a cycle, dn's pulse
-       width, and the zero-charge offset at 0.4, 0.85 and 1.3 V, read at the preset vtune.
+     - The static runs (vc1 held, ref and fb driven as in the top level, fb 20 ps and 300 ps either
+       side of ref at the detector's inputs): charge a cycle, dn's pulse width, and the zero-charge
+       offset at 0.4, 0.85 and 1.3 V, read at the preset vtune.
    * - ``pump.flag_lag_s``, ``pump.flag_lead_s``
      - The flag's threshold searches, fb lagging and leading.
    * - ``divider.fb_delay_s``

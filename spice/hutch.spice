@@ -20,8 +20,14 @@ xrefbuf2 ref1 vss vss vdd vdd refd sky130_fd_sc_hd__clkbuf_2
 xsmp ref vss vss vdd vdd smp sky130_fd_sc_hd__clkinv_2
 xsmpb smp vss vss vdd vdd smpb sky130_fd_sc_hd__clkinv_2
 
+* fb to the detector
+* fb reaches the detector through the same two buffers as ref, so that both flip-flops see the same
+* edge and the logic's load on fb does not move the static phase error.
+xfbbuf1 fb vss vss vdd vdd fb1 sky130_fd_sc_hd__clkbuf_2
+xfbbuf2 fb1 vss vss vdd vdd fbd sky130_fd_sc_hd__clkbuf_2
+
 * detector, pump and filter
-xpfd refd fb up upb dn dnb wide vdd vss pfd
+xpfd refd fbd up upb dn dnb wide vdd vss pfd
 xcp up upb dn dnb en preset vc1 zero ibuf vdd vss cp
 xlpf vc1 vtune zero smp smpb vss lpf
 

@@ -305,13 +305,13 @@ C {devices/lab_pin.sym} 1280 560 0 0 {name=l914 lab=dnc1}
 C {devices/lab_pin.sym} 1320 590 0 0 {name=l915 lab=vss}
 C {devices/lab_pin.sym} 1320 560 0 0 {name=l916 lab=vss}
 T {half the PMOS width for a centred trip} 1340 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=M21 W=4.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=M21 W=5.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l917 lab=upl}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l918 lab=upq}
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l919 lab=vdd}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l920 lab=vdd}
-T {extra load on upq: delays the up pair by about 30 ps, which centres the static error, because dn steers later than up at equal edges} 1840 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M22 W=2.25 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {extra load on upq: delays the up pair, because dn steers later than up at equal edges. Sized to centre the static error over the corners with ref and fb through the top level's buffers} 1840 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M22 W=2.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l921 lab=upl}
 C {devices/lab_pin.sym} 1780 560 0 0 {name=l922 lab=upq}
 C {devices/lab_pin.sym} 1820 590 0 0 {name=l923 lab=vss}

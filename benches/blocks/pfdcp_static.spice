@@ -1,4 +1,4 @@
-pfd and cp: static phase error, lock-state charge and power with vc1 held
+pfd and cp: lock-state charge, pulse widths and power with vc1 held
 .include $ROOT/build/xschem/pfd.spice
 .include $ROOT/build/xschem/cp.spice
 
@@ -9,6 +9,7 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 
 * clocks through 50 ohm and kit buffers
+* The static phase error is the blocks bench's (benches/pump.py), with ref and fb driven as in the top level.
 vref refsrc 0 pulse(0 {vdd} 10n 150p 150p 4.85n 10n)
 rref refsrc refin 50
 xbref refin vss vss vddb vddb ref sky130_fd_sc_hd__clkbuf_2
@@ -27,54 +28,6 @@ vvc1 vc1 0 {vc}
 .options method=trap
 .control
 set num_threads=1
-let vcs = vector(3)
-let vcs[0] = 0.4
-let vcs[1] = 0.85
-let vcs[2] = 1.3
-let offs = vector(2)
-let offs[0] = -20e-12
-let offs[1] = 20e-12
-let charge = vector(6)
-let ivc = 0
-while ivc < 3
-  let iof = 0
-  while iof < 2
-    let vcval = vcs[ivc]
-    let ofval = offs[iof]
-    alterparam vc = $&vcval
-    alterparam off = $&ofval
-    reset
-    tran 2p 80n 0 10p
-    meas tran qcyc integ i(vvc1) from=45n to=75n
-    let charge[2 * ivc + iof] = qcyc / 3
-    let iof = iof + 1
-  end
-  let ivc = ivc + 1
-end
-
-* zero-charge offset by linear interpolation, charge in fC
-let q = 1e15 * charge
-let spe = vector(3)
-let ivc = 0
-while ivc < 3
-  let qm = q[2 * ivc]
-  let qp = q[2 * ivc + 1]
-  let spe[ivc] = 1e12 * (offs[0] - qm * (offs[1] - offs[0]) / (qp - qm))
-  let ivc = ivc + 1
-end
-let q_m20_0p4_fc = q[0]
-let q_p20_0p4_fc = q[1]
-let q_m20_0p85_fc = q[2]
-let q_p20_0p85_fc = q[3]
-let q_m20_1p3_fc = q[4]
-let q_p20_1p3_fc = q[5]
-let static_pe_0p4_ps = spe[0]
-let static_pe_0p85_ps = spe[1]
-let static_pe_1p3_ps = spe[2]
-let static_pe_ps = vecmax(abs(spe))
-print q_m20_0p4_fc q_p20_0p4_fc q_m20_0p85_fc q_p20_0p85_fc q_m20_1p3_fc q_p20_1p3_fc
-print static_pe_0p4_ps static_pe_0p85_ps static_pe_1p3_ps static_pe_ps
-
 * zero offset at 0.85 V: charge per cycle, pulse width, alignment and power
 alterparam vc = 0.85
 alterparam off = 0

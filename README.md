@@ -26,8 +26,9 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below comes from the clean-clone `.ci/run` of commit 3307d82 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 47 minutes on 8 cores). The
+Every figure below but static_phase comes from the clean-clone `.ci/run` of commit 3307d82 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 47 minutes on 8 cores), before
+fb was buffered into the detector and the detector's upq load resized. static_phase names its own run. The
 control logic, its tracker among it, acts in every transistor run of the loop bench, and the track
 cell (window comparators on C1's node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold
 switch across its resistor) drives tankcap's tracking section in every transistor deck of that bench
@@ -52,7 +53,7 @@ runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time
 | kvco (MHz/V, stretch) | 52.3 | 50.4 | 48.0 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
 | track_up, track_down (MHz, own rows) | 42.0, 40.6 | 47.5, 42.6 | 36.6, 37.2 | at least 31 | blocks: oscillator, target band at 2.45 GHz, vtrk from vdd/2 to 63/64 vdd and to 0 V | schematic |
 | device_stress (V, not met at ff) | 1.877 | 1.785 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
-| static_phase (ps) | 8.99 | 16.79 | 16.94 | at most 25 | blocks: detector and pump, vc1 0.4 to 1.3 V | schematic |
+| static_phase (ps) | 9.4 | 17.7 | 18.3 | at most 25 | detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V (`python3 benches/pump.py --static` by hand at each corner, fb buffered into the detector) | schematic |
 | ref_spur (dBc) | -90.0 | -91.5 | -87.2 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
 | bandwidth_low, bandwidth_high (MHz) | 0.360, 0.421 | 0.362, 0.412 | 0.393, 0.401 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
 | phase_margin (deg) | 54.9 | 52.1 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
