@@ -1299,7 +1299,7 @@ by hand on that cell.
      - 3.12
      - 3.56
 
-.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 3307d82; schematic, and model where named)
+.. list-table:: Blocks bench rows (clean-clone ``.ci/run`` of commit 1d24ea2; schematic, and model where named)
    :header-rows: 1
 
    * - Row (figure)
@@ -1333,39 +1333,39 @@ by hand on that cell.
      - 1.965, not met
      - at most 1.95
    * - static_phase (ps)
-     - 8.99
-     - 16.79
-     - 16.94
+     - 9.37
+     - 17.71
+     - 18.25
      - at most 25
    * - ref_spur (dBc)
-     - -90.0
-     - -91.5
-     - -87.2
+     - -89.9
+     - -90.7
+     - -86.4
      - at most -42
    * - bandwidth_low, bandwidth_high (MHz, model)
-     - 0.360, 0.421
-     - 0.362, 0.412
-     - 0.393, 0.401
+     - 0.359, 0.420
+     - 0.360, 0.409
+     - 0.392, 0.399
      - 0.25 to 0.7
    * - phase_margin (deg, model)
      - 54.9
-     - 52.1
+     - 52.3
      - 54.7
      - at least 45
    * - cold_start (us, model and RTL)
-     - 43.03
-     - 44.33
-     - 40.62
+     - 43.10
+     - 44.55
+     - 40.64
      - at most 50
    * - frac_spur_stretch (dBc, model and RTL)
      - -41.3
-     - -37.2, missed
-     - -41.1
+     - -37.9, missed
+     - -41.2
      - at most -40
    * - jitter, jitter_stretch (ps rms, model estimate)
      - 1.008
      - 1.135
-     - 1.076
+     - 1.075
      - at most 2 (1.5 stretch)
    * - bands that the logic picked at 2.40, 2.45, 2.50 GHz
      - 9, 7, 5
@@ -1373,8 +1373,10 @@ by hand on that cell.
      - 15, 13, 10
      -
 
-Every other row gave the same figure in the clean-clone run of 37033e8, before the track was
-joined. Cold start grew by the sequencer's hold time before the search (Control logic, Sequences),
+In the clean-clone run of 3307d82, before fb was buffered into the detector, static_phase read
+8.99, 16.79 and 16.94 ps from the earlier static deck, the loop's bandwidth, margin and cold start
+were within 1% of this run and the two spurs within 1 dB. Every other row gave the same figure in the clean-clone run of 37033e8, before
+the track was joined. Cold start grew by the sequencer's hold time before the search (Control logic, Sequences),
 and the jitter estimate by the track's own noise line (``doc/noise.rst``). The tracking section moved the
 bands by a few MHz at ss and ff, so the target band there is now 2 and 12. jitter and jitter_stretch
 are estimates (``doc/noise.rst``). The fractional spur at ss is a stretch row and does not gate; its
@@ -1439,6 +1441,14 @@ benches. Every row of the bench in that run is in the README. The clean-clone ru
 commit (d25a0b3, documents alone) took 1194, 1120 and 1232 s of CPU and 2021, 2001 and 2046 s of
 wall time, so at ff the bench went 32 s over its 1,200 s line there. It must be cut back before
 anything is added to it.
+
+The clean-clone ``.ci/run`` of commit 1d24ea2, which buffered fb into the detector and gave the static
+deck the top level's drive, took 1124, 1090 and 1182 s of CPU and 2116, 2115 and 2142 s of wall time
+at tt, ss and ff. The oscillator's ngspice CPU was 282, 258 and 288 s, the pump's 423, 398 and 452 s,
+and the noise runs took 277, 293 and 288 s of wall time. The static deck now reads every case of a
+vc1 in one run, about 65 to 70 s of CPU a corner by hand, but its heavier drive also runs in the flag
+searches, each with an alignment run, so the pump's CPU grew by 33 to 93 s against the run of
+3307d82. The bench is inside its 1,200 s at every corner, with 18 s of room at ff.
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

@@ -121,8 +121,8 @@ at ff and ff_high_rc). The divider deck's clock was then made to start low (see 
 else on the machine, in 317 to 371 s a corner and about 12 minutes in all.
 
 Run 3, on the change that buffers fb into the detector, ran only the detector and pump decks
-(``python3 benches/crossings.py --decks pump_static pfdcp_flag``) on the schematics of 02e35fd with
-that change. The change passes fb to the detector through two clkbuf_2 of its own, as ref passes,
+(``python3 benches/crossings.py --decks pump_static pfdcp_flag``) on the circuits and decks of
+commit 1d24ea2, before it was committed. The change passes fb to the detector through two clkbuf_2 of its own, as ref passes,
 and widens the pfd cell's extra load on upq (M21 and M22 at 5.2 and 2.6 um). ``pump_static`` took
 the place of the earlier ``pfdcp_static`` in the same change. ``pfdcp_flag`` still drives ref and fb
 through 50 ohm and a kit clkbuf_2 each, so of that change it sees only the wider load. Run 3 shared

@@ -569,6 +569,12 @@ feedback divider's load on ckd, so the deck's oscillator may run a little slower
 runs. That was not checked, and neither was the table's move being the same at every vtune, which
 the three runs from the DC values around the preset do not show.
 
+The loop's offsets are now read at fbd, the detector's own fb, where the static offset that sets the
+lock point is read too. In the clean-clone run of 1d24ea2 the deck less the models is +1.6 to +3.7 ps
+at tt and +2.2 to +5.6 ps at ff over cycles 10 to 49 (model_phase_err_pct 1.03 and 1.31%). At ss it
+is +19.2 to +40.0 ps over the same cycles and +31.0 ps over cycles 90 to 99 (model_phase_err_pct
+10.17%, against 7.19% in the run of 3307d82). The ss gap has not been looked into.
+
 Run time
 --------
 
@@ -629,6 +635,14 @@ Its transistor deck took 1560, 1571 and 1735 s of CPU at tt, ss and ff, its sett
 844 s, its alignment 121, 112 and 139 s, and the whole bench 2167, 2160 and 2356 s of wall time. So
 the ff deck comes within 65 s of its 1,800 s line under CI's load, and a cell added to the deck
 needs CPU taken out elsewhere first.
+
+The clean-clone run of 1d24ea2, which buffered fb into the detector, took 53 minutes. Its transistor
+deck took 1536, 1387 and 1679 s of CPU at tt, ss and ff, its settling run 785, 763 and 830 s, its
+alignment 159, 139 and 181 s, its open deck 106, 93 and 102 s, its pump and filter 389, 388 and 444 s,
+and the whole bench 2343, 2157 and 2519 s of wall time. The alignment went over its 150 s line at tt
+and ff. It gained only fb's two buffers, and the open deck, which has none of the change, grew as
+much (78 to 106 s at tt), which points to the machine's load rather than the decks. The overrun is
+listed in ``signoff/pending`` (ci_budget_tight).
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).

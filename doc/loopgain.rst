@@ -125,7 +125,10 @@ applied and the netlists made again.
      - 131
 
 Both rows hold at the three corners, with the margin 9 to 10 degrees clear and the bandwidth near the
-middle of its range. The static deck takes a little over half of the CPU and the spur deck the rest.
+middle of its range. In the clean-clone ``.ci/run`` of commit 1d24ea2, where the static deck reads its
+four cases in one run with the top level's drive, the bench took 61, 62 and 59 s of ngspice CPU at tt,
+ss and ff (static 32 s, spur 28 to 30 s), and the fault's reruns 57, 50 and 56 s. Its rows there were
+0.370, 0.346 and 0.396 MHz and 55.2, 53.9 and 55.0 deg.
 
 The planted fault ``lpf_r1_decimal`` draws R1 2.65 um long in place of 26.5 um. R1 drops to 1.77
 kohm, the filter's zero moves from 102 kHz to 750 kHz, above the crossover, and the loop is left close

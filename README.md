@@ -26,9 +26,8 @@ Every figure names the run that made it and its source. "Schematic" means the tr
 with junction areas and estimated wire loads. Nothing is drawn yet, and no figure comes from an
 extracted layout.
 
-Every figure below but static_phase comes from the clean-clone `.ci/run` of commit 3307d82 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 47 minutes on 8 cores), before
-fb was buffered into the detector and the detector's upq load resized. static_phase names its own run. The
+Every figure below comes from the clean-clone `.ci/run` of commit 1d24ea2 (`signoff run
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 53 minutes on 8 cores). The
 control logic, its tracker among it, acts in every transistor run of the loop bench, and the track
 cell (window comparators on C1's node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold
 switch across its resistor) drives tankcap's tracking section in every transistor deck of that bench
@@ -38,33 +37,33 @@ runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.71 | 1.22 | 1.83 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 26.7 | 28.4 | 20.0 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.62 | 1.21 | 1.73 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 17.9 | 23.0 | 12.2 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 4.10 | 7.19 | 3.25 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 1.13 | 1.45 | 0.99 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row) | 11.22 | 5.07 | 10.10 | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 1.03 | 10.17 | 1.31 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 0.80 | 1.01 | 0.76 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row) | 3.51 | 3.60 | 2.66 | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.234 | 2.096 | 2.376 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.671 | 2.527 | 2.809 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.1 | 32.2 | 47.2 | at least 25 | blocks: oscillator | schematic |
 | kvco (MHz/V, stretch) | 52.3 | 50.4 | 48.0 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
 | track_up, track_down (MHz, own rows) | 42.0, 40.6 | 47.5, 42.6 | 36.6, 37.2 | at least 31 | blocks: oscillator, target band at 2.45 GHz, vtrk from vdd/2 to 63/64 vdd and to 0 V | schematic |
 | device_stress (V, not met at ff) | 1.877 | 1.785 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
-| static_phase (ps) | 9.4 | 17.7 | 18.3 | at most 25 | detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V (`python3 benches/pump.py --static` by hand at each corner, fb buffered into the detector) | schematic |
-| ref_spur (dBc) | -90.0 | -91.5 | -87.2 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
-| bandwidth_low, bandwidth_high (MHz) | 0.360, 0.421 | 0.362, 0.412 | 0.393, 0.401 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
-| phase_margin (deg) | 54.9 | 52.1 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
-| cold_start (us) | 43.03 | 44.33 | 40.62 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
-| frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -37.2 | -41.1 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
-| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 1.008 | 1.135 | 1.076 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points, with the track's line of 0.54, 0.66 and 0.43 | model estimate from the schematic's .noise and impulse sensitivity |
-| track_step_ps (ps, own row) | 3.45 | 3.12 | 3.56 | at most 5 | blocks: linear loop, one DAC step through the track filter at the section's steepest gain (93.4, 88.7, 92.1 MHz/V) | model, from the schematic's block runs and track cell |
+| static_phase (ps) | 9.37 | 17.71 | 18.25 | at most 25 | blocks: detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V | schematic |
+| ref_spur (dBc) | -89.9 | -90.7 | -86.4 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
+| bandwidth_low, bandwidth_high (MHz) | 0.359, 0.420 | 0.360, 0.409 | 0.392, 0.399 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
+| phase_margin (deg) | 54.9 | 52.3 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
+| cold_start (us) | 43.10 | 44.55 | 40.64 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
+| frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -37.9 | -41.2 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 1.008 | 1.135 | 1.075 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points, with the track's line of 0.54, 0.66 and 0.43 | model estimate from the schematic's .noise and impulse sensitivity |
+| track_step_ps (ps, own row) | 3.46 | 3.15 | 3.58 | at most 5 | blocks: linear loop, one DAC step through the track filter at the section's steepest gain (93.4, 88.7, 92.1 MHz/V) | model, from the schematic's block runs and track cell |
 | quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz | schematic |
 | duty: `duty_pct` (%, 3-sigma end) | 50.94 | 50.70 | 51.45 | 48 to 52 | quad; the lowest 3-sigma end is 48.76 | schematic |
-| loopgain_bandwidth (MHz, own row) | 0.372 | 0.349 | 0.398 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
-| loopgain_margin (deg, own row) | 55.2 | 53.8 | 55.0 | at least 45 | loopgain | model, from the schematic's pump and filter |
+| loopgain_bandwidth (MHz, own row) | 0.370 | 0.346 | 0.396 | 0.25 to 0.7 | loopgain: linear loop at 2.45 GHz, Kvco 50 MHz/V | model, from the schematic's pump and filter |
+| loopgain_margin (deg, own row) | 55.2 | 53.9 | 55.0 | at least 45 | loopgain | model, from the schematic's pump and filter |
 | logic_bench: `failures` | 0 | | | 0, no corners | logic bench, 27 cases on every parameter set, none missed | model |
 | logic_reset: `unknown_outputs` | 0 | | | 0, no corners | reset test (Icarus) | RTL |
 
