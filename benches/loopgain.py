@@ -43,7 +43,11 @@ def gain_figures(model):
 
 def static_deck(setting, folder):
     """Detector and pump with vc1 held at the window's centre, fb lagging and leading."""
-    return pump.static_deck(setting, folder, [(pump.CENTRE, offset) for offset in static_offsets()])
+    return pump.static_deck(setting, folder, static_cases())
+
+
+def static_cases():
+    return [(pump.CENTRE, offset) for offset in static_offsets()]
 
 
 def static_offsets():
@@ -52,9 +56,8 @@ def static_offsets():
 
 def charges_of(setting, folder):
     """{fb's lag at the detector: charge of the cycle} of the static run."""
-    cases = [(pump.CENTRE, offset) for offset in static_offsets()]
     try:
-        records = pump.static_records(folder, cases, setting.vdd / 2)
+        records = pump.static_records(folder, static_cases(), setting.vdd / 2)
     except ValueError as failure:
         raise common.BenchError(f"static run: {failure}") from None
     return dict(records.values())
@@ -80,7 +83,7 @@ def measure(setting):
     folder = setting.folder("loopgain")
     centre = pump.WINDOW.index(pump.CENTRE)
     cpu = common.ngspice_all([static_deck(setting, folder), pump.filter_deck(setting, folder)],
-                             [["static_0.txt"], ["filter_ac.txt"]])
+                             [pump.static_outputs(static_cases()), ["filter_ac.txt"]])
 
     # The spur deck gives the sample switch's times. It starts at the detector's zero-charge offset, as
     # in the loop bench, because with fb's edges on ref's the run ends at 80 ns with too small a step.

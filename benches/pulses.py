@@ -65,7 +65,7 @@ def deck(setting, folder, vtune, load_f):
             f"cload vtune vss {load_f:.5e}",
             f".ic v(vc1)={vtune:.5f} v(vc1p)={vtune:.5f} v(zero)={vtune:.5f} v(zerop)={vtune:.5f} "
             f"v(vtune)={vtune:.5f} v(xlpf.sample)={vtune:.5f}",
-            ".ic v(xpfd.upq)=0 v(xpfd.dnq)=0"]
+            pump.cleared_detector(setting, "xpfd")]
     vectors = "v(refd) v(fbd) v(smp) v(up) v(dn) v(vc1) v(zero) v(vtune) i(vpump) i(vzero)"
     control = [f"tran 10p {first_fb + 1e-9:.4e} 0 20p",
                f"meas tran arrival when v(refd)={half:.4f} rise=1",

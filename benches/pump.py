@@ -380,6 +380,11 @@ def static_deck(setting, folder, cases=None):
                       static_body(setting, cycles), control)
 
 
+def static_outputs(cases=None):
+    """The static deck's tables, one a run."""
+    return [f"static_{index}.txt" for index in range(len(static_runs(static_cases() if cases is None else cases)))]
+
+
 def static_records(folder, cases, level):
     """{(vc1, aim): (fb's lag at the detector, charge of the cycle)} from the static deck's tables."""
     records = {}
@@ -633,8 +638,7 @@ def measure(setting, params, whole_window=True, flags=True, spur=True):
     The loop bench asks for the static cases and the filter alone (flags and spur False)."""
     folder = setting.folder("pump")
     decks = [static_deck(setting, folder), filter_deck(setting, folder), start_deck(setting, folder)]
-    outputs = [[f"static_{len(static_runs(static_cases())) - 1}.txt"], ["filter_ac.txt"],
-               ["filter_preset.txt", "filter_clamp.txt"]]
+    outputs = [static_outputs(), ["filter_ac.txt"], ["filter_preset.txt", "filter_clamp.txt"]]
     if flags:
         decks += [flag_deck(setting, folder, "lag"), flag_deck(setting, folder, "lead")]
         outputs += [[], []]
@@ -665,8 +669,7 @@ def measure(setting, params, whole_window=True, flags=True, spur=True):
 def static_only(setting):
     """The static cases alone: the zero-charge offset at each vc1 of the window and the worst."""
     folder = setting.folder("pump")
-    cpu = common.ngspice_all([static_deck(setting, folder)], [[f"static_{len(static_runs(static_cases())) - 1}.txt"]],
-                             jobs=1)
+    cpu = common.ngspice_all([static_deck(setting, folder)], [static_outputs()], jobs=1)
     try:
         offsets, _ = static_results(setting, folder, flags=False)
     except ValueError as failure:
