@@ -5,6 +5,7 @@ one whole transistor deck, and the settling run)."""
 import argparse
 import dataclasses
 import json
+import os
 import re
 import subprocess
 import sys
@@ -64,6 +65,9 @@ PORT_NETS = {"ref": "ref", "fb": "fb", "en": "en", "preset": "preset", "bias_en"
              **{f"code{bit}": f"track_code{bit}" for bit in range(6)}, "hold": "track_hold", "high": "track_high",
              "low": "track_low"}
 TRACK_MID = 32
+# The runs off the bench's longest path sit this far below it in the scheduler (nice values), above the
+# blocks bench's runs at 19.
+SIDE_NICENESS = 10
 
 
 @dataclasses.dataclass
@@ -1251,25 +1255,47 @@ def divider_delay(setting, folder):
     return divider.measure(setting, folder, TARGET)
 
 
-def block_runs(setting, folder, params):
-    """The oscillator, pump and filter, divider and bias, and sense runs side by side, each written to the
-    run folder."""
+def side_runs(setting, folder, params):
+    """The pump and filter, divider and bias, and sense runs side by side, their results put in params."""
     from benches import sense
 
-    with ThreadPoolExecutor(4) as pool:
-        oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
+    with ThreadPoolExecutor(3) as pool:
         pump = pool.submit(timed, "pump and filter runs", pump_runs, setting, params)
         divider = pool.submit(timed, "divider and bias runs", divider_bias, setting, folder)
         thresholds = pool.submit(timed, "sense run", sense.measure, setting, folder)
-        preset = oscillator.result()
         params.update(pump.result())
         params["divider"], params["bias"] = divider.result()
         params["sense"] = thresholds.result()
+
+
+def write_blocks(folder, preset, params):
     write_json(folder / "oscillator.json", dataclasses.asdict(preset))
     write_json(folder / "pump.json", {"pump": params["pump"], "filter": params["filter"]})
     write_json(folder / "divider.json", params["divider"])
     write_json(folder / "bias.json", params["bias"])
     write_json(folder / "sense.json", params["sense"])
+
+
+def lowered(function, *args):
+    """function(*args) in a thread of its own, SIDE_NICENESS below the caller in the scheduler. On Linux a
+    nice value belongs to a thread, and the threads and ngspice runs that it starts inherit it."""
+    def body():
+        os.setpriority(os.PRIO_PROCESS, 0, os.getpriority(os.PRIO_PROCESS, 0) + SIDE_NICENESS)
+        return function(*args)
+
+    with ThreadPoolExecutor(1) as pool:
+        return pool.submit(body).result()
+
+
+def block_runs(setting, folder, params):
+    """The oscillator runs, and beside them the pump and filter, divider and bias, and sense runs, each
+    written to the run folder."""
+    with ThreadPoolExecutor(2) as pool:
+        oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
+        side = pool.submit(lowered, side_runs, setting, folder, params)
+        preset = oscillator.result()
+        side.result()
+    write_blocks(folder, preset, params)
     return preset
 
 
@@ -1308,8 +1334,6 @@ def timed(name, function, *args):
 def measure(setting, params):
     folder = setting.folder("loop")
     started = time.time()
-    preset = block_runs(setting, folder, params)
-    fb_delay = params["divider"]["fb_delay_s"]
 
     def run(path, label):
         begun = time.time()
@@ -1317,20 +1341,26 @@ def measure(setting, params):
         log(f"{label}: CPU {cpu:.0f} s, wall {time.time() - begun:.0f} s")
         return waves
 
-    # The deck follows its alignment at once. The settling run waits for the dynamic runs, since its
-    # oscillator carries the bank's lag, and is the shorter of the two.
+    # The bench's longest path is the oscillator runs, the alignment and the deck, which follow each other
+    # at once. The other block runs and the dynamic runs sit below them in the scheduler. The settling run
+    # waits for the dynamic runs, since its oscillator carries the bank's lag, and is the shorter branch.
     def deck_branch():
-        aligned = alignment(setting, folder, preset)
+        aligned = alignment(setting, folder, oscillator.result())
         write_json(folder / "preset.json", dataclasses.asdict(aligned))
         path = transistor_deck(setting, folder, aligned)
         return aligned, path, run(path, f"transistor deck {DECK_STOP * 1e6:.1f} us")
 
     def settle_branch():
-        dynamic_runs(setting, folder, preset, params, drift=True)
-        path, start = settle_path(setting, folder, preset, fb_delay)
+        preset = oscillator.result()
+        side.result()
+        write_blocks(folder, preset, params)
+        lowered(dynamic_runs, setting, folder, preset, params, True)
+        path, start = settle_path(setting, folder, preset, params["divider"]["fb_delay_s"])
         return start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(4) as pool:
+        oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
+        side = pool.submit(lowered, side_runs, setting, folder, params)
         decked = pool.submit(deck_branch)
         settled = pool.submit(settle_branch)
         settle_start, settle_waves = settled.result()

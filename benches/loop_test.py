@@ -62,3 +62,24 @@ def test_deck_start_puts_vtune_below_the_preset_by_its_move():
     assert lines[1] == ".ic v(xhutch.xvco.xtank.gp0)=0.91760"
     held = loop.preset_ic(HUTCH, "xhutch.xlpf", None, "xhutch.xvco.xtank", preset, 1.8, vtune_held=True)
     assert "v(xhutch.vtune)=0.64000" in held[0]
+
+
+def child_nice():
+    import subprocess
+    command = [sys.executable, "-c", "import os; print(os.getpriority(os.PRIO_PROCESS, 0))"]
+    return int(subprocess.run(command, capture_output=True, text=True, check=True).stdout)
+
+
+def test_lowered_runs_start_below_the_caller_and_leave_it_as_it_was():
+    import os
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    assert loop.lowered(child_nice) == min(own + loop.SIDE_NICENESS, 19)
+    assert child_nice() == own
+    assert os.getpriority(os.PRIO_PROCESS, 0) == own
+
+
+def test_lowered_passes_a_failure_on():
+    def fails():
+        raise BenchError("no run")
+    with pytest.raises(BenchError, match="no run"):
+        loop.lowered(fails)

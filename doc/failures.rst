@@ -616,6 +616,20 @@ Loop bench
   reference edge there comes before its first fb edge and is not paired, while the models pair it,
   and the two records were taken cycle by cycle from their starts. The models' record is now cut at
   the deck's first cycle; the ff figure of the same run fell from 8.35 to 3.25%.
+- CI's run of a3d4034 failed its spec check after 3,338 s. The tail that it printed names no row,
+  and the benches give the same figures from run to run. The clean-clone run of the same commit on
+  the same machine was green in 51 minutes, with the loop bench at ff taking 2,399 s of wall time
+  against its bound of 45 minutes (2,700 s), and 2,519 s in the run of 1d24ea2. CI's run took about
+  a tenth longer in all, so the likely cause is a time-out of that bench; it is not shown. The
+  bench's longest path is the oscillator runs, the alignment and the transistor deck, but the
+  alignment waited for every block run, and the pump, divider, bias, sense and dynamic runs took
+  cores from that path at the same priority: in the green run the alignment took 236 s of wall time
+  for 161 s of CPU and the oscillator runs 484 s. The alignment now starts as soon as the oscillator
+  runs end, and the other runs sit at nice 10 (Closed loop, Sequence). The bench by hand
+  (``signoff sim`` loop at tt, alone on the machine) gave every tt figure of the loop rows in the
+  README's table (run of 1d24ea2) to the digits printed there, with its oscillator runs at 168 s of wall time and its alignment at 150 s of CPU and
+  of wall time, but its deck took 1,837 s of CPU against 1,553 s in that run, so the machine's speed
+  still moves the bench by a fifth.
 
 Track
 -----

@@ -21,6 +21,9 @@ Sequence
    ``pump.json``, ``divider.json``, ``bias.json``); the real-number models are fitted from them
    (Real-number models). The pump runs include the flag searches and the spur run at the window's
    centre for the sampling switch's times, and a bias start-up run sits beside the divider run.
+   The oscillator runs, the alignment and the transistor deck are the bench's longest path and
+   follow each other at once. The pump, divider, bias and sense runs, and the dynamic runs of step 2,
+   sit 10 below them in the scheduler (nice values), and above the blocks bench's runs at 19.
 
    * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
      serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
@@ -60,7 +63,7 @@ Sequence
      inverter from a 50 ohm source, counts the ratios 23, 24, 25 and 26 with p changed 2.8 ns after
      each fb edge, and gives fb's delay from the clock edge that ends a division.
 
-2. Dynamic runs, at the preset and beside the alignment (Real-number models, The pulse run and The
+2. Dynamic runs, at the preset once every block run has ended (Real-number models, The pulse run and The
    vtune step run). The detector, pump and filter from lock with fb 300 ps and 1 ns late, then early,
    give R3 and the sampling switch's charge in place of the AC run's R3. Two oscillator runs of
    220 ns, one with vtune stepped by 20 mV, give the bank's lag for the models and for the settling
@@ -74,7 +77,8 @@ Sequence
    drift. A 40 ns open-loop settling deck does the same for the settling run.
 
 4. Transistor deck and settling run, side by side, one ngspice thread each. The deck starts as soon
-   as its alignment ends, and the settling run once the dynamic runs have given its oscillator.
+   as its alignment ends, and the alignment as soon as the oscillator runs end; the settling run starts
+   once the other block runs and the dynamic runs have given its oscillator and its fb delay.
 
    * The transistor deck holds ``spice/hutch.spice`` with every leaf cell from its schematic, the
      track cell among them between C1's node and the tracking section's vtrk, the serializer loads
