@@ -726,8 +726,9 @@ a pump side left on from the operating point until the first edge upsets the pum
      - +12.8
      - +16.3
 
-The static phase error meets the specification's 25 ps over the whole window at every corner, worst
-18.3 ps at ff and 0.4 V. The figures hold for a load on the fb pin of one kit clkbuf_1 input and 20 fF
+The static phase error meets the specification's 25 ps over the whole window at every corner for
+nominal devices, worst 18.3 ps at ff and 0.4 V. Device mismatch is not in these figures, and under
+mismatch the zero-charge offset exceeds 25 ps in some samples. The figures hold for a load on the fb pin of one kit clkbuf_1 input and 20 fF
 of wire. With a kit clkbuf_4 input and 50 fF on the pin in their place they read -17.9, -18.4 and
 +12.3 ps at ss and +18.3, +13.0 and +16.3 ps at ff (the same runs by hand), so the load on fb moves the
 error by under 1 ps. The pump module by hand with the earlier cells put the vc1 clamp at 0.310, 0.279 and

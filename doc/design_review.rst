@@ -503,7 +503,7 @@ flow and the fraction sweep are not built yet.
 Further cases
 -------------
 
-Later readings of the plan and the benches raised five cases that the design review does not list.
+Later readings of the plan and the benches raised six cases that the design review does not list.
 
 .. list-table::
    :header-rows: 1
@@ -548,3 +548,8 @@ Later readings of the plan and the benches raised five cases that the design rev
      - The top level fed the detector's fb from the divider, not a clean buffer as the static deck did.
      - fb buffered like ref, upq load resized.
      - Row static_phase (bench ``blocks``), top-level drive.
+   * - 6
+     - minor
+     - The static phase figure did not say that it holds for nominal devices only.
+     - README and the detector's section say so, and that some mismatch samples exceed 25 ps.
+     - Not covered: no bench runs the detector and pump under mismatch.

@@ -52,7 +52,7 @@ runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time
 | kvco (MHz/V, stretch) | 52.3 | 50.4 | 48.0 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
 | track_up, track_down (MHz, own rows) | 42.0, 40.6 | 47.5, 42.6 | 36.6, 37.2 | at least 31 | blocks: oscillator, target band at 2.45 GHz, vtrk from vdd/2 to 63/64 vdd and to 0 V | schematic |
 | device_stress (V, not met at ff) | 1.877 | 1.785 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
-| static_phase (ps) | 9.37 | 17.71 | 18.25 | at most 25 | blocks: detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V | schematic |
+| static_phase (ps) | 9.37 | 17.71 | 18.25 | at most 25 | blocks: detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V, nominal devices (under mismatch some samples exceed 25 ps) | schematic |
 | ref_spur (dBc) | -89.9 | -90.7 | -86.4 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
 | bandwidth_low, bandwidth_high (MHz) | 0.359, 0.420 | 0.360, 0.409 | 0.392, 0.399 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
 | phase_margin (deg) | 54.9 | 52.3 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
