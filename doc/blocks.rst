@@ -1451,6 +1451,11 @@ vc1 in one run, about 65 to 70 s of CPU a corner by hand, but its heavier drive 
 searches, each with an alignment run, so the pump's CPU grew by 33 to 93 s against the run of
 3307d82. The bench is inside its 1,200 s at every corner, with 18 s of room at ff.
 
+In the clean-clone run of 86b34b0 (54 minutes, the loop bench's other runs at nice 10 and the blocks
+bench at 19 as before) the bench took 1265, 1255 and 1362 s of CPU and 2294, 2319 and 2340 s of wall
+time at tt, ss and ff, over its 1,200 s line at every corner. Its runs did not change; the loop
+bench's deck took a fifth more CPU in the same run, so the rise is the machine's.
+
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU
 and 442, 421 and 413 s of wall time at tt, ss and ff (the bench's own count, this process and

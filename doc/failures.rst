@@ -629,7 +629,9 @@ Loop bench
   (``signoff sim`` loop at tt, alone on the machine) gave every tt figure of the loop rows in the
   README's table (run of 1d24ea2) to the digits printed there, with its oscillator runs at 168 s of wall time and its alignment at 150 s of CPU and
   of wall time, but its deck took 1,837 s of CPU against 1,553 s in that run, so the machine's speed
-  still moves the bench by a fifth.
+  still moves the bench by a fifth. In the clean-clone run of 86b34b0 the ff deck started 518 s into
+  the bench and took 2,044 s of CPU, and the bench ended 124 s inside its bound (Closed loop, Run
+  time); the deck's CPU is the part that is left to cut.
 
 Track
 -----

@@ -648,6 +648,15 @@ and ff. It gained only fb's two buffers, and the open deck, which has none of th
 much (78 to 106 s at tt), which points to the machine's load rather than the decks. The overrun is
 listed in ``signoff/pending`` (ci_budget_tight).
 
+The clean-clone run of 86b34b0, with the alignment following the oscillator runs at once and the
+other runs at nice 10 (Sequence), took 54 minutes. Its oscillator runs took 301, 296 and 328 s of
+wall time at tt, ss and ff and its alignment 151, 132 and 185 s of CPU (154, 136 and 190 s of wall
+time), so the deck started 455, 432 and 518 s into the bench, against about 720 s at ff in the run
+of a3d4034. The deck itself took 1894, 1846 and 2044 s of CPU, a fifth more than in the run of
+1d24ea2 with the same deck, the settling run 1062, 793 and 970 s, and the whole bench 2367, 2293
+and 2576 s of wall time. The ff bench ended 124 s inside its bound of 45 minutes, and its deck is
+244 s over its 1,800 s line (ci_budget_tight).
+
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
 signoff's own CPU count for the whole bench was 2,546 s at tt and 2,727 s at ff (``/usr/bin/time``,
