@@ -83,3 +83,51 @@ def test_lowered_passes_a_failure_on():
         raise BenchError("no run")
     with pytest.raises(BenchError, match="no run"):
         loop.lowered(fails)
+
+
+PRESET = {"band": 6, "vtune": 0.62, "table_v": [0.3, 1.0], "table_hz": [2.40e9, 2.47e9], "load_f": 3e-13}
+
+
+def test_committed_preset_reads_a_generated_file(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setattr(loop, "PRESETS", tmp_path)
+    (tmp_path / "tt.json").write_text(json.dumps({"generated_by": loop.PRESET_NOTE, **PRESET}))
+    preset = loop.committed_preset("tt")
+    assert (preset.band, preset.vtune, preset.load_f) == (6, 0.62, 3e-13)
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"band": 6}', '{"generated_by": "x", "band": 6, "vtune": 0.62}',
+                                  '{"generated_by": "x", "band": 6, "vtune": 0.62, "table_v": [], "table_hz": [], "volts": 1}'])
+def test_committed_preset_missing_or_garbled_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(loop, "PRESETS", tmp_path)
+    if text is not None:
+        (tmp_path / "ss.json").write_text(text)
+    with pytest.raises(BenchError):
+        loop.committed_preset("ss")
+
+
+def test_same_deck_ignores_the_name_alone(tmp_path):
+    ran = tmp_path / "deck.spice"
+    ran.write_text("* whole deck (deck)\n.ic v(vtune)=0.73490\nwrdata deck.dat v(ph0)\n")
+    same = tmp_path / "deck_check.spice"
+    same.write_text("* whole deck (deck_check)\n.ic v(vtune)=0.73490\nwrdata deck_check.dat v(ph0)\n")
+    moved = tmp_path / "deck_moved.spice"
+    moved.write_text("* whole deck (deck_moved)\n.ic v(vtune)=0.73491\nwrdata deck_moved.dat v(ph0)\n")
+    assert loop.same_deck(ran, same)
+    assert not loop.same_deck(ran, moved)
+    assert not loop.same_deck(same, moved)
+
+
+def test_commit_presets_needs_every_corner(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setattr(loop, "PRESETS", tmp_path / "presets")
+    for corner in ("tt", "ss"):
+        (tmp_path / corner / "loop").mkdir(parents=True)
+        (tmp_path / corner / "loop" / "preset.json").write_text(json.dumps(PRESET))
+    with pytest.raises(BenchError, match="ff"):
+        loop.commit_presets(tmp_path)
+    (tmp_path / "ff" / "loop").mkdir(parents=True)
+    (tmp_path / "ff" / "loop" / "preset.json").write_text(json.dumps(PRESET | {"band": 12}))
+    loop.commit_presets(tmp_path)
+    assert loop.committed_preset("ff").band == 12
+    assert loop.committed_preset("tt").band == 6

@@ -631,7 +631,11 @@ Loop bench
   of wall time, but its deck took 1,837 s of CPU against 1,553 s in that run, so the machine's speed
   still moves the bench by a fifth. In the clean-clone run of 86b34b0 the ff deck started 518 s into
   the bench and took 2,044 s of CPU, and the bench ended 124 s inside its bound (Closed loop, Run
-  time); the deck's CPU is the part that is left to cut.
+  time). In the clean-clone run of f8dfe54, documents alone after 86b34b0, the decks took 2,014 and
+  2,035 s of CPU at tt and ss, and the ff bench reached its 45 minutes with its deck, started 555 s
+  in, still running. The deck now starts with the bench from a committed preset (``benches/presets``,
+  ``make presets``), and the bench's own oscillator runs and alignment run beside it and must write
+  the same deck, or the bench fails (Closed loop, Sequence). The deck's CPU is what is left to cut.
 
 Track
 -----
