@@ -65,9 +65,9 @@ PORT_NETS = {"ref": "ref", "fb": "fb", "en": "en", "preset": "preset", "bias_en"
              **{f"code{bit}": f"track_code{bit}" for bit in range(6)}, "hold": "track_hold", "high": "track_high",
              "low": "track_low"}
 TRACK_MID = 32
-# The runs off the bench's longest path sit this far below it in the scheduler (nice values), above the
-# blocks bench's runs at 19.
-SIDE_NICENESS = 10
+# The runs off the bench's longest path, the transistor deck, sit this far below it in the scheduler
+# (nice values), above the blocks bench's runs at 19.
+SIDE_NICENESS = 5
 # The transistor deck's start for each corner, as the bench's own oscillator runs and alignment give it,
 # committed so that the deck need not wait for them (make presets).
 PRESETS = ROOT / "benches" / "presets"
@@ -1379,11 +1379,10 @@ def measure(setting, params):
         log(f"{label}: CPU {cpu:.0f} s, wall {time.time() - begun:.0f} s")
         return waves
 
-    # The transistor deck starts at once from the committed preset. The oscillator runs and the alignment
-    # that give the preset run beside it, and the deck that their preset writes must be the deck that
-    # ran, or the bench fails. The other block runs and the dynamic runs sit below them in the
-    # scheduler. The settling run waits for the dynamic runs, since its oscillator carries the bank's
-    # lag.
+    # The transistor deck, the bench's longest run, starts at once from the committed preset. Every other
+    # run sits below it in the scheduler: the oscillator runs and the alignment that give the preset,
+    # whose deck must be the deck that ran or the bench fails, the other block runs, the dynamic runs,
+    # and the settling run, which waits for the dynamic runs since its oscillator carries the bank's lag.
     deck = transistor_deck(setting, folder, committed_preset(setting.corner))
 
     def check_branch():
@@ -1399,16 +1398,16 @@ def measure(setting, params):
         preset = oscillator.result()
         side.result()
         write_blocks(folder, preset, params)
-        lowered(dynamic_runs, setting, folder, preset, params, True)
+        dynamic_runs(setting, folder, preset, params, True)
         path, start = settle_path(setting, folder, preset, params["divider"]["fb_delay_s"])
         return start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
 
     with ThreadPoolExecutor(5) as pool:
         decked = pool.submit(run, deck, f"transistor deck {DECK_STOP * 1e6:.1f} us")
-        oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
+        oscillator = pool.submit(lowered, timed, "oscillator runs", oscillator_runs, setting, folder)
         side = pool.submit(lowered, side_runs, setting, folder, params)
-        checked = pool.submit(check_branch)
-        settled = pool.submit(settle_branch)
+        checked = pool.submit(lowered, check_branch)
+        settled = pool.submit(lowered, settle_branch)
         preset = checked.result()
         settle_start, settle_waves = settled.result()
         deck_waves = decked.result()

@@ -635,7 +635,8 @@ Loop bench
   2,035 s of CPU at tt and ss, and the ff bench reached its 45 minutes with its deck, started 555 s
   in, still running. The deck now starts with the bench from a committed preset (``benches/presets``,
   ``make presets``), and the bench's own oscillator runs and alignment run beside it and must write
-  the same deck, or the bench fails (Closed loop, Sequence). The deck's CPU is what is left to cut.
+  the same deck, or the bench fails. Every other run of the bench sits at nice 5 below the deck
+  (Closed loop, Sequence and Run time). The deck's CPU is what is left to cut.
 
 Track
 -----

@@ -21,9 +21,8 @@ Sequence
    ``pump.json``, ``divider.json``, ``bias.json``); the real-number models are fitted from them
    (Real-number models). The pump runs include the flag searches and the spur run at the window's
    centre for the sampling switch's times, and a bias start-up run sits beside the divider run.
-   The pump, divider, bias and sense runs, and the dynamic runs of step 2, sit 10 below the
-   oscillator runs, the alignment and the decks in the scheduler (nice values), and above the blocks
-   bench's runs at 19.
+   Every run of the bench but the transistor deck (step 4) sits 5 below it in the scheduler (nice
+   values), and above the blocks bench's runs at 19.
 
    * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
      serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
@@ -663,7 +662,11 @@ and 2576 s of wall time. The ff bench ended 124 s inside its bound of 45 minutes
 244 s over its 1,800 s line (ci_budget_tight). In the clean-clone run of the next commit, f8dfe54
 (documents alone), the machine was slower again: the decks took 2014 and 2035 s of CPU at tt and ss,
 and at ff the deck, started 555 s into the bench, was still running when the bench reached its 45
-minutes and was stopped. The deck now starts with the bench from the committed preset (Sequence).
+minutes and was stopped. The deck now starts with the bench from the committed preset, and every
+other run of the bench sits at nice 5 below it (Sequence). A first try of that start, with the other
+block runs and the dynamic runs at nice 10 and the oscillator runs and the settling run beside the
+deck at 0, was stopped by hand 17 minutes into its clean-clone run: the decks had had 63% of a core
+and the pump runs 7%, so the settling run, which waits for them, would have ended past the bound.
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
