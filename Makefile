@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 IVERILOG := iverilog -g2012
 CORNERS := tt ss ff
 
-.PHONY: all build netlists cosim models loop loop-long presets plot-steps plot-noise crossings track track-long test unit signoff cases
+.PHONY: all build netlists cosim models loop loop-long plot-steps plot-noise crossings track track-long test unit signoff cases
 .DELETE_ON_ERROR:
 
 all: loop
@@ -58,11 +58,6 @@ plot-steps:
 # typical closed loop: block runs, preset, the transistor deck and the settling run
 loop: build
 	python3 benches/loop.py
-
-# the loop bench's committed deck starts (benches/presets), copied from a loop run at every corner
-# (signoff sim signoff/hutch.toml loop, or RUN=its spec/loop folder); the bench fails when they are stale
-presets:
-	python3 benches/loop.py --commit-presets $(or $(RUN),build/signoff/hutch.sim.loop/spec/loop)
 
 # whole transistor runs outside CI, each corner in its own folder (results in doc/loop.rst)
 loop-long: build

@@ -65,15 +65,9 @@ PORT_NETS = {"ref": "ref", "fb": "fb", "en": "en", "preset": "preset", "bias_en"
              **{f"code{bit}": f"track_code{bit}" for bit in range(6)}, "hold": "track_hold", "high": "track_high",
              "low": "track_low"}
 TRACK_MID = 32
-# The runs off the bench's longest path, the transistor deck, sit this far below it in the scheduler
-# (nice values), above the blocks bench's runs at 19.
-SIDE_NICENESS = 5
-# The transistor deck's start for each corner, as the bench's own oscillator runs and alignment give it,
-# committed so that the deck need not wait for them (make presets).
-PRESETS = ROOT / "benches" / "presets"
-CHECK_DECK = "deck_check"
-PRESET_NOTE = ("generated: the loop bench (benches/loop.py) writes it into its run folder as preset.json, and "
-               "make presets copies it here")
+# The runs off the bench's longest path sit this far below it in the scheduler (nice values), above the
+# blocks bench's runs at 19.
+SIDE_NICENESS = 10
 
 
 @dataclasses.dataclass
@@ -1337,38 +1331,6 @@ def timed(name, function, *args):
     return result
 
 
-def committed_preset(corner):
-    """The committed start of the corner's transistor deck (benches/presets, made by make presets)."""
-    path = PRESETS / f"{corner}.json"
-    if not path.exists():
-        raise BenchError(f"no committed preset {path}: run make presets")
-    try:
-        data = json.loads(path.read_text())
-        data.pop("generated_by")
-        return Preset(**data)
-    except (ValueError, TypeError, KeyError) as error:
-        raise BenchError(f"committed preset {path} does not read: {error}") from None
-
-
-def commit_presets(run):
-    """make presets: each corner's preset.json from a loop run (RUN/CORNER/loop/preset.json) into PRESETS."""
-    found = {corner: Path(run) / corner / "loop" / "preset.json" for corner in ("tt", "ss", "ff")}
-    missing = [str(path) for path in found.values() if not path.exists()]
-    if missing:
-        raise BenchError(f"no preset.json in {missing}")
-    PRESETS.mkdir(exist_ok=True)
-    for corner, path in found.items():
-        data = json.loads(path.read_text())
-        Preset(**data)
-        write_json(PRESETS / f"{corner}.json", {"generated_by": PRESET_NOTE, **data})
-
-
-def same_deck(ran, check):
-    """Whether two transistor decks are the same but for their names."""
-    text = Path(check).read_text().replace(Path(check).stem, Path(ran).stem)
-    return Path(ran).read_text() == text
-
-
 def measure(setting, params):
     folder = setting.folder("loop")
     started = time.time()
@@ -1379,38 +1341,30 @@ def measure(setting, params):
         log(f"{label}: CPU {cpu:.0f} s, wall {time.time() - begun:.0f} s")
         return waves
 
-    # The transistor deck, the bench's longest run, starts at once from the committed preset. Every other
-    # run sits below it in the scheduler: the oscillator runs and the alignment that give the preset,
-    # whose deck must be the deck that ran or the bench fails, the other block runs, the dynamic runs,
-    # and the settling run, which waits for the dynamic runs since its oscillator carries the bank's lag.
-    deck = transistor_deck(setting, folder, committed_preset(setting.corner))
-
-    def check_branch():
+    # The bench's longest path is the oscillator runs, the alignment and the deck, which follow each other
+    # at once. The other block runs and the dynamic runs sit below them in the scheduler. The settling run
+    # waits for the dynamic runs, since its oscillator carries the bank's lag, and is the shorter branch.
+    def deck_branch():
         aligned = alignment(setting, folder, oscillator.result())
         write_json(folder / "preset.json", dataclasses.asdict(aligned))
-        check = transistor_deck(setting, folder, aligned, CHECK_DECK)
-        if not same_deck(deck, check):
-            raise BenchError(f"the committed preset {PRESETS / (setting.corner + '.json')} is not this run's "
-                             f"({folder / 'preset.json'}): the deck ran from another start; run make presets")
-        return aligned
+        path = transistor_deck(setting, folder, aligned)
+        return aligned, path, run(path, f"transistor deck {DECK_STOP * 1e6:.1f} us")
 
     def settle_branch():
         preset = oscillator.result()
         side.result()
         write_blocks(folder, preset, params)
-        dynamic_runs(setting, folder, preset, params, True)
+        lowered(dynamic_runs, setting, folder, preset, params, True)
         path, start = settle_path(setting, folder, preset, params["divider"]["fb_delay_s"])
         return start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
 
-    with ThreadPoolExecutor(5) as pool:
-        decked = pool.submit(run, deck, f"transistor deck {DECK_STOP * 1e6:.1f} us")
-        oscillator = pool.submit(lowered, timed, "oscillator runs", oscillator_runs, setting, folder)
+    with ThreadPoolExecutor(4) as pool:
+        oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
         side = pool.submit(lowered, side_runs, setting, folder, params)
-        checked = pool.submit(lowered, check_branch)
-        settled = pool.submit(lowered, settle_branch)
-        preset = checked.result()
+        decked = pool.submit(deck_branch)
+        settled = pool.submit(settle_branch)
         settle_start, settle_waves = settled.result()
-        deck_waves = decked.result()
+        preset, deck, deck_waves = decked.result()
     write_json(folder / "model_starts.json", {"deck": deck_start(preset, step_time(deck, preset)), "settle": settle_start})
     figures = figures_of(setting, folder, params, preset, deck_waves, settle_waves)
     log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")
@@ -1522,14 +1476,9 @@ def main():
                         help="one whole transistor deck of 3.5 us, the fraction step at 2.0 us, outside CI")
     parser.add_argument("--again", metavar="FOLDER",
                         help="the figures again from a loop run folder, the models run anew (no ngspice run)")
-    parser.add_argument("--commit-presets", metavar="RUN",
-                        help="copy each corner's preset.json from a loop run's spec folder into benches/presets")
     parser.add_argument("--blocks", action="store_true",
                         help="the blocks bench: every leaf cell's rows and the loop's rows from the models fitted here")
     args = parser.parse_args()
-    if args.commit_presets:
-        commit_presets(args.commit_presets)
-        return 0
     if args.blocks:
         from benches import blocks
 

@@ -631,12 +631,19 @@ Loop bench
   of wall time, but its deck took 1,837 s of CPU against 1,553 s in that run, so the machine's speed
   still moves the bench by a fifth. In the clean-clone run of 86b34b0 the ff deck started 518 s into
   the bench and took 2,044 s of CPU, and the bench ended 124 s inside its bound (Closed loop, Run
-  time). In the clean-clone run of f8dfe54, documents alone after 86b34b0, the decks took 2,014 and
-  2,035 s of CPU at tt and ss, and the ff bench reached its 45 minutes with its deck, started 555 s
-  in, still running. The deck now starts with the bench from a committed preset (``benches/presets``,
-  ``make presets``), and the bench's own oscillator runs and alignment run beside it and must write
-  the same deck, or the bench fails. Every other run of the bench sits at nice 5 below the deck
-  (Closed loop, Sequence and Run time). The deck's CPU is what is left to cut.
+  time). In the clean-clone run of f8dfe54, documents alone after it, the decks took 2,014 and 2,035 s
+  of CPU at tt and ss, and the ff bench reached its 45 minutes with its deck, started 555 s in, still
+  running. Two more tries started the deck with the bench from a committed preset, that of the run of
+  86b34b0, with the bench's own oscillator runs and alignment beside the deck and required to write
+  the same deck (commits 7ec22d8 and 7f8361d, both taken back). With the pump, divider, sense and
+  dynamic runs at nice 10 the pump runs had had 7% of a core 13 minutes in, so the settling run, which
+  waits for them, would have passed the bound, and that run was stopped. With every run but the deck
+  at nice 5 the oscillator runs took 980 to 1,084 s of wall time and the first of them 203 to 239 s
+  of CPU (148 s in the run of 86b34b0), one deck ended 2,573 s in (2,324 s of CPU), and the other two
+  decks, all three settling runs and the blocks bench at all three corners passed their 45 minutes.
+  This machine's CPU seconds grow under load, and the spec check's runs now need more than its eight
+  cores give in 45 minutes. The bench is back on the schedule of 86b34b0, which ended green once and
+  failed once at ff. Not mended: the CPU of the transistor decks and of the blocks bench must be cut.
 
 Track
 -----

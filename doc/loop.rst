@@ -21,8 +21,9 @@ Sequence
    ``pump.json``, ``divider.json``, ``bias.json``); the real-number models are fitted from them
    (Real-number models). The pump runs include the flag searches and the spur run at the window's
    centre for the sampling switch's times, and a bias start-up run sits beside the divider run.
-   Every run of the bench but the transistor deck (step 4) sits 5 below it in the scheduler (nice
-   values), and above the blocks bench's runs at 19.
+   The oscillator runs, the alignment and the transistor deck are the bench's longest path and
+   follow each other at once. The pump, divider, bias and sense runs, and the dynamic runs of step 2,
+   sit 10 below them in the scheduler (nice values), and above the blocks bench's runs at 19.
 
    * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
      serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
@@ -75,14 +76,9 @@ Sequence
    the first fb edge at the detector, the reference's delay from its source to the detector and vtune's
    drift. A 40 ns open-loop settling deck does the same for the settling run.
 
-4. Transistor deck and settling run, side by side, one ngspice thread each. The deck starts with the
-   bench, from the corner's committed preset (``benches/presets``), the preset and alignment of an
-   earlier run of the bench copied there by ``make presets``. Steps 1 and 3 run beside it, and the
-   deck that their preset writes (``deck_check.spice``) must equal the deck that ran but for its name,
-   or the bench fails and asks for ``make presets``. So the deck's start is this run's own, and any
-   change to a cell, a deck or the preset's code is followed by a loop run at every corner and
-   ``make presets``. The settling run starts once the other block runs and the dynamic runs have
-   given its oscillator and its fb delay.
+4. Transistor deck and settling run, side by side, one ngspice thread each. The deck starts as soon
+   as its alignment ends, and the alignment as soon as the oscillator runs end; the settling run starts
+   once the other block runs and the dynamic runs have given its oscillator and its fb delay.
 
    * The transistor deck holds ``spice/hutch.spice`` with every leaf cell from its schematic, the
      track cell among them between C1's node and the tracking section's vtrk, the serializer loads
@@ -660,13 +656,11 @@ of a3d4034. The deck itself took 1894, 1846 and 2044 s of CPU, a fifth more than
 1d24ea2 with the same deck, the settling run 1062, 793 and 970 s, and the whole bench 2367, 2293
 and 2576 s of wall time. The ff bench ended 124 s inside its bound of 45 minutes, and its deck is
 244 s over its 1,800 s line (ci_budget_tight). In the clean-clone run of the next commit, f8dfe54
-(documents alone), the machine was slower again: the decks took 2014 and 2035 s of CPU at tt and ss,
-and at ff the deck, started 555 s into the bench, was still running when the bench reached its 45
-minutes and was stopped. The deck now starts with the bench from the committed preset, and every
-other run of the bench sits at nice 5 below it (Sequence). A first try of that start, with the other
-block runs and the dynamic runs at nice 10 and the oscillator runs and the settling run beside the
-deck at 0, was stopped by hand 17 minutes into its clean-clone run: the decks had had 63% of a core
-and the pump runs 7%, so the settling run, which waits for them, would have ended past the bound.
+(documents alone), the decks took 2014 and 2035 s of CPU at tt and ss and the whole bench 2547 and
+2518 s of wall time, and at ff the deck, started 555 s into the bench, was still running when the
+bench reached its 45 minutes and was stopped. Two tries that started the deck with the bench from a
+committed preset did worse on the same machine and were taken back (``doc/failures.rst``, Loop
+bench).
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).

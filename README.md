@@ -108,7 +108,7 @@ transistors), outside CI; its results are in `doc/crossings.rst`.
 printing its figures. `make test` is what CI runs: the unit tests of the measurement code, the
 modulator and the logic's modules, then `signoff run signoff/hutch.toml`. `make cases` makes the
 logic bench's parameter sets in `tests/cases/` again from the loop bench's block runs at tt, ss and
-ff (about 12 minutes on 8 cores), and `python3 benches/logic.py` runs the logic bench by hand. `make presets` copies each corner's deck start from a loop run at every corner into `benches/presets`, which the loop bench's transistor deck starts from and checks against its own runs; it follows any change to a cell, a deck or the bench's preset code. `make loop-long` runs one whole transistor deck of
+ff (about 12 minutes on 8 cores), and `python3 benches/logic.py` runs the logic bench by hand. `make loop-long` runs one whole transistor deck of
 3.5 us a corner outside CI (2.0 us of settling, then the fraction step and 1.5 us more), at tt, ss
 and ff side by side. `make track` runs the track cell's own bench at tt, ss and ff, and `make track-long` one unscaled temperature case of the logic bench (about 21 ms simulated, outside CI). `make plot-noise RUN=FOLDER` draws `doc/plots/phase_noise.png` from a blocks
 run's folder.
