@@ -264,12 +264,36 @@ def wait_watching(process, reader):
         pause = min(2 * pause, 0.2)
 
 
+# A bench's runs started below its own priority (a thread at a higher nice value than the bench had
+# when it started) take turns in SIDE_RUNS slots, and the runs at its own priority, its longest path, do
+# not wait. On this machine class ngspice's CPU seconds grow when the runs outnumber the cores: on eight
+# cores, 16 copies of one 60 ns oscillator run side by side took 78 to 81 s of CPU each, against 43 s
+# for one alone and 46 to 56 s for six beside two other runs.
+SIDE_RUNS = 2
+BASE_NICENESS = os.getpriority(os.PRIO_PROCESS, 0)
+_SIDE_SLOTS = threading.BoundedSemaphore(SIDE_RUNS)
+
+
+class _Unlimited:
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def run_slot():
+    """The slot that a run started from this thread must hold: a side slot below the bench's own
+    priority, none at it."""
+    return _SIDE_SLOTS if os.getpriority(os.PRIO_PROCESS, 0) > BASE_NICENESS else _Unlimited()
+
+
 def ngspice(path, outputs=()):
     """Run one deck in its own folder; returns its CPU seconds. Fails on any error or missing output."""
     path = Path(path)
     check_cosim(path)
     log_path = path.with_suffix(".log")
-    with open(log_path, "w") as stream, open(log_path, errors="replace") as reader:
+    with run_slot(), open(log_path, "w") as stream, open(log_path, errors="replace") as reader:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stream,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         status, usage, killed = wait_watching(process, reader)

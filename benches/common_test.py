@@ -42,3 +42,40 @@ def test_instance_maps_ports_by_name_and_refuses_unknown_ones(tmp_path):
         common.instance(setting, "xcp", "cp", {key: value for key, value in nets.items() if key != "zero"})
     with pytest.raises(common.BenchError, match="no cell"):
         common.instance(setting, "xlpf", "lpf", nets)
+
+
+def test_runs_below_the_bench_priority_take_turns_in_the_side_slots():
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    active, peak, lock = [0], [0], threading.Lock()
+
+    def held():
+        slot = common.run_slot()
+        with slot:
+            with lock:
+                active[0] += 1
+                peak[0] = max(peak[0], active[0])
+            time.sleep(0.2)
+            with lock:
+                active[0] -= 1
+        return slot
+
+    def six():
+        with ThreadPoolExecutor(6) as pool:
+            return [future.result() for future in [pool.submit(held) for _ in range(6)]]
+
+    def lowered():
+        # a thread's nice value is its own, and the threads that it starts inherit it
+        os.setpriority(os.PRIO_PROCESS, 0, os.getpriority(os.PRIO_PROCESS, 0) + 5)
+        return six()
+
+    with ThreadPoolExecutor(1) as pool:
+        slots = pool.submit(lowered).result()
+    assert peak[0] == common.SIDE_RUNS < 6
+    assert all(slot is common._SIDE_SLOTS for slot in slots)
+    peak[0] = 0
+    slots = six()
+    assert peak[0] == 6
+    assert not any(slot is common._SIDE_SLOTS for slot in slots)

@@ -509,6 +509,27 @@ def write_deck(setting, folder, name, title, top, views, bench, control):
     return path
 
 
+# The bank's nodes at rest (52) start at their values from a source each, through a switch that lets
+# go within the first 0.1 ps, and not under .ic: at every iteration of the operating point ngspice scans
+# each node of the circuit for each .ic node, and with the bank's nodes under .ic that scan was about
+# 45 s of the 72 s operating point of the whole deck at tt. The switch is closed while its control is
+# low (its "on" resistance, above the threshold, is the open one), so it stays closed through source
+# stepping, which scales the control with every other source, as it scales an .ic value. A switch closed
+# by a high control let the nodes go at low source factors, and at ff the operating point then came up
+# with the detector's flag set. In 10 ns of the alignment run at tt the first fb edge moved by 18 fs and
+# vtune by 2 uV against the .ic start, and at ff the operating point matched the .ic one to 1 nV.
+HOLD_RELEASE = 0.1e-12
+
+
+def bank_holds(tank, values, vdd):
+    lines = [f".model bank_hold sw vt={vdd / 2:.3f} vh=0 ron=1e15 roff=1e-3",
+             f"vbank_release bank_release 0 pwl(0 0 {HOLD_RELEASE:.1e} {vdd:.3f})"]
+    for index, (node, value) in enumerate(sorted(values.items())):
+        lines += [f"vbank{index} bank{index} 0 {value:.5f}",
+                  f"sbank{index} {tank}.{node} bank{index} bank_release 0 bank_hold"]
+    return lines
+
+
 def preset_ic(text, lpf, pfd, tank, preset, vdd, vtune_held=False):
     # every node of the filter but its clocks and ground starts at the preset voltage
     nets = {f"xhutch.{net}" for port, net in instance_nets(text, "hutch", "lpf").items() if port not in ("smp", "smpb", "vss")}
@@ -520,7 +541,7 @@ def preset_ic(text, lpf, pfd, tank, preset, vdd, vtune_held=False):
         start[f"xhutch.{instance_nets(text, 'hutch', 'lpf')['vtune']}"] -= preset.vtune_move
     lines = [".ic " + " ".join(f"v({net})={value:.5f}" for net, value in sorted(start.items()))]
     if preset.bias_ic:
-        lines.append(".ic " + " ".join(f"v({tank}.{node})={value:.5f}" for node, value in sorted(preset.bias_ic.items())))
+        lines += bank_holds(tank, preset.bias_ic, vdd)
     lines.append(f".ic v(xhutch.outp)={vdd + 0.01:.3f} v(xhutch.outn)={vdd - 0.01:.3f}")
     # The tail runs, as it does once vtune has passed the sense's turn-on. A preset between the
     # sense's turn-off and turn-on (0.22 and 0.50 V at tt) leaves its latch free at the operating
@@ -687,7 +708,9 @@ def load_capacitance(setting, folder, band, vtune, frequency, amplitude, name="v
 
 
 def oscillator_runs(setting, folder):
-    """Band and vtune for the target, the band's f(vtune), the bias state there and vtune's load."""
+    """Band and vtune for the target, the bias state there and vtune's load: the preset with the table's
+    points near it, and a function that waits for the rest of the band's f(vtune) and returns the preset
+    with the whole table."""
     text, tank, _, _ = hierarchy(setting)
     nodes = inner_nodes(text, "tankcap")
     measured = {}
@@ -737,15 +760,15 @@ def oscillator_runs(setting, folder):
     dc, rest, move = first_estimate(vtune)
     start = Preset(band, vtune, [], [], bias_ic=rest, vtune_move=move)
 
-    # the rest of the band's table, 0.3 V to vdd, for the models and the settling run's oscillator,
-    # beside the run from that start
+    # The rest of the band's table, 0.3 V to vdd, is for the models and the settling run's oscillator and
+    # not for the transistor deck: it runs below the bench's longest path in the scheduler, and the run
+    # from that start goes on at once.
     wide = [value for value in (*TABLE_WIDE_V, setting.vdd)
             if min(abs(value - point) for point in table_v) >= TABLE_GAP]
-    *tabled, (_, _, start_hz, started, _) = open_runs(setting, folder, tank, nodes, [(band, value) for value in wide],
-                                                      start)
-    for _, point, frequency, _, _ in tabled:
-        table_v.append(point)
-        table_hz.append(frequency)
+    table_pool = ThreadPoolExecutor(1)
+    tabled = table_pool.submit(lowered, open_runs, setting, folder, tank, nodes, [(band, value) for value in wide])
+    table_pool.shutdown(wait=False)
+    (_, _, start_hz, started, _), = open_runs(setting, folder, tank, nodes, [], start)
     found = swing_means(started, tank, nodes)
     residual = {node: found[node][1] - dc[node] for node in nodes}
     vtune_residual = found[None][1] - vtune
@@ -769,11 +792,6 @@ def oscillator_runs(setting, folder):
     dc, rest, move = first_estimate(vtune)
     bias = {node: rest[node] - residual[node] for node in nodes}
     move += vtune_residual
-    order = np.argsort(table_v)
-    whole_v = [table_v[index] for index in order]
-    whole_hz = [table_hz[index] for index in order]
-    if np.any(np.diff(whole_hz) <= 0):
-        raise BenchError(f"f(vtune) of band {band} does not rise over 0.3 V to vdd: {whole_v}, {whole_hz}")
 
     # the swing for vtune's load
     timeline, columns = runs[1][3]
@@ -781,7 +799,7 @@ def oscillator_runs(setting, folder):
     outn = readout.column(columns, "v(xhutch.outn)")
     late = timeline > timeline[-1] - OPEN_WINDOW
     amplitude = 0.25 * (np.max(outp[late] - outn[late]) - np.min(outp[late] - outn[late]))
-    preset = Preset(band, vtune, whole_v, whole_hz, bias_ic=bias, vtune_move=move,
+    preset = Preset(band, vtune, table_v, table_hz, bias_ic=bias, vtune_move=move,
                     bands_hz=[predicted[code] for code in range(16)], amplitude_v=float(amplitude))
     preset.load_f = load_capacitance(setting, folder, band, vtune, float(np.polyval(fit, vtune)), amplitude)
     # the filter's AC run holds tankcap at band 8 and 0.85 V with its tank nodes at the supply
@@ -791,7 +809,24 @@ def oscillator_runs(setting, folder):
         f"start {move * 1e3:+.2f} mV, "
         f"vtune load {preset.load_f * 1e15:.0f} fF at a swing of {amplitude:.3f} V a side, "
         f"{preset.still_load_f * 1e15:.0f} fF with the tank still at band 8 and 0.85 V")
-    return preset
+
+    def whole():
+        """The preset with the whole table, the wide points moved with the near ones."""
+        points = list(table_v) + [point for _, point, _, _, _ in tabled.result()]
+        values = list(table_hz) + [frequency + shift for _, _, frequency, _, _ in tabled.result()]
+        return dataclasses.replace(preset, **whole_table(band, points, values))
+
+    return preset, whole
+
+
+def whole_table(band, points, values):
+    """The table's points in the order of vtune, which must rise in frequency."""
+    order = np.argsort(points)
+    table_v = [float(points[index]) for index in order]
+    table_hz = [float(values[index]) for index in order]
+    if np.any(np.diff(table_hz) <= 0):
+        raise BenchError(f"f(vtune) of band {band} does not rise over 0.3 V to vdd: {table_v}, {table_hz}")
+    return {"table_v": table_v, "table_hz": table_hz}
 
 
 # Bias start-up
@@ -1293,7 +1328,8 @@ def block_runs(setting, folder, params):
     with ThreadPoolExecutor(2) as pool:
         oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
         side = pool.submit(lowered, side_runs, setting, folder, params)
-        preset = oscillator.result()
+        _, whole = oscillator.result()
+        preset = timed("the table's wide runs", whole)
         side.result()
     write_blocks(folder, preset, params)
     return preset
@@ -1341,17 +1377,17 @@ def measure(setting, params):
         log(f"{label}: CPU {cpu:.0f} s, wall {time.time() - begun:.0f} s")
         return waves
 
-    # The bench's longest path is the oscillator runs, the alignment and the deck, which follow each other
-    # at once. The other block runs and the dynamic runs sit below them in the scheduler. The settling run
-    # waits for the dynamic runs, since its oscillator carries the bank's lag, and is the shorter branch.
+    # The bench's longest path is the oscillator runs near the preset, the alignment and the deck, which
+    # follow each other at once. The table's wide runs, the other block runs and the dynamic runs sit below
+    # them in the scheduler. The settling run waits for the dynamic runs, since its oscillator carries the
+    # bank's lag, and is the shorter branch.
     def deck_branch():
-        aligned = alignment(setting, folder, oscillator.result())
-        write_json(folder / "preset.json", dataclasses.asdict(aligned))
+        aligned = alignment(setting, folder, oscillator.result()[0])
         path = transistor_deck(setting, folder, aligned)
         return aligned, path, run(path, f"transistor deck {DECK_STOP * 1e6:.1f} us")
 
     def settle_branch():
-        preset = oscillator.result()
+        preset = timed("the table's wide runs", oscillator.result()[1])
         side.result()
         write_blocks(folder, preset, params)
         lowered(dynamic_runs, setting, folder, preset, params, True)
@@ -1364,7 +1400,10 @@ def measure(setting, params):
         decked = pool.submit(deck_branch)
         settled = pool.submit(settle_branch)
         settle_start, settle_waves = settled.result()
-        preset, deck, deck_waves = decked.result()
+        aligned, deck, deck_waves = decked.result()
+    whole = oscillator.result()[1]()
+    preset = dataclasses.replace(aligned, table_v=whole.table_v, table_hz=whole.table_hz)
+    write_json(folder / "preset.json", dataclasses.asdict(preset))
     write_json(folder / "model_starts.json", {"deck": deck_start(preset, step_time(deck, preset)), "settle": settle_start})
     figures = figures_of(setting, folder, params, preset, deck_waves, settle_waves)
     log(f"loop at {setting.corner}: wall {time.time() - started:.0f} s")

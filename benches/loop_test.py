@@ -59,7 +59,12 @@ def test_deck_start_puts_vtune_below_the_preset_by_its_move():
     lines = loop.preset_ic(HUTCH, "xhutch.xlpf", None, "xhutch.xvco.xtank", preset, 1.8)
     assert "v(xhutch.vtune)=0.63760" in lines[0] and "v(xhutch.vc1)=0.64000" in lines[0]
     assert "v(xhutch.xlpf.sample)=0.64000" in lines[0]
-    assert lines[1] == ".ic v(xhutch.xvco.xtank.gp0)=0.91760"
+    assert not any("xtank" in line for line in lines if line.startswith(".ic"))
+    assert "vbank0 bank0 0 0.91760" in lines
+    assert "sbank0 xhutch.xvco.xtank.gp0 bank0 bank_release 0 bank_hold" in lines
+    # closed (1 mohm) while the control is low, through the whole operating point, and open from 0.1 ps
+    assert "vbank_release bank_release 0 pwl(0 0 1.0e-13 1.800)" in lines
+    assert ".model bank_hold sw vt=0.900 vh=0 ron=1e15 roff=1e-3" in lines
     held = loop.preset_ic(HUTCH, "xhutch.xlpf", None, "xhutch.xvco.xtank", preset, 1.8, vtune_held=True)
     assert "v(xhutch.vtune)=0.64000" in held[0]
 

@@ -1213,7 +1213,9 @@ Blocks bench
 
 Bench ``blocks`` (``python3 benches/loop.py --blocks``, ``benches/blocks.py``) gives the rows of every
 leaf cell at one corner, and the loop's rows from the real-number models fitted to its own runs. Three
-parts run side by side, each with its own ngspice runs, and the models follow:
+parts run side by side, each with its own ngspice runs, and the models follow. The bench runs at nice
+19, below its own start, so its ngspice runs take turns in two slots (``benches/common.py``,
+``SIDE_RUNS``):
 
 * the oscillator with its real loads over the 16 bands, and the stress from vtune 0 V to vdd
   (``benches/oscillator.py``, section Oscillator, Blocks bench above): cover_low, cover_high,
@@ -1455,6 +1457,12 @@ In the clean-clone run of 86b34b0 (54 minutes, the loop bench's other runs at ni
 bench at 19 as before) the bench took 1265, 1255 and 1362 s of CPU and 2294, 2319 and 2340 s of wall
 time at tt, ss and ff, over its 1,200 s line at every corner. Its runs did not change; the loop
 bench's deck took a fifth more CPU in the same run, so the rise is the machine's.
+
+``signoff sim signoff/hutch.toml blocks --corner tt`` with the bench's code of db72377, before the two
+slots, beside the loop bench at tt on the same machine, took 647 s of wall time and 1146 s of CPU (the
+bench's own count), the oscillator's ngspice CPU 268 s for 113 runs, the pump's 390 s and the kick run
+279 s. The same machine ran three oscillator runs of the loop bench 1.7 times as slowly that day as in
+the runs of the track cell (Closed loop, Run time).
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

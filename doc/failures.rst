@@ -644,6 +644,33 @@ Loop bench
   This machine's CPU seconds grow under load, and the spec check's runs now need more than its eight
   cores give in 45 minutes. The bench is back on the schedule of 86b34b0, which ended green once and
   failed once at ff. Not mended: the CPU of the transistor decks and of the blocks bench must be cut.
+- CI's run of db72377 failed its spec check after 3,540 s with the blocks bench at tt past its 45
+  minutes, and its clean-clone run (58 minutes) had the loop and blocks benches past theirs. Runs by
+  hand on the same machine the next morning showed three causes. The machine ran each run more slowly
+  than when the plan's lines were set: the first three oscillator runs took 138 s of CPU side by side
+  alone on the machine, against 82 s in the runs with the track cell (Closed loop, Run time). ngspice's
+  CPU seconds grow when runs outnumber the cores: 16 copies of one 60 ns oscillator run side by side
+  took 78 to 81 s of CPU each, against 43 s alone and 46 to 56 s for six beside two other runs, and
+  at their start the three loop benches alone ran 30 at a time (three oscillator runs, five pump
+  runs, a divider and a sense run each). And the operating point was most of a short whole
+  deck: in 10 ns of the alignment run at tt it took 72 of 107 s, about 45 s of that in the ``.ic`` of
+  the bank's 52 nodes at rest, since ngspice scans every node of the circuit for each ``.ic`` node at
+  each iteration. Those nodes now start from sources released within 0.1 ps (Closed loop, Sequence),
+  a bench's runs below its own priority take turns in two slots (``benches/common.py``), and the
+  table's wide oscillator runs left the longest path. The first holds closed their switches with a
+  high control. ngspice's source stepping, which the operating point needs at ff and sometimes at ss,
+  scales every source, the control too, so the switches opened at low source factors and let the
+  nodes go, where an ``.ic`` value is scaled with the sources and still held. At ff the operating point
+  then came up with the detector's flag set, and the deck by hand gave model_phase_err_pct 51.5% and
+  model_freq_err_pct 8.6% (at ss 4.46% in place of 10.17%). The switches now close on a low control;
+  the operating point of the ff alignment run then matched the ``.ic`` one to 1 nV in 6,257 iterations
+  and 28 s of CPU, against 6,223 iterations and 90 s under ``.ic``. ngspice's device bypass (``.options bypass=1``)
+  was tried as well: it took a quarter off an oscillator run's CPU, but moved its frequency by 0.08%
+  and vtune by 15 mV in 60 ns, and gave the whole deck an operating point with fbd at mid-rail, so it
+  is not used. Not mended: the loop bench at tt by hand, with ss and ff beside it for most of the
+  time, took 2,541 s of wall time, 2,278 s of it in its deck, and the spec check's runs timed one
+  bench at a time add up to about 19,000 s of CPU, against the 21,600 s that eight cores give in 45
+  minutes. No schedule fits that on this machine now, and no bench was cut.
 
 Track
 -----

@@ -21,9 +21,10 @@ Sequence
    ``pump.json``, ``divider.json``, ``bias.json``); the real-number models are fitted from them
    (Real-number models). The pump runs include the flag searches and the spur run at the window's
    centre for the sampling switch's times, and a bias start-up run sits beside the divider run.
-   The oscillator runs, the alignment and the transistor deck are the bench's longest path and
-   follow each other at once. The pump, divider, bias and sense runs, and the dynamic runs of step 2,
-   sit 10 below them in the scheduler (nice values), and above the blocks bench's runs at 19.
+   The oscillator runs near the preset, the alignment and the transistor deck are the bench's
+   longest path and follow each other at once. The table's wide runs, the pump, divider, bias and
+   sense runs, and the dynamic runs of step 2, sit 10 below them in the scheduler (nice values), and
+   above the blocks bench's runs at 19.
 
    * Oscillator. The oscillator runs with its bias, vtune sense, buffers, phase generator and
      serializer loads, pump off, from the filter held at a vtune (``spice/behav/open_views.spice``
@@ -48,9 +49,17 @@ Sequence
      new DAC). So the three runs around the preset give each node's DC value and its move at the
      start, a line through its means over pairs of ph0 periods from about 3 to 13 ns, read at 2 ns.
      The deck's start (the preset) holds each node at rest offset by its move, and vtune below the
-     preset by its own, so that their means sit at their settled values from the first cycles. A run
-     from that start goes beside the rest of the table and corrects the offsets once more, since the
-     nodes move one another: after the first estimate the switch nodes sat about 2 mV and vtune
+     preset by its own, so that their means sit at their settled values from the first cycles. Each
+     node starts from a source of its own through a switch (1 mohm) that lets go within the first
+     0.1 ps, and not under ``.ic``: for every ``.ic`` node ngspice scans each node of the circuit at
+     every iteration of the operating point, and with the bank's 52 nodes under ``.ic`` that scan took
+     about 45 s of the 72 s operating point of the whole deck at tt (10 ns of the alignment run by hand,
+     alone on the machine). The switch is closed while its control is low, so it holds through
+     ngspice's source stepping, which scales the control with every source as it scales an ``.ic``
+     value (``doc/failures.rst``, Loop bench). Against the ``.ic`` start, the first fb edge of that
+     run moved by 18 fs and vtune by 2 uV, and the operating point of the alignment run at ff
+     matched the ``.ic`` one to 1 nV. A run from that start goes on at once, while the rest of the table runs below the
+     bench's longest path, and it corrects the offsets once more, since the nodes move one another: after the first estimate the switch nodes sat about 2 mV and vtune
      0.4 mV off at tt. That run also gives the settled oscillator's frequency at the preset, 0.28 MHz at
      tt below the table's, whose runs read high because they start from the DC values. The whole
      table moves by that difference, and the preset vtune is found again on it (The deck against the
@@ -661,6 +670,61 @@ and 2576 s of wall time. The ff bench ended 124 s inside its bound of 45 minutes
 bench reached its 45 minutes and was stopped. Two tries that started the deck with the bench from a
 committed preset did worse on the same machine and were taken back (``doc/failures.rst``, Loop
 bench).
+
+The bank's start on held sources in place of ``.ic``, two side slots a bench and the table's wide runs
+off the longest path (Sequence; ``doc/failures.rst``, Loop bench) were run by hand with ``signoff sim``
+at tt, ss and ff side by side on the working tree of this change, with nothing else on the machine.
+
+.. list-table:: Loop bench by hand at three corners side by side (CPU, wall; schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - oscillator runs near the preset, with the start run and the two load runs, wall
+     - 135 s
+     - 122 s
+     - 148 s
+   * - alignment, 40 ns whole deck with the logic
+     - 83 s, 84 s
+     - 80 s, 81 s
+     - 95 s, 96 s
+   * - the table's wide runs (four 60 ns runs, in the side slots)
+     - 137 s, 272 s
+     - 128 s, 262 s
+     - 145 s, 289 s
+   * - pump and filter, with the flag searches and the spur run
+     - 274 s, 351 s
+     - 257 s, 337 s
+     - 293 s, 356 s
+   * - vtune step runs, stepped and held, 220 ns each
+     - 126 + 120 s, 211 s
+     - 120 + 124 s, 206 s
+     - 141 + 129 s, 230 s
+   * - open deck from the deck's start, 118 ns
+     - 67 s, 77 s
+     - 60 s, 64 s
+     - 79 s, 95 s
+   * - settling run, 3.0 us
+     - 833 s, 836 s
+     - 775 s, 778 s
+     - 884 s, 888 s
+   * - transistor deck, 1.0 us
+     - 1644 s, 1649 s
+     - 1626 s, 1630 s
+     - 1637 s, 1642 s
+   * - whole bench, wall
+     - 1869 s
+     - 1835 s
+     - 1887 s
+
+The decks started 219, 203 and 244 s into the bench. An hour earlier on the same machine the tt bench
+of the same change but for the switches' sense, with ss and ff beside it for most of the time, took
+2,541 s of wall time, its deck 2,278 s of CPU, its settling run 1,247 s and its alignment 123 s, and
+at ff its alignment took 236 s; that run's operating point alone took 101 s of CPU with the first
+switches and 28 s with the present ones (by hand). The machine's own speed moved the deck by two
+fifths within the hour.
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
