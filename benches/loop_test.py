@@ -88,3 +88,10 @@ def test_lowered_passes_a_failure_on():
         raise BenchError("no run")
     with pytest.raises(BenchError, match="no run"):
         loop.lowered(fails)
+
+
+def test_whole_table_sorts_by_vtune_and_refuses_a_table_that_does_not_rise():
+    table = loop.whole_table(6, [0.6, 0.3, 1.0, 0.45], [2.46e9, 2.43e9, 2.47e9, 2.44e9])
+    assert table == {"table_v": [0.3, 0.45, 0.6, 1.0], "table_hz": [2.43e9, 2.44e9, 2.46e9, 2.47e9]}
+    with pytest.raises(BenchError, match="does not rise"):
+        loop.whole_table(6, [0.3, 0.6, 1.0], [2.43e9, 2.47e9, 2.46e9])
