@@ -1464,6 +1464,13 @@ bench's own count), the oscillator's ngspice CPU 268 s for 113 runs, the pump's 
 279 s. The same machine ran three oscillator runs of the loop bench 1.7 times as slowly that day as in
 the runs of the track cell (Closed loop, Run time).
 
+In the clean-clone run of f7b16ad (42 minutes), with the bench's ngspice runs in two slots at nice 19,
+the bench took 1057, 1026 and 1132 s of CPU and 1977, 1959 and 2024 s of wall time at tt, ss and ff,
+inside its 1,200 s of CPU at every corner. The oscillator's ngspice CPU was 251, 230 and 266 s, the
+pump's 390, 368 and 420 s, and the noise runs took 349, 378 and 322 s of wall time. The oscillator's
+runs ended 1,540, 1,479 and 1,579 s into the bench: at nice 19 in two slots they wait for the loop
+bench's runs, and the bench ended 676 s inside its bound at ff.
+
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU
 and 442, 421 and 413 s of wall time at tt, ss and ff (the bench's own count, this process and

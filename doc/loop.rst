@@ -586,7 +586,13 @@ The loop's offsets are now read at fbd, the detector's own fb, where the static 
 lock point is read too. In the clean-clone run of 1d24ea2 the deck less the models is +1.6 to +3.7 ps
 at tt and +2.2 to +5.6 ps at ff over cycles 10 to 49 (model_phase_err_pct 1.03 and 1.31%). At ss it
 is +19.2 to +40.0 ps over the same cycles and +31.0 ps over cycles 90 to 99 (model_phase_err_pct
-10.17%, against 7.19% in the run of 3307d82). The ss gap has not been looked into.
+10.17%, against 7.19% in the run of 3307d82). With the bank's nodes started from held sources in place
+of ``.ic`` (Sequence), the runs of ``signoff sim`` at tt, ss and ff by hand on the tree of f7b16ad give
++1.5 to +3.6 ps at tt, +5.0 to +17.3 ps at ss and +2.2 to +5.6 ps at ff over cycles 10 to 49, and
++25.1 ps at ss over cycles 90 to 99 (model_phase_err_pct 1.00, 4.45 and 1.30%). From one preset, 20 ns
+of the ss alignment run moved its fb edges by at most 50 fs between the two starts, while the vtune
+step's fit at ss moved from 139.8 to 142.2 ns, so the ss gap's size rests on something that small
+differences of the start move. It has not been found.
 
 Run time
 --------
@@ -725,6 +731,67 @@ of the same change but for the switches' sense, with ss and ff beside it for mos
 at ff its alignment took 236 s; that run's operating point alone took 101 s of CPU with the first
 switches and 28 s with the present ones (by hand). The machine's own speed moved the deck by two
 fifths within the hour.
+
+The clean-clone ``.ci/run`` of f7b16ad, with these changes, took 42 minutes on 8 cores and ended
+SIGNOFF OPEN (spec check 2,110 s, faults 276 s).
+
+.. list-table:: Loop bench in the clean-clone run of f7b16ad (CPU, wall; schematic)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - Line
+   * - oscillator runs near the preset, wall
+     - 173 s
+     - 173 s
+     - 197 s
+     - 600 s wall
+   * - alignment, 40 ns whole deck with the logic
+     - 96 s, 97 s
+     - 78 s, 78 s
+     - 113 s, 114 s
+     - 150 s
+   * - the table's wide runs, wall (side slots)
+     - 436 s
+     - 422 s
+     - 444 s
+     -
+   * - pump and filter, CPU
+     - 310 s
+     - 295 s
+     - 333 s
+     -
+   * - vtune step runs, stepped and held
+     - 121 + 117 s, 234 s
+     - 115 + 109 s, 231 s
+     - 122 + 116 s, 242 s
+     -
+   * - open deck from the deck's start, 118 ns
+     - 64 s, 82 s
+     - 61 s, 83 s
+     - 71 s, 104 s
+     -
+   * - settling run, 3.0 us
+     - 778 s, 783 s
+     - 708 s, 714 s
+     - 778 s, 784 s
+     - 1,100 s
+   * - transistor deck, 1.0 us
+     - 1402 s, 1413 s
+     - 1386 s, 1396 s
+     - 1564 s, 1574 s
+     - 1,800 s
+   * - whole bench, wall
+     - 1683 s
+     - 1648 s
+     - 1886 s
+     - 45 minutes
+
+Every part kept its line in that run, and the ff bench ended 814 s inside its bound, on the machine in
+a faster hour than the by-hand run of the morning above. The loopgain bench took 54, 49 and 51 s of CPU
+and the logic bench 335.7 s of CPU and 221.0 s of wall time (its fault rerun 326.3 s).
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).

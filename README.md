@@ -27,7 +27,11 @@ with junction areas and estimated wire loads. Nothing is drawn yet, and no figur
 extracted layout.
 
 Every figure below comes from the clean-clone `.ci/run` of commit 1d24ea2 (`signoff run
-signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 53 minutes on 8 cores). The
+signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 53 minutes on 8 cores), but
+the loop bench's rows from lock_typical to model_undershoot (not flag_lag and flag_lead), which come
+from `signoff sim signoff/hutch.toml loop` at tt, ss and ff by hand on the tree of commit f7b16ad,
+whose clean-clone `.ci/run` ended SIGNOFF OPEN in 42 minutes. That commit starts the whole decks'
+bank from held sources in place of `.ic` (`doc/loop.rst`, Sequence). The
 control logic, its tracker among it, acts in every transistor run of the loop bench, and the track
 cell (window comparators on C1's node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold
 switch across its resistor) drives tankcap's tracking section in every transistor deck of that bench
@@ -37,15 +41,15 @@ runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.62 | 1.21 | 1.73 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 17.9 | 23.0 | 12.2 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.65 | 1.18 | 1.65 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 18.2 | 23.0 | 12.0 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 1.03 | 10.17 | 1.31 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 0.80 | 1.01 | 0.76 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row) | 3.51 | 3.60 | 2.66 | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 1.00 | 4.45 | 1.30 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 0.80 | 1.42 | 0.82 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row) | 3.06 | 3.60 | 2.65 | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.234 | 2.096 | 2.376 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.671 | 2.527 | 2.809 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.1 | 32.2 | 47.2 | at least 25 | blocks: oscillator | schematic |
