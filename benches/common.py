@@ -1,5 +1,6 @@
 """Shared set-up of the command benches: corner, run folder, models, cells and ngspice runs."""
 
+import contextlib
 import dataclasses
 import hashlib
 import os
@@ -274,18 +275,10 @@ BASE_NICENESS = os.getpriority(os.PRIO_PROCESS, 0)
 _SIDE_SLOTS = threading.BoundedSemaphore(SIDE_RUNS)
 
 
-class _Unlimited:
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
-
-
 def run_slot():
     """The slot that a run started from this thread must hold: a side slot below the bench's own
     priority, none at it."""
-    return _SIDE_SLOTS if os.getpriority(os.PRIO_PROCESS, 0) > BASE_NICENESS else _Unlimited()
+    return _SIDE_SLOTS if os.getpriority(os.PRIO_PROCESS, 0) > BASE_NICENESS else contextlib.nullcontext()
 
 
 def ngspice(path, outputs=()):

@@ -812,8 +812,9 @@ def oscillator_runs(setting, folder):
 
     def whole():
         """The preset with the whole table, the wide points moved with the near ones."""
-        points = list(table_v) + [point for _, point, _, _, _ in tabled.result()]
-        values = list(table_hz) + [frequency + shift for _, _, frequency, _, _ in tabled.result()]
+        runs = tabled.result()
+        points = list(table_v) + [point for _, point, _, _, _ in runs]
+        values = list(table_hz) + [frequency + shift for _, _, frequency, _, _ in runs]
         return dataclasses.replace(preset, **whole_table(band, points, values))
 
     return preset, whole
@@ -1392,16 +1393,15 @@ def measure(setting, params):
         write_blocks(folder, preset, params)
         lowered(dynamic_runs, setting, folder, preset, params, True)
         path, start = settle_path(setting, folder, preset, params["divider"]["fb_delay_s"])
-        return start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
+        return preset, start, run(path, f"settling run {SETTLE_STOP * 1e6:.1f} us")
 
     with ThreadPoolExecutor(4) as pool:
         oscillator = pool.submit(timed, "oscillator runs", oscillator_runs, setting, folder)
         side = pool.submit(lowered, side_runs, setting, folder, params)
         decked = pool.submit(deck_branch)
         settled = pool.submit(settle_branch)
-        settle_start, settle_waves = settled.result()
+        whole, settle_start, settle_waves = settled.result()
         aligned, deck, deck_waves = decked.result()
-    whole = oscillator.result()[1]()
     preset = dataclasses.replace(aligned, table_v=whole.table_v, table_hz=whole.table_hz)
     write_json(folder / "preset.json", dataclasses.asdict(preset))
     write_json(folder / "model_starts.json", {"deck": deck_start(preset, step_time(deck, preset)), "settle": settle_start})
