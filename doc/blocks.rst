@@ -1470,6 +1470,9 @@ inside its 1,200 s of CPU at every corner. The oscillator's ngspice CPU was 251,
 pump's 390, 368 and 420 s, and the noise runs took 349, 378 and 322 s of wall time. The oscillator's
 runs ended 1,540, 1,479 and 1,579 s into the bench: at nice 19 in two slots they wait for the loop
 bench's runs, and the bench ended 676 s inside its bound at ff.
+In that of ecf4d51 (48 minutes) it took 1132, 1098 and 1200 s of CPU and 2117, 2082 and 2147 s of wall
+time, its ff CPU at its 1,200 s line; the oscillator's ngspice CPU was 273, 247 and 287 s and the
+pump's 403, 382 and 433 s.
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

@@ -793,6 +793,13 @@ Every part kept its line in that run, and the ff bench ended 814 s inside its bo
 a faster hour than the by-hand run of the morning above. The loopgain bench took 54, 49 and 51 s of CPU
 and the logic bench 335.7 s of CPU and 221.0 s of wall time (its fault rerun 326.3 s).
 
+The clean-clone run of ecf4d51, which only tidied that code, took 48 minutes and ended SIGNOFF OPEN
+(spec check 2,448 s, faults 309 s). The loop bench's oscillator runs near the preset took 158, 160 and
+170 s of wall time at tt, ss and ff, its alignment 75, 57 and 107 s of CPU, its settling run 839, 794
+and 936 s, its deck 1829, 1725 and 1929 s, over its 1,800 s line at tt and ff, and the whole bench
+2075, 1954 and 2222 s of wall time, 478 s inside its bound at ff. The loopgain bench took 57, 51 and
+56 s of CPU and the logic bench 321.8 s of CPU and 207.7 s of wall time (its fault rerun 357.2 s).
+
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
 signoff's own CPU count for the whole bench was 2,546 s at tt and 2,727 s at ff (``/usr/bin/time``,
