@@ -67,8 +67,9 @@ loop-long: build
 	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	tail -n 30 build/loop_long_*.txt; exit $$status
 
-# each block's shortest deck at tt, ss, ff and the four crossing corners, outside CI (results in
-# doc/crossings.rst); MINUTES=N bounds the whole run's wall time
+# each block's shortest deck at tt, ss, ff and the four crossing corners, and the static phase deck
+# also at every other end of the supply and temperature ranges with typical, slow and fast transistors,
+# outside CI (results in doc/crossings.rst); MINUTES=N bounds the whole run's wall time
 crossings: netlists
 	python3 benches/crossings.py $(if $(MINUTES),--minutes $(MINUTES))
 

@@ -17,6 +17,21 @@ CROSSINGS = [
     {"name": "ff_high_rc", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]
 
+# The static phase error's own crossings: with the locked corners, ss_cold and ff_hot, every end of the
+# supply and temperature ranges with typical, slow and fast transistors, each process with its own
+# resistor and capacitor corner. The detector and pump's balance moves with temperature, and leakage
+# into C1 grows when hot.
+STATIC_CROSSINGS = [
+    {"name": "tt_hot_low", "process": "tt", "vdd": 1.71, "temp": 125},
+    {"name": "tt_hot_high", "process": "tt", "vdd": 1.89, "temp": 125},
+    {"name": "tt_cold_low", "process": "tt", "vdd": 1.71, "temp": -40},
+    {"name": "tt_cold_high", "process": "tt", "vdd": 1.89, "temp": -40},
+    {"name": "ff_hot_high", "process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ff_cold_low", "process": "ff", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
+    {"name": "ss_hot_high", "process": "ss", "vdd": 1.89, "temp": 125, "res": "high", "cap": "high"},
+    {"name": "ss_cold_high", "process": "ss", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+]
+
 
 def header(corner):
     process = corner["process"]
@@ -58,7 +73,7 @@ def header(corner):
 def corners():
     """Locked corners first, then the crossing corners, by name."""
     limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/hutch.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"] + CROSSINGS}
+    return {corner["name"]: corner for corner in limits["corner"] + CROSSINGS + STATIC_CROSSINGS}
 
 
 def main():

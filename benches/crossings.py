@@ -26,7 +26,8 @@ from quad_measure import crossings  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
 LOCKED = ["tt", "ss", "ff"]
-CORNERS = LOCKED + [corner["name"] for corner in corner_header.CROSSINGS]
+SHARED = LOCKED + [corner["name"] for corner in corner_header.CROSSINGS]
+CORNERS = SHARED + [corner["name"] for corner in corner_header.STATIC_CROSSINGS]
 JOBS = 4
 
 # These decks reload the circuit and the models at every point of their sweeps, which makes them
@@ -76,6 +77,11 @@ class Deck:
     cells: list = field(default_factory=list)
     # a command bench of benches/, run as signoff runs it at the corner, in place of a deck
     command: str = ""
+    # corners run for this deck alone, beside the shared ones
+    extra: list = field(default_factory=list)
+
+    def corners(self):
+        return SHARED + self.extra
 
 
 # Measurements
@@ -166,7 +172,8 @@ DECKS = [
          signoff_post("quad_post.py"), source="benches/quad.spice",
          cells=["coil", "vcobuf", "div2q", "qbuf", "div23"]),
     Deck("detector and pump", "pump_static", ["static_pe_0p4_ps", "static_pe_0p85_ps", "static_pe_1p3_ps"],
-         [Check("static_pe_ps", source="static_phase")], command="benches/pump.py --static"),
+         [Check("static_pe_ps", source="static_phase")], command="benches/pump.py --static",
+         extra=[corner["name"] for corner in corner_header.STATIC_CROSSINGS]),
     Deck("detector and pump", "pfdcp_flag", ["flag_lag_threshold_ns", "flag_lead_threshold_ns"],
          [Check("flag_lag_threshold_ns", source="flag_lag"), Check("flag_lead_threshold_ns", source="flag_lead"),
           Check("flag_out_of_order", high=0)]),
@@ -341,7 +348,7 @@ def main():
     crossing = [corner for corner in args.corners if corner not in LOCKED]
     locked = [corner for corner in args.corners if corner in LOCKED]
     jobs = [(deck, corner) for group in (quick, slow) for corners in (crossing, locked)
-            for corner in corners for deck in group]
+            for corner in corners for deck in group if corner in deck.corners()]
 
     OUT.mkdir(parents=True, exist_ok=True)
     table = OUT / "results.txt"

@@ -176,3 +176,22 @@ def test_command_deck_out_of_bounds_or_failing_is_a_miss(tmp_path, monkeypatch):
     assert low.state == "miss" and "at least 0.25" in low.causes[0]
     failed = crossings.run(command_deck(tmp_path, "print('bw_mhz = 0.4')\nsys.exit(3)\n"), "tt", {}, math.inf)
     assert failed.state == "miss" and "command exit 3" in failed.causes
+
+
+def test_static_deck_alone_takes_the_static_crossings():
+    static = [deck for deck in crossings.DECKS if deck.name == "pump_static"]
+    assert len(static) == 1
+    extra = [corner["name"] for corner in crossings.corner_header.STATIC_CROSSINGS]
+    assert extra and static[0].corners() == crossings.SHARED + extra
+    assert set(crossings.CORNERS) == set(crossings.SHARED + extra)
+    for deck in crossings.DECKS:
+        if deck is not static[0]:
+            assert deck.corners() == crossings.SHARED
+
+
+def test_static_crossings_have_a_header_each():
+    known = crossings.corner_header.corners()
+    for corner in crossings.corner_header.STATIC_CROSSINGS:
+        text = crossings.corner_header.header(known[corner["name"]])
+        assert f".temp {corner['temp']}" in text and f".param vdd={corner['vdd']}" in text
+        assert f"corners/{corner['process']}.spice" in text

@@ -458,7 +458,10 @@ def start_deck(setting, folder):
             *core(setting, "c", "vc1c", "zeroc", "vdd", ref="refc", fb="fbc"),
             lpf_instance(setting, "c"), *load(setting, "c", "vtunec"),
             ".ic v(vc1p)=0 v(zerop)=0 v(vtunep)=0 v(xlpfp.sample)=0",
-            ".ic v(vc1c)=0.35 v(zeroc)=0.35 v(vtunec)=0.35 v(xlpfc.sample)=0.35"]
+            ".ic v(vc1c)=0.35 v(zeroc)=0.35 v(vtunec)=0.35 v(xlpfc.sample)=0.35",
+            # Both detectors start cleared, as in the static deck: with their flip-flops left free the
+            # operating point failed at ff.
+            cleared_detector(setting, "xpfdp"), cleared_detector(setting, "xpfdc")]
     control = ["ac dec 20 1k 1g", f"tran 10n {PRESET_STOP:.4e} 0 10n", "wrdata filter_preset.txt v(zerop) v(vc1p) v(vtunep)",
                "alterparam clampfb = 10n", "reset", f"tran 20p {CLAMP_STOP:.4e} 0 50p", "wrdata filter_clamp.txt v(vc1c) v(dnc) v(upc)"]
     return write_deck(setting, folder, "filter_start", "loop filter: preset from 0 V and the vc1 clamp", body, control)

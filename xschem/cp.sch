@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2130 -250 0 0 {name=l57 lab=pg}
 C {devices/lab_pin.sym} 2170 -280 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 2170 -250 0 0 {name=l59 lab=vdd}
 T {replica up unit} 2190 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 -50 0 0 {name=M45 W=2.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -50 0 0 {name=M45 W=1.25 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2170 -20 0 0 {name=l60 lab=rep}
 C {devices/lab_pin.sym} 2130 -50 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 2170 -80 0 0 {name=l62 lab=rp}
@@ -243,13 +243,13 @@ C {devices/lab_pin.sym} 730 1000 0 0 {name=l147 lab=ng}
 C {devices/lab_pin.sym} 770 1030 0 0 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 770 1000 0 0 {name=l149 lab=vss}
 T {dn source unit, long L for flicker} 790 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=M26 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=M26 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 730 0 0 {name=l150 lab=vc1}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l151 lab=upb}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l152 lab=sp}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l153 lab=vdd}
-T {up switch into the filter} 1240 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 700 0 0 {name=M27 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {up switch into the filter. 5 u, not wider: a wider pair takes less charge near vc1 1.3 V when hot and moves the static phase error there} 1240 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 700 0 0 {name=M27 W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 730 0 0 {name=l154 lab=idle}
 C {devices/lab_pin.sym} 1430 700 0 0 {name=l155 lab=up}
 C {devices/lab_pin.sym} 1470 670 0 0 {name=l156 lab=sp}
@@ -335,11 +335,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 900 0 0 {name=C3 model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 3200 870 0 0 {name=l208 lab=idle}
 C {devices/lab_pin.sym} 3200 930 0 0 {name=l209 lab=vss}
 T {keeps the idle node stiff while switching} 3230 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1400 0 0 {name=R4 model=res_high_po_0p69 L=12.33 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l210 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1400 0 0 {name=R4 model=res_high_po_0p69 L=12.09 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l210 lab=ptop}
 C {devices/lab_pin.sym} 0 1430 0 0 {name=l211 lab=vpre}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l212 lab=vss}
-T {6.33 k, top of the 0.4722 vdd preset divider (3 k source, tau about 0.4 us on C1)} 30 1350 0 0 0.2 0.2 {}
+T {6.2 k, with M65 the top of the 0.4722 vdd preset divider (3 k source, tau about 0.4 us on C1)} 30 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 1650 0 0 {name=R5 model=res_high_po_0p69 L=10.68 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1620 0 0 {name=l213 lab=vpre}
 C {devices/lab_pin.sym} 0 1680 0 0 {name=l214 lab=pbot}
@@ -518,3 +518,24 @@ C {devices/lab_pin.sym} 3600 2130 0 0 {name=l939 lab=vss}
 C {devices/capa.sym} 3840 2100 0 0 {name=CW32 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3840 2070 0 0 {name=l940 lab=zero}
 C {devices/lab_pin.sym} 3840 2130 0 0 {name=l941 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 1500 0 0 {name=M65 W=32 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 1470 0 0 {name=l942 lab=vdd}
+C {devices/lab_pin.sym} 1330 1500 0 0 {name=l943 lab=presetb}
+C {devices/lab_pin.sym} 1370 1530 0 0 {name=l944 lab=ptop}
+C {devices/lab_pin.sym} 1370 1500 0 0 {name=l945 lab=vdd}
+T {cuts the divider's top while preset is low, as M40 its bottom, so that the hold below can set vpre. About 0.1 k in the divider while preset is high} 1390 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1650 0 0 {name=M66 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1620 0 0 {name=l946 lab=vpre}
+C {devices/lab_pin.sym} 1580 1650 0 0 {name=l947 lab=presetb}
+C {devices/lab_pin.sym} 1620 1680 0 0 {name=l948 lab=idle}
+C {devices/lab_pin.sym} 1620 1650 0 0 {name=l949 lab=vss}
+T {hold: while preset is low vpre follows the idle node, which the buffer keeps at vc1, so the off switches M41 and M42 see no voltage and leak nothing into C1 when hot. Minimum size, it carries only leakage} 1390 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 1650 0 0 {name=M67 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 1620 0 0 {name=l950 lab=idle}
+C {devices/lab_pin.sym} 1830 1650 0 0 {name=l951 lab=preset}
+C {devices/lab_pin.sym} 1870 1680 0 0 {name=l952 lab=vpre}
+C {devices/lab_pin.sym} 1870 1650 0 0 {name=l953 lab=vdd}
+T {hold, PMOS half for vc1 up to 1.3 V} 1890 1720 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3960 2100 0 0 {name=CW33 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3960 2070 0 0 {name=l954 lab=ptop}
+C {devices/lab_pin.sym} 3960 2130 0 0 {name=l955 lab=vss}

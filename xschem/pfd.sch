@@ -53,18 +53,18 @@ C {devices/lab_pin.sym} 780 -60 0 0 {name=l23 lab=upq}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l25 lab=vss}
 T {half the PMOS width for a centred trip} 840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -200 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -200 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -170 0 0 {name=l26 lab=up}
 C {devices/lab_pin.sym} 1030 -200 0 0 {name=l27 lab=upi}
 C {devices/lab_pin.sym} 1070 -230 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1070 -200 0 0 {name=l29 lab=vdd}
-T {strong for sharp edges, the steering moment moves with the switch threshold} 1090 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 -60 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up, 1 u against 4 u: up and upb fall fast and rise slowly, so the two PMOS switches overlap at each change and sp never floats; a floating sp stored charge that hung on temperature} 1090 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -60 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -90 0 0 {name=l30 lab=up}
 C {devices/lab_pin.sym} 1030 -60 0 0 {name=l31 lab=upi}
 C {devices/lab_pin.sym} 1070 -30 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1070 -60 0 0 {name=l33 lab=vss}
-T {strong for sharp edges, the steering moment moves with the switch threshold} 1090 -110 0 0 0.2 0.2 {}
+T {strong pull-down, see the pull-up} 1090 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l34 lab=upc1}
 C {devices/lab_pin.sym} 780 120 0 0 {name=l35 lab=upq}
@@ -77,18 +77,18 @@ C {devices/lab_pin.sym} 780 260 0 0 {name=l39 lab=upq}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l41 lab=vdd}
 T {first of two complement inverters, minimum size} 840 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 120 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 120 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 150 0 0 {name=l42 lab=upb}
 C {devices/lab_pin.sym} 1030 120 0 0 {name=l43 lab=upc2}
 C {devices/lab_pin.sym} 1070 90 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1070 120 0 0 {name=l45 lab=vdd}
-T {same as the true output stage} 1090 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 260 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as the true output stage, weak pull-up} 1090 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 260 0 0 {name=M8 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 230 0 0 {name=l46 lab=upb}
 C {devices/lab_pin.sym} 1030 260 0 0 {name=l47 lab=upc2}
 C {devices/lab_pin.sym} 1070 290 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1070 260 0 0 {name=l49 lab=vss}
-T {same as the true output stage} 1090 210 0 0 0.2 0.2 {}
+T {as the true output stage, strong pull-down} 1090 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -170 0 0 {name=l50 lab=dni}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l51 lab=dnq}
@@ -101,18 +101,18 @@ C {devices/lab_pin.sym} 1280 -60 0 0 {name=l55 lab=dnq}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 1320 -60 0 0 {name=l57 lab=vss}
 T {half the PMOS width for a centred trip} 1340 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 -200 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -200 0 0 {name=M11 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -170 0 0 {name=l58 lab=dn}
 C {devices/lab_pin.sym} 1530 -200 0 0 {name=l59 lab=dni}
 C {devices/lab_pin.sym} 1570 -230 0 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 1570 -200 0 0 {name=l61 lab=vdd}
-T {strong for sharp edges, the steering moment moves with the switch threshold} 1590 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 -60 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {strong pull-up, 8 u against 0.5 u: dn and dnb rise fast and fall slowly, so the two NMOS switches overlap at each change and sn never floats} 1590 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -60 0 0 {name=M12 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 -90 0 0 {name=l62 lab=dn}
 C {devices/lab_pin.sym} 1530 -60 0 0 {name=l63 lab=dni}
 C {devices/lab_pin.sym} 1570 -30 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1570 -60 0 0 {name=l65 lab=vss}
-T {strong for sharp edges, the steering moment moves with the switch threshold} 1590 -110 0 0 0.2 0.2 {}
+T {weak pull-down, see the pull-up} 1590 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 120 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 90 0 0 {name=l66 lab=dnc1}
 C {devices/lab_pin.sym} 1280 120 0 0 {name=l67 lab=dnq}
@@ -125,18 +125,18 @@ C {devices/lab_pin.sym} 1280 260 0 0 {name=l71 lab=dnq}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 1320 260 0 0 {name=l73 lab=vdd}
 T {first of two complement inverters, minimum size} 1340 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 120 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 120 0 0 {name=M15 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 150 0 0 {name=l74 lab=dnb}
 C {devices/lab_pin.sym} 1530 120 0 0 {name=l75 lab=dnc2}
 C {devices/lab_pin.sym} 1570 90 0 0 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 1570 120 0 0 {name=l77 lab=vdd}
-T {same as the true output stage} 1590 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 260 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as the true output stage, strong pull-up} 1590 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 260 0 0 {name=M16 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1570 230 0 0 {name=l78 lab=dnb}
 C {devices/lab_pin.sym} 1530 260 0 0 {name=l79 lab=dnc2}
 C {devices/lab_pin.sym} 1570 290 0 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1570 260 0 0 {name=l81 lab=vss}
-T {same as the true output stage} 1590 210 0 0 0.2 0.2 {}
+T {as the true output stage, weak pull-down} 1590 210 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 300 500 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 240 480 0 0 {name=l82 lab=upq}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l83 lab=dnq}
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 820 450 0 0 {name=l901 lab=upc2}
 C {devices/lab_pin.sym} 780 420 0 0 {name=l902 lab=upc1}
 C {devices/lab_pin.sym} 820 390 0 0 {name=l903 lab=vdd}
 C {devices/lab_pin.sym} 820 420 0 0 {name=l904 lab=vdd}
-T {second complement inverter, drives the output stage at fan-out 2} 840 370 0 0 0.2 0.2 {}
+T {second complement inverter, drives the output stage} 840 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l905 lab=upc2}
 C {devices/lab_pin.sym} 780 560 0 0 {name=l906 lab=upc1}
@@ -298,25 +298,25 @@ C {devices/lab_pin.sym} 1320 450 0 0 {name=l909 lab=dnc2}
 C {devices/lab_pin.sym} 1280 420 0 0 {name=l910 lab=dnc1}
 C {devices/lab_pin.sym} 1320 390 0 0 {name=l911 lab=vdd}
 C {devices/lab_pin.sym} 1320 420 0 0 {name=l912 lab=vdd}
-T {second complement inverter, drives the output stage at fan-out 2} 1340 370 0 0 0.2 0.2 {}
+T {second complement inverter, drives the output stage} 1340 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 560 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 530 0 0 {name=l913 lab=dnc2}
 C {devices/lab_pin.sym} 1280 560 0 0 {name=l914 lab=dnc1}
 C {devices/lab_pin.sym} 1320 590 0 0 {name=l915 lab=vss}
 C {devices/lab_pin.sym} 1320 560 0 0 {name=l916 lab=vss}
 T {half the PMOS width for a centred trip} 1340 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=M21 W=5.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 420 0 0 {name=M21 W=0.7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l917 lab=upl}
 C {devices/lab_pin.sym} 1780 420 0 0 {name=l918 lab=upq}
 C {devices/lab_pin.sym} 1820 390 0 0 {name=l919 lab=vdd}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l920 lab=vdd}
-T {extra load on upq: delays the up pair, because dn steers later than up at equal edges. Sized to centre the static error over the corners with ref and fb through the top level's buffers} 1840 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M22 W=2.6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small extra load on upq: delays the up pair a little, sized to centre the static error over the supply and temperature ranges with ref and fb through the top level's buffers. A larger load drifts: its delay grows when cold} 1840 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l921 lab=upl}
 C {devices/lab_pin.sym} 1780 560 0 0 {name=l922 lab=upq}
 C {devices/lab_pin.sym} 1820 590 0 0 {name=l923 lab=vss}
 C {devices/lab_pin.sym} 1820 560 0 0 {name=l924 lab=vss}
-T {half the PMOS width, as in the load above} 1840 510 0 0 0.2 0.2 {}
+T {minimum NMOS, as in the load above} 1840 510 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3400 1600 0 0 {name=CW40 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3400 1570 0 0 {name=l925 lab=upc2}
 C {devices/lab_pin.sym} 3400 1630 0 0 {name=l926 lab=vss}
