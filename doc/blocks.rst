@@ -608,12 +608,15 @@ pin does not reach the detector. Without the fb buffers the detector took fb str
 divider's last cell, whose edge is slower than a buffer's, and any load on the fb pin slowed it
 further and moved the static error. Inside the cell ref drives the flag logic through a kit clkbuf_1, and fb carries a
 dummy of it, so both inputs see the same load. Each of up, dn and their complements has its own output
-stage of 4/2 um. The true path reaches it through one minimum inverter and the complement through two
-(0.84/0.42 and 2/1 um), sized so that both arrive together. An extra inverter load on up's flip-flop
-output (5.2/2.6 um) delays the up pair, because dn steers later than up at equal edges. Its size
-centres the static error over the three corners with the top level's drive. The error moves by about
-11 to 13 ps for each micrometre of the load's PMOS width (pump module by hand at ss and ff with the
-load at 3.0, 4.5, 6.75 and 9.0 um), so this load is the detector's most sensitive device.
+stage. The true path reaches it through one minimum inverter and the complement through two
+(0.84/0.42 and 2/1 um), sized so that both arrive together. up and upb drive the pump's PMOS switches
+through a weak pull-up and a strong pull-down (1/4 um), so they fall fast and rise slowly and both
+switches of the pair conduct through each change; dn and dnb drive the NMOS switches the other way
+round (8/0.5 um). The source node between a pair never floats. When it did, it stored charge at each
+change that hung on the switches' thresholds, and the balance drifted with temperature. A small
+extra inverter on up's flip-flop output (0.7/0.42 um) centres the static error over the supply and
+temperature ranges with the top level's drive. A larger load drifts: the earlier 5.2/2.6 um load
+delayed up by 60 to 100 ps, more when cold.
 
 The wide-pulse flag is registered on ref and flags a cycle in both directions. It is set when up or dn
 is still high at a copy of ref delayed by six clkdlybuf4s50_1 (fb lags), or when dn has already been
@@ -624,8 +627,8 @@ the kit's parameter check.
 
 The pump sets its current with 0.47 vdd across a 34 k res_high_po_0p69 into a reference unit, so
 Icp x R1 tracks vdd alone. Each side has four source units at L 2 um (80 um lvt PMOS, 40 um NMOS), for
-about 100 uA. Both sides steer between vc1 (8 um PMOS and 4 um NMOS switches) and an idle node that a
-buffer holds at vc1. The buffer has NMOS and PMOS standard-threshold input pairs with low-threshold
+about 100 uA. Both sides steer between vc1 (5 um PMOS and 4 um NMOS switches) and an idle node that a
+buffer holds at vc1. A wider PMOS pair takes less charge near vc1 1.3 V when hot. The buffer has NMOS and PMOS standard-threshold input pairs with low-threshold
 mirror loads, which keep it saturated from 0.4 to 1.3 V, and a push-pull output that can source or
 sink a whole Icp. A replica amplifier at vc1 matches the dn side to the up side. en low turns both
 sides off. The dn gate is not pulled down, because the replica amplifier turns the dn side off by
@@ -634,13 +637,16 @@ itself and a forced gate opens a 120 uA path.
 Two parts serve the cold start.
 
 * Preset drives C1's node (port zero) directly through a CMOS switch (8 um NMOS, 16 um PMOS) from a
-  divider at 0.4722 vdd, 6.33 k over 5.67 k. The divider takes 150 uA only during preset, and its 3 k
-  source gives a time constant of about 0.4 us on C1.
+  divider at 0.4722 vdd, 6.2 k and a 32 um PMOS over 5.67 k and an 8 um NMOS. The divider takes
+  150 uA only during preset, and its 3 k source gives a time constant of about 0.4 us on C1. While
+  preset is low both ends of the divider are cut, and a minimum CMOS switch holds its tap at the idle
+  node, so the off preset switch has no voltage across it. With the tap at vdd it leaked 108 nA into
+  C1 at tt, 1.71 V, 125 C and 651 nA at ff, 1.71 V, 125 C (vc1 0.4 V, static deck).
 * A one-stage amplifier (lvt PMOS pair) compares vc1 with a 0.194 vdd tap and drives a 60 um lvt NMOS
   follower onto vc1, with 1 pF as the dominant pole. The follower sources the whole dn current near
   0.3 V and is cut off above it.
 
-.. list-table:: Detector and pump (``cp_dc``, ``cp_preset``, ``pfdcp_static``, ``pfdcp_ripple``, ``pfdcp_flag``, ``pfdcp_slip``, ideal 20 uA bias, ``bash benches/sim.sh`` by hand, schematic, the detector rows with the 5.2/2.6 um upq load)
+.. list-table:: Detector and pump (``cp_dc``, ``cp_preset``, ``pfdcp_static``, ``pfdcp_ripple``, ``pfdcp_flag``, ``pfdcp_slip``, ideal 20 uA bias, ``bash benches/sim.sh`` by hand on the tree of ab00127, schematic; the flag thresholds from the pump module's flag decks by hand on the same tree)
    :header-rows: 1
 
    * - Figure
@@ -648,32 +654,32 @@ Two parts serve the cold start.
      - ss
      - ff
    * - Icp up at vc1 0.4 / 0.85 / 1.3 V (uA)
-     - 98.5 / 98.0 / 96.0
-     - 79.1 / 78.7 / 76.4
-     - 122.7 / 122.0 / 120.0
+     - 98.0 / 97.6 / 95.5
+     - 78.7 / 78.3 / 75.9
+     - 122.1 / 121.4 / 119.5
    * - up less dn with both on (uA)
-     - -0.05 / -0.25 / -0.76
-     - -0.13 / -0.23 / -1.24
-     - +0.05 / -0.21 / -0.65
+     - -0.09 / -0.27 / -0.77
+     - -0.18 / -0.26 / -1.42
+     - +0.05 / -0.19 / -0.57
    * - idle node less vc1 (mV)
      - +3.9 / -3.2 / -6.1
-     - +3.4 / -2.6 / -7.6
-     - +4.2 / -3.9 / -6.1
-   * - up / dn high at zero offset, vc1 0.85 V (ps)
-     - 466 / 541
-     - 630 / 714
-     - 350 / 424
+     - +3.6 / -2.6 / -7.5
+     - +4.1 / -4.1 / -6.2
+   * - up / dn high with ref and fb together, vc1 0.85 V (ps)
+     - 348 / 568
+     - 474 / 764
+     - 255 / 437
    * - vc1 disturbance in lock, peak to peak (mV)
-     - 2.25
-     - 1.96
-     - 2.76
+     - 0.25
+     - 0.28
+     - 0.44
    * - detector / pump supply current (uA)
-     - 76 / 315
-     - 74 / 263
-     - 80 / 397
+     - 74 / 315
+     - 72 / 263
+     - 78 / 397
    * - flag threshold, lag / lead (ns)
      - 1.6 / 1.2
-     - 2.0 / 1.6
+     - 2.0 / 1.7
      - 1.3 / 1.0
    * - flagged cycles in a 1% slip, fb fast / fb slow
      - 80% / 78%
@@ -681,7 +687,7 @@ Two parts serve the cold start.
      - 84% / 83%
    * - preset level, and time from 0 V to within 5 mV
      - 0.850 V, 2.5 us
-     - 0.809 V, 3.2 us
+     - 0.809 V, 3.3 us
      - 0.890 V, 1.8 us
 
 Static phase error
@@ -706,7 +712,7 @@ the straight line through the two near cycles' charges crosses zero. Both flip-f
 (an ``.ic`` on their outputs and slave latches), and both pins get one extra edge at the start, because
 a pump side left on from the operating point until the first edge upsets the pump for several cycles.
 
-.. list-table:: Static phase error at the detector's inputs (``python3 benches/pump.py --static`` by hand at each corner, schematic, fb pin loaded by a kit clkbuf_1 and 20 fF)
+.. list-table:: Static phase error at the detector's inputs (``python3 benches/crossings.py --decks pump_static``, which runs ``python3 benches/pump.py --static`` at each corner, run 4 of the Crossing corners page, schematic, fb pin loaded by a kit clkbuf_1 and 20 fF)
    :header-rows: 1
 
    * - vc1 (V)
@@ -714,26 +720,28 @@ a pump side left on from the operating point until the first edge upsets the pum
      - ss (ps)
      - ff (ps)
    * - 0.4
-     - +1.1
-     - -17.3
-     - +18.3
+     - -12.5
+     - -15.2
+     - -9.3
    * - 0.85
-     - -2.5
-     - -17.7
-     - +13.0
+     - -10.1
+     - -17.6
+     - -0.7
    * - 1.3
-     - +9.4
-     - +12.8
-     - +16.3
+     - -3.0
+     - +10.3
+     - -2.9
 
-The static phase error meets the specification's 25 ps over the whole window at every corner for
-nominal devices, worst 18.3 ps at ff and 0.4 V. Device mismatch is not in these figures, and under
-mismatch the zero-charge offset exceeds 25 ps in some samples. The figures hold for a load on the fb pin of one kit clkbuf_1 input and 20 fF
-of wire. With a kit clkbuf_4 input and 50 fF on the pin in their place they read -17.9, -18.4 and
-+12.3 ps at ss and +18.3, +13.0 and +16.3 ps at ff (the same runs by hand), so the load on fb moves the
-error by under 1 ps. The pump module by hand with the earlier cells put the vc1 clamp at 0.310, 0.279 and
-0.331 V and the preset's time constant at 0.41, 0.55 and 0.30 us at tt, ss and ff. Neither involves
-the detector's edges.
+The static phase error meets the specification's 25 ps over the whole window at tt, ss and ff for
+nominal devices, worst 17.6 ps at ss and 0.85 V. The same deck meets it at every other end of the
+supply and temperature ranges with typical, slow and fast transistors (``make crossings``, twelve
+more corners, worst 17.5 ps at ff, 1.71 V, 125 C and 1.3 V; Crossing corners page, run 4). Device
+mismatch is not in these figures, and under mismatch the zero-charge offset exceeds 25 ps in some
+samples. The figures hold for a load on the fb pin of one kit clkbuf_1 input and 20 fF of wire. On
+the earlier pump, a kit clkbuf_4 input and 50 fF on the pin in their place moved the error by under
+1 ps (runs by hand at ss and ff); that was not run again. The pump module by hand on the present
+circuit puts the vc1 clamp at 0.309, 0.276 and 0.330 V and the preset's level at 0.850, 0.809 and
+0.890 V with a time constant of 0.41, 0.55 and 0.31 us at tt, ss and ff.
 
 Before the complements were matched the pump module read 26.3, 56.4 and 46.6 ps at tt, ss and ff. upb and dnb came
 through a pass gate and one inverter and lagged up and dn, so both PMOS switches of the up pair were off
@@ -760,8 +768,12 @@ stated, by hand with the pump module on the intermediate circuits (schematic, ze
      - ss -37.8 / -3.4 / 16.4, ff -0.6 / 40.8 / 55.4 ps
    * - quarter-area pump sources and that buffer
      - best overall (ff 44.9 ps), not taken for flicker and mismatch
-   * - matched inverter chains, upq load, standard-threshold buffer pairs (kept)
+   * - matched inverter chains, upq load, standard-threshold buffer pairs
      - tt 1.2 / -2.6 / 8.8, ss -15.2 / -16.9 / 12.6, ff 19.5 / 15.3 / 18.0 ps
+   * - preset tap held at the idle node, overlapping switch drives, 5 um up switches, 0.7/0.42 um
+       upq load (kept; static deck, fb buffered)
+     - tt -12.5 / -10.1 / -3.0, ss -15.2 / -17.6 / +10.3, ff -9.3 / -0.7 / -2.9 ps, and within
+       17.6 ps at every end of the supply and temperature ranges
 
 Loop filter (lpf)
 -----------------

@@ -36,6 +36,59 @@ and outside sign-off, so no figure here is a row figure.
      - 1.89
      - -40
 
+The static phase deck (``pump_static``) also runs at every other end of the supply and temperature
+ranges, so that with the corners above it covers typical, slow and fast transistors at 1.71 and 1.89 V
+and at -40 and 125 C, each process with its own resistor and capacitor corner:
+
+.. list-table:: Corners of the static phase deck alone
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Resistors and MIM capacitors
+     - Supply (V)
+     - Temperature (C)
+   * - tt_hot_low
+     - tt
+     - typical
+     - 1.71
+     - 125
+   * - tt_hot_high
+     - tt
+     - typical
+     - 1.89
+     - 125
+   * - tt_cold_low
+     - tt
+     - typical
+     - 1.71
+     - -40
+   * - tt_cold_high
+     - tt
+     - typical
+     - 1.89
+     - -40
+   * - ff_hot_high
+     - ff
+     - low
+     - 1.89
+     - 125
+   * - ff_cold_low
+     - ff
+     - low
+     - 1.71
+     - -40
+   * - ss_hot_high
+     - ss
+     - high
+     - 1.89
+     - 125
+   * - ss_cold_high
+     - ss
+     - high
+     - 1.89
+     - -40
+
 ``benches/corner_header.py`` writes their model headers as it does for tt, ss and ff, so
 ``bash benches/sim.sh DECK ss_cold`` also works.
 
@@ -110,7 +163,7 @@ start-up deck feeds the oscillator an ideal 100 uA, and ``pfdcp_flag`` feeds the
 Results
 -------
 
-The figures below come from three runs on the schematics (junction areas and estimated wire loads
+The figures below come from five runs on the schematics (junction areas and estimated wire loads
 included), with signoff's start-up file. Run 1 was ``make crossings MINUTES=150`` on commit 26759f6
 with the divider deck as it was before that commit, on a machine of eight
 cores shared with the blocks bench at three corners and then the loop bench at three corners, all
@@ -130,8 +183,56 @@ a machine of eight cores with other simulations and took 7.7 minutes in all (27 
 65 to 95 s a corner for ``pump_static`` and 148 to 172 s for ``pfdcp_flag``. It gave 11 pass and
 3 miss.
 
-The detector and pump's figures come from run 3, the divider's from run 2 and every other figure
-from run 1. ``build/crossings/results.txt`` holds the table of the last run.
+Run 4, on the change that holds the preset switch's far side at vc1 and makes the pump's switches
+overlap, ran only the static phase deck (``python3 benches/crossings.py --decks pump_static``) at its
+15 corners, on the circuits of commit ab00127 before it was committed, with the pump module at tt,
+ss and ff by hand beside it on a machine of eight cores. It took 53 to 59 s a corner and gave 15 pass.
+
+.. list-table:: Static phase error in run 4 at vc1 0.4 / 0.85 / 1.3 V (``pump_static``, schematic, ps)
+   :header-rows: 1
+
+   * - Corner
+     - Figures
+   * - tt
+     - -12.5 / -10.1 / -3.0
+   * - ss
+     - -15.2 / -17.6 / +10.3
+   * - ff
+     - -9.3 / -0.7 / -2.9
+   * - ss_cold
+     - -6.6 / -8.1 / +0.5
+   * - ff_hot
+     - -8.6 / -5.5 / +17.5
+   * - ss_low_rc
+     - -9.9 / -16.6 / +7.4
+   * - ff_high_rc
+     - -14.1 / +1.7 / +0.0
+   * - tt_hot_low
+     - -13.7 / -13.3 / +11.1
+   * - tt_hot_high
+     - -14.0 / -2.9 / +4.3
+   * - tt_cold_low
+     - -9.2 / -10.7 / -2.0
+   * - tt_cold_high
+     - -10.1 / -3.0 / -5.7
+   * - ff_hot_high
+     - -10.5 / +3.1 / +10.1
+   * - ff_cold_low
+     - -9.0 / -9.3 / -0.4
+   * - ss_hot_high
+     - -15.6 / -6.1 / +2.7
+   * - ss_cold_high
+     - -10.5 / -3.5 / -5.5
+
+The worst is 17.6 ps, at ss and vc1 0.85 V, against the 25 ps of static_phase.
+
+Run 5, on the tree of commit ab00127, ran the flag deck alone (``python3 benches/crossings.py --decks
+pfdcp_flag``) at its seven corners beside the loop bench at tt, ss and ff by hand, in 130 to 172 s a
+corner. It gave 6 pass and 1 miss: the same thresholds as run 3 at every corner but ff_hot, where
+the lag threshold is 1.7 ns in place of 1.6 ns.
+
+In the table below the static phase figures come from run 4, the flag's from run 5, the divider's
+from run 2 and every other figure from run 1. ``build/crossings/results.txt`` holds the table of the last run.
 
 .. list-table:: Block figures at every corner (schematic)
    :header-rows: 1
@@ -241,20 +342,20 @@ from run 1. ``build/crossings/results.txt`` holds the table of the last run.
      - pass
      - pass
      - pass
-   * - static phase error at vc1 0.4 / 0.85 / 1.3 V (ps)
-     - 1.1 / -2.5 / 9.4
-     - -17.3 / -17.7 / 12.8
-     - 18.3 / 13.0 / 16.3
-     - **43.6 / 40.6 / 51.1**
-     - **-62.8 / -26.1** / 15.7
-     - -16.2 / -18.4 / 6.9
-     - 19.8 / 15.4 / 20.0
-   * - ``pump_static``
+   * - static phase error at vc1 0.4 / 0.85 / 1.3 V (ps, run 4)
+     - -12.5 / -10.1 / -3.0
+     - -15.2 / -17.6 / 10.3
+     - -9.3 / -0.7 / -2.9
+     - -6.6 / -8.1 / 0.5
+     - -8.6 / -5.5 / 17.5
+     - -9.9 / -16.6 / 7.4
+     - -14.1 / 1.7 / 0.0
+   * - ``pump_static`` (run 4)
      - pass
      - pass
      - pass
-     - **miss**
-     - **miss**
+     - pass
+     - pass
      - pass
      - pass
    * - flag threshold, fb late / fb early (ns)
@@ -262,7 +363,7 @@ from run 1. ``build/crossings/results.txt`` holds the table of the last run.
      - 2.0 / 1.6
      - 1.3 / 1.0
      - **3.0** / 1.7
-     - 1.6 / 1.2
+     - 1.7 / 1.2
      - 2.0 / 1.6
      - 1.3 / 1.0
    * - ``pfdcp_flag``
@@ -386,8 +487,16 @@ bias cell takes 0.9 to 1.0 us to settle within 5%, the longest of the seven corn
 Mended
 ------
 
-Three misses of earlier runs are mended in the circuits or the decks, and their decks now pass at
+Four misses of earlier runs are mended in the circuits or the decks, and their decks now pass at
 every corner:
+
+- ``pump_static`` at ss_cold and ff_hot: 43.6, 40.6 and 51.1 ps at ss_cold and -62.8, -26.1 and
+  15.7 ps at ff_hot in run 3 (vc1 0.4, 0.85 and 1.3 V); the same deck also missed at tt at 125 C, at
+  tt with 1.71 V and -40 C and at ff with 1.89 V and 125 C, corners that run 3 did not have. The off
+  preset switch leaked into C1's node when hot, and the detector and pump's balance drifted with
+  temperature. The preset switch's far side is now held at vc1 while preset is low, and the pump's
+  switches overlap at each change (Failures page, Detector, pump and filter). Run 4: 15 pass, worst
+  17.6 ps.
 
 - ``bias_start`` at ss_cold: the bias cell did not start (itail 2.66 uA against 65.4 uA from the
   operating point, with signoff's start-up file). Its start-up NMOS now pulls pbias to vss in place
@@ -424,15 +533,6 @@ every ratio counted right at every corner but ss_cold, and the deck took 5 to 6 
 place of up to 34. Dynamic gmin stepping still failed at four points each at ff and ff_high_rc,
 where true gmin stepping then found the operating point and the ratios counted right.
 
-``pump_static`` at ss_cold and ff_hot. Read at the detector's inputs with the top level's drive,
-the zero-charge offsets in run 3 are 43.6, 40.6 and 51.1 ps at ss_cold and -62.8, -26.1 and 15.7 ps
-at ff_hot (vc1 0.4, 0.85 and 1.3 V), against the 25 ps of static_phase. Run 1 gave 43.3 / 37.5 /
-46.8 and -64.4 / -25.4 / 16.5 ps with the earlier deck, ``pfdcp_static``. Both corners pair 1.71 V
-with a temperature that the locked corners pair the other way (ss at 125 C, ff at -40 C). The worst
-point at ff_hot is vc1 0.4 V, where the Blocks page already places the dn switches' edge mismatch in
-triode. The cause is not analysed further, and no fix of the pump was tried, because a new pump
-means the blocks and loop benches again at tt, ss and ff.
-
-``pfdcp_flag`` at ss_cold. The flag marks fb lags of 3 ns but not 2 ns (run 1 and run 3 alike),
+``pfdcp_flag`` at ss_cold. The flag marks fb lags of 3 ns but not 2 ns (runs 1, 3 and 5 alike),
 above the 2.5 ns of flag_lag; the threshold for fb early (flag_lead) is 1.7 ns. At ss the lag
-threshold is 2.0 ns, at ff_hot 1.6 ns. The cause is not analysed, and no fix was tried.
+threshold is 2.0 ns, at ff_hot 1.7 ns. The cause is not analysed, and no fix was tried.

@@ -150,8 +150,8 @@ ref_spur and static_phase (bench ``blocks``, the pump at vc1 0.4, 0.85 and 1.3 V
 ``loop``, tt) now judge them. It left the pseudo-NMOS divide-by-2 at the skewed corners to the crossing
 runs: ``make crossings`` runs the quad bench's deck (vcobuf, div2q and the four qbuf from a tank at
 2.40 and 2.50 GHz, no mismatch) at the four crossing corners, and it divides at every one
-(``doc/crossings.rst``, run 1, schematic). The static phase error misses at two crossing corners
-(ss_cold and ff_hot, listed in ``signoff/pending`` as crossing_static_phase).
+(``doc/crossings.rst``, run 1, schematic). The static phase error, which first missed at two crossing
+corners, now meets 25 ps at every end of the supply and temperature ranges (case 7 of Further cases).
 
 After the first loop
 --------------------
@@ -503,7 +503,7 @@ flow and the fraction sweep are not built yet.
 Further cases
 -------------
 
-Later readings of the plan and the benches raised six cases that the design review does not list.
+Later readings of the plan and the benches raised seven cases that the design review does not list.
 
 .. list-table::
    :header-rows: 1
@@ -553,3 +553,9 @@ Later readings of the plan and the benches raised six cases that the design revi
      - The static phase figure did not say that it holds for nominal devices only.
      - README and the detector's section say so, and that some mismatch samples exceed 25 ps.
      - Not covered: no bench runs the detector and pump under mismatch.
+   * - 7
+     - serious
+     - Static phase error over 25 ps at 125 C and cold: C1 leaked through the off preset switch; the
+       upq load's delay drifted.
+     - Preset tap held at vc1; overlapping pump switches; small upq load.
+     - ``make crossings``, static deck at every end.

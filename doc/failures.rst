@@ -320,6 +320,48 @@ Detector, pump and filter
 
   The table's runs read one case a run. The deck now reads every case of a vc1 in one run, which
   gives the kept size's figures within 0.4 ps at half the CPU.
+- The static phase error held at tt, ss and ff but missed 25 ps at the crossings of the supply and
+  temperature ranges: -30.0 and -30.5 ps at tt, 125 C, +33.2 ps at tt, 1.71 V, -40 C, -80.1 ps at ff,
+  1.89 V, 125 C, +51.1 ps at ss, 1.71 V, -40 C and -62.8 ps at ff, 1.71 V, 125 C (static deck, schematic).
+  There were two causes. With preset low, the divider's tap vpre sat near vdd, and the off preset
+  switch leaked into C1's node when hot: 108 nA at tt, 1.71 V, 125 C, 651 nA at ff, 1.71 V, 125 C,
+  vc1 0.4 V. And the detector and pump's balance drifted with temperature. The 5.2/2.6 um inverter on
+  upq delayed up by 60 to 100 ps, and that delay grows when cold. The up pair's switches were both off
+  for a moment at each change, and the charge stored on their source node hung on the thresholds.
+  The attempts, on copies of the static deck at 12 corners (the locked three, the four crossing
+  corners and five more ends), schematic, with the static error's lowest and highest figure over
+  the corners and vc1 0.4, 0.85 and 1.3 V:
+
+  .. list-table:: Static phase error attempts over the supply and temperature ranges (ps)
+     :header-rows: 1
+
+     * - Change
+       - Lowest
+       - Highest
+     * - vpre held at the idle node while preset is low (leakage below 2 nA but at one point, 24 nA)
+       - -18.9
+       - +51.1
+     * - and the upq load halved (2.6/1.3 um)
+       - -48.8
+       - -4.9
+     * - and up and dn drivers made to overlap the switches, upq load at minimum size
+       - -17.7
+       - +26.1
+     * - and the up switches at 5 um in place of 8 um
+       - -19.9
+       - +15.4
+     * - and the upq load at 0.7/0.42 um (kept)
+       - -17.6
+       - +17.5
+
+  The drivers now have weak pull-ups and strong pull-downs on the PMOS switches' gates and the
+  reverse on the NMOS switches' gates, so that both switches of each pair conduct through each
+  change. The preset divider's new top switch first took the preset level from 0.850 to 0.834 V at
+  tt. At 32 um with R4 at 12.09 um it gives 0.850 V at tt and 0.890 V at ff, as before, and the time
+  constant stays 0.41 and 0.31 us (pump module by hand, schematic). With the
+  new drivers the filter start deck missed its operating point at ff, with both detectors' flip-flops
+  free; it now starts them cleared, as the static deck does. With the switches overlapping, the vc1
+  disturbance in lock fell from 2.25 to 0.25 mV peak to peak at tt (``pfdcp_ripple`` by hand).
 - With the new detector and pump together, the filter deck's operating point at ff stopped with
   "timestep too small". That deck steps gmin and the sources (``gminsteps=50 srcsteps=50``).
 - The filter's AC run in the pump module, which fits R1 to C3, was meant to sit at vc1 0.85 V with

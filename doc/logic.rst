@@ -573,7 +573,10 @@ With the 5.5 us hold time in the sequencer, a run by hand gave the same result i
 d25a0b3 (documents alone changed) it took 353.7 s, and the planted fault's rerun 364.2 s, just over
 the line. With the parameter sets made again after fb was buffered into the detector, a run by hand
 took 317.8 s of CPU and 165.9 s of wall time with 27 of 27 cases passed, and the clean-clone run of
-1d24ea2 386.7 s of CPU and 468.5 s of wall time, over the line, and the fault's rerun 315.5 s. The lock times in the table below
+1d24ea2 386.7 s of CPU and 468.5 s of wall time, over the line, and the fault's rerun 315.5 s. With the
+sets made again after the pump's switch pairs were made to overlap (tree of ab00127), ``signoff sim
+signoff/hutch.toml logic`` by hand passed 27 of 27 cases in 354.3 s of CPU and 187.3 s of wall time,
+beside other runs. The lock times in the table below
 predate the hold time, which adds about 2 to 5 us to every cold start and restart.
 A case takes 3.5 to 20.8 s of wall time, and the six temperature cases take 17.5 to 20.8 s each,
 42% of the whole.

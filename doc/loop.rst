@@ -594,6 +594,14 @@ of the ss alignment run moved its fb edges by at most 50 fs between the two star
 step's fit at ss moved from 139.8 to 142.2 ns, so the ss gap's size rests on something that small
 differences of the start move. It has not been found.
 
+With the pump's switch pairs made to overlap and the preset tap held at vc1 (Blocks, Detector and
+pump), the same runs by hand on the tree of ab00127, three corners side by side, give +2.2 to +8.1 ps
+at tt, +5.2 to +19.8 ps at ss and +2.6 to +8.0 ps at ff over cycles 10 to 49, and +28.1 ps at ss over
+cycles 90 to 99 (model_phase_err_pct 2.15, 5.13 and 1.80%). model_undershoot rose to 9.51, 10.40 and
+10.07%: the models' first undershoot is 23.1, 27.4 and 25.0% of the step and the settling run's
+21.1, 24.8 and 22.8%, against about 3% apart before. The bench took 1870, 1762 and 2098 s of wall
+time at tt, ss and ff, against its 2,700 s bound.
+
 Run time
 --------
 

@@ -404,6 +404,18 @@ stepping there and the sweep hopped between the two states. The corners ran one 
 the working tree of e38a248 with the files named in each header changed, beside the other work in
 the tree. The shifts of ``tt_low`` and ``tt_high`` are 181 MHz down and 194 MHz up.
 
+The sets now committed were made again on the tree of commit ab00127, after the pump's switch pairs
+were made to overlap and the preset tap held at vc1 (Blocks, Detector and pump), with the three
+corners side by side beside the loop bench by hand, in 2215 to 2482 s each. The table above is from
+the run on e38a248. The oscillator's figures of the new sets are within a few millivolts and
+hundredths of a MHz of it: preset vtune 0.646, 0.607 and 0.735 V, Kvco 53.1, 56.2 and 48.8 MHz/V,
+drift -30.02, -31.66 and -29.32 MHz, tracking section -40.76 / +42.21, -42.85 / +47.83 and
+-37.36 / +36.88 MHz at tt, ss and ff. The pump's figures are the new pump's: Icp up and dn 93.2 and
+97.0, 76.4 and 77.8, and 113.9 and 120.5 uA, the zero-charge offset at the preset vtune -11.2, -16.3
+and -2.9 ps, and R3 from the pulse run 7560, 9234 and 6289 ohm with a switch charge of 0.141, 0.308
+and 0.309 fC. The logic bench passes on them (``signoff sim signoff/hutch.toml logic`` by hand,
+failures 0).
+
 The drift from -40 to 125 C reads 29.3 to 31.7 MHz in these runs, against 26.0 to 27.1 MHz in the
 sets before them, whose drift runs started from the bank's bias carried over from a 60 ns run at the
 corner. Every oscillator run now starts from the DC values of its bank (Design failures, Loop

@@ -28,9 +28,11 @@ extracted layout.
 
 Every figure below comes from the clean-clone `.ci/run` of commit 1d24ea2 (`signoff run
 signoff/hutch.toml`, which ended SIGNOFF OPEN; the whole `.ci/run` took 53 minutes on 8 cores), but
-the loop bench's rows from lock_typical to model_undershoot (not flag_lag and flag_lead), which come
-from `signoff sim signoff/hutch.toml loop` at tt, ss and ff by hand on the tree of commit f7b16ad,
-whose clean-clone `.ci/run` ended SIGNOFF OPEN in 42 minutes. That commit starts the whole decks'
+static_phase, which comes from the blocks bench's static deck by hand, and the loop bench's rows from
+lock_typical to model_undershoot (not flag_lag and flag_lead), which come from `signoff sim
+signoff/hutch.toml loop` at tt, ss and ff by hand, both on the tree of commit ab00127, which holds
+the preset tap at vc1 and makes the pump's switch pairs overlap (`doc/blocks.rst`, Detector and
+pump). The clean-clone `.ci/run` of f7b16ad ended SIGNOFF OPEN in 42 minutes. That commit starts the whole decks'
 bank from held sources in place of `.ic` (`doc/loop.rst`, Sequence). The
 control logic, its tracker among it, acts in every transistor run of the loop bench, and the track
 cell (window comparators on C1's node, a 6-bit R-2R DAC and a filter of 168 to 284 us with a hold
@@ -41,22 +43,22 @@ runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time
 
 | row | tt | ss | ff | limit | run | source |
 |---|---|---|---|---|---|---|
-| lock_typical, lock: `lock_pe_ps` (ps) | 1.65 | 1.18 | 1.65 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
-| lock_offset (ps, own row) | 18.2 | 23.0 | 12.0 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_typical, lock: `lock_pe_ps` (ps) | 1.76 | 1.28 | 2.18 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
+| lock_offset (ps, own row) | 7.8 | 12.7 | 3.9 | at most 50 | settling run | schematic, oscillator and dividers behavioural |
 | lock_count (own row) | 0 | 0 | 0 | 0 | transistor deck | schematic |
 | lock_sign (own row) | 1 | 1 | 1 | 1 | transistor deck | schematic |
 | power (mW) | 20.2 | | | at most 50 at tt | transistor deck | schematic |
 | flag_lag, flag_lead (ns, own rows) | 1.6, 1.2 | 2.0, 1.6 | 1.3, 1.0 | at most 2.5 | flag deck | schematic |
-| model_phase_step: `model_phase_err_pct` (%) | 1.00 | 4.45 | 1.30 | at most 20 | models against the transistor deck | model, schematic |
-| model_freq_step: `model_freq_err_pct` (%) | 0.80 | 1.42 | 0.82 | at most 20 | models against the transistor deck | model, schematic |
-| model_undershoot (%, own row) | 3.06 | 3.60 | 2.65 | at most 20 | models against the settling run | model, schematic |
+| model_phase_step: `model_phase_err_pct` (%) | 2.15 | 5.13 | 1.80 | at most 20 | models against the transistor deck | model, schematic |
+| model_freq_step: `model_freq_err_pct` (%) | 0.35 | 0.64 | 0.54 | at most 20 | models against the transistor deck | model, schematic |
+| model_undershoot (%, own row) | 9.51 | 10.40 | 10.07 | at most 20 | models against the settling run | model, schematic |
 | cover_low (GHz) | 2.234 | 2.096 | 2.376 | at most 2.40 | blocks: oscillator, 16 bands with their loads | schematic |
 | cover_high (GHz) | 2.671 | 2.527 | 2.809 | at least 2.50 | blocks: oscillator | schematic |
 | band_overlap (%) | 41.1 | 32.2 | 47.2 | at least 25 | blocks: oscillator | schematic |
 | kvco (MHz/V, stretch) | 52.3 | 50.4 | 48.0 | 40 to 60 | blocks: oscillator, target band at 2.45 GHz | schematic |
 | track_up, track_down (MHz, own rows) | 42.0, 40.6 | 47.5, 42.6 | 36.6, 37.2 | at least 31 | blocks: oscillator, target band at 2.45 GHz, vtrk from vdd/2 to 63/64 vdd and to 0 V | schematic |
 | device_stress (V, not met at ff) | 1.877 | 1.785 | 1.965 | at most 1.95 | blocks: oscillator, vtune 0 V to vdd, tail gated | schematic |
-| static_phase (ps) | 9.37 | 17.71 | 18.25 | at most 25 | blocks: detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V, nominal devices (under mismatch some samples exceed 25 ps) | schematic |
+| static_phase (ps) | 12.54 | 17.62 | 9.26 | at most 25 | static deck of the blocks bench (`python3 benches/crossings.py --decks pump_static` by hand on the tree of ab00127): detector and pump at the detector's inputs with the top level's drive, fb pin loaded by a kit clkbuf_1 and 20 fF, vc1 0.4 to 1.3 V, nominal devices (under mismatch some samples exceed 25 ps); the same deck meets 25 ps at every other end of the supply and temperature ranges, worst 17.5 ps (`make crossings`) | schematic |
 | ref_spur (dBc) | -89.9 | -90.7 | -86.4 | at most -42 | blocks: pump in lock, with the oscillator's gain | schematic |
 | bandwidth_low, bandwidth_high (MHz) | 0.359, 0.420 | 0.360, 0.409 | 0.392, 0.399 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
 | phase_margin (deg) | 54.9 | 52.3 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
