@@ -1485,6 +1485,9 @@ bench's runs, and the bench ended 676 s inside its bound at ff.
 In that of ecf4d51 (48 minutes) it took 1132, 1098 and 1200 s of CPU and 2117, 2082 and 2147 s of wall
 time, its ff CPU at its 1,200 s line; the oscillator's ngspice CPU was 273, 247 and 287 s and the
 pump's 403, 382 and 433 s.
+In that of f7654c3 (46 minutes) it took 1048, 984 and 1122 s of CPU and 2272, 2237 and 2317 s of wall
+time; the oscillator's ngspice CPU was 256, 227 and 259 s, the pump's 383, 358 and 450 s and the noise
+runs 234, 232 and 244 s of wall time.
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

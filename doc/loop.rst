@@ -808,6 +808,13 @@ and 936 s, its deck 1829, 1725 and 1929 s, over its 1,800 s line at tt and ff, a
 2075, 1954 and 2222 s of wall time, 478 s inside its bound at ff. The loopgain bench took 57, 51 and
 56 s of CPU and the logic bench 321.8 s of CPU and 207.7 s of wall time (its fault rerun 357.2 s).
 
+The clean-clone run of f7654c3, with the pump's switch pairs overlapping and the preset tap held at
+vc1, took 46 minutes on 8 cores and ended SIGNOFF OPEN (spec check 2,318 s, 30 of 34 items; faults
+251 s, 3 of 3). The loop bench's alignment took 88, 71 and 109 s of CPU at tt, ss and ff, its settling
+run 763, 687 and 826 s, its deck 1305, 1312 and 1482 s, inside every line, and the whole bench 1853,
+1725 and 1966 s of wall time, 734 s inside its bound at ff. The loopgain bench took 56, 62 and 64 s of
+CPU and the logic bench 356.0 s of CPU and 242.3 s of wall time (its fault rerun 271.7 s).
+
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
 signoff's own CPU count for the whole bench was 2,546 s at tt and 2,727 s at ff (``/usr/bin/time``,

@@ -63,7 +63,7 @@ runs hold vtrk at the DAC's mid-code on a source. Each bench's CPU and wall time
 | bandwidth_low, bandwidth_high (MHz) | 0.359, 0.420 | 0.360, 0.409 | 0.392, 0.399 | 0.25 to 0.7 | blocks: linear loop at 2.40, 2.45, 2.50 GHz | model, from the schematic's block runs |
 | phase_margin (deg) | 54.9 | 52.3 | 54.7 | at least 45 | blocks: linear loop | model, from the schematic's block runs |
 | cold_start (us) | 43.10 | 44.55 | 40.64 | at most 50 | blocks: real logic around the models, 2.40 to 2.50 GHz | model, RTL |
-| frac_spur_stretch (dBc, stretch, missed at ss) | -41.3 | -37.9 | -41.2 | at most -40 | blocks: models' cold starts at six fractions | model, RTL |
+| frac_spur_stretch (dBc, stretch, missed at tt and ff) | -37.3 | -40.9 | -34.0 | at most -40 | models' cold starts at six fractions on the parameter sets of `tests/cases` (`python3 benches/coldstart.py --spur` by hand on the tree of ab00127); the clean-clone run of f7654c3 gave -41.5 to -34.3 dBc, worst at ff, two corners outside (`signoff/pending`, frac_spur_ss) | model, RTL |
 | jitter, jitter_stretch: `jitter_ps` (ps rms, estimate) | 1.008 | 1.135 | 1.075 | at most 2 (1.5 stretch) | blocks: noise budget, worst of three points, with the track's line of 0.54, 0.66 and 0.43 | model estimate from the schematic's .noise and impulse sensitivity |
 | track_step_ps (ps, own row) | 3.46 | 3.15 | 3.58 | at most 5 | blocks: linear loop, one DAC step through the track filter at the section's steepest gain (93.4, 88.7, 92.1 MHz/V) | model, from the schematic's block runs and track cell |
 | quad_error: `quad_err_deg` (deg, 3-sigma of 30 mismatch samples) | 1.97 | 2.72 | 1.32 | at most 3 | quad: vcobuf, div2q, four qbuf and loads, 2.40 and 2.50 GHz | schematic |
