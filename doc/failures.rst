@@ -367,11 +367,11 @@ Detector, pump and filter
   the slopes of the pump's charge against fb's lag at vc1 0.85 V, now differ by 3.9% at tt and 5.6%
   at ff, against 0.3% and 1.3% in the sets before, and the models' fractional spur on the new parameter sets is
   -37.3, -40.9 and -34.0 dBc at tt, ss and ff (``python3 benches/coldstart.py --spur`` by hand). With
-  the ff set's up gain made equal to its dn gain it reads -42.7 dBc. The likely cause, not checked
-  further: the up pair's source node dips by about 38 mV while both switches conduct (static deck at
-  tt), and a longer up pulse recovers more of the dip inside the pulse, at the up current's cost. No
-  fix has been tried yet
-  (``signoff/pending``, frac_spur_ss).
+  the ff set's up gain made equal to its dn gain it reads -42.7 dBc. The gap follows the upq load and
+  not the switch drives: on copies of the static deck at tt the up slope is 0.3% above the dn slope
+  with the 5.2/2.6 um load and the earlier drives, 1.4% below with half that load and 2.9% below with a
+  minimum load, while less overlap of the up drives (2/4 um) or 8 um up switches move it by 0.1 to
+  0.3%. Its cause is not found, and no fix has been tried (``signoff/pending``, frac_spur_ss).
 - With the new detector and pump together, the filter deck's operating point at ff stopped with
   "timestep too small". That deck steps gmin and the sources (``gminsteps=50 srcsteps=50``).
 - The filter's AC run in the pump module, which fits R1 to C3, was meant to sit at vc1 0.85 V with
