@@ -371,7 +371,11 @@ Detector, pump and filter
   not the switch drives: on copies of the static deck at tt the up slope is 0.3% above the dn slope
   with the 5.2/2.6 um load and the earlier drives, 1.4% below with half that load and 2.9% below with a
   minimum load, while less overlap of the up drives (2/4 um) or 8 um up switches move it by 0.1 to
-  0.3%. Its cause is not found, and no fix has been tried (``signoff/pending``, frac_spur_ss).
+  0.3%. The charge against lag bends near zero lag: from fb +20 to +300 ps at tt, vc1 0.85 V, upq
+  and dnq rise 278 ps further apart but the up pulse widens by only 260 to 264 ps, so the reset comes
+  about 18 ps earlier when the flip-flops' outputs rise far apart than when they rise 10 ps apart.
+  With the 5.2/2.6 um load upq rose 65 ps after dnq at +20 ps, beyond the bend, and the two slopes
+  came out equal. No fix has been tried (``signoff/pending``, frac_spur_ss).
 - With the new detector and pump together, the filter deck's operating point at ff stopped with
   "timestep too small". That deck steps gmin and the sources (``gminsteps=50 srcsteps=50``).
 - The filter's AC run in the pump module, which fits R1 to C3, was meant to sit at vc1 0.85 V with
