@@ -27,7 +27,9 @@ from quad_measure import crossings  # noqa: E402
 OUT = ROOT / "build" / "crossings"
 LOCKED = ["tt", "ss", "ff"]
 SHARED = LOCKED + [corner["name"] for corner in corner_header.CROSSINGS]
-CORNERS = SHARED + [corner["name"] for corner in corner_header.STATIC_CROSSINGS]
+# the static phase deck's own corners
+STATIC = [corner["name"] for corner in corner_header.STATIC_CROSSINGS]
+CORNERS = SHARED + STATIC
 JOBS = 4
 
 # These decks reload the circuit and the models at every point of their sweeps, which makes them
@@ -173,7 +175,7 @@ DECKS = [
          cells=["coil", "vcobuf", "div2q", "qbuf", "div23"]),
     Deck("detector and pump", "pump_static", ["static_pe_0p4_ps", "static_pe_0p85_ps", "static_pe_1p3_ps"],
          [Check("static_pe_ps", source="static_phase")], command="benches/pump.py --static",
-         extra=[corner["name"] for corner in corner_header.STATIC_CROSSINGS]),
+         extra=STATIC),
     Deck("detector and pump", "pfdcp_flag", ["flag_lag_threshold_ns", "flag_lead_threshold_ns"],
          [Check("flag_lag_threshold_ns", source="flag_lag"), Check("flag_lead_threshold_ns", source="flag_lead"),
           Check("flag_out_of_order", high=0)]),
