@@ -1488,6 +1488,8 @@ pump's 403, 382 and 433 s.
 In that of f7654c3 (46 minutes) it took 1048, 984 and 1122 s of CPU and 2272, 2237 and 2317 s of wall
 time; the oscillator's ngspice CPU was 256, 227 and 259 s, the pump's 383, 358 and 450 s and the noise
 runs 234, 232 and 244 s of wall time.
+In that of c710b39 (37 minutes) it took 913, 864 and 980 s of CPU and 1792, 1769 and 1832 s of wall
+time.
 
 The runs of ``signoff sim signoff/hutch.toml blocks --corner C`` with the track step and the track's
 noise line, one corner at a time beside other work on the machine, took 867, 794 and 876 s of CPU

@@ -814,6 +814,11 @@ vc1, took 46 minutes on 8 cores and ended SIGNOFF OPEN (spec check 2,318 s, 30 o
 run 763, 687 and 826 s, its deck 1305, 1312 and 1482 s, inside every line, and the whole bench 1853,
 1725 and 1966 s of wall time, 734 s inside its bound at ff. The loopgain bench took 56, 62 and 64 s of
 CPU and the logic bench 356.0 s of CPU and 242.3 s of wall time (its fault rerun 271.7 s).
+The clean-clone run of c710b39, the same circuits with one bench tidy-up, took 37 minutes in a faster
+hour (spec check 1,858 s, 30 of 34 items; faults 244 s, 3 of 3). The loop bench's alignment took 68,
+58 and 73 s of CPU at tt, ss and ff, its settling run 670, 619 and 708 s, its deck 1001, 953 and 1123 s,
+and the whole bench 1582, 1499 and 1656 s of wall time. The loopgain bench took 45, 43 and 47 s of CPU
+and the logic bench 307.5 s of CPU and 199.9 s of wall time.
 
 The tt and ff runs of the results above ran one after the other in part and side by side in part,
 on this machine with other benches of the project beside them (load average 1 to 11 on 8 cores).
